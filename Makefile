@@ -1,0 +1,53 @@
+# Harnix deskew DLL: netlists, logic model, benches and sign-off.
+# `make test` is the project's test command (what CI runs).
+
+SHELL   := /bin/bash
+CORNER  ?= tt
+XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
+SCH     := $(wildcard xschem/*.sch)
+NETS    := $(patsubst xschem/%.sch,build/sch/%.spice,$(SCH))
+
+.PHONY: all netlist test clean
+all: netlist
+
+# Leaf schematics to SPICE (one .subckt each, children included).
+netlist: $(NETS)
+build/sch/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+	@mkdir -p build/sch $(HOME)/.xschem
+	@$(XSCHEM) -o build/sch -N $*.spice $< > build/sch/$*.xschem.log 2>&1 || { cat build/sch/$*.xschem.log; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no .subckt $* in $@"; exit 1; }
+
+clean:
+	rm -rf build
+
+include rtl/logic.mk
+
+# ---- benches while designing: one bench at one corner (CORNER=tt|ss|ff) ----
+.PHONY: line lock lock500 signoff table
+line: netlist
+	tclsh benches/line.tcl -corner $(CORNER)
+
+# The typical lock transient at 800 MHz and its plot.
+lock: netlist logic-model
+	tclsh benches/lock.tcl -corner $(CORNER) -fref 800
+	python3 tools/plot_lock.py build/lock/$(CORNER)_800 docs/plots/lock_$(CORNER)_800.png
+
+lock500: netlist logic-model
+	tclsh benches/lock.tcl -corner $(CORNER) -fref 500
+
+# ---- sign-off: every bench at every corner; only a last line of
+# SIGNOFF PASS is signed off. The pending list is printed after it.
+signoff: netlist logic-model
+	signoff run signoff/harnix.toml
+
+# README's results table, from the last sign-off run's table (generated; the
+# generator is tools/results_table.py).
+table:
+	python3 tools/results_table.py build/signoff/harnix/spec/table.md README.md
+
+# The project's test command (CI): netlists, the logic model, sign-off, and
+# the list of what is not met.
+test: netlist logic-model
+	signoff run signoff/harnix.toml
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending

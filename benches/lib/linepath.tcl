@@ -1,0 +1,123 @@
+# The line path with stepped codes, shared by the line bench and the lock
+# bench's probe: receiver, coarse line, fine line, output buffer, the
+# converter's load and the spine replica, with the loads the core puts on
+# them. The codes are sources that step segment by segment; each segment's
+# delay (ref_in rising to spine_end rising, at VDD/2) is read from its last
+# edge, which has passed the new code (a tap change reaches the output within
+# a period plus the tree and downstream delay; a fine change within the fine
+# line, buffer and spine delay).
+namespace eval linepath {
+    # Include lines for design-time runs: each named cell from build/sch, or
+    # its behavioural stand-in from spice/behav when listed in behav.
+    proc cells {root names behav} {
+        set out ""
+        foreach c $names {
+            if {$c in $behav || ($c eq "tspc_dffr" && "tspc_dff" in $behav)} {
+                if {$c ne "tspc_dffr"} { append out ".include $root/spice/behav/${c}_beh.sp\n" }
+            } else {
+                append out ".include $root/build/sch/$c.spice\n"
+            }
+        }
+        if {$behav ne ""} { append out ".include $root/spice/behav/bdel.sp\n" }
+        return $out
+    }
+    proc bus {name hi lo} {
+        set s {}
+        for {set i $hi} {$i >= $lo} {incr i -1} { lappend s $name$i }
+        return [join $s]
+    }
+    # PWL text for one code bit over the segments (list of {tap fine}).
+    # Changes land a quarter period after a segment's start.
+    proc pwl {segs per T vdd bitof} {
+        set pts {}; set s 0; set prev ""
+        foreach seg $segs {
+            set v [expr {[apply $bitof $seg] ? $vdd : 0}]
+            set t0 [expr {($s * $per + 0.25) * $T}]
+            if {$prev eq ""} {
+                lappend pts 0 $v
+            } elseif {$v != $prev} {
+                lappend pts [format %.5e $t0] $prev [format %.5e [expr {$t0 + 20e-12}]] $v
+            }
+            set prev $v; incr s
+        }
+        return "pwl([join $pts])"
+    }
+    # The deck: header and cells are text; segs a list of {tap fine}; per the
+    # periods of each segment; the waveform goes to NAME.dat. A warm-up
+    # segment with the first codes comes first: the first edges after the
+    # operating point differ from the steady ones by a few ps.
+    proc deck {name header cells T vdd segs per steps} {
+        set segs [linsert $segs 0 [lindex $segs 0]]
+        set d "* line path with stepped codes ($name)\n$header$cells"
+        append d ".option num_threads=1\nVdd vdd 0 $vdd\n"
+        append d "Vref ref_in 0 pulse(0 $vdd [expr {$T/2}] 75p 75p [expr {$T/2 - 75e-12}] $T)\n"
+        for {set i 0} {$i < 32} {incr i} {
+            append d "Vs$i sel$i 0 [pwl $segs $per $T $vdd [list seg "expr {\[lindex \$seg 0\] == $i}"]]\n"
+        }
+        for {set i 0} {$i < 6} {incr i} {
+            append d "Vf$i f$i 0 [pwl $segs $per $T $vdd [list seg "expr {(\[lindex \$seg 1\] >> $i) & 1}"]]\n"
+        }
+        append d "Xrx ref_in ref_rx vdd 0 rx\n"
+        append d "* the core's other loads on the receiver: detector ramp, div8, clock inverter\n"
+        append d "Crx ref_rx 0 15f\n"
+        append d "Xcl ref_rx [bus sel 31 0] cout vdd 0 coarse_line\n"
+        append d "* the strobe retiming's clock inverter on the coarse output\nCco cout 0 3f\n"
+        append d "Xfl cout [bus f 5 0] fout vdd 0 fine_line\n"
+        append d "Xob fout clk_out vdd 0 outbuf\n* the converter's spine driver input\n"
+        append d "Cconv clk_out 0 '50e-15*wire'\n"
+        append d "Xsp clk_out spine_end vdd 0 spine\n* the detector's fb input\nCfb spine_end 0 5f\n"
+        set tstep [expr {$T / $steps}]
+        append d ".option method=trap\n.tran $tstep [expr {[llength $segs] * $per * $T}] 0 $tstep\n"
+        append d ".control\nrun\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
+        append d "wrdata $name.dat v(ref_in) v(spine_end) i(vdd)\n.endc\n.end\n"
+        return $d
+    }
+    # Absolute delay of each segment (seconds). The first spine edge of the run
+    # is launched by the first ref edge (the run starts from rest), which fixes
+    # the first delay; later ones are known modulo T and unwrapped to the
+    # nearest prediction from codes already measured (taps about step_est
+    # apart, fine codes about lsb_est apart).
+    proc delays {w segs per T vdd {step_est 100e-12} {lsb_est 3e-12}} {
+        set segs [linsert $segs 0 [lindex $segs 0]]
+        set t [dict get $w time]
+        set tr [wave::crossings $t [dict get $w v(ref_in)] [expr {$vdd/2}] rise]
+        set ts [wave::crossings $t [dict get $w v(spine_end)] [expr {$vdd/2}] rise]
+        if {[llength $tr] == 0 || [llength $ts] == 0} { error "no edges in the line path run" }
+        set first [expr {[lindex $ts 0] - [lindex $tr 0]}]
+        set known [dict create]
+        set out {}
+        set s 0
+        foreach seg $segs {
+            lassign $seg k f
+            set tend [expr {($s + 1) * $per * $T}]
+            set last ""
+            foreach e $ts { if {$e < $tend} { set last $e } }
+            if {$last eq "" || $last < ($s * $per + 1) * $T} { error "no settled edge in segment $s ($k, $f)" }
+            set rprev ""
+            foreach r $tr { if {$r < $last} { set rprev $r } }
+            set dmod [expr {$last - $rprev}]
+            if {$s == 0} {
+                set pred $first
+            } else {
+                set pred ""
+                dict for {key v} $known {
+                    lassign $key kk ff
+                    if {$kk == $k} { set pred [expr {$v + ($f - $ff) * $lsb_est}]; break }
+                }
+                if {$pred eq ""} {
+                    dict for {key v} $known {
+                        lassign $key kk ff
+                        set p [expr {$v + ($k - $kk) * $step_est + ($f - $ff) * $lsb_est}]
+                        if {$pred eq "" || abs($k - $kk) < $best} { set pred $p; set best [expr {abs($k - $kk)}] }
+                    }
+                }
+            }
+            set n [expr {round(($pred - $dmod) / $T)}]
+            set d [expr {$dmod + $n * $T}]
+            dict set known [list $k $f] $d
+            lappend out $d
+            incr s
+        }
+        return [lrange $out 1 end]
+    }
+}

@@ -1,0 +1,89 @@
+# Waveform helpers for the Tcl benches: read an ngspice `wrdata` file and time
+# crossings. Crossings are linearly interpolated between time points.
+namespace eval wave {
+    # Reads a wrdata file written with `set wr_singlescale` and `set wr_vecnames`:
+    # one time column, then one column a vector. Returns a dict name -> list,
+    # with the time under "time".
+    proc read {file} {
+        set fh [open $file]
+        set head [gets $fh]
+        set names [lrange $head 0 end]
+        set cols [llength $names]
+        set data [dict create]
+        foreach n $names { dict set data $n {} }
+        set lists [lrepeat $cols {}]
+        while {[gets $fh line] >= 0} {
+            if {[llength $line] != $cols} { continue }
+            for {set i 0} {$i < $cols} {incr i} {
+                lset lists $i end+1 [lindex $line $i]
+            }
+        }
+        close $fh
+        set d [dict create]
+        for {set i 0} {$i < $cols} {incr i} {
+            set n [lindex $names $i]
+            if {$i == 0} { set n time }
+            dict set d $n [lindex $lists $i]
+        }
+        return $d
+    }
+    # Times at which y crosses level in the given direction (rise or fall).
+    proc crossings {t y level dir} {
+        set out {}
+        set n [llength $t]
+        set y0 [lindex $y 0]
+        for {set i 1} {$i < $n} {incr i} {
+            set y1 [lindex $y $i]
+            if {($dir eq "rise" && $y0 < $level && $y1 >= $level) ||
+                ($dir eq "fall" && $y0 > $level && $y1 <= $level)} {
+                set ta [lindex $t [expr {$i-1}]]
+                set tb [lindex $t $i]
+                lappend out [expr {$ta + ($level - $y0) * ($tb - $ta) / ($y1 - $y0)}]
+            }
+            set y0 $y1
+        }
+        return $out
+    }
+    # Value of y at time tx (linear interpolation); t must be ascending.
+    proc at {t y tx} {
+        set lo 0; set hi [expr {[llength $t] - 1}]
+        if {$tx <= [lindex $t 0]} { return [lindex $y 0] }
+        if {$tx >= [lindex $t $hi]} { return [lindex $y $hi] }
+        while {$hi - $lo > 1} {
+            set mid [expr {($lo + $hi) / 2}]
+            if {[lindex $t $mid] <= $tx} { set lo $mid } else { set hi $mid }
+        }
+        set ta [lindex $t $lo]; set tb [lindex $t $hi]
+        set ya [lindex $y $lo]; set yb [lindex $y $hi]
+        if {$tb == $ta} { return $ya }
+        return [expr {$ya + ($yb - $ya) * ($tx - $ta) / ($tb - $ta)}]
+    }
+    # Mean of y between ta and tb (trapezoids over the time points).
+    proc mean {t y ta tb} {
+        set acc 0.0; set n [llength $t]
+        set prevt $ta; set prevy [at $t $y $ta]
+        for {set i 0} {$i < $n} {incr i} {
+            set ti [lindex $t $i]
+            if {$ti <= $ta} { continue }
+            if {$ti >= $tb} { break }
+            set yi [lindex $y $i]
+            set acc [expr {$acc + 0.5 * ($yi + $prevy) * ($ti - $prevt)}]
+            set prevt $ti; set prevy $yi
+        }
+        set yb [at $t $y $tb]
+        set acc [expr {$acc + 0.5 * ($yb + $prevy) * ($tb - $prevt)}]
+        return [expr {$acc / ($tb - $ta)}]
+    }
+    # Skew of each edge in `late` against the nearest edge in `ref`:
+    # a list of {time skew} pairs.
+    proc skews {ref late} {
+        set out {}
+        set j 0; set nr [llength $ref]
+        foreach ts $late {
+            while {$j + 1 < $nr && abs([lindex $ref [expr {$j+1}]] - $ts) <= abs([lindex $ref $j] - $ts)} { incr j }
+            if {$nr == 0} { break }
+            lappend out [list $ts [expr {$ts - [lindex $ref $j]}]]
+        }
+        return $out
+    }
+}

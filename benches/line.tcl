@@ -1,0 +1,107 @@
+#!/usr/bin/env tclsh
+# Line bench: the coarse and fine lines open loop, in the line path (receiver
+# to spine end), at 800 MHz reference edges.
+#   coarse taps 0..31 at fine 0; fine codes 0..63 at taps 0, 15 and 31.
+# Prints (specification, "How the figures are measured"):
+#   coarse_range_ns   delay at tap 31 less tap 0, fine 0
+#   fine_span_steps   smallest fine span (code 63 less 0) over the taps
+#                     measured, over the largest coarse step
+#   fine_step_ps      largest step between adjacent fine codes
+#   fine_min_step_ps  smallest such step
+# and tau0_ns (receiver to spine end at tap 0, fine 0; design review DR8),
+# coarse step statistics and the fine LSB. The table of delays goes to
+# line_delays.csv in the run folder.
+#
+# Sign-off: a command bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR).
+# Design time: tclsh benches/line.tcl -corner tt
+set root [pwd]
+source [file join $root benches lib corners.tcl]
+source [file join $root benches lib wave.tcl]
+source [file join $root benches lib linepath.tcl]
+
+set FREF 800          ;# MHz: the edges in flight are the loop's
+set TAP_PER 3         ;# periods a tap segment
+set FINE_PER 2        ;# periods a fine segment
+set STEPS 200         ;# time points a period (at most T/200: edges timed to a fraction of a ps)
+
+array set opt {-corner tt -behav ""}
+array set opt $argv
+if {[info exists env(SIGNOFF_DIR)]} {
+    set corner $env(SIGNOFF_CORNER)
+    set dir $env(SIGNOFF_DIR)
+    set header ".include $env(SIGNOFF_HEADER)\n"
+    set cells ".include $env(SIGNOFF_NETLIST)\n"
+    set vdd $env(SIGNOFF_VDD)
+} else {
+    set corner $opt(-corner)
+    set dir [file join $root build line $corner]
+    set header [corners::header $corner]
+    set cells [linepath::cells $root {rx coarse_line fine_line outbuf spine} $opt(-behav)]
+    set vdd [corners::get $corner vdd]
+}
+file mkdir $dir
+set T [expr {1e-6 / $FREF}]
+proc fail {msg} { puts stderr "line bench: $msg"; exit 1 }
+
+# Two runs: the tap sweep, then the fine sweeps (shorter segments).
+set tapsegs {}
+for {set k 0} {$k < 32} {incr k} { lappend tapsegs [list $k 0] }
+set finesegs {}
+foreach k {0 15 31} { for {set f 0} {$f < 64} {incr f} { lappend finesegs [list $k $f] } }
+
+proc run {name segs per} {
+    global dir header cells T vdd STEPS
+    set fh [open $dir/$name.sp w]
+    puts $fh [linepath::deck $name $header $cells $T $vdd $segs $per $STEPS]
+    close $fh
+    set here [pwd]; cd $dir
+    catch {exec ngspice -b $name.sp -o $name.log 2>@1}
+    cd $here
+    set fh [open $dir/$name.log]; set log [read $fh]; close $fh
+    foreach line [split $log \n] {
+        if {[regexp -nocase {error|simulation interrupted|timestep too small} $line] && ![regexp -nocase warning $line]} {
+            fail "$name: $line (see $dir/$name.log)"
+        }
+    }
+    if {![file exists $dir/$name.dat]} { fail "$name: no waveform (see $dir/$name.log)" }
+    return [wave::read $dir/$name.dat]
+}
+
+set w [run taps $tapsegs $TAP_PER]
+if {[catch {linepath::delays $w $tapsegs $TAP_PER $T $vdd} dtap]} { fail "taps: $dtap" }
+set steps {}
+for {set k 1} {$k < 32} {incr k} { lappend steps [expr {[lindex $dtap $k] - [lindex $dtap [expr {$k-1}]]}] }
+set smax [tcl::mathfunc::max {*}$steps]
+set smin [tcl::mathfunc::min {*}$steps]
+set smean [expr {([lindex $dtap 31] - [lindex $dtap 0]) / 31.0}]
+
+# The fine run starts at tap 0, fine 0 from rest; tap delays from the tap
+# run seed the unwrapping of later taps.
+set w [run fine $finesegs $FINE_PER]
+if {[catch {linepath::delays $w $finesegs $FINE_PER $T $vdd $smean 3e-12} dfine]} { fail "fine: $dfine" }
+set spans {}; set fsteps {}
+set fh [open $dir/line_delays.csv w]
+puts $fh "tap,fine,delay_ps"
+for {set k 0} {$k < 32} {incr k} { puts $fh [format "%d,0,%.3f" $k [expr {[lindex $dtap $k]*1e12}]] }
+set i 0
+foreach k {0 15 31} {
+    set d0 [lindex $dfine $i]
+    for {set f 0} {$f < 64} {incr f} {
+        set d [lindex $dfine [expr {$i + $f}]]
+        if {$f > 0} { lappend fsteps [expr {$d - [lindex $dfine [expr {$i + $f - 1}]]}] }
+        puts $fh [format "%d,%d,%.3f" $k $f [expr {$d*1e12}]]
+    }
+    lappend spans [expr {[lindex $dfine [expr {$i + 63}]] - $d0}]
+    incr i 64
+}
+close $fh
+puts "coarse_range_ns = [format %.4f [expr {([lindex $dtap 31] - [lindex $dtap 0]) * 1e9}]]"
+puts "fine_span_steps = [format %.4f [expr {[tcl::mathfunc::min {*}$spans] / $smax}]]"
+puts "fine_step_ps = [format %.3f [expr {[tcl::mathfunc::max {*}$fsteps] * 1e12}]]"
+puts "fine_min_step_ps = [format %.3f [expr {[tcl::mathfunc::min {*}$fsteps] * 1e12}]]"
+puts "tau0_ns = [format %.4f [expr {[lindex $dtap 0] * 1e9}]]"
+puts "coarse_step_max_ps = [format %.2f [expr {$smax * 1e12}]]"
+puts "coarse_step_min_ps = [format %.2f [expr {$smin * 1e12}]]"
+puts "coarse_step_mean_ps = [format %.2f [expr {$smean * 1e12}]]"
+puts "fine_lsb_ps = [format %.3f [expr {[tcl::mathfunc::min {*}$spans] / 63.0 * 1e12}]]"
+exit 0

@@ -1,0 +1,159 @@
+#!/usr/bin/env tclsh
+# Logic bench of the Harnix controller (specification row `logic`):
+#   tclsh benches/logic.tcl          (or `make logic-bench`)
+# 1. RTL: rtl/tb/harnix_ctrl_tb.sv on rtl/harnix_ctrl.sv, Verilator --binary.
+# 2. Yosys: harnix_ctrl onto sky130_fd_sc_hd (tt liberty), netlist and cell count.
+# 3. Netlist: the same bench on the netlist, Icarus with the kit's functional
+#    cell models (flops with a 1 ns unit delay).
+# Prints `name = number`: rtl_failures, netlist_failures, failures (their
+# sum, with interface_failures: the lines' code ports in the logic's bit
+# order, read from the cells' netlists), checks, cells, area_um2, and the
+# latency-1 limit cycle of DR1
+# (lat1_pp_codes, printed, not judged). A build or a run that does not finish
+# with its own `failures` line counts as a failure and the script exits 1;
+# so does a netlist run whose check count differs from the RTL's (the bench
+# drives both from one fixed-seed sequence of updates).
+# Works in $SIGNOFF_DIR when signoff runs it, else in build/logic.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
+    set work [file normalize $::env(SIGNOFF_DIR)]
+} else {
+    set work [file join $root build logic]
+}
+file mkdir $work
+set ::env(TMPDIR) /tmp               ;# Yosys' abc writes its temporaries there
+
+set rtl   [file join $root rtl harnix_ctrl.sv]
+set tb    [file join $root rtl tb harnix_ctrl_tb.sv]
+set kit   [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd]
+set lib   [file join $kit lib sky130_fd_sc_hd__tt_025C_1v80.lib]
+set cellv [list [file join $kit verilog primitives.v] [file join $kit verilog sky130_fd_sc_hd.v]]
+
+set bad 0
+proc fail {msg} { global bad; puts stderr "logic bench: $msg"; set bad 1 }
+
+# Runs a command with its output to a log; returns 1 when it succeeded.
+proc run {log args} {
+    if {[catch {exec {*}$args > $log 2>@1} err]} {
+        fail "[lindex $args 0] failed, see $log"
+        return 0
+    }
+    return 1
+}
+
+# Reads `name = number` lines of a bench log into a dict.
+proc figures {log} {
+    set d [dict create]
+    if {![file exists $log]} { return $d }
+    set fh [open $log]; set text [read $fh]; close $fh
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> k v]} {
+            dict set d $k $v
+        }
+        if {[regexp {^FAIL } $line] && [incr ::shown] <= 10} { puts stderr $line }
+    }
+    return $d
+}
+set ::shown 0
+
+# A bench run counts when it printed failures and a plausible number of checks.
+proc judged {name d} {
+    if {![dict exists $d failures] || ![dict exists $d checks] || [dict get $d checks] < 1000} {
+        fail "$name run did not finish with its failures line"
+        return 1
+    }
+    return [dict get $d failures]
+}
+
+# ---- 1. RTL, Verilator
+set dr [file join $work rtl]
+file delete -force $dr; file mkdir $dr
+set rtl_ok 0
+if {[run $dr/build.log verilator --binary --timing -j 2 --top-module harnix_ctrl_tb \
+         --Mdir $dr/obj -o tb $tb $rtl]} {
+    set rtl_ok [run $dr/run.log $dr/obj/tb]
+}
+set drtl [figures $dr/run.log]
+set rtl_failures [expr {$rtl_ok ? [judged rtl $drtl] : 1}]
+
+# ---- 2. Yosys onto sky130_fd_sc_hd
+set dn [file join $work net]
+file delete -force $dn; file mkdir $dn
+set net [file join $dn harnix_ctrl_net.v]
+set dont {-dont_use *lpflow* -dont_use *probe*}
+set script [join [list \
+    "read_liberty -lib $lib" \
+    "read_slang $rtl --top harnix_ctrl" \
+    "synth -top harnix_ctrl -flatten" \
+    "dfflibmap -liberty $lib $dont" \
+    "abc -liberty $lib $dont" \
+    "opt_clean -purge" \
+    "hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO" \
+    "opt_clean -purge" \
+    "check -assert" \
+    "tee -o $dn/stat.txt stat -liberty $lib" \
+    "write_verilog -noattr -noexpr $net"] "; "]
+set syn_ok [run $dn/yosys.log yosys -q -p $script]
+set cells -1; set area -1
+if {$syn_ok} {
+    set fh [open $dn/stat.txt]; set stat [read $fh]; close $fh
+    # "      226  1699.13 cells" (the area column may be in E notation)
+    regexp -line {^\s*(\d+)\s+[-+0-9.eE]+\s+cells\s*$} $stat -> cells
+    regexp {Chip area for module '\\harnix_ctrl':\s*([-+0-9.eE]+)} $stat -> area
+    if {$cells <= 0} { fail "no cell count in $dn/stat.txt"; set syn_ok 0 }
+}
+
+# ---- 3. Netlist, Icarus with the kit's functional models
+set net_ok 0
+if {$syn_ok} {
+    if {[run $dn/iverilog.log iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 \
+             -s harnix_ctrl_tb -o $dn/tb.vvp $tb $net {*}$cellv]} {
+        set net_ok [run $dn/run.log vvp -n $dn/tb.vvp]
+    }
+}
+set dnet [figures $dn/run.log]
+set net_failures [expr {$net_ok ? [judged netlist $dnet] : 1}]
+
+if {$rtl_ok && $net_ok && [dict exists $drtl checks] && [dict exists $dnet checks]
+    && [dict get $drtl checks] != [dict get $dnet checks]} {
+    fail "netlist ran [dict get $dnet checks] checks, RTL [dict get $drtl checks]: not the same sequence"
+    incr net_failures
+}
+
+# ---- 4. Interface: the codes leave the logic MSB first (rtl/harnix_cosim.v,
+# spice/harnix_core.sp); the lines they drive must take them in that order.
+# Checked on the lines' netlists ($SIGNOFF_NETLIST under signoff).
+if {[info exists ::env(SIGNOFF_NETLIST)]} {
+    set nets [list $::env(SIGNOFF_NETLIST)]
+} else {
+    set nets [list [file join $root build sch coarse_line.spice] [file join $root build sch fine_line.spice]]
+}
+set text ""
+foreach f $nets {
+    if {[catch {open $f} fh]} { fail "no netlist $f"; continue }
+    append text [read $fh]; close $fh
+}
+set iface_failures 0
+foreach {cell bus n} {coarse_line sel 32 fine_line f 6} {
+    set want [list in]
+    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} { lappend want "$bus\[$i\]" }
+    lappend want out vdd vss
+    if {![regexp -line "^\\.subckt $cell (.*)$" $text -> ports]} {
+        fail "no .subckt $cell in the netlist"; incr iface_failures; continue
+    }
+    if {[string map {\\ ""} [join $want]] ne [string trim $ports]} {
+        fail "$cell ports '$ports' are not in the logic's order"; incr iface_failures
+    }
+}
+
+puts "rtl_failures = $rtl_failures"
+puts "netlist_failures = $net_failures"
+puts "interface_failures = $iface_failures"
+puts "failures = [expr {$rtl_failures + $net_failures + $iface_failures}]"
+if {[dict exists $drtl checks]} { puts "checks = [dict get $drtl checks]" }
+if {[dict exists $drtl updates]} { puts "updates = [dict get $drtl updates]" }
+if {[dict exists $drtl lat1_pp_codes]} { puts "lat1_pp_codes = [dict get $drtl lat1_pp_codes]" }
+if {[dict exists $drtl lat1_sign_run_max]} { puts "lat1_sign_run_max = [dict get $drtl lat1_sign_run_max]" }
+if {$syn_ok} { puts "cells = $cells"; puts "area_um2 = $area" }
+exit [expr {$bad || $rtl_failures + $net_failures + $iface_failures > 0}]

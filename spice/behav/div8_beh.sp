@@ -1,0 +1,10 @@
+* div8_beh: behavioural divide-by-8 (bench aid): three toggle stages.
+.subckt div8 in rst out vdd vss
+Xa qa0b in rst qa0 vdd vss tspc_dffr
+Bia qa0b vss V = v(vdd,vss) - v(qa0,vss)
+Xb qa1b qa0b rst qa1 vdd vss tspc_dffr
+Bib qa1b vss V = v(vdd,vss) - v(qa1,vss)
+Xc qa2b qa1b rst qa2 vdd vss tspc_dffr
+Bic qa2b vss V = v(vdd,vss) - v(qa2,vss)
+Bo out vss V = v(qa2,vss)
+.ends div8

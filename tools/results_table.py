@@ -1,0 +1,46 @@
+#!/usr/bin/env python3
+"""Writes the README's results table from a sign-off run.
+
+Usage: results_table.py TABLE_MD README_MD [RUN_NAME]
+
+TABLE_MD is signoff's spec/table.md of a run (build/signoff/harnix/spec/
+table.md after `make test`). Each row keeps signoff's columns and gains the
+run that made it and the view it was simulated on (schematic: no block is
+drawn yet, release 1). The run is named by RUN_NAME, or by the date of the
+table file. The table replaces the text between the README's markers.
+"""
+import datetime
+import os
+import sys
+
+BEGIN = "<!-- results table:"
+END = "<!-- end of results table -->"
+
+
+def main(table_md, readme, run=None):
+    if run is None:
+        stamp = datetime.datetime.fromtimestamp(os.path.getmtime(table_md), datetime.timezone.utc)
+        run = f"signoff run {stamp:%Y-%m-%d %H:%M} UTC"
+    rows = [l.rstrip("\n") for l in open(table_md) if l.startswith("|")]
+    if len(rows) < 3:
+        sys.exit(f"{table_md}: no table rows")
+    head = rows[0].rstrip("|") + "| Run | View |"
+    rule = rows[1].rstrip("|") + "|---|---|"
+    body = []
+    for r in rows[2:]:
+        cells = [c.strip() for c in r.strip("|").split("|")]
+        measured = "not measured" not in cells[-1]
+        body.append(r.rstrip("|") + f"| {run if measured else '—'} | {'schematic' if measured else '—'} |")
+    table = "\n".join([head, rule] + body)
+    text = open(readme).read()
+    a = text.index(BEGIN)
+    a = text.index("\n", a) + 1
+    b = text.index(END)
+    note = (f"Figures from `{run}` (`signoff run signoff/harnix.toml`, every bench "
+            "at every corner on the schematic netlists; worst over corners). "
+            "Rows that are not met are in `signoff/pending` with their reason.\n\n")
+    open(readme, "w").write(text[:a] + note + table + "\n" + text[b:])
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:4])

@@ -1,0 +1,159 @@
+# tspc_dff, tspc_dffr, clkinv: notes
+
+Rising-edge true single-phase clock (TSPC) flops for the code register
+(sel[31:0], fine[5:0]), the two strobe retiming flops and the sign retiming
+flop, and the inverter that clocks the code register. Files:
+`xschem/tspc_dff.sch`, `xschem/tspc_dffr.sch`, `xschem/clkinv.sch`; benches
+`benches/blocks/tspc_dff_{c2q,setup,hold,slowclk}.sp`,
+`benches/blocks/tspc_dffr_{c2q,setup,hold,slowclk}.sp`,
+`benches/blocks/clkinv_tran.sp`, `benches/blocks/tspc_power.sp` (with div8);
+plot `docs/plots/tspc_dffr_ss.png`.
+
+## Choice: which cell where
+
+- **tspc_dffr** (clr) is the fast one: clock to q <= 114 ps at ss. Use it for
+  the two strobe retiming flops and the sign retiming flop, and for every code
+  bit whose reset value is 0 (31 sel bits, fine[4:0]).
+- **tspc_dff** (pre) is one stage slower (clock to q 127 / 165 ps at ss) and is
+  for the code bits whose reset value is 1 (sel[1], fine[5]), where the
+  code-register timing (2-3 T) leaves room.
+- Both hold q indefinitely with the clock stopped high or low (keepers, below).
+
+## Topology and sizes
+
+Both cells are the 9-transistor positive-edge TSPC (stage 1 p-C2MOS latch x,
+stage 2 precharged y, stage 3 n-C2MOS) made static with conditional keepers
+that are off whenever their node must switch, so no keeper fights a clock
+edge except where said:
+
+- clk = 1 (clock stopped high): x and y form a latch. MPK (gate x) holds
+  y = 1; MN1B (gate y, under MN1) stops the data from pulling x down while
+  y = 0; MPKX (gate y) holds x = 1; MNKX (gate q or qn, through MN3) holds
+  x = 0. MPK and MPKX are off at every clock rise (x low / y precharged), so
+  no race; MNKX can be on at a rise that captures x = 1, so it is weak
+  (L = 1 in tspc_dff, L = 2 in tspc_dffr) and gated from the output side so
+  its gate load is off the fast nodes.
+- clk = 0 (clock stopped low): stage 3 is opaque. MNK2 (gate q / qn, under
+  MN5 which y = 1 turns on) holds the low output node; in tspc_dffr MPK2
+  (L = 1) holds q = 1. In tspc_dff, qb = 1 is held only by MP4's leakage
+  (PMOS off-current is 25x-300x the NMOS one at every corner here): it dips to
+  1.43 V at ss when the clock falls (charge shared with n4) and q stays at
+  0.000 V; it drives no pin.
+- tspc_dffr inverts d at its input (MPA/MNA) and takes q from the stage-3
+  node itself, with MPQ/MNQ making qn for the keepers only. Clock to q is one
+  stage for q falling and two for q rising, and clr becomes the core's
+  "captured 1" state, which NMOS devices alone can force (see failure 3).
+- tspc_dff keeps the output inverter (MPI 1.68 / MNI 0.84): q = !qb.
+
+Key sizes (W/L in um): MP1 = MP2 = 2.0 (the x rise through two PMOS sets the
+setup time), MN2 1.2, MN3 1.5 (y fall), MP3 0.42 (precharge, half a period),
+tspc_dffr MP4 2.2 (q rise into 5 fF), MN5 = MN4 = 0.64 (q fall; larger makes
+the clock-rise dip of q = 1 larger), tspc_dff MP4 1.26, MN5 = MN4 = 0.84.
+Asynchronous set/clear: one NMOS on the output-side node (MNPQ 1.0 on qb,
+MNCQ 0.42 on q) and one NMOS from x to m (MNPX / MNCX 0.42) that conducts
+only while clk = 1 through MN3, so it never fights stage 1; while clk = 1 it
+turns the x/y latch to the preset/cleared state, so q keeps that value after
+release until the next rising edge, whatever the clock level at release.
+
+Device count: tspc_dff 18 kit devices, tspc_dffr 21 (4 wire capacitors
+each: 0.3 fF on x, y, qb/qn, 1 fF on q, x `wire`). Clock input 5.5-5.8 fF
+(charge over one rising edge).
+
+clkinv: three inverters tapered by about 4 (MP1 1.26 / MN1 0.63; MP2 1.68 x4 /
+MN2 0.84 x3; MP3 1.68 x16 / MN3 0.84 x12, all with `mult`), 6 kit devices.
+Sized for 40 flop clock inputs (40 x 5.5 fF) + 60 fF of clock wiring
+= 280 fF; input 2.4 fF, so the strobe flop drives it at full speed. The
+flops were checked with 300 ps 10-90 % clock edges (slower than clkinv's
+worst 226 ps).
+
+## Measured
+
+Loads: 5 fF on q; clocks 0..vdd with 60 ps 10-90 % edges unless said.
+
+| figure | target | tt | ss | ff | deck |
+|---|---|---|---|---|---|
+| tspc_dffr clk to q, rise / fall (ps) | <= 120 ss | 79 / 86 | 100 / 114 | 65 / 66 | tspc_dffr_c2q |
+| tspc_dffr q dip, q stays 1 at a clock rise (mV) | | 170 | 159 | 194 | tspc_dffr_c2q |
+| tspc_dffr setup rise / fall (ps, clk to q +10 %) | | 150 / 70 | 170 / 90 | 130 / 60 | tspc_dffr_setup |
+| tspc_dffr hold rise / fall (ps) | | -100 / -40 | -110 / -50 | -90 / -40 | tspc_dffr_setup |
+| tspc_dffr setup + hold window (ps) | small at 800 MHz | 110 | 120 | 90 | tspc_dffr_setup |
+| tspc_dffr hold with clock stopped 1 us high and low, d toggling; clr with clk = 1 / 0, release | q kept | pass | pass | pass | tspc_dffr_hold |
+| tspc_dffr clr to q, clk = 1 / clk = 0 (ps) | | 231 / 75 | 360 / 102 | 156 / 60 | tspc_dffr_hold |
+| tspc_dffr power, 800 MHz, d = 1100 pattern (uW) | | 35.0 | 32.9 | 37.3 | tspc_dffr_c2q |
+| tspc_dffr clk to q with 300 ps clock edges, rise / fall (ps) | works | 113 / 137 | 136 / 163 | 94 / 114 | tspc_dffr_slowclk |
+| tspc_dff clk to q, rise / fall (ps) | (code bits) | 98 / 129 | 127 / 165 | 79 / 105 | tspc_dff_c2q |
+| tspc_dff q dip / bump at a clock rise (mV) | | 7 / 9 | 9 / 9 | 6 / 10 | tspc_dff_c2q |
+| tspc_dff setup rise / fall (ps) | | 20 / 120 | 30 / 130 | 20 / 110 | tspc_dff_setup |
+| tspc_dff setup + hold window (ps) | | 120 | 120 | 110 | tspc_dff_setup |
+| tspc_dff hold with clock stopped 1 us high and low; pre with clk = 1 / 0, release | q kept | pass | pass | pass | tspc_dff_hold |
+| tspc_dff pre to q, clk = 1 / clk = 0 (ps) | | 97 / 72 | 129 / 89 | 76 / 62 | tspc_dff_hold |
+| tspc_dff clk to q with 300 ps clock edges, rise / fall (ps) | works | 135 / 163 | 164 / 200 | 111 / 133 | tspc_dff_slowclk |
+| clkinv delay in rise -> out fall / in fall -> out rise (ps) | | 256 / 281 | 323 / 348 | 209 / 235 | clkinv_tran |
+| clkinv out 10-90 % fall / rise, 280 fF (ps) | <= 300 (flops checked at 300) | 136 / 160 | 198 / 226 | 98 / 125 | clkinv_tran |
+| clkinv power, 100 MHz, 280 fF (uW) | | 125 | 114 | 136 | clkinv_tran |
+| div8 + 3 fast flops + clkinv + 38 code flops (uW) | <= 400 tt | 279 | | | tspc_power |
+
+tspc_power.sp split at tt: div8 45 uW, the three fast flops 107 uW (the sign
+flop's data flipping every period, the worst case), clkinv 119 uW (91 uW of
+it is 280 fF x vdd^2 x 100 MHz), code register 7 uW (clock-only: the codes
+hold).
+
+Setup/hold convention (tspc_*_setup.sp): the data edge's 50 % point dl before
+the clock's 50 % point, swept +200..-100 ps in 10 ps steps; setup is the
+smallest dl that captures with clock to q within 10 % of its settled value,
+hold is the smallest -dl that keeps the old value (negative: the data may
+already change that long before the edge). The data must be stable from
+"setup" before to "hold" after the edge: 110-120 ps of a 1250 ps period.
+
+## Design failures, cause and fix
+
+1. **Plain TSPC holds nothing for microseconds.** Cause: PMOS off-current is
+   about 3 nA/um at ss 110 C against 10 pA/um for NMOS (L = 0.15), so any
+   floating low node (x with the data gone low, y after a late data rise, qb
+   while clk = 0) rises within about 1 us. Fix: the keepers above, each
+   conditional so it does not fight its own node's evaluation.
+2. **A y keeper gated by qb lost a race.** MNK (y to m, gate qb) was on at a
+   clock rise that had to keep y = 1 whenever the old q was 0; with L = 0.5 it
+   discharged y and tspc_dffr captured 0 instead of 1 at tt. Fix: y is kept
+   by MPK (gate x), off whenever y must fall, and x cannot fall under y = 0
+   (MN1B); no keeper on y is on at a clock rise against the data.
+3. **An NMOS-only clear could not stick with the clock high.** Reaching
+   q = 0 needs x = 1 in a plain TSPC core, which only a PMOS (an inverted
+   clr) can force; released with clk = 1, q went back to the old data.
+   Fix: tspc_dffr stores !d (input inverter) and takes q at the stage-3 node,
+   so clear is the core's x = 0 state, forced by MNCX through MN3 and MNCQ.
+   This also removed one stage from clock to q.
+4. **Clock to q 150-220 ps at tt in the first cut.** Cause: three stages to q
+   with a 0.42 um output NMOS, n4 charged through MN4 on every qb rise, and
+   1 um keepers loading y. Fix: q at the stage-3 node (tspc_dffr), MN5 above
+   MN4, keeper gates moved off y, MP4 2.2, MN2/MN3 1.2/1.5: 100/114 ps at ss.
+5. **Setup 180 ps and over.** Cause: x rose through MP1-MP2 while MNKX (then
+   gated by y) tied x to m, and MNKX discharged x again at the clock rise;
+   p1 between the PMOS also had to charge. Fix: MNKX gated by qn / q with
+   L = 2 / 1, MP2 moved to the vdd end, MP1 = MP2 = 2.0, MNA 0.84: setup
+   150 ps tt (c2q +10 %), window 110 ps.
+6. **x = 1 drooped to 1.17 V in 300 ns at ss** (clock stopped high, x held
+   only by two stacked off PMOS). Fix: MPKX (gate y).
+7. **tspc_dffr q = 1 sat at 1.61 V for 1 us at ss** with the clock stopped
+   low: q shares charge with n4 when the clock falls and only leakage
+   restored it. Fix: MPK2 (gate qn, L = 1): q back to 1.71 V.
+8. **A single-stage clkinv was too slow and too big an input:** 380 ps rise
+   into 280 fF at tt with 19 fF of input. Fix: three stages tapered by 4.
+9. **Bench: `Timestep too small` with `method=trap`** at a source corner
+   after long idle spans (hold decks) and with slow clock edges. Fix: a
+   maximum step on `.tran` (2 ns in the 4 us hold decks, 10 ps in the slow
+   clock decks).
+
+## Open
+
+- tspc_dffr's q dips 160-190 mV (ss-ff) for about 50 ps when a clock rise
+  keeps q = 1 (the TSPC evaluation race, q being the stage-3 node). On the
+  selected sel line this is a small, data-independent kick at each code load;
+  it goes into the "code-load disturbance" line of the DJ budget and should
+  be measured in the loop. tspc_dff (output inverter) dips 7-9 mV.
+- Device count is above the brief's ~10-14 a flop: 18 / 21, the price of
+  holding with the clock stopped in either state without fights (six keeper
+  devices and the input or output inverter). The 38-flop code register is
+  about 790 devices. A leaner code-register-only flop would need its own cell.
+- tspc_dff (pre) misses 120 ps at ss (127 / 165 ps): it is for the two
+  preset code bits only; the fast flops must be tspc_dffr.
