@@ -16,6 +16,11 @@ build/sch/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	@mkdir -p build/sch $(HOME)/.xschem
 	@$(XSCHEM) -o build/sch -N $*.spice $< > build/sch/$*.xschem.log 2>&1 || { cat build/sch/$*.xschem.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no .subckt $* in $@"; exit 1; }
+	@# The kit's res_high_po symbols write m=1 on the instance, which in ngspice
+	@# replaces the m=0.5 of the two end capacitors inside the kit's subcircuit
+	@# and doubles the resistor's parasitic capacitance (docs/notes/dac8.md).
+	@# mult= stays: it is the subcircuit's own parameter.
+	@sed -i '/sky130_fd_pr__res_[a-z]*high_po/ s/ m=1$$//' $@
 
 clean:
 	rm -rf build

@@ -15,6 +15,7 @@
 # Sign-off: a command bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR).
 # Design time: tclsh benches/line.tcl -corner tt
 set root [pwd]
+set t_start [clock seconds]
 source [file join $root benches lib corners.tcl]
 source [file join $root benches lib wave.tcl]
 source [file join $root benches lib linepath.tcl]
@@ -104,4 +105,6 @@ puts "coarse_step_max_ps = [format %.2f [expr {$smax * 1e12}]]"
 puts "coarse_step_min_ps = [format %.2f [expr {$smin * 1e12}]]"
 puts "coarse_step_mean_ps = [format %.2f [expr {$smean * 1e12}]]"
 puts "fine_lsb_ps = [format %.3f [expr {[tcl::mathfunc::min {*}$spans] / 63.0 * 1e12}]]"
+# wall time of this run (reported in the README, judged by no row)
+puts "bench_seconds = [expr {[clock seconds] - $t_start}]"
 exit 0

@@ -4,7 +4,8 @@
 # As a sign-off command bench it reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST,
 # $SIGNOFF_DIR, $SIGNOFF_FREF_MHZ. At design time:
 #   tclsh benches/lock.tcl -corner tt -fref 800 [-updates 32] [-behav {rx ...}]
-# (-behav takes the named cells from spice/behav instead of build/sch.)
+# (-behav takes the named cells from spice/behav instead of build/sch;
+# -reuse 1 analyses the waveforms of the last run again without simulating.)
 #
 # 1. Probe: the line path alone (receiver, coarse and fine lines, output
 #    buffer, spine replica, with the loads the core puts on them) with the codes
@@ -17,6 +18,7 @@
 #    locked, static_error_ps, dj_pp_ps, power_mw; plus the per-update log
 #    lock_log.csv (update, time, sign, tap, fine, skew) in the run folder.
 set root [pwd]
+set t_start [clock seconds]
 source [file join $root benches lib corners.tcl]
 source [file join $root benches lib wave.tcl]
 source [file join $root benches lib linepath.tcl]
@@ -24,14 +26,14 @@ source [file join $root benches lib linepath.tcl]
 # ---- settings (counts, not times) ----
 set PROBE_PER 3        ;# periods per probe segment
 set RESET 3            ;# updates with the logic in reset (loads the preset codes)
-set UPDATES 32         ;# updates after release
-set STEPS 200          ;# time points per reference period (max step T/200: jitter)
+set UPDATES 32         ;# updates after release (the logic steps from the third on)
+set STEPS 50           ;# time points per reference period at most T/50, with trtol=1 (see below)
 set PRESET_PS 40.0     ;# preset distance from the probed lock point
 set LOCK_WIN 16        ;# lock window length (updates), specification
 set LOCK_WITHIN 64     ;# the window must start within this many updates
 
 # ---- arguments and environment ----
-array set opt {-corner "" -fref "" -updates "" -behav ""}
+array set opt {-corner "" -fref "" -updates "" -behav "" -reuse 0}
 array set opt $argv
 if {[info exists env(SIGNOFF_DIR)]} {
     set mode signoff
@@ -71,39 +73,48 @@ proc check_log {name} {
 }
 
 # ================= 1. probe =================
-set segs [list {0 0} {0 63}]
-for {set k 0} {$k < 32} {incr k} { lappend segs [list $k 32] }
-set fh [open $dir/probe.sp w]
-puts $fh [linepath::deck probe $header $cells $T $vdd $segs $PROBE_PER $STEPS]
-close $fh
-set here [pwd]; cd $dir
-catch {exec ngspice -b probe.sp -o probe.log 2>@1}
-cd $here
-check_log probe
-set w [wave::read $dir/probe.dat]
-if {[catch {linepath::delays $w $segs $PROBE_PER $T $vdd} d]} { fail "probe: $d" }
-set lsb [expr {([lindex $d 1] - [lindex $d 0]) / 63.0}]
-if {$lsb <= 0} { fail "probe: the fine line gives no delay (lsb $lsb)" }
-set abs [lrange $d 2 end]
-set tau0 [lindex $d 0]
-# N periods at lock: the first multiple of T that the line can reach.
-set N [expr {max(1, int(ceil(($tau0 + 2e-12) / $T)))}]
-set k ""
-for {set i 0} {$i < 32} {incr i} {
-    if {[lindex $abs $i] + 31 * $lsb >= $N * $T} { set k $i; break }
+if {$opt(-reuse) && [file exists $dir/probe.txt]} {
+    # re-analysis: the probe's results of the last run
+    set fh [open $dir/probe.txt]; set pr [gets $fh]; close $fh
+    set tau0 [expr {[dict get $pr tau0_ps] * 1e-12}]
+    set lsb [expr {[dict get $pr lsb_ps] * 1e-12}]
+    set N [dict get $pr N]; set k [dict get $pr tap]
+    set fpre [dict get $pr preset_fine]; set C [dict get $pr C]
+} else {
+    set segs [list {0 0} {0 63}]
+    for {set k 0} {$k < 32} {incr k} { lappend segs [list $k 32] }
+    set fh [open $dir/probe.sp w]
+    puts $fh [linepath::deck probe $header $cells $T $vdd $segs $PROBE_PER $STEPS trtol=1]
+    close $fh
+    set here [pwd]; cd $dir
+    if {!$opt(-reuse)} { catch {exec ngspice -b probe.sp -o probe.log 2>@1} }
+    cd $here
+    check_log probe
+    set w [wave::read $dir/probe.dat]
+    if {[catch {linepath::delays $w $segs $PROBE_PER $T $vdd} d]} { fail "probe: $d" }
+    set lsb [expr {([lindex $d 1] - [lindex $d 0]) / 63.0}]
+    if {$lsb <= 0} { fail "probe: the fine line gives no delay (lsb $lsb)" }
+    set abs [lrange $d 2 end]
+    set tau0 [lindex $d 0]
+    # N periods at lock: the first multiple of T that the line can reach.
+    set N [expr {max(1, int(ceil(($tau0 + 2e-12) / $T)))}]
+    set k ""
+    for {set i 0} {$i < 32} {incr i} {
+        if {[lindex $abs $i] + 31 * $lsb >= $N * $T} { set k $i; break }
+    }
+    if {$k eq ""} { fail "probe: no tap reaches $N periods" }
+    set flock [expr {32 + ($N * $T - [lindex $abs $k]) / $lsb}]
+    set dcode [expr {int(ceil($PRESET_PS * 1e-12 / $lsb))}]
+    set fpre [expr {int(round($flock)) - $dcode}]
+    if {$fpre < 0} { set fpre [expr {int(round($flock)) + $dcode}] }
+    if {$fpre > 63} { fail "probe: preset out of the fine range (lock at fine $flock)" }
+    set step [expr {$k > 0 ? [lindex $abs $k] - [lindex $abs [expr {$k-1}]] : [lindex $abs 1] - [lindex $abs 0]}]
+    set C [expr {min(62, max(1, int(round($step / $lsb))))}]
+    set fh [open $dir/probe.txt w]
+    puts $fh "tau0_ps [expr {$tau0*1e12}] lsb_ps [expr {$lsb*1e12}] N $N tap $k fine_lock $flock preset_fine $fpre C $C"
+    puts $fh "tap_delays_ps [lmap x $abs {format %.1f [expr {$x*1e12}]}]"
+    close $fh
 }
-if {$k eq ""} { fail "probe: no tap reaches $N periods" }
-set flock [expr {32 + ($N * $T - [lindex $abs $k]) / $lsb}]
-set dcode [expr {int(ceil($PRESET_PS * 1e-12 / $lsb))}]
-set fpre [expr {int(round($flock)) - $dcode}]
-if {$fpre < 0} { set fpre [expr {int(round($flock)) + $dcode}] }
-if {$fpre > 63} { fail "probe: preset out of the fine range (lock at fine $flock)" }
-set step [expr {$k > 0 ? [lindex $abs $k] - [lindex $abs [expr {$k-1}]] : [lindex $abs 1] - [lindex $abs 0]}]
-set C [expr {min(62, max(1, int(round($step / $lsb))))}]
-set fh [open $dir/probe.txt w]
-puts $fh "tau0_ps [expr {$tau0*1e12}] lsb_ps [expr {$lsb*1e12}] N $N tap $k fine_lock $flock preset_fine $fpre C $C"
-puts $fh "tap_delays_ps [lmap x $abs {format %.1f [expr {$x*1e12}]}]"
-close $fh
 
 # ================= 2. lock =================
 set tlgc [expr {8 * $T}]
@@ -142,12 +153,15 @@ set fc {}; for {set i 0} {$i < 6} {incr i} { lappend fc "(v(fd$i)>[expr {$vdd/2}
 set tc {}; set nt {}
 for {set i 0} {$i < 32} {incr i} { lappend tc "(v(seld$i)>[expr {$vdd/2}]?$i:0)"; lappend nt "(v(seld$i)>[expr {$vdd/2}]?1:0)" }
 append lk "Bfc fcode 0 V = [join $fc +]\nBtc tapc 0 V = [join $tc +]\nBnt ntap 0 V = [join $nt +]\n"
-append lk ".option method=trap\n.tran $tstep $tstop 0 $tstep\n"
+# trtol=1 makes the truncation-error control resolve each edge: on the line
+# path it timed edges within 0.4 ps of a T/200 run at 55 % of its time points
+# (docs/notes/benches.md); T/200 throughout made a lock run too long for CI.
+append lk ".option method=trap trtol=1\n.tran $tstep $tstop 0 $tstep\n"
 append lk ".control\nrun\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
 append lk "wrdata lock.dat v(ref_in) v(spine_end) v(clk_lgc) v(sign_q) v(fcode) v(tapc) v(ntap) i(vcore) v(rstn)\n.endc\n.end\n"
 set fh [open $dir/lock.sp w]; puts $fh $lk; close $fh
 set here [pwd]; cd $dir
-catch {exec ngspice -b lock.sp -o lock.log 2>@1}
+if {!$opt(-reuse)} { catch {exec ngspice -b lock.sp -o lock.log 2>@1} }
 cd $here
 check_log lock
 set w [wave::read $dir/lock.dat]
@@ -195,7 +209,7 @@ proc holds {log a b} {
         if {[lindex $log $i 3] != $tap || [lindex $log $i 4] != 1} { return 0 }
         lappend codes [lindex $log $i 5]
     }
-    set m [expr {([join $codes +]) / double([llength $codes])}]
+    set m [expr {[tcl::mathop::+ {*}$codes] / double([llength $codes])}]
     foreach c $codes { if {abs($c - $m) > 2.0} { return 0 } }
     return 1
 }
@@ -219,7 +233,7 @@ if {$locked} {
     set ta [lindex $log $wa 1]; set tb [lindex $log $wb 1]
     set sks {}
     foreach p $skews { if {[lindex $p 0] > $ta && [lindex $p 0] <= $tb} { lappend sks [expr {[lindex $p 1]*1e12}] } }
-    set mean [expr {([join $sks +]) / double([llength $sks])}]
+    set mean [expr {[tcl::mathop::+ {*}$sks] / double([llength $sks])}]
     set mx [tcl::mathfunc::max {*}$sks]; set mn [tcl::mathfunc::min {*}$sks]
     set p [expr {-$vdd * [wave::mean $t [dict get $w i(vcore)] $ta $tb] * 1e3}]
     # DR1: longest run of equal signs and the code's pk-pk inside the window
@@ -238,4 +252,6 @@ if {$locked} {
     puts "sign_run_max = $best"
     puts "code_pp = [expr {[tcl::mathfunc::max {*}$codes] - [tcl::mathfunc::min {*}$codes]}]"
 }
+# wall time of this run (reported in the README, judged by no row)
+puts "bench_seconds = [expr {[clock seconds] - $t_start}]"
 exit 0

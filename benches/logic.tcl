@@ -16,6 +16,7 @@
 # Works in $SIGNOFF_DIR when signoff runs it, else in build/logic.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+set t_start [clock seconds]
 if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
     set work [file normalize $::env(SIGNOFF_DIR)]
 } else {
@@ -156,4 +157,6 @@ if {[dict exists $drtl updates]} { puts "updates = [dict get $drtl updates]" }
 if {[dict exists $drtl lat1_pp_codes]} { puts "lat1_pp_codes = [dict get $drtl lat1_pp_codes]" }
 if {[dict exists $drtl lat1_sign_run_max]} { puts "lat1_sign_run_max = [dict get $drtl lat1_sign_run_max]" }
 if {$syn_ok} { puts "cells = $cells"; puts "area_um2 = $area" }
+# wall time of this run (reported in the README, judged by no row)
+puts "bench_seconds = [expr {[clock seconds] - $t_start}]"
 exit [expr {$bad || $rtl_failures + $net_failures + $iface_failures > 0}]

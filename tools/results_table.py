@@ -10,7 +10,9 @@ drawn yet, release 1). The run is named by RUN_NAME, or by the date of the
 table file. The table replaces the text between the README's markers.
 """
 import datetime
+import glob
 import os
+import re
 import sys
 
 BEGIN = "<!-- results table:"
@@ -32,6 +34,17 @@ def main(table_md, readme, run=None):
         measured = "not measured" not in cells[-1]
         body.append(r.rstrip("|") + f"| {run if measured else '—'} | {'schematic' if measured else '—'} |")
     table = "\n".join([head, rule] + body)
+    # Wall time of each bench run, from the runs' own logs (bench_seconds).
+    spec = os.path.dirname(table_md)
+    times = []
+    for log in sorted(glob.glob(os.path.join(spec, "*", "*", "command.log"))):
+        m = re.search(r"^bench_seconds = (\d+)", open(log).read(), re.M)
+        bench, where = log.split(os.sep)[-3:-1]
+        times.append(f"| {bench} | {where} | {m.group(1) if m else '—'} |")
+    if times:
+        table += ("\n\nTime of each bench run in that run (wall seconds, runs in "
+                  "parallel on 8 cores; — where the bench prints no time):\n\n"
+                  "| bench | run | seconds |\n|---|---|---|\n" + "\n".join(times))
     text = open(readme).read()
     a = text.index(BEGIN)
     a = text.index("\n", a) + 1

@@ -46,7 +46,7 @@ namespace eval linepath {
     # periods of each segment; the waveform goes to NAME.dat. A warm-up
     # segment with the first codes comes first: the first edges after the
     # operating point differ from the steady ones by a few ps.
-    proc deck {name header cells T vdd segs per steps} {
+    proc deck {name header cells T vdd segs per steps {opts ""}} {
         set segs [linsert $segs 0 [lindex $segs 0]]
         set d "* line path with stepped codes ($name)\n$header$cells"
         append d ".option num_threads=1\nVdd vdd 0 $vdd\n"
@@ -67,21 +67,33 @@ namespace eval linepath {
         append d "Cconv clk_out 0 '50e-15*wire'\n"
         append d "Xsp clk_out spine_end vdd 0 spine\n* the detector's fb input\nCfb spine_end 0 5f\n"
         set tstep [expr {$T / $steps}]
-        append d ".option method=trap\n.tran $tstep [expr {[llength $segs] * $per * $T}] 0 $tstep\n"
+        # two periods after the last segment let its last edges reach the spine end
+        append d ".option method=trap $opts\n.tran $tstep [expr {([llength $segs] * $per + 2) * $T}] 0 $tstep\n"
         append d ".control\nrun\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
-        append d "wrdata $name.dat v(ref_in) v(spine_end) i(vdd)\n.endc\n.end\n"
+        append d "wrdata $name.dat v(ref_in) v(spine_end) v(cout) i(vdd)\n.endc\n.end\n"
         return $d
     }
-    # Absolute delay of each segment (seconds). The first spine edge of the run
-    # is launched by the first ref edge (the run starts from rest), which fixes
-    # the first delay; later ones are known modulo T and unwrapped to the
-    # nearest prediction from codes already measured (taps about step_est
-    # apart, fine codes about lsb_est apart).
+    # Absolute delay of each segment (seconds). The edge read for a segment
+    # is the spine-end edge made by the last rising edge at the coarse output
+    # that left the OR tree at least SETTLE after the segment's code change and
+    # CLEAR before the next change: its tap was selected, and it crossed the
+    # whole fine line under the segment's fine code (a fine code that changes shortly
+    # before an edge slows that edge; fine line notes). The first spine edge of
+    # the run is launched by the first ref edge (the run starts from rest),
+    # which fixes the first delay; later ones are known modulo T and unwrapped
+    # to the nearest prediction from codes already measured (taps about
+    # step_est apart, fine codes about lsb_est apart). The downstream delay
+    # (fine line, buffer, spine) must be under a period, as it is.
+    variable SETTLE 0.6e-9
+    variable CLEAR 0.5e-9
     proc delays {w segs per T vdd {step_est 100e-12} {lsb_est 3e-12}} {
+        variable SETTLE
+        variable CLEAR
         set segs [linsert $segs 0 [lindex $segs 0]]
         set t [dict get $w time]
         set tr [wave::crossings $t [dict get $w v(ref_in)] [expr {$vdd/2}] rise]
         set ts [wave::crossings $t [dict get $w v(spine_end)] [expr {$vdd/2}] rise]
+        set tc [wave::crossings $t [dict get $w v(cout)] [expr {$vdd/2}] rise]
         if {[llength $tr] == 0 || [llength $ts] == 0} { error "no edges in the line path run" }
         set first [expr {[lindex $ts 0] - [lindex $tr 0]}]
         set known [dict create]
@@ -89,10 +101,14 @@ namespace eval linepath {
         set s 0
         foreach seg $segs {
             lassign $seg k f
-            set tend [expr {($s + 1) * $per * $T}]
+            set ta [expr {($s * $per + 0.25) * $T + $SETTLE}]
+            set tb [expr {(($s + 1) * $per + 0.25) * $T - $CLEAR}]
+            set c ""
+            foreach e $tc { if {$e >= $ta && $e < $tb} { set c $e } }
+            if {$c eq ""} { error "no settled coarse-output edge in segment $s ($k, $f)" }
             set last ""
-            foreach e $ts { if {$e < $tend} { set last $e } }
-            if {$last eq "" || $last < ($s * $per + 1) * $T} { error "no settled edge in segment $s ($k, $f)" }
+            foreach e $ts { if {$e > $c} { set last $e; break } }
+            if {$last eq ""} { error "no spine edge after the coarse-output edge of segment $s ($k, $f)" }
             set rprev ""
             foreach r $tr { if {$r < $last} { set rprev $r } }
             set dmod [expr {$last - $rprev}]

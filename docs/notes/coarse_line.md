@@ -41,6 +41,7 @@ five-level NAND2/NOR2 tree: `out` = OR of the selected taps. Ports
 - Noise: L = 0.17 is the longest length that still gives the step (L = 0.3 gives
   200 to 250 ps a stage even unloaded). The load is a MOS capacitor, not a starved
   current.
+- Step at ss (118.7 ps) is a little under the brief's 125-140 ps; ff, the binding row, sets the size.
 - Devices: 476 (stage 9 x 32, tree 6 x 30, output NAND2 6, dummy 2). This is
   about 17 ms of ngspice time per time point in the loop run.
 
@@ -51,15 +52,21 @@ Deck `benches/blocks/coarse_line_taps.sp` (taps), `benches/blocks/coarse_line_po
 
 | figure | budget | tt | ss | ff |
 |---|---|---|---|---|
-| range, tap 31 - tap 0 (ns) | >= 2.0 ff (aim 2.15) | 2.854 | SS_RANGE | FF_RANGE |
-| mean step (ps) | ~70 ff, 90-100 tt, 125-140 ss | 92.1 | SS_STEP | FF_STEP |
-| out steps across tree positions (0-1, 1-2, 7-8, 15-16) | +-10 % | -0.16 ... +0.08 % | SS_POS | FF_POS |
-| stage steps, all 31 (tap nodes) | +-10 % | -0.17 ... +1.05 % | SS_STG | FF_STG |
-| tap 0 delay in -> out (ps) | <= 200 ss | 444 | SS_TAP0 | FF_TAP0 |
-| fall - rise delay at tap 0 / tap 31 (ps) | keep close (duty) | 3.2 / 0.4 | SS_DUTY | FF_DUTY |
+| range, tap 31 - tap 0 (ns) | >= 2.0 ff (aim 2.15) | 2.854 | 3.678 | 2.209 (1) |
+| mean step (ps) | ~70 ff, 90-100 tt, 125-140 ss | 92.1 | 118.7 | 71.3 (1) |
+| out steps across tree positions (0-1, 1-2, 7-8, 15-16) | +-10 % | -0.16 ... +0.08 % | -0.07 ... +0.09 % | tree delay tap 31 - tap 0: +1.0 ps (1) |
+| stage steps, all 31 (tap nodes) | +-10 % | -0.17 ... +1.05 % | -0.08 ... +1.00 % | - |
+| tap 0 delay in -> out (ps) | <= 200 ss | 444 | 577 | 347 (1) |
+| fall - rise delay at tap 0 / tap 31 (ps) | keep close (duty) | 3.2 / 0.4 | 5.0 / 6.4 | 1.8 / -0.6 (1) |
 | power, 800 MHz, tap 15 (mW) | <= 2.0 tt | 1.86 | - | - |
 
-Tap 0 misses its budget by a wide margin. See the failures below.
+(1) ff comes from single-tap runs of the same netlist (taps 0 and 31, one edge
+pair each, `in -> out`). The full taps deck was stopped at ff to keep to the
+time limit. Its rerun is open.
+
+Tap 0 misses its budget by a wide margin. See failure 7 below. The step's
+corner spread, ss/ff = 1.66, is that of an inverter, and rise - fall stays
+small at every corner.
 
 ## Design failures (cause, fix)
 

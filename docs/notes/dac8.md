@@ -1,121 +1,142 @@
-# dac8: 8-bit res_high_po string DAC (trim and monitor thresholds)
+# dac8: 8-bit res_high_po DAC (trim and monitor thresholds)
 
 Ports `code[7:0] vout vdd vss`. Two instances: SA1 threshold (trim), SA2
-threshold (monitor). Design review DR4: 256 taps over vdd/2 ± 300 mV,
-2.34 mV LSB, monotonic by construction, at most 0.1 mW at tt, settled to
-1/2 LSB one update (10 ns) after a code change with 20 fF load.
+threshold (monitor). Targets: vdd/2 ± 300 mV, 2.34 mV LSB, monotonic,
+≤ 0.1 mW at tt, settled to 1/2 LSB 10 ns after any code step into 20 fF.
 
-## Topology (first cut, `xschem/dac8.sch`)
+## Second cut (current, `xschem/dac8.sch`): segmented R-2R, 58 kit devices
 
-- String: 256 unit resistors `res_high_po` W=12 L=1 (about 62 Ω each) between
-  t[0] and t[256]; taps t[0..255]; tap k = vdd·(1/3 + k/768).
-- End resistors RT (vdd to t[256]) and RB (t[0] to vss): `res_high_po_0p35`
-  L=15 (about 15.9 kΩ = 256 units each), so the range is vdd/3 to 2·vdd/3.
-  The narrow ends track the wide units over corners within 0.5 % (span/vdd
-  0.3337 tt, 0.3353 ss, 0.3316 ff).
-- Binary tree of single-transistor switches, 8 levels, 510 switches. Level l
-  selects with code[l-1] (the LSB next to the taps). Taps 0..127 (0.6–0.9 V)
-  go through nfet_01v8_lvt W=1 L=0.15 (body vss), taps 128..255 (0.9–1.2 V)
-  through pfet_01v8_lvt W=2 L=0.35 (body vdd). The MSB level is one nfet and
-  one pfet, both gated by cb[7].
-- 8 inverters (nfet_01v8_lvt 0.42 / pfet_01v8_lvt 1.0) make cb[7:0].
-- Cw1 = 5 fF × wire at vout (route to the StrongARM). No decoupling cap (see
-  settling below).
+- Topology: code[7:6] thermometer-decoded (NOR2, INV, NAND2) into three unary
+  2R legs RU[2:0] onto vout; code[5:0] drive a 6-bit R-2R ladder n[5:0]
+  (legs RL[5:0] 2R, arms RA[4:0] R, termination RT 2R) joined to vout by the
+  arm RA5 (R). The ladder's Thevenin at vout is 2R/4 = R/2; RB = RC = R/2 to
+  vdd and vss give vout = vdd/3 + vdd·code/768 exactly, Rout = R/6 = 13.3 kΩ.
+- Every leg is driven by a CMOS inverter on the supply rails (pre-inverter
+  for the low bits), so the ladder's sources are vdd and vss: the transfer is
+  linear in code with no reference divider, no reference droop and no
+  decoupling capacitor. Ratiometric to vdd.
+- R = 80 kΩ (res_high_po W=0.35 L=79.32), 2R = 160 kΩ (one device, W=0.35
+  L=159.6), R/2 = 40 kΩ (L=39.17). Lengths from the kit formula
+  (head 345.8/(weff+0.156) + 325·(L+0.247)/weff).
+- Leg switches MPL/MPU W=16 nf=4, MNL/MNU W=4 nf=2 (L=0.15, standard Vt):
+  Ron ≈ 250 Ω tt (pfet 4.2 kΩ·µm, nfet 0.98 kΩ·µm at 1.8 V drive). Ron adds to
+  every 2R leg and not to the arms: 0.25 LSB of DNL per kΩ, so ≈ 0.06 LSB.
+  No lvt device is needed.
+- Device count of `build/sch/dac8.spice`: 58 kit devices (18 res_high_po,
+  40 transistors) plus Cw1 (5 fF × wire on vout). First cut: 784.
 
-Device count of `build/sch/dac8.spice`: 784 kit devices = 258 resistors +
-510 switches + 16 inverter transistors (plus Cw1, an ideal C).
-
-## Why lvt switches
-
-Measured single-switch resistance at 0.9 V (mid-scale, the worst point of the
-tree; 10 mV across, W=1, scratch deck in build/blk/dac8_work):
-
-| device (body) | tt | ss | ff |
-|---|---|---|---|
-| nfet_01v8 (vss) | 14.3 k | 51.5 k | 3.9 k |
-| nfet_01v8_lvt (vss) | 4.1 k | 14.8 k | 1.6 k |
-| pfet_01v8 L=0.15 (vdd) | 58 k | 28 k | 234 k |
-| pfet_01v8_lvt L=0.35 (vdd) | 15.4 k | 18.4 k | 12.3 k |
-
-With the standard-Vt pair one of the two halves is 50–230 kΩ·µm per switch
-at 0.9 V at some corner; 8 in series cannot settle. lvt on both halves is the
-smallest change that keeps single-transistor switches.
-
-## Measured (benches/blocks/dac8_dc.sp, dac8_step.sp)
+### Measured (benches/blocks/dac8_dc.sp, dac8_step.sp; schematic, no mismatch)
 
 | figure | budget | tt | ss | ff |
 |---|---|---|---|---|
-| vout code 0 / 255 (V) | 0.6 / 1.2 at 1.8 V, ratiometric | 0.5996 / 1.1980 | 0.5683 / 1.1394 | 0.6317 / 1.2559 |
-| LSB (mV) | 2.3 (≤ 1 ps × K_min = 3) | 2.347 | 2.240 | 2.448 |
-| span (mV, 256 LSB) | 600 × vdd/1.8 | 600.7 | 573.4 | 626.7 |
-| max DNL / INL (LSB) | monotonic | 0.0005 / 0.0007 | 0.0029 / 0.0044 | 0.0006 / 0.0008 |
+| vout code 0 / 255 (V) | ≈ 0.6 / 1.2 at 1.8 V | 0.6003 / 1.1974 | 0.5704 / 1.1374 | 0.6301 / 1.2574 |
+| center / vdd | 0.5 | 0.50000 | 0.50002 | 0.49998 |
+| LSB (mV) | ≈ 2.3 | 2.342 | 2.223 | 2.460 |
+| max DNL / INL (LSB), 256 codes | monotonic | 0.056 / 0.042 | 0.077 / 0.061 | 0.040 / 0.034 |
 | monotonic | yes | yes | yes | yes |
-| power (µW) | ≤ 100 at tt | 68.0 | 53.2 | 87.5 |
-| error 10 ns after step, worst (LSB) | ≤ 0.5 | 10.5 (fs up) | 18.8 (fs up) | 7.3 (fs up) |
+| power (µW) | ≤ 100 at tt | 87.7 | 68.5 | 112.7 (not budgeted) |
+| worst error 10 ns after a step (LSB) | ≤ 0.5 | 0.10 (255→0) | **0.72** (255→0) | 0.004 |
+| worst settling to 1/2 LSB (ns) | ≤ 10 | 7.7 | > 10 | 5.4 |
 
-(DNL/INL are schematic figures without mismatch: a string is monotonic by
-construction; the random part comes from the unit resistors' matching.)
+dac8_step covers 0↔255, 0→128, 127↔128, 128→64, 64↔63, 64→192, 192↔191,
+192→32, 32↔31, 32→33, 33→0. At ss every unary transition (127↔128, 63↔64,
+191↔192) ends at 0.64 LSB and 31↔32 at 0.51 LSB; at tt they end at ≤ 0.09.
 
-Step errors 10 ns after each step (LSB), current sizes, dac8_step:
+### Mismatch (how checked)
 
-| step | tt | ss | ff |
-|---|---|---|---|
-| full scale up 0→255 | 10.5 | 18.8 | 7.3 |
-| full scale down 255→0 | 2.5 | 4.1 | 1.8 |
-| half scale up 0→128 | 6.3 | 12.7 | 2.3 |
-| carry down 128→127 | 3.1 | 0.64 | 3.5 |
-| carry up 127→128 | 2.7 | 5.1 | 0.81 |
-| half scale down 128→0 | 0.86 | 0.87 | 0.87 |
-
-**Settling fails at every corner** (no step is within 1/2 LSB at 10 ns).
+The kit's res_high_po body mismatch is σ(R)/R = 2.06 %/√(W·L) (µm), head
+6.3 %/√W on the head part (`models_global.spice`,
+`sw_mm_sky130_fd_pr__res_high_po`, `..._res_generic_po_head`). DNL/INL
+sensitivities to every resistor were computed on a nodal model of the ladder
+at all 256 codes (scratch script in build/blk/dac8_work, checked against the
+ngspice DC transfer: same v0, v255, LSB) and summed in quadrature with those σ.
+At W=0.35 for all resistors the 3σ DNL is 0.68 LSB (worst at the unary
+transitions) and 3σ INL 0.45 LSB: **the 0.5 LSB 3σ DNL target is not met
+(open, F5).** A plain 8-bit R-2R at the same area gives 1.5 LSB (MSB weight
+127 against 64 for a unary leg). Not yet confirmed with MC_MM_SWITCH=1 runs.
 
 ## Design failures
 
-### F1: resistor m= ignored (cause, fix)
+### F1: resistor m= ignored (first cut; cause, fix)
 Cause: the kit's `res_high_po_*` subcircuits take `mult` only for mismatch;
 ngspice applied neither `mult=2` nor `m=2` on the X line (the first netlist
 had a 75 % wide span because the units were twice their intended value).
 Fix: the unit is one wide `res_high_po` (W=12), never a parallel count.
 
-### F2: the binary tree does not settle in one update (open)
-Cause: eight switches in series, each 4–18 kΩ·µm at 0.9 V, and every tree
-node carries the on switch's channel charge, its off sibling's junction and
-the next level's channel. Widening lowers R but raises node C by the same
-factor: the internal Elmore term does not move, only the 20 fF load term.
-An Elmore model over level widths (free taper, worst-corner R) gives at best
-4.4 ns for the pfet half and 2.9 ns for the nfet half; 1/2 LSB of a 600 mV
-step needs 6.2 τ, i.e. τ ≤ 1.6 ns.
-Tried at tt: uniform W=1 (nfet) / W=1 (pfet): 17–20 LSB; taper 8→1.4 µm
-from taps to output: 1.7 LSB full-scale up but 36 LSB on the 127→128 carry
-(the wide upper-half nodes sit at 1.2 V while code 127 is selected and dump
-their charge on vout when code 128 selects them); W=1/2 (kept): 10.5 LSB.
-The carry steps are large-signal: every node of the newly selected path
-moves by up to 300 mV, so a mid-scale code change is a 300 mV step through
-the slowest (0.9 V) path.
+### F2: the first cut (256-tap string, binary switch tree) does not settle (replaced)
+Record of the first cut: 256 res_high_po W=12 L=1 units between two
+res_high_po_0p35 L=15 end resistors (taps vdd/3 … 2vdd/3), an 8-level binary
+tree of 510 single-transistor switches (nfet_01v8_lvt W=1 for taps 0–127,
+pfet_01v8_lvt W=2 L=0.35 for 128–255), 8 code inverters: 784 kit devices.
+It met range (0.5996/1.1980 V tt), LSB (2.347 mV), DNL/INL (≤ 0.005 LSB),
+monotonicity and power (68 µW tt), but its error 10 ns after a step was
+10.5 LSB tt, 18.8 ss, 7.3 ff (full scale up), with 0.64–5.1 LSB on the
+carry steps. Cause: eight switches in series (4–18 kΩ·µm each at 0.9 V) with
+every tree node carrying the channel and junction C of the next level;
+widening lowers R and raises node C by the same factor, so the internal Elmore
+term does not move (best Elmore over tapers 4.4 ns pfet half, 2.9 ns nfet
+half, against τ ≤ 1.6 ns needed). The mid-scale carry moves every node of the
+newly selected path by up to 300 mV. It also cost 784 devices × 35 µs per time
+point per instance in the loop transient (~45 min per lock run for the two).
+Fix: replaced by the segmented R-2R of the second cut (58 devices, Rout
+13.3 kΩ, no series switch chain).
 
-Proposed fix, not built yet: a 4-way tree. Each level selects one of four
-with one-hot lines from a 2-bit decoder (NOR2 for the active-high nfet
-lines, NAND2 for the active-low pfet lines, 32 transistors a group). Depth 4
-instead of 8; 340 switches instead of 510; devices 258 R + 340 + 128 decoder
-+ 16 inverters = 742 (fewer than the binary tree's 784). The same Elmore
-model gives 2.2 ns (pfet half) / 1.6 ns (nfet half) at worst-corner R,
-about half of the binary tree; the model overestimates the tt run by about
-1.5×, so it may meet 10 ns at tt and is marginal at ss. A 16-way two-level
-version (1.8 / 1.4 ns) needs two 4-to-16 decoders and more devices (≈ 850).
+### F3: switches and references (second cut; avoided by topology)
+The suggested inverter legs on 0.6/1.2 V reference rails need a reference
+divider much stiffer than the ladder: the ladder's code-dependent current
+(0 to ≈ 0.6 V/2R) through a 0.1 mW divider's 8–12 kΩ Thevenin shifts the
+references by tens of mV, code-dependently. Fix: legs switch between vdd and
+vss; RB/RC (= ladder Thevenin) do the 1/3 gain and vdd/3 offset. Linear by
+construction, no decoupling, Rout = R/6.
 
-If the architecture allows two updates for a DAC step (the SAR trim and the
-monitor sweep decide on the update after a code change), the binary tree
-as drawn may be enough; that is a logic/architecture decision, not the DAC's.
+### F4: plain R-2R cannot meet matching and settling at 0.1 mW (second cut)
+Power sets R ≥ ≈ 50 kΩ for an 8-bit R-2R in this form (P ≈ 1.5·vdd²/R; the
+segmented form draws P ≈ 2.2·vdd²/R = 87.7 µW at R = 80 kΩ). The MSB leg needs
+≈ 400 µm² for 3σ DNL < 0.5 LSB; res_high_po has 0.106 fF/µm² to substrate,
+so the MSB leg/arm RC left 4.5 LSB at ss even with widths tapered by
+sensitivity. Fix: two unary MSB legs (M = 2): the worst transition weighs
+64 LSB instead of 128, so each leg needs 1/4 of the area.
 
-### F3: kickback not measured (open)
-No decoupling cap: every fF at vout costs settling. The natural match is to
-load vout like SA1's other input (C_hold ≈ 100 fF) so the kick is common
-mode, but that needs R_out ≤ 13 kΩ for 10 ns, which no tree here reaches.
+### F5: the netlist doubles the poly-resistor capacitance (open, reported)
+Cause: the kit's xschem symbol writes `mult=@mult m=@mult` on the X line.
+With `m=1` on the instance, ngspice 45 replaces the `m=0.5` of the two
+parasitic-cap subcircuits inside `sky130_fd_pr__res_high_po`, so each end
+gets the whole W·(L+2.08)·0.106 fF instead of half. Checked in
+build/blk/dac8_work (capchk): W=0.65 L=317.08, ac at 1 MHz and 10 GHz:
+10.93 fF with `mult=1`, 21.87 fF with `mult=1 m=1` or `m=1`.
+Effect here: vout carried 80 fF instead of 42 (AC Zout), and the nodal model
+only matched the transient with the cap doubled. With the doubled cap no
+width meets both targets: uniform W=0.35 settles at tt (0.10 LSB) and ff but
+not at ss (0.72 LSB), and its 3σ DNL is 0.68 LSB; W=0.45 gives 0.52 LSB 3σ
+DNL but 1.4 LSB (tt) / 4.8 LSB (ss-scaled) settling error. With the physical
+cap (model as written) W≈0.5 would meet both (model estimate, not run).
+Other res_high_po users (detector ramp resistor) see the same doubling.
+Fix: in the netlist flow: `make netlist` strips the instance's `m=1` from
+every res_high_po line (Makefile, netlist rule). After it, `dac8_step.sp` at
+ss (design-time run `tclsh benches/blk.tcl benches/blocks/dac8_step.sp ss`):
+worst error 10 ns after a step 0.010 LSB, worst settling to 1/2 LSB 6.0 ns
+(full scale); the 0.72 LSB below is the figure before the fix.
+
+### F6: mixed resistor widths lose their ratio at ss/ff (second cut; fixed)
+Cause: the kit shifts weff by +0.010 µm at ss and −0.010 µm at ff
+(`rbody_dw = -0.001 + sw_polycd·2e6`, sw_polycd = ±5.5 nm), i.e. 3 % at
+W=0.35 but 1.8 % at W=0.55. A tapered ladder (RU 0.55, RA5 0.45, rest 0.35)
+measured DNL 0.65 LSB ss and 0.56 LSB ff (0.06 at tt). Fix: one width for
+every resistor of the ladder (and RB/RC); ratios then track at every corner
+(DNL ≤ 0.08 LSB at tt/ss/ff).
 
 ## Simulation cost
 
-784 kit devices × 35 µs ≈ 27 ms per time point per instance, two instances
-in the loop. Between code changes the DAC is a static voltage source; a
-behavioural stand-in (vout = vdd·(1/3 + code/768) behind the measured output
-RC) in the whole-loop transient would remove ≈ 55 ms per time point. The
-transistor DAC then stays in the detector bench, where trim settling matters.
+58 kit devices × 35 µs ≈ 2 ms per time point per instance (first cut 27 ms).
+Between code changes the DAC is a static source; the behavioural stand-in
+(`spice/behav/dac8_beh.sp`) remains an option for the whole-loop transient.
+
+## Open
+
+- ss settling: met after the netlist-flow fix of F5 (0.010 LSB at 10 ns,
+  6.0 ns to 1/2 LSB, `dac8_step.sp` at ss); tt and ff not rerun since.
+- Mismatch 3σ DNL 0.68 LSB > 0.5 at W=0.35 (F4/F5); MC runs with
+  MC_MM_SWITCH=1 not done yet.
+- Kickback from the StrongARM into vout (Rout 13.3 kΩ now allows a matched
+  100 fF load in principle) not measured.
+- Plots (transfer, step) not yet made.

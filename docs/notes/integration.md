@@ -1,0 +1,66 @@
+# Integration of the loop (release 1): failures met, cause and fix
+
+The analog top is `spice/harnix_core.sp`; the lock bench is
+`benches/lock.tcl` (probe of the line path, then the loop with the logic in
+d_cosim). What closing the loop found, in the order met.
+
+## 1. The chain inverted (fixed)
+Cause: the fine line is two loaded stages and an output inverter (it
+inverts); rx, the coarse line, the output buffer and the spine were each
+non-inverting, so the spine end's rising edge came from the reference's
+falling edge. The loop would have locked at T/2 plus a period and taken the
+reference's duty into its static error. Fix: the output buffer is one
+inverter after the fine line's output inverter (`outbuf.md`, failure 3). The
+behavioural stand-ins of the fine line and the buffer invert likewise, so a
+block can be swapped for its stand-in without changing the lock point.
+
+## 2. The code register loaded too late after the line's edge (fixed for 500 and 800 MHz)
+The first top clocked the strobe retimers on the coarse output's falling edge
+and assumed a load about 0.25 ns after it. The cells as built give: the tree
+puts `cout` 0.26 ns (tt) to 0.47 ns (ss) after the selected tap (coarse line
+notes: tap 0 is 444 ps tt, 577 ps ss, of which one stage), and the two clock
+inverters that drive the 38 register clocks (sized for 280 fF) take 0.26 to
+0.35 ns each. A load 0.8 ns after the falling edge lands in the next rising
+edge's passage through the fine line, and, for a make-before-break pair, while
+taps k and k+1 differ. Fix: the retimers are clocked on the coarse output's
+rising edge; the load then comes d = 0.70 ns (tt), 0.89 (ss), 0.58 (ff) after
+it (flop, two clock inverters, flop: the cells' notes), after the rising edge
+has left the fine line (0.39 ns at ss, code 63), and at 500 and 800 MHz while
+both taps of a pair are at one level. At other frequencies a fixed d can land
+while the taps differ: that is the second review's case 2, open (pending),
+whose fix (each tap's flop clocked by its own tap's falling edge) needs the
+coarse line's taps as ports.
+
+## 3. The fine code bits are heavy (fixed)
+Cause: fine bit 5 switches 2 x 32 load units: about 90 fF of gate (fine line
+notes); a register flop's output (0.64 um pull-down) would take about 0.6 ns
+to move it. Fix: bits 3 to 5 are each buffered by two clock inverters in the
+top.
+
+## 4. The kit's poly resistors carried twice their capacitance (fixed in the netlist flow)
+Cause: the kit's xschem symbols for res_high_po write `m=1` on the instance,
+which in ngspice replaces the `m=0.5` of the two end capacitors inside the
+kit's subcircuit (dac8 notes, F5). Fix: `make netlist` strips that `m=1`.
+
+## 5. sign-off command benches see only their `cell`
+`$SIGNOFF_NETLIST` holds the cells named in the bench's `cell` key; the line
+bench names the five cells of the line path, the lock bench all eleven. The
+detector's netlist repeats the `rx` subcircuit (its replica): ngspice keeps
+the first definition ("redefinition of .subckt rx, ignored"), which is the
+same schematic.
+
+## 6. Time step of the benches
+See `benches.md`: T/50 timed edges to about ±1.5 ps, which made the fine
+line look non-monotonic (a step of -2.9 ps at tt in the first line bench run);
+the line bench runs at T/200, the lock bench at T/50 with trtol=1.
+
+## 7. Behavioural loop
+The stand-ins in `spice/behav/` (same names and ports as the cells) close the
+loop with the logic in d_cosim; they are bench aids and proved slower to
+simulate than the transistor blocks (B-sources with 32-way maxima and stiff
+integrators), so the block-by-block swaps were not run one at a time: the
+loop was closed on the stand-ins and then on all transistor blocks. Runs and
+results: see the section "Runs" below.
+
+## Runs
+(filled from the runs named there)
