@@ -42,22 +42,34 @@ if {[info exists env(SIGNOFF_DIR)]} {
 }
 file mkdir $dir
 set T [expr {1e-6 / $FREF}]
-proc fail {msg} { puts stderr "line bench: $msg"; exit 1 }
+set started {}
+# On a failure, the runs this bench started are ended (by the ids of their
+# shells) before it exits.
+proc fail {msg} {
+    global started
+    foreach pid $started { catch {exec pkill -P $pid} }
+    puts stderr "line bench: $msg"; exit 1
+}
 
-# Two runs: the tap sweep, then the fine sweeps (shorter segments).
 set tapsegs {}
 for {set k 0} {$k < 32} {incr k} { lappend tapsegs [list $k 0] }
-set finesegs {}
-foreach k {0 15 31} { for {set f 0} {$f < 64} {incr f} { lappend finesegs [list $k $f] } }
 
-proc run {name segs per} {
+# The four runs (the tap sweep and the fine sweep at each of three taps) are
+# independent ngspice runs, one thread each, started together in their own
+# files of the run folder: the bench's wall time is its longest run's.
+proc start {name segs per} {
     global dir header cells T vdd STEPS
     set fh [open $dir/$name.sp w]
     puts $fh [linepath::deck $name $header $cells $T $vdd $segs $per $STEPS]
     close $fh
-    set here [pwd]; cd $dir
-    catch {exec ngspice -b $name.sp -o $name.log 2>@1}
-    cd $here
+    file delete -force $dir/$name.dat $dir/$name.log $dir/$name.done
+    # the shell writes NAME.done when ngspice has ended, whatever its status
+    global started
+    lappend started [exec sh -c "cd '$dir' && ngspice -b $name.sp -o $name.log > /dev/null 2>&1; touch $name.done" &]
+}
+proc finish {name} {
+    global dir
+    while {![file exists $dir/$name.done]} { after 2000 }
     set fh [open $dir/$name.log]; set log [read $fh]; close $fh
     foreach line [split $log \n] {
         if {[regexp -nocase {error|simulation interrupted|timestep too small} $line] && ![regexp -nocase warning $line]} {
@@ -68,7 +80,13 @@ proc run {name segs per} {
     return [wave::read $dir/$name.dat]
 }
 
-set w [run taps $tapsegs $TAP_PER]
+start taps $tapsegs $TAP_PER
+foreach k {0 15 31} {
+    set fs($k) {}
+    for {set f 0} {$f < 64} {incr f} { lappend fs($k) [list $k $f] }
+    start fine$k $fs($k) $FINE_PER
+}
+set w [finish taps]
 if {[catch {linepath::delays $w $tapsegs $TAP_PER $T $vdd} dtap]} { fail "taps: $dtap" }
 set steps {}
 for {set k 1} {$k < 32} {incr k} { lappend steps [expr {[lindex $dtap $k] - [lindex $dtap [expr {$k-1}]]}] }
@@ -76,10 +94,14 @@ set smax [tcl::mathfunc::max {*}$steps]
 set smin [tcl::mathfunc::min {*}$steps]
 set smean [expr {([lindex $dtap 31] - [lindex $dtap 0]) / 31.0}]
 
-# The fine run starts at tap 0, fine 0 from rest; tap delays from the tap
-# run seed the unwrapping of later taps.
-set w [run fine $finesegs $FINE_PER]
-if {[catch {linepath::delays $w $finesegs $FINE_PER $T $vdd $smean 3e-12} dfine]} { fail "fine: $dfine" }
+# Each fine run starts from rest at (k, 0); the tap run's mean step seeds
+# the unwrapping.
+set dfine {}
+foreach k {0 15 31} {
+    set w [finish fine$k]
+    if {[catch {linepath::delays $w $fs($k) $FINE_PER $T $vdd $smean 3e-12} d]} { fail "fine at tap $k: $d" }
+    lappend dfine {*}$d
+}
 set spans {}; set fsteps {}
 set fh [open $dir/line_delays.csv w]
 puts $fh "tap,fine,delay_ps"

@@ -37,7 +37,7 @@ C {devices/lab_pin.sym} 620 10 0 1 {name=l15 lab=out}
 C {devices/lab_pin.sym} 580 40 0 0 {name=l16 lab=b}
 C {devices/lab_pin.sym} 620 70 0 1 {name=l17 lab=vss}
 C {devices/lab_pin.sym} 620 40 0 1 {name=l18 lab=vss}
-T {MNO W=1.8, MPO W=3.6: output inverter into the outbuf's first inverter
+T {MNO W=1.8, MPO W=3.6: output inverter into the output buffer's inverter (4.5/10.5 um, fanout about 3)
 (10 fF + wire) in about 35 ps tt; its gate is the fixed part of node b's load.} 660 -120 0 0 0.2 0.2 {}
 C {devices/capa.sym} 760 0 0 0 {name=Cwout value="'2e-15*wire'" m=1}
 C {devices/lab_pin.sym} 760 -30 0 0 {name=l19 lab=out}

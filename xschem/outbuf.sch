@@ -19,7 +19,7 @@ C {devices/lab_pin.sym} 620 -220 0 1 {name=l9 lab=out}
 C {devices/lab_pin.sym} 620 -280 0 1 {name=l10 lab=vdd}
 C {devices/lab_pin.sym} 580 -250 0 0 {name=l11 lab=in}
 C {devices/lab_pin.sym} 620 -250 0 1 {name=l12 lab=vdd}
-T {MN2 nfet_01v8 W=4.5 L=0.15 m=1: P/N 2.33 balances rise/fall of the pair (duty share +0.10 % tt)} 660 -110 0 0 0.2 0.2 {}
+T {MN2 nfet_01v8 W=4.5 L=0.15 m=1: P/N 2.33 as the first cut's second stage; the duty of this one-inverter buffer is for the duty bench (release 2)} 660 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=MN2 W=4.5 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

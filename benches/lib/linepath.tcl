@@ -28,11 +28,19 @@ namespace eval linepath {
     }
     # PWL text for one code bit over the segments (list of {tap fine}).
     # Changes land a quarter period after a segment's start.
+    # Start of segment s, in periods: the warm-up segment 0 lasts WARM
+    # periods (long enough for the first edge to cross tap 31 at ss), the
+    # others per periods.
+    variable WARM 5
+    proc start {s per} {
+        variable WARM
+        return [expr {$s == 0 ? 0 : $WARM + ($s - 1) * $per}]
+    }
     proc pwl {segs per T vdd bitof} {
         set pts {}; set s 0; set prev ""
         foreach seg $segs {
             set v [expr {[apply $bitof $seg] ? $vdd : 0}]
-            set t0 [expr {($s * $per + 0.25) * $T}]
+            set t0 [expr {([start $s $per] + 0.25) * $T}]
             if {$prev eq ""} {
                 lappend pts 0 $v
             } elseif {$v != $prev} {
@@ -68,7 +76,7 @@ namespace eval linepath {
         append d "Xsp clk_out spine_end vdd 0 spine\n* the detector's fb input\nCfb spine_end 0 5f\n"
         set tstep [expr {$T / $steps}]
         # two periods after the last segment let its last edges reach the spine end
-        append d ".option method=trap $opts\n.tran $tstep [expr {([llength $segs] * $per + 2) * $T}] 0 $tstep\n"
+        append d ".option method=trap $opts\n.tran $tstep [expr {([start [llength $segs] $per] + 2) * $T}] 0 $tstep\n"
         append d ".control\nrun\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
         append d "wrdata $name.dat v(ref_in) v(spine_end) v(cout) i(vdd)\n.endc\n.end\n"
         return $d
@@ -101,8 +109,8 @@ namespace eval linepath {
         set s 0
         foreach seg $segs {
             lassign $seg k f
-            set ta [expr {($s * $per + 0.25) * $T + $SETTLE}]
-            set tb [expr {(($s + 1) * $per + 0.25) * $T - $CLEAR}]
+            set ta [expr {([start $s $per] + 0.25) * $T + $SETTLE}]
+            set tb [expr {([start [expr {$s + 1}] $per] + 0.25) * $T - $CLEAR}]
             set c ""
             foreach e $tc { if {$e >= $ta && $e < $tb} { set c $e } }
             if {$c eq ""} { error "no settled coarse-output edge in segment $s ($k, $f)" }

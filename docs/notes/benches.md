@@ -30,3 +30,13 @@ as switching ones: 1000 static inverters beside 100 switching ones took the
 run from 7 s to 90 s). The whole loop's device count sets the lock bench's
 time; the first-cut dac8 (784 devices each, twice) was half of it, one of the
 reasons for its second cut (`dac8.md`).
+
+## Wall time in CI
+
+A sign-off run starts the line bench at three corners and the lock bench at
+six corner-frequency pairs on 8 cores; the fault then reruns the line bench
+at three corners. With the line bench as one sequence of runs (about 25
+minutes), the first CI run (2026-12-20, 10:12) projected to about 115 minutes
+against CI's 120. The line bench now starts its four runs (the tap sweep and
+the fine sweep at taps 0, 15 and 31, each from rest) together, so its wall
+time is that of its longest run.

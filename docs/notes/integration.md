@@ -62,5 +62,33 @@ integrators), so the block-by-block swaps were not run one at a time: the
 loop was closed on the stand-ins and then on all transistor blocks. Runs and
 results: see the section "Runs" below.
 
+## 8. The first edge after fine 31 <-> 32 is 20 ps late (open; dj row)
+Seen in the lock run at tt, 800 MHz (`make lock`, run of 2026-12-20 10:11,
+`build/lock/tt_800/lock.dat`): in the limit cycle every edge lies between
+-14 and -5 ps, but the one edge after each 31 -> 32 load reads +15 ps and the
+one after 32 -> 31 reads +8 ps, which makes the window's pk-pk 33.5 ps
+(dj limit 15). Cause: fine bits 3 to 5 pass two clock inverters (section 3,
+about 0.55 ns) and bits 0 to 2 do not, so on the major carry the fine line
+holds mixed codes (e.g. 0b000000 or 0b111111) for about half a nanosecond,
+and at 800 MHz the next rising edge crosses the fine line in that time.
+Between the carries the skew also drifts by about 3 ps over the 8 periods
+after each load (the switched loads' internal nodes settling; fine line
+notes, open problem 2). Fix (release 2): equal-delay code buffers for all six
+bits inside the fine line, sized for each bit's load, and the load timed so
+that all bits settle before the next rising edge at every corner; then the
+DR2 run at fine 31/32.
+
 ## Runs
-(filled from the runs named there)
+- Lock bench, tt, 800 MHz, all blocks on transistors (design-time run
+  `tclsh benches/lock.tcl -corner tt -fref 800`, 2026-12-20, 55 min):
+  probe: tau0 0.973 ns, fine LSB 2.69 ps, lock at tap 2 near fine 35;
+  preset fine 20. Released at -39.6 ps, the loop stepped up one code per
+  update and locked: window from update 10 for 23 updates, codes 29 to 32,
+  alternating sign (longest run 3 on the approach), static error -10.0 ps
+  (no trim in release 1: the detector's zero), dj 33.5 ps (section 8),
+  power 4.61 mW. Per-update log: `lock_log.csv` in the run folder.
+- Behavioural loop (all eleven stand-ins, same deck): the probe and the
+  logic in d_cosim ran (presets loaded, two updates of synchroniser, early
+  sign = 0 at the preset); a full behavioural lock run was stopped after
+  22 minutes, slower than the transistor loop, so the swaps were not run
+  one by one.
