@@ -40,3 +40,9 @@ minutes), the first CI run (2026-12-20, 10:12) projected to about 115 minutes
 against CI's 120. The line bench now starts its four runs (the tap sweep and
 the fine sweep at taps 0, 15 and 31, each from rest) together, so its wall
 time is that of its longest run.
+
+In that first CI run the line bench, then one sequence of runs, passed its
+40-minute limit under the load of nine benches on eight cores and was ended
+by signoff (its rows unmeasured). The parallel line bench took 9 minutes at ff
+under the same load (design-time run 2026-12-20 10:56); its limit is now 60
+minutes.
