@@ -26,9 +26,9 @@ source [file join $root benches lib linepath.tcl]
 # ---- settings (counts, not times) ----
 set PROBE_PER 3        ;# periods per probe segment
 set RESET 3            ;# updates with the logic in reset (loads the preset codes)
-set UPDATES 32         ;# updates after release (the logic steps from the third on)
+set UPDATES 34         ;# updates after release (the logic steps from the third on)
 set STEPS 50           ;# time points per reference period at most T/50, with trtol=1 (see below)
-set PRESET_PS 40.0     ;# preset distance from the probed lock point
+set PRESET_PS 34.0     ;# preset distance from the probed lock point (row lock_start: at least 30)
 set LOCK_WIN 16        ;# lock window length (updates), specification
 set LOCK_WITHIN 64     ;# the window must start within this many updates
 

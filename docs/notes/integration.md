@@ -92,3 +92,12 @@ DR2 run at fine 31/32.
   sign = 0 at the preset); a full behavioural lock run was stopped after
   22 minutes, slower than the transistor loop, so the swaps were not run
   one by one.
+
+## 9. The lock bench's length at ff (changed before a run confirmed it)
+At ff the fine LSB is 2.26 ps, so a 40 ps preset is 18 codes; with the
+logic's two updates of reset synchroniser the loop reaches its limit cycle
+about update 18, and a 16-update window would end at the bench's last update
+(32 after release): a lock judged 0 for want of bench length. The preset is
+now 34 ps from the probed lock point (row lock_start asks 30; the tt run
+placed its preset within 0.4 ps of the probe's target) and the bench runs 34
+updates after release. Not yet confirmed by a run at ff.
