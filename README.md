@@ -63,11 +63,12 @@ table with the sign-off run's own (`tools/results_table.py`).
 | static phase error (no trim yet) | +-8 ps | -10.0 ps | tt 800 MHz | lock bench, 10:11 | schematic |
 | deterministic jitter at lock | at most 15 ps | 33.5 ps | tt 800 MHz | lock bench, 10:11 | schematic |
 | supply power at lock | at most 8 mW | 4.61 mW | tt 800 MHz | lock bench, 10:11 | schematic |
+| loop locks and holds; initial error; static error; dj; power | | locked 1; 42.2 ps; -32.2 ps; 12.9 ps; 4.32 mW (locks at N = 2) | ss 800 MHz | lock bench in the CI test of 10:12 | schematic |
 | logic bench failures (RTL and netlist) | 0 | 0 | no corner | logic bench in the CI test of 10:12 | RTL, Yosys netlist |
 
 The other rows (duty, detector residual, model, agreement, monitor, flow)
 have no bench yet; they are listed in `signoff/pending`. The lock bench at
-500 MHz and at ss and ff is in the sign-off run.
+500 MHz and at ff had not finished when the session ended.
 
 Time of each bench run (wall): line bench 22 min at ss as one sequence of
 runs (09:41, five benches sharing the cores), 9 min at ff as four parallel
