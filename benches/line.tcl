@@ -19,11 +19,13 @@ set t_start [clock seconds]
 source [file join $root benches lib corners.tcl]
 source [file join $root benches lib wave.tcl]
 source [file join $root benches lib linepath.tcl]
+source [file join $root benches lib ngrun.tcl]
 
 set FREF 800          ;# MHz: the edges in flight are the loop's
 set TAP_PER 3         ;# periods a tap segment
 set FINE_PER 2        ;# periods a fine segment
 set STEPS 200         ;# time points a period (at most T/200: edges timed to a fraction of a ps)
+set SOLVER klu        ;# KLU, no device bypass (its +-0.7 ps per edge would blur single fine steps): docs/notes/benches.md
 
 array set opt {-corner tt -behav ""}
 array set opt $argv
@@ -58,9 +60,9 @@ for {set k 0} {$k < 32} {incr k} { lappend tapsegs [list $k 0] }
 # independent ngspice runs, one thread each, started together in their own
 # files of the run folder: the bench's wall time is its longest run's.
 proc start {name segs per} {
-    global dir header cells T vdd STEPS
+    global dir header cells T vdd STEPS SOLVER
     set fh [open $dir/$name.sp w]
-    puts $fh [linepath::deck $name $header $cells $T $vdd $segs $per $STEPS]
+    puts $fh [linepath::deck $name $header $cells $T $vdd $segs $per $STEPS $SOLVER]
     close $fh
     file delete -force $dir/$name.dat $dir/$name.log $dir/$name.done
     # the shell writes NAME.done when ngspice has ended, whatever its status
@@ -70,13 +72,8 @@ proc start {name segs per} {
 proc finish {name} {
     global dir
     while {![file exists $dir/$name.done]} { after 2000 }
-    set fh [open $dir/$name.log]; set log [read $fh]; close $fh
-    foreach line [split $log \n] {
-        if {[regexp -nocase {error|simulation interrupted|timestep too small} $line] && ![regexp -nocase warning $line]} {
-            fail "$name: $line (see $dir/$name.log)"
-        }
-    }
-    if {![file exists $dir/$name.dat]} { fail "$name: no waveform (see $dir/$name.log)" }
+    set p [ngrun::problem $dir $name]
+    if {$p ne ""} { fail "$name: $p" }
     return [wave::read $dir/$name.dat]
 }
 

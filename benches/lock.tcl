@@ -22,13 +22,15 @@ set t_start [clock seconds]
 source [file join $root benches lib corners.tcl]
 source [file join $root benches lib wave.tcl]
 source [file join $root benches lib linepath.tcl]
+source [file join $root benches lib ngrun.tcl]
 
 # ---- settings (counts, not times) ----
-set PROBE_PER 3        ;# periods per probe segment
-set RESET 3            ;# updates with the logic in reset (loads the preset codes)
+set PROBE_PER 2        ;# periods per probe segment (the line bench reads fine codes at 2)
+set RESET 1            ;# updates with the logic in reset (loads the preset codes; the register is preset from the start)
 set UPDATES 34         ;# updates after release (the logic steps from the third on)
 set STEPS 50           ;# time points per reference period at most T/50, with trtol=1 (see below)
-set PRESET_PS 34.0     ;# preset distance from the probed lock point (row lock_start: at least 30)
+set SOLVER klu         ;# KLU, no device bypass: docs/notes/benches.md, "Solver"
+set PRESET_PS 32.0     ;# preset distance from the probed lock point (row lock_start: at least 30)
 set LOCK_WIN 16        ;# lock window length (updates), specification
 set LOCK_WITHIN 64     ;# the window must start within this many updates
 
@@ -59,17 +61,15 @@ set tstep [expr {$T / $STEPS}]
 proc fail {msg} { puts stderr "lock bench: $msg"; exit 1 }
 proc bus {name hi lo} { linepath::bus $name $hi $lo }
 
-# Fails on any error line of an ngspice log in the run folder.
-proc check_log {name} {
-    global dir
-    set fh [open $dir/$name.log]; set log [read $fh]; close $fh
-    foreach line [split $log \n] {
-        if {[regexp -nocase {error|cannot open shared library|simulation interrupted|timestep too small} $line]
-            && ![regexp -nocase {warning} $line]} {
-            fail "$name: $line (see $dir/$name.log)"
-        }
-    }
-    if {![file exists $dir/$name.dat]} { fail "$name: no waveform written (see $dir/$name.log)" }
+# Runs deck NAME.sp in the run folder (unless re-analysing) and fails on a
+# failed run (benches/lib/ngrun.tcl).
+proc simulate {name} {
+    global dir opt
+    set here [pwd]; cd $dir
+    if {!$opt(-reuse)} { catch {exec ngspice -b $name.sp -o $name.log 2>@1} }
+    cd $here
+    set p [ngrun::problem $dir $name]
+    if {$p ne ""} { fail "$name: $p" }
 }
 
 # ================= 1. probe =================
@@ -84,12 +84,9 @@ if {$opt(-reuse) && [file exists $dir/probe.txt]} {
     set segs [list {0 0} {0 63}]
     for {set k 0} {$k < 32} {incr k} { lappend segs [list $k 32] }
     set fh [open $dir/probe.sp w]
-    puts $fh [linepath::deck probe $header $cells $T $vdd $segs $PROBE_PER $STEPS trtol=1]
+    puts $fh [linepath::deck probe $header $cells $T $vdd $segs $PROBE_PER $STEPS "trtol=1 $SOLVER"]
     close $fh
-    set here [pwd]; cd $dir
-    if {!$opt(-reuse)} { catch {exec ngspice -b probe.sp -o probe.log 2>@1} }
-    cd $here
-    check_log probe
+    simulate probe
     set w [wave::read $dir/probe.dat]
     if {[catch {linepath::delays $w $segs $PROBE_PER $T $vdd} d]} { fail "probe: $d" }
     set lsb [expr {([lindex $d 1] - [lindex $d 0]) / 63.0}]
@@ -156,14 +153,12 @@ append lk "Bfc fcode 0 V = [join $fc +]\nBtc tapc 0 V = [join $tc +]\nBnt ntap 0
 # trtol=1 makes the truncation-error control resolve each edge: on the line
 # path it timed edges within 0.4 ps of a T/200 run at 55 % of its time points
 # (docs/notes/benches.md); T/200 throughout made a lock run too long for CI.
-append lk ".option method=trap trtol=1\n.tran $tstep $tstop 0 $tstep\n"
+# ngspice sets trtol to 1 in any deck with XSPICE devices anyway.
+append lk ".option method=trap trtol=1 $SOLVER\n.tran $tstep $tstop 0 $tstep\n"
 append lk ".control\nrun\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
 append lk "wrdata lock.dat v(ref_in) v(spine_end) v(clk_lgc) v(sign_q) v(fcode) v(tapc) v(ntap) i(vcore) v(rstn)\n.endc\n.end\n"
 set fh [open $dir/lock.sp w]; puts $fh $lk; close $fh
-set here [pwd]; cd $dir
-if {!$opt(-reuse)} { catch {exec ngspice -b lock.sp -o lock.log 2>@1} }
-cd $here
-check_log lock
+simulate lock
 set w [wave::read $dir/lock.dat]
 
 # ================= 3. figures =================

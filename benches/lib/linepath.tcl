@@ -103,7 +103,11 @@ namespace eval linepath {
         set ts [wave::crossings $t [dict get $w v(spine_end)] [expr {$vdd/2}] rise]
         set tc [wave::crossings $t [dict get $w v(cout)] [expr {$vdd/2}] rise]
         if {[llength $tr] == 0 || [llength $ts] == 0} { error "no edges in the line path run" }
-        set first [expr {[lindex $ts 0] - [lindex $tr 0]}]
+        # the first spine edge after the first ref edge (an edge before it
+        # would come from the operating point, not from the line)
+        set first ""
+        foreach e $ts { if {$e > [lindex $tr 0]} { set first [expr {$e - [lindex $tr 0]}]; break } }
+        if {$first eq ""} { error "no spine edge after the first ref edge" }
         set known [dict create]
         set out {}
         set s 0

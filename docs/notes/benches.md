@@ -31,18 +31,54 @@ run from 7 s to 90 s). The whole loop's device count sets the lock bench's
 time; the first-cut dac8 (784 devices each, twice) was half of it, one of the
 reasons for its second cut (`dac8.md`).
 
+## Solver (KLU and device bypass)
+
+The CI run of 2026-12-20 (commit 63da609) did not finish in CI's 120 minutes:
+a lock run at 500 MHz is 37 updates of 16 ns, about 590 ns of the whole loop,
+and the loop's time points are set by its edges, not by the T/50 limit (about
+125 points a ns at 500 and at 800 MHz). Design-time runs of the first 40 ns of
+the tt, 800 MHz lock deck (preset codes, 2026-12-20 14:00 to 14:30, two to four
+runs at once on this machine):
+
+| solver options | time points | transient time | spine-end edges against the KLU run |
+|---|---|---|---|
+| Sparse (default) | 5573 | 301 s (2 at once) | |
+| `klu` | 5569 | 245 s (2 at once), 227 s (4 at once) | (reference) |
+| `klu bypass=1` | 5559 | 185 s (4 at once) | 31 edges within ±0.71 ps, mean about 0 |
+| `klu`, trtol=7 in `.option` or in `.control` | 5569 | as `klu` | identical: ngspice sets trtol to 1 in any deck with XSPICE devices |
+
+On the line path alone (the probe deck, no XSPICE device, 20 ns), against a
+T/200 run, edges were 7.7 to 12.9 ps late with trtol=7, 2.0 to 3.3 ps with
+trtol=1 (the figures above) and 0.3 to 0.7 ps with trtol=0.3, all at T/50.
+
+- The benches run `klu`: 1.2 to 1.3 times faster than the sparse solver,
+  with the same number of time points (its edges were not compared).
+- Device bypass was tried in the lock bench and dropped (design failure).
+  Cause: with `bypass=1` the operating point of the line path at ff came out
+  with the coarse output at 0.96 V and the spine end at 0.90 V while the
+  reference was low (without bypass: 0 V, a proper logic state); the bogus
+  state made a spine edge before the first reference edge, the probe took it
+  as the first delay and read tau0 as -503 ps at 800 MHz and found no tap at
+  500 MHz (design-time lock runs, ff, 2026-12-20 14:39). Fix: no bypass;
+  and the line path's analysis now anchors on the first spine edge after the
+  first reference edge. The loop's time per run stays what the solver above
+  gives: see "Wall time in CI".
+
 ## Wall time in CI
 
-A sign-off run starts the line bench at three corners and the lock bench at
-six corner-frequency pairs on 8 cores; the fault then reruns the line bench
-at three corners. With the line bench as one sequence of runs (about 25
-minutes), the first CI run (2026-12-20, 10:12) projected to about 115 minutes
-against CI's 120. The line bench now starts its four runs (the tap sweep and
-the fine sweep at taps 0, 15 and 31, each from rest) together, so its wall
-time is that of its longest run.
+A sign-off run starts the lock bench at six corner-frequency pairs and the
+line bench at three corners on 8 cores; the fault then reruns the line bench
+at three corners. The line bench starts its four runs (the tap sweep and the
+fine sweep at taps 0, 15 and 31, each from rest) together: 7 minutes at tt
+with KLU, sharing the cores with four lock runs (design-time run 2026-12-20
+14:39). A lock run is the long pole: 55 to 63 minutes for ss 500 and ff
+800 MHz with KLU (design-time runs of 14:45, eight runs at once; integration
+notes, section 10), longer at 500 MHz tt and ff.
 
-In that first CI run the line bench, then one sequence of runs, passed its
-40-minute limit under the load of nine benches on eight cores and was ended
-by signoff (its rows unmeasured). The parallel line bench took 9 minutes at ff
-under the same load (design-time run 2026-12-20 10:56); its limit is now 60
-minutes.
+History: the first CI test (2026-12-20 10:12) ran its line bench as one
+sequence of runs, which passed its then 40-minute limit under the load of
+nine benches; the CI run of the release-1 submission (commit 63da609, sparse
+solver, line bench before lock in the configuration) was ended at 120
+minutes. Since then: KLU, the lock bench first in the configuration, and a
+shorter lock run (integration notes, section 10). The CI run's own time of
+each bench is in the README's results table.

@@ -100,4 +100,32 @@ about update 18, and a 16-update window would end at the bench's last update
 (32 after release): a lock judged 0 for want of bench length. The preset is
 now 34 ps from the probed lock point (row lock_start asks 30; the tt run
 placed its preset within 0.4 ps of the probe's target) and the bench runs 34
-updates after release. Not yet confirmed by a run at ff.
+updates after release. Confirmed at ff, 800 MHz (section 10): the window
+opened at update 18 and held to the last, 34.
+
+## 10. The lock bench's cost (CI ran out of time)
+The CI run of the release-1 submission (commit 63da609) was ended at CI's
+120 minutes. Design-time lock runs with the KLU solver (2026-12-20 from
+14:45, four lock runs and the line bench at once on 8 cores) measured what a
+run costs: ss 500 MHz 55.5 min, ff 800 MHz 62.5 min (49187 time points for
+380 ns: 129 a ns, against 99 at tt), tt and ff 500 MHz longer (below). The
+whole coarse line toggles every period whatever the tap, so the time points
+a ns hardly fall with the frequency, and a 500 MHz run simulates 1.56 times
+as long as an 800 MHz one for the same updates.
+Figures of those runs (all locked): ss 500 MHz released 37.3 ps early,
+window from update 0 (the detector's zero lies 29 ps early at ss, near the
+preset), static error -28.9 ps, power 2.80 mW; ff 800 MHz released 35.2 ps
+early, window from update 18 for 17 updates, static error +6.6 ps, dj
+10.7 ps, power 4.89 mW.
+Cause: about 1700 kit devices (half of them the 38 code-register flops, which
+cost a time point as much idle as switching) over 300 periods at about 170
+time points a period. Fix for this release: the KLU solver
+(`docs/notes/benches.md`, "Solver"); the lock bench first in the sign-off
+configuration, so that its six runs start together; the logic held in reset
+for one update instead of three (the code register is preset
+asynchronously from the start, so the line runs at the preset codes
+throughout); the preset 32 ps from the probed lock point instead of 34 (one
+to two updates less approach; row lock_start asks 30, and the runs above
+read 35 to 42 ps at 34); the probe at two periods a code instead of three.
+Planned fix (release 2): stop the coarse line after the selected tap (power
+too), and a register cell with fewer devices for the 38 code bits.

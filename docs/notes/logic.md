@@ -113,3 +113,21 @@ each gave failures on the RTL, and the first also on its synthesised netlist.
   power (budget 0.6 mW) are the flow's rows (`flow.*`).
 - An rst_n release within a flop's recovery window of a clk edge is handled
   by the two-flop synchroniser; the bench releases reset mid-update only.
+
+## Rules for the parts not built yet (second review, cases 3 to 5)
+
+Written here so that release 2 builds them in; each case is also a row of
+`signoff/pending` until its run exists.
+
+- Monitor scale (case 3): the coarse steps that no reference edge can lock at
+  both ends (about five at 800 MHz tt, eight at ff) take the mean of the steps
+  measured at both edges; the coarse line's step uniformity, mismatch
+  included, is to be held to about ±3 %, and this error enters the monitor's
+  budget. Run: the monitor bench at 800 MHz, tt and ff.
+- Lock while the monitor runs (case 4): `lock` is held low from the moment the
+  monitor leaves the rising edge until the loop has locked again to the
+  rising edge with the rising trim. Check: the logic bench, with the monitor
+  sequence run while locked.
+- Trim drift (case 5): while locked, the rising trim is repeated at intervals
+  with the delay codes held, then tracking resumes. Run: a lock run that trims
+  at one temperature and measures the static error at the other.
