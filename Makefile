@@ -12,7 +12,10 @@ all: netlist
 
 # Leaf schematics to SPICE (one .subckt each, children included).
 netlist: $(NETS)
-build/sch/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+# Every schematic is a prerequisite of every netlist: a netlist holds its
+# children (fine_line holds fine_line_stage), and a planted fault that patches
+# a child must rebuild its parent (the CI run of 2026-12-20 15:59 missed it).
+build/sch/%.spice: xschem/%.sch $(SCH) $(wildcard xschem/*.sym) xschem/xschemrc
 	@mkdir -p build/sch $(HOME)/.xschem
 	@$(XSCHEM) -o build/sch -N $*.spice $< > build/sch/$*.xschem.log 2>&1 || { cat build/sch/$*.xschem.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no .subckt $* in $@"; exit 1; }

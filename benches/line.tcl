@@ -24,7 +24,8 @@ source [file join $root benches lib ngrun.tcl]
 set FREF 800          ;# MHz: the edges in flight are the loop's
 set TAP_PER 3         ;# periods a tap segment
 set FINE_PER 2        ;# periods a fine segment
-set STEPS 200         ;# time points a period (at most T/200: edges timed to a fraction of a ps)
+set STEPS 200         ;# fine sweeps: time points a period (at most T/200: edges timed to a fraction of a ps)
+set TAP_STEPS 50      ;# tap sweep: T/50 with trtol=1 (steps of 70-120 ps, timed within +-0.7 ps; docs/notes/benches.md)
 set SOLVER klu        ;# KLU, no device bypass (its +-0.7 ps per edge would blur single fine steps): docs/notes/benches.md
 
 array set opt {-corner tt -behav ""}
@@ -59,15 +60,17 @@ for {set k 0} {$k < 32} {incr k} { lappend tapsegs [list $k 0] }
 # The four runs (the tap sweep and the fine sweep at each of three taps) are
 # independent ngspice runs, one thread each, started together in their own
 # files of the run folder: the bench's wall time is its longest run's.
-proc start {name segs per} {
-    global dir header cells T vdd STEPS SOLVER
+proc start {name segs per steps opts} {
+    global dir header cells T vdd
     set fh [open $dir/$name.sp w]
-    puts $fh [linepath::deck $name $header $cells $T $vdd $segs $per $STEPS $SOLVER]
+    puts $fh [linepath::deck $name $header $cells $T $vdd $segs $per $steps $opts]
     close $fh
     file delete -force $dir/$name.dat $dir/$name.log $dir/$name.done
     # the shell writes NAME.done when ngspice has ended, whatever its status
     global started
-    lappend started [exec sh -c "cd '$dir' && ngspice -b $name.sp -o $name.log > /dev/null 2>&1; touch $name.done" &]
+    # at nice 10: in a sign-off run the lock bench's runs, the longest, keep
+    # their cores while these share what is left (the figures are the same)
+    lappend started [exec sh -c "cd '$dir' && nice -n 10 ngspice -b $name.sp -o $name.log > /dev/null 2>&1; touch $name.done" &]
 }
 proc finish {name} {
     global dir
@@ -77,11 +80,11 @@ proc finish {name} {
     return [wave::read $dir/$name.dat]
 }
 
-start taps $tapsegs $TAP_PER
+start taps $tapsegs $TAP_PER $TAP_STEPS "trtol=1 $SOLVER"
 foreach k {0 15 31} {
     set fs($k) {}
     for {set f 0} {$f < 64} {incr f} { lappend fs($k) [list $k $f] }
-    start fine$k $fs($k) $FINE_PER
+    start fine$k $fs($k) $FINE_PER $STEPS $SOLVER
 }
 set w [finish taps]
 if {[catch {linepath::delays $w $tapsegs $TAP_PER $T $vdd} dtap]} { fail "taps: $dtap" }

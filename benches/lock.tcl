@@ -26,6 +26,7 @@ source [file join $root benches lib ngrun.tcl]
 
 # ---- settings (counts, not times) ----
 set PROBE_PER 2        ;# periods per probe segment (the line bench reads fine codes at 2)
+set PROBE_FREF 800     ;# MHz: the probe runs at the line bench's reference whatever the loop's (shorter at 500 MHz)
 set RESET 1            ;# updates with the logic in reset (loads the preset codes; the register is preset from the start)
 set UPDATES 34         ;# updates after release (the logic steps from the third on)
 set STEPS 50           ;# time points per reference period at most T/50, with trtol=1 (see below)
@@ -84,11 +85,12 @@ if {$opt(-reuse) && [file exists $dir/probe.txt]} {
     set segs [list {0 0} {0 63}]
     for {set k 0} {$k < 32} {incr k} { lappend segs [list $k 32] }
     set fh [open $dir/probe.sp w]
-    puts $fh [linepath::deck probe $header $cells $T $vdd $segs $PROBE_PER $STEPS "trtol=1 $SOLVER"]
+    set Tp [expr {1e-6 / $PROBE_FREF}]
+    puts $fh [linepath::deck probe $header $cells $Tp $vdd $segs $PROBE_PER $STEPS "trtol=1 $SOLVER"]
     close $fh
     simulate probe
     set w [wave::read $dir/probe.dat]
-    if {[catch {linepath::delays $w $segs $PROBE_PER $T $vdd} d]} { fail "probe: $d" }
+    if {[catch {linepath::delays $w $segs $PROBE_PER $Tp $vdd} d]} { fail "probe: $d" }
     set lsb [expr {([lindex $d 1] - [lindex $d 0]) / 63.0}]
     if {$lsb <= 0} { fail "probe: the fine line gives no delay (lsb $lsb)" }
     set abs [lrange $d 2 end]
@@ -116,8 +118,12 @@ if {$opt(-reuse) && [file exists $dir/probe.txt]} {
 # ================= 2. lock =================
 set tlgc [expr {8 * $T}]
 set total [expr {$RESET + $UPDATES}]
-# div8 leaves reset after 2 periods; its first rising edge about 4 periods
-# later; the logic leaves reset half an update before update RESET.
+# div8 leaves reset after 2.3 periods and gives its first rising edge 0.6
+# period later, then one every 8 periods; the logic leaves reset 7.4 periods
+# after that first edge, 0.6 period before the next one, update 0. (With no
+# update in reset, update 0 would come before the strobe that loads the
+# bench's preset codes: the skew read there was that of the register's own
+# preset, tap 1 and fine 32; design-time check, tt 800 MHz, 2026-12-20 16:54.)
 set trst [expr {2 * $T + 0.3 * $T}]
 set trel [expr {$trst + 4 * $T + ($RESET - 0.5) * $tlgc}]
 set tstop [expr {$trst + 4 * $T + $total * $tlgc + 2 * $T}]

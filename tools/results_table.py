@@ -45,6 +45,19 @@ def main(table_md, readme, run=None):
         table += ("\n\nTime of each bench run in that run (wall seconds, runs in "
                   "parallel on 8 cores; — where the bench prints no time):\n\n"
                   "| bench | run | seconds |\n|---|---|---|\n" + "\n".join(times))
+    # The lock bench's figures run by run: a row that misses one run reads
+    # "not measured" in signoff's table, but the other runs' figures stand.
+    keys = ["start_error_ps", "locked", "static_error_ps", "dj_pp_ps", "power_mw", "window_start", "window_updates"]
+    runs = []
+    for log in sorted(glob.glob(os.path.join(spec, "lock", "*", "command.log"))):
+        text_log = open(log).read()
+        vals = dict(re.findall(r"^(\w+) = (\S+)", text_log, re.M))
+        where = log.split(os.sep)[-2]
+        runs.append(f"| {where} | " + " | ".join(vals.get(k, "—") for k in keys) + " |")
+    if runs:
+        table += ("\n\nLock bench, run by run (— where the run printed no figure, e.g. ended by its time limit):\n\n"
+                  "| run | " + " | ".join(keys) + " |\n" + "|---" * (len(keys) + 1) + "|\n"
+                  + "\n".join(runs))
     text = open(readme).read()
     a = text.index(BEGIN)
     a = text.index("\n", a) + 1

@@ -43,49 +43,96 @@ are in `docs/notes/`; the design review's findings and their tests are in
 
 ## Results
 
-<!-- results table: written by tools/results_table.py (make table) from a sign-off run's spec/table.md; the one below is from design-time runs -->
-No complete sign-off run finished in this session: the first one (CI test
-of 2026-12-20 10:12) ran out of session time in its lock bench runs, and its
-line bench passed the then 40-minute limit. The figures below come from the
-design-time runs of the same benches named in each row, all on the schematic
-netlists (view: schematic). `make table`, after `make test`, replaces this
-table with the sign-off run's own (`tools/results_table.py`).
+<!-- results table: written by tools/results_table.py (make table) from a sign-off run's spec/table.md -->
+Figures from `CI test run of commit 5581bf9 (.ci/run on a fresh clone, 2026-12-20 15:59)` (`signoff run signoff/harnix.toml`, every bench at every corner on the schematic netlists; worst over corners). Rows that are not met are in `signoff/pending` with their reason.
 
-| Row | Limit | Figure | Where | Run | View |
-|---|---|---|---|---|---|
-| coarse line range, tap 31 less tap 0 | at least 2 ns at ff | 2.212 ns | ff | line bench, 2026-12-20 10:56 | schematic |
-| fine span over the largest coarse step | at least 1.25 | 1.80 tt, 1.67 ss, 1.90 ff | all | line bench, tt 09:40, ss 09:41 (edges re-read 10:07), ff 10:56 | schematic |
-| largest fine step | at most 6 ps at ss | 3.54 ps | ss | line bench, ss 09:41 (edges re-read 10:07) | schematic |
-| smallest fine step (monotonic) | at least 0 ps | 1.51 tt, 1.56 ss, 1.81 ff | all | as above | schematic |
-| tau0 (DR8, no row) | | 0.971 tt, 1.269 ss, 0.745 ns ff | all | as above | schematic |
-| initial error of the preset codes | at least 30 ps | 39.6 ps | tt 800 MHz | lock bench, 2026-12-20 10:11 | schematic |
-| loop locks and holds (tt) | 1 | 1 | tt 800 MHz | lock bench, 10:11 | schematic |
-| static phase error (no trim yet) | +-8 ps | -10.0 ps | tt 800 MHz | lock bench, 10:11 | schematic |
-| deterministic jitter at lock | at most 15 ps | 33.5 ps | tt 800 MHz | lock bench, 10:11 | schematic |
-| supply power at lock | at most 8 mW | 4.61 mW | tt 800 MHz | lock bench, 10:11 | schematic |
-| loop locks and holds; initial error; static error; dj; power | | locked 1; 42.2 ps; -32.2 ps; 12.9 ps; 4.32 mW (locks at N = 2) | ss 800 MHz | lock bench in the CI test of 10:12 | schematic |
-| logic bench failures (RTL and netlist) | 0 | 0 | no corner | logic bench in the CI test of 10:12 | RTL, Yosys netlist |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Run | View |
+|---|---|---|---|---|---|---|---|---|---|
+| coarse line range, tap 31 less tap 0, fast corner | at least 2 | 2.2101 | ns | ff | 2.2101 | 2.2101 | met on the schematic | CI test run of commit 5581bf9 (.ci/run on a fresh clone, 2026-12-20 15:59) | schematic |
+| fine line span over the largest coarse step | at least 1.25 | 1.6938 | coarse steps | ss | 1.6938 | 1.9576 | met on the schematic | CI test run of commit 5581bf9 (.ci/run on a fresh clone, 2026-12-20 15:59) | schematic |
+| largest fine step, slow corner | at most 6 | 3.522 | ps | ss | 3.522 | 3.522 | met on the schematic | CI test run of commit 5581bf9 (.ci/run on a fresh clone, 2026-12-20 15:59) | schematic |
+| smallest fine step (monotonic line) | at least 0 | 1.961 | ps | ff | 1.961 | 2.825 | met on the schematic | CI test run of commit 5581bf9 (.ci/run on a fresh clone, 2026-12-20 15:59) | schematic |
+| initial error of the preset codes | at least 30 |  | ps |  |  |  | not measured | — | — |
+| loop locks and holds at the typical corner (release 1) | at least 1 | 1 |  | tt fref_mhz=500 | 1 | 1 | met on the schematic | CI test run of commit 5581bf9 (.ci/run on a fresh clone, 2026-12-20 15:59) | schematic |
+| loop locks and holds | at least 1 |  |  |  |  |  | not measured | — | — |
+| static phase error after trim, transistor loop | at least -8, at most 8 |  | ps |  |  |  | not measured | — | — |
+| static phase error after trim (stretch; the goal static_phase_error_total_ps adds the detector's 3 sigma) | at least -4, at most 4 |  | ps |  |  |  | not measured (stretch) | — | — |
+| deterministic jitter at lock, noiseless, 800 MHz | at most 15 | 13.573 | ps pk-pk | ss fref_mhz=800 | 10.457 | 13.573 | met on the schematic | CI test run of commit 5581bf9 (.ci/run on a fresh clone, 2026-12-20 15:59) | schematic |
+| supply power of the transistor blocks at lock, 800 MHz, typical | at most 8 | 4.5936 | mW | tt fref_mhz=800 | 4.5936 | 4.5936 | met on the schematic | CI test run of commit 5581bf9 (.ci/run on a fresh clone, 2026-12-20 15:59) | schematic |
+| detector residual after trim, sigma over mismatch samples | at most 2.666 |  | ps |  |  |  | not measured | — | — |
+| output duty cycle at 800 MHz for a 50 % input, mean +- 3 sigma of line and buffer mismatch | at least 46, at most 54 |  | % |  |  |  | not measured | — | — |
+| output duty cycle at 800 MHz for a 50 % input, nominal | at least 46, at most 54 |  | % |  |  |  | not measured | — | — |
+| random jitter added relative to the reference, 10 kHz to 100 MHz, less bang-bang dither | at most 2 |  | ps rms |  |  |  | not measured | — | — |
+| lock from reset with trim and coarse search, 500 MHz | at most 5 |  | us |  |  |  | not measured | — | — |
+| model less transistors, settling time after a 40 ps step in spine delay | at least -20, at most 20 |  | % |  |  |  | not measured | — | — |
+| monitor report less an applied 20 ps skew | at least -4, at most 4 |  | ps |  |  |  | not measured | — | — |
+| edge shift for 20 mV pk-pk supply ripple at 10 MHz (stretch) | at most 20 |  | ps pk-pk |  |  |  | not measured (stretch) | — | — |
+| failed checks of the logic bench, RTL and synthesised netlist | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | CI test run of commit 5581bf9 (.ci/run on a fresh clone, 2026-12-20 15:59) | schematic |
+| worst setup slack of the placed and routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured | — | — |
+| worst hold slack of the placed and routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured | — | — |
+| routing and DRC violations of the logic's layout | at most 0 |  |  |  |  |  | not measured | — | — |
+| logic power at 100 MHz from the routed netlist, typical | at most 8 |  | mW |  |  |  | not measured | — | — |
 
-The other rows (duty, detector residual, model, agreement, monitor, flow)
-have no bench yet; they are listed in `signoff/pending`. The lock bench at
-500 MHz and at ff had not finished when the session ended.
+Time of each bench run in that run (wall seconds, runs in parallel on 8 cores; — where the bench prints no time):
 
-Time of each bench run (wall): line bench 22 min at ss as one sequence of
-runs (09:41, five benches sharing the cores), 9 min at ff as four parallel
-runs (10:56, under CI load); lock bench 55 min of one core at tt 800 MHz
-(10:11); logic bench 42 s (CI test).
+| bench | run | seconds |
+|---|---|---|
+| line | ff | 1504 |
+| line | ss | 1460 |
+| line | tt | 1502 |
+| lock | ff_fref_mhz_500 | — |
+| lock | ff_fref_mhz_800 | 3887 |
+| lock | ss_fref_mhz_500 | 4572 |
+| lock | ss_fref_mhz_800 | 3835 |
+| lock | tt_fref_mhz_500 | 5341 |
+| lock | tt_fref_mhz_800 | 4245 |
+| logic | tt | 23 |
+
+Lock bench, run by run (— where the run printed no figure, e.g. ended by its time limit):
+
+| run | start_error_ps | locked | static_error_ps | dj_pp_ps | power_mw | window_start | window_updates |
+|---|---|---|---|---|---|---|---|
+| ff_fref_mhz_500 | — | — | — | — | — | — | — |
+| ff_fref_mhz_800 | 33.562 | 1 | 6.483 | 10.457 | 4.9060 | 17 | 18 |
+| ss_fref_mhz_500 | 35.814 | 1 | -30.386 | 9.165 | 2.7474 | 0 | 35 |
+| ss_fref_mhz_800 | 38.438 | 1 | -31.899 | 13.573 | 4.3183 | 0 | 35 |
+| tt_fref_mhz_500 | 33.547 | 1 | -10.023 | 12.014 | 2.9233 | 8 | 27 |
+| tt_fref_mhz_800 | 34.643 | 1 | -9.897 | 10.982 | 4.5936 | 8 | 27 |
 <!-- end of results table -->
+
+That run (`.ci/run` on a fresh clone of commit 5581bf9, 111.5 minutes in
+all) ended SIGNOFF FAIL, for three causes fixed since, none of which is a
+limit missed: the lock run at ff, 500 MHz was ended by the bench's limit of
+100 minutes then in force (its figures from the design-time run of
+2026-12-20 14:45, same circuit, one more preset code and two more reset
+updates: locked, released 35.4 ps early, static error +6.2 ps, power
+3.19 mW); the planted fault went uncaught because `make netlist` did not
+rebuild `fine_line` when its child schematic was patched (the Makefile now
+makes every schematic a prerequisite of every netlist); and the row `dj`,
+met at every corner in that run, still stood in `signoff/pending` (removed).
+The submitted commit also shortens the sign-off run (the probe at 800 MHz
+for the 500 MHz runs, the line bench's runs at nice 10 and its tap sweep at
+T/50; `docs/notes/benches.md`, "Wall time in CI"); no whole CI run of it
+was made in this session.
 
 ## State of release 1
 
-- The loop locks on transistors at the typical corner (lock bench, tt,
-  800 MHz: released 39.6 ps early, locked after about 10 updates with a one-code
-  limit cycle; `docs/notes/integration.md`, section "Runs"; the sign-off run
-  above has every corner and 500 MHz).
-- Open, with their reasons in `signoff/pending`: no offset trim yet (static
-  error is the detector's untrimmed zero), the first edge after the fine
-  code's 31 <-> 32 carry (deterministic jitter), tau0 above a period at ss
-  800 MHz (the coarse line's OR tree), and every bench of releases 2 to 4.
+- The loop locks on transistors at every corner and at 500 and 800 MHz from
+  presets 35 to 38 ps off lock: CI test run of commit 5581bf9 (2026-12-20
+  15:59, `.ci/run` on a fresh clone) for tt, ss 500/800 MHz and ff 800 MHz;
+  the ff 500 MHz figures come from the design-time run of 14:45 (table
+  above and `docs/notes/integration.md`, sections "Runs" and 10).
+- Open, with their reasons in `signoff/pending`: no offset trim yet (the
+  static error is the detector's untrimmed zero: about -10 ps at tt and
+  -30 ps at ss), the fine code's 31 <-> 32 load (DR2: 20 ps on one edge when
+  the loop dithers there), tau0 above a period at ss 800 MHz (the coarse
+  line's OR tree), and every bench of releases 2 to 4.
+- CI time: a lock run at 500 MHz ff is about an hour and a half of one core
+  (the whole coarse line toggles every period, and half the loop's devices
+  are code-register flops that cost as much idle); the whole `make test`
+  comes close to CI's 120 minutes (`docs/notes/benches.md`, "Wall time in
+  CI"). The fix is in the design (release 2): stop the coarse line after the
+  selected tap and lighten the register cell.
 - Each block's sizes, measured figures against its budget and design failures
   are in `docs/notes/BLOCK.md`; how the benches time edges is in
   `docs/notes/benches.md`.

@@ -13,8 +13,13 @@ between adjacent codes, whose true value is 2.3 to 2.9 ps.
 | max step T/50, reltol=1e-4 | 6607 | 116 s | 2.25 to 2.96 (about ±0.3 ps) |
 | max step T/200 | 10316 | 125 s | 2.29 to 2.89, alternating as the binary bits do (±0.1 ps) |
 
-- The line bench uses T/200: its rows judge single steps of 2 to 6 ps and the
-  sign of the smallest one.
+- The line bench's fine sweeps use T/200: their rows judge single steps of 2
+  to 6 ps and the sign of the smallest one. Its tap sweep uses T/50 with
+  trtol=1: coarse steps are 70 to 120 ps, and the range and span rows are
+  differences of tap delays, in which most of the T/50 run's common offset
+  (2 to 3 ps on the line path, below) cancels: at tt the range read 2.870 ns
+  against 2.857 ns with T/200 (+0.4 %; design-time runs 2026-12-20 17:07 and
+  14:39), against a limit of 2.0 ns at ff, where it reads 2.210.
 - The lock bench uses T/50 with trtol=1: its figures are means and pk-pk
   values of many edges against limits of 8 and 15 ps, and a lock run is
   about 280 periods of the whole loop.
@@ -75,6 +80,23 @@ with KLU, sharing the cores with four lock runs (design-time run 2026-12-20
 800 MHz with KLU (design-time runs of 14:45, eight runs at once; integration
 notes, section 10), longer at 500 MHz tt and ff.
 
+CI test run of commit 5581bf9 (`.ci/run` on a fresh clone, 2026-12-20
+15:59, two design-time lock runs sharing the cores for its first 25
+minutes): 111.5 minutes in all. signoff ran eight benches at once: the line
+bench at three corners (four runs each, 25 minutes) and five lock runs; the
+sixth lock run (ff 800 MHz) started when a line bench ended. Lock runs: 64 to
+89 minutes; ff 500 MHz was ended by the then 100-minute limit about 15
+minutes short of its end (its probe at 500 MHz took 19 minutes under that
+load). The fault then reran the line bench at three corners: 11 minutes.
+Changes since, for the submitted commit (not run as a whole): the line
+bench's runs at nice 10, so that the lock runs keep their cores while the
+line runs share what is left (same figures); the probe at 800 MHz for every
+run; the line bench's tap sweep at T/50; the lock bench's limit 118 minutes.
+Estimate for CI on an idle 8-core machine: the ff 500 MHz lock run, about
+100 minutes, then the fault's 8 to 11 minutes: 110 to 115 of CI's 120
+minutes. That is too close: the fix is in the design (integration notes,
+section 10), release 2.
+
 History: the first CI test (2026-12-20 10:12) ran its line bench as one
 sequence of runs, which passed its then 40-minute limit under the load of
 nine benches; the CI run of the release-1 submission (commit 63da609, sparse
@@ -82,3 +104,17 @@ solver, line bench before lock in the configuration) was ended at 120
 minutes. Since then: KLU, the lock bench first in the configuration, and a
 shorter lock run (integration notes, section 10). The CI run's own time of
 each bench is in the README's results table.
+
+## The planted fault went uncaught (flow failure, fixed)
+
+In the CI test run of commit 5581bf9 the fault `fine_msb_load_dropped` (the
+fine line's MSB load cut from 32 units to one, in `fine_line_stage.sch`)
+left every line figure as without it: "no item of spec:fine_monotonic went
+from pass to fail". Cause: in the Makefile each netlist depended on its own
+schematic and the symbols only, so patching the child schematic did not
+rebuild `build/sch/fine_line.spice`, which holds the child. Fix: every
+schematic is a prerequisite of every netlist. Checked on a copy: patched,
+`make netlist` rebuilt `fine_line.spice` (its checksum changed), and the
+line bench on the faulted copy at tt (design-time run 2026-12-20 17:53)
+read fine_min_step_ps = -31.4 (the 31 -> 32 step; without the fault 2.3 to
+2.4 ps at tt) and fine_span_steps = 1.41: the row fine_monotonic fails.

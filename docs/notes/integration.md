@@ -62,7 +62,7 @@ integrators), so the block-by-block swaps were not run one at a time: the
 loop was closed on the stand-ins and then on all transistor blocks. Runs and
 results: see the section "Runs" below.
 
-## 8. The first edge after fine 31 <-> 32 is 20 ps late (open; dj row)
+## 8. The first edge after fine 31 <-> 32 is 20 ps late (open; DR2)
 Seen in the lock run at tt, 800 MHz (`make lock`, run of 2026-12-20 10:11,
 `build/lock/tt_800/lock.dat`): in the limit cycle every edge lies between
 -14 and -5 ps, but the one edge after each 31 -> 32 load reads +15 ps and the
@@ -126,6 +126,13 @@ for one update instead of three (the code register is preset
 asynchronously from the start, so the line runs at the preset codes
 throughout); the preset 32 ps from the probed lock point instead of 34 (one
 to two updates less approach; row lock_start asks 30, and the runs above
-read 35 to 42 ps at 34); the probe at two periods a code instead of three.
+read 35 to 42 ps at 34); the probe at two periods a code instead of three,
+and at 800 MHz whatever the loop's frequency (the line path's delays at 500
+and 800 MHz agreed within 0.4 ps: probes of the ff runs above, tau0 747.0
+and 746.6 ps, LSB 2.196 and 2.183 ps); the line bench's tap sweep at T/50
+with trtol=1 (benches notes). Tried and dropped: no update in reset, which
+put update 0 before the strobe that loads the bench's preset codes (the
+skew read there, -98.7 ps, was that of the register's own preset, tap 1 and
+fine 32; design-time check, tt 800 MHz, 2026-12-20 16:54).
 Planned fix (release 2): stop the coarse line after the selected tap (power
 too), and a register cell with fewer devices for the 38 code bits.
