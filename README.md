@@ -118,7 +118,7 @@ was made in this session.
 ## State of release 1
 
 - The loop locks on transistors at every corner and at 500 and 800 MHz from
-  presets 35 to 38 ps off lock: CI test run of commit 5581bf9 (2026-12-20
+  presets 33.5 to 38.4 ps off lock: CI test run of commit 5581bf9 (2026-12-20
   15:59, `.ci/run` on a fresh clone) for tt, ss 500/800 MHz and ff 800 MHz;
   the ff 500 MHz figures come from the design-time run of 14:45 (table
   above and `docs/notes/integration.md`, sections "Runs" and 10).
