@@ -26,7 +26,7 @@ set TAP_PER 3         ;# periods a tap segment
 set FINE_PER 2        ;# periods a fine segment
 set STEPS 200         ;# fine sweeps: time points a period (at most T/200: edges timed to a fraction of a ps)
 set TAP_STEPS 50      ;# tap sweep: T/50 with trtol=1 (steps of 70-120 ps, timed within +-0.7 ps; docs/notes/benches.md)
-set SOLVER klu        ;# KLU, no device bypass (its +-0.7 ps per edge would blur single fine steps): docs/notes/benches.md
+set SOLVER klu        ;# KLU, no device bypass: docs/notes/benches.md, "Solver"
 
 array set opt {-corner tt -behav ""}
 array set opt $argv

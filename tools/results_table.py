@@ -34,26 +34,23 @@ def main(table_md, readme, run=None):
         measured = "not measured" not in cells[-1]
         body.append(r.rstrip("|") + f"| {run if measured else '—'} | {'schematic' if measured else '—'} |")
     table = "\n".join([head, rule] + body)
-    # Wall time of each bench run, from the runs' own logs (bench_seconds).
+    # Each bench run's printed figures ("name = number"), read once: the wall
+    # time of every run (bench_seconds) and the lock bench's figures run by
+    # run (a row that misses one run reads "not measured" in signoff's table,
+    # but the other runs' figures stand).
     spec = os.path.dirname(table_md)
-    times = []
+    printed = {}
     for log in sorted(glob.glob(os.path.join(spec, "*", "*", "command.log"))):
-        m = re.search(r"^bench_seconds = (\d+)", open(log).read(), re.M)
         bench, where = log.split(os.sep)[-3:-1]
-        times.append(f"| {bench} | {where} | {m.group(1) if m else '—'} |")
-    if times:
+        printed[(bench, where)] = dict(re.findall(r"^(\w+) = (\S+)", open(log).read(), re.M))
+    if printed:
+        times = [f"| {b} | {w} | {v.get('bench_seconds', '—')} |" for (b, w), v in printed.items()]
         table += ("\n\nTime of each bench run in that run (wall seconds, runs in "
                   "parallel on 8 cores; — where the bench prints no time):\n\n"
                   "| bench | run | seconds |\n|---|---|---|\n" + "\n".join(times))
-    # The lock bench's figures run by run: a row that misses one run reads
-    # "not measured" in signoff's table, but the other runs' figures stand.
     keys = ["start_error_ps", "locked", "static_error_ps", "dj_pp_ps", "power_mw", "window_start", "window_updates"]
-    runs = []
-    for log in sorted(glob.glob(os.path.join(spec, "lock", "*", "command.log"))):
-        text_log = open(log).read()
-        vals = dict(re.findall(r"^(\w+) = (\S+)", text_log, re.M))
-        where = log.split(os.sep)[-2]
-        runs.append(f"| {where} | " + " | ".join(vals.get(k, "—") for k in keys) + " |")
+    runs = [f"| {w} | " + " | ".join(v.get(k, "—") for k in keys) + " |"
+            for (b, w), v in printed.items() if b == "lock"]
     if runs:
         table += ("\n\nLock bench, run by run (— where the run printed no figure, e.g. ended by its time limit):\n\n"
                   "| run | " + " | ".join(keys) + " |\n" + "|---" * (len(keys) + 1) + "|\n"
