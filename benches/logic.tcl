@@ -135,6 +135,9 @@ foreach f $nets {
     if {[catch {open $f} fh]} { fail "no netlist $f"; continue }
     append text [read $fh]; close $fh
 }
+# SPICE continuation lines ("+" at the start) joined: xschem wraps a long
+# .subckt line, signoff's netlist does not.
+regsub -all {\n\+} $text " " text
 set iface_failures 0
 foreach {cell bus n} {coarse_line sel 32 fine_line f 6} {
     set want [list in]
@@ -143,7 +146,7 @@ foreach {cell bus n} {coarse_line sel 32 fine_line f 6} {
     if {![regexp -line "^\\.subckt $cell (.*)$" $text -> ports]} {
         fail "no .subckt $cell in the netlist"; incr iface_failures; continue
     }
-    if {[string map {\\ ""} [join $want]] ne [string trim $ports]} {
+    if {[string map {\\ ""} [join $want]] ne [join [regexp -all -inline {\S+} $ports]]} {
         fail "$cell ports '$ports' are not in the logic's order"; incr iface_failures
     }
 }
