@@ -21,7 +21,7 @@ build/sch/%.spice: xschem/%.sch $(SCH) $(wildcard xschem/*.sym) xschem/xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no .subckt $* in $@"; exit 1; }
 	@# The kit's res_high_po symbols write m=1 on the instance, which in ngspice
 	@# replaces the m=0.5 of the two end capacitors inside the kit's subcircuit
-	@# and doubles the resistor's parasitic capacitance (docs/notes/dac8.md).
+	@# and doubles the resistor's parasitic capacitance (doc/notes/dac8.md).
 	@# mult= stays: it is the subcircuit's own parameter.
 	@sed -i '/sky130_fd_pr__res_[a-z]*high_po/ s/ m=1$$//' $@
 
@@ -38,7 +38,7 @@ line: netlist
 # The typical lock transient at 800 MHz and its plot.
 lock: netlist logic-model
 	tclsh benches/lock.tcl -corner $(CORNER) -fref 800
-	python3 tools/plot_lock.py build/lock/$(CORNER)_800 docs/plots/lock_$(CORNER)_800.png
+	python3 tools/plot_lock.py build/lock/$(CORNER)_800 doc/plots/lock_$(CORNER)_800.png
 
 lock500: netlist logic-model
 	tclsh benches/lock.tcl -corner $(CORNER) -fref 500

@@ -25,8 +25,8 @@ set FREF 800          ;# MHz: the edges in flight are the loop's
 set TAP_PER 3         ;# periods a tap segment
 set FINE_PER 2        ;# periods a fine segment
 set STEPS 200         ;# fine sweeps: time points a period (at most T/200: edges timed to a fraction of a ps)
-set TAP_STEPS 50      ;# tap sweep: T/50 with trtol=1 (steps of 70-120 ps, timed within +-0.7 ps; docs/notes/benches.md)
-set SOLVER klu        ;# KLU, no device bypass: docs/notes/benches.md, "Solver"
+set TAP_STEPS 50      ;# tap sweep: T/50 with trtol=1 (steps of 70-120 ps, timed within +-0.7 ps; doc/notes/benches.md)
+set SOLVER klu        ;# KLU, no device bypass: doc/notes/benches.md, "Solver"
 
 array set opt {-corner tt -behav ""}
 array set opt $argv

@@ -30,7 +30,7 @@ set PROBE_FREF 800     ;# MHz: the probe runs at the line bench's reference what
 set RESET 1            ;# updates with the logic in reset (loads the preset codes; the register is preset from the start)
 set UPDATES 34         ;# updates after release (the logic steps from the third on)
 set STEPS 50           ;# time points per reference period at most T/50, with trtol=1 (see below)
-set SOLVER klu         ;# KLU, no device bypass: docs/notes/benches.md, "Solver"
+set SOLVER klu         ;# KLU, no device bypass: doc/notes/benches.md, "Solver"
 set PRESET_PS 32.0     ;# preset distance from the probed lock point (row lock_start: at least 30)
 set LOCK_WIN 16        ;# lock window length (updates), specification
 set LOCK_WITHIN 64     ;# the window must start within this many updates
@@ -158,7 +158,7 @@ for {set i 0} {$i < 32} {incr i} { lappend tc "(v(seld$i)>[expr {$vdd/2}]?$i:0)"
 append lk "Bfc fcode 0 V = [join $fc +]\nBtc tapc 0 V = [join $tc +]\nBnt ntap 0 V = [join $nt +]\n"
 # trtol=1 makes the truncation-error control resolve each edge: on the line
 # path it timed edges within 0.4 ps of a T/200 run at 55 % of its time points
-# (docs/notes/benches.md); T/200 throughout made a lock run too long for CI.
+# (doc/notes/benches.md); T/200 throughout made a lock run too long for CI.
 # ngspice sets trtol to 1 in any deck with XSPICE devices anyway.
 append lk ".option method=trap trtol=1 $SOLVER\n.tran $tstep $tstop 0 $tstep\n"
 append lk ".control\nrun\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"

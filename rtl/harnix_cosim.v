@@ -11,7 +11,7 @@
 // Outputs: two vectors, in the order vlnggen gives them. The shim that
 // ngspice compiles into the model tests output bit i with an int shift
 // (1 << i): for a vector wider than 32 bits (a 64-bit port) bits 31 and up
-// read wrong (docs/notes/logic.md), so the 40 output bits cannot be one
+// read wrong (doc/notes/logic.md), so the 40 output bits cannot be one
 // vector. The Verilated header lists ports by width class first (8-bit,
 // then 32-bit), then by declaration; here `aux` (8 bits) is declared before `sel`
 // (32 bits) and sorts before it by name too, so every rule gives the same

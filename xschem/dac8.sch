@@ -9,7 +9,7 @@ T {code[7:6]: three unary 2R legs RU[2:0] (thermometer u[2:0]); code[5:0]: R-2R 
 T {Every leg is switched between vdd and vss by a CMOS inverter: ladder sources are the supply rails, so the ladder is exactly linear in code (no reference droop).} -700 -465 0 0 0.2 0.2 {}
 T {Ladder Thevenin at vout = 2R/4 = 40 k; RB = RC = 40 k to vdd and vss make vout = vdd/3 + vdd*code/768 (0.600..1.198 V at 1.8 V, ratiometric), Rout = 13.3 k.} -700 -440 0 0 0.2 0.2 {}
 T {Why segmented: a plain R-2R needs ~400 um2 in the MSB leg for 3-sigma DNL < 0.5 LSB (kit: 2.06 %/sqrt(W*L)); its poly-substrate C (0.106 fF/um2) then misses 10 ns at ss.} -700 -415 0 0 0.2 0.2 {}
-T {Unary MSBs halve the weight of the worst transition, so each leg needs 1/4 the matching area. Sizes, mismatch and settling: docs/notes/dac8.md.} -700 -390 0 0 0.2 0.2 {}
+T {Unary MSBs halve the weight of the worst transition, so each leg needs 1/4 the matching area. Sizes, mismatch and settling: doc/notes/dac8.md.} -700 -390 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -900 -300 0 0 {name=p1 lab=code[7:0]}
 C {devices/opin.sym} -900 -260 0 0 {name=p2 lab=vout}
 C {devices/iopin.sym} -900 -220 0 0 {name=p3 lab=vdd}

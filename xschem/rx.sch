@@ -6,7 +6,7 @@ S {}
 E {}
 T {rx: ref_in receiver. Two CMOS stages, non-inverting. Stage 1 is wide with P/N = 3 so its trip point} -600 -620 0 0 0.2 0.2 {}
 T {sits at VDD/2 (0.893 V tt; +37 mV ss, -39 mV ff) and its output edge is set by its own speed, not by} -600 -590 0 0 0.2 0.2 {}
-T {the input edge. Delay moves 0.13-0.17 ps per ps of input edge (budget 0.03: open, docs/notes/rx.md).} -600 -560 0 0 0.2 0.2 {}
+T {the input edge. Delay moves 0.13-0.17 ps per ps of input edge (budget 0.03: open, doc/notes/rx.md).} -600 -560 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -600 -400 0 0 {name=p_in lab=in}
 C {devices/opin.sym} -600 -360 0 0 {name=p_out lab=out}
 C {devices/iopin.sym} -600 -320 0 0 {name=p_vdd lab=vdd}

@@ -3,7 +3,7 @@
 * Stimulus: 0..vdd square, T = 1.25 ns, 60 ps 10-90 % edges, into a 1 um / 0.42 um
 * inverter standing for the fine line's output stage (own supply, not counted);
 * drvn/drvp (um) are that 0.42/1 inverter (the fine line's own output inverter,
-* 1.8/3.6, is stronger: outbuf is then faster, see docs/notes/outbuf.md).
+* 1.8/3.6, is stronger: outbuf is then faster, see doc/notes/outbuf.md).
 * outbuf drives the converter's spine-driver input (50 fF x wire) and the spine
 * replica; the spine end drives the detector's fb input (5 fF x wire).
 * outbuf (Vdo) and spine (Vds) have their own supplies for the power figures.

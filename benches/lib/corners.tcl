@@ -1,6 +1,12 @@
 # Corner table of the specification (section "Corners") and the model header
 # that a design-time run includes. signoff writes its own header in sign-off
 # runs ($SIGNOFF_HEADER); this one mirrors it for block benches and `make` runs.
+# Every design-time ngspice run starts with the project's start-up file
+# (spice/init/.spiceinit, the lines signoff writes for its own runs); a
+# sign-off run keeps the one signoff points SPICE_USERINIT_DIR at.
+if {![info exists ::env(SPICE_USERINIT_DIR)]} {
+    set ::env(SPICE_USERINIT_DIR) [file normalize [file join [file dirname [info script]] .. .. spice init]]
+}
 namespace eval corners {
     variable table {
         tt {process tt vdd 1.80 temp 27  rescap res_typical__cap_typical res nom  cap nom  wire 1.00}

@@ -38,8 +38,8 @@ Blocks (one xschem leaf schematic each in `xschem/`): `rx`, `coarse_line`,
 `tspc_dffr`, `clkinv`, `div8`. The analog top with the code register and the
 retiming is hand-written SPICE (`spice/harnix_core.sp`); the controller is
 `rtl/harnix_ctrl.sv`. Each block's sizes, measured figures and design failures
-are in `docs/notes/`; the design review's findings and their tests are in
-`docs/review.md`.
+are in `doc/notes/`; the design review's findings and their tests are in
+`doc/review.md`.
 
 ## Results
 
@@ -112,7 +112,7 @@ makes every schematic a prerequisite of every netlist); and the row `dj`,
 met at every corner in that run, still stood in `signoff/pending` (removed).
 The submitted commit also shortens the sign-off run (the probe at 800 MHz
 for the 500 MHz runs, the line bench's runs at nice 10 and its tap sweep at
-T/50; `docs/notes/benches.md`, "Wall time in CI"); no whole CI run of it
+T/50; `doc/notes/benches.md`, "Wall time in CI"); no whole CI run of it
 was made in this session.
 
 ## State of release 1
@@ -121,7 +121,7 @@ was made in this session.
   presets 33.5 to 38.4 ps off lock: CI test run of commit 5581bf9 (2026-12-20
   15:59, `.ci/run` on a fresh clone) for tt, ss 500/800 MHz and ff 800 MHz;
   the ff 500 MHz figures come from the design-time run of 14:45 (table
-  above and `docs/notes/integration.md`, sections "Runs" and 10).
+  above and `doc/notes/integration.md`, sections "Runs" and 10).
 - Open, with their reasons in `signoff/pending`: no offset trim yet (the
   static error is the detector's untrimmed zero: about -10 ps at tt and
   -30 ps at ss), the fine code's 31 <-> 32 load (DR2: 20 ps on one edge when
@@ -130,17 +130,17 @@ was made in this session.
 - CI time: a lock run at 500 MHz ff is about an hour and a half of one core
   (the whole coarse line toggles every period, and half the loop's devices
   are code-register flops that cost as much idle); the whole `make test`
-  comes close to CI's 120 minutes (`docs/notes/benches.md`, "Wall time in
+  comes close to CI's 120 minutes (`doc/notes/benches.md`, "Wall time in
   CI"). The fix is in the design (release 2): stop the coarse line after the
   selected tap and lighten the register cell.
 - Each block's sizes, measured figures against its budget and design failures
-  are in `docs/notes/BLOCK.md`; how the benches time edges is in
-  `docs/notes/benches.md`.
+  are in `doc/notes/BLOCK.md`; how the benches time edges is in
+  `doc/notes/benches.md`.
 
 ## Commands
 
 - `make lock` — the typical lock transient at 800 MHz on transistors (logic in
-  d_cosim), with its figures printed and the plot `docs/plots/lock_tt_800.png`.
+  d_cosim), with its figures printed and the plot `doc/plots/lock_tt_800.png`.
 - `make test` — the project's test command, as CI runs it: netlists from the
   schematics, the logic's Verilator model, `signoff run signoff/harnix.toml`
   (every bench at every corner), then the pending list `signoff/pending`.

@@ -120,7 +120,7 @@ early, window from update 18 for 17 updates, static error +6.6 ps, dj
 Cause: about 1700 kit devices (half of them the 38 code-register flops, which
 cost a time point as much idle as switching) over 300 periods at about 170
 time points a period. Fix for this release: the KLU solver
-(`docs/notes/benches.md`, "Solver"); the lock bench first in the sign-off
+(`doc/notes/benches.md`, "Solver"); the lock bench first in the sign-off
 configuration, so that its six runs start together; the logic held in reset
 for one update instead of three (the code register is preset
 asynchronously from the start, so the line runs at the preset codes

@@ -5,7 +5,7 @@ output (500-800 MHz). Ports `in rst out vdd vss`. Files: `xschem/div8.sch`,
 sub-cell `xschem/div8_t2.sch` / `.sym`; benches
 `benches/blocks/div8_tran.sp` (800 MHz), `benches/blocks/div8_tran500.sp`
 (500 MHz), power with the flops in `benches/blocks/tspc_power.sp`; plot
-`docs/plots/div8_tt.png`.
+`doc/plots/div8_tt.png`.
 
 ## Topology and sizes
 

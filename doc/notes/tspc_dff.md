@@ -7,7 +7,7 @@ flop, and the inverter that clocks the code register. Files:
 `benches/blocks/tspc_dff_{c2q,setup,hold,slowclk}.sp`,
 `benches/blocks/tspc_dffr_{c2q,setup,hold,slowclk}.sp`,
 `benches/blocks/clkinv_tran.sp`, `benches/blocks/tspc_power.sp` (with div8);
-plot `docs/plots/tspc_dffr_ss.png`.
+plot `doc/plots/tspc_dffr_ss.png`.
 
 ## Choice: which cell where
 

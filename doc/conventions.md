@@ -16,7 +16,7 @@ budgets are the architecture's ("Harnix — architecture and budgets", section
 | block benches (design time) | `benches/blocks/CELL_*.sp`, run by `tclsh benches/blk.tcl DECK CORNER` |
 | sign-off benches | `benches/` (decks and Tcl command benches), named in `signoff/harnix.toml` |
 | logic | `rtl/*.sv`; the d_cosim wrapper is `rtl/harnix_cosim.v` |
-| a block's notes: sizes, measured against budget, design failures with cause and fix | `docs/notes/CELL.md` |
+| a block's notes: sizes, measured against budget, design failures with cause and fix | `doc/notes/CELL.md` |
 
 ## Cells and port order
 

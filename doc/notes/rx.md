@@ -3,7 +3,7 @@
 Receiver of `ref_in`; the same cell is the replica in the detector's
 sampler-clock path. Ports `in out vdd vss`; in -> out is non-inverting.
 Files: `xschem/rx.sch`, `benches/blocks/rx_delay.sp`, plot
-`docs/plots/rx_edge.png`.
+`doc/plots/rx_edge.png`.
 
 ## Topology and sizes
 

@@ -33,7 +33,7 @@ in -> A (3/7.5) -> [30f | 230 ohm | 30f] -> B (4/9.2) -> [30f | 230 ohm | 30f] -
 | power, outbuf + spine (mW) | <= 1.4 tt | 0.707 | 0.691 | 0.716 |
 
 The spine-end rising edge is 58 / 74 / 47 ps at tt / ss / ff against ref_in's 60 ps. For
-the residual this leaves through the rx replica's edge sensitivity, see docs/notes/rx.md.
+the residual this leaves through the rx replica's edge sensitivity, see doc/notes/rx.md.
 
 ## Design failures (cause and fix)
 

@@ -13,7 +13,7 @@ five-level NAND2/NOR2 tree: `out` = OR of the selected taps. Ports
 | `xschem/coarse_line_l2.sch/.sym` ... `_l5` | tree levels: NAND2, NOR2, NAND2, NOR2, each with mirrored stacks |
 | `benches/blocks/coarse_line_taps.sp` | in -> out at taps 0, 1, 2, 7, 8, 15, 16, 31; the steps of all 31 stages; fall - rise |
 | `benches/blocks/coarse_line_power.sp` | supply power at 800 MHz, tap 15 |
-| `docs/plots/coarse_line_taps.png` | tap delay against tap, per corner |
+| `doc/plots/coarse_line_taps.png` | tap delay against tap, per corner |
 
 ## Topology and sizes
 
