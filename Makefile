@@ -7,8 +7,14 @@ XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memo
 SCH     := $(wildcard xschem/*.sch)
 NETS    := $(patsubst xschem/%.sch,build/sch/%.spice,$(SCH))
 
-.PHONY: all netlist test clean
+.PHONY: all netlist test clean pydeps
 all: netlist
+
+# Python packages that the plots, the model and the table generator import
+# (PyPI): a fresh machine has NumPy only (design review RV16).
+pydeps:
+	@python3 -c 'import numpy, scipy, matplotlib' 2>/dev/null || \
+	    python3 -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib
 
 # Leaf schematics to SPICE (one .subckt each, children included).
 netlist: $(NETS)
@@ -36,7 +42,7 @@ line: netlist
 	tclsh benches/line.tcl -corner $(CORNER)
 
 # The typical lock transient at 800 MHz and its plot.
-lock: netlist logic-model
+lock: netlist logic-model pydeps
 	tclsh benches/lock.tcl -corner $(CORNER) -fref 800
 	python3 tools/plot_lock.py build/lock/$(CORNER)_800 doc/plots/lock_$(CORNER)_800.png
 
@@ -55,7 +61,7 @@ table:
 
 # The project's test command (CI): netlists, the logic model, sign-off, and
 # the list of what is not met.
-test: netlist logic-model
+test: netlist logic-model pydeps
 	signoff run signoff/harnix.toml
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending

@@ -12,11 +12,19 @@
 #    stepped by sources: tap 0 at fine 0 and 63, then taps 0..31 at fine 32,
 #    PROBE_PER periods each. From it: the code (k, f) at which the delay is N
 #    periods, and the fine LSB.
-# 2. Lock: the core with the logic, reset for RESET updates, then released from
-#    preset codes PRESET_PS before the lock point, for UPDATES updates.
+# 2. Lock: the core with the logic (d_cosim), reset for RESET updates; the
+#    logic's configuration writes (test mode a: preset codes, with C), its
+#    bias settle and its rising trim on the transistors (8 updates), then
+#    tracking from the preset codes PRESET_PS from the probed lock point, for
+#    UPDATES updates, the tracking phase at 200 time steps a period.
 # 3. Figures (specification, "How the figures are measured"): start_error_ps,
-#    locked, static_error_ps, dj_pp_ps, power_mw; plus the per-update log
-#    lock_log.csv (update, time, sign, tap, fine, skew) in the run folder.
+#    locked, static_error_ps, dj_pp_ps, power_mw; the trim codes before and
+#    after; plus the per-update log lock_log.csv (update, time, state, sign,
+#    tap, fine, skew) in the run folder.
+# -mode 3132 (the project's row dj_31_32): test mode b adds a trim-code
+#    offset, from the detector's gain K measured by a short detector deck, so
+#    that the limit cycle sits across fine 31/32; the figures are the same
+#    (design review RV16).
 set root [pwd]
 set t_start [clock seconds]
 source [file join $root benches lib corners.tcl]
@@ -27,16 +35,20 @@ source [file join $root benches lib ngrun.tcl]
 # ---- settings (counts, not times) ----
 set PROBE_PER 2        ;# periods per probe segment (the line bench reads fine codes at 2)
 set PROBE_FREF 800     ;# MHz: the probe runs at the line bench's reference whatever the loop's (shorter at 500 MHz)
-set RESET 1            ;# updates with the logic in reset (loads the preset codes; the register is preset from the start)
-set UPDATES 34         ;# updates after release (the logic steps from the third on)
+set RESET 1            ;# updates with the logic in reset (the register is preset from the start)
+set PRE_UPDATES 14     ;# configuration writes 5, bias settle 1 (CTRL.fast), rising trim 8: tracking from edge 15 (rtl/harnix_cosim.v)
+set UPDATES 30         ;# tracking updates after release from the preset codes
 set STEPS 50           ;# time points per reference period at most T/50, with trtol=1 (see below)
+set JSTEPS 200         ;# time points a period over the tracking phase (jitter: specification, dj)
 set SOLVER klu         ;# KLU, no device bypass: doc/notes/benches.md, "Solver"
 set PRESET_PS 32.0     ;# preset distance from the probed lock point (row lock_start: at least 30)
 set LOCK_WIN 16        ;# lock window length (updates), specification
 set LOCK_WITHIN 64     ;# the window must start within this many updates
+# the leaf cells of the core (signoff/harnix.toml lists the same for this bench)
+set CELLS {rx coarse_line tapdec fine_line outbuf spine detector dac8 tspc_dff tspc_dffr tspc_dff_pl clkinv clkinv_buf clkinv_en clkinv_pulse div8}
 
 # ---- arguments and environment ----
-array set opt {-corner "" -fref "" -updates "" -behav "" -reuse 0}
+array set opt {-corner "" -fref "" -updates "" -behav "" -reuse 0 -mode lock}
 array set opt $argv
 if {[info exists env(SIGNOFF_DIR)]} {
     set mode signoff
@@ -49,9 +61,9 @@ if {[info exists env(SIGNOFF_DIR)]} {
     set mode design
     set corner [expr {$opt(-corner) eq "" ? "tt" : $opt(-corner)}]
     set fref [expr {$opt(-fref) eq "" ? 800 : $opt(-fref)}]
-    set dir [file join $root build lock [expr {$opt(-behav) eq "" ? "" : "beh_"}]${corner}_$fref]
+    set dir [file join $root build lock [expr {$opt(-behav) eq "" ? "" : "beh_"}][expr {$opt(-mode) eq "lock" ? "" : "$opt(-mode)_"}]${corner}_$fref]
     set header [corners::header $corner]
-    set cells [linepath::cells $root {rx coarse_line fine_line outbuf spine detector dac8 tspc_dff tspc_dffr clkinv div8} $opt(-behav)]
+    set cells [linepath::cells $root $CELLS $opt(-behav)]
 }
 if {$opt(-updates) ne ""} { set UPDATES $opt(-updates) }
 file mkdir $dir
@@ -60,6 +72,7 @@ set vdd [corners::get $corner vdd]
 if {[info exists env(SIGNOFF_VDD)]} { set vdd $env(SIGNOFF_VDD) }
 set tstep [expr {$T / $STEPS}]
 proc fail {msg} { puts stderr "lock bench: $msg"; exit 1 }
+if {$opt(-mode) ni {lock 3132}} { fail "unknown -mode $opt(-mode) (lock or 3132)" }
 proc bus {name hi lo} { linepath::bus $name $hi $lo }
 
 # Runs deck NAME.sp in the run folder (unless re-analysing) and fails on a
@@ -76,11 +89,10 @@ proc simulate {name} {
 # ================= 1. probe =================
 if {$opt(-reuse) && [file exists $dir/probe.txt]} {
     # re-analysis: the probe's results of the last run
-    set fh [open $dir/probe.txt]; set pr [gets $fh]; close $fh
+    set fh [open $dir/probe.txt]; set pr [gets $fh]; set pt [gets $fh]; close $fh
     set tau0 [expr {[dict get $pr tau0_ps] * 1e-12}]
     set lsb [expr {[dict get $pr lsb_ps] * 1e-12}]
-    set N [dict get $pr N]; set k [dict get $pr tap]
-    set fpre [dict get $pr preset_fine]; set C [dict get $pr C]
+    set abs [lmap x [lrange $pt 1 end] {expr {$x * 1e-12}}]
 } else {
     set segs [list {0 0} {0 63}]
     for {set k 0} {$k < 32} {incr k} { lappend segs [list $k 32] }
@@ -95,76 +107,159 @@ if {$opt(-reuse) && [file exists $dir/probe.txt]} {
     if {$lsb <= 0} { fail "probe: the fine line gives no delay (lsb $lsb)" }
     set abs [lrange $d 2 end]
     set tau0 [lindex $d 0]
-    # N periods at lock: the first multiple of T that the line can reach.
-    set N [expr {max(1, int(ceil(($tau0 + 2e-12) / $T)))}]
-    set k ""
-    for {set i 0} {$i < 32} {incr i} {
-        if {[lindex $abs $i] + 31 * $lsb >= $N * $T} { set k $i; break }
-    }
-    if {$k eq ""} { fail "probe: no tap reaches $N periods" }
-    set flock [expr {32 + ($N * $T - [lindex $abs $k]) / $lsb}]
-    set dcode [expr {int(ceil($PRESET_PS * 1e-12 / $lsb))}]
-    set fpre [expr {int(round($flock)) - $dcode}]
-    if {$fpre < 0} { set fpre [expr {int(round($flock)) + $dcode}] }
-    if {$fpre > 63} { fail "probe: preset out of the fine range (lock at fine $flock)" }
-    set step [expr {$k > 0 ? [lindex $abs $k] - [lindex $abs [expr {$k-1}]] : [lindex $abs 1] - [lindex $abs 0]}]
-    set C [expr {min(62, max(1, int(round($step / $lsb))))}]
     set fh [open $dir/probe.txt w]
-    puts $fh "tau0_ps [expr {$tau0*1e12}] lsb_ps [expr {$lsb*1e12}] N $N tap $k fine_lock $flock preset_fine $fpre C $C"
-    puts $fh "tap_delays_ps [lmap x $abs {format %.1f [expr {$x*1e12}]}]"
+    puts $fh "tau0_ps [expr {$tau0*1e12}] lsb_ps [expr {$lsb*1e12}]"
+    puts $fh "tap_delays_ps [lmap x $abs {format %.2f [expr {$x*1e12}]}]"
     close $fh
+}
+# N periods at lock: the first multiple of T that the line can reach
+set N [expr {max(1, int(ceil(($tau0 + 2e-12) / $T)))}]
+
+# ================= 1b. detector gain (mode 3132 only) =================
+# The limit cycle is placed across fine 31/32 by test mode b (a trim-code
+# offset): the loop then settles where the held voltage is the trimmed
+# threshold plus the offset, i.e. offset x DAC LSB / K ps from the trimmed
+# zero. K and the DAC's LSB are measured here at the corner: the flip
+# threshold of SA1 at two skews of an ideal spine-end edge (bisection on an
+# ideal threshold source, one short transient a step), and the DAC's output
+# at codes 0 and 255.
+set TOFS 0
+set ftarget ""
+if {$opt(-mode) eq "3132"} {
+    set SKEW_PS 10.0   ;# +- skew of the two flip points
+    set BISECT 9       ;# bisection steps on the threshold (0.6 V / 2^9 = 1.2 mV)
+    set KPER 4         ;# periods a transient (the comparator decides every period)
+    proc kdeck {s vth} {
+        global header cells T vdd KPER
+        set d "* detector gain: flip of SA1 at skew [format %.1f [expr {$s*1e12}]] ps\n$header$cells"
+        append d ".option num_threads=1\nVdd vdd 0 $vdd\n"
+        append d "Vref ref_in 0 pulse(0 $vdd [expr {$T/2}] 75p 75p [expr {$T/2 - 75e-12}] $T)\n"
+        append d "Vfb fb 0 pulse(0 $vdd [expr {$T/2 + $s}] 75p 75p [expr {$T/2 - 75e-12}] $T)\n"
+        append d "Xrx ref_in ref_rx vdd 0 rx\nCrx ref_rx 0 60f\n"
+        append d "Vtrim trim 0 0\nVpol pol 0 0\nVth vth 0 $vth\nVmon vmon 0 [expr {$vdd/2}]\n"
+        append d "Xdet ref_rx ref_in fb trim pol vth vmon sign msign vdd 0 detector\n"
+        append d ".option method=trap klu\n.tran [expr {$T/100}] [expr {($KPER + 0.5) * $T}] 0 [expr {$T/100}]\n"
+        append d ".control\nrun\nset wr_singlescale\nset wr_vecnames\nwrdata kg.dat v(sign)\n.endc\n.end\n"
+        return $d
+    }
+    proc flip {s} {
+        global dir vdd
+        set lo [expr {$vdd/2 - 0.3}]; set hi [expr {$vdd/2 + 0.3}]
+        for {set i 0} {$i < $::BISECT} {incr i} {
+            set v [expr {($lo + $hi) / 2}]
+            set fh [open $dir/kg.sp w]; puts $fh [kdeck $s $v]; close $fh
+            simulate kg
+            set w [wave::read $dir/kg.dat]
+            set sg [lindex [dict get $w v(sign)] end]
+            # sign = 1: the held voltage is above the threshold
+            if {$sg > $vdd/2} { set lo $v } else { set hi $v }
+        }
+        return [expr {($lo + $hi) / 2}]
+    }
+    set vlate [flip [expr {$SKEW_PS * 1e-12}]]
+    set vearly [flip [expr {-$SKEW_PS * 1e-12}]]
+    set K [expr {($vlate - $vearly) / (2 * $SKEW_PS * 1e-12)}]
+    if {$K <= 0} { fail "detector gain: K = $K V/s (flip $vearly V early, $vlate V late)" }
+    # the DAC's LSB at the corner
+    set d "* dac8 LSB\n$header$cells.option num_threads=1\nVdd vdd 0 $vdd\nVhi hi 0 $vdd\n"
+    append d "X0 0 0 0 0 0 0 0 0 v0 vdd 0 dac8\nX1 hi hi hi hi hi hi hi hi v1 vdd 0 dac8\n"
+    append d ".control\nop\nprint v(v0) v(v1)\n.endc\n.end\n"
+    set fh [open $dir/dac.sp w]; puts $fh $d; close $fh
+    set here [pwd]; cd $dir; catch {exec ngspice -b dac.sp -o dac.log 2>@1}; cd $here
+    set fh [open $dir/dac.log]; set dl [read $fh]; close $fh
+    if {![regexp {v\(v0\)\s*=\s*([-+0-9.eE]+)} $dl -> v0] || ![regexp {v\(v1\)\s*=\s*([-+0-9.eE]+)} $dl -> v1]} {
+        fail "dac8 LSB: no operating point (see $dir/dac.log)"
+    }
+    set dlsb [expr {($v1 - $v0) / 255.0}]
+    puts "detector_k_mv_ps = [format %.3f [expr {$K * 1e-9}]]"
+    puts "dac_lsb_mv = [format %.3f [expr {$dlsb * 1e3}]]"
 }
 
 # ================= 2. lock =================
 set tlgc [expr {8 * $T}]
-set total [expr {$RESET + $UPDATES}]
+# Test mode a: the tap whose lock code is nearest mid-range (the logic's
+# tracking range both ways); mode 3132: the same tap, the settle point moved
+# to fine 31.5 by the trim offset.
+set best ""
+for {set kk 0} {$kk < 32} {incr kk} {
+    set fl [expr {32 + ($N * $T - [lindex $abs $kk]) / $lsb}]
+    if {$fl < 0 || $fl > 63} { continue }
+    if {$best eq "" || abs($fl - 31.5) < abs($bestf - 31.5)} { set best $kk; set bestf $fl }
+}
+if {$best eq ""} { fail "probe: no tap holds the lock point inside the fine range" }
+set k $best; set flock $bestf
+set fset $flock
+if {$opt(-mode) eq "3132"} {
+    # offset in trim codes (units of 4 in the wrapper: rtl/harnix_cosim.v)
+    set z [expr {(31.5 - $flock) * $lsb}]
+    set TOFS [expr {int(round($K * $z / $dlsb / 4.0))}]
+    if {$TOFS < -32 || $TOFS > 31} { fail "trim offset $TOFS (units of 4 codes) out of the test mode's range" }
+    set fset 31.5
+    puts "trim_offset_codes = [expr {4 * $TOFS}]"
+}
+set dcode [expr {int(ceil($PRESET_PS * 1e-12 / $lsb))}]
+set fpre [expr {int(round($fset)) - $dcode}]
+if {$fpre < 0} { set fpre [expr {int(round($fset)) + $dcode}] }
+if {$fpre > 63} { fail "probe: preset out of the fine range (settle point at fine $fset)" }
+set step [expr {$k > 0 ? [lindex $abs $k] - [lindex $abs [expr {$k-1}]] : [lindex $abs 1] - [lindex $abs 0]}]
+set C [expr {min(62, max(1, int(round($step / $lsb))))}]
+set fh [open $dir/probe.txt a]
+puts $fh "lock tap $k fine_lock $flock settle_fine $fset preset_fine $fpre C $C trim_offset_units $TOFS"
+close $fh
+
+set total [expr {$RESET + $PRE_UPDATES + $UPDATES}]
 # div8 leaves reset after 2.3 periods and gives its first rising edge 0.6
 # period later, then one every 8 periods; the logic leaves reset 7.4 periods
-# after that first edge, 0.6 period before the next one, update 0. (With no
-# update in reset, update 0 would come before the strobe that loads the
-# bench's preset codes: the skew read there was that of the register's own
-# preset, tap 1 and fine 32; design-time check, tt 800 MHz, 2026-12-20 16:54.)
+# after that first edge, 0.6 period before the next one.
 set trst [expr {2 * $T + 0.3 * $T}]
 set trel [expr {$trst + 4 * $T + ($RESET - 0.5) * $tlgc}]
+set ttrack [expr {$trel + ($PRE_UPDATES - 0.5) * $tlgc}]
 set tstop [expr {$trst + 4 * $T + $total * $tlgc + 2 * $T}]
 set cosim [file join $root build cosim harnix_cosim.so]
 if {![file exists $cosim]} { fail "no logic model $cosim (make logic-model)" }
-set lk "* lock bench: whole loop, logic in d_cosim\n$header$cells"
-append lk ".include $root/spice/harnix_core.sp\n.option num_threads=1\n"
-append lk "Vcore vddc 0 $vdd\nVio vio 0 $vdd\n"
+set lk "* lock bench: whole loop, logic in d_cosim ($opt(-mode))\n$header$cells"
+foreach f {harnix_codereg harnix_path harnix_core} { append lk ".include $root/spice/$f.sp\n" }
+append lk ".option num_threads=1\n"
+append lk "Vcore vddc 0 $vdd\n"
 append lk "Vref ref_in 0 pulse(0 $vdd [expr {$T/2}] 75p 75p [expr {$T/2 - 75e-12}] $T)\n"
 append lk "Vrst rst 0 pwl(0 $vdd $trst $vdd [expr {$trst + 50e-12}] 0)\n"
-append lk "* code register preset (DR3) until one update before the first strobe\n"
-append lk "Vpre pre 0 pwl(0 $vdd [expr {$trst + 2*$T}] $vdd [expr {$trst + 2*$T + 50e-12}] 0)\n"
+append lk "* code register preset (DR3) from the start for two periods after reset, or by the logic's watchdog\n"
+append lk "Vpreb preb 0 pwl(0 $vdd [expr {$trst + 2*$T}] $vdd [expr {$trst + 2*$T + 50e-12}] 0)\n"
+append lk "Bpre pre 0 V = max(v(preb), v(wdpre))\n"
 append lk "Vrstn rstn 0 pwl(0 0 $trel 0 [expr {$trel + 50e-12}] $vdd)\n"
-append lk "Vtrim trim 0 0\nVpol pol 0 0\n"
-# trim and monitor DAC codes at mid-scale (VDD/2): trim is release 2
-foreach b {7 6 5 4 3 2 1 0} { append lk "Vtc$b tc$b 0 [expr {$b == 7 ? $vdd : 0}]\nVmc$b mc$b 0 [expr {$b == 7 ? $vdd : 0}]\n" }
-# preset codes and C as constant inputs of the logic
-set ptap [format %05b $k]; set pfine [format %06b $fpre]; set pc [format %06b $C]
-foreach {name bits} [list ptap $ptap pfine $pfine pc $pc] {
-    set n [string length $bits]
+# 200 time points a period over the tracking phase: an isolated source with a
+# corner every T/200 (ngspice puts a time point on each source corner).
+set tj [expr {$T / $JSTEPS}]
+append lk "* time points every T/$JSTEPS over the tracking phase (isolated)\n"
+append lk "Vbp bp 0 pulse(0 1 $ttrack $tj $tj $tj [expr {4 * $tj}])\nRbp bp 0 1meg\n"
+# the logic's configuration (rtl/harnix_cosim.v): test mode a (preset codes
+# and C) always, test mode b (trim offset) in mode 3132
+set cfg [list mreq 0 tpre 1 tofs [expr {$opt(-mode) eq "3132"}] fast 1]
+foreach {name v} $cfg { append lk "V$name $name 0 [expr {$v ? $vdd : 0}]\n" }
+set ofsbits [expr {$TOFS & 0x3f}]
+foreach {name val n} [list pt $k 5 pf $fpre 6 pc $C 6 po $ofsbits 6] {
     for {set i 0} {$i < $n} {incr i} {
-        set b [string index $bits [expr {$n - 1 - $i}]]
-        append lk "V$name$i $name$i 0 [expr {$b ? $vdd : 0}]\n"
+        append lk "V$name$i $name$i 0 [expr {(($val >> $i) & 1) ? $vdd : 0}]\n"
     }
 }
-append lk "Xcore ref_in clk_out spine_end clk_lgc sign_q mon_sign_q [bus seld 31 0] [bus fd 5 0] strobe pre trim pol [bus tc 7 0] [bus mc 7 0] rst vddc 0 harnix_core\n"
+append lk "Xcore ref_in clk_out spine_end clk_lgc sign_q mon_sign_q alive [bus td 4 0] [bus fd 5 0] strobe pre trim pol [bus tc 7 0] [bus mc 7 0] rst vddc 0 harnix_core\n"
 append lk [source [file join $root benches lib cosim.tcl]]
 # monitors of the logic's codes (ideal, cheap)
 set fc {}; for {set i 0} {$i < 6} {incr i} { lappend fc "(v(fd$i)>[expr {$vdd/2}]?[expr {1<<$i}]:0)" }
-set tc {}; set nt {}
-for {set i 0} {$i < 32} {incr i} { lappend tc "(v(seld$i)>[expr {$vdd/2}]?$i:0)"; lappend nt "(v(seld$i)>[expr {$vdd/2}]?1:0)" }
-append lk "Bfc fcode 0 V = [join $fc +]\nBtc tapc 0 V = [join $tc +]\nBnt ntap 0 V = [join $nt +]\n"
+set tc {}; for {set i 0} {$i < 5} {incr i} { lappend tc "(v(td$i)>[expr {$vdd/2}]?[expr {1<<$i}]:0)" }
+set cc {}; for {set i 0} {$i < 8} {incr i} { lappend cc "(v(tc$i)>[expr {$vdd/2}]?[expr {1<<$i}]:0)" }
+append lk "Bfc fcode 0 V = [join $fc +]\nBtc tapc 0 V = [join $tc +]\nBcc tcode 0 V = [join $cc +]\n"
 # trtol=1 makes the truncation-error control resolve each edge: on the line
 # path it timed edges within 0.4 ps of a T/200 run at 55 % of its time points
-# (doc/notes/benches.md); T/200 throughout made a lock run too long for CI.
-# ngspice sets trtol to 1 in any deck with XSPICE devices anyway.
+# (benches notes, "Cost"); ngspice sets trtol to 1 in any deck with XSPICE
+# devices anyway.
 append lk ".option method=trap trtol=1 $SOLVER\n.tran $tstep $tstop 0 $tstep\n"
-append lk ".control\nrun\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
-append lk "wrdata lock.dat v(ref_in) v(spine_end) v(clk_lgc) v(sign_q) v(fcode) v(tapc) v(ntap) i(vcore) v(rstn)\n.endc\n.end\n"
+append lk ".control\nrun\nrusage all\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
+append lk "wrdata lock.dat v(ref_in) v(spine_end) v(clk_lgc) v(sign_q) v(fcode) v(tapc) v(tcode) v(trim) v(lock) i(vcore) v(rstn)\n.endc\n.end\n"
 set fh [open $dir/lock.sp w]; puts $fh $lk; close $fh
+set t_sim [clock seconds]
 simulate lock
+set sim_seconds [expr {[clock seconds] - $t_sim}]
 set w [wave::read $dir/lock.dat]
 
 # ================= 3. figures =================
@@ -174,10 +269,21 @@ set tr [wave::crossings $t [dict get $w v(ref_in)] $half rise]
 set ts [wave::crossings $t [dict get $w v(spine_end)] $half rise]
 set tl [wave::crossings $t [dict get $w v(clk_lgc)] $half rise]
 set skews [wave::skews $tr $ts]
-# updates: clock edges after the logic's release
-set ups {}
-foreach e $tl { if {$e > $trel} { lappend ups $e } }
-if {[llength $ups] < $LOCK_WIN + 2} { fail "only [llength $ups] updates after release" }
+# every clk edge after the logic's release, with the logic's state: trim
+# (the detector in trim mode) or not; tracking starts at the first edge
+# after the trim (test mode a: the codes are the presets there)
+set all {}
+foreach e $tl { if {$e > $trel} { lappend all $e } }
+set seen_trim 0; set ups {}; set trim_before ""; set trim_after ""
+foreach e $all {
+    set tm [expr {[wave::at $t [dict get $w v(trim)] [expr {$e - 50e-12}]] > $half}]
+    set code [expr {int(round([wave::at $t [dict get $w v(tcode)] [expr {$e - 50e-12}]]))}]
+    if {$tm && !$seen_trim} { set seen_trim 1; set trim_before $code }
+    if {$seen_trim && !$tm} { lappend ups $e }
+    if {$seen_trim && !$tm && $trim_after eq ""} { set trim_after $code }
+}
+if {!$seen_trim} { fail "the logic never entered its trim" }
+if {[llength $ups] < $LOCK_WIN + 2} { fail "only [llength $ups] tracking updates" }
 set log {}
 set n 0
 foreach e $ups {
@@ -185,29 +291,27 @@ foreach e $ups {
     set mid [expr {$e + $tlgc / 2}]
     set fine [expr {int(round([wave::at $t [dict get $w v(fcode)] $mid]))}]
     set tap [expr {int(round([wave::at $t [dict get $w v(tapc)] $mid]))}]
-    set ntap [expr {int(round([wave::at $t [dict get $w v(ntap)] $mid]))}]
+    set lck [expr {[wave::at $t [dict get $w v(lock)] $mid] > $half}]
     set sk ""
     foreach p $skews { if {[lindex $p 0] < $e} { set sk [lindex $p 1] } }
     if {$sk eq ""} { fail "no spine edge before update $n" }
-    lappend log [list $n $e $sgn $tap $ntap $fine $sk]
+    lappend log [list $n $e $sgn $tap $lck $fine $sk]
     incr n
 }
 set fh [open $dir/lock_log.csv w]
-puts $fh "update,time_ns,sign,tap,taps_selected,fine,skew_ps"
+puts $fh "update,time_ns,sign,tap,lock,fine,skew_ps"
 foreach r $log {
-    lassign $r n e s k nt f sk
-    puts $fh [format "%d,%.3f,%d,%d,%d,%d,%.2f" $n [expr {$e*1e9}] $s $k $nt $f [expr {$sk*1e12}]]
+    lassign $r n e s k2 l f sk
+    puts $fh [format "%d,%.3f,%d,%d,%d,%d,%.2f" $n [expr {$e*1e9}] $s $k2 $l $f [expr {$sk*1e12}]]
 }
 close $fh
-# start error: the skew read at the first update after release (preset codes)
-set start [expr {abs([lindex $log 0 6]) * 1e12}]
-# lock window: the first start s < LOCK_WITHIN from which LOCK_WIN or more
-# updates keep the code (after the update) within +-2 of their mean, one tap
-# selected and no coarse change; extended as far as it holds.
+# the lock window: the first start s < LOCK_WITHIN from which LOCK_WIN or
+# more updates keep the code (after the update) within +-2 of their mean with
+# no coarse change; extended as far as it holds.
 proc holds {log a b} {
     set codes {}; set tap [lindex $log $a 3]
     for {set i $a} {$i <= $b} {incr i} {
-        if {[lindex $log $i 3] != $tap || [lindex $log $i 4] != 1} { return 0 }
+        if {[lindex $log $i 3] != $tap} { return 0 }
         lappend codes [lindex $log $i 5]
     }
     set m [expr {[tcl::mathop::+ {*}$codes] / double([llength $codes])}]
@@ -224,14 +328,19 @@ for {set s 0} {$s < min($LOCK_WITHIN, $nl)} {incr s} {
         set locked 1; set wa $s; set wb $e; break
     }
 }
-puts "start_error_ps = [format %.3f $start]"
+# start error: the skew at the first update after release, or its distance
+# from the static error where that is smaller (specification)
+set sk0 [expr {[lindex $log 0 6] * 1e12}]
 puts "locked = $locked"
 puts "lsb_probe_ps = [format %.3f [expr {$lsb*1e12}]]"
 puts "tau0_probe_ns = [format %.4f [expr {$tau0*1e9}]]"
 puts "periods_in_line = $N"
+puts "trim_code_before = $trim_before"
+puts "trim_code_after = $trim_after"
 if {$locked} {
-    # the window's time span: from the edge of update wa to that of update wb
+    # every spine-end edge of the window, from the edge of update wa to that of wb
     set ta [lindex $log $wa 1]; set tb [lindex $log $wb 1]
+    if {$ta < $ttrack} { fail "the window starts before the 200-step phase" }
     set sks {}
     foreach p $skews { if {[lindex $p 0] > $ta && [lindex $p 0] <= $tb} { lappend sks [expr {[lindex $p 1]*1e12}] } }
     set mean [expr {[tcl::mathop::+ {*}$sks] / double([llength $sks])}]
@@ -245,14 +354,35 @@ if {$locked} {
         if {$run > $best} { set best $run }
         set prev $s
     }
+    set start [expr {min(abs($sk0), abs($sk0 - $mean))}]
+    puts "start_error_ps = [format %.3f $start]"
     puts "static_error_ps = [format %.3f $mean]"
     puts "dj_pp_ps = [format %.3f [expr {$mx - $mn}]]"
     puts "power_mw = [format %.4f $p]"
     puts "window_updates = [expr {$wb - $wa + 1}]"
     puts "window_start = $wa"
+    puts "window_edges = [llength $sks]"
     puts "sign_run_max = $best"
+    puts "code_min = [tcl::mathfunc::min {*}$codes]"
+    puts "code_max = [tcl::mathfunc::max {*}$codes]"
     puts "code_pp = [expr {[tcl::mathfunc::max {*}$codes] - [tcl::mathfunc::min {*}$codes]}]"
+    # the logic's own lock flag over the window's last update
+    puts "lock_flag = [lindex $log $wb 4]"
+    if {$opt(-mode) eq "3132"} {
+        # the limit cycle crosses 31/32 when the window holds both codes
+        puts "across_31_32 = [expr {31 in $codes && 32 in $codes}]"
+    }
+} else {
+    puts "start_error_ps = [format %.3f [expr {abs($sk0)}]]"
 }
+# the simulator's cost of this run (benches notes, "Cost")
+set fh [open $dir/lock.log]; set lg [read $fh]; close $fh
+foreach {key name} {{Accepted timepoints} points_accepted {Rejected timepoints} points_rejected {Transient iterations} iterations} {
+    if {[regexp "$key\\s*=\\s*(\\d+)" $lg -> v]} { puts "$name = $v" }
+}
+set ns [expr {($tstop) * 1e9}]
+puts "sim_seconds = $sim_seconds"
+puts "seconds_per_update = [format %.1f [expr {$sim_seconds / double($total)}]]"
 # wall time of this run (reported in the README, judged by no row)
 puts "bench_seconds = [expr {[clock seconds] - $t_start}]"
 exit 0

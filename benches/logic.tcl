@@ -1,18 +1,21 @@
 #!/usr/bin/env tclsh
 # Logic bench of the Harnix controller (specification row `logic`):
 #   tclsh benches/logic.tcl          (or `make logic-bench`)
-# 1. RTL: rtl/tb/harnix_ctrl_tb.sv on rtl/harnix_ctrl.sv, Verilator --binary.
+# 1. RTL: rtl/tb/harnix_ctrl_tb.sv on rtl/harnix_ctrl.sv, Verilator --binary;
+#    rtl/tb/harnix_cosim_tb.sv on the d_cosim wrapper (counted with the RTL).
 # 2. Yosys: harnix_ctrl onto sky130_fd_sc_hd (tt liberty), netlist and cell count.
 # 3. Netlist: the same bench on the netlist, Icarus with the kit's functional
 #    cell models (flops with a 1 ns unit delay).
 # Prints `name = number`: rtl_failures, netlist_failures, failures (their
 # sum, with interface_failures: the lines' code ports in the logic's bit
-# order, read from the cells' netlists), checks, cells, area_um2, and the
-# latency-1 limit cycle of DR1
+# order, read from the cells' netlists), checks, cells, area_um2, the lock
+# time (lock_updates_max) and the latency-1 limit cycle of DR1
 # (lat1_pp_codes, printed, not judged). A build or a run that does not finish
 # with its own `failures` line counts as a failure and the script exits 1;
-# so does a netlist run whose check count differs from the RTL's (the bench
-# drives both from one fixed-seed sequence of updates).
+# so does a netlist run whose check count or trace hash (every output at
+# every update) differs from the RTL's (the bench drives both from one
+# fixed-seed sequence of updates). Each simulation is stopped after 240 s
+# (a run that does not finish counts as failures).
 # Works in $SIGNOFF_DIR when signoff runs it, else in build/logic.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -59,8 +62,8 @@ proc figures {log} {
 set ::shown 0
 
 # A bench run counts when it printed failures and a plausible number of checks.
-proc judged {name d} {
-    if {![dict exists $d failures] || ![dict exists $d checks] || [dict get $d checks] < 1000} {
+proc judged {name d {min_checks 1000}} {
+    if {![dict exists $d failures] || ![dict exists $d checks] || [dict get $d checks] < $min_checks} {
         fail "$name run did not finish with its failures line"
         return 1
     }
@@ -73,10 +76,22 @@ file delete -force $dr; file mkdir $dr
 set rtl_ok 0
 if {[run $dr/build.log verilator --binary --timing -j 2 --top-module harnix_ctrl_tb \
          --Mdir $dr/obj -o tb $tb $rtl]} {
-    set rtl_ok [run $dr/run.log $dr/obj/tb]
+    set rtl_ok [run $dr/run.log timeout 240 $dr/obj/tb]
 }
 set drtl [figures $dr/run.log]
 set rtl_failures [expr {$rtl_ok ? [judged rtl $drtl] : 1}]
+
+# ---- 1b. the d_cosim wrapper (rtl/harnix_cosim.v): configuration writes,
+# output order, mon_req; RTL only, counted in rtl_failures
+set wtb [file join $root rtl tb harnix_cosim_tb.sv]
+set wok 0
+if {[run $dr/wbuild.log verilator --binary --timing -j 2 --top-module harnix_cosim_tb \
+         --Mdir $dr/wobj -o tb $wtb [file join $root rtl harnix_cosim.v] $rtl]} {
+    set wok [run $dr/wrun.log timeout 60 $dr/wobj/tb]
+}
+set dw [figures $dr/wrun.log]
+set wrapper_failures [expr {$wok ? [judged wrapper $dw 100] : 1}]
+incr rtl_failures $wrapper_failures
 
 # ---- 2. Yosys onto sky130_fd_sc_hd
 set dn [file join $work net]
@@ -110,7 +125,7 @@ set net_ok 0
 if {$syn_ok} {
     if {[run $dn/iverilog.log iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 \
              -s harnix_ctrl_tb -o $dn/tb.vvp $tb $net {*}$cellv]} {
-        set net_ok [run $dn/run.log vvp -n $dn/tb.vvp]
+        set net_ok [run $dn/run.log timeout 240 vvp -n $dn/tb.vvp]
     }
 }
 set dnet [figures $dn/run.log]
@@ -120,11 +135,17 @@ if {$rtl_ok && $net_ok && [dict exists $drtl checks] && [dict exists $dnet check
     && [dict get $drtl checks] != [dict get $dnet checks]} {
     fail "netlist ran [dict get $dnet checks] checks, RTL [dict get $drtl checks]: not the same sequence"
     incr net_failures
+} elseif {$rtl_ok && $net_ok && (![dict exists $drtl trace_hash] || ![dict exists $dnet trace_hash]
+          || [dict get $drtl trace_hash] != [dict get $dnet trace_hash])} {
+    fail "netlist outputs differ from the RTL's (trace_hash)"
+    incr net_failures
 }
 
 # ---- 4. Interface: the codes leave the logic MSB first (rtl/harnix_cosim.v,
-# spice/harnix_core.sp); the lines they drive must take them in that order.
-# Checked on the lines' netlists ($SIGNOFF_NETLIST under signoff).
+# spice/harnix_core.sp); the cells they drive must take them in that order.
+# Checked on the cells' netlists ($SIGNOFF_NETLIST under signoff): the
+# coarse line's sel and the fine line's f; the tap decoder's tap[4:0] when
+# its netlist exists (architecture, "Blocks": tapdec tap[4:0] sel[31:0]).
 if {[info exists ::env(SIGNOFF_NETLIST)]} {
     set nets [list $::env(SIGNOFF_NETLIST)]
 } else {
@@ -138,7 +159,21 @@ foreach f $nets {
 # SPICE continuation lines ("+" at the start) joined: xschem wraps a long
 # .subckt line, signoff's netlist does not.
 regsub -all {\n\+} $text " " text
+set tdn [file join $root build sch tapdec.spice]
+if {![info exists ::env(SIGNOFF_NETLIST)] && [file exists $tdn]} {
+    set fh [open $tdn]; append text [read $fh]; close $fh
+    regsub -all {\n\+} $text " " text
+}
 set iface_failures 0
+if {[regexp -line {^\.subckt tapdec (.*)$} $text -> ports]} {
+    set want {}
+    for {set i 4} {$i >= 0} {incr i -1} { lappend want "tap\[$i\]" }
+    for {set i 31} {$i >= 0} {incr i -1} { lappend want "sel\[$i\]" }
+    lappend want vdd vss
+    if {[string map {\\ ""} [join $want]] ne [join [regexp -all -inline {\S+} $ports]]} {
+        fail "tapdec ports '$ports' are not in the logic's order"; incr iface_failures
+    }
+}
 foreach {cell bus n} {coarse_line sel 32 fine_line f 6} {
     set want [list in]
     for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} { lappend want "$bus\[$i\]" }
@@ -151,12 +186,16 @@ foreach {cell bus n} {coarse_line sel 32 fine_line f 6} {
     }
 }
 
+puts "wrapper_failures = $wrapper_failures"
 puts "rtl_failures = $rtl_failures"
 puts "netlist_failures = $net_failures"
 puts "interface_failures = $iface_failures"
 puts "failures = [expr {$rtl_failures + $net_failures + $iface_failures}]"
 if {[dict exists $drtl checks]} { puts "checks = [dict get $drtl checks]" }
 if {[dict exists $drtl updates]} { puts "updates = [dict get $drtl updates]" }
+foreach k {lock_updates_max search_updates_max monitor_updates} {
+    if {[dict exists $drtl $k]} { puts "$k = [dict get $drtl $k]" }
+}
 if {[dict exists $drtl lat1_pp_codes]} { puts "lat1_pp_codes = [dict get $drtl lat1_pp_codes]" }
 if {[dict exists $drtl lat1_sign_run_max]} { puts "lat1_sign_run_max = [dict get $drtl lat1_sign_run_max]" }
 if {$syn_ok} { puts "cells = $cells"; puts "area_um2 = $area" }

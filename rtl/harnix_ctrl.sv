@@ -1,138 +1,687 @@
-// harnix_ctrl: release-1 controller of the Harnix deskew DLL.
+// harnix_ctrl: controller of the Harnix deskew DLL (release 2).
 //
-// Bang-bang up/down counter on the 6-bit fine code with a carry into the
-// one-hot 32-tap coarse code: make-before-break tap changes and hysteresis
-// (architecture, "Update timing" and "Logic"; design review DR1, DR2, DR3).
+// Start-up sequencer, rising/falling trim, coarse search with the coarse step
+// measured in fine codes, bang-bang fine tracking with carry and hysteresis,
+// lock and loss-of-lock detection, the line watchdog, periodic re-trim, the
+// monitor's sequencer and a register block ("Harnix — architecture and
+// budgets", sections "Update timing", "Detector, trim and monitor", "Logic";
+// design review DR1, DR3, cases 1-5). Synthesisable; no initial blocks.
 //
-// Clock: clk = clk_lgc, the received reference divided by 8 (62.5-100 MHz).
-// One update = one clk cycle; the codes change at the clk rising edge.
+// ---- Timing contract (with the analog side)
+// clk = clk_lgc, the received reference divided by 8 (62.5-100 MHz); one
+// update = one clk cycle. Every output except strobe comes straight from a
+// flop clocked on the clk rising edge (or from the asynchronous reset): the
+// codes tap, fine, trim_code, mon_code and the flags trim, pol, lock, lol,
+// wd_pre change only there. strobe = clk: high for the first half of every
+// update. The analog side retimes strobe by two TSPC stages on the line's
+// output (DR2) and loads tap and fine into the code register in the quiet
+// window before a reference rising edge, 2-3 reference periods after the
+// logic's edge, when the codes have settled (clock-to-output well under one
+// reference period).
 //
-// sign: 1 = the spine end is late, step the delay DOWN; 0 = early, step UP.
-//   Read directly at each rising edge (zero whole updates of latency, DR1):
-//   the analog side retimes it on rx and holds it stable >= 2 T before the
-//   edge, so the logic adds no synchroniser stage of its own.
-//
+// sign, mon_sign: read directly at each rising edge, zero whole updates of
+//   latency (DR1): the decision read at edge n was taken on an edge through
+//   the codes set at edge n-1; the analog side holds it stable >= 2 T before
+//   the edge. sign = 1: SA1 saw V_hold > vth (spine end late: step down);
+//   mon_sign = 1: SA2 saw V_hold > vmon.
+// alive: a retimed toggle of the line's output, one toggle an update (for
+//   example a toggle flop on the code register's load clock); passed through
+//   a two-flop synchroniser. No change at two successive edges (no toggle for
+//   2 clk cycles) fires the watchdog; while the line stays dead it fires
+//   again every 4 updates (3 edges of hold-off after each preset, time for
+//   the restarted line's first toggle to pass the synchroniser). A toggle
+//   faster than once an update can alias at the clk samples and is not a
+//   valid `alive`.
 // rst_n: asynchronous assert, synchronous release (two-flop synchroniser).
-//   While reset is on, sel = onehot(preset_tap) and fine = preset_fine, from
-//   the moment rst_n falls (combinational select, no clock needed). After
-//   rst_n rises the codes stay at the presets for two more updates (the
-//   synchroniser), then step once per update.
+//   Reset puts tap 1, fine 32 on the codes (the code register's own
+//   asynchronous preset), trim_code and mon_code at mid-scale 128.
 //
-// Carry (fine span >= 1.25 coarse steps, C = carry_c fine codes a step):
-//   fine 63, UP   : sel <- {k, k+1} (make), fine unchanged;
-//                   next update: sel <- {k+1} (break), fine <- 63 - C.
-//   fine 0,  DOWN : sel <- {k-1, k} (make), fine <- C in the same update
-//                   (the OR of taps takes its rising edge from the earlier
-//                   tap, so the delay drops by one step at the make);
-//                   next update: sel <- {k-1} (break), fine stays.
-//   The sign is not read in the break update (the carry always completes).
-//   No carry below tap 0 or above tap 31: the codes saturate and `rail`
-//   is high for each update that asked to step past an end.
-//   carry_c must lie in 1..62 for the hysteresis to hold (0 or 63 gives a
-//   carry that lands on the far end of the fine range).
+// ---- Sequence (state in STATUS[3:0])
+// IDLE    reset, or CTRL.start = 0. Codes tap 1, fine 32.
+// SETTLE  N_SETTLE updates for the bias, or 1 with CTRL.fast (a restart with
+//         the bias already settled; the transistor benches use it to save
+//         simulated updates). Test mode a loads the preset codes here, so
+//         the line runs at them before tracking starts.
+// TRIM    successive approximation on trim_code, MSB first, one bit an
+//         update, trim = 1: 8 updates. Bit kept when sign = 1 (V0 above the
+//         trial threshold). pol = 0 rising trim, 1 falling trim (monitor).
+//         Rising trims: the code before goes to TRIM[7:0], the result (plus
+//         the test offset, mode b, saturated to 0..255) to TRIM[15:8].
+// SEARCH  fine 32, tap from 0 upward one an update; stops only at a low->high
+//         sign change (tap k-1 early, tap k late: the rising edge); a
+//         high->low change is the falling edge and is passed over. No edge by
+//         tap 31: again from tap 0 (STATUS search_fail). <= 33 updates.
+// MEAS    the zero at tap k by a 6-bit successive approximation on fine (bit
+//         kept when early), then at tap k-1: C = z(k-1) - z(k). With C > 31
+//         the pair can lie off the fine range (z(k-1) past 63, or z(k) below
+//         0); then SA1's threshold is shifted by MEAS_SHIFT codes (down or
+//         up), which moves both zeros by the same 11-13 codes, and the pair
+//         is measured again, the threshold restored after it. STATUS
+//         c_unmeasured when no pair was found (C keeps its register value).
+//         12 or 24 updates. Tracking starts at (k, z(k)), or (k-1, z(k-1))
+//         when the zero at k lies below fine 0.
+// TRACK   one bang-bang fine step an update; carry with hysteresis in one
+//         load: fine 63 & UP -> tap k+1, fine 63 - C; fine 0 & DOWN -> tap
+//         k-1, fine C. Past tap 31 / fine 63 (overflow) or tap 0 / fine 0
+//         (underflow, still late): loss of lock and a new SEARCH (which,
+//         from tap 0, passes a late tap 0 and finds the next rising edge,
+//         N + 1).
+// Lock: a block of 16 updates in TRACK with every fine code within +-2 of
+//   the block's mean (16 max - sum <= 32 and sum - 16 min <= 32), no run of
+//   more than 3 equal signs, no tap change, on the rising edge (pol = 0) with
+//   the rising trim in place. Loss of lock (lol, from lock until relocked):
+//   8 equal signs in a row, an over/underflow, or the watchdog.
+// Re-trim (case 5): while locked, RETRIM_PERIOD tracking updates after
+//   tracking (re)started, the rising trim runs again (8 updates) with the
+//   codes held and lock held high: re-trims start 264 updates apart.
+// Monitor (CTRL.mon_start while locked; case 4: lock low from here until
+//   relocked with the rising trim): codes frozen; V = SA2 threshold by
+//   successive approximation on mon_sign (MON_V[7:0]); V0 likewise in trim
+//   mode (MON_V[15:8]); G: the fine code stepped toward V0 (c - 8, c - 16
+//   when V > V0, else c + 8, c + 16) with a successive approximation at each
+//   (MON_G); the falling trim (MON_T[7:0]); a search with pol = 1 for the
+//   falling edge, upward from the frozen tap, then downward if none by tap
+//   31, and its zero by MEAS (MON_F[10:0]); the distance from the rising lock
+//   in fine codes (PERIOD: T/2 in codes, whole taps counted at C); the rising
+//   trim again; back to the rising lock codes and TRACK.
+// Watchdog (DR3): wd_pre high for one update, codes tap 1, fine 32 (as the
+//   code register's asynchronous preset), SA1's threshold back to the last
+//   rising trim, and a new SEARCH (during SETTLE or the start-up trim only
+//   the codes are preset). A stop (CTRL.start = 0) also puts the last rising
+//   trim back.
 //
-// strobe: high for the first half of every update, during reset too: it is
-//   clk itself (release 1 loads the code register every update). The codes
-//   change one clock-to-output after its rising edge; the analog side
-//   retimes it by two TSPC stages on the line's output (DR2) and loads the
-//   code register on its rising edge, 2-3 T later, when the codes are settled.
-//
-// sel is never empty and holds one bit, or two adjacent bits during a make
-// (DR3). Synthesisable; no initial blocks.
+// ---- Register block (16-bit data; write: synchronous, wr_en at the clk
+// edge; read: combinational from rd_addr). R = read only.
+//  0 CTRL     [0] start (reset 1)  [1] mon_start (write 1; reads 0)
+//             [2] retrim_en (1)    [3] test a: preset codes  [4] test b: trim offset
+//             [5] wd_en (1)      [6] fast: settle of 1 update (0)
+//  1 STATUS R [3:0] state [4] lock [5] lol [6] c_unmeasured [7] search_fail
+//             [15:8] loss-of-lock events (saturating)
+//  2 CODES  R [4:0] tap [10:5] fine
+//  3 CARRY    [5:0] C, fine codes a coarse step (reset 30; MEAS writes it)
+//  4 PRESET   [4:0] tap [10:5] fine (test a; reset tap 1, fine 32)
+//  5 TRIMOFS  [7:0] signed trim-code offset (test b)
+//  6 TRIM   R [7:0] rising trim code before the last rising trim [15:8] after
+//  7 MON_V  R [7:0] V [15:8] V0 (SA2 threshold codes)
+//  8 MON_G  R [7:0] at c -+ 8 [15:8] at c -+ 16 (direction: MON_F[11])
+//  9 MON_F  R [4:0] falling lock tap [10:5] fine [11] G stepped down
+//             [15:12] reserved; falling trim code in MON_T
+// 10 MON_T  R [7:0] falling trim code [13:8] C measured at the falling edge
+// 11 PERIOD R [11:0] reference half period in fine codes, signed (falling
+//             lock less rising lock), [15] monitor result valid
 
-module harnix_ctrl (
+module harnix_ctrl #(
+    parameter int N_SETTLE      = 8,      // bias settling, updates
+    parameter int RETRIM_PERIOD = 256,    // updates between re-trims (<= 256)
+    parameter int MEAS_SHIFT    = 64      // SA1 threshold shift for C, dac8 codes
+) (
     input  logic        clk,          // clk_lgc, fin/8
     input  logic        rst_n,        // asynchronous reset, active low
-    input  logic        sign,         // 1: late, step down; 0: early, step up
-    input  logic [4:0]  preset_tap,   // coarse tap loaded by reset
-    input  logic [5:0]  preset_fine,  // fine code loaded by reset
-    input  logic [5:0]  carry_c,      // C: one coarse step in fine codes
-    output logic [31:0] sel,          // coarse taps, one-hot or two adjacent
+    input  logic        sign,         // SA1: 1 late (step down), 0 early (step up)
+    input  logic        mon_sign,     // SA2: 1 when V_hold > vmon
+    input  logic        alive,        // retimed toggle of the line's output
+    input  logic        wr_en,        // register write port
+    input  logic [3:0]  wr_addr,
+    input  logic [15:0] wr_data,
+    input  logic [3:0]  rd_addr,      // register read port
+    output logic [15:0] rd_data,
+    output logic [4:0]  tap,          // coarse tap, binary (decoded at the line)
     output logic [5:0]  fine,         // fine code
     output logic        strobe,       // code load strobe, first half-update
-    output logic        rail          // last update asked past tap 0 or 31
+    output logic        trim,         // detector in trim mode
+    output logic        pol,          // 0 rising, 1 falling (trim and ramp)
+    output logic [7:0]  trim_code,    // dac8 of SA1 (vth), 128 = VDD/2
+    output logic [7:0]  mon_code,     // dac8 of SA2 (vmon)
+    output logic        lock,
+    output logic        lol,
+    output logic        wd_pre        // presets the code register (tap 1, fine 32)
 );
 
-    localparam logic [5:0] FINE_MAX = 6'd63;
-    localparam logic [4:0] TAP_MAX  = 5'd31;
+    // ------------------------------------------------------------ constants
+    localparam logic [4:0] TAP_RST  = 5'd1;
+    localparam logic [5:0] FINE_RST = 6'd32;
+    localparam logic [7:0] MID      = 8'd128;
+    localparam int         SW       = (N_SETTLE > 1) ? $clog2(N_SETTLE) : 1;
 
+    typedef enum logic [3:0] {
+        S_IDLE   = 4'd0,
+        S_SETTLE = 4'd1,
+        S_TRIM   = 4'd2,
+        S_SEARCH = 4'd3,
+        S_MEAS   = 4'd4,
+        S_TRACK  = 4'd5,
+        S_MV     = 4'd6,   // monitor: V on SA2
+        S_MV0    = 4'd7,   // monitor: V0 on SA2 in trim mode
+        S_MG1    = 4'd8,   // monitor: fine c -+ 8
+        S_MG2    = 4'd9    // monitor: fine c -+ 16
+    } state_t;
+
+    // what follows a trim, a search and its measurement
     typedef enum logic [1:0] {
-        TRACK   = 2'd0,   // one tap selected, fine code tracking
-        MAKE_UP = 2'd1,   // taps {k, k+1}: break to k+1 next update
-        MAKE_DN = 2'd2    // taps {k-1, k}: break to k-1 next update
-    } carry_t;
+        X_START  = 2'd0,   // start-up: rising trim, then search or preset
+        X_RETRIM = 2'd1,   // periodic re-trim while locked
+        X_MFALL  = 2'd2,   // monitor: falling trim, falling search
+        X_MRISE  = 2'd3    // monitor: rising trim, back to the rising lock
+    } ctx_t;
 
-    // Reset release synchroniser: run goes low with rst_n at once and high
-    // on the second rising edge after rst_n rises.
+    // ---------------------------------------------- reset release synchroniser
     logic [1:0] rst_sync;
     logic       run;
-
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) rst_sync <= 2'b00;
         else        rst_sync <= {rst_sync[0], 1'b1};
     end
     assign run = rst_sync[1];
 
-    // Code state. Loaded from the presets at every edge while run is low,
-    // so it holds the presets when counting starts; no asynchronous load of
-    // a variable value is needed.
-    logic [4:0] tap_q;    // k: the tap that is kept after a make
+    // ------------------------------------------------------------ registers
+    logic       r_start, r_retrim_en, r_tpre, r_tofs, r_wd_en, r_fast, mon_req;
+    logic [5:0] r_c;
+    logic [4:0] r_ptap;
+    logic [5:0] r_pfine;
+    logic [7:0] r_tofs_v;
+    logic [7:0] r_trim_before, r_trim_after;
+    logic [7:0] r_mv, r_mv0, r_mg1, r_mg2, r_mftrim;
+    logic [4:0] r_mftap;
+    logic [5:0] r_mffine, r_mfc;
+    logic       r_mdown, r_mvalid;
+    logic [11:0] r_period;
+    logic       r_cunmeas, r_sfail;
+    logic [7:0] r_lolcnt;
+
+    // ------------------------------------------------------------ loop state
+    state_t     st;
+    ctx_t       ctx;
+    logic [4:0] tap_q;
     logic [5:0] fine_q;
-    carry_t     carry_q;
-    logic       rail_q;
+    logic       trim_q, pol_q, lock_q, lol_q, wd_q;
+    logic [7:0] tcode_q, mcode_q;
+    logic [2:0] sbit;            // successive approximation: bit on trial
+    logic [SW-1:0] settle_cnt;
+    // search
+    logic       s_first, s_pvalid, s_prev, s_down;
+    logic [4:0] s_from;
+    // measurement of C: phase 0 at k, 1 at k-1, 2 at k+1
+    logic [1:0] m_ph;
+    logic [4:0] m_k;
+    logic [5:0] m_za, m_zb;      // zeros at taps k and k-1
+    logic [5:0] m_zc;            // zero at tap k, threshold shifted
+    // tracking and lock detection
+    logic [3:0] t_run;           // equal signs in a row (saturates at 15)
+    logic       t_last;          // last sign read in TRACK
+    logic       t_have;          // t_last valid
+    logic [3:0] w_cnt;           // updates in the lock block
+    logic [9:0] w_sum;
+    logic [5:0] w_min, w_max;
+    logic       w_ok;
+    logic [7:0] rt_cnt;          // updates locked since the last re-trim
+    // monitor: the rising lock codes
+    logic [4:0] mr_tap;
+    logic [5:0] mr_fine;
+    // watchdog
+    logic [1:0] a_sync;
+    logic       a_prev;
+    logic [1:0] a_quiet;         // edges with no change of alive (saturates)
+    logic [1:0] a_hold;          // edges left before the watchdog may fire again
 
-    logic up;
-    assign up = ~sign;
+    logic [5:0] c_eff;           // C for the hysteresis, 1..62
+    assign c_eff = (r_c == 6'd0) ? 6'd1 : (r_c == 6'd63) ? 6'd62 : r_c;
 
-    always_ff @(posedge clk) begin
-        if (!run) begin
-            tap_q   <= preset_tap;
-            fine_q  <= preset_fine;
-            carry_q <= TRACK;
-            rail_q  <= 1'b0;
+    // watchdog: a change of the synchronised alive at each edge
+    logic a_change, wd_fire;
+    assign a_change = a_sync[1] ^ a_prev;
+    assign wd_fire  = run && r_start && r_wd_en && (st != S_IDLE)
+                      && !a_change && (a_quiet != 2'd0) && (a_hold == 2'd0);
+
+    // SA1 threshold shift for the second measurement of C: MEAS_SHIFT dac8
+    // codes move the zero by MEAS_SHIFT / (kc * LSB) fine codes; K x LSB is
+    // 12-14 mV a fine code at every corner (detector and fine-line notes),
+    // so 64 codes (150 mV) move it 11-13 codes, inside the 8..23 that every
+    // C up to 39 needs
+    function automatic logic [7:0] shift_dn(input logic [7:0] c);
+        return (c > 8'(MEAS_SHIFT)) ? c - 8'(MEAS_SHIFT) : 8'd0;
+    endfunction
+    function automatic logic [7:0] shift_up(input logic [7:0] c);
+        return (c < 8'(255 - MEAS_SHIFT)) ? c + 8'(MEAS_SHIFT) : 8'd255;
+    endfunction
+
+    // trim result with the test offset, saturated
+    function automatic logic [7:0] add_ofs(input logic [7:0] c, input logic en,
+                                           input logic [7:0] ofs);
+        logic signed [9:0] s;
+        s = $signed({2'b00, c}) + (en ? $signed({{2{ofs[7]}}, ofs}) : 10'sd0);
+        if (s < 10'sd0)        return 8'd0;
+        else if (s > 10'sd255) return 8'd255;
+        else                   return s[7:0];
+    endfunction
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            a_sync  <= 2'b00;
+            a_prev  <= 1'b0;
+            a_quiet <= 2'd0;
+            a_hold  <= 2'd0;
         end else begin
-            rail_q <= 1'b0;
-            unique case (carry_q)
-                MAKE_UP: begin                       // break: k+1, fine 63 - C
-                    tap_q   <= tap_q + 5'd1;
-                    fine_q  <= FINE_MAX - carry_c;
-                    carry_q <= TRACK;
-                end
-                MAKE_DN: begin                       // break: k-1, fine stays C
-                    tap_q   <= tap_q - 5'd1;
-                    carry_q <= TRACK;
-                end
-                default: begin                       // TRACK
-                    if (up) begin
-                        if (fine_q != FINE_MAX)      fine_q  <= fine_q + 6'd1;
-                        else if (tap_q != TAP_MAX)   carry_q <= MAKE_UP;
-                        else                         rail_q  <= 1'b1;
-                    end else begin
-                        if (fine_q != 6'd0)          fine_q  <= fine_q - 6'd1;
-                        else if (tap_q != 5'd0) begin
-                            carry_q <= MAKE_DN;
-                            fine_q  <= carry_c;      // same update as the make
-                        end
-                        else                         rail_q  <= 1'b1;
-                    end
-                end
-            endcase
+            a_sync <= {a_sync[0], alive};
+            a_prev <= a_sync[1];
+            if (a_change || wd_fire || st == S_IDLE) a_quiet <= 2'd0;
+            else if (a_quiet != 2'd3)                a_quiet <= a_quiet + 2'd1;
+            // after a preset the line restarts and its first toggle needs the
+            // synchroniser's two edges: no new preset for three edges
+            if (wd_fire)                a_hold <= 2'd3;
+            else if (a_hold != 2'd0)    a_hold <= a_hold - 2'd1;
         end
     end
 
-    // Tap decode: the kept tap, plus its neighbour during a make. While run
-    // is low the presets drive the outputs directly, so the codes are right
-    // from the moment rst_n falls, before any clock edge.
-    logic [31:0] sel_track;
-    always_comb begin
-        sel_track = 32'd1 << tap_q;
-        if (carry_q == MAKE_UP) sel_track = sel_track | (sel_track << 1);
-        if (carry_q == MAKE_DN) sel_track = sel_track | (sel_track >> 1);
+    // ------------------------------------------------------------ main
+    always_ff @(posedge clk or negedge rst_n) begin
+        // entry requests (temporaries of this edge)
+        logic       e_trim, e_search, e_meas, e_track, e_msar, e_lolev;
+        logic       e_tpol;
+        ctx_t       e_tctx, e_sctx;
+        logic [4:0] e_stap, e_ktap;
+        logic       e_sdown;
+        logic [4:0] e_ttap;
+        logic [5:0] e_tfine;
+        logic [7:0] code;
+        logic [5:0] fcode;
+        logic       up, same;
+        logic [3:0] run_n;
+        logic [9:0] sum_n;
+        logic [5:0] min_n, max_n;
+        logic signed [12:0] hdist;
+
+        if (!rst_n) begin
+            r_start <= 1'b1; r_retrim_en <= 1'b1; r_tpre <= 1'b0; r_tofs <= 1'b0;
+            r_wd_en <= 1'b1; r_fast <= 1'b0; mon_req <= 1'b0;
+            r_c <= 6'd30; r_ptap <= TAP_RST; r_pfine <= FINE_RST; r_tofs_v <= 8'd0;
+            r_trim_before <= MID; r_trim_after <= MID;
+            r_mv <= 8'd0; r_mv0 <= 8'd0; r_mg1 <= 8'd0; r_mg2 <= 8'd0; r_mftrim <= 8'd0;
+            r_mftap <= 5'd0; r_mffine <= 6'd0; r_mfc <= 6'd0; r_mdown <= 1'b0;
+            r_mvalid <= 1'b0; r_period <= 12'd0;
+            r_cunmeas <= 1'b0; r_sfail <= 1'b0; r_lolcnt <= 8'd0;
+            st <= S_IDLE; ctx <= X_START;
+            tap_q <= TAP_RST; fine_q <= FINE_RST;
+            trim_q <= 1'b0; pol_q <= 1'b0; lock_q <= 1'b0; lol_q <= 1'b0; wd_q <= 1'b0;
+            tcode_q <= MID; mcode_q <= MID; sbit <= 3'd7;
+            settle_cnt <= '0;
+            s_first <= 1'b1; s_pvalid <= 1'b0; s_prev <= 1'b0; s_down <= 1'b0; s_from <= 5'd0;
+            m_ph <= 2'd0; m_k <= 5'd0; m_za <= 6'd0; m_zb <= 6'd0; m_zc <= 6'd0;
+            t_run <= 4'd0; t_last <= 1'b0; t_have <= 1'b0;
+            w_cnt <= 4'd0; w_sum <= 10'd0; w_min <= 6'd63; w_max <= 6'd0; w_ok <= 1'b1;
+            rt_cnt <= 8'd0; mr_tap <= TAP_RST; mr_fine <= FINE_RST;
+        end else begin
+            e_trim = 1'b0; e_search = 1'b0; e_meas = 1'b0; e_track = 1'b0;
+            e_msar = 1'b0; e_lolev = 1'b0;
+            e_tpol = 1'b0; e_tctx = X_START; e_sctx = X_START;
+            e_stap = 5'd0; e_ktap = 5'd0; e_sdown = 1'b0;
+            e_ttap = tap_q; e_tfine = fine_q;
+            wd_q <= 1'b0;
+
+            // ---- register writes (the loop's own writes below take priority)
+            if (wr_en) begin
+                unique case (wr_addr)
+                    4'd0: begin
+                        r_start     <= wr_data[0];
+                        if (wr_data[1]) mon_req <= 1'b1;
+                        r_retrim_en <= wr_data[2];
+                        r_tpre      <= wr_data[3];
+                        r_tofs      <= wr_data[4];
+                        r_wd_en     <= wr_data[5];
+                        r_fast      <= wr_data[6];
+                    end
+                    4'd3: r_c <= wr_data[5:0];
+                    4'd4: begin r_ptap <= wr_data[4:0]; r_pfine <= wr_data[10:5]; end
+                    4'd5: r_tofs_v <= wr_data[7:0];
+                    default: ;
+                endcase
+            end
+
+            unique case (st)
+                // -------------------------------------------------- idle
+                S_IDLE: begin
+                    tap_q <= TAP_RST; fine_q <= FINE_RST;
+                    trim_q <= 1'b0; pol_q <= 1'b0; lock_q <= 1'b0;
+                    if (run && r_start) begin
+                        st <= S_SETTLE;
+                        settle_cnt <= '0;
+                        if (r_tpre) begin tap_q <= r_ptap; fine_q <= r_pfine; end
+                    end
+                end
+                // -------------------------------------------------- settle
+                S_SETTLE: begin
+                    if (r_fast || settle_cnt == SW'(N_SETTLE - 1)) begin
+                        e_trim = 1'b1; e_tpol = 1'b0; e_tctx = X_START;
+                    end else settle_cnt <= settle_cnt + 1'b1;
+                end
+                // -------------------------------------------------- trim
+                S_TRIM: begin
+                    code = tcode_q;
+                    if (!sign) code[sbit] = 1'b0;          // V0 below the trial
+                    if (sbit != 3'd0) begin
+                        code[sbit - 3'd1] = 1'b1;
+                        sbit <= sbit - 3'd1;
+                        tcode_q <= code;
+                    end else begin
+                        trim_q <= 1'b0;
+                        unique case (ctx)
+                            X_START, X_RETRIM, X_MRISE: begin
+                                tcode_q <= add_ofs(code, r_tofs, r_tofs_v);
+                                r_trim_after <= add_ofs(code, r_tofs, r_tofs_v);
+                            end
+                            default: begin                  // X_MFALL
+                                tcode_q <= code;
+                                r_mftrim <= code;
+                            end
+                        endcase
+                        unique case (ctx)
+                            X_START: begin
+                                if (r_tpre) begin
+                                    e_track = 1'b1; e_ttap = r_ptap; e_tfine = r_pfine;
+                                end else begin
+                                    e_search = 1'b1; e_sctx = X_START;
+                                end
+                            end
+                            X_RETRIM: begin                 // codes held, lock held
+                                e_track = 1'b1;
+                            end
+                            X_MFALL: begin                  // falling edge, up from here
+                                e_search = 1'b1; e_sctx = X_MFALL;
+                                e_stap = tap_q;
+                            end
+                            default: begin                  // X_MRISE: back to the rising lock
+                                e_track = 1'b1; e_ttap = mr_tap; e_tfine = mr_fine;
+                                pol_q <= 1'b0;
+                            end
+                        endcase
+                    end
+                end
+                // -------------------------------------------------- search
+                S_SEARCH: begin
+                    if (s_first) begin
+                        s_first <= 1'b0; s_pvalid <= 1'b0;
+                        tap_q <= s_from; fine_q <= 6'd32;
+                    end else if (!s_down) begin
+                        if (s_pvalid && !s_prev && sign) begin
+                            e_meas = 1'b1; e_ktap = tap_q;     // k-1 early, k late
+                        end else if (tap_q == 5'd31) begin
+                            if (ctx == X_MFALL) begin       // none above: look below
+                                s_down <= 1'b1; s_pvalid <= 1'b0;
+                                tap_q <= s_from;
+                            end else begin                  // again from tap 0
+                                r_sfail <= 1'b1; s_pvalid <= 1'b0;
+                                tap_q <= 5'd0;
+                            end
+                        end else begin
+                            s_prev <= sign; s_pvalid <= 1'b1;
+                            tap_q <= tap_q + 5'd1;
+                        end
+                    end else begin                          // downward (monitor only)
+                        if (s_pvalid && s_prev && !sign) begin
+                            e_meas = 1'b1; e_ktap = tap_q + 5'd1;   // k early, k+1 late
+                        end else if (tap_q == 5'd0) begin
+                            r_sfail <= 1'b1;                // no falling edge: give up, back
+                            e_trim = 1'b1; e_tpol = 1'b0; e_tctx = X_MRISE;
+                        end else begin
+                            s_prev <= sign; s_pvalid <= 1'b1;
+                            tap_q <= tap_q - 5'd1;
+                        end
+                    end
+                end
+                // -------------------------------------------------- measure C
+                S_MEAS: begin
+                    fcode = fine_q;
+                    if (sign) fcode[sbit] = 1'b0;           // late at the trial
+                    if (sbit != 3'd0) begin
+                        fcode[sbit - 3'd1] = 1'b1;
+                        sbit <= sbit - 3'd1;
+                        fine_q <= fcode;
+                    end else begin
+                        unique case (m_ph)
+                            2'd0: begin
+                                m_za <= fcode;
+                                if (m_k != 5'd0) begin
+                                    m_ph <= 2'd1; tap_q <= m_k - 5'd1;
+                                    fine_q <= 6'd32; sbit <= 3'd5;
+                                end else begin              // no tap below (a search never stops at 0)
+                                    e_track = 1'b1; e_ttap = m_k; e_tfine = fcode;
+                                    r_cunmeas <= 1'b1;
+                                end
+                            end
+                            2'd1: begin
+                                m_zb <= fcode;
+                                if (fcode != 6'd63 && m_za != 6'd0 && fcode > m_za) begin
+                                    if (ctx == X_MFALL) r_mfc <= fcode - m_za;
+                                    else r_c <= fcode - m_za;
+                                    r_cunmeas <= 1'b0;
+                                    e_track = 1'b1; e_ttap = m_k; e_tfine = m_za;
+                                end else begin
+                                    // no pair inside 1..62 (C > 31 and the zero at
+                                    // k too high, or at k below 0): shift both zeros
+                                    // by moving SA1's threshold MEAS_SHIFT codes,
+                                    // down when z(k-1) ran off the top, and measure
+                                    // the pair again
+                                    m_ph <= 2'd2; tap_q <= m_k;
+                                    fine_q <= 6'd32; sbit <= 3'd5;
+                                    tcode_q <= (m_za != 6'd0) ? shift_dn(tcode_q) : shift_up(tcode_q);
+                                end
+                            end
+                            2'd2: begin                     // shifted, at k
+                                m_zc <= fcode;
+                                m_ph <= 2'd3; tap_q <= m_k - 5'd1;
+                                fine_q <= 6'd32; sbit <= 3'd5;
+                            end
+                            default: begin                  // shifted, at k-1
+                                tcode_q <= (ctx == X_MFALL) ? r_mftrim : r_trim_after;
+                                if (fcode != 6'd63 && m_zc != 6'd0 && fcode > m_zc) begin
+                                    if (ctx == X_MFALL) r_mfc <= fcode - m_zc;
+                                    else r_c <= fcode - m_zc;
+                                    r_cunmeas <= 1'b0;
+                                end else r_cunmeas <= 1'b1;
+                                e_track = 1'b1;
+                                if (m_za != 6'd0) begin e_ttap = m_k; e_tfine = m_za; end
+                                else begin e_ttap = m_k - 5'd1; e_tfine = m_zb; end
+                            end
+                        endcase
+                        // the monitor's falling lock: record it, rising trim next
+                        if (ctx == X_MFALL && e_track) begin
+                            e_track = 1'b0;
+                            r_mftap <= e_ttap; r_mffine <= e_tfine;
+                            hdist = 13'(($signed({8'd0, e_ttap}) - $signed({8'd0, mr_tap}))
+                                       * $signed({7'd0, c_eff}))
+                                   + $signed({7'd0, e_tfine}) - $signed({7'd0, mr_fine});
+                            r_period <= hdist[11:0];
+                            r_mvalid <= 1'b1;
+                            tap_q <= e_ttap; fine_q <= e_tfine;
+                            e_trim = 1'b1; e_tpol = 1'b0; e_tctx = X_MRISE;
+                        end
+                    end
+                end
+                // -------------------------------------------------- track
+                S_TRACK: begin
+                    up = !sign;
+                    same = t_have && (sign == t_last);
+                    run_n = same ? ((t_run == 4'd15) ? 4'd15 : t_run + 4'd1) : 4'd1;
+                    t_run <= run_n; t_last <= sign; t_have <= 1'b1;
+                    if (run_n == 4'd8) e_lolev = 1'b1;
+                    // lock block: the code of this update, its sign run
+                    sum_n = w_sum + 10'(fine_q);
+                    min_n = (fine_q < w_min) ? fine_q : w_min;
+                    max_n = (fine_q > w_max) ? fine_q : w_max;
+                    if (w_cnt == 4'd15) begin
+                        if (w_ok && run_n <= 4'd3 && pol_q == 1'b0
+                            && ({max_n, 4'd0} - sum_n) <= 10'd32
+                            && (sum_n - {min_n, 4'd0}) <= 10'd32) begin
+                            lock_q <= 1'b1; lol_q <= 1'b0;
+                        end
+                        w_cnt <= 4'd0; w_sum <= 10'd0; w_min <= 6'd63; w_max <= 6'd0;
+                        w_ok <= 1'b1;
+                    end else begin
+                        w_cnt <= w_cnt + 4'd1; w_sum <= sum_n; w_min <= min_n; w_max <= max_n;
+                        if (run_n > 4'd3) w_ok <= 1'b0;
+                    end
+                    // bang-bang step with carry
+                    if (up) begin
+                        if (fine_q != 6'd63) fine_q <= fine_q + 6'd1;
+                        else if (tap_q != 5'd31) begin
+                            tap_q <= tap_q + 5'd1; fine_q <= 6'd63 - c_eff;
+                            w_ok <= 1'b0;
+                        end else begin                      // overflow
+                            e_lolev = 1'b1; e_search = 1'b1; e_sctx = X_START;
+                        end
+                    end else begin
+                        if (fine_q != 6'd0) fine_q <= fine_q - 6'd1;
+                        else if (tap_q != 5'd0) begin
+                            tap_q <= tap_q - 5'd1; fine_q <= c_eff;
+                            w_ok <= 1'b0;
+                        end else begin                      // underflow: N + 1
+                            e_lolev = 1'b1; e_search = 1'b1; e_sctx = X_START;
+                        end
+                    end
+                    // locked: re-trim or monitor
+                    if (lock_q && !e_lolev) begin
+                        if (mon_req) begin
+                            mon_req <= 1'b0;
+                            lock_q <= 1'b0;
+                            tap_q <= tap_q; fine_q <= fine_q;   // frozen
+                            mr_tap <= tap_q; mr_fine <= fine_q;
+                            r_mvalid <= 1'b0;
+                            e_msar = 1'b1; st <= S_MV;
+                        end else begin
+                            rt_cnt <= rt_cnt + 8'd1;
+                            if (r_retrim_en && rt_cnt == 8'(RETRIM_PERIOD - 1)) begin
+                                tap_q <= tap_q; fine_q <= fine_q;   // held
+                                e_trim = 1'b1; e_tpol = 1'b0; e_tctx = X_RETRIM;
+                            end
+                        end
+                    end
+                end
+                // -------------------------------------------------- monitor
+                S_MV, S_MV0, S_MG1, S_MG2: begin
+                    code = mcode_q;
+                    if (!mon_sign) code[sbit] = 1'b0;
+                    if (sbit != 3'd0) begin
+                        code[sbit - 3'd1] = 1'b1;
+                        sbit <= sbit - 3'd1;
+                        mcode_q <= code;
+                    end else begin
+                        mcode_q <= MID;
+                        e_msar = 1'b1;
+                        unique case (st)
+                            S_MV: begin
+                                r_mv <= code; st <= S_MV0; trim_q <= 1'b1;
+                            end
+                            S_MV0: begin
+                                r_mv0 <= code; st <= S_MG1; trim_q <= 1'b0;
+                                r_mdown <= (r_mv > code);
+                                if (r_mv > code) fine_q <= (mr_fine >= 6'd8) ? mr_fine - 6'd8 : 6'd0;
+                                else             fine_q <= (mr_fine <= 6'd55) ? mr_fine + 6'd8 : 6'd63;
+                            end
+                            S_MG1: begin
+                                r_mg1 <= code; st <= S_MG2;
+                                if (r_mdown) fine_q <= (mr_fine >= 6'd16) ? mr_fine - 6'd16 : 6'd0;
+                                else         fine_q <= (mr_fine <= 6'd47) ? mr_fine + 6'd16 : 6'd63;
+                            end
+                            default: begin                  // S_MG2
+                                r_mg2 <= code;
+                                e_msar = 1'b0;
+                                fine_q <= mr_fine;
+                                e_trim = 1'b1; e_tpol = 1'b1; e_tctx = X_MFALL;
+                            end
+                        endcase
+                    end
+                end
+                default: st <= S_IDLE;
+            endcase
+
+            // ---- entries
+            if (e_trim) begin
+                st <= S_TRIM; ctx <= e_tctx;
+                trim_q <= 1'b1; pol_q <= e_tpol;
+                if (e_tpol == 1'b0) r_trim_before <= r_trim_after;   // the rising code in place
+                tcode_q <= MID; sbit <= 3'd7;
+            end
+            if (e_msar) begin
+                mcode_q <= MID; sbit <= 3'd7;
+            end
+            if (e_search) begin
+                st <= S_SEARCH; ctx <= e_sctx;
+                s_first <= 1'b1; s_down <= e_sdown; s_from <= e_stap;
+                if (e_sctx == X_START) pol_q <= 1'b0;
+            end
+            if (e_meas) begin
+                st <= S_MEAS; m_ph <= 2'd0; m_k <= e_ktap;
+                tap_q <= e_ktap; fine_q <= 6'd32; sbit <= 3'd5;
+            end
+            if (e_track) begin
+                st <= S_TRACK;
+                tap_q <= e_ttap; fine_q <= e_tfine;
+                t_have <= 1'b0; t_run <= 4'd0; rt_cnt <= 8'd0;
+                w_cnt <= 4'd0; w_sum <= 10'd0; w_min <= 6'd63; w_max <= 6'd0; w_ok <= 1'b1;
+            end
+            if (e_lolev) begin
+                if (lock_q || lol_q) begin
+                    lol_q <= 1'b1;
+                    if (lock_q && r_lolcnt != 8'd255) r_lolcnt <= r_lolcnt + 8'd1;
+                end
+                lock_q <= 1'b0;
+            end
+
+            // ---- watchdog (DR3): preset codes, new search
+            if (wd_fire) begin
+                wd_q <= 1'b1;
+                tap_q <= TAP_RST; fine_q <= FINE_RST;
+                if (st != S_SETTLE && !(st == S_TRIM && ctx == X_START)) begin
+                    st <= S_SEARCH; ctx <= X_START;
+                    s_first <= 1'b1; s_down <= 1'b0; s_from <= 5'd0;
+                    trim_q <= 1'b0; pol_q <= 1'b0; mcode_q <= MID;
+                    tcode_q <= r_trim_after;        // a trim, a shifted MEAS or the falling trim ends here
+                    if (lock_q || lol_q) begin
+                        lol_q <= 1'b1;
+                        if (lock_q && r_lolcnt != 8'd255) r_lolcnt <= r_lolcnt + 8'd1;
+                    end
+                    lock_q <= 1'b0;
+                end
+            end
+
+            // ---- stop
+            if (!r_start || !run) begin
+                st <= S_IDLE; ctx <= X_START;
+                tap_q <= TAP_RST; fine_q <= FINE_RST;
+                trim_q <= 1'b0; pol_q <= 1'b0; lock_q <= 1'b0;
+                tcode_q <= r_trim_after; mcode_q <= MID;
+            end
+        end
     end
 
-    assign sel    = run ? sel_track : (32'd1 << preset_tap);
-    assign fine   = run ? fine_q    : preset_fine;
-    assign rail   = run & rail_q;
-    assign strobe = clk;
+    // ------------------------------------------------------------ outputs
+    assign tap       = tap_q;
+    assign fine      = fine_q;
+    assign strobe    = clk;
+    assign trim      = trim_q;
+    assign pol       = pol_q;
+    assign trim_code = tcode_q;
+    assign mon_code  = mcode_q;
+    assign lock      = lock_q;
+    assign lol       = lol_q;
+    assign wd_pre    = wd_q;
+
+    // ------------------------------------------------------------ read port
+    always_comb begin
+        unique case (rd_addr)
+            4'd0:  rd_data = {9'd0, r_fast, r_wd_en, r_tofs, r_tpre, r_retrim_en, 1'b0, r_start};
+            4'd1:  rd_data = {r_lolcnt, r_sfail, r_cunmeas, lol_q, lock_q, st};
+            4'd2:  rd_data = {5'd0, fine_q, tap_q};
+            4'd3:  rd_data = {10'd0, r_c};
+            4'd4:  rd_data = {5'd0, r_pfine, r_ptap};
+            4'd5:  rd_data = {8'd0, r_tofs_v};
+            4'd6:  rd_data = {r_trim_after, r_trim_before};
+            4'd7:  rd_data = {r_mv0, r_mv};
+            4'd8:  rd_data = {r_mg2, r_mg1};
+            4'd9:  rd_data = {4'd0, r_mdown, r_mffine, r_mftap};
+            4'd10: rd_data = {2'd0, r_mfc, r_mftrim};
+            4'd11: rd_data = {r_mvalid, 3'd0, r_period};
+            default: rd_data = 16'd0;
+        endcase
+    end
 
 endmodule

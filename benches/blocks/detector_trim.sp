@@ -1,92 +1,152 @@
-detector: trim mode (trim = 1) against normal mode, both polarities; SA1 flip by successive approximation on vth
-* cells: rx detector
-* pol = 0: fb rising edge = ref_in rising edge + skew; pol = 1: fb rising edge = ref_in falling edge + skew.
-* For each polarity: V_hold in normal mode at skew -10, 0, +10 ps (K), V_hold in trim mode, and the vth
-* at which sign flips in trim mode (8 steps of successive approximation from VDD/2, as the trim search).
-.param f=800e6 per='1/f' skew=0 trimv=0 polv=0 vthv='vdd/2' vmonv='vdd/2'
+detector: successive-approximation trim on dac8, then the static offset after trim (DR4, case 5, RV17)
+* cells: rx dac8 detector
+* rx (the chip's receiver) + detector + dac8 driving vth (SA1's threshold). ref_in and the spine end (fb)
+* are ideal sources with their own 10-90 % edges (eref, efb; 0-100 % is edge / 0.8), timed at vdd/2.
+* 1. Trim (trim = 1, pol = polv) at temperature ttr: 8 steps of successive approximation on dac8's code,
+*    MSB first; a step keeps its bit when sign = 1 (V_hold above vth: raise vth). Each step is a fresh
+*    run of nper periods from the operating point at that code (vth starts at its static value), sign read after the
+*    last SA decision. nper = 8: one step is one update of the logic (8 periods). Fewer periods give
+*    another code: SA kickback shifts vth by tens of mV and settles through dac8's ladder over about
+*    5 periods (design-time drift run at tt, 2026-12-20 23:14: code 124 read 1 after 3 periods, 0 after
+*    8). chk = 1 also reads codes c and c + 1 over 2 nper periods and prints the sign after decisions
+*    nper and 2 nper. Maximum step 2 ps.
+* 2. Offset (trim = 0, code held) at temperature trd: bisection on the fb skew over -bspan..+bspan
+*    (32 ps), 8 steps (0.25 ps); offset_ps is the skew at which sign flips (sign = 1: the spine end is
+*    late). An offset within one step of +-bspan is outside the span: run again with a wider bspan.
+* pskew delays the ramp path (the rx input) against the port: a path skew that trim must remove (DR4).
+* vos is a forced comparator offset in series with SA1's threshold (DR4). ttr, trd = -999: the corner's
+* own temperature.
+.param f=800e6 per='1/f' skew=0 trimv=0 polv=0 code=128 eref=60p efb=60p pskew=0 vos=0 nper=8
+.param ttr=-999 trd=-999 chk=0 bspan=32p
+.param tref='eref/0.8' tfb='efb/0.8'
 vsup vdd 0 {vdd}
 vdut vddd 0 {vdd}
+* parameters as voltages, read by the control block
 vfq fq 0 {f}
-vref ref_in 0 pulse(0 {vdd} {per} 75p 75p {per/2-75p} {per})
-vfb fb 0 pulse(0 {vdd} {per+skew+polv*per/2} 75p 75p {per/2-75p} {per})
-xrx ref_in ref_rx vdd 0 rx
+vpq pq 0 {polv}
+vnq nq 0 {nper}
+vt1 tq1 0 {ttr}
+vt2 tq2 0 {trd}
+vck ckq 0 {chk}
+vbs bsq 0 {bspan}
+vref ref_in 0 pulse(0 {vdd} {per-tref/2} {tref} {tref} {per/2-tref} {per})
+vrefd ref_d 0 pulse(0 {vdd} {per+pskew-tref/2} {tref} {tref} {per/2-tref} {per})
+vfb fb 0 pulse(0 {vdd} {per+skew+polv*per/2-tfb/2} {tfb} {tfb} {per/2-tfb} {per})
+xrx ref_d ref_rx vdd 0 rx
+* load of the chip's ref_rx net beyond the detector (coarse line input, div8): estimated
 cref ref_rx 0 10f
 vtr trim 0 {trimv*vdd}
 vpo pol 0 {polv*vdd}
-vvt vth_s 0 {vthv}
-rvt vth_s vth 100k
-vvm vmon_s 0 {vmonv}
+* dac8 code bits, MSB first, as static CMOS levels
+vc7 c7 0 {vdd*(floor(code/128)-2*floor(code/256))}
+vc6 c6 0 {vdd*(floor(code/64)-2*floor(code/128))}
+vc5 c5 0 {vdd*(floor(code/32)-2*floor(code/64))}
+vc4 c4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+vc3 c3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vc2 c2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vc1 c1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vc0 c0 0 {vdd*(code-2*floor(code/2))}
+xdac c7 c6 c5 c4 c3 c2 c1 c0 vdac vdd 0 dac8
+* forced comparator offset: vth = vdac + vos
+vos vth vdac {vos}
+vvm vmon_s 0 {vdd/2}
 rvm vmon_s vmon 100k
 xd ref_rx ref_in fb trim pol vth vmon sign mon_sign vddd 0 detector
 .option method=trap
 .control
 set noaskquit
 op
-let p0 = 1 / v(fq)
-let x0 = v(vddd)
-set vddv = "$&x0"
+let x0 = 1 / v(fq)
+set per0 = "$&x0"
 let x0 = v(vddd) / 2
 set vhalf = "$&x0"
-let x0 = 7 * p0
+let x0 = v(pq)
+set pv = "$&x0"
+let x0 = v(nq)
+set np = "$&x0"
+let x0 = v(tq1)
+set ttr = "$&x0"
+let x0 = v(tq2)
+set trd = "$&x0"
+let x0 = v(ckq)
+set chk = "$&x0"
+let x0 = v(bsq)
+set bsp = "$&x0"
+let x0 = -v(bsq)
+set bsn = "$&x0"
+* stop nper periods after the first edge, 0.95 period after the last sampled edge (its SA decision done)
+let x0 = ($np + 0.5 * $pv + 0.95) * $per0
 set tstop = "$&x0"
-let x0 = 7 * p0 - 20e-12
+let x0 = ($np + 0.5 * $pv + 0.95) * $per0 - 5e-12
 set tsg = "$&x0"
-foreach pv 0 1
-  alterparam polv = $pv
-  alterparam vthv = $vhalf
-  set vl = ( )
-  foreach s -10e-12 0 10e-12
-    alterparam trimv = 0
-    alterparam skew = $s
-    reset
-    tran 2p $tstop 0 2p
-    meas tran tsa when v(xd.saclk)=0.9 rise=last
-    let tx = tsa - 5e-12
-    meas tran vhx find v(xd.hold) at=$&tx
-    set vl = ( $vl "$&vhx" )
-  end
-  alterparam skew = 0
-  alterparam trimv = 1
+* ---- 1. trim: successive approximation, MSB first
+alterparam trimv = 1
+alterparam skew = 0
+set code = 0
+foreach w 128 64 32 16 8 4 2 1
+  let x0 = $code + $w
+  set trial = "$&x0"
+  alterparam code = $trial
   reset
+  if $ttr > -900
+    option temp = $ttr
+  end
   tran 2p $tstop 0 2p
-  meas tran tsa when v(xd.saclk)=0.9 rise=last
-  let tx = tsa - 5e-12
-  meas tran vht find v(xd.hold) at=$&tx
-  set vtr = "$&vht"
-  * successive approximation on vth, trim mode: sign = 1 means V_hold > vth, so raise vth
-  let vlo = $vddv / 2 - 0.3
-  let vhi = $vddv / 2 + 0.3
-  set vlow = "$&vlo"
-  set vhigh = "$&vhi"
-  foreach n 1 2 3 4 5 6 7 8
-    let vm = ($vlow + $vhigh) / 2
-    set vmid = "$&vm"
-    alterparam vthv = $vmid
-    reset
-    tran 2p $tstop 0 2p
-    meas tran sgx find v(sign) at=$tsg
-    if sgx > $vhalf
-      set vlow = "$vmid"
-    else
-      set vhigh = "$vmid"
-    end
+  meas tran sg find v(sign) at=$tsg
+  if sg > $vhalf
+    set code = "$trial"
   end
-  let vflip = ($vlow + $vhigh) / 2
-  * figures
-  let vv = vector(3)
-  let i = 0
-  foreach v $vl
-    let vv[i] = $v
-    let i = i + 1
-  end
-  let k = (vv[2] - vv[0]) / 20e-12 * 1e-9
-  let trim_err_ps = ($vtr - vv[1]) / k * 1e3
-  let vth_flip = vflip
-  let sa_off_mv = (vflip - $vtr) * 1e3
-  let vhold0 = vv[1]
-  let vhold_trim = $vtr
-  echo pol $pv
-  print k vhold0 vhold_trim trim_err_ps vth_flip sa_off_mv
+  echo sar step w $w trial $trial sign $&sg
 end
+let trim_code = $code
+print trim_code
+* ---- settled sign: codes c and c + 1 over 2 nper periods, sign after decisions nper and 2 nper
+if $chk > 0.5
+  let x0 = ($np + 0.5 * $pv + 0.95) * $per0 - 5e-12
+  set t4 = "$&x0"
+  let x0 = (2 * $np + 0.5 * $pv + 0.95) * $per0
+  set t8s = "$&x0"
+  let x0 = (2 * $np + 0.5 * $pv + 0.95) * $per0 - 5e-12
+  set t8 = "$&x0"
+  foreach dc 0 1
+    let x0 = $code + $dc
+    set cc = "$&x0"
+    alterparam code = $cc
+    reset
+    if $ttr > -900
+      option temp = $ttr
+    end
+    tran 2p $t8s 0 2p
+    meas tran s4 find v(sign) at=$t4
+    meas tran s8 find v(sign) at=$t8
+    echo settle code $cc sign_after_nper $&s4 sign_after_2nper $&s8
+  end
+end
+* ---- 2. offset: normal mode, code held, bisection on skew
+alterparam code = $code
+alterparam trimv = 0
+set lo = $bsn
+set hi = $bsp
+foreach n 1 2 3 4 5 6 7 8
+  let x0 = ($lo + $hi) / 2
+  set mid = "$&x0"
+  alterparam skew = $mid
+  reset
+  if $trd > -900
+    option temp = $trd
+  end
+  tran 2p $tstop 0 2p
+  meas tran sg find v(sign) at=$tsg
+  if sg > $vhalf
+    set hi = "$mid"
+  else
+    set lo = "$mid"
+  end
+  echo bisect skew $mid sign $&sg
+end
+let offset_ps = ($lo + $hi) / 2 * 1e12
+let offset_lo_ps = $lo * 1e12
+let offset_hi_ps = $hi * 1e12
+print offset_ps offset_lo_ps offset_hi_ps
 .endc
 .end

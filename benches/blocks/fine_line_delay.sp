@@ -2,33 +2,31 @@ fine_line delay bench: all 64 codes up then down, both edges, 800 MHz, with powe
 * cells: fine_line
 *
 * The code counts 0..63 (slots 0..63) and then 63..0 (slots 64..127), one
-* code per slot of two periods. A code changes 0.44 T after a rising src
-* edge, when no edge is inside the line (the register loads between edges).
-* In each slot: the first out-falling edge comes right after the change
-* ("fresh"); the out-falling edge at 1.5 T and the out-rising edge at 2 T
-* are the settled delays. Delays run from in (v(din)) to out at vdd/2.
-* Figures: step max/min, span, code-0 delay (both edges), history (same
-* code reached from below and from above; fresh against settled), power
-* (fine_line supply only) at 800 MHz.
+* code per slot of two periods. A code changes 0.88 T after a src rising
+* edge: after the output falling edge that the src falling edge at 0.5 T
+* launched has left the line (about 0.85 T at ss, code 63), 0.12 T before
+* the next edge, as the code register loads (the first-edge figures are
+* fine_line_load.sp's). In each slot the out-falling edge at 1.5 T and the
+* out-rising edge at 2 T are the settled delays. Delays run from in
+* (v(din)) to out at vdd/2. Figures: step max/min, span, code-0 and code-63
+* delay (both edges), the rise-fall span difference, history (same code
+* reached from below and from above), power (fine_line supply only) at
+* 800 MHz.
 *
-* Driver: a NAND4-class gate (the coarse line's NAND tree output), three
-* inputs held high; load: the outbuf's first inverter as 10 fF.
+* Driver: an inverter of the coarse line's output-stage size (1.0/2.0,
+* din = !src); load: the outbuf's first inverter as 10 fF.
 
-.param tper=1.25n t0={tper} tslot={2*tper} tc={0.44*tper} tre=50p
+.param tper=1.25n t0={tper} tslot={2*tper} tc={0.88*tper} tre=40p
 .param nslot=128
 
 Vdd vdd 0 {vdd}
 Vdut vddf 0 {vdd}
 Vsrc src 0 pulse(0 {vdd} {t0} 75p 75p {tper/2-75p} {tper})
 
-* NAND4-class driver sized for this input (about 15 fF): W=2 series NMOS,
-* one switching PMOS W=1.5, three off PMOS (their drains load din)
-XD1 din src n1 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XD2 n1 vdd n2 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XD3 n2 vdd n3 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XD4 n3 vdd 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XD5 din src vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XD6 din vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=3
+* driver: the coarse line's output-stage inverter, 1.0/2.0 (about 16 fF load
+* with the fine line's input and 2 fF of route)
+XD1 din src 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD2 din src vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cwin din 0 '2e-15*wire'
 
 * code: a binary up-counter (bits u0..u5, one slot per count) and a
@@ -62,7 +60,6 @@ let tslot = 2*tper
 let ns = 128
 let dr = vector(ns)
 let df = vector(ns)
-let dff = vector(ns)
 let pw = vector(ns)
 let nfail = 0
 let n = 0
@@ -76,10 +73,6 @@ while n < ns
   let tx = ta + 1.5*tper
   let m2 = -1
   meas tran m2 trig v(din) val=$&vh rise=1 td=$&tx targ v(out) val=$&vh fall=1 td=$&tx
-  * fresh out-falling: the first edge after the code change, src falls at ta + 0.5 T
-  let tx = ta + 0.5*tper
-  let m3 = -1
-  meas tran m3 trig v(din) val=$&vh rise=1 td=$&tx targ v(out) val=$&vh fall=1 td=$&tx
   * supply current over one whole settled period (one rising and one falling edge)
   let tx = ta + tper
   let ty = ta + 2*tper
@@ -91,12 +84,8 @@ while n < ns
   if m2 <= 0
     let nfail = nfail + 1
   end
-  if m3 <= 0
-    let nfail = nfail + 1
-  end
   let dr[n] = m1
   let df[n] = m2
-  let dff[n] = m3
   let pw[n] = -m4*2*vh
   let n = n + 1
 end
@@ -139,7 +128,6 @@ let delay63_fall_ps = fup[63]*1e12
 let two[0] = vecmax(abs(rup - rdn))
 let two[1] = vecmax(abs(fup - fdn))
 let hist_updown_ps = vecmax(two)*1e12
-let hist_fresh_ps = vecmax(abs(dff - df))*1e12
 let duty_shift_ps = vecmax(abs((rup - fup) - (rup[0] - fup[0])))*1e12
 let power0_uw = pw[0]*1e6
 let power63_uw = pw[63]*1e6
@@ -148,7 +136,9 @@ let meas_failures = nfail
 print step_max_rise_ps step_min_rise_ps step_max_fall_ps step_min_fall_ps
 print fine_step_ps fine_min_step_ps span_rise_ps span_fall_ps
 print delay0_rise_ps delay0_fall_ps delay63_rise_ps delay63_fall_ps
-print hist_updown_ps hist_fresh_ps duty_shift_ps
+let span_diff_ps = span_rise_ps - span_fall_ps
+let lsb_ps = (span_rise_ps + span_fall_ps)/126
+print hist_updown_ps duty_shift_ps span_diff_ps lsb_ps
 print power0_uw power63_uw power_max_uw meas_failures
 let code = vector(64)
 wrdata fine_line_delay.txt code rup fup rdn fdn

@@ -1,13 +1,16 @@
 # The logic in the lock bench: harnix_ctrl through d_cosim (Verilator), its
 # bridges with explicit delays, and the constant inputs. Returns deck text.
-# Port order: rtl/harnix_cosim.v (din MSB first: clk rst_n sign
-# preset_tap[4:0] preset_fine[5:0] carry_c[5:0]; dout MSB first: strobe rail
-# fine[5:0] sel[31:0]). Needs in the calling scope: vdd, cosim (the library's
-# path); nodes clk_lgc, sign_q, rstn, ptap*, pfine*, pc* exist in the deck.
-set _in [list clk_lgc rstn sign_q [linepath::bus ptap 4 0] [linepath::bus pfine 5 0] [linepath::bus pc 5 0]]
+# Port order: rtl/harnix_cosim.v. din MSB first: clk rst_n sign mon_sign
+# alive mon_req t_preset t_offset preset_tap[4:0] preset_fine[5:0]
+# carry_c[5:0] trim_ofs[5:0] (units of 4 trim codes) fast; dout MSB first (aux, then codes): strobe trim
+# pol lock lol wd_pre tap[4:0] fine[5:0] trim_code[7:0] mon_code[7:0].
+# Needs in the calling scope: vdd, cosim (the library's path); nodes clk_lgc,
+# rstn, sign_q, mon_sign_q, alive, mreq, tpre, tofs, pt*, pf*, pc*, po*, fast exist
+# in the deck.
+set _in [list clk_lgc rstn sign_q mon_sign_q alive mreq tpre tofs [linepath::bus pt 4 0] [linepath::bus pf 5 0] [linepath::bus pc 5 0] [linepath::bus po 5 0] fast]
 set _in [join $_in]
 set _din [lmap n $_in {string cat d_ $n}]
-set _out [list strobe rail [linepath::bus fd 5 0] [linepath::bus seld 31 0]]
+set _out [list strobe trim pol lock lol wdpre [linepath::bus td 4 0] [linepath::bus fd 5 0] [linepath::bus tc 7 0] [linepath::bus mc 7 0]]
 set _out [join $_out]
 set _dout [lmap n $_out {string cat d_ $n}]
 set _t "* --- logic: harnix_ctrl in d_cosim ---\n"

@@ -51,7 +51,8 @@ namespace eval linepath {
         return "pwl([join $pts])"
     }
     # The deck: header and cells are text; segs a list of {tap fine}; per the
-    # periods of each segment; the waveform goes to NAME.dat. A warm-up
+    # periods of each segment (a segment's tap change and its fine change
+    # never come together: see delays); the waveform goes to NAME.dat. A warm-up
     # segment with the first codes comes first: the first edges after the
     # operating point differ from the steady ones by a few ps.
     proc deck {name header cells T vdd segs per steps {opts ""}} {
@@ -66,32 +67,41 @@ namespace eval linepath {
             append d "Vf$i f$i 0 [pwl $segs $per $T $vdd [list seg "expr {(\[lindex \$seg 1\] >> $i) & 1}"]]\n"
         }
         append d "Xrx ref_in ref_rx vdd 0 rx\n"
-        append d "* the core's other loads on the receiver: detector ramp, div8, clock inverter\n"
-        append d "Crx ref_rx 0 15f\n"
+        append d "* the core's other loads on the receiver: detector ramp, div8, the sign\n"
+        append d "* retiming's clock inverter (15 fF) and the code register's clocks (6.6 fF)\n"
+        append d "Crx ref_rx 0 22f\n"
         append d "Xcl ref_rx [bus sel 31 0] cout vdd 0 coarse_line\n"
-        append d "* the strobe retiming's clock inverter on the coarse output\nCco cout 0 3f\n"
         append d "Xfl cout [bus f 5 0] fout vdd 0 fine_line\n"
+        append d "* the fine register's pulse generator on the fine line's output\nCfo fout 0 1.5f\n"
         append d "Xob fout clk_out vdd 0 outbuf\n* the converter's spine driver input\n"
         append d "Cconv clk_out 0 '50e-15*wire'\n"
-        append d "Xsp clk_out spine_end vdd 0 spine\n* the detector's fb input\nCfb spine_end 0 5f\n"
+        append d "Xsp clk_out spine_end vdd 0 spine\n* the detector's fb input (17-23 fF: spine notes)\nCfb spine_end 0 20f\n"
         set tstep [expr {$T / $steps}]
-        # two periods after the last segment let its last edges reach the spine end
-        append d ".option method=trap $opts\n.tran $tstep [expr {([start [llength $segs] $per] + 2) * $T}] 0 $tstep\n"
+        # after the last segment, time for its launched edge to reach the spine
+        # end through tap 31 at ss (about 6 ns: coarse line notes)
+        set tail [expr {int(ceil(6.5e-9 / $T)) + 1}]
+        append d ".option method=trap $opts\n.tran $tstep [expr {([start [llength $segs] $per] + $tail) * $T}] 0 $tstep\n"
         append d ".control\nrun\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
         append d "wrdata $name.dat v(ref_in) v(spine_end) v(cout) i(vdd)\n.endc\n.end\n"
         return $d
     }
-    # Absolute delay of each segment (seconds). The edge read for a segment
-    # is the spine-end edge made by the last rising edge at the coarse output
-    # that left the OR tree at least SETTLE after the segment's code change and
-    # CLEAR before the next change: its tap was selected, and it crossed the
-    # whole fine line under the segment's fine code (a fine code that changes shortly
-    # before an edge slows that edge; fine line notes). The first spine edge of
-    # the run is launched by the first ref edge (the run starts from rest),
-    # which fixes the first delay; later ones are known modulo T and unwrapped
-    # to the nearest prediction from codes already measured (taps about
-    # step_est apart, fine codes about lsb_est apart). The downstream delay
-    # (fine line, buffer, spine) must be under a period, as it is.
+    # Absolute delay of each segment (seconds). The coarse line is
+    # entry-selected: a tap change applies to the edges that enter the line
+    # after it, however many are still in the chain, while a fine change
+    # applies to every edge that enters the fine line after it. So the edge
+    # read for a segment depends on what changed at its start:
+    # - the tap (fine code unchanged): the edge launched by the first
+    #   reference rising edge after the change, wherever its spine edge falls
+    #   (later tap changes do not touch an edge already in the chain);
+    # - the fine code (tap unchanged): the spine edge made by the last rising
+    #   edge at the coarse output that entered the fine line at least SETTLE
+    #   after the change and CLEAR before the next one (a fine code that
+    #   changes shortly before an edge moves that edge; fine line notes).
+    # The first spine edge of the run is launched by the first ref edge (the
+    # run starts from rest), which fixes the first delay; later ones are
+    # known modulo T and unwrapped to the nearest prediction from codes
+    # already measured (taps about step_est apart, fine codes about lsb_est
+    # apart).
     variable SETTLE 0.6e-9
     variable CLEAR 0.5e-9
     proc delays {w segs per T vdd {step_est 100e-12} {lsb_est 3e-12}} {
@@ -111,23 +121,14 @@ namespace eval linepath {
         set known [dict create]
         set out {}
         set s 0
+        set prevk ""
         foreach seg $segs {
             lassign $seg k f
-            set ta [expr {([start $s $per] + 0.25) * $T + $SETTLE}]
-            set tb [expr {([start [expr {$s + 1}] $per] + 0.25) * $T - $CLEAR}]
-            set c ""
-            foreach e $tc { if {$e >= $ta && $e < $tb} { set c $e } }
-            if {$c eq ""} { error "no settled coarse-output edge in segment $s ($k, $f)" }
-            set last ""
-            foreach e $ts { if {$e > $c} { set last $e; break } }
-            if {$last eq ""} { error "no spine edge after the coarse-output edge of segment $s ($k, $f)" }
-            set rprev ""
-            foreach r $tr { if {$r < $last} { set rprev $r } }
-            set dmod [expr {$last - $rprev}]
+            # the prediction of this code's delay from the codes measured
+            set pred ""
             if {$s == 0} {
                 set pred $first
             } else {
-                set pred ""
                 dict for {key v} $known {
                     lassign $key kk ff
                     if {$kk == $k} { set pred [expr {$v + ($f - $ff) * $lsb_est}]; break }
@@ -140,10 +141,35 @@ namespace eval linepath {
                     }
                 }
             }
-            set n [expr {round(($pred - $dmod) / $T)}]
-            set d [expr {$dmod + $n * $T}]
+            set tcs [expr {([start $s $per] + 0.25) * $T}]
+            if {$s == 0 || $k != $prevk} {
+                # launch rule: the first ref rising edge after the change
+                set r1 ""
+                foreach r $tr { if {$r > $tcs} { set r1 $r; break } }
+                if {$r1 eq ""} { error "no ref edge after the change of segment $s ($k, $f)" }
+                set e ""
+                foreach x $ts { if {$e eq "" || abs($x - $r1 - $pred) < abs($e - $r1 - $pred)} { set e $x } }
+                if {$e eq "" || abs($e - $r1 - $pred) > $T / 2} { error "no spine edge for the edge launched in segment $s ($k, $f)" }
+                set d [expr {$e - $r1}]
+            } else {
+                # fine rule: the last coarse-output edge inside the segment
+                set ta [expr {$tcs + $SETTLE}]
+                set tb [expr {([start [expr {$s + 1}] $per] + 0.25) * $T - $CLEAR}]
+                set c ""
+                foreach e $tc { if {$e >= $ta && $e < $tb} { set c $e } }
+                if {$c eq ""} { error "no settled coarse-output edge in segment $s ($k, $f)" }
+                set last ""
+                foreach e $ts { if {$e > $c} { set last $e; break } }
+                if {$last eq ""} { error "no spine edge after the coarse-output edge of segment $s ($k, $f)" }
+                set rprev ""
+                foreach r $tr { if {$r < $last} { set rprev $r } }
+                set dmod [expr {$last - $rprev}]
+                set n [expr {round(($pred - $dmod) / $T)}]
+                set d [expr {$dmod + $n * $T}]
+            }
             dict set known [list $k $f] $d
             lappend out $d
+            set prevk $k
             incr s
         }
         return [lrange $out 1 end]

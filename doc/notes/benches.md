@@ -118,3 +118,32 @@ schematic is a prerequisite of every netlist. Checked on a copy: patched,
 line bench on the faulted copy at tt (design-time run 2026-12-20 17:53)
 read fine_min_step_ps = -31.4 (the 31 -> 32 step; without the fault 2.3 to
 2.4 ps at tt) and fine_span_steps = 1.41: the row fine_monotonic fails.
+
+## Cost of a whole-loop update (release 2, part 1)
+
+Budget (architecture, "Budgets"): an update of the whole loop at 800 MHz at
+most 25 s of one core; the whole sign-off run at most 90 minutes on 8 cores,
+worked out from each bench's update count times the measured cost of an
+update before the bench joins. Devices by block are counted by
+`tools/device_count.py` (kit devices below each instance of the core,
+hierarchy expanded); the run's time points, iterations and rejected points
+are ngspice's `rusage all`, which the lock bench now prints.
+
+### Release-1 loop (baseline)
+
+Design-time run of the landed lock bench (commit 0798ba5, with `rusage all`
+added) in a clone of that commit, tt, 800 MHz, reset plus 4 updates (60.4 ns
+of the loop), 2026-12-20 22:42, on this machine with seven other workers'
+simulations running (load 7 to 11 on 8 cores):
+
+| quantity | value |
+|---|---|
+| kit devices in the core | 1739: code-register and retiming flops 876 (tspc_dffr 840, tspc_dff 36), coarse line 476, detector 124, dac8 116 (two), clock inverters 54, fine line 42, div8 37, spine 8, rx 4, outbuf 2 |
+| accepted time points | 6270 (104 a ns) |
+| rejected time points | 2179 (26 % of all attempted) |
+| Newton iterations a time point | 4.0 (33701 for 8449 attempted points) |
+| transient time | 443 s for 60.4 ns: 7.3 s a ns, **73 s an update** (10 ns) |
+
+The budget asks a factor of three: the release-2 changes that serve it are
+the 11-flop code register (38 flops before), the entry-selected coarse line
+(only the stages from the entry to the output toggle), and no make state.

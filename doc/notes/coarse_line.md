@@ -1,106 +1,162 @@
 # coarse_line
 
-32 inverter-pair delay stages with a select NAND2 on every tap and a
-five-level NAND2/NOR2 tree: `out` = OR of the selected taps. Ports
-`in sel[31:0] out vdd vss` (symbol unchanged).
+Entry-selected coarse delay line (release 2; RV1 and RV13 of the release-1
+review). Ports `in sel[31:0] out vdd vss` (symbol unchanged; `sel[k] = 1`
+selects tap k, one-hot). `out` has the polarity of `in`, as in release 1:
+`in` rising gives `out` rising.
 
 ## Sources
 
 | file | what |
 |---|---|
-| `xschem/coarse_line.sch` | top: `XS[31:0]` stages, tree levels 2 to 5, output NAND2, dummy load on tap 31 |
-| `xschem/coarse_line_stage.sch/.sym` | one stage: inverter pair `in -> mid -> tap`, mid-node load, select NAND2 `nd = !(sel & tap)` |
-| `xschem/coarse_line_l2.sch/.sym` ... `_l5` | tree levels: NAND2, NOR2, NAND2, NOR2, each with mirrored stacks |
-| `benches/blocks/coarse_line_taps.sp` | in -> out at taps 0, 1, 2, 7, 8, 15, 16, 31; the steps of all 31 stages; fall - rise |
-| `benches/blocks/coarse_line_power.sp` | supply power at 800 MHz, tap 15 |
-| `doc/plots/coarse_line_taps.png` | tap delay against tap, per corner |
+| `xschem/coarse_line.sch` | the whole line, flat, with vector device instances (no sub-cells) |
+| `benches/blocks/coarse_line_taps.sp` | delay of every tap at 800 MHz, rising and falling; steps; fall - rise; first edge after a tap change |
+| `benches/blocks/coarse_line_power.sp` | supply power at 800 MHz, tap 10 |
+| `benches/blocks/coarse_line_mismatch.sp` | 30 instances with the kit's mismatch (`MC_MM_SWITCH=1`): step uniformity |
+| `tools/plot_coarse_line.py`, `doc/plots/coarse_line_taps.png` | tap delay against tap, per corner |
 
-## Topology and sizes
+The release-1 sub-cells `coarse_line_stage` and the OR-tree levels
+`coarse_line_l2` ... `coarse_line_l5` are gone.
 
-- Stage: two equal inverters, W = 1.0 / 2.0 um, L = 0.17 um. The mid node carries
-  a pfet cap, W = 1.8 um, L = 0.15 um, with source, drain and bulk on vdd. The tap
-  node carries the select NAND2's tap input, a pfet of 1.2 um (at vdd when not
-  selected) and an nfet of 0.64 um (floating stack, so little charge). The mid pfet
-  is a copy of that load, so C(mid) = C(tap) as a function of voltage at every
-  corner. For equal node loads a pair's rising-edge delay (A falls, B rises)
-  equals its falling-edge delay (A rises, B falls), whatever the inverters'
-  p/n ratio. Measured rise - fall: <= 0.2 ps a stage at tt, ss and ff.
-- Select NAND2 per tap. The tap nfet sits on top of the stack, so the internal
-  node of a selected tap is held at 0 by the select nfet. The select devices are
-  static.
-- Tree: q = NAND2(nd), r = NOR2(q), u = NAND2(r), w = NOR2(u), out = NAND2(w). On the
-  rising edge every level switches through one parallel device (NAND pfet, NOR nfet).
-  Each gate's stack is split into two mirrored halves (a over b in parallel with
-  b over a). Both inputs then see the same internal node, so a tap's position
-  in the tree does not change its delay. Inputs are in reflected order (odd
-  gates swapped), so adjacent taps change input position at one level only.
-- Tap 31 drives a dummy inverter input (MDP/MDN), so stage 31 has the same load
-  as the other stages.
-- Wire estimates (x `wire`): mid 0.5 fF, tap 1.0, nd 1.0, levels 2 to 5: 1.5, 2.5,
-  3.5, 4.0 fF (longer as a level spans more stages), out 2.0 fF.
-- Noise: L = 0.17 is the longest length that still gives the step (L = 0.3 gives
-  200 to 250 ps a stage even unloaded). The load is a MOS capacitor, not a starved
-  current.
-- Step at ss (118.7 ps) is a little under the brief's 125-140 ps; ff, the binding row, sets the size.
-- Devices: 476 (stage 9 x 32, tree 6 x 30, output NAND2 6, dummy 2). This is
-  about 17 ms of ngspice time per time point in the loop run.
+## Topology
+
+```
+in -> MD1 -> bi -> MD2 -> b ----+----------+-- ... --+          (broadcast net, 32 entry gates)
+                                |          |         |
+                   sel[31] -> NAND2     sel[k] -> NAND2   sel[0] -> NAND2 (1.6x)
+                                | e[31]    | e[k]    | e[0]
+  vdd -> NAND2 -> z[31] -> NAND2(vdd) -> y[31] -> ... NAND2 -> z[k] -> NAND2(vdd) -> y[k] -> ... -> NAND2 (1.6x) -> out
+```
+
+- Broadcast driver: two inverters, `b = in`. It is the only load `in`
+  sees, so the receiver and its replica in the detector can be given equal
+  loads.
+- Entry gate k: `e[k] = NAND2(b, sel[k])`, `b` on the top nfet (next to
+  `e`), `sel` on the bottom one. With `in` low, `b = 0` and every `e = 1`
+  whatever `sel` is; a `sel` change then moves only the internal node `ex[k]`,
+  which `b`'s off nfet keeps away from `e[k]`.
+- Chain: `z[k] = NAND2(y[k+1], e[k])` (chain input on the top nfet, so its
+  internal node is held at 0 by `e = 1` in a passing stage), `y[k] = NAND2(z[k],
+  vdd)`, `y[32] = vdd`, `out = z[0]`. With every `e = 1` the chain is at rest
+  (`z = 0`, `y = 1`); entry k makes `z[k] = in`, which runs through k pairs to
+  `out`. Tap k = driver + entry gate k + k + 1 chain NAND2s + k second gates.
+  Only the stages from the entry to `out` toggle.
+- The pair's second gate is the chain NAND2 itself with its second input at
+  vdd (an inverter logically). Both gates of a pair are the same gate with the
+  same node load, so a pair's rising delay (first gate falls, second rises)
+  equals its falling delay whatever the p/n ratio of the corner (failure 1).
+- Stage 0 (`MNP0` ... `MNS0`, entry gate 0) is a 1.6x copy of a chain stage:
+  `out` carries the fine line's input inverter (3/6 um, about 14 fF) and the
+  code register's clock inverter (3 fF). So that `y[1]`, which carries 1.6
+  NAND2 inputs, loads like every other node, each `y[k]` (k >= 2) and `z[k]`
+  (k >= 1) carries a MOS load of 0.6 NAND2 input (`MLY`, `MLZ`, equal, so the
+  pair stays symmetric). `out` is still heavier than 1.6 chain nodes; the trim
+  load `MLE0` on `e[0]` slows entry 0 by the same amount, so step 1 equals the
+  others (failure 3).
+
+## Sizes (L = 0.15 um everywhere)
+
+| device | W (um) | reason |
+|---|---|---|
+| MD1P / MD1N | 9 (nf 2) / 3.5 | driver stage 1: drives stage 2 (44 um) in about 50 ps; p/n sets fall - rise of the fixed part. Input about 20 fF (estimate from the gate area, not measured) |
+| MD2P / MD2N | 32 (nf 8) / 11 (nf 4) | driver stage 2: the broadcast net, 32 entry-gate inputs (2 um each) + 25 fF wire, about 135 fF, in about 50 ps at tt |
+| MEP, MEQ / MEN, MES [31:1] | 1.0 / 1.0 | entry gate: drives one chain NAND2 input + 1 fF wire in 35-45 ps; kept small because all 32 load the broadcast net (power) |
+| MEP0, MEQ0 / MEN0, MES0 | 1.75, 1.6 / 1.6, 1.6 | entry gate 0 at 1.6x; MEP0 a little wider: sets fall - rise of tap 0 alone (its path goes through stage 0's e input) |
+| MLE0 | 1.1 (nfet cap) | trim load on e[0]: makes step 1 equal step k (out is heavier than 1.6 chain nodes) |
+| MNP, MNQ / MNN, MNS [31:1] | 1.2 / 1.0 | chain NAND2: with the node loads sets the step; pfet and nfet stack of about equal drive |
+| MIP, MIQ / MIN, MIS [31:1] | 1.2 / 1.0 | the pair's second gate, the same NAND2 (MIQ off, MIS on): rise = fall per pair |
+| MNP0 ... MNS0 | 1.92 / 1.6 | stage 0, 1.6x: drives out (17 fF) like a chain node |
+| MLY[31:2], MLZ[31:1] | 1.6 pfet caps | 0.6 NAND2 input on every y and z node, equal on both (symmetry) |
+| Cwb, Cwe, Cwz, Cwy, Cwo | 25, 1, 1, 1, 2 fF x wire | broadcast net (about 130 um), entry links, pair links, out |
+
+Devices: 446 (driver 4, entry gates 128 + trim 1, chain 128, second gates 124,
+loads 61) and 97 wire capacitors; release 1 had 476, all of which toggled
+whatever the tap. At tap 10 about 90 of them switch.
 
 ## Measured against budget
 
-Deck `benches/blocks/coarse_line_taps.sp` (taps), `benches/blocks/coarse_line_power.sp`
-(power), run with `tclsh benches/blk.tcl DECK CORNER`.
+Design-time runs, 2026-12-20: `benches/blocks/coarse_line_taps.sp` at tt
+(23:22), ss (23:28) and ff (23:31); `benches/blocks/coarse_line_power.sp` at tt
+(23:32). 800 MHz, `out` loaded with 17 fF, max time step 10 ps.
 
 | figure | budget | tt | ss | ff |
 |---|---|---|---|---|
-| range, tap 31 - tap 0 (ns) | >= 2.0 ff (aim 2.15) | 2.854 | 3.678 | 2.209 (1) |
-| mean step (ps) | ~70 ff, 90-100 tt, 125-140 ss | 92.1 | 118.7 | 71.3 (1) |
-| out steps across tree positions (0-1, 1-2, 7-8, 15-16) | +-10 % | -0.16 ... +0.08 % | -0.07 ... +0.09 % | tree delay tap 31 - tap 0: +1.0 ps (1) |
-| stage steps, all 31 (tap nodes) | +-10 % | -0.17 ... +1.05 % | -0.08 ... +1.00 % | - |
-| tap 0 delay in -> out (ps) | <= 200 ss | 444 | 577 | 347 (1) |
-| fall - rise delay at tap 0 / tap 31 (ps) | keep close (duty) | 3.2 / 0.4 | 5.0 / 6.4 | 1.8 / -0.6 (1) |
-| power, 800 MHz, tap 15 (mW) | <= 2.0 tt | 1.86 | - | - |
+| tap 0, in -> out, rising (ps) | <= 200 ss | 232.9 | 289.8 | 191.0 |
+| tap 31 (ps) | | 4046 | 5175 | 3068 |
+| range, tap 31 - tap 0 (ns) | >= 2.0 ff (aim 2.2) | 3.671 | 4.885 | 2.877 |
+| mean step (ps) | ~90 tt, 65 ff, 125 ss | 118.4 | 157.6 | 92.8 |
+| steps, rising, all 31, from the mean (%) | +-3 incl. mismatch | -0.12 ... +0.42 | -0.14 ... +1.29 | -0.20 ... +0.22 |
+| steps, falling edge (%) | | -1.45 ... +0.27 | ... +0.40 | -1.01 ... +0.22 |
+| fall - rise, any tap (ps) | <= 5 | -2.8 ... +1.0 | +2.1 ... +6.6 (tap 0) (1) | -5.5 (tap 31) ... -3.1 |
+| first edge after a tap change less the settled one (ps) | | -0.17 ... +0.03 | -0.02 ... +0.07 | -0.29 ... +0.04 |
+| power, 800 MHz, tap 10 (mW) | <= 1.0 tt | 0.969 | | |
 
-(1) ff comes from single-tap runs of the same netlist (taps 0 and 31, one edge
-pair each, `in -> out`). The full taps deck was stopped at ff to keep to the
-time limit. Its rerun is open.
+(1) At ss the taps deck's run ended before the last falling edge of tap 31
+left the line (4 periods of flush; the deck now has 6). Taps 0 to 30 are in the
+row; tap 31's falling figure is missing at ss.
 
-Tap 0 misses its budget by a wide margin. See failure 7 below. The step's
-corner spread, ss/ff = 1.66, is that of an inverter, and rise - fall stays
-small at every corner.
+**Step uniformity with mismatch: not measured.** The 30-sample run
+(`coarse_line_mismatch.sp` at tt, `MC_MM_SWITCH=1`, seed 1; 30 lines of 446
+devices for 47.5 ns, about 13,400 devices) was stopped after 53 minutes of
+ngspice without a result, at the report deadline. A 2-instance check of the
+deck (10 ns) ran and showed the mismatch active (tap 0 differed by 1.4 ps
+between the two). The deck is ready; it needs about an hour of one core, or
+three runs of 10 instances.
+
+tau contribution (tap 0) for the lead's tau0 budget: 233 ps tt, 290 ps ss,
+191 ps ff. At ss: driver about 100 ps, entry gate about 45 ps, stage 0 into
+17 fF about 110 ps (scaled from the tt split: driver 2 x 50, entry 35, stage 0
+85 ps at tt).
+
+### Not met
+
+- **tap 0 at ss: 290 ps against 200.** The driver (two stages, input edge of
+  60 ps, 135 fF broadcast net) takes about 100 ps at tt; the entry gate 35 ps;
+  stage 0 into `out`'s 17 fF (the fine line's 3/6 um input inverter) 85 ps.
+  Every tap carries these. What would buy it back: a smaller fine-line input
+  (stage 0 could then be 1x, no MOS loads, 60-70 ps less and a smaller step);
+  or accepting a larger input load on rx (driver stage 1 wider).
+- **step 118 ps tt (157 ss, 93 ff) against about 90 (125, 65).** The step is
+  set by the structure, not the widths: every node's load is proportional to
+  the device widths (drains, next gate, MOS load of 0.6 input), so widening
+  all devices does not shorten it (failure 5). The symmetric pair (two NAND2s,
+  failure 1) and the 0.6-input loads that stage 0's scaling needs cost about
+  25 % over an inverter pair. Range at ff has 0.68 ns of margin over 2.2; the
+  fine line must span 1.25 x 158 ps = 197 ps at ss.
+- **fall - rise at tap 0 at ss: 6.6 ps** (and -5.5 ps at tap 31 at ff). The
+  chain's per-pair term is below 0.1 ps at every corner; the fixed part
+  (driver, entry gate, stage 0) moves by about 9 ps from ff to ss, and tap 0's
+  path through stage 0's e input sits 3-5 ps above the other taps'. Trimming
+  MEP0 (tap 0 alone) by about -2 ps would bring every corner inside +-5 with
+  no margin.
 
 ## Design failures (cause, fix)
 
-1. **Inverters at twice the minimum length are too slow.** Cause: at L = 0.3 um
-   a pair takes 200 to 250 ps even with minimum loads (step target ~95 ps at tt).
-   Fix: L = 0.17 um with wider devices and a MOS load.
-2. **An nfet mid-node load balanced rise and fall at tt only.** Measured rise - fall:
-   +1.0 ps a stage at ss and -0.4 at ff, about 30 ps of duty drift over 31 stages.
-   Cause: an unselected NAND2 input looks like a pfet capacitor, because its pfet has
-   source and drain at vdd and its nfet stack floats. An nfet capacitor on mid has
-   the opposite C(V). Fix: a pfet capacitor on mid that copies the tap load. Residual
-   <= 0.2 ps a stage at every corner.
-3. **NAND2 -> NAND4 -> NOR2 -> NAND4 tree: slow and lopsided.** At tt the tree took
-   281 ps on the rising edge and ~400 ps on the falling edge, a 123 ps duty shift.
-   Cause: the falling edge goes through 4-high nfet stacks and 2-high pfet stacks,
-   and the NAND4 parasitics are large. Fix: NAND2/NOR2 levels, sized so that
-   rise = fall.
-4. **AOI22 first level (two taps a gate): steps of +45 % / -44 %.** Cause: the
-   pfet pair nearest vdd drags the internal pfet node when the far pair switches.
-   With wide select pfets this node is large, so a tap's delay depended on its
-   pair position. Fix: one NAND2 per tap, as in the specification.
-5. **Stack position in the tree: +-12 ps steps (13 % at tt).** Cause: the static
-   high inputs hold the stacks on. An input low in the stack charges the internal
-   node with the output, an input next to the output does not; every level adds
-   about 12 ps between its two positions. Reflected input order alone leaves this
-   as the step error. Fix: mirrored half stacks in every tree gate (+62 devices).
-   Measured position effect: 0.0 ps rising, <= 1.2 ps falling.
-6. **Power 2.33 mW with 2.1 um tap pfets.** Cause: a large tap load plus its mid
-   copy plus wider inverters. Fix: tap pfet 1.2 um, mid copy 1.8 um, inverters
-   1.0/2.0 um: 1.86 mW.
-7. **Tap 0 <= 200 ps at ss is not reachable (open).** Tap 0 includes one stage
-   (88 ps tt, ~110 ss) and a 32-to-1 OR in static CMOS: at least four levels with
-   fan-in <= 4. On SKY130 with the estimated wires, every level takes 45 to 110 ps
-   at tt, and rise = fall (duty) forbids skewing the gates. Every tree tried here
-   came out at 265 to 360 ps at tt. The balanced, position-free tree is 356 ps at
-   tt. Raised for the architecture (tau0 budget; at ss 800 MHz the loop may lock at
-   N = 2, which the architecture already plans for).
+1. **Inverter as the pair's second gate: fall - rise grew 1.2 to 3.8 ps a
+   pair, differently at each corner** (tt +2.05, ss +3.79, ff +1.20 ps/pair:
+   36 to 114 ps at tap 31). Cause: a NAND2 with a 2-high stack and an
+   inverter have different I-V curves and different node loads, so the
+   corner's p/n ratio weighs the rising and falling pairs differently; no
+   width ratio nulls it at all three corners. Fix: the second gate is the
+   same NAND2 with its second input at vdd, and both nodes carry the same
+   MOS load: -0.05 to -0.08 ps a pair at tt and ff.
+2. **Tap 0 was 364 ps at tt with a chain-size NAND2 on `out`** (and a 4/8 um
+   driver stage 2: 114 ps on the broadcast net). Cause: `out` carries 13-17
+   fF, three times a chain node. Fix: stage 0 and entry gate 0 at 1.6x,
+   driver 3.5/9 -> 11/32 um: 233 ps at tt.
+3. **Scaling stage 0 made step 1 5 % long.** Cause: `y[1]` carries 1.6 NAND2
+   inputs and the other y nodes one. Fix: MOS loads of 0.6 input on every y
+   and z node (k >= 2, k >= 1), and the trim load MLE0 on `e[0]` for `out`
+   being heavier than 1.6 chain nodes: step 1 +0.4 % at tt.
+4. **Tap 0's fall - rise sat 8 ps above the other taps.** Cause: tap 0 alone
+   goes through stage 0's e input (bottom nfet, MNQ0 pull-up) and entry gate
+   0. Fix: MEP0 wider than 1.6 x MEP (1.75 um).
+5. **Wider chain devices did not shorten the step.** Cause: every node load
+   (drains, next gate input, MOS load sized as a fraction of an input) scales
+   with the widths; only the 1 fF wire estimates do not. Open: the step stays
+   at 118 ps tt (above).
+6. **Bench: `ne` is a word of ngspice's control language** (not-equal): `let
+   ne = 34` and `vector(ne)` failed with a syntax error. Named `nedg`.
+7. **Bench: the ss run ended before tap 31's last falling edge left the line.**
+   Cause: 4 periods of flush after the last tap; tap 31 is 4.2 periods at ss.
+   Fix: 6 periods.

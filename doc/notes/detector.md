@@ -4,15 +4,21 @@ Sampling phase detector of the Harnix DLL: `xschem/detector.sch` (top),
 `xschem/detector_sa.sch/.sym` (StrongARM with NAND latch, used twice), the
 `rx` cell as the sampler-clock replica. Benches: `benches/blocks/detector_skew.sp`
 (V_hold against skew, K, path offset, power), `detector_period.sp` (sign over the
-whole period), `detector_trim.sp` (trim mode against normal mode, both
-polarities, SA1 flip by successive approximation on vth).
+whole period), `detector_split.sp` (release 2: trim mode against normal mode,
+both polarities, by the hold edge and by V_hold; K and path offset at the lock
+point; power), `detector_trim.sp` with its driver `detector_trim.tcl`
+(release 2: rx + detector + dac8, successive-approximation trim on dac8's
+code, then the static offset after trim by bisection on the spine-end skew;
+ref_in and spine-end edges, case 5, DR4). Plot `doc/plots/detector_trim.png`:
+offset after trim against the edges (tt), and trim less lock per corner.
 
 ## Topology
 
 ```
-ref_rx -> polarity TG mux -> IR1 IR2 IR3 IR5 IR6 IR4 = rx4 --.
-                                                             CHG (NAND) -> MP (PMOS, at VDD) -> RR -> hold -- C_hold (MIM)
-fb | ref_in | ~ref_in -> trim TG mux -> IS1 IS2 -> rx -> IQ -> replica ramp (MQP, RQ, CQ) -> IG1 = gn -'     |
+ref_rx -> [SR TG | NRX NAND] -> polarity TG mux -> IR1 IR2 IR3 IR5 IR6 IR4 = rx4 --.
+                                                                                  CHG (NAND) -> MP (PMOS, at VDD) -> RR -> hold -- C_hold (MIM)
+fb     -> [SF TG]           -.                                                  |
+ref_in -> [SP TG | NRF NAND] -> trim TG mux -> IS1 IS2 -> rx -> IQ -> replica ramp (MQP, RQ, CQ) -> IG1 = gn -'     |
                                                                            RST (NOR of rx4, gp) -> MN ---------'
 gn -> IG2 = gp -> IC1 IC2 = saclk -> SA1 (hold vs vth -> sign), SA2 (hold vs vmon -> mon_sign)
 ```
@@ -24,9 +30,18 @@ gn -> IG2 = gp -> IC1 IC2 = saclk -> SA1 (hold vs vth -> sign), SA2 (hold vs vmo
   V_hold = ramp value at the hold edge, and the switch sees full overdrive
   whatever V_hold is. MN resets C_hold while rx4 is low and the sampler tracks,
   so a held value survives until the next track phase.
+- Phase splitters (release 2, RV7): each input of a mux has a splitter, an
+  always-on transmission gate (non-inverted output) and a NAND gated by the
+  mux select (inverted output) of equal delay. fb takes SF's TG output, ref_in
+  SP's TG output (rising trim) or NRF's inverted output (falling trim), so a
+  falling trim and a falling lock differ only by NRF against SF, and a rising
+  trim and a rising lock not at all. The ramp's ref_rx has the same pair (SR,
+  NRX), so both ramp polarities and the sampler carry the same splitter delay
+  (path offset and the pol = 1 ramp path stay centred). Every mux leg's PMOS
+  gate is held by the same NAND stack (NRP, NRN, and NFB for fb).
 - Sampler-clock path: trim mux of three equal transmission gates (fb; ref_in;
   ~ref_in), two inverters, the rx replica, then a replica ramp (same
-  res_high_po / MIM construction, R.C about 0.65 of the ramp) and a threshold
+  res_high_po / MIM construction, R.C about 0.7 of the ramp) and a threshold
   inverter. The replica makes the sampler delay follow the ramp's time to
   VDD/2 over corners; IR1..IR6 in the ramp path stand for the sampler path's
   gates. The ramp's polarity mux uses the same TG legs.
@@ -34,25 +49,131 @@ gn -> IG2 = gp -> IC1 IC2 = saclk -> SA1 (hold vs vth -> sign), SA2 (hold vs vmo
   precharge PMOS), clocked two inverters after gp; NAND SR latch and an output
   inverter hold `sign` through the precharge. sign = 1 when V_hold > vth.
 - vth and vmon each get a 54 fF MIM against kickback (C_hold, shared by two
-  SAs, is about twice that).
+  SAs, is about 1.5 times that).
 
 ## Key sizes (reason beside each device in the schematic)
 
 | device | size | why |
 |---|---|---|
-| RR | res_high_po_0p69 L=2.9 (1.9 kohm) | K 4.3-4.6 mV/ps at VDD/2, tt |
+| RR | res_high_po_0p69 L=2.9 (1.9 kohm) | K 4.9 mV/ps at the lock point, tt |
 | MP | pfet W=12 | Ron about 450 ohm, 1/5 of the ramp R |
-| CH | MIM 6.5 x 6.5 (89 fF) | hold node about 110 fF with SA gates, MN, wire |
+| CH | MIM 6.1 x 6.1 (78 fF; was 6.5 x 6.5, 89 fF) | K >= 3 at ss at the lock point the splitters gave (failure 11); hold node about 95 fF |
 | MN | nfet W=4 | reset time constant about 30 ps |
-| RQ, CQ, MQP | 0p69 L=14.1 (7.2 kohm), MIM 2.6 x 2.6 (17.5 fF), pfet W=3 | replica: zero path offset at tt |
+| RQ, CQ, MQP | 0p69 L=15.1 (7.8 kohm; was 14.1), MIM 2.6 x 2.6 (17.5 fF), pfet W=3 | replica; RQ sets the path offset (about 10 ps per um of L at tt) |
+| SF, SP, SR | TG nfet 2 / pfet 4, gates tied on | splitter TGs, equal on the three inputs; 2/4 rather than 1/2 so that the TG's delay is short and tracks NRF over corners (failure 10) |
+| NRF | NAND, pull-up 8 (timed) / 0.42 (gated), pull-down 1 + 1 | rising delay equal to SF's: falling trim within 1.4 ps of a falling lock at tt, ss, ff |
+| NRX | NAND, pull-up 3.8 / 0.42, pull-down 1 + 1 | pol = 1 ramp path within 3 ps of pol = 0 at tt, ss, ff (difference of the two polarities' path offsets: +0.6, +2.8, +0.5 ps); not 8, to keep the load on rx's output small |
+| NFB | NAND 0.42 (second input tied high) | fb leg's PMOS gate held like the ref_in legs' (failure 9) |
 | SA M1/M2 | nfet_01v8_lvt W=3 L=0.35 | speed at ss (see failures); offset |
 | TG legs | 0.42 / 0.84 | equal legs, minimum |
 
-Device count (netlist `build/sch/detector.spice`): 78 kit devices in the top
-(incl. 4 MIM, 2 res_high_po), 21 per SA (x2), rx replica 4 (rx as of this
-run): 124 kit devices, plus 10 wire capacitors.
+Device count (netlist `build/sch/detector.spice`, release 2): 88 kit devices
+in the top (incl. 4 MIM, 2 res_high_po; release 1: 78), 21 per SA (x2), rx
+replica 4: 134 kit devices, plus 17 wire capacitors (9 in the top, 3 per SA, 2
+in the rx replica).
 
-## Measured (schematic, block benches)
+## Measured, release 2 (phase splitters)
+
+Design-time runs of `benches/blocks/detector_split.sp` at tt, ss and ff,
+2026-12-20 23:03-23:09 (final netlist; project `.spiceinit`; maximum step
+1 ps; 5 periods, the last read; ref_in and fb 60 ps 10-90 %). "Trim less
+lock" is the hold edge (gn falling) in trim mode less the one in normal mode
+at skew 0 (fb rising = ref_in rising, pol = 0; fb rising = ref_in falling,
+pol = 1); the V_hold column reads the same from V_hold / K.
+
+| figure | target | tt | ss | ff |
+|---|---|---|---|---|
+| rising trim less rising lock, hold edge (ps) | within 2 | -0.12 | -0.24 | -0.09 |
+| the same from V_hold / K (ps) | | -0.14 | -0.26 | -0.11 |
+| falling trim less falling lock, hold edge (ps) | within 2 (release 1: 42) | +0.41 | -1.32 | +0.22 |
+| the same from V_hold / K (ps) | | +0.60 | -1.06 | +0.29 |
+| K at the lock point, pol = 0 (mV/ps, skew 0 to +10 ps) | >= 3 | 4.88 | 3.30 | 7.63 |
+| K at the lock point, pol = 1 (mV/ps) | >= 3 | 4.90 | 3.35 | 7.69 |
+| V_hold at skew 0, pol = 0 (V) | | 0.925 | 0.927 | 0.890 |
+| path offset, pol = 0 (ps; flip at vth = VDD/2, + = sampler early) | +-20 | -5.0 | **-21.9** | +7.2 |
+| path offset, pol = 1 (ps) | +-20 | -4.4 | -19.1 | +7.7 |
+| trim range, +-(VDD/6)/K (ps) | | +-61 | +-86 | +-41 |
+| power, normal mode, pol = 0, skew 0 (mW) | <= 0.8 at tt | 0.791 | 0.753 | 0.804 |
+| power, normal mode, pol = 1 (falling lock) (mW) | | 0.840 | 0.815 | 0.849 |
+
+K here is read where the loop locks after trim (skew 0, V_hold 0.89-0.93 V),
+not at vth = VDD/2 as in release 1's table. The path offset was centred for
+DR4's room at ff (K about 8 there, so +-41 ps of trim range must hold the
+path offset, 20 ps of path skew and 45 mV / K); the ss-to-ff spread is now 29
+ps (release 1: 18), so ss sits 1.9 ps outside the architecture's +-20 ps
+(open).
+
+### Trim and static offset after trim (`detector_trim.sp`, `detector_trim.tcl`)
+
+Design-time runs of `tclsh benches/blocks/detector_trim.tcl CORNER CASES`,
+2026-12-20 23:13 to 2026-12-21 00:14 (final netlist; project `.spiceinit`; maximum step
+2 ps). rx + detector + dac8 on vth (SA2's vmon ideal, 100 kohm); ref_in and
+the spine end ideal, 800 MHz. Trim: rising (trim = 1, pol = 0), 8 steps of
+successive approximation on dac8's code, MSB first, each step 8 periods (one
+update) from the operating point at that code, sign read after the 8th
+decision. Offset: trim = 0, code held, bisection on the spine-end skew over
++-32 ps (8 steps, 0.25 ps; the bracket is printed); + = the loop locks with
+the spine end late by that much. "Less nom" is the offset less the nominal
+case's at the same corner (DR4's residual).
+
+| case | corner | trim code | offset after trim (ps) | less nom (ps) |
+|---|---|---|---|---|
+| ref_in 60 ps, spine end 60 ps | tt | 123 | -0.62 (-0.75 .. -0.50) |  |
+| ref_in 30 ps (spine end 60) | tt | 125 | -6.62 (-6.75 .. -6.50) | -6.00 |
+| ref_in 120 ps (spine end 60) | tt | 138 | +16.62 (+16.50 .. +16.75) | +17.25 |
+| ref_in 200 ps (spine end 60), bisection +-32 ps | tt | 168 | +31.88 (+31.75 .. +32.00) (at the span's end: outside) | +32.50 |
+| ref_in 200 ps (spine end 60), bisection +-64 ps | tt | 168 | +40.75 (+40.50 .. +41.00) | +41.38 |
+| spine end 45 ps (ref_in 60) | tt | 123 | +2.88 (+2.75 .. +3.00) | +3.50 |
+| spine end 75 ps (ref_in 60) | tt | 123 | -4.38 (-4.50 .. -4.25) | -3.75 |
+| case 5: trim at -40 C, read at 110 C | tt | 111 | -15.62 (-15.75 .. -15.50) | -15.00 |
+| case 5: trim at 110 C, read at -40 C | tt | 143 | +15.12 (+15.00 .. +15.25) | +15.75 |
+| DR4: +20 ps path skew, +45 mV on SA1 | tt | 57 | -0.62 (-0.75 .. -0.50) | +0.00 |
+| DR4: +20 ps path skew, -45 mV on SA1 | tt | 96 | -0.38 (-0.50 .. -0.25) | +0.25 |
+| ref_in 60 ps, spine end 60 ps | ss | 148 | -0.88 (-1.00 .. -0.75) |  |
+| DR4: +20 ps path skew, +45 mV on SA1 | ss | 98 | -0.62 (-0.75 .. -0.50) | +0.25 |
+| ref_in 60 ps, spine end 60 ps | ff | 89 | -0.38 (-0.50 .. -0.25) |  |
+| DR4: +20 ps path skew, +45 mV on SA1 | ff | 0 RAILED | +2.62 (+2.50 .. +2.75) | +3.00 |
+
+Reading:
+
+- Nominal edges: the trimmed offset is -0.4 to -0.9 ps at tt, ss, ff (the
+  code's and the bisection's quantisation: 1 code = 2.2-2.5 mV = 0.3-0.7 ps).
+- The nominal codes (123 tt, 89 ff) sit 37-41 mV of vth below V_hold at the
+  lock point (V_hold read 5 ps before the SA clock): a systematic comparator
+  offset as large as DR4's 3 sigma, which the trim code pays for. vth itself
+  is lifted by about 40 mV at the decision by SA1's kickback (drift run,
+  failure 12), but a 2.6 times larger vth capacitor did not move the ff code
+  off 0, so the kickback is not all of it (cause not isolated).
+- DR4 (+20 ps path skew, +-45 mV on SA1): tt codes 57 / 96 and ss 98, off
+  both rails, offset within 0.25 ps of the nominal case (target 1 ps).
+  **ff, +45 mV: the code rails at 0 and 3.0 ps are left (not met).** ff needs
+  20 ps x K (about 8) + 45 mV = about 205 mV below a nominal code that is
+  already 39 codes low (path offset +7 ps, sampler early, plus the 40 mV
+  kickback). ff -45 mV and ss -45 mV: not run (time). A variant with vth's
+  capacitor 8 x 8 instead of 5 x 5 (netlist copy, not the schematic; run at
+  ff, 00:06) still railed at 0, offset +2.9 ps: the larger capacitor is not
+  the fix. The path offset must be centred for ff (RQ longer, about 12 ps
+  later at ff), with K >= 3 at ss checked again (open).
+- ref_in's edge (RV17): after trim the offset follows the sampler input's
+  slew sensitivity, not the receiver's: trim equalises the ramp (fed through
+  rx with ref_in, edge X) against the sampler fed with ref_in (edge X), and
+  normal mode feeds the sampler with the spine end (60 ps), so offset =
+  d_sampler(X) - d_sampler(60). Measured at tt, less the nominal case: -6.0 ps at 30 ps (0.20
+  ps/ps), +17.3 ps at 120 ps (0.29 ps/ps), +41.4 ps at 200 ps (0.30 ps/ps;
+  the +-32 ps span ended at +32, the +-64 ps run read +40.75). The spine end's edge
+  gives the same slope from the other side: +3.5 ps at 45 ps, -3.8 ps at
+  75 ps (0.24 ps/ps). The sampler's input (splitter TG, mux TG, IS1) is
+  more slew-sensitive than rx (0.13-0.15 ps/ps); which element sets it is
+  not isolated. The 8 ps
+  static error holds only for ref_in edges of about 25-90 ps at tt. A first
+  sampler stage with less sensitivity is open (RV17).
+- Case 5 (tt): trimmed at -40 C (code 111) and read at 110 C, -15.6 ps;
+  trimmed at 110 C (code 143) and read at -40 C, +15.1 ps. The trimmed zero
+  drifts about 0.1 ps per C (32 codes over 150 C), so the re-trim every 256
+  updates is needed; its bench is the logic's. The temperature was changed
+  in the run (`option temp` after `reset`), process tt.
+
+## Measured, release 1 netlist (before the splitters; for the record)
 
 Final netlist, `detector_skew.sp` (800 and 500 MHz in one run), one corner a run:
 
@@ -80,7 +201,7 @@ Other benches, tt, 800 MHz:
   (0, T/2 - about 80 ps). The loop locks on the low-to-high change only, so
   this narrows the '1' window but does not add a lock point. (Run with the
   netlist before the NRX/NRF resize; its counters were fixed afterwards.)
-- `detector_trim.sp` (tt, 800 MHz; trim_err corrected for a units slip in
+- release 1's `detector_trim.sp` (since replaced; tt, 800 MHz; trim_err corrected for a units slip in
   that run, since fixed in the deck):
 
   | | pol = 0 (rising) | pol = 1 (falling) |
@@ -149,8 +270,81 @@ residue is the same in trim and in normal mode, so trim removes it.
    were not visible after it (they live in the op plot), so `alterparam` got an
    empty value and every step ran at skew 0. Fix: the period, stop time and
    thresholds are control variables (`set x = "$&vec"`), which outlive plots.
+8. **Splitter TGs at minimum size, nothing on the ramp side (release 2, first
+   cut).** The fb and ref_in splitter TGs (0.42 / 0.84) put a second TG in
+   series before IS1's gate: the sampler path became about 85 ps longer, the
+   path offset read -86 ps at tt and K at the lock point 3.1 (design-time run
+   of detector_split.sp, tt, 22:39). Cause: the Elmore delay of two TGs into
+   the mux node is about three times one's; the ramp path had no matching
+   element. Fix: the ramp's ref_rx got the same splitter (SR TG, with NRX as
+   its inverted half), and the splitter TGs were widened (failure 10).
+9. **Rising trim 1.5-1.8 ps late with equal legs.** The hold edge came 1.84 ps
+   later in trim mode than in normal mode at tt (and 2.1 ps in release 1's
+   trim bench), already 1.45 ps late at the mux node. Cause: the fb leg's PMOS
+   gate was the `trim` port (an ideal source in the bench) while the ref_in
+   leg's is held by NRP's two-NMOS stack; the passing edge couples into the
+   softer gate and slows that leg. Fix: the fb leg's PMOS gate from NFB, a
+   NAND of the same stack (second input tied high): -0.04 ps at tt.
+10. **Splitter halves that do not track over corners.** NRF (pull-up 3.8)
+    against TG 1/2: falling trim less falling lock -0.64 ps tt, -4.88 ss,
+    +0.98 ff. Cause: the TG passes the edge around mid-rail with body-effected
+    devices whose overdrive falls more at ss (1.71 V, 110 C) than the NAND's
+    full-swing PMOS; the mismatch scales with the two delays. Fix: shorter
+    delays on both halves, TG 2/4 and NRF pull-up 8: +0.41 / -1.32 / +0.22 ps.
+11. **K < 3 at ss after the splitters.** With the splitters and the replica
+    re-centred, ss read K = 2.96 mV/ps at the lock point (V_hold 0.914 V, up
+    the RC ramp where it flattens). Fix: C_hold 6.5 x 6.5 -> 6.1 x 6.1 (89 ->
+    78 fF; K up about 12 %, power down) and RQ re-centred (L 16.4 -> 14.3 ->
+    15.1): K 3.30 at ss.
+12. **Trim steps of 3 periods gave another code than the logic's 8.** Code 124
+    read sign 1 after 3 decisions and 0 after 8 (trim bench, tt, chk run).
+    Cause: SA1's kickback (precharge of its internal nodes through M2's Cgd)
+    lifts vth by about 40 mV at the decision, and the average kickback current
+    shifts vth's DC level by 20 mV through dac8's ladder, which settles over
+    about 5 periods (drift run at tt, 23:14: vth at the decision 0.893, 0.904,
+    0.910, 0.911 V over periods 1-4, then within 1.5 mV). Both are the same in
+    trim and normal mode, so trim removes them, but only when settled. Fix: 8
+    periods a step (one update of the logic); the bisection likewise.
+13. **Bench: three ngspice control traps.** `if $md = n10` (a string) never
+    matched, so every mode ran as normal mode; `option temp=...` is undone by
+    `reset` (it must follow the reset); vectors made in the op plot are not
+    visible after `tran` (as failure 7). Fix: numeric mode flags; the
+    temperature set after each reset; the period a control variable.
 
-## K over corners (open)
+## Open
+
+- **DR4 at ff not met**: +20 ps path skew with +45 mV rails the trim code at
+  0 (3.0 ps left). Cause: K about 8 at ff (trim range +-41 ps), a nominal
+  code already 39 low (path offset +7 ps and about 40 mV of systematic SA
+  offset on vth). vth's capacitor 8 x 8 (variant run) did not help. Proposed:
+  the path offset centred for ff (RQ longer, about -12 ps at ff), checking
+  K >= 3 at ss, which the same move lowers (the ss-to-ff spread of K, 3.3 to
+  7.6, is the kit's), and the ss path offset against +-20 ps.
+- RV17: after trim the offset moves 0.20-0.29 ps per ps of ref_in's edge
+  (sampler input, not rx); 8 ps holds for ref_in edges of about 25-90 ps at
+  tt only. Not met for 30-200 ps.
+- Power has no margin at tt: 0.791 mW (pol = 0, skew 0) of 0.8; a falling
+  lock (pol = 1, NRX toggling) draws 0.840 mW.
+- Path offset at ss -21.9 ps (pol = 0), outside the +-20 ps of the
+  architecture by 1.9 ps; the ss-to-ff spread grew from 18 to 29 ps with the
+  splitters and the new C_hold / RQ (cause not isolated). Centring it (RQ L
+  about 14.9) would put ff at about +9 ps and leave DR4 about 7 ps of room at
+  ff; not run.
+- K spread over corners (below, release 1 text; now 3.30 / 4.88 / 7.63).
+- SA offset sigma from 10 instances only (10.3 mV, release 1 run, not
+  repeated under the project's `.spiceinit`; the SA's devices are single
+  finger, so the compatibility mode does not change their model bin); 30
+  samples would firm it up.
+- The receiver's and the sampler input's slew sensitivity (RV17): see the
+  trim table; a lower-sensitivity first stage after the mux is not built.
+- The rx replica follows `xschem/rx.sch` as it is now (two inverters); the
+  path offset and K were measured with it. A change of rx changes both paths
+  alike, but its load differs (the chip's ref_rx net vs IQ).
+- Loads on other blocks changed: rx's output (ref_rx) now sees SR (2/4) and
+  NRX (1 + 3.8 of gate), about 8 fF more than release 1; the spine end (fb)
+  sees SF (2/4), about 5 fF more.
+
+## K over corners (release 1 text, for the record)
 
 The ramp is RR (res_high_po) into a MIM. The kit moves both the same way: R
 +15 % / -14 %, MIM +14 % / -13 % (ss / ff), so R.C is +31 % / -25 %, and VDD
@@ -161,21 +355,3 @@ ss; at ff K exceeds 6, which shrinks the trim range to +-300 mV / 6.7 =
 +-48 ps (path offset here is within +-12 ps). A ramp current from a
 bandgap-like reference would be needed for +-25 %.
 
-## Open
-
-- Power has no margin at tt (0.795 of 0.8 mW).
-- K spread over corners (above).
-- SA offset sigma from 10 instances only (10.3 mV); 30 samples would firm it up.
-- **pol = 1 (falling trim) is not usable yet.** The ~ref_in leg has one gate
-  (NRF, an inversion) that the fb leg has not, and inversion parity forbids an
-  equal gate in the fb leg: the falling trim sees the path 42 ps later than a
-  falling lock does, which would bias the monitor's rising-to-falling distance
-  (T/2) by about 7 % at 800 MHz. Also the SA1 flip in falling trim sits 60 mV
-  under V_hold (cause not found). Proposed fix: one phase splitter (an
-  inverter and a transmission gate of equal delay) for each mux leg, the fb leg
-  taking its non-inverted output, so the legs differ only by the splitter's
-  skew; the pol = 1 ramp path is about 30 ps longer than pol = 0, within the
-  trim range.
-- The rx replica follows `xschem/rx.sch` as it is now (two inverters); the
-  path offset and K were measured with it. A change of rx changes both paths
-  alike, but its load differs (the chip's ref_rx net vs IQ).

@@ -1,99 +1,262 @@
 # fine_line: notes
 
-6-bit fine delay of the Harnix line. Ports `in f[5:0] out vdd vss`; in -> out
-is inverting (three inversions). Files: `xschem/fine_line.sch`,
-`xschem/fine_line_stage.sch` / `.sym` (one loaded stage),
-`benches/blocks/fine_line_delay.sp`.
+6-bit fine delay of the Harnix line (release 2). Ports `in f[5:0] out vdd vss`
+(symbol unchanged); in -> out is inverting (three inversions); f = 0 is the
+shortest delay. Files:
+
+| file | what |
+|---|---|
+| `xschem/fine_line.sch` | top: stage 1 (in -> a), stage 2 (a -> b), output inverter (b -> out), the two load banks, the bit drivers, wire estimates |
+| `xschem/fine_line_bank_lo.sch/.sym` | the switched loads of node a (keepers to vss) |
+| `xschem/fine_line_bank_hi.sch/.sym` | the switched loads of node b (keepers to vdd) |
+| `xschem/fine_line_bits.sch/.sym` | the six bit drivers: f[k] -> ft[k] (true), fb[k] (complement) |
+| `benches/blocks/fine_line_delay.sp` | codes 0..63 up then down: steps, spans, code-0 and code-63 delay, rise-fall span difference, up/down history, power |
+| `benches/blocks/fine_line_load.sp` | first edge after a code load and drift over the update after it (loads 31->32, 32->31, 31->0, 0->63, 63->0, 0->1, 1->0); each bit's input capacitance |
+| `tests/faults/fine_msb_load_dropped.patch` | planted fault: bank lo's bit-5 caps cut from 16 units to 1 |
+
+Kit devices: 86 (release 1: 42): 6 in the three inverters, 24 in bank lo,
+20 in bank hi, 36 in the bit drivers; 26 wire capacitors.
+
+## Interface (what the code register must give)
+
+- **Load only just after an output falling edge** (node a low, node b high),
+  while no edge is in the line. The banks' keepers hold the internal node of
+  every unit that is off at exactly the level its node has then, so a unit
+  that is connected or released moves no charge. A load just after an output
+  rising edge is **not allowed**: connecting many units then shares their
+  charge with the node and glitches the output (measured below, `pol = 1`).
+  This is the window of "Harnix — architecture and budgets", section "Update
+  timing" (after the previous rising reference edge has left the fine line:
+  the line inverts, so that edge leaves it as an output falling edge).
+- **Lead**: the bits at the pins (50 %, 40 ps ramps) at least 120 ps before
+  the next edge enters `in` gives a first edge within 0.5 ps at ss (1.5 ps at
+  tt, where the edge is faster, see below; 200 ps of lead gives 0.35 ps at tt).
+  The register that loads on the output falling edge gives
+  lead = T/2 - d(in) - d(old code) - t(clock to bits): at ss, 800 MHz about
+  625 - 40 - 345 - 115 = 125 ps from code 63 (a load from code 63 only
+  releases units) and over 200 ps from codes up to 32; at tt about 250 ps
+  from code 63 and 390 ps from code 0.
+- **Bit inputs**: every f[k] drives one equal inverter (0.84/1.68): 3.2 fF
+  measured on each of the six bits at every corner (3.16-3.22 fF), so the
+  six register flops see equal loads and need no buffers of their own.
 
 ## Topology and sizes
 
 ```
-in -> [stage: inverter 3.0/6.0, 63 units on node a] -> [same stage, node b] -> inverter 1.8/3.6 -> out
-unit (on node n, bit k, 2^k copies):   n --MSk(nmos, gate f[k])-- xk --gate of MCk (pmos cap, S/D/B = vdd)
-                                                                  xk --MKk(pmos keeper, gate f[k])-- vdd
+in -> [MN1/MP1 3.3/6.0] -> a -> [MN2/MP2 4.05/6.0] -> b -> [MNO/MPO 2.0/3.3] -> out
+        bank lo on a: bits 0..5 with 1 1 2 4 8 16 units, keepers to vss
+        bank hi on b: bits 1..5 with   1 2 4 8 16 units, keepers to vdd
+unit on node n (one of bit k's):
+   n --[MNk gate ft[k] | MPk gate fb[k]]-- xk --gate of MCk (pmos 0.42/0.30, S/D/B vdd)
+                                           xk --MKk (keeper, gate fb[k] to vss in bank lo,
+                                                     gate ft[k] to vdd in bank hi)
+bit driver: f[k] -> I1 (0.84/1.68, every bit) -> nb -> I2 -> ft[k] -> I3 -> fb[k]
 ```
 
-- f[k] = 1: MSk connects xk to the node; MCk (0.42/0.25) is in inversion for
-  xk below about 1.2 V, which is the range the NMOS switch passes. Unit about
-  1.7 fF on (cap gate, x junctions, 0.1 fF local wire).
-- f[k] = 0: MSk off, MKk holds xk at vdd: nothing floats, the cap holds no
-  charge, and the node sees only MSk's drain junction and overlap (about
-  0.25 fF a unit with shared drains).
-- Every bit is 2^k identical units (bits 1-5 as nf=2 finger pairs sharing the
-  drain on the node and the keeper drain on xk; bit 0 a single finger), so each
-  code step adds one identical unit: monotonic by construction, the 31->32
-  carry included.
-- Both stages are identical: node a falls while b rises and vice versa, so
-  each edge passes one rising and one falling loaded node.
-- Wire estimates (× `wire`): 4 fF on each loaded node, 0.1 fF per unit on xk,
-  2 fF on out. Bench: `in` driven by a NAND4 (W=2 series NMOS, PMOS 1.5),
-  2 fF route, out loaded by 10 fF.
-- Netlist: 42 kit devices (20 per stage + output inverter) and 15 wire
-  capacitors.
+- **63 identical units, one an LSB.** Bit k switches 2^k units, split
+  evenly between the two banks (bit 0, one unit, sits on a). Each edge passes
+  one rising and one falling loaded node, so each bit's delay counts about
+  equally in the rising and the falling edge. Every unit is the same devices
+  (bits 0-1 single fingers, the rest finger pairs sharing the drain on the
+  node), so a code step adds one unit: monotonic by construction, 31->32
+  included.
+- **Transmission gate, not a single nmos.** The unit's switch passes the full
+  swing, so xk follows its node to both rails within a few ps and holds no
+  threshold-limited level that creeps (release 1's nmos switch left xk at
+  vdd - Vt, settling slowly). MNk and MPk are minimum (0.42/0.15 a finger):
+  half a drain of each kind a unit is the whole off load of a unit.
+- **Keepers.** MKk (minimum) holds xk of a unit that is off at the rail its
+  node has when the register loads: bank lo (node a, low) to vss, bank hi
+  (node b, high) to vdd. No node floats; connecting or releasing a unit moves
+  no charge. Gated by fb (bank lo) and ft (bank hi), so a keeper turns off as
+  its gate turns on.
+- **Unit cap MCk 0.42/0.30** (pmos, inverted for xk below about 1.3 V): with
+  the gate junctions on xk it sets the LSB (2.25 ps tt). L = 0.30 rather than
+  0.25 lifts the span at ss from 1.35 to 1.39 coarse steps for 16 uW more at
+  tt (0.58 mW with every unit on).
+- **Stage drivers** MN1/MP1 3.3/6.0 and MN2/MP2 4.05/6.0 set the span at a
+  code-0 delay of 170 ps at ss. **P/N ratios**: a slow loaded node shifts the
+  edge of the gate it drives by its slope times the offset of that gate's
+  threshold from vdd/2. Stage 2 (driven by a, P/N 1.5) and the output
+  inverter (driven by b, P/N 1.65) have about the same ratio, so these shifts
+  cancel between a and b at every corner; the N widths of stages 1 and 2 then
+  centre the rest. Rising and falling spans agree within 3.3 ps at tt, ss and
+  ff (13 ps with P/N 2 everywhere; -7 to +2 ps over the corners when only
+  stage 2's N was changed).
+- **Output inverter** MNO/MPO 2.0/3.3 into the output buffer (10 fF + 2 fF
+  route): its gate is the fixed part of b's load.
+- **Bit drivers.** I1 0.84/1.68 on every bit (sized for bit 5, which drives
+  I2 of bit 5) gives equal input loads; I2 (nmos 0.42 0.42 0.5 0.84 1.6 3.2,
+  pmos 2x) drives ft[k], I3 (nmos 0.42 0.42 0.5 0.84 2.0 4.0, pmos 2x) drives
+  fb[k]; each line carries 1.5 minimum gates a unit (48 for bit 5) plus wire.
+  Sized so that a load 120 ps ahead of the edge settles to 0.5 ps at ss.
+- **Wire estimates** (x `wire`): 3 fF on a and on b (the bus along about 32
+  units), 0.1 fF a unit on xk, 1 fF + 0.05 fF a unit on each ft[k] and fb[k],
+  2 fF on out.
+- **Bench drive**: the coarse line's output-stage inverter (1.0/2.0, about
+  16 fF with the fine line's input and 2 fF of route); load 10 fF. The code-0
+  delay depends on this edge: on an earlier cut, release 1's NAND4-class
+  driver (slower rising edge) gave about 25 ps more at ss than this inverter.
 
-## Measured (benches/blocks/fine_line_delay.sp, 800 MHz, codes 0..63 up then 63..0)
+## Measured against the budget
+
+Delay bench: design-time runs of `benches/blocks/fine_line_delay.sp` at tt,
+ss and ff, 2026-12-20 23:18-23:21 (800 MHz, codes 0..63 up then 63..0).
+Spans over the coarse step of the architecture (90 ps tt, 125 ss, 65 ff).
 
 | figure | budget | ss | tt | ff |
 |---|---|---|---|---|
-| largest step, ps (rise / fall) | ≤ 4.5 ss (limit 6) | 3.16 / 3.35 | 2.81 / 2.95 | 2.29 / 2.46 |
-| smallest step, ps (rise / fall) | > 0 | 2.45 / 2.95 | 2.07 / 2.35 | 1.71 / 1.93 |
-| span code 63 - code 0, ps (out rising / falling) | ≈ 1.6-2 coarse steps | 173 / 201 | 150 / 170 | 126 / 139 |
-| span / coarse step (125-140 ss, 90-100 tt, 70 ff) | ≥ 1.25 (aim 1.6) | 1.23-1.38 (rising) | 1.50-1.67 | 1.80 |
-| code-0 delay in -> out, ps (rise / fall) | ≤ 200 ss | **217** / 204 | 164 / 153 | 122 / 115 |
-| power, µW (code 0 / worst code = 63) | ≤ 600 at tt | 218 / 530 | 227 / 577 | 235 / 618 |
-| same code from below and from above, ps | 0 | 0.005 | 0.0001 | 0.0001 |
-| first edge after a code load, worst (31<->32), ps | (DJ: code-load ≤ 3) | 30.6 | 23.0 | 17.7 |
-| rise-fall shift over the code range, ps | (duty) | 28 | 20 | 14 |
+| largest step, ps (rise / fall) | <= 4.5 ss (limit 6) | 3.66 / 3.00 | 3.04 / 2.50 | 2.38 / 2.06 |
+| smallest step, ps (rise / fall) | > 0 | 1.92 / 2.48 | 1.41 / 1.96 | 0.93 / 1.53 |
+| LSB, span / 63, ps | ~3 tt, <= 4.5 ss | 2.79 | 2.25 | 1.74 |
+| span code 63 - code 0, ps (out rising / falling) | 1.6-2 coarse steps | 174.0 / 177.3 | 143.1 / 140.3 | 109.2 / 110.4 |
+| span / coarse step | >= 1.25 (aim 1.6-2) | 1.39 | 1.56 | 1.68 |
+| rising - falling span, ps | within 5 | -3.3 | +2.8 | -1.1 |
+| largest change of rise - fall delay over the codes, ps | (duty) | 4.2 | 2.8 | 2.5 |
+| code-0 delay in -> out, ps (rise / fall) | <= 200 ss | 169.2 / 171.1 | 131.5 / 129.7 | 98.8 / 98.1 |
+| code-63 delay, ps (rise / fall) | | 343.2 / 348.4 | 274.6 / 270.0 | 208.0 / 208.4 |
+| power, uW (code 0 / code 63) | <= 600 at tt | 208 / 552 | 218 / 583 | 227 / 613 |
+| same code from below and from above, ps | 0 | 0.0008 | 0.0001 | 0 |
 
-Open against the budget: code-0 delay at ss (217 ps, out rising, against 200),
-the span ratio at ss for the out-rising edge if the coarse step is at its 140 ps
-end (1.23 against 1.25), and the first edge after a large code load (below).
+Steps of the out-rising edge alternate (tt: 2.86 ps where bit 0 turns on,
+1.67 ps where it turns off; integral non-linearity 1.44 LSB): bit 0's one
+unit sits on a, which rises for that edge and sees its whole cap. The
+out-falling edge (the edge that carries the reference's rising edge) steps
+2.12 / 2.34 ps, integral non-linearity 0.56 LSB. The 31->32 step is 1.54 /
+2.24 ps at tt.
+
+Load bench: design-time runs of `benches/blocks/fine_line_load.sp`, 800 MHz,
+loads just after an output falling edge (`pol = 0`), 2026-12-20 (lead 120 ps:
+runs of 23:26-23:28; lead 200 and 210 ps: runs of 23:29-23:31). First edge after the load
+less the settled delay, ps; drift = largest distance of the other edges of
+the next eight periods from their settled delay, ps.
+
+| load | ss, lead 120 | ss, lead 210 | tt, lead 120 | tt, lead 200 | ff, lead 120 | ff, lead 200 |
+|---|---|---|---|---|---|---|
+| 31 -> 32 | -0.15 | -0.41 | -0.94 | -0.16 | -0.39 | -0.02 |
+| 32 -> 31 | +0.50 | -0.08 | -0.33 | -0.05 | -0.17 | -0.01 |
+| 31 -> 0 | +0.08 | +0.01 | +0.02 | 0.00 | 0.00 | 0.00 |
+| 0 -> 63 | +0.38 | +0.22 | **-1.52** | -0.35 | -0.98 | -0.12 |
+| 63 -> 0 | +0.18 | +0.02 | +0.08 | 0.00 | +0.02 | 0.00 |
+| 0 -> 1 / 1 -> 0 | -0.01 / 0.00 | 0.00 / 0.00 | 0.00 / 0.00 | 0.00 / 0.00 | 0.00 / 0.00 | 0.00 / 0.00 |
+| drift, worst load | 0.009 | 0.0001 | 0.002 | 0.0004 | 0.0002 | 0 |
+| bit input C, fF (f0..f5) | 3.18-3.16 | | 3.19-3.17 | | 3.22-3.21 | |
+
+Target: first edge within 1 ps, drift at most 0.5 ps. Met at every corner
+with 200 ps of lead, and at ss (the slowest bit drivers) with 120 ps. At tt
+and ff a 0 -> 63 load 120 ps ahead reads -1.52 and -0.98 ps: the edge reaches
+node b sooner than at ss while fb[5] (three inverters) is still settling. That
+load comes from code 0, where the register's lead is about 390 ps at tt; the
+loads with about 120 ps of lead (from code 63 at ss) only release units, and
+read at most 0.18 ps.
+
+Loads after an output rising edge (`pol = 1`, not allowed), lead 120 ps: at
+tt (run of 23:22) 0 -> 63 reads -128 ps (the output glitches), 31 -> 32
+-28 ps, 32 -> 31 -18 ps; at ss (run of 23:31) -218, -70 and -43 ps, drift
+1.0 ps.
+
+Planted fault (`tests/faults/fine_msb_load_dropped.patch` applied with
+`patch -p1` to a copy of the tree in /tmp, `fine_line_delay.sp` at tt,
+2026-12-20 23:25): fine_min_step_ps = -12.6 (rise), -6.3 (fall): the
+31 -> 32 step turns negative, as the line bench's row fine_monotonic needs.
+
+## Not met, open
+
+- Power with every unit on: 583 uW at tt (budget 600), 613 uW at ff.
+- Span at ss: 1.39 coarse steps of 125 ps (limit 1.25, aim 1.6); a longer
+  unit cap buys span for power at tt, which has 17 uW left.
+- The out-rising edge's steps alternate by about +-0.6 ps (bit 0 on a only);
+  the out-falling edge's do not.
+- The load timing is an interface requirement: only after an output falling
+  edge, bits at the pins at least 120 ps (ss) to 200 ps (tt, ff) before the
+  next edge enters for a load that connects units from low codes. To be
+  checked in the register's bench (its load window) and in the line bench,
+  which changes fine codes a quarter period after the reference edge.
+- No plots (no Matplotlib on this machine).
 
 ## Design failures (cause, fix)
 
-1. **Floating-free load had a poor off/on ratio.** First cut: NMOS cap with its
-   gate on the node and its source/drain switched to vss, x held at vdd when
-   off. Off-state gate cap (depletion + overlap) was 40 % of the on cap, so 63
-   off units gave 265 ps at code 0, tt. Fix: the switch in series on the node
-   side and a PMOS cap on xk; off load is the switch drain only (on/off ≈ 7).
-2. **Scratch sizing without junctions.** Sizing runs with devices lacking
-   ad/as/pd/ps gave 145 ps at code 0; the xschem netlist (kit geometry
-   formulas) gave 232 ps. Cause: switch drain and x-node junctions dominate
-   both the off load and the unit. Fix: size only on the xschem netlist;
-   drivers 2.0 -> 3.0 µm; switches and keepers as nf=2 pairs sharing drains
-   (off load 0.32 -> 0.25 fF a unit).
-3. **Multi-finger keepers crash the kit model.** A PMOS W=6.72 nf=16 hit a
-   fatal BSIM4 parameter check (negative Eta0 in a bin). Fix: pairs only
-   (W=0.84 nf=2) times mult; fingered drivers (nf=2/4) gave an implausible
-   359 ps and a failed run (not investigated), so drivers stay nf=1
-   (pessimistic drain junctions).
-4. **`m=` on a subcircuit in a scratch deck** multiplied twice (ngspice treats
-   `m` on an X line as the instance multiplier). Fix: a different parameter
-   name; the schematic uses the kit symbol's `mult`.
-5. **The first edge after a large code load is slow.** With the code loaded
-   60-150 ps before the edge reaches `in`, the 31<->32 change slows that edge by
-   23 ps at tt (10.8 ps for a 16-unit change, < 1 ps for one unit). The next
-   period is exact (up/down history 0.0001 ps). Cause (not yet isolated):
-   newly connected units start with xk at vdd instead of the settled
-   vdd - Vth, and newly released xk are recharged by the minimum keeper. Open:
-   measure against load lead time; the code register must load at least one
-   line delay before the next edge, or the logic must accept a one-edge
-   disturbance at the 31<->32 change.
+1. **Floating-free load had a poor off/on ratio** (release 1). First cut:
+   nmos cap with its gate on the node and its source/drain switched to vss,
+   x held at vdd when off. Off-state gate cap was 40 % of the on cap. Fix: the
+   switch in series on the node side and a pmos cap on xk.
+2. **Scratch sizing without junctions** (release 1). Devices without
+   ad/as/pd/ps gave 145 ps at code 0 against 232 ps from the xschem netlist.
+   Fix: size only on the xschem netlist.
+3. **Multi-finger keepers crash the kit model** (release 1). pmos W=6.72
+   nf=16 hit a fatal BSIM4 check. Fix: finger pairs (nf=2) times mult.
+4. **`m=` on a subcircuit in a scratch deck** multiplied twice (release 1).
+   Fix: the schematic uses the kit symbol's `mult`.
+5. **The release-1 line remembered its last code** (design review RV3): the
+   first edge after a 31 <-> 32 load was 23 ps late at tt (30.6 ss). Cause:
+   the nmos switch left xk at a threshold-limited level that creeps, and the
+   pmos keepers held released units at vdd, so a unit connected next to a low
+   node dumped its charge into it. Fix: transmission-gate units (xk follows
+   the node to both rails) and keepers to the level each node has when the
+   register loads (a low, b high): the worst first edge is now 0.5 ps at ss
+   with 120 ps of lead, the drift below 0.01 ps.
+6. **Transmission-gate units on both nodes, 63 on each.** First cut of the
+   fix: 126 units: 940 uW at tt with every unit on, code-0 delay 191 ps at
+   tt, span 303 ps. Cause: a full-swing unit is about twice release 1's in
+   energy and off load. Fix: one unit an LSB, each bit's units split between
+   the banks (63 in all): 583 uW, 131 ps, 143 ps.
+7. **Rising and falling spans differed** (design review RV8): 13 ps at tt
+   with P/N 2 in all three inverters; changing only stage 2's N width moved
+   it to -7 (ss) ... +2 (ff). Cause: each loaded node's slope shifts the next
+   gate's switching time by that gate's threshold offset from vdd/2, and the
+   two shifts differ with the corner unless the gates following a and b have
+   the same P/N. Fix: stage 2 and the output inverter at about the same P/N
+   (1.5 and 1.65), stage 1 N 3.3: within 3.3 ps at every corner.
+8. **Slow bit drivers left a load half done.** With two inverters a bit
+   (fb[5] from I1, ft[5] from I2) ft[5] settled 170-190 ps after the pin at
+   ss, and keepers on a separate slow line fought the gates that had just
+   connected (0 -> 63 +2.4 ps with 220 ps of lead at ss). Fix: keepers gated
+   by the gate lines themselves (a keeper turns off as its gate turns on),
+   three inverters a bit with I1 0.84/1.68 on every bit: 0.5 ps at 120 ps of
+   lead at ss, 3.2 fF on each bit input.
+9. **Loads after an output rising edge glitch the output.** Connecting 32
+   units whose xk sits at the other rail shares their charge with the node
+   (0 -> 63: -128 ps at tt, -218 ps at ss). Inherent in keeping the units at fixed rails;
+   the code register must load after an output falling edge (interface
+   above).
+10. **A bench driver in the wrong phase.** Replacing the NAND4-class driver by
+    an inverter fed from the same source put `din` in phase with the source:
+    the load bench timed its "first" edge half a period late (an edge that
+    was not the first after the load), so its figures were not those of a
+    load. Cause: the inverter gives din = src, the NAND4 gave
+    din = !src. Fix: the inverter's input is the source itself (din = !src),
+    checked by the delay pairing (code-0 delays 130-170 ps, not -1.1 ns).
 
-## Open problems
+## Keeper rails flipped to the code register's load edge (integration, 2026-12-20)
 
-- ss code-0 delay 217 ps > 200: the off load of 2 × 63 switch drains and the
-  NAND4-driven first stage. Options: stronger drivers cost power (tt worst code
-  is at 577 of 600 µW); an LVT driver pair; or a budget trade with the coarse
-  tap 0.
-- Rising/falling span differ by 20 ps at tt (28 ss): stage 2, driven by a
-  slow node, is more sensitive than stage 1. A stage-2 P/N ratio change (a
-  second stage cell) would balance it; it also lifts the smaller (rising) span
-  at ss.
-- f[k] input load (estimate, not simulated): each unit has a 0.42/0.15 NMOS and
-  a 0.42/0.15 PMOS gate in each of the two stages, about 2.8 fF a unit:
-  f[5] ≈ 90 fF, f[0] ≈ 3 fF. The code register needs a buffer per bit.
-- The bench assumes a NAND4 with W=2 series NMOS; with W=1 the code-0 delay
-  grows by about 15 ps at tt. The coarse line's author should see this input
-  (about 15 fF with the 2 fF route).
-- No plots: matplotlib is not installed here.
+Failure: the loads above were designed for a code load just after an output
+*falling* edge (node a low, b high), but the code register loads the fine
+code just after an output *rising* edge: the inverting line's output rises
+when a falling clock edge leaves it, and that is the only load time at which
+no edge sees a mixed tap and fine code (code register notes, "Update
+timing"). With the keepers as first drawn, such a load connected units held
+at the wrong rail: 0 -> 63 read -128 ps at tt (above).
+Fix: the keepers hold the level the nodes have at that load: bank lo (node
+a) has a PMOS keeper to vdd with gate ft[k], bank hi (node b) an NMOS keeper
+to vss with gate fb[k]; sizes unchanged. Design-time runs of
+`fine_line_load.sp` with pol = 1 (load just after an output rising edge),
+2026-12-20 23:45-23:50:
+
+| corner, lead | worst first-edge error (ps) | drift over the update (ps) |
+|---|---|---|
+| tt, 120 ps | 2.66 (0 -> 63), 1.06 (31 -> 32) | 0.006 |
+| tt, 200 ps | 0.74 | 0.002 |
+| ss, 120 ps | 6.06 | 0.067 |
+| ss, 165 ps | 3.20 (0 -> 63), 1.59 (31 -> 32), 0.48 (63 -> 0) | 0.041 |
+| ss, 300 ps | 0.14 | 0.001 |
+| ff, 120 ps | 1.01 | 0.0003 |
+
+With this register the lead is T/2 less the fine line's delay at the old
+code less the register's clock to bits: at ss, 800 MHz, about 340 ps from
+code 0 (0 -> 63 reads 0.05 ps at 300 ps), about 250 ps from code 31 (31 ->
+32 between -1.6 and -0.14 ps) and 165 ps from code 63 (63 -> 0 reads
+0.48 ps). So the 1 ps target holds at 800 MHz where the lead is what the
+register gives, except 31 -> 32 at ss, which lies between the two runs;
+the carry and lock benches read the edges in the loop. The delay figures
+are unchanged (tt: LSB 2.24 ps, largest step 2.95, smallest 1.48, spans
+140.7 / 141.4 ps rise / fall, code-0 delay 131.6 / 129.7 ps; run 23:52).

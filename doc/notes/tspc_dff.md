@@ -157,3 +157,104 @@ already change that long before the edge). The data must be stable from
   about 790 devices. A leaner code-register-only flop would need its own cell.
 - tspc_dff (pre) misses 120 ps at ss (127 / 165 ps): it is for the two
   preset code bits only; the fast flops must be tspc_dffr.
+
+## Release 2: the code register's clock cells and pulsed latch
+
+Four small cells for the release-2 code register (doc/notes/register.md),
+all hand-sized with the reason beside each device:
+
+- `clkinv_buf in out vdd vss`: non-inverting, two inverters, 2.0/1.0 then
+  8/4 um (4 devices), 4.4 fF input. The strobe retiming clock off the
+  receiver's output, and the five tap-bit drivers (the tap decoder's inputs
+  are about 50 fF each).
+- `clkinv_en in en out vdd vss`: `out = !in & en`: input inverter
+  1.0/0.5 um, NAND2(!in, en) with 3.0 um pull-downs, 12/6 um output
+  (8 devices). The tap register's clock on the receiver's falling edges while
+  the retimed strobe is high; en changes only while in is high, so out cannot
+  glitch. The receiver sees one inverter that always switches.
+- `clkinv_pulse in p pb vdd vss`: a pulse after each rising edge of in:
+  NAND(in, three tapered inverters of in) and an inverter (12 devices).
+  Opens the fine register's latches after each rising edge of the fine
+  line's output.
+- `tspc_dff_pl d p pb q vdd vss`: pulsed latch (8 devices): input
+  inverter, transmission gate, output inverter, L = 2 keeper from q. Not a
+  TSPC stage; it is the fast member of the register's flop family (the file
+  name keeps to the tspc_dff prefix of the register's cells).
+
+Measured (benches/blocks/register_load.sp, design-time runs 2026-12-20
+23:43-23:47):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| ref_rx falling to tclk (ps), clkinv_en into 11 flops | 188 | 227 | 161 |
+| fout rising to the latch pulse p (ps), clkinv_pulse into 6 latches | 73-74 | 91-92 | 56-57 |
+| pulse width at VDD/2 (ps) | 173 | 224 | 142 |
+| fout rising to the last fine bit at VDD/2 (ps), 3 fF a bit | 186-192 | 235-243 | 147-153 |
+
+Design failures of these cells:
+
+1. **Pulse of 305-346 ps** (delay inverters at L = 0.3, then a 1.0 um NAND
+   pull-up on the chain's end). Fix: tapered minimum-length chain, 3.0 um
+   pull-up: 142-224 ps over the corners.
+2. **The latch did not write within the pulse** when its transmission gate
+   took d straight from the staging flop's q: that q is the flop's stage-3
+   node, held only by L = 1 keepers while its clock is low, and the latch's
+   own keeper fought it (n rose to 0.86 V and fell back). Fix: an input
+   inverter (the staging flop sees one gate) and an L = 2 keeper.
+3. **A NOR gate on the receiver's output changed the receiver's delay by
+   1.7 ps while enabled** (its Miller and stack capacitance depend on en):
+   the spine-end edges moved by 0.7 LSB for the four periods of every load
+   (carry bench, tt, 800 MHz, 23:40). Fix: an input inverter that always
+   switches, then NAND with en.
+
+The release-2 code register is 13 of the release-1 flops (2 retiming, 5 tap,
+6 staging) and 6 pulsed latches (release 1: 40 flops). The open item above
+(a leaner cell for the tap and staging registers) stands: a register
+reloaded every update holds for 8 T (at most 16 ns), so most of the six
+keeper devices are not needed there if the logic strobes every update; not
+done in this release.
+
+## Release 2, part 3: the tap latch and its clock cells
+
+The tap register no longer uses flops on a gated clock (the tap path did not
+fit half a period at ss, doc/notes/register.md). Three cells:
+
+- `tspc_dff_tl d en enb p set clr q vdd vss`: tap latch (18 devices). While
+  p = 1 (the received reference low) an nmos stack writes the cross-coupled
+  pair with m = en ? d : q (a load mux of minimum transmission gates; mb =
+  !m drives the other stack). Clock device on top of each stack (2.0 um on
+  the a side, 3.0 um on the q side against the 1.68 um pull-up that lifts
+  q), data device below. With en = 0 the open latch rewrites its own state,
+  so no stack node is left at a stale level. set / clr preset to 1 / 0 on
+  both the latch (a or q to ground) and its data (mb or m to ground); the
+  unused one is tied to vss. Not a TSPC stage: the name keeps the register's
+  cell prefix.
+- `clkinv_tl in en p enb vdd vss`: p = !in (4.0/2.0 um, ten stack gates and
+  wire, about 35 fF), enb = !en (4 devices).
+- `clkinv_drv in out vdd vss`: tap bit driver, 3.0/1.5 then 12/6 um (4
+  devices) into a decoder input (about 50 fF).
+
+Measured (benches/blocks/register_load.sp, design-time runs 2026-12-21
+00:21 tt, 00:22 ss, 00:23 ff, before the data-side preset devices were
+added; rerun after them below in doc/notes/register.md):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| ref_rx falling to the last tap bit at VDD/2, 50 fF a bit (ps) | 317 | 396 | 257 |
+| the same, first cut (tclk, flops, clkinv_buf) (ps) | 439-459 | 568-581 | 351-376 |
+
+Design failures of these cells:
+
+4. **A transmission-gate latch on p = !ref_rx was no faster than the flops**
+   (397-412 ps at tt): the high level went through the nmos until pb, one
+   more inverter later, opened the pmos, and an L = 2 keeper put 14 fF on q.
+   Fix: a set-reset latch written by nmos stacks (both edges one pull-down).
+5. **The set-reset latch with a foot gated by en lost its state by charge
+   sharing**: with en = 0 the data device switched and shared the latch node
+   with the discharged stack nodes (tap bit 1 flipped 15.3 ns, when td
+   changed, with no load). Fix: clock device on top, a load mux on the data
+   (the latch rewrites itself when en = 0).
+6. **Preset did not take at ss and ff with the reference low** (operating
+   point tap 0 instead of 1): with p = 1 and en = 0 the stack of the old
+   state held q against the preset device. Fix: the preset also pulls the
+   data (m or mb) low, shutting that stack.
