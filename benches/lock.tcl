@@ -39,13 +39,14 @@ set RESET 1            ;# updates with the logic in reset (the register is prese
 set PRE_UPDATES 14     ;# configuration writes 5, bias settle 1 (CTRL.fast), rising trim 8: tracking from edge 15 (rtl/harnix_cosim.v)
 set UPDATES 30         ;# tracking updates after release from the preset codes
 set STEPS 50           ;# time points per reference period at most T/50, with trtol=1 (see below)
-set JSTEPS 200         ;# time points a period over the tracking phase (jitter: specification, dj)
+set JSTEPS 200         ;# time points a period over the last JUPDATES updates (jitter: specification, dj)
+set JUPDATES 18        ;# the lock window is looked for there (at least LOCK_WIN updates)
 set SOLVER klu         ;# KLU, no device bypass: doc/notes/benches.md, "Solver"
 set PRESET_PS 32.0     ;# preset distance from the probed lock point (row lock_start: at least 30)
 set LOCK_WIN 16        ;# lock window length (updates), specification
 set LOCK_WITHIN 64     ;# the window must start within this many updates
 # the leaf cells of the core (signoff/harnix.toml lists the same for this bench)
-set CELLS {rx coarse_line tapdec fine_line outbuf spine detector dac8 tspc_dff tspc_dffr tspc_dff_pl clkinv clkinv_buf clkinv_en clkinv_pulse div8}
+set CELLS {rx coarse_line tapdec fine_line outbuf spine detector dac8 tspc_dff tspc_dffr tspc_dff_pl tspc_dff_tl clkinv clkinv_buf clkinv_en clkinv_pulse clkinv_tl clkinv_drv div8}
 
 # ---- arguments and environment ----
 array set opt {-corner "" -fref "" -updates "" -behav "" -reuse 0 -mode lock}
@@ -68,6 +69,9 @@ if {[info exists env(SIGNOFF_DIR)]} {
 if {$opt(-updates) ne ""} { set UPDATES $opt(-updates) }
 file mkdir $dir
 set T [expr {1e-6 / $fref}]
+# The row dj is judged at 800 MHz only (specification): at 500 MHz the run
+# keeps T/50 throughout and prints no dj_pp_ps (its other figures are means).
+if {$fref != 800} { set JUPDATES 0 }
 set vdd [corners::get $corner vdd]
 if {[info exists env(SIGNOFF_VDD)]} { set vdd $env(SIGNOFF_VDD) }
 set tstep [expr {$T / $STEPS}]
@@ -213,7 +217,7 @@ set total [expr {$RESET + $PRE_UPDATES + $UPDATES}]
 # after that first edge, 0.6 period before the next one.
 set trst [expr {2 * $T + 0.3 * $T}]
 set trel [expr {$trst + 4 * $T + ($RESET - 0.5) * $tlgc}]
-set ttrack [expr {$trel + ($PRE_UPDATES - 0.5) * $tlgc}]
+set ttrack [expr {$trel + ($PRE_UPDATES + $UPDATES - $JUPDATES - 0.5) * $tlgc}]
 set tstop [expr {$trst + 4 * $T + $total * $tlgc + 2 * $T}]
 set cosim [file join $root build cosim harnix_cosim.so]
 if {![file exists $cosim]} { fail "no logic model $cosim (make logic-model)" }
@@ -230,8 +234,10 @@ append lk "Vrstn rstn 0 pwl(0 0 $trel 0 [expr {$trel + 50e-12}] $vdd)\n"
 # 200 time points a period over the tracking phase: an isolated source with a
 # corner every T/200 (ngspice puts a time point on each source corner).
 set tj [expr {$T / $JSTEPS}]
-append lk "* time points every T/$JSTEPS over the tracking phase (isolated)\n"
-append lk "Vbp bp 0 pulse(0 1 $ttrack $tj $tj $tj [expr {4 * $tj}])\nRbp bp 0 1meg\n"
+if {$JUPDATES > 0} {
+    append lk "* time points every T/$JSTEPS over the last $JUPDATES updates (isolated)\n"
+    append lk "Vbp bp 0 pulse(0 1 $ttrack $tj $tj $tj [expr {4 * $tj}])\nRbp bp 0 1meg\n"
+}
 # the logic's configuration (rtl/harnix_cosim.v): test mode a (preset codes
 # and C) always, test mode b (trim offset) in mode 3132
 set cfg [list mreq 0 tpre 1 tofs [expr {$opt(-mode) eq "3132"}] fast 1]
@@ -307,7 +313,9 @@ foreach r $log {
 close $fh
 # the lock window: the first start s < LOCK_WITHIN from which LOCK_WIN or
 # more updates keep the code (after the update) within +-2 of their mean with
-# no coarse change; extended as far as it holds.
+# no coarse change; extended as far as it holds. It is looked for among the
+# updates simulated at JSTEPS a period (the last JUPDATES), so that every
+# edge of the window is timed as the row dj asks.
 proc holds {log a b} {
     set codes {}; set tap [lindex $log $a 3]
     for {set i $a} {$i <= $b} {incr i} {
@@ -320,7 +328,9 @@ proc holds {log a b} {
 }
 set locked 0; set wa ""; set wb ""
 set nl [llength $log]
-for {set s 0} {$s < min($LOCK_WITHIN, $nl)} {incr s} {
+set s0 0
+while {$JUPDATES > 0 && $s0 < $nl && [lindex $log $s0 1] < $ttrack + $T} { incr s0 }
+for {set s $s0} {$s < min($LOCK_WITHIN, $nl)} {incr s} {
     set e [expr {$s + $LOCK_WIN - 1}]
     if {$e >= $nl} { break }
     if {[holds $log $s $e]} {
@@ -340,7 +350,7 @@ puts "trim_code_after = $trim_after"
 if {$locked} {
     # every spine-end edge of the window, from the edge of update wa to that of wb
     set ta [lindex $log $wa 1]; set tb [lindex $log $wb 1]
-    if {$ta < $ttrack} { fail "the window starts before the 200-step phase" }
+    if {$JUPDATES > 0 && $ta < $ttrack} { fail "the window starts before the 200-step phase" }
     set sks {}
     foreach p $skews { if {[lindex $p 0] > $ta && [lindex $p 0] <= $tb} { lappend sks [expr {[lindex $p 1]*1e12}] } }
     set mean [expr {[tcl::mathop::+ {*}$sks] / double([llength $sks])}]
@@ -357,7 +367,7 @@ if {$locked} {
     set start [expr {min(abs($sk0), abs($sk0 - $mean))}]
     puts "start_error_ps = [format %.3f $start]"
     puts "static_error_ps = [format %.3f $mean]"
-    puts "dj_pp_ps = [format %.3f [expr {$mx - $mn}]]"
+    if {$JUPDATES > 0} { puts "dj_pp_ps = [format %.3f [expr {$mx - $mn}]]" }
     puts "power_mw = [format %.4f $p]"
     puts "window_updates = [expr {$wb - $wa + 1}]"
     puts "window_start = $wa"

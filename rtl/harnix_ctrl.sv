@@ -231,6 +231,10 @@ module harnix_ctrl #(
     assign a_change = a_sync[1] ^ a_prev;
     assign wd_fire  = run && r_start && r_wd_en && (st != S_IDLE)
                       && !a_change && (a_quiet != 2'd0) && (a_hold == 2'd0);
+    // the watchdog restarts the search, except during the bias settle and the
+    // start-up trim (there it only presets the codes)
+    logic wd_restart;
+    assign wd_restart = wd_fire && st != S_SETTLE && !(st == S_TRIM && ctx == X_START);
 
     // SA1 threshold shift for the second measurement of C: MEAS_SHIFT dac8
     // codes move the zero by MEAS_SHIFT / (kc * LSB) fine codes; K x LSB is
@@ -618,7 +622,8 @@ module harnix_ctrl #(
                 t_have <= 1'b0; t_run <= 4'd0; rt_cnt <= 8'd0;
                 w_cnt <= 4'd0; w_sum <= 10'd0; w_min <= 6'd63; w_max <= 6'd0; w_ok <= 1'b1;
             end
-            if (e_lolev) begin
+            // ---- loss of lock: a tracking event, or the watchdog's restart
+            if (e_lolev || wd_restart) begin
                 if (lock_q || lol_q) begin
                     lol_q <= 1'b1;
                     if (lock_q && r_lolcnt != 8'd255) r_lolcnt <= r_lolcnt + 8'd1;
@@ -630,16 +635,11 @@ module harnix_ctrl #(
             if (wd_fire) begin
                 wd_q <= 1'b1;
                 tap_q <= TAP_RST; fine_q <= FINE_RST;
-                if (st != S_SETTLE && !(st == S_TRIM && ctx == X_START)) begin
+                if (wd_restart) begin
                     st <= S_SEARCH; ctx <= X_START;
                     s_first <= 1'b1; s_down <= 1'b0; s_from <= 5'd0;
                     trim_q <= 1'b0; pol_q <= 1'b0; mcode_q <= MID;
                     tcode_q <= r_trim_after;        // a trim, a shifted MEAS or the falling trim ends here
-                    if (lock_q || lol_q) begin
-                        lol_q <= 1'b1;
-                        if (lock_q && r_lolcnt != 8'd255) r_lolcnt <= r_lolcnt + 8'd1;
-                    end
-                    lock_q <= 1'b0;
                 end
             end
 

@@ -6,7 +6,7 @@ Usage: results_table.py TABLE_MD README_MD [RUN_NAME]
 TABLE_MD is signoff's spec/table.md of a run (build/signoff/harnix/spec/
 table.md after `make test`). Each row keeps signoff's columns and gains the
 run that made it and the view it was simulated on (schematic: no block is
-drawn yet, release 1). The run is named by RUN_NAME, or by the date of the
+drawn yet, releases 1 and 2). The run is named by RUN_NAME, or by the date of the
 table file. The table replaces the text between the README's markers.
 """
 import datetime
@@ -48,9 +48,10 @@ def main(table_md, readme, run=None):
         table += ("\n\nTime of each bench run in that run (wall seconds, runs in "
                   "parallel on 8 cores; — where the bench prints no time):\n\n"
                   "| bench | run | seconds |\n|---|---|---|\n" + "\n".join(times))
-    keys = ["start_error_ps", "locked", "static_error_ps", "dj_pp_ps", "power_mw", "window_start", "window_updates"]
-    runs = [f"| {w} | " + " | ".join(v.get(k, "—") for k in keys) + " |"
-            for (b, w), v in printed.items() if b == "lock"]
+    keys = ["start_error_ps", "locked", "static_error_ps", "dj_pp_ps", "power_mw", "periods_in_line",
+            "trim_code_before", "trim_code_after", "code_min", "code_max", "sign_run_max", "seconds_per_update"]
+    runs = [f"| {b} {w} | " + " | ".join(v.get(k, "—") for k in keys) + " |"
+            for (b, w), v in printed.items() if b in ("lock", "lock3132")]
     if runs:
         table += ("\n\nLock bench, run by run (— where the run printed no figure, e.g. ended by its time limit):\n\n"
                   "| run | " + " | ".join(keys) + " |\n" + "|---" * (len(keys) + 1) + "|\n"

@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {clkinv_en} -100 -320 0 0 0.25 0.25 {}
-T {Gated clock for the tap code register: out = !in & en (an input inverter, NAND of !in and en, output inverter).} -100 -290 0 0 0.25 0.25 {}
+T {Gated clock for the fine staging register: out = !in & en (an input inverter, NAND of !in and en, output inverter).} -100 -290 0 0 0.25 0.25 {}
 T {in is the receiver's output: out rises on its falling edge while en = 1. en changes only while in = 1} -100 -260 0 0 0.25 0.25 {}
 T {(it is retimed on in's rising edge), so out never glitches. in sees one inverter that always switches: 2.2 fF} -100 -230 0 0 0.25 0.25 {}
-T {whatever en is (a NOR on in gave the receiver 1.7 ps more delay while en = 1). out drives 11 flop clocks and wire.} -100 -200 0 0 0.25 0.25 {}
+T {whatever en is (a NOR on in gave the receiver 1.7 ps more delay while en = 1). out drives 6 flop clocks and wire (sized for 11: the tap register had flops in the first cut).} -100 -200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPI W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 620 230 0 1 {name=l6a sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 620 290 0 1 {name=l6b sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 580 260 0 0 {name=l6c sig_type=std_logic lab=gb}
 C {devices/lab_pin.sym} 620 260 0 1 {name=l6d sig_type=std_logic lab=vdd}
-T {MPO W=2.0 L=0.15 x6: output: 12 um into 11 flop clocks (64 fF) and 15 fF of wire} 560 310 0 0 0.12 0.12 {}
+T {MPO W=2.0 L=0.15 x6: output: 12 um, sized for 11 flop clocks (64 fF) and 15 fF of wire; 6 flops and 8 fF now, not timed} 560 310 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 260 0 0 {name=MNO W=1.0 L=0.15 nf=1 mult=6 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -1,0 +1,222 @@
+=====================================
+Harnix design review record
+=====================================
+
+Each finding of "Harnix — design review of the plan" (DR1 to DR8), each case
+of its second reading (cases 1 to 5) and each finding of the review of
+release 1 (RV1 to RV18), with the test or run that answers it and its result
+so far. A result names the run that made it: a design-time run (a block bench
+or a bench run by hand, with the project's simulator start-up file, dated) or
+the sign-off run of CI, whose figures are in the README's results table. What
+is not met, or not built, stands in ``signoff/pending`` with its reason.
+
+Release 2 state at this record's date (2026-12-21): the blocks of the
+review's repairs are built and measured at block level; the whole loop runs
+on them (lock bench with the logic's trim on transistors); the carry bench
+and the model bench are built; several targets are short (below).
+
+Design review of the plan
+=========================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 36 46
+
+   * - Finding
+     - Test or run
+     - Result so far
+   * - DR1 one update of latency gives a 3-LSB limit cycle
+     - Lock bench: per-update log ``lock_log.csv`` (sign, tap, fine, skew),
+       figures ``sign_run_max`` and ``code_pp`` over the lock window, every
+       corner, 500 and 800 MHz; logic bench with a behavioural plant at
+       latency 0 and 1.
+     - Logic bench (RTL and Yosys netlist, design-time run 2026-12-21 00:2x):
+       latency 0 gives 1 code pk-pk with the sign alternating every update;
+       latency 1 gives 3 codes in runs of three (printed). Lock bench: the
+       sign runs and code spread of each run are in its log (CI run).
+   * - DR2 codes captured with no setup window
+     - Code register split in two loads (tap while the received reference is
+       low, fine after the falling clock edge leaves the fine line), fine bits
+       from identical flops on one clock; carry bench; the project's lock run
+       across fine 31/32 (row ``dj_31_32``).
+     - Register block bench: the six fine bits within 0.7 ps of each other at
+       the fine line's pins (tt/ss/ff, 2026-12-20 23:43-23:47). The fine line
+       itself then spreads the bits by 52-140 ps from its pins to its banks
+       (pending RV4). ``dj_31_32`` runs at tt in CI (pending at ss and ff).
+   * - DR3 a self-clocked code register can stop its own clock
+     - Asynchronous preset of the code register (tap 1, fine 32) from reset and
+       from the logic's line watchdog (``alive`` = the line's output divided
+       by 16); logic bench checks the watchdog and that the tap never leaves
+       0..31; d_cosim smoke deck.
+     - Logic bench: watchdog preset and new search checked (0 failures);
+       smoke deck through ngspice: watchdog fires two updates after ``alive``
+       stops (design-time run 2026-12-20 23:17). The start-up bench from a
+       supply ramp and forced codes at ss and ff is not built (pending DR3).
+   * - DR4 a ±100 mV 6-bit trim DAC cannot cover the offset
+     - Detector trim bench (``detector_trim.tcl``): 8-step trim with
+       ±45 mV forced comparator offset and +20 ps path skew.
+     - tt (codes 57, 96) and ss (code 98): trim off both rails, within
+       0.25 ps of the nominal residual. ff with +45 mV: trim rails at 0,
+       3.0 ps left (design-time runs 2026-12-20 23:13 to 2026-12-21 00:14;
+       pending DR4).
+   * - DR5 trim cannot see the edge-rate difference
+     - Detector trim bench: offset after trim against ``ref_in``'s edge (30,
+       60, 120, 200 ps) and the spine end's (45, 60, 75 ps); spine end's
+       edge held at 60 ± 15 ps by the spine replica.
+     - After trim the offset moves -6.0 ps (30 ps edge), +17.3 (120 ps),
+       +41.4 (200 ps) at tt: 0.2-0.3 ps a ps, the sampler input's
+       sensitivity; the spine end's edge moves it +3.5 / -3.8 ps (45 / 75 ps).
+       Spine end's edges 58.3-58.7 tt, 73.8-74.2 ss, 45.9-46.5 ff (outbuf and
+       spine bench, 2026-12-20 23:11). Open (pending DR5).
+   * - DR6 the monitor's calibration is biased by the trim
+     - Phase splitter on each mux leg; ``pol`` trims each edge; detector
+       bench compares each trim with its lock.
+     - Rising trim within 0.24 ps and falling trim within 1.32 ps of the
+       matching lock at tt, ss, ff (``detector_split.sp``, 2026-12-20
+       23:03-23:09). The monitor bench is release 3 (pending ``monitor``).
+   * - DR7 a monitor bench without the loop cannot measure the monitor
+     - The monitor bench, whole loop (release 3); the logic's monitor
+       sequence is built.
+     - Logic bench: the monitor sequence runs while locked (85 updates on the
+       800 MHz test plant); the whole-loop bench is not built (pending
+       ``monitor``).
+   * - DR8 the fixed delay at ss nearly fills an 800 MHz period
+     - Line bench prints ``tau0_ns`` at every corner; lock bench prints
+       ``periods_in_line``.
+     - Entry-selected coarse line: tap 0 is 233 ps tt, 290 ps ss (budget 200
+       at ss); tau0 0.765 ns at tt (line bench, design-time run 2026-12-21
+       00:08), 0.974 ns at ss (model bench, 2026-12-20 23:24), within 1.0 ns.
+       ``periods_in_line`` of every lock run: CI run.
+
+Cases from the second reading of the plan
+=========================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 36 46
+
+   * - Case
+     - Test or run
+     - Result so far
+   * - 1 a downward carry moves the clock early by a step for an update
+     - Logic: a carry is one load of tap and fine (no make state); logic
+       bench checks both carries; carry bench on transistors.
+     - Fixed in the logic (logic bench, 0 failures, RTL and netlist). Carry
+       bench on transistors: see case 2.
+   * - 2 a tap change at a fixed delay after an edge can cut a pulse
+     - Code register: tap loaded while the received reference is low (every
+       entry gate then outputs 1), fine loaded after the falling clock edge
+       leaves the fine line; carry bench at 500, 560, 640, 720, 800 MHz,
+       every corner (the project's row ``carry``).
+     - First cut at 800 MHz (design-time runs 2026-12-20 23:47 to 2026-12-21
+       00:01): no pulse cut or added at tt, ss, ff; high time 51.1-51.8 % tt,
+       50.1-50.9 % ff, but 40.9 % once at ss, where the tap decoder settled
+       149 ps after the received reference rose; first-edge errors 1.25-3.4
+       LSB. Still open (row ``carry`` pending with the CI run's figures).
+   * - 3 coarse steps between the rising and falling locks cannot be measured
+     - Coarse-line mismatch run (30 samples); the monitor's scale takes the
+       mean of the measured steps (release 3 bench).
+     - Step spread without mismatch: -0.12…+0.42 % tt, -0.14…+1.29 % ss,
+       -0.20…+0.22 % ff (coarse line taps deck, 2026-12-20 23:22-23:31). The
+       30-sample run was stopped unfinished; the monitor's per-step scale is
+       not built (pending ``review2_case3``).
+   * - 4 ``lock`` high while the monitor holds the clock half a period off
+     - Logic: ``lock`` low from the monitor's start until relocked with the
+       rising trim; logic bench check.
+     - Fixed: logic bench checks ``lock`` low through the monitor sequence
+       and until the rising relock (0 failures, RTL and netlist).
+   * - 5 trim only at start-up lets the static error drift
+     - Logic: re-trim every 256 updates while locked, codes and ``lock``
+       held; logic bench check. Detector trim bench: trim at -40 °C, read at
+       110 °C, and back.
+     - Re-trim built and checked (logic bench, 0 failures). The drift it
+       answers is real: -15.6 ps after warming and +15.1 ps after cooling at
+       tt, about 0.1 ps/°C (detector trim bench, 2026-12-21). A whole-loop run
+       across temperature is not built.
+
+Review of release 1
+===================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 36 46
+
+   * - Finding
+     - Test or run
+     - Result so far
+   * - RV1 the loop locks a period late at ss
+     - Entry-selected coarse line; line bench ``tau0_ns``; lock bench
+       ``periods_in_line`` = 1.
+     - tau0 0.974 ns at ss (model bench's line run, 2026-12-20 23:24): N = 1
+       at 800 MHz. Lock runs: CI run.
+   * - RV2 simulation cost leaves no room
+     - Cost measured in the benches notes, "Cost of a whole-loop update";
+       each run's seconds in the README.
+     - Release-1 loop 73 s an update at tt, 800 MHz; release-2 loop 64 s an
+       update (1508 devices, 112 accepted points a ns; design-time run
+       2026-12-21 00:39). The 25 s budget is not met (pending).
+   * - RV3 the fine line remembers its last code
+     - Fine line load bench (first edge after a load, drift over an update).
+     - Drift at most 0.07 ps at every corner; first edge within 1 ps where
+       the register gives its lead at 800 MHz, except 31 -> 32 at ss
+       (-0.14 to -1.6 ps between the two runs bracketing its lead) (fine line
+       notes, last section).
+   * - RV4 fine bits 3-5 reach the line late
+     - Register block bench; fine line bits' input capacitance.
+     - Equal 3.2 fF on all six bits; skew at the pins within 0.7 ps; inside
+       the fine line the bit drivers take 52-140 ps to the banks (pending).
+   * - RV5 the ss lock runs proved no acquisition
+     - Trim before release; ``start_error_ps`` from the settle point too.
+     - Lock bench trims first (codes before and after printed); CI run.
+   * - RV6 the receiver's slew sensitivity
+     - Spine end's edge within 60 ± 15 ps at every corner.
+     - Met with 0.8-1.5 ps to spare (outbuf and spine bench, 2026-12-20
+       23:11); the sensitivity after trim is the sampler's, 0.2-0.3 ps a ps
+       (DR5 above).
+   * - RV7 the falling trim sees the path 42 ps later than a falling lock
+     - Phase splitter on each leg; detector split deck.
+     - Within 0.41 tt, 1.32 ss, 0.22 ff ps (DR6 above).
+   * - RV8 the fine line's rising and falling spans differ
+     - Fine line delay deck.
+     - Second cut (W = 0.84 unit caps, for the span): -4.4 tt, -15.9 ss,
+       -6.6 ff ps against 5 (design-time runs 2026-12-21 00:33); the first
+       cut held 3.3 ps with too little span. Open (pending); the duty bench is
+       release 4.
+   * - RV9 case 2 held
+     - As case 2.
+     - As case 2.
+   * - RV10 DJ read at 50 steps a cycle
+     - Lock bench: the last 20 updates at 200 time points a period, the
+       window looked for there, every spine-end edge of it read.
+     - Built; figures in the CI run.
+   * - RV11 the slew term decides the static-error margin
+     - As RV6 and DR5.
+     - As DR5.
+   * - RV12 a carry while locked stretched eight pulses
+     - One-hot tap change with the fine jump in the same update; carry bench
+       reads every pulse.
+     - No make state (logic and register); pulse widths as case 2.
+   * - RV13 the simulation budgets did not add up
+     - 5-bit tap code decoded at the line; devices counted
+       (``tools/device_count.py``); budgets from counts.
+     - Register 359 devices for 11 codes (release 1: 876 for 38); whole
+       core 1508 devices (1739). Budget not met (RV2).
+   * - RV14 the monitor's budget left out its zero and the ramp's curvature
+     - The monitor bench (release 3); G as the chord toward V0 in the logic.
+     - Logic built (stepping toward V0); bench not built (pending
+       ``monitor``).
+   * - RV15 stepping away from the zero overran dac8 at ff
+     - Logic steps the fine code toward V0; monitor bench at ff (release 3).
+     - Logic built and checked on the test plant; bench not built.
+   * - RV16 ``make lock`` fails DJ and fails on a fresh machine
+     - Project row ``dj_31_32`` (trim-code offset places the limit cycle at
+       31/32); ``make lock`` and ``make test`` install the Python packages.
+     - ``dj_31_32`` at tt in CI (ss, ff pending); ``make pydeps`` installs
+       NumPy, SciPy and Matplotlib when missing.
+   * - RV17 a slower reference edge moves the lock
+     - Detector trim bench with ``ref_in`` edges 30-200 ps.
+     - As DR5: the static error holds 8 ps for edges of about 25-90 ps.
+   * - RV18 design-time figures from other models than sign-off's
+     - ``spice/init/.spiceinit`` (signoff's lines) for every design-time run
+       (``benches/lib/corners.tcl`` sets it).
+     - Every design-time figure of release 2 comes from runs with it.

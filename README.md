@@ -4,42 +4,49 @@ Harnix is a first-order, bang-bang, digitally controlled delay-locked loop that
 aligns a data converter's sampling clock, after a replica of its clock spine,
 to the reference edge. It is built on SKY130 at transistor level (1.8 V ± 5 %,
 −40 to 110 °C), with its controller in SystemVerilog. The delay from `ref_in`
-through the receiver, a 32-tap coarse line, a 6-bit fine line, the output
-buffer and the spine replica is servoed to one reference period, so the spine
-end's rising edge lands on the next reference rising edge. A sampling phase
-detector turns the skew into a voltage on a MIM hold capacitor and a StrongARM
-comparator gives its sign; the logic, clocked at the reference divided by 8,
-steps the fine code once per update and carries into the coarse line.
+through the receiver, a 32-tap entry-selected coarse line, a 6-bit fine line,
+the output buffer and the spine replica is servoed to one reference period, so
+the spine end's rising edge lands on the next reference rising edge. A
+sampling phase detector turns the skew into a voltage on a MIM hold capacitor
+and a StrongARM comparator gives its sign; the logic, clocked at the reference
+divided by 8, trims the detector's offset, searches the coarse tap, steps the
+fine code once per update and carries into the coarse line with hysteresis.
 
-This is release 1: the whole loop on first-cut transistors, closed at the
-typical corner by a minimal up/down counter running in ngspice through d_cosim
-(Verilator). The specification's limits and what is still open are listed in
-the results table and in `signoff/pending`.
+This is release 2, in progress: the release-1 review's repairs (entry-selected
+coarse line with its tap decoder, a fine line without memory, a code register
+loaded in two quiet windows, phase splitters in the detector, one simulator
+set-up), the complete logic (start-up sequencer, trim, coarse search, lock and
+loss of lock, watchdog, periodic re-trim, registers, the monitor's sequence),
+trim in every lock run, the carry bench and the phase-domain model. What is
+met and what is not is in the results table and in `signoff/pending`.
 
 ## Block diagram
 
 ```
  ref_in ─┬─> rx ──┬──> coarse_line ──> fine_line ──> outbuf ──> clk_out (converter's spine driver)
-         │        │   32 loaded inv.   6-bit switched    │
-         │        │   pairs, NAND taps  MOS loads        └──> spine replica ──> spine_end
-         │        │        ^ sel[31:0]     ^ f[5:0]                                  │
-         │        │        └── code register (TSPC, async preset tap 1 / fine 32) ◄─ strobe,
-         │        │            loads on the strobe retimed twice on the coarse      codes
-         │        │            line's rising output edge                             │
+         │        │   broadcast driver,  6-bit         │
+         │        │   32 entry NAND2s,   switched      └──> spine (replica) ──> spine_end
+         │        │   one chain          loads                                    │
+         │        │        ^ sel[31:0] ◄─ tapdec ◄─ tap[4:0] ┐   ^ fine[5:0]        │
+         │        │        code register: tap loaded while ref_rx is low,        │
+         │        │        fine after the falling clock edge leaves the fine line │
+         │        │        (strobe retimed on ref_rx) ◄── strobe, codes ─────────┤
          │        ├─> detector: ramp of the ref edge ─> sampler ─> C_hold (MIM) ─> SA1 ─> sign
-         └────────┼─> detector: mux(trim ? ±ref_in : spine_end) ─> rx replica ─> sampler clock
+         └────────┼─> detector: mux(trim ? ±ref_in : spine_end), a phase splitter a leg ─> rx replica
                   │   dac8 (trim) ─> SA1 threshold;  dac8 (monitor) ─> SA2 threshold ─> mon_sign
-                  └─> div8 ─> clk_lgc ─> logic (SystemVerilog): fine/coarse codes, strobe
-                      sign retimed on the receiver's falling edge ─────────────────┘
+                  └─> div8 ─> clk_lgc ─> logic (SystemVerilog): sequencer, trim, search, codes,
+                      lock, watchdog (alive = line ÷ 16), re-trim, registers, monitor
 ```
 
 Blocks (one xschem leaf schematic each in `xschem/`): `rx`, `coarse_line`,
-`fine_line`, `outbuf`, `spine`, `detector`, `dac8` (twice), `tspc_dff`,
-`tspc_dffr`, `clkinv`, `div8`. The analog top with the code register and the
-retiming is hand-written SPICE (`spice/harnix_core.sp`); the controller is
-`rtl/harnix_ctrl.sv`. Each block's sizes, measured figures and design failures
-are in `doc/notes/`; the design review's findings and their tests are in
-`doc/review.md`.
+`tapdec`, `fine_line`, `outbuf`, `spine`, `detector`, `dac8` (twice), the
+flops and clock cells of the register (`tspc_dff`, `tspc_dffr`,
+`tspc_dff_pl`, `tspc_dff_tl`, `clkinv*`), `div8`. The levels above are
+hand-written SPICE (`spice/harnix_core.sp`, `spice/harnix_path.sp`,
+`spice/harnix_codereg.sp`); the controller is `rtl/harnix_ctrl.sv`; the
+phase-domain model is `model/`. Each block's sizes, measured figures and
+design failures are in `doc/notes/`; the design review's findings and their
+tests are in the review record, `doc/design_review.rst`.
 
 ## Results
 
@@ -100,52 +107,25 @@ Lock bench, run by run (— where the run printed no figure, e.g. ended by its t
 | tt_fref_mhz_800 | 34.643 | 1 | -9.897 | 10.982 | 4.5936 | 8 | 27 |
 <!-- end of results table -->
 
-That run (`.ci/run` on a fresh clone of commit 5581bf9, 111.5 minutes in
-all) ended SIGNOFF FAIL, for three causes fixed since, none of which is a
-limit missed: the lock run at ff, 500 MHz was ended by the bench's limit of
-100 minutes then in force (its figures from the design-time run of
-2026-12-20 14:45, same circuit, one more preset code and two more reset
-updates: locked, released 35.4 ps early, static error +6.2 ps, power
-3.19 mW); the planted fault went uncaught because `make netlist` did not
-rebuild `fine_line` when its child schematic was patched (the Makefile now
-makes every schematic a prerequisite of every netlist); and the row `dj`,
-met at every corner in that run, still stood in `signoff/pending` (removed).
-The submitted commit also shortens the sign-off run (the probe at 800 MHz
-for the 500 MHz runs, the line bench's runs at nice 10 and its tap sweep at
-T/50; `doc/notes/benches.md`, "Wall time in CI"); no whole CI run of it
-was made in this session.
-
-## State of release 1
-
-- The loop locks on transistors at every corner and at 500 and 800 MHz from
-  presets 33.5 to 38.4 ps off lock: CI test run of commit 5581bf9 (2026-12-20
-  15:59, `.ci/run` on a fresh clone) for tt, ss 500/800 MHz and ff 800 MHz;
-  the ff 500 MHz figures come from the design-time run of 14:45 (table
-  above and `doc/notes/integration.md`, sections "Runs" and 10).
-- Open, with their reasons in `signoff/pending`: no offset trim yet (the
-  static error is the detector's untrimmed zero: about -10 ps at tt and
-  -30 ps at ss), the fine code's 31 <-> 32 load (DR2: 20 ps on one edge when
-  the loop dithers there), tau0 above a period at ss 800 MHz (the coarse
-  line's OR tree), and every bench of releases 2 to 4.
-- CI time: a lock run at 500 MHz ff is about an hour and a half of one core
-  (the whole coarse line toggles every period, and half the loop's devices
-  are code-register flops that cost as much idle); the whole `make test`
-  comes close to CI's 120 minutes (`doc/notes/benches.md`, "Wall time in
-  CI"). The fix is in the design (release 2): stop the coarse line after the
-  selected tap and lighten the register cell.
-- Each block's sizes, measured figures against its budget and design failures
-  are in `doc/notes/BLOCK.md`; how the benches time edges is in
-  `doc/notes/benches.md`.
+<!-- state of release 2 -->
 
 ## Commands
 
 - `make lock` — the typical lock transient at 800 MHz on transistors (logic in
-  d_cosim), with its figures printed and the plot `doc/plots/lock_tt_800.png`.
+  d_cosim: configuration, the rising trim on the transistors, then tracking
+  from preset codes 32 ps off the settle point), with its figures printed and
+  the plot `doc/plots/lock_tt_800.png`. It takes about an hour of one core.
 - `make test` — the project's test command, as CI runs it: netlists from the
   schematics, the logic's Verilator model, `signoff run signoff/harnix.toml`
   (every bench at every corner), then the pending list `signoff/pending`.
+- Both install the Python packages they import (NumPy, SciPy, Matplotlib)
+  when missing (`make pydeps`).
 - While designing: `make line CORNER=ss`, `make lock CORNER=tt`, block benches
-  with `tclsh benches/blk.tcl benches/blocks/DECK.sp CORNER`.
+  with `tclsh benches/blk.tcl benches/blocks/DECK.sp CORNER`, the model bench
+  with `python3 benches/model.py -corner ss -fref 800`, the carry bench with
+  `tclsh benches/carry.tcl -corner tt`. Every design-time ngspice run starts
+  with `spice/init/.spiceinit`, the lines signoff uses (the kit's
+  compatibility mode).
 
 ## Tools the project needs
 

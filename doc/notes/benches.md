@@ -147,3 +147,42 @@ simulations running (load 7 to 11 on 8 cores):
 The budget asks a factor of three: the release-2 changes that serve it are
 the 11-flop code register (38 flops before), the entry-selected coarse line
 (only the stages from the entry to the output toggle), and no make state.
+
+### Release-2 loop
+
+Design-time run of the first 40 ns (the configuration writes and the start of
+the trim) of the tt, 800 MHz lock deck, 2026-12-21 00:39, with the
+entry-selected coarse line, tapdec, the split code register (first cut) and
+the new fine line, four other simulations on the machine:
+
+| quantity | value |
+|---|---|
+| kit devices in the core | 1508: clock path 1169 (coarse line 446, tapdec 202, code register 359, fine line 86, alive divider and its flop 64, spine 10, outbuf 2), detector 134, dac8 116 (two), div8 37, sign retiming 48, rx 4 |
+| accepted time points | 4470 (112 a ns) |
+| rejected time points | 1655 (27 %) |
+| Newton iterations a time point | 3.8 |
+| transient time | 254 s for 40 ns: 6.4 s a ns, **64 s an update** |
+
+So the per-point cost fell by a fifth with the device count (41 ms a point
+against 52), but the time points a ns did not fall: the loop's edges set
+them, and the 25 s budget is not met (pending RV2). Over the lock window at
+800 MHz the bench adds a time point every T/200 (row dj), which makes those
+updates about twice as dear; the lock bench therefore takes 200 steps a
+period only over its last 18 updates, and only at 800 MHz, where dj is
+judged (at 500 MHz its figures are means over many edges). A whole lock run
+(45 updates) is then about an hour of one core.
+
+Design failure (cost): the first lock runs of release 2 took the 200-step
+grid over the whole tracking phase (30 updates): the tt, 800 MHz run took
+more than 75 minutes of one core (2026-12-21 00:05 to 01:20 and on). Fix:
+the grid over the last 18 updates only, and the window looked for there.
+
+Whole sign-off run, worked out from these counts before the benches joined:
+six lock runs of about an hour, the line bench (four runs at each corner,
+about 20 core-minutes a corner, and again for its planted fault), the carry
+bench (about 30 core-minutes a corner, two runs at a time), the model bench
+(about 10 core-minutes a run, four runs), the logic bench (under a minute,
+and again for its fault): about 650 core-minutes, 85 to 95 minutes on 8
+cores, against 90. The carry bench's planted fault (another 90
+core-minutes) and the project's 31/32 lock runs (three more hours) do not
+fit and stand in `signoff/pending`.

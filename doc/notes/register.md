@@ -129,7 +129,128 @@ is therefore two windows, one per code; the brief asked for this check.
 
 ## Measured
 
-### Register alone (benches/blocks/register_load.sp, design-time runs 2026-12-20 23:43-23:47)
+### Release 2 part 3: register alone (benches/blocks/register_load.sp, design-time runs 2026-12-21 00:38 ss, 00:39 ff, 00:40 tt)
+
+Same bench as below (800 MHz, ideal ref_rx and fout, 50 fF a tap bit, 3 fF
+a fine bit, taps 21 <-> 10, fine 63 <-> 0), tap register of five
+`tspc_dff_tl` latches with `clkinv_drv` drivers. The preset (tap 1) checked
+at the operating point (pre high, ref_rx low): tap bits 00001 at tt, ss
+and ff.
+
+| figure | window / target | tt | ss | ff |
+|---|---|---|---|---|
+| ref_rx falling -> tap bits at VDD/2, first - last (ps) | T/2 less the decoder (below) | 256-317 | 322-397 | 204-257 |
+| the same, first cut (flops on tclk) (ps) | | 439-459 | 568-581 | 351-376 |
+| ref_rx falling -> tclk, staging only now (ps) | | 169 | 206 | 144 |
+| fout rising -> latch pulse (ps) | | 73 | 91 | 56 |
+| fout rising -> last fine bit at VDD/2 (ps) | | 186-192 | 235-243 | 147-153 |
+| fine-bit skew at the register's pins (ps) | 20 (RV4) | 0.1-0.7 | 0.1-0.5 | 0.1-0.5 |
+| fine code held until the fine edge | held | held | held | held |
+
+The slower tap edge is the one where q rises (the a stack pulls a low, then
+q rises through the 1.68 um pull-up into the driver): 60-75 ps more than
+the one where the q stack pulls q low directly.
+
+### Release 2 part 3: carry bench, the logic's carries (benches/carry.tcl)
+
+Updates: (k, 63) from the preset, carry up to (k+1, 63 - C), a fine step to
+(k+1, 0), carry down to (k, C), as rtl/harnix_ctrl.sv carries. Runs at 800
+MHz: tt 2026-12-21 00:24-00:30, ss 00:31-00:36, ff 00:31-00:39 (one ngspice
+run each, one thread). div8 netlisted from xschem/div8.sch (unchanged since
+2026-12-20 22:31) into the run folder (build/sch had none). The other
+blocks' netlists were those in build/sch at each run's start, and their
+owners rebuilt coarse_line and tapdec at 00:26 and fine_line at 00:32: the
+tt run and the ss / ff runs saw different versions of them (the probe's
+figures in the first row differ from the first cut's by that, not by the
+register). Margins: tap = ref_rx rising less the last sel crossing of tap k
+or k+1 after the load (sel at the decoder's output pins; the entry gates see
+ref_rx later by the broadcast driver); fine = R(n+1) rising at the coarse
+output less the last fine bit at the register's pins (the fine line's own
+bit drivers, 100-140 ps at tt, still come after that).
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| probe: tap 0 fine 63 (ns) / coarse step (ps) / fine LSB (ps) / C | | 0.923 / 118.8 / 2.50 / 47 | 1.270 / 159.5 / 4.52 / 35 | 0.786 / 93.0 / 3.04 / 31 |
+| k, N | | 3, 1 | 0, 1 | 5, 1 |
+| tap margin, carry up / carry down (ps) | > 0 | **134** / 145 (first cut -54) | **-49** / 44 (first cut -149) | 275 / 272 |
+| fine margin at the pins, carry up / down (ps) | > the fine line's bit drivers | 226 / **144** | 36 / **-5** | 263 / 257 |
+| high time min / max (% of T) | 46 / 54 | 51.02 / 51.74 | 48.52 / **62.43** | 49.89 / 51.15 |
+| pulses missing / extra | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| edge error, worst (LSB) | 1 | **2.35** | **31.0** | 0.44 |
+| carry.failures | 0 | **1** | **4** | 0 |
+| core seconds (probe + one frequency) | | 303 | 295 | 459 |
+
+Where the edges went (spine-end delays per edge, same runs):
+
+- tt: every edge within 1 LSB of its settled delay except the first edge
+  after the carry down, 5.8 ps (2.3 LSB) early: that edge saw part of the
+  old fine code 0 (faster) in the banks. The fine bits were at the
+  register's pins 144 ps before R(n+1) entered the fine line, against the
+  fine line's own 100-140 ps from its pins to its banks (bit 5). The carry
+  up, with the tap moving in the same low phase, is clean (its tap margin
+  134 ps): the tap path now fits at tt.
+- ss: the carry up's first edge is 32 ps late (pulse 48.5 %): sel of tap 1
+  crossed mid-swing 49 ps after ref_rx rose (the register's tap bits at
+  320-400 ps, the decoder about 280 ps more at ss, against a low phase of
+  623 ps). The carry down's first edge is 140 ps early (pulse 62.4 %): it
+  saw the new tap with the old fine code 0, the fine bits at the pins 5 ps
+  after R(n+1) entered the fine line. The fine step (63 - C -> 0, tap
+  unchanged) was 27 ps late on its first edge for the same reason.
+- ff: every edge within 0.44 LSB; duty 49.9-51.2 %.
+
+Other frequencies at ss (benches/carry.tcl -corner ss -freqs "500 640 560
+720", design-time run 2026-12-21 00:40-01:03, one ngspice run at a time;
+its probe, with the netlists of 00:40: tap 0 fine 63 1.234 ns, step 158.6
+ps, LSB 3.95 ps, C = 40):
+
+| figure | limit | 500 | 560 | 640 | 720 |
+|---|---|---|---|---|---|
+| k, N | | 5, 1 | 3, 1 | 2, 1 | 1, 1 |
+| tap margin, carry up / down (ps) | > 0 | 409 / 406 | 296 / 287 | 113 / 207 | 101 / 100 |
+| fine margin at the pins, carry up / down (ps) | > the fine line's bit drivers | 448 / 370 | 338 / 265 | 227 / **151** | **142** / **65** |
+| high time min / max (%) | 46 / 54 | 50.63 / 51.45 | 50.72 / 51.68 | 50.81 / 51.92 | 50.56 / 52.13 |
+| pulses missing / extra | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| edge error, worst (LSB) | 1 | 0.66 | **1.09** | **3.14** | **3.66** |
+| failures | 0 | 0 | **1** | **1** | **3** |
+
+core_seconds 1390 (four runs, 5.5-6.5 minutes each, plus the probe).
+
+Other frequencies at tt (benches/carry.tcl -corner tt -freqs "500 640 560
+720", design-time run 2026-12-21 00:40-01:08; its probe, with the netlists
+of 00:40: tap 0 fine 63 0.966 ns, step 118.9 ps, LSB 3.19 ps, C = 37; the
+800 MHz tt run above had the older fine line, LSB 2.50 ps):
+
+| figure | limit | 500 | 560 | 640 | 720 |
+|---|---|---|---|---|---|
+| k, N | | 9, 1 | 7, 1 | 5, 1 | 4, 1 |
+| tap margin, carry up / down (ps) | > 0 | 544 / 541 | 428 / 427 | 324 / 323 | 179 / 251 |
+| fine margin at the pins, carry up / down (ps) | > the fine line's bit drivers | 563 / 520 | 455 / 411 | 342 / 300 | 256 / 215 |
+| high time min / max (%) | 46 / 54 | 50.59 / 51.17 | 50.64 / 51.31 | 50.74 / 51.44 | 50.77 / 51.59 |
+| pulses missing / extra | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| edge error, worst (LSB) | 1 | 0.38 | 0.97 | 0.44 | **1.12** |
+| failures | 0 | 0 | 0 | 0 | **1** |
+
+core_seconds 1710 (the machine was shared with other workers' lock runs).
+800 MHz at tt again with the netlists of 01:04 (design-time run 01:04-01:12,
+probe as at 00:40): k = 2, tap margin up / down 109 / 182 ps, fine margin
+185 / 143 ps, high time 50.95-51.80 %, no pulse missing or extra, worst
+edge 1.59 LSB (the first after the carry down, early), failures 1,
+core_seconds 467.
+The one failing edge at 720 MHz is the first after the carry down, 1.12 LSB
+(3.6 ps) early: the same late fine load as at 800 MHz.
+
+Every failing edge is a first edge after a fine load: after the carry down
+(-1.1, -3.1, -3.7 LSB at 560, 640, 720: the old fine code 0, fast, still
+partly in the banks), after the carry up at 720 (+3.2 LSB) and after the
+fine step at 720 (+1.5 LSB). The tap path fits at ss from 500 to 720 MHz
+(margins 100 ps or more); the fine window is what is short.
+
+Planted fault (tests/faults/carry_single_load.patch, applied with patch -p1
+to a copy of the tree in /tmp, tt, 800 MHz, 00:24-00:30): carry.failures 2,
+high time 43.08-59.33 %: the bench catches the single load window.
+
+
+### First cut: register alone (benches/blocks/register_load.sp, design-time runs 2026-12-20 23:43-23:47)
 
 800 MHz, ideal 60 ps ref_rx and fout, fout rising 0.45 ns before each
 ref_rx fall; loads 50 fF a tap bit (the decoder's input), 3 fF a fine bit.
@@ -150,7 +271,7 @@ bit 5 and 52 / 91 ps for bit 0 at tt (fine line alone, pins stepped,
 design-time run 23:29): the skew RV4 limits is at the banks, and there it is
 about 50 ps, inside the fine line (its block; pending list).
 
-### Carry bench at 800 MHz (benches/carry.tcl -freqs 800; design-time runs 2026-12-20 23:47 to 2026-12-21 00:01)
+### First cut: carry bench at 800 MHz, the bench's old carry down (benches/carry.tcl -freqs 800; design-time runs 2026-12-20 23:47 to 2026-12-21 00:01)
 
 Netlists of the other blocks as in build/sch at 23:47 (coarse_line 23:20,
 entry-selected; fine_line 23:33; tapdec 23:25, the real decoder, no
@@ -239,3 +360,51 @@ update 1 with a preset nearer (k, 63).
    the new tap and its pulse moves by a coarse step (at 800 MHz k was small
    enough not to show it). The entry-selected line (23:17 onward) has no such
    state; the carry bench needs it.
+8. **The tap path did not fit half a period at ss** (first cut: tclk 227
+   ps, a flop's clock to q and a `clkinv_buf` into 50 fF, 568-581 ps to the
+   tap bits, sel 149 ps after ref_rx rose at 800 MHz). Fix: five latches
+   written by nmos stacks on `p = !ref_rx`, no gated clock and no flop in
+   the path (322-397 ps at ss, 256-317 at tt). At ss 800 MHz it still does
+   not fit with the decoder (below, "Open").
+9. **A transmission-gate latch on `p` was no faster** (397-412 ps at tt,
+   design-time runs 2026-12-21 00:11-00:19): the high level passed the nmos
+   until `pb`, one inverter later, opened the pmos, and an L = 2 keeper put
+   14 fF on q. Fix: the set-reset latch (doc/notes/tspc_dff.md, failure 4).
+10. **The set-reset latch with its foot gated by en lost its state** when td
+   changed with en = 0 (charge sharing into the discharged stack nodes: tap
+   bit 1 flipped with no load, register_load at tt, 00:20). Fix: clock on
+   top of each stack and a load mux m = en ? td : q, so the stacks always
+   rewrite the held state.
+11. **Preset did not take at ss and ff** with ref_rx low (operating point
+   tap 0, register_load 00:22-00:23): the open latch's stack held the old
+   state against the preset device. Fix: the preset also pulls the mux
+   output (or its complement) low (tap 1 at every corner, 00:38-00:40).
+12. **The carry bench's carry down was not the logic's** ((k+1, 63 - C) ->
+   (k, 63)). Fix: four updates, carry up (k, 63) -> (k+1, 63 - C) and carry
+   down (k+1, 0) -> (k, C), as rtl/harnix_ctrl.sv carries.
+
+## Open (release 2, part 3)
+
+- **ss, 800 MHz, carry up: the tap path is about 50 ps too slow** (tap
+  margin -49 ps, first edge 32 ps late). The register gives its bits in
+  320-400 ps; the decoder takes about 280 ps more at ss against a low phase
+  of 623 ps. The register's share is now p (65 ps at ss), one stack, at most
+  one inverter and a two-stage driver into 50 fF; the decoder's input
+  inverter (the first of its three levels) would go if the register gave it
+  both polarities: the latch has them (a = !q), five more drivers (20
+  devices). That is an interface change of tapdec (its owner; pending list).
+- **The fine load is short on the carry down at tt (2.3 LSB) and ss (a mixed
+  edge, 62.4 %)** and on the fine step at ss: the fine bits reach the fine
+  line's pins 144 ps (tt) / -5 ps (ss) before R(n+1) enters it, and the fine
+  line's own bit drivers take 100-140 ps (tt) from its pins to its banks.
+  In this block the pulsed latch's L = 2 keeper puts about 14 fF on each
+  fine bit (the same cost the tap latch had); a keeper switched off during
+  the pulse (two more devices a latch) would leave the output inverter its
+  5 fF: not tried. The larger part is the fine line's bit drivers (its
+  owner; pending list).
+- **Five frequencies at every corner**: measured cost with four updates:
+  800 MHz 295-459 s with the probe, the other four 1390 s (ss) and 1710 s
+  (tt, shared machine): 28-36 core-minutes a corner against the brief's 10.
+  Run: tt and ss at all five, ff at 800 MHz only (500-720 MHz at ff not
+  run: time). Fewer periods would need the preset nearer (k, 63) (a preset
+  input per bit, or the logic's first update dropped from the check).

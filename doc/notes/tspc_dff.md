@@ -235,12 +235,12 @@ fit half a period at ss, doc/notes/register.md). Three cells:
   devices) into a decoder input (about 50 fF).
 
 Measured (benches/blocks/register_load.sp, design-time runs 2026-12-21
-00:21 tt, 00:22 ss, 00:23 ff, before the data-side preset devices were
-added; rerun after them below in doc/notes/register.md):
+00:38 ss, 00:39 ff, 00:40 tt, cells as committed):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| ref_rx falling to the last tap bit at VDD/2, 50 fF a bit (ps) | 317 | 396 | 257 |
+| ref_rx falling to the tap bits at VDD/2, first - last, 50 fF a bit (ps) | 256-317 | 322-397 | 204-257 |
+| preset (pre high, ref_rx low, operating point) | tap 1 | tap 1 | tap 1 |
 | the same, first cut (tclk, flops, clkinv_buf) (ps) | 439-459 | 568-581 | 351-376 |
 
 Design failures of these cells:
