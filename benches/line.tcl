@@ -68,9 +68,10 @@ proc start {name segs per steps opts} {
     file delete -force $dir/$name.dat $dir/$name.log $dir/$name.done
     # the shell writes NAME.done when ngspice has ended, whatever its status
     global started
-    # at nice 10: in a sign-off run the lock bench's runs, the longest, keep
-    # their cores while these share what is left (the figures are the same)
-    lappend started [exec sh -c "cd '$dir' && nice -n 10 ngspice -b $name.sp -o $name.log > /dev/null 2>&1; touch $name.done" &]
+    # at the same priority as the lock runs: at nice 10 (release 1) the four
+    # runs starved behind five lock runs for 40 minutes and held the slot
+    # that the sixth lock run waited for (benches notes, "Wall time in CI")
+    lappend started [exec sh -c "cd '$dir' && ngspice -b $name.sp -o $name.log > /dev/null 2>&1; touch $name.done" &]
 }
 proc finish {name} {
     global dir

@@ -128,7 +128,6 @@ set N [expr {max(1, int(ceil(($tau0 + 2e-12) / $T)))}]
 # ideal threshold source, one short transient a step), and the DAC's output
 # at codes 0 and 255.
 set TOFS 0
-set ftarget ""
 if {$opt(-mode) eq "3132"} {
     set SKEW_PS 10.0   ;# +- skew of the two flip points
     set BISECT 9       ;# bisection steps on the threshold (0.6 V / 2^9 = 1.2 mV)
@@ -259,6 +258,11 @@ append lk "Bfc fcode 0 V = [join $fc +]\nBtc tapc 0 V = [join $tc +]\nBcc tcode 
 # path it timed edges within 0.4 ps of a T/200 run at 55 % of its time points
 # (benches notes, "Cost"); ngspice sets trtol to 1 in any deck with XSPICE
 # devices anyway.
+# Only the written vectors are kept: a whole run keeps every node otherwise,
+# about 5 GB at 800 MHz, and six runs at once exceed the machine's 24 GB (the
+# CI test run of 2026-12-21 01:24 lost its ss, 800 MHz run to the kernel's
+# out-of-memory killer). .save changes what is stored, not the solution.
+append lk ".save v(ref_in) v(spine_end) v(clk_lgc) v(sign_q) v(fcode) v(tapc) v(tcode) v(trim) v(lock) i(vcore) v(rstn)\n"
 append lk ".option method=trap trtol=1 $SOLVER\n.tran $tstep $tstop 0 $tstep\n"
 append lk ".control\nrun\nrusage all\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
 append lk "wrdata lock.dat v(ref_in) v(spine_end) v(clk_lgc) v(sign_q) v(fcode) v(tapc) v(tcode) v(trim) v(lock) i(vcore) v(rstn)\n.endc\n.end\n"

@@ -32,8 +32,11 @@ Design review of the plan
        latency 0 and 1.
      - Logic bench (RTL and Yosys netlist, design-time run 2026-12-21 00:2x):
        latency 0 gives 1 code pk-pk with the sign alternating every update;
-       latency 1 gives 3 codes in runs of three (printed). Lock bench: the
-       sign runs and code spread of each run are in its log (CI run).
+       latency 1 gives 3 codes in runs of three (printed). Lock bench at ss,
+       500 MHz (CI test run of commit 7cd6485, 2026-12-21): after the
+       approach the code alternates 3/4 with the sign every update; over the
+       window the code spans 3 to 5 and the longest sign run is 3 (the
+       approach's tail).
    * - DR2 codes captured with no setup window
      - Code register split in two loads (tap while the received reference is
        low, fine after the falling clock edge leaves the fine line), fine bits
@@ -147,14 +150,17 @@ Review of release 1
    * - RV1 the loop locks a period late at ss
      - Entry-selected coarse line; line bench ``tau0_ns``; lock bench
        ``periods_in_line`` = 1.
-     - tau0 0.974 ns at ss (model bench's line run, 2026-12-20 23:24): N = 1
-       at 800 MHz. Lock runs: CI run.
+     - tau0 0.985 ns at ss (line bench, design-time run 2026-12-21 02:33):
+       N = 1 at 800 MHz; ``periods_in_line`` = 1 in the ss, 500 MHz lock run
+       (CI test run of commit 7cd6485).
    * - RV2 simulation cost leaves no room
      - Cost measured in the benches notes, "Cost of a whole-loop update";
        each run's seconds in the README.
      - Release-1 loop 73 s an update at tt, 800 MHz; release-2 loop 64 s an
        update (1508 devices, 112 accepted points a ns; design-time run
-       2026-12-21 00:39). The 25 s budget is not met (pending).
+       2026-12-21 00:39); 94 s an update at ss, 500 MHz under CI load (CI
+       test run). The 25 s budget is not met (pending); the carry bench and
+       the 31/32 runs are out of CI for it.
    * - RV3 the fine line remembers its last code
      - Fine line load bench (first edge after a load, drift over an update).
      - Drift at most 0.07 ps at every corner; first edge within 1 ps where
@@ -167,7 +173,12 @@ Review of release 1
        the fine line the bit drivers take 52-140 ps to the banks (pending).
    * - RV5 the ss lock runs proved no acquisition
      - Trim before release; ``start_error_ps`` from the settle point too.
-     - Lock bench trims first (codes before and after printed); CI run.
+     - Lock bench trims first (codes before and after printed). CI test run
+       of commit 7cd6485, ss 500 MHz: trim 128 -> 76, then the loop settled
+       at -22.4 ps, next to the preset (start error 4.5 ps): the probe's path
+       is about 30 ps faster than the loop's, and the trim in the loop does
+       not find the tracking's zero. Open (pending static_error,
+       lock_start).
    * - RV6 the receiver's slew sensitivity
      - Spine end's edge within 60 ± 15 ps at every corner.
      - Met with 0.8-1.5 ps to spare (outbuf and spine bench, 2026-12-20

@@ -81,6 +81,8 @@ namespace eval linepath {
         # end through tap 31 at ss (about 6 ns: coarse line notes)
         set tail [expr {int(ceil(6.5e-9 / $T)) + 1}]
         append d ".option method=trap $opts\n.tran $tstep [expr {([start [llength $segs] $per] + $tail) * $T}] 0 $tstep\n"
+        # only the written vectors are kept (memory: lock bench notes)
+        append d ".save v(ref_in) v(spine_end) v(cout) i(vdd)\n"
         append d ".control\nrun\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
         append d "wrdata $name.dat v(ref_in) v(spine_end) v(cout) i(vdd)\n.endc\n.end\n"
         return $d

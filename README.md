@@ -51,63 +51,59 @@ tests are in the review record, `doc/design_review.rst`.
 ## Results
 
 <!-- results table: written by tools/results_table.py (make table) from a sign-off run's spec/table.md -->
-Figures from `CI test run of commit 5581bf9 (.ci/run on a fresh clone, 2026-12-20 15:59)` (`signoff run signoff/harnix.toml`, every bench at every corner on the schematic netlists; worst over corners). Rows that are not met are in `signoff/pending` with their reason.
+No whole sign-off run of this commit has finished yet, so this table is not
+the generated one: it gathers the figures that the runs below printed, each
+naming its run. The CI test run of commit 7cd6485 (`.ci/run` on a fresh
+clone, 2026-12-21 01:24; same circuits and benches as this commit, which adds
+`.save` to the lock and line decks, the line bench at normal priority, nine
+places for signoff's runs and the carry bench out of the configuration) is
+called "CI test run" below; its line runs were ended by hand and its ss,
+800 MHz lock run was ended by the kernel's out-of-memory killer (benches
+notes, "Wall time in CI"). All figures are on the schematic netlists.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Run | View |
-|---|---|---|---|---|---|---|---|---|---|
-| coarse line range, tap 31 less tap 0, fast corner | at least 2 | 2.2101 | ns | ff | 2.2101 | 2.2101 | met on the schematic | CI test run of commit 5581bf9 (.ci/run on a fresh clone, 2026-12-20 15:59) | schematic |
-| fine line span over the largest coarse step | at least 1.25 | 1.6938 | coarse steps | ss | 1.6938 | 1.9576 | met on the schematic | CI test run of commit 5581bf9 (.ci/run on a fresh clone, 2026-12-20 15:59) | schematic |
-| largest fine step, slow corner | at most 6 | 3.522 | ps | ss | 3.522 | 3.522 | met on the schematic | CI test run of commit 5581bf9 (.ci/run on a fresh clone, 2026-12-20 15:59) | schematic |
-| smallest fine step (monotonic line) | at least 0 | 1.961 | ps | ff | 1.961 | 2.825 | met on the schematic | CI test run of commit 5581bf9 (.ci/run on a fresh clone, 2026-12-20 15:59) | schematic |
-| initial error of the preset codes | at least 30 |  | ps |  |  |  | not measured | — | — |
-| loop locks and holds at the typical corner (release 1) | at least 1 | 1 |  | tt fref_mhz=500 | 1 | 1 | met on the schematic | CI test run of commit 5581bf9 (.ci/run on a fresh clone, 2026-12-20 15:59) | schematic |
-| loop locks and holds | at least 1 |  |  |  |  |  | not measured | — | — |
-| static phase error after trim, transistor loop | at least -8, at most 8 |  | ps |  |  |  | not measured | — | — |
-| static phase error after trim (stretch; the goal static_phase_error_total_ps adds the detector's 3 sigma) | at least -4, at most 4 |  | ps |  |  |  | not measured (stretch) | — | — |
-| deterministic jitter at lock, noiseless, 800 MHz | at most 15 | 13.573 | ps pk-pk | ss fref_mhz=800 | 10.457 | 13.573 | met on the schematic | CI test run of commit 5581bf9 (.ci/run on a fresh clone, 2026-12-20 15:59) | schematic |
-| supply power of the transistor blocks at lock, 800 MHz, typical | at most 8 | 4.5936 | mW | tt fref_mhz=800 | 4.5936 | 4.5936 | met on the schematic | CI test run of commit 5581bf9 (.ci/run on a fresh clone, 2026-12-20 15:59) | schematic |
-| detector residual after trim, sigma over mismatch samples | at most 2.666 |  | ps |  |  |  | not measured | — | — |
-| output duty cycle at 800 MHz for a 50 % input, mean +- 3 sigma of line and buffer mismatch | at least 46, at most 54 |  | % |  |  |  | not measured | — | — |
-| output duty cycle at 800 MHz for a 50 % input, nominal | at least 46, at most 54 |  | % |  |  |  | not measured | — | — |
-| random jitter added relative to the reference, 10 kHz to 100 MHz, less bang-bang dither | at most 2 |  | ps rms |  |  |  | not measured | — | — |
-| lock from reset with trim and coarse search, 500 MHz | at most 5 |  | us |  |  |  | not measured | — | — |
-| model less transistors, settling time after a 40 ps step in spine delay | at least -20, at most 20 |  | % |  |  |  | not measured | — | — |
-| monitor report less an applied 20 ps skew | at least -4, at most 4 |  | ps |  |  |  | not measured | — | — |
-| edge shift for 20 mV pk-pk supply ripple at 10 MHz (stretch) | at most 20 |  | ps pk-pk |  |  |  | not measured (stretch) | — | — |
-| failed checks of the logic bench, RTL and synthesised netlist | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | CI test run of commit 5581bf9 (.ci/run on a fresh clone, 2026-12-20 15:59) | schematic |
-| worst setup slack of the placed and routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured | — | — |
-| worst hold slack of the placed and routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured | — | — |
-| routing and DRC violations of the logic's layout | at most 0 |  |  |  |  |  | not measured | — | — |
-| logic power at 100 MHz from the routed netlist, typical | at most 8 |  | mW |  |  |  | not measured | — | — |
+| Row | Limit | Figure | Where | Run | Status |
+|---|---|---|---|---|---|
+| coarse line range, ff | at least 2 ns | 2.877 ns (coarse line block deck) | ff | design-time, 2026-12-20 23:31 | met (block level) |
+| fine span over the largest coarse step | at least 1.25 | 1.561 | ss | line bench, design-time, 2026-12-21 02:33 | met at ss |
+| largest fine step, ss | at most 6 ps | 4.822 ps | ss | same | met |
+| smallest fine step | at least 0 | 2.893 ps | ss | same | met at ss |
+| tau0 | (DR8: at most 1.0 ns) | 0.985 ns | ss | same | |
+| loop locks and holds | at least 1 | 1 | ss 500 MHz | CI test run | met there |
+| static phase error after trim | ±8 ps | −22.4 ps | ss 500 MHz | CI test run | not met (pending) |
+| initial error of the preset codes | at least 30 ps | 4.5 ps | ss 500 MHz | CI test run | not met (pending) |
+| supply power of the transistor blocks | (row at tt, 800 MHz) | 2.44 mW | ss 500 MHz | CI test run | |
+| random jitter added, ss | at most 2 ps rms | 0.266 (800 MHz), 0.373 (500 MHz) | ss | CI test run (model bench) | met |
+| lock from reset, 500 MHz | at most 5 µs | 1.504 (ff), 1.168 (tt), 1.008 (ss) | 500 MHz | CI test run (model bench) | met |
+| failed checks of the logic bench | at most 0 | 0 | — | CI test run | met |
+| carries at 500-800 MHz (the project's row) | 0 failures | 1 to 4 failures at 560-800 MHz, ss and tt | tt, ss, ff | design-time carry bench runs 2026-12-21 00:24-01:12 | not met (pending; bench not in CI) |
 
-Time of each bench run in that run (wall seconds, runs in parallel on 8 cores; — where the bench prints no time):
-
-| bench | run | seconds |
-|---|---|---|
-| line | ff | 1504 |
-| line | ss | 1460 |
-| line | tt | 1502 |
-| lock | ff_fref_mhz_500 | — |
-| lock | ff_fref_mhz_800 | 3887 |
-| lock | ss_fref_mhz_500 | 4572 |
-| lock | ss_fref_mhz_800 | 3835 |
-| lock | tt_fref_mhz_500 | 5341 |
-| lock | tt_fref_mhz_800 | 4245 |
-| logic | tt | 23 |
-
-Lock bench, run by run (— where the run printed no figure, e.g. ended by its time limit):
-
-| run | start_error_ps | locked | static_error_ps | dj_pp_ps | power_mw | window_start | window_updates |
-|---|---|---|---|---|---|---|---|
-| ff_fref_mhz_500 | — | — | — | — | — | — | — |
-| ff_fref_mhz_800 | 33.562 | 1 | 6.483 | 10.457 | 4.9060 | 17 | 18 |
-| ss_fref_mhz_500 | 35.814 | 1 | -30.386 | 9.165 | 2.7474 | 0 | 35 |
-| ss_fref_mhz_800 | 38.438 | 1 | -31.899 | 13.573 | 4.3183 | 0 | 35 |
-| tt_fref_mhz_500 | 33.547 | 1 | -10.023 | 12.014 | 2.9233 | 8 | 27 |
-| tt_fref_mhz_800 | 34.643 | 1 | -9.897 | 10.982 | 4.5936 | 8 | 27 |
+Time of each bench run in the CI test run (wall seconds, under load): lock
+ss 500 MHz 4439 (93.9 s an update of the whole loop); logic 56; model
+runs about 12 minutes each.
 <!-- end of results table -->
 
-<!-- state of release 2 -->
+## State of release 2
+
+- Built, one block a file: the entry-selected coarse line and `tapdec`; the
+  fine line without memory (transmission-gate units with keepers on the
+  register's load edge); the code register in two quiet windows (tap
+  latches while the received reference is low, fine pulsed latches after
+  the falling clock edge leaves the fine line); the detector's phase
+  splitters; the spine end's edge at 60 ± 15 ps at every corner; the
+  complete logic with its Yosys netlist in the logic bench; the lock bench
+  with the logic's trim on the transistors; the carry bench; the model bench
+  (rows rj and lock_time met in the CI test run). Every design-time run
+  starts ngspice with signoff's start-up lines (`spice/init/.spiceinit`).
+- Not met, with their reasons in `signoff/pending`: the static error after
+  trim (the loop settles at the detector's zero, 22 ps early at ss, 500
+  MHz: the trim in the loop does not find the zero the tracking sees); the
+  preset's start error (the probe's path is about 30 ps faster than the
+  loop's); the carry row (first edge after a fine load up to 3.7 LSB off at
+  ss; the tap code late at ss, 800 MHz); simulation cost (64 s an update of
+  the whole loop at tt against 25 s); the project's 31/32 lock runs and the
+  agreement bench (not run: cost); the benches of releases 3 and 4.
+- Each block's sizes, figures against budget and design failures are in
+  `doc/notes/`; the review record is `doc/design_review.rst`.
 
 ## Commands
 

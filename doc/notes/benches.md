@@ -178,11 +178,21 @@ more than 75 minutes of one core (2026-12-21 00:05 to 01:20 and on). Fix:
 the grid over the last 18 updates only, and the window looked for there.
 
 Whole sign-off run, worked out from these counts before the benches joined:
-six lock runs of about an hour, the line bench (four runs at each corner,
-about 20 core-minutes a corner, and again for its planted fault), the carry
-bench (about 30 core-minutes a corner, two runs at a time), the model bench
+six lock runs of about an hour each (about 400 core-minutes), the line bench
+(four runs at each corner, and again for its planted fault), the model bench
 (about 10 core-minutes a run, four runs), the logic bench (under a minute,
-and again for its fault): about 650 core-minutes, 85 to 95 minutes on 8
-cores, against 90. The carry bench's planted fault (another 90
-core-minutes) and the project's 31/32 lock runs (three more hours) do not
-fit and stand in `signoff/pending`.
+and again for its fault). The carry bench (about 30 core-minutes a corner),
+its planted fault and the project's 31/32 lock runs (three more hours) do
+not fit and stand in `signoff/pending`.
+
+Design failure (CI time): the CI test run of commit 7cd6485 (2026-12-21
+01:24, `.ci/run` on a fresh clone with the carry bench in the
+configuration) started the line bench's three runs and five lock runs; the
+line bench's twelve simulations, at nice 10, got about a third of a core
+each behind the five lock runs (7.7 minutes of CPU in 32 minutes), so the
+sixth lock run would have started after about 50 minutes and ended past
+CI's 120 minutes. Its line runs were ended by hand (the run's line rows are
+then not judged), the line bench was run on its own afterwards (below),
+and the configuration changed: the line bench's simulations run at the
+lock runs' priority (they end in about a quarter of an hour and free the
+slot for the sixth lock run) and the carry bench left the configuration.

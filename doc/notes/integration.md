@@ -136,3 +136,56 @@ skew read there, -98.7 ps, was that of the register's own preset, tap 1 and
 fine 32; design-time check, tt 800 MHz, 2026-12-20 16:54).
 Planned fix (release 2): stop the coarse line after the selected tap (power
 too), and a register cell with fewer devices for the 38 code bits.
+
+# Integration of the loop (release 2): failures met, cause and fix
+
+The release-2 top is `spice/harnix_core.sp` over `spice/harnix_path.sp` and
+`spice/harnix_codereg.sp`; the lock bench runs the logic's own start-up in
+test mode a (configuration writes, a one-update settle, the rising trim on
+the transistors) and then tracks from preset codes.
+
+## 11. The fine line's keepers and the register's load edge disagreed (fixed)
+Cause: the fine line's switched loads were drawn for a code load just after
+an output falling edge, while the code register loads the fine code just
+after an output rising edge (the inverting fine line's output rises when a
+falling clock edge leaves it; the only time at which no edge sees a mixed
+tap and fine code). A load on that edge connected units held at the wrong
+rail: 0 -> 63 moved the next edge by -128 ps at tt in the fine line's block
+bench. Fix: the keepers hold the level each node has at the register's load
+(fine line notes, last section).
+
+## 12. The line path misread the entry-selected coarse line (fixed)
+Cause: `benches/lib/linepath.tcl` took the last coarse-output edge of each
+segment as the one through the segment's tap. With an entry-selected line a
+tap change applies only to edges launched after it, and an edge through tap
+31 at ss stays about 5.5 ns in the line: the lock bench's probe read taps 11
+and 12 as equal at tt (2140 and 2141 ps; design-time run 2026-12-21 00:05),
+and the model bench read a tap pair equal at ss. Fix: a segment whose tap
+changed is read by the edge launched by the first reference edge after the
+change (later tap changes do not touch it), one whose fine code changed by
+the last coarse-output edge inside it, and the deck runs long enough for the
+last launched edge to arrive. The line bench at tt then read a range of
+3.675 ns, steps 115.8-122.0 ps (design-time run 2026-12-21 00:08).
+
+## 13. The trim-code offset test mode was too narrow for 31/32 (fixed)
+Cause: the wrapper passed a 6-bit signed trim offset in trim codes (+-32
+codes, about +-17 ps at tt), but placing the limit cycle at fine 31/32 from
+wherever the tap's lock code falls needs up to half a coarse step, about
++-60 ps (about 90 codes at tt). Fix: the wrapper's offset is in units of 4
+trim codes (-128..124), the register's full range; the wrapper's own bench
+and the d_cosim smoke deck check the scaling (logic bench: 0 failures).
+
+## 14. The fine line's span fell below 1.25 coarse steps (fixed)
+Cause: the entry-selected coarse line's step came out at 118 ps tt, 158 ps
+ss (the architecture planned 90 and 125): the first-cut fine line's span,
+141 ps tt and 174 ps ss, was 1.10 coarse steps at ss, below the row
+fine_span. Fix: the unit capacitors were doubled (W = 0.84): span 1.51 tt,
+1.34 ss, 1.50 ff coarse steps (fine line delay deck, 2026-12-21 00:33); its
+price is the rise-fall span difference (RV8, pending) and 0.70 mW at code 63.
+
+## 15. A whole-loop run costs an hour (open)
+See the benches notes, "Cost of a whole-loop update": 64 s of one core an
+update at tt, 800 MHz against the budget's 25 s; the 200-step grid over the
+lock window doubles its updates' cost. The sign-off configuration keeps the
+lock bench's six runs and leaves the project's 31/32 runs and the carry
+bench's planted fault out (pending).
