@@ -37,7 +37,9 @@ set PROBE_PER 2        ;# periods per probe segment (the line bench reads fine c
 set PROBE_FREF 800     ;# MHz: the probe runs at the line bench's reference whatever the loop's (shorter at 500 MHz)
 set RESET 1            ;# updates with the logic in reset (the register is preset from the start)
 set PRE_UPDATES 14     ;# configuration writes 5, bias settle 1 (CTRL.fast), rising trim 8: tracking from edge 15 (rtl/harnix_cosim.v)
-set UPDATES 30         ;# tracking updates after release from the preset codes
+set UPDATES 24         ;# tracking updates after release from the preset codes (30 in the CI test
+                       ;# run of 2026-12-21 01:24, whose windows opened by update 2 to 5; 24
+                       ;# keeps a sign-off run inside CI's 120 minutes: benches notes)
 set STEPS 50           ;# time points per reference period at most T/50, with trtol=1 (see below)
 set JSTEPS 200         ;# time points a period over the last JUPDATES updates (jitter: specification, dj)
 set JUPDATES 18        ;# the lock window is looked for there (at least LOCK_WIN updates)

@@ -194,5 +194,16 @@ sixth lock run would have started after about 50 minutes and ended past
 CI's 120 minutes. Its line runs were ended by hand (the run's line rows are
 then not judged), the line bench was run on its own afterwards (below),
 and the configuration changed: the line bench's simulations run at the
-lock runs' priority (they end in about a quarter of an hour and free the
-slot for the sixth lock run) and the carry bench left the configuration.
+lock runs' priority (they end in about a quarter of an hour), signoff gets
+nine places so that all six lock runs start at once, and the carry bench
+left the configuration. The lock runs of that test run took 74 to 90
+minutes each under that load (ss and tt at 500 MHz: 4439 and 5309 s), and
+signoff runs its planted faults only after every row's runs: about 110
+minutes in all, too close to 120. The lock bench therefore tracks for 24
+updates instead of 30 (39 updates a run): the windows of that run opened by
+update 2 to 5, and at 800 MHz the 200-step grid covers updates 6 to 23.
+Second design failure of the same run: every lock run kept every node's
+waveform, about 5 GB at 800 MHz, and the kernel's out-of-memory killer ended
+the ss, 800 MHz run after an hour (six runs and the line bench's twelve
+simulations on 24 GB); the lock and line decks now `.save` only the vectors
+they write.
