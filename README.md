@@ -68,18 +68,19 @@ notes, "Wall time in CI"). All figures are on the schematic netlists.
 | largest fine step, ss | at most 6 ps | 4.822 ps | ss | same | met |
 | smallest fine step | at least 0 | 2.893 ps | ss | same | met at ss |
 | tau0 | (DR8: at most 1.0 ns) | 0.985 ns | ss | same | |
-| loop locks and holds | at least 1 | 1 | ss 500 MHz | CI test run | met there |
-| static phase error after trim | ±8 ps | −22.4 ps | ss 500 MHz | CI test run | not met (pending) |
-| initial error of the preset codes | at least 30 ps | 4.5 ps | ss 500 MHz | CI test run | not met (pending) |
-| supply power of the transistor blocks | (row at tt, 800 MHz) | 2.44 mW | ss 500 MHz | CI test run | |
+| loop locks and holds | at least 1 | 1 | ss 500, tt 500 MHz | CI test run | met there |
+| static phase error after trim | ±8 ps | −22.4 ps (ss 500), −14.0 ps (tt 500) | 500 MHz | CI test run | not met (pending) |
+| initial error of the preset codes | at least 30 ps | 4.5 ps (ss 500), 4.3 ps (tt 500) | 500 MHz | CI test run | not met (pending) |
+| supply power of the transistor blocks | (row at tt, 800 MHz) | 2.44 mW (ss 500), 2.68 mW (tt 500) | 500 MHz | CI test run | |
 | random jitter added, ss | at most 2 ps rms | 0.266 (800 MHz), 0.373 (500 MHz) | ss | CI test run (model bench) | met |
 | lock from reset, 500 MHz | at most 5 µs | 1.504 (ff), 1.168 (tt), 1.008 (ss) | 500 MHz | CI test run (model bench) | met |
 | failed checks of the logic bench | at most 0 | 0 | — | CI test run | met |
 | carries at 500-800 MHz (the project's row) | 0 failures | 1 to 4 failures at 560-800 MHz, ss and tt | tt, ss, ff | design-time carry bench runs 2026-12-21 00:24-01:12 | not met (pending; bench not in CI) |
 
 Time of each bench run in the CI test run (wall seconds, under load): lock
-ss 500 MHz 4439 (93.9 s an update of the whole loop); logic 56; model
-runs about 12 minutes each.
+ss 500 MHz 4439 (93.9 s an update of the whole loop), tt 500 MHz 5309;
+logic 56; model runs about 12 minutes each. The trim codes after the
+rising trim: 76 at ss, 30 at tt (128 before).
 <!-- end of results table -->
 
 ## State of release 2
