@@ -68,9 +68,9 @@ notes, "Wall time in CI"). All figures are on the schematic netlists.
 | largest fine step, ss | at most 6 ps | 4.822 ps | ss | same | met |
 | smallest fine step | at least 0 | 2.893 ps | ss | same | met at ss |
 | tau0 | (DR8: at most 1.0 ns) | 0.985 ns | ss | same | |
-| loop locks and holds | at least 1 | 1 | ss 500, tt 500 MHz | CI test run | met there |
+| loop locks and holds | at least 1 | 1 at ss 500 and tt 500 MHz; 0 at ff 500 MHz (trim railed at 0) | 500 MHz | CI test run | not met (pending) |
 | static phase error after trim | ±8 ps | −22.4 ps (ss 500), −14.0 ps (tt 500) | 500 MHz | CI test run | not met (pending) |
-| initial error of the preset codes | at least 30 ps | 4.5 ps (ss 500), 4.3 ps (tt 500) | 500 MHz | CI test run | not met (pending) |
+| initial error of the preset codes | at least 30 ps | 4.5 ps (ss 500), 4.3 ps (tt 500), 11.1 ps (ff 500) | 500 MHz | CI test run | not met (pending) |
 | supply power of the transistor blocks | (row at tt, 800 MHz) | 2.44 mW (ss 500), 2.68 mW (tt 500) | 500 MHz | CI test run | |
 | random jitter added, ss | at most 2 ps rms | 0.266 (800 MHz), 0.373 (500 MHz) | ss | CI test run (model bench) | met |
 | lock from reset, 500 MHz | at most 5 µs | 1.504 (ff), 1.168 (tt), 1.008 (ss) | 500 MHz | CI test run (model bench) | met |
@@ -95,7 +95,8 @@ rising trim: 76 at ss, 30 at tt (128 before).
   with the logic's trim on the transistors; the carry bench; the model bench
   (rows rj and lock_time met in the CI test run). Every design-time run
   starts ngspice with signoff's start-up lines (`spice/init/.spiceinit`).
-- Not met, with their reasons in `signoff/pending`: the static error after
+- Not met, with their reasons in `signoff/pending`: lock at ff, 500 MHz (the
+  trim railed at code 0 and the loop walked down); the static error after
   trim (the loop settles at the detector's zero, 22 ps early at ss, 500
   MHz: the trim in the loop does not find the zero the tracking sees); the
   preset's start error (the probe's path is about 30 ps faster than the
