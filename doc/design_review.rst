@@ -177,8 +177,9 @@ Review of release 1
        of commit 7cd6485, ss 500 MHz: trim 128 -> 76, then the loop settled
        at -22.4 ps, next to the preset (start error 4.5 ps): the probe's path
        is about 30 ps faster than the loop's, and the trim in the loop does
-       not find the tracking's zero. Open (pending static_error,
-       lock_start).
+       not find the tracking's zero; tt 500 MHz: trim -> 30, static -14.0 ps;
+       ff 500 MHz: trim railed at 0, not locked (the code walked down for
+       the whole run). Open (pending lock, static_error, lock_start, dj).
    * - RV6 the receiver's slew sensitivity
      - Spine end's edge within 60 ± 15 ps at every corner.
      - Met with 0.8-1.5 ps to spare (outbuf and spine bench, 2026-12-20
