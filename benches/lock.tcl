@@ -396,7 +396,6 @@ set fh [open $dir/lock.log]; set lg [read $fh]; close $fh
 foreach {key name} {{Accepted timepoints} points_accepted {Rejected timepoints} points_rejected {Transient iterations} iterations} {
     if {[regexp "$key\\s*=\\s*(\\d+)" $lg -> v]} { puts "$name = $v" }
 }
-set ns [expr {($tstop) * 1e9}]
 puts "sim_seconds = $sim_seconds"
 puts "seconds_per_update = [format %.1f [expr {$sim_seconds / double($total)}]]"
 # wall time of this run (reported in the README, judged by no row)
