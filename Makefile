@@ -62,9 +62,9 @@ table:
 # The project's test command (CI): netlists, the logic model, sign-off, and
 # the list of what is not met.
 # -j 9: signoff starts its runs in the order of the rows, the line bench's
-# three first; with nine places the six lock runs, the longest (about an
-# hour and a half each), start at once instead of the sixth waiting for a
-# line run to end (benches notes, "Wall time in CI").
+# three first; with nine places the six lock runs, the longest (50 to 80
+# minutes each), start at once instead of the sixth waiting for a line run
+# to end (benches notes, "Wall time in CI").
 test: netlist logic-model pydeps
 	signoff run -j 9 signoff/harnix.toml
 	@echo "---- signoff/pending ----"

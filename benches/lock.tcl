@@ -16,7 +16,8 @@
 #    logic's configuration writes (test mode a: preset codes, with C), its
 #    bias settle and its rising trim on the transistors (8 updates), then
 #    tracking from the preset codes PRESET_PS from the probed lock point, for
-#    UPDATES updates, the tracking phase at 200 time steps a period.
+#    as many updates as the approach (one a fine code) and the lock window
+#    need, the whole run at 200 time steps a period or finer.
 # 3. Figures (specification, "How the figures are measured"): start_error_ps,
 #    locked, static_error_ps, dj_pp_ps, power_mw; the trim codes before and
 #    after; plus the per-update log lock_log.csv (update, time, state, sign,
@@ -34,19 +35,24 @@ source [file join $root benches lib ngrun.tcl]
 
 # ---- settings (counts, not times) ----
 set PROBE_PER 2        ;# periods per probe segment (the line bench reads fine codes at 2)
-set PROBE_FREF 800     ;# MHz: the probe runs at the line bench's reference whatever the loop's (shorter at 500 MHz)
+set PROBE_STEPS 200    ;# the probe's time steps a period at most (the lock run's)
+set PROBE_K 4          ;# the probe's second tap (the mean coarse step over PROBE_K taps)
 set RESET 1            ;# updates with the logic in reset (the register is preset from the start)
-set PRE_UPDATES 14     ;# configuration writes 5, bias settle 1 (CTRL.fast), rising trim 8: tracking from edge 15 (rtl/harnix_cosim.v)
-set UPDATES 24         ;# tracking updates after release from the preset codes (30 in the CI test
-                       ;# run of 2026-12-21 01:24, whose windows opened by update 2 to 5; 24
-                       ;# keeps a sign-off run inside CI's 120 minutes: benches notes)
-set STEPS 50           ;# time points per reference period at most T/50, with trtol=1 (see below)
-set JSTEPS 200         ;# time points a period over the last JUPDATES updates (jitter: specification, dj)
-set JUPDATES 18        ;# the lock window is looked for there (at least LOCK_WIN updates)
-set SOLVER klu         ;# KLU, no device bypass: doc/notes/benches.md, "Solver"
-set PRESET_PS 32.0     ;# preset distance from the probed lock point (row lock_start: at least 30)
+set PRE_UPDATES 12     ;# configuration writes 3, bias settle 1 (CTRL.fast), rising trim 8: tracking from edge 13 (rtl/harnix_cosim.v)
+set STEPS 200          ;# time steps a reference period at most, over the whole run (specification, dj:
+                       ;# 200 a cycle or finer). A maximum step costs 1.0-1.13 times the edges' own
+                       ;# steps (T/50), where a breakpoint source every T/200 over a window cost 6.3
+                       ;# times: benches notes, "Cost of a whole-loop update"
+set SOLVER klu         ;# KLU: doc/notes/benches.md, "Solver"
+set NUMDGT 10          ;# digits of the written waveform (time to 1e-16 s in a microsecond run)
+set BYPASS_AFTER 1     ;# periods simulated without device bypass (the operating point and the first
+                       ;# edges); bypass from there on (benches notes, "Device bypass after the
+                       ;# operating point")
+set PRESET_PS 36.0     ;# preset distance from the probed lock point: the row lock_start's 30 ps,
+                       ;# plus the probe's error and the static error after trim (3 ps each)
 set LOCK_WIN 16        ;# lock window length (updates), specification
 set LOCK_WITHIN 64     ;# the window must start within this many updates
+set WIN_SLACK 2        ;# tracking updates beyond the approach (one a fine code) and the window
 # the leaf cells of the core (signoff/harnix.toml lists the same for this bench)
 set CELLS {rx coarse_line tapdec fine_line outbuf spine detector dac8 tspc_dff tspc_dffr tspc_dff_pl tspc_dff_tl clkinv clkinv_buf clkinv_en clkinv_pulse clkinv_tl clkinv_drv div8}
 
@@ -68,12 +74,8 @@ if {[info exists env(SIGNOFF_DIR)]} {
     set header [corners::header $corner]
     set cells [linepath::cells $root $CELLS $opt(-behav)]
 }
-if {$opt(-updates) ne ""} { set UPDATES $opt(-updates) }
 file mkdir $dir
 set T [expr {1e-6 / $fref}]
-# The row dj is judged at 800 MHz only (specification): at 500 MHz the run
-# keeps T/50 throughout and prints no dj_pp_ps (its other figures are means).
-if {$fref != 800} { set JUPDATES 0 }
 set vdd [corners::get $corner vdd]
 if {[info exists env(SIGNOFF_VDD)]} { set vdd $env(SIGNOFF_VDD) }
 set tstep [expr {$T / $STEPS}]
@@ -83,39 +85,59 @@ proc bus {name hi lo} { linepath::bus $name $hi $lo }
 
 # Runs deck NAME.sp in the run folder (unless re-analysing) and fails on a
 # failed run (benches/lib/ngrun.tcl).
-proc simulate {name} {
+proc simulate {name {stops 0}} {
     global dir opt
     set here [pwd]; cd $dir
     if {!$opt(-reuse)} { catch {exec ngspice -b $name.sp -o $name.log 2>@1} }
     cd $here
-    set p [ngrun::problem $dir $name]
+    set p [ngrun::problem $dir $name $stops]
     if {$p ne ""} { fail "$name: $p" }
 }
 
 # ================= 1. probe =================
+# Two short runs of the line path with the core's own loads on the receiver,
+# the spine end and clk_out (linepath::deck, coreloads), at the loop's
+# frequency and at T/PROBE_STEPS: (a) tap 0 at fine 0, 63 and 32, and tap
+# PROBE_K at fine 32: tau0, the LSB and the mean coarse step, hence N and the
+# tap nearest the lock point; (b) that tap and its two neighbours at fine 32.
+# The tap is then chosen among the measured ones. (The first probe stepped
+# all 32 taps at 800 MHz with lumped loads: 25 ps short of the loop at the
+# same codes, probe notes.)
+proc probe_run {name segs step_est} {
+    global dir header cells T vdd PROBE_PER PROBE_STEPS SOLVER
+    set fh [open $dir/$name.sp w]
+    puts $fh [linepath::deck $name $header $cells $T $vdd $segs $PROBE_PER $PROBE_STEPS "trtol=1 $SOLVER" 1]
+    close $fh
+    simulate $name
+    set w [wave::read $dir/$name.dat]
+    if {[catch {linepath::delays $w $segs $PROBE_PER $T $vdd $step_est} d]} { fail "$name: $d" }
+    return $d
+}
 if {$opt(-reuse) && [file exists $dir/probe.txt]} {
     # re-analysis: the probe's results of the last run
     set fh [open $dir/probe.txt]; set pr [gets $fh]; set pt [gets $fh]; close $fh
     set tau0 [expr {[dict get $pr tau0_ps] * 1e-12}]
     set lsb [expr {[dict get $pr lsb_ps] * 1e-12}]
-    set abs [lmap x [lrange $pt 1 end] {expr {$x * 1e-12}}]
+    set abs [dict create]
+    foreach {k x} [lrange $pt 1 end] { dict set abs $k [expr {$x * 1e-12}] }
 } else {
-    set segs [list {0 0} {0 63}]
-    for {set k 0} {$k < 32} {incr k} { lappend segs [list $k 32] }
-    set fh [open $dir/probe.sp w]
-    set Tp [expr {1e-6 / $PROBE_FREF}]
-    puts $fh [linepath::deck probe $header $cells $Tp $vdd $segs $PROBE_PER $STEPS "trtol=1 $SOLVER"]
-    close $fh
-    simulate probe
-    set w [wave::read $dir/probe.dat]
-    if {[catch {linepath::delays $w $segs $PROBE_PER $Tp $vdd} d]} { fail "probe: $d" }
+    set d [probe_run probe_a [list {0 0} {0 63} {0 32} [list $PROBE_K 32]] 100e-12]
+    set tau0 [lindex $d 0]
     set lsb [expr {([lindex $d 1] - [lindex $d 0]) / 63.0}]
     if {$lsb <= 0} { fail "probe: the fine line gives no delay (lsb $lsb)" }
-    set abs [lrange $d 2 end]
-    set tau0 [lindex $d 0]
+    set abs [dict create 0 [lindex $d 2] $PROBE_K [lindex $d 3]]
+    set step_avg [expr {([lindex $d 3] - [lindex $d 2]) / double($PROBE_K)}]
+    if {$step_avg <= 0} { fail "probe: the coarse line gives no delay (step $step_avg)" }
+    set N [expr {max(1, int(ceil(($tau0 + 2e-12) / $T)))}]
+    # the tap whose delay at fine 31.5 is nearest N periods, by the mean step
+    set kk [expr {int(round(($N * $T - [lindex $d 2] + 0.5 * $lsb) / $step_avg))}]
+    set kk [expr {min(30, max(1, $kk))}]
+    set segs [list [list [expr {$kk - 1}] 32] [list $kk 32] [list [expr {$kk + 1}] 32]]
+    set d [probe_run probe_b $segs $step_avg]
+    foreach s $segs x $d { dict set abs [lindex $s 0] $x }
     set fh [open $dir/probe.txt w]
     puts $fh "tau0_ps [expr {$tau0*1e12}] lsb_ps [expr {$lsb*1e12}]"
-    puts $fh "tap_delays_ps [lmap x $abs {format %.2f [expr {$x*1e12}]}]"
+    puts $fh "tap_delays_ps [join [lmap k [lsort -integer [dict keys $abs]] {format "%d %.2f" $k [expr {[dict get $abs $k]*1e12}]}]]"
     close $fh
 }
 # N periods at lock: the first multiple of T that the line can reach
@@ -186,8 +208,10 @@ set tlgc [expr {8 * $T}]
 # tracking range both ways); mode 3132: the same tap, the settle point moved
 # to fine 31.5 by the trim offset.
 set best ""
-for {set kk 0} {$kk < 32} {incr kk} {
-    set fl [expr {32 + ($N * $T - [lindex $abs $kk]) / $lsb}]
+foreach kk [lsort -integer [dict keys $abs]] {
+    # only taps with a measured neighbour (the coarse step for C)
+    if {![dict exists $abs [expr {$kk - 1}]] && ![dict exists $abs [expr {$kk + 1}]]} { continue }
+    set fl [expr {32 + ($N * $T - [dict get $abs $kk]) / $lsb}]
     if {$fl < 0 || $fl > 63} { continue }
     if {$best eq "" || abs($fl - 31.5) < abs($bestf - 31.5)} { set best $kk; set bestf $fl }
 }
@@ -206,19 +230,27 @@ set dcode [expr {int(ceil($PRESET_PS * 1e-12 / $lsb))}]
 set fpre [expr {int(round($fset)) - $dcode}]
 if {$fpre < 0} { set fpre [expr {int(round($fset)) + $dcode}] }
 if {$fpre > 63} { fail "probe: preset out of the fine range (settle point at fine $fset)" }
-set step [expr {$k > 0 ? [lindex $abs $k] - [lindex $abs [expr {$k-1}]] : [lindex $abs 1] - [lindex $abs 0]}]
+# the coarse step at the lock tap, from its measured neighbour
+if {[dict exists $abs [expr {$k - 1}]]} {
+    set step [expr {[dict get $abs $k] - [dict get $abs [expr {$k - 1}]]}]
+} else {
+    set step [expr {[dict get $abs [expr {$k + 1}]] - [dict get $abs $k]}]
+}
 set C [expr {min(62, max(1, int(round($step / $lsb))))}]
 set fh [open $dir/probe.txt a]
 puts $fh "lock tap $k fine_lock $flock settle_fine $fset preset_fine $fpre C $C trim_offset_units $TOFS"
 close $fh
 
+# tracking updates: the approach from the preset (one fine code an update),
+# the window, and a little slack; -updates N sets them by hand
+set UPDATES [expr {$dcode + $LOCK_WIN + $WIN_SLACK}]
+if {$opt(-updates) ne ""} { set UPDATES $opt(-updates) }
 set total [expr {$RESET + $PRE_UPDATES + $UPDATES}]
 # div8 leaves reset after 2.3 periods and gives its first rising edge 0.6
 # period later, then one every 8 periods; the logic leaves reset 7.4 periods
 # after that first edge, 0.6 period before the next one.
 set trst [expr {2 * $T + 0.3 * $T}]
 set trel [expr {$trst + 4 * $T + ($RESET - 0.5) * $tlgc}]
-set ttrack [expr {$trel + ($PRE_UPDATES + $UPDATES - $JUPDATES - 0.5) * $tlgc}]
 set tstop [expr {$trst + 4 * $T + $total * $tlgc + 2 * $T}]
 set cosim [file join $root build cosim harnix_cosim.so]
 if {![file exists $cosim]} { fail "no logic model $cosim (make logic-model)" }
@@ -232,13 +264,6 @@ append lk "* code register preset (DR3) from the start for two periods after res
 append lk "Vpreb preb 0 pwl(0 $vdd [expr {$trst + 2*$T}] $vdd [expr {$trst + 2*$T + 50e-12}] 0)\n"
 append lk "Bpre pre 0 V = max(v(preb), v(wdpre))\n"
 append lk "Vrstn rstn 0 pwl(0 0 $trel 0 [expr {$trel + 50e-12}] $vdd)\n"
-# 200 time points a period over the tracking phase: an isolated source with a
-# corner every T/200 (ngspice puts a time point on each source corner).
-set tj [expr {$T / $JSTEPS}]
-if {$JUPDATES > 0} {
-    append lk "* time points every T/$JSTEPS over the last $JUPDATES updates (isolated)\n"
-    append lk "Vbp bp 0 pulse(0 1 $ttrack $tj $tj $tj [expr {4 * $tj}])\nRbp bp 0 1meg\n"
-}
 # the logic's configuration (rtl/harnix_cosim.v): test mode a (preset codes
 # and C) always, test mode b (trim offset) in mode 3132
 set cfg [list mreq 0 tpre 1 tofs [expr {$opt(-mode) eq "3132"}] fast 1]
@@ -265,12 +290,18 @@ append lk "Bfc fcode 0 V = [join $fc +]\nBtc tapc 0 V = [join $tc +]\nBcc tcode 
 # CI test run of 2026-12-21 01:24 lost its ss, 800 MHz run to the kernel's
 # out-of-memory killer). .save changes what is stored, not the solution.
 append lk ".save v(ref_in) v(spine_end) v(clk_lgc) v(sign_q) v(fcode) v(tapc) v(tcode) v(trim) v(lock) i(vcore) v(rstn)\n"
+# Device bypass after the operating point: the operating point and the
+# first BYPASS_AFTER periods without it (bypass gave a wrong operating point
+# at ff in release 1), then the run stops, bypass goes on and it resumes.
+# Edges against a run without bypass: within 0.84 ps, mean 0.00 ps, at 0.8
+# of its time (benches notes, "Device bypass after the operating point").
 append lk ".option method=trap trtol=1 $SOLVER\n.tran $tstep $tstop 0 $tstep\n"
-append lk ".control\nrun\nrusage all\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
+append lk ".control\nstop when time > [expr {$BYPASS_AFTER * $T}]\nrun\noption bypass=1\ndelete all\nresume\n"
+append lk "rusage all\nset wr_singlescale\nset wr_vecnames\noption numdgt=$NUMDGT\n"
 append lk "wrdata lock.dat v(ref_in) v(spine_end) v(clk_lgc) v(sign_q) v(fcode) v(tapc) v(tcode) v(trim) v(lock) i(vcore) v(rstn)\n.endc\n.end\n"
 set fh [open $dir/lock.sp w]; puts $fh $lk; close $fh
 set t_sim [clock seconds]
-simulate lock
+simulate lock 1
 set sim_seconds [expr {[clock seconds] - $t_sim}]
 set w [wave::read $dir/lock.dat]
 
@@ -319,9 +350,8 @@ foreach r $log {
 close $fh
 # the lock window: the first start s < LOCK_WITHIN from which LOCK_WIN or
 # more updates keep the code (after the update) within +-2 of their mean with
-# no coarse change; extended as far as it holds. It is looked for among the
-# updates simulated at JSTEPS a period (the last JUPDATES), so that every
-# edge of the window is timed as the row dj asks.
+# no coarse change; extended as far as it holds. Every update of the run is
+# simulated at STEPS a period or finer (checked below), as the row dj asks.
 proc holds {log a b} {
     set codes {}; set tap [lindex $log $a 3]
     for {set i $a} {$i <= $b} {incr i} {
@@ -334,9 +364,7 @@ proc holds {log a b} {
 }
 set locked 0; set wa ""; set wb ""
 set nl [llength $log]
-set s0 0
-while {$JUPDATES > 0 && $s0 < $nl && [lindex $log $s0 1] < $ttrack + $T} { incr s0 }
-for {set s $s0} {$s < min($LOCK_WITHIN, $nl)} {incr s} {
+for {set s 0} {$s < min($LOCK_WITHIN, $nl)} {incr s} {
     set e [expr {$s + $LOCK_WIN - 1}]
     if {$e >= $nl} { break }
     if {[holds $log $s $e]} {
@@ -356,7 +384,13 @@ puts "trim_code_after = $trim_after"
 if {$locked} {
     # every spine-end edge of the window, from the edge of update wa to that of wb
     set ta [lindex $log $wa 1]; set tb [lindex $log $wb 1]
-    if {$JUPDATES > 0 && $ta < $ttrack} { fail "the window starts before the 200-step phase" }
+    # the largest time step over the window: at most T/STEPS (ngspice's maximum
+    # step; a run that broke it would not time its edges as the row dj asks)
+    set hmax 0.0; set tp ""
+    foreach x $t { if {$x >= $ta && $x <= $tb} { if {$tp ne "" && $x - $tp > $hmax} { set hmax [expr {$x - $tp}] }; set tp $x } }
+    # (the written time's last digit: two units of it are allowed)
+    set tres [expr {2 * pow(10, floor(log10($tstop)) - ($NUMDGT - 1))}]
+    if {$hmax <= 0 || $hmax > $T / $STEPS + $tres} { fail "largest time step over the window [expr {$hmax*1e12}] ps, above T/$STEPS" }
     set sks {}
     foreach p $skews { if {[lindex $p 0] > $ta && [lindex $p 0] <= $tb} { lappend sks [expr {[lindex $p 1]*1e12}] } }
     set mean [expr {[tcl::mathop::+ {*}$sks] / double([llength $sks])}]
@@ -373,7 +407,8 @@ if {$locked} {
     set start [expr {min(abs($sk0), abs($sk0 - $mean))}]
     puts "start_error_ps = [format %.3f $start]"
     puts "static_error_ps = [format %.3f $mean]"
-    if {$JUPDATES > 0} { puts "dj_pp_ps = [format %.3f [expr {$mx - $mn}]]" }
+    puts "dj_pp_ps = [format %.3f [expr {$mx - $mn}]]"
+    puts "step_max_ps = [format %.3f [expr {$hmax * 1e12}]]"
     puts "power_mw = [format %.4f $p]"
     puts "window_updates = [expr {$wb - $wa + 1}]"
     puts "window_start = $wa"

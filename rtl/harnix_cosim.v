@@ -55,19 +55,22 @@
 //
 // Configuration (a bench aid, here only, never in harnix_ctrl): the bench
 // holds the configuration inputs constant; after rst_n rises the wrapper
-// writes them through the register write port on the first five clk edges,
-// while harnix_ctrl is still in IDLE (its reset release takes two edges,
-// and the first write stops it):
+// writes them through the register write port on the first five clk edges.
+// The preset codes and CTRL go first, while harnix_ctrl is still in IDLE
+// (its reset release takes two edges, and the first write stops it); C and
+// the trim offset follow during the settle, long before the tracking and
+// the end of the trim that use them:
 //   edge 1  CTRL    start = 0, test modes, fast, retrim and watchdog enabled
 //   edge 2  PRESET  preset_tap, preset_fine
-//   edge 3  CARRY   carry_c (skipped when 0)
-//   edge 4  TRIMOFS trim_ofs, sign-extended
-//   edge 5  CTRL    start = 1: the sequencer leaves IDLE at edge 6
+//   edge 3  CTRL    start = 1: the sequencer leaves IDLE at edge 4
+//   edge 4  CARRY   carry_c (skipped when 0)
+//   edge 5  TRIMOFS trim_ofs, sign-extended
 // Afterwards a rising mon_req (sampled at clk) writes CTRL with mon_start.
-// So the sequence starts 5 updates after the reset release; the settle
-// (8 updates, 1 with fast) and the rising trim (8 updates) follow, then the
-// search, or tracking from the preset codes in test mode a: tracking from
-// the preset starts at edge 22 (edge 15 with fast).
+// So the sequence starts 3 updates after the reset release (whole-loop
+// updates are the benches' dearest resource: benches notes, "Cost"); the
+// settle (8 updates, 1 with fast) and the rising trim (8 updates) follow,
+// then the search, or tracking from the preset codes in test mode a:
+// tracking from the preset starts at edge 20 (edge 13 with fast).
 //
 // The Verilated model is two-state: until the first clk edge after power-up
 // the flops read 0; hold rst_n low over at least one clk edge.
@@ -107,9 +110,9 @@ module harnix_cosim (
             if (wstep != 3'd5) wstep <= wstep + 3'd1;
             case (wstep)
                 3'd0: begin wr_en <= 1'b1; wr_addr <= 4'd4; wr_data <= {5'd0, din[18:13], din[23:19]}; end
-                3'd1: begin wr_en <= (din[12:7] != 6'd0); wr_addr <= 4'd3; wr_data <= {10'd0, din[12:7]}; end
-                3'd2: begin wr_en <= 1'b1; wr_addr <= 4'd5; wr_data <= {8'd0, din[6:1], 2'b00}; end
-                3'd3: begin wr_en <= 1'b1; wr_addr <= 4'd0; wr_data <= ctrl_word | 16'd1; end
+                3'd1: begin wr_en <= 1'b1; wr_addr <= 4'd0; wr_data <= ctrl_word | 16'd1; end
+                3'd2: begin wr_en <= (din[12:7] != 6'd0); wr_addr <= 4'd3; wr_data <= {10'd0, din[12:7]}; end
+                3'd3: begin wr_en <= 1'b1; wr_addr <= 4'd5; wr_data <= {8'd0, din[6:1], 2'b00}; end
                 default: begin
                     if (din[26] && !mreq_q) begin
                         wr_en <= 1'b1; wr_addr <= 4'd0; wr_data <= ctrl_word | 16'd3;

@@ -6,13 +6,14 @@ logic_cosim_smoke: harnix_ctrl through d_cosim (Verilator): port order, test mod
 * throughout; alive toggles once an update, halfway between clk edges, until
 * 280 ns (its last toggle).
 * Expected, by clk edge n after the reset release (edge 1 at 25 ns):
-*   edges 1-5   the wrapper's register writes: tap 1, fine 32 (reset codes)
-*   edge 6      settle starts, the preset codes load: tap 5, fine 59
-*   edge 7      rising trim: trim = 1, pol = 0, trim_code 128, then one bit an
+*   edges 1-3   the wrapper's register writes (preset, then CTRL start; C and
+*               the trim offset follow at edges 4 and 5): tap 1, fine 32 (reset codes)
+*   edge 4      settle starts, the preset codes load: tap 5, fine 59
+*   edge 5      rising trim: trim = 1, pol = 0, trim_code 128, then one bit an
 *               update, MSB first; sign 0 clears every bit: 64 32 16 8 4 2 1
-*   edge 15     trim done: trim = 0, trim_code 0 + 20 = 20; tracking from 5/59
-*   edges 16-19 fine 60 61 62 63; edge 20 carry in one load: tap 6, fine
-*               63 - 30 = 33; then 34 ... 43 up to edge 30
+*   edge 13     trim done: trim = 0, trim_code 0 + 20 = 20; tracking from 5/59
+*   edges 14-17 fine 60 61 62 63; edge 18 carry in one load: tap 6, fine
+*               63 - 30 = 33; then 34 ... 45 up to edge 30
 *   edge 31     watchdog: alive's last change (280 ns) was seen at edge 29
 *               through the two-flop synchroniser; wd_pre = 1 for one update
 *               with tap 1, fine 32; edge 32 a new search from tap 0, fine
@@ -67,10 +68,10 @@ let tcc = (128*v(vtc7) + 64*v(vtc6) + 32*v(vtc5) + 16*v(vtc4) + 8*v(vtc3) + 4*v(
 let mcc = (128*v(vmc7) + 64*v(vmc6) + 32*v(vmc5) + 16*v(vmc4) + 8*v(vmc3) + 4*v(vmc2) + 2*v(vmc1) + v(vmc0)) / v1
 let flags = (16*v(vtrm) + 8*v(vpol) + 4*v(vlck) + 2*v(vlol) + v(vwdp)) / v1
 * expected per edge n = 1..34 (edge n at 15 ns + n*10 ns; sampled 2 ns before edge n+1)
-compose expt values 1 1 1 1 1 5 5 5 5 5 5 5 5 5 5 5 5 5 5 6 6 6 6 6 6 6 6 6 6 6 1 0 1 2
-compose expf values 32 32 32 32 32 59 59 59 59 59 59 59 59 59 59 60 61 62 63 33 34 35 36 37 38 39 40 41 42 43 32 32 32 32
-compose expc values 128 128 128 128 128 128 128 64 32 16 8 4 2 1 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20
-compose expg values 0 0 0 0 0 0 16 16 16 16 16 16 16 16 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 0 0 0
+compose expt values 1 1 1 5 5 5 5 5 5 5 5 5 5 5 5 5 5 6 6 6 6 6 6 6 6 6 6 6 6 6 1 0 1 2
+compose expf values 32 32 32 59 59 59 59 59 59 59 59 59 59 60 61 62 63 33 34 35 36 37 38 39 40 41 42 43 44 45 32 32 32 32
+compose expc values 128 128 128 128 128 64 32 16 8 4 2 1 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20
+compose expg values 0 0 0 0 16 16 16 16 16 16 16 16 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 0 0 0
 let bad = 0
 let n = 1
 let dt = time[1] - time[0]

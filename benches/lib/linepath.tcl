@@ -55,7 +55,12 @@ namespace eval linepath {
     # never come together: see delays); the waveform goes to NAME.dat. A warm-up
     # segment with the first codes comes first: the first edges after the
     # operating point differ from the steady ones by a few ps.
-    proc deck {name header cells T vdd segs per steps {opts ""}} {
+    # CORELOADS 1 (the lock bench's probe) puts the core's own detector on the
+    # receiver's output and the spine end, and the alive divider on clk_out,
+    # instead of their lumped stand-ins: the detector's splitter leg on ref_rx
+    # acts as about 17 fF and moved the path by +25 ps at tt, which the lumped
+    # deck missed (probe notes). The line bench keeps the lumped loads.
+    proc deck {name header cells T vdd segs per steps {opts ""} {coreloads 0}} {
         set segs [linsert $segs 0 [lindex $segs 0]]
         set d "* line path with stepped codes ($name)\n$header$cells"
         append d ".option num_threads=1\nVdd vdd 0 $vdd\n"
@@ -67,15 +72,25 @@ namespace eval linepath {
             append d "Vf$i f$i 0 [pwl $segs $per $T $vdd [list seg "expr {(\[lindex \$seg 1\] >> $i) & 1}"]]\n"
         }
         append d "Xrx ref_in ref_rx vdd 0 rx\n"
-        append d "* the core's other loads on the receiver: detector ramp, div8, the sign\n"
-        append d "* retiming's clock inverter (15 fF) and the code register's clocks (6.6 fF)\n"
+        append d "* the core's other loads on the receiver: div8, the sign retiming's clock\n"
+        append d "* inverter (15 fF) and the code register's clocks (6.6 fF)\n"
         append d "Crx ref_rx 0 22f\n"
         append d "Xcl ref_rx [bus sel 31 0] cout vdd 0 coarse_line\n"
         append d "Xfl cout [bus f 5 0] fout vdd 0 fine_line\n"
         append d "* the fine register's pulse generator on the fine line's output\nCfo fout 0 1.5f\n"
         append d "Xob fout clk_out vdd 0 outbuf\n* the converter's spine driver input\n"
         append d "Cconv clk_out 0 '50e-15*wire'\n"
-        append d "Xsp clk_out spine_end vdd 0 spine\n* the detector's fb input (17-23 fF: spine notes)\nCfb spine_end 0 20f\n"
+        append d "Xsp clk_out spine_end vdd 0 spine\n"
+        if {$coreloads} {
+            append d "* the core's detector (lock mode, thresholds at VDD/2) on ref_rx and the spine end\n"
+            append d "Vtrim trim 0 0\nVpol pol 0 0\nVvth vth 0 [expr {$vdd/2}]\nVvmon vmon 0 [expr {$vdd/2}]\n"
+            append d "Xdet ref_rx ref_in spine_end trim pol vth vmon sign mon_sign vdd 0 detector\n"
+            append d "* the alive divider on clk_out (harnix_path), out of reset after 2.3 periods\n"
+            append d "Vrst rst 0 pwl(0 $vdd [expr {2.3 * $T}] $vdd [expr {2.3 * $T + 50e-12}] 0)\n"
+            append d "Xad clk_out rst a8 vdd 0 div8\nXat an a8 rst alive vdd 0 tspc_dffr\nXai alive an vdd 0 clkinv\n"
+        } else {
+            append d "* the detector's fb input (17-23 fF: spine notes)\nCfb spine_end 0 20f\n"
+        }
         set tstep [expr {$T / $steps}]
         # after the last segment, time for its launched edge to reach the spine
         # end through tap 31 at ss (about 6 ns: coarse line notes)

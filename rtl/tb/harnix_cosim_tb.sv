@@ -3,8 +3,8 @@
 // node order of its header, with a plain plant (a delay code against a
 // target), and checks: the configuration written on the first five edges
 // (test modes, preset, C, signed offset; read back through harnix_ctrl's
-// read port), the sequence starting at edge 6, tracking from the preset at
-// edge 22, the outputs in the order of the header (against harnix_ctrl's own
+// read port), the sequence starting at edge 4, tracking from the preset at
+// edge 20, the outputs in the order of the header (against harnix_ctrl's own
 // ports), and a rising mon_req starting the monitor while locked (lock low
 // until relocked). Prints `checks` and `failures`.
 
@@ -62,17 +62,19 @@ module harnix_cosim_tb;
     bit low;
     initial begin
         #23 rst_n = 1'b1;                           // edge 1 at 25 ns
-        wait (edges == 5); #2;
+        wait (edges == 3); #2;
         check(dut.u_ctrl.r_tpre && dut.u_ctrl.r_tofs && dut.u_ctrl.r_ptap == 5'd4
-              && dut.u_ctrl.r_pfine == 6'd10 && dut.u_ctrl.r_c == 6'd33
-              && dut.u_ctrl.r_tofs_v == 8'he8 && dut.u_ctrl.r_start && dut.u_ctrl.st == 4'd0,
-              "configuration not written by edge 5, or the sequence already started");
-        wait (edges == 6); #2;
+              && dut.u_ctrl.r_pfine == 6'd10 && dut.u_ctrl.r_start && dut.u_ctrl.st == 4'd0,
+              "test modes and preset not written by edge 3, or the sequence already started");
+        wait (edges == 4); #2;
         check(dut.u_ctrl.st == 4'd1 && codes[26:22] == 5'd4 && codes[21:16] == 6'd10,
-              "sequence not started at edge 6 with the preset codes");
-        wait (edges == 22); #2;
+              "sequence not started at edge 4 with the preset codes");
+        wait (edges == 5); #2;
+        check(dut.u_ctrl.r_c == 6'd33 && dut.u_ctrl.r_tofs_v == 8'he8,
+              "C and the trim offset not written by edge 5");
+        wait (edges == 20); #2;
         check(dut.u_ctrl.st == 4'd5 && codes[15:8] == 8'(99 - 24),
-              $sformatf("not tracking at edge 22, or trim %0d not 99 - 24", codes[15:8]));
+              $sformatf("not tracking at edge 20, or trim %0d not 99 - 24", codes[15:8]));
         n = 0;
         while (!aux[2] && n < 100) begin @(negedge clk); n++; end
         check(aux[2], "no lock");

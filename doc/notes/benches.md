@@ -177,6 +177,49 @@ grid over the whole tracking phase (30 updates): the tt, 800 MHz run took
 more than 75 minutes of one core (2026-12-21 00:05 to 01:20 and on). Fix:
 the grid over the last 18 updates only, and the window looked for there.
 
+### The 200-step grid and device bypass after the operating point
+
+The CI test run of commit 1d1655f (2026-12-21) ran out of CI's 120 minutes
+with three of six lock runs unfinished: the 800 MHz runs. Design-time runs
+of the first 40 ns (tt, 800 MHz) and 48 ns (ff, 500 MHz) of that commit's
+lock decks, 2026-12-21 05:23 to 05:45, six to eight other simulations on
+the machine (ngspice `rusage all`):
+
+| deck | maximum step | bypass | accepted | rejected | iterations | time |
+|---|---|---|---|---|---|---|
+| tt 800, breakpoint source every T/200 from 20 ns | T/50 | after the operating point | 16346 | 810 | 54401 | 574 s |
+| tt 800, no grid | T/50 | after the operating point | 4570 | 1721 | 23739 | 241 s |
+| tt 800, maximum step T/200 throughout | T/200 | after the operating point | 6945 | 199 | 25839 | 272 s |
+| ff 500 | T/50 | none | 5424 | 2342 | 30007 | 380 s |
+| ff 500 | T/50 | after the operating point | 5425 | 2318 | 29952 | 307 s |
+| ff 500 | T/100 | after the operating point | 5568 | 2203 | 30095 | 320 s |
+| ff 500 | T/200 | after the operating point | 6122 | 1357 | 28507 | 313 s |
+
+Design failure (cost): the grid of time points that release 2 used for the
+row dj, an isolated source with a corner every T/200, put 882 time points in
+each period against 139 without it. ngspice cuts the step to a tenth of the
+gap after every breakpoint and restarts at first order, so each T/200
+interval took about four points: the 18 updates under the grid cost as much
+as about 110 updates without it, and no 800 MHz lock run could end in CI.
+Fix: the maximum step T/200 over the whole run. It costs 1.13 times the
+edges' own steps at 800 MHz and nothing more at 500 MHz (a smaller step
+cuts the rejected points from 30 % to 3 to 18 % and the iterations with
+them), and every edge of every update is then timed as the row dj asks; the
+lock bench checks the largest step over its window.
+
+Device bypass after the operating point: the run stops after one period,
+turns `bypass=1` on and resumes (`stop when time > T`, `option bypass=1`,
+`delete all`, `resume`), so the operating point that release 1 saw go wrong
+with bypass at ff is taken without it. It saves a fifth of the time (ff,
+500 MHz: 307 s against 380, the same time points). Spine-end edges against
+the run without bypass: 24 edges within 0.84 ps, mean -0.004 ps (ff 500);
+on the line path alone (the probe's deck, tt, 25 ns) 19 edges within
+0.35 ps, mean 0.01 ps, 41 s against 52. Bypass moves single edges by less
+than a picosecond and no mean: the lock bench uses it, the line bench, which
+reads fine steps of 2 to 4 ps edge by edge, does not. ngspice prints the
+deck's own stop as an interruption; the benches' run check
+(`benches/lib/ngrun.tcl`) passes only as many stops as the deck asks for.
+
 Whole sign-off run, worked out from these counts before the benches joined:
 six lock runs of about an hour each (about 400 core-minutes), the line bench
 (four runs at each corner, and again for its planted fault), the model bench

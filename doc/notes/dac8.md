@@ -131,6 +131,19 @@ every resistor of the ladder (and RB/RC); ratios then track at every corner
 Between code changes the DAC is a static source; the behavioural stand-in
 (`spice/behav/dac8_beh.sp`) remains an option for the whole-loop transient.
 
+## Checked in the core: not the cause of the loop's static error (release 2)
+
+The loop of the CI test run of 7cd6485 settled 14 ps early at tt after its
+trim (22 ps at ss). `benches/blocks/core_zero.sp` (the real harnix_core with
+codes from sources, trim = 1 then trim = 0 with the code held; design-time
+runs at tt, 500 MHz, 2026-12-21 05:26 and later) read vth 5 ps before SA1's
+clock: 0.6822-0.6831 V in trim mode and 0.6831 V in lock mode at code 30
+(before the detector's fix), 0.7867 / 0.7859 V at ss and 0.6936 / 0.6940 V
+at ff after it: the same in both modes within 1 mV, 0.2 ps at K = 5 mV/ps.
+dac8's settling and SA1's kickback on it shift both modes alike and trim
+removes them. The cause was the detector's sampler input (detector notes,
+failure 14); dac8.sch is unchanged.
+
 ## Open
 
 - ss settling: met after the netlist-flow fix of F5 (0.010 LSB at 10 ns,

@@ -9,7 +9,9 @@ both polarities, by the hold edge and by V_hold; K and path offset at the lock
 point; power), `detector_trim.sp` with its driver `detector_trim.tcl`
 (release 2: rx + detector + dac8, successive-approximation trim on dac8's
 code, then the static offset after trim by bisection on the spine-end skew;
-ref_in and spine-end edges, case 5, DR4). Plot `doc/plots/detector_trim.png`:
+ref_in and spine-end edges, case 5, DR4), `core_zero.sp` with its driver
+`core_zero.tcl` (release 2: the detector's zero in trim mode against lock
+mode inside the real harnix_core, codes from sources; failure 14). Plot `doc/plots/detector_trim.png`:
 offset after trim against the edges (tt), and trim less lock per corner.
 
 ## Topology
@@ -17,8 +19,8 @@ offset after trim against the edges (tt), and trim less lock per corner.
 ```
 ref_rx -> [SR TG | NRX NAND] -> polarity TG mux -> IR1 IR2 IR3 IR5 IR6 IR4 = rx4 --.
                                                                                   CHG (NAND) -> MP (PMOS, at VDD) -> RR -> hold -- C_hold (MIM)
-fb     -> [SF TG]           -.                                                  |
-ref_in -> [SP TG | NRF NAND] -> trim TG mux -> IS1 IS2 -> rx -> IQ -> replica ramp (MQP, RQ, CQ) -> IG1 = gn -'     |
+fb     -> NBF, IBF = fbq -> [SF TG]           -.                                    |
+ref_in -> NBR, IBR = riq -> [SP TG | NRF NAND] -> trim TG mux -> IS1 IS2 -> rx -> IQ -> replica ramp (MQP, RQ, CQ) -> IG1 = gn -'     |
                                                                            RST (NOR of rx4, gp) -> MN ---------'
 gn -> IG2 = gp -> IC1 IC2 = saclk -> SA1 (hold vs vth -> sign), SA2 (hold vs vmon -> mon_sign)
 ```
@@ -39,6 +41,14 @@ gn -> IG2 = gp -> IC1 IC2 = saclk -> SA1 (hold vs vth -> sign), SA2 (hold vs vmo
   NRX), so both ramp polarities and the sampler carry the same splitter delay
   (path offset and the pol = 1 ramp path stay centred). Every mux leg's PMOS
   gate is held by the same NAND stack (NRP, NRN, and NFB for fb).
+- Input buffers (release 2, failure 14): fb and ref_in each enter through a
+  NAND (NBF, second input tied high; NBR, gated by trim) and an inverter (IBF,
+  IBR) of equal size before their splitters; NDF, a copy of NRF with its
+  output held high, puts on fbq the load NRF puts on riq. The sampler-clock
+  path then starts from a regenerated CMOS edge of one shape in trim and in
+  lock mode, and the spine end sees a gate instead of the transmission-gate
+  network. In lock mode the ref_in buffer is held (NBR off), so SP, NRF and
+  their legs stop toggling.
 - Sampler-clock path: trim mux of three equal transmission gates (fb; ref_in;
   ~ref_in), two inverters, the rx replica, then a replica ramp (same
   res_high_po / MIM construction, R.C about 0.7 of the ramp) and a threshold
@@ -59,20 +69,93 @@ gn -> IG2 = gp -> IC1 IC2 = saclk -> SA1 (hold vs vth -> sign), SA2 (hold vs vmo
 | MP | pfet W=12 | Ron about 450 ohm, 1/5 of the ramp R |
 | CH | MIM 6.1 x 6.1 (78 fF; was 6.5 x 6.5, 89 fF) | K >= 3 at ss at the lock point the splitters gave (failure 11); hold node about 95 fF |
 | MN | nfet W=4 | reset time constant about 30 ps |
-| RQ, CQ, MQP | 0p69 L=15.1 (7.8 kohm; was 14.1), MIM 2.6 x 2.6 (17.5 fF), pfet W=3 | replica; RQ sets the path offset (about 10 ps per um of L at tt) |
+| RQ, CQ, MQP | 0p69 L=10 (about 5.2 kohm; 15.1 before the input buffers), MIM 2.6 x 2.6 (17.5 fF), pfet W=3 | replica; RQ sets the path offset (about 8-10 ps per um of L at tt); shortened for the buffers' delay so that the trimmed V_hold in the core sits near mid-DAC (failure 14) |
+| NBF, NBR | NAND, pull-down 7 + 7, pull-up 7 / 0.42 | input stage of each buffer, equal on fb and ref_in; 7 um keeps the spine end's edge near the 60 ps it was sized for with the TG network (3/3/3: 37 ps and 4 ps of slew residual; 5/5/5: 46 ps and 2.3 ps, tt) |
+| IBF, IBR | inverter 3 / 6 | drive the splitters, the mux legs and NRF (or its dummy NDF); 2/4 gave a 109 ps edge |
+| NDF | NAND 1 + 1 / 4.6 / 0.42, output held high | the load of NRF on riq copied onto fbq (without it riq rose 22 ps after fbq) |
 | SF, SP, SR | TG nfet 2 / pfet 4, gates tied on | splitter TGs, equal on the three inputs; 2/4 rather than 1/2 so that the TG's delay is short and tracks NRF over corners (failure 10) |
-| NRF | NAND, pull-up 8 (timed) / 0.42 (gated), pull-down 1 + 1 | rising delay equal to SF's: falling trim within 1.4 ps of a falling lock at tt, ss, ff |
+| NRF | NAND, pull-up 4.6 (timed; 8 before the input buffers) / 0.42 (gated), pull-down 1 + 1 | falling trim's path (ref_in buffer falling, NRF rising) equal to the falling lock's (fb buffer rising, SF): with the buffers, 8 left the falling trim 10.7 ps early at tt, 4 +3.2 ps, 2.5 +17.2 ps (detector_split) |
 | NRX | NAND, pull-up 3.8 / 0.42, pull-down 1 + 1 | pol = 1 ramp path within 3 ps of pol = 0 at tt, ss, ff (difference of the two polarities' path offsets: +0.6, +2.8, +0.5 ps); not 8, to keep the load on rx's output small |
 | NFB | NAND 0.42 (second input tied high) | fb leg's PMOS gate held like the ref_in legs' (failure 9) |
 | SA M1/M2 | nfet_01v8_lvt W=3 L=0.35 | speed at ss (see failures); offset |
 | TG legs | 0.42 / 0.84 | equal legs, minimum |
 
-Device count (netlist `build/sch/detector.spice`, release 2): 88 kit devices
-in the top (incl. 4 MIM, 2 res_high_po; release 1: 78), 21 per SA (x2), rx
-replica 4: 134 kit devices, plus 17 wire capacitors (9 in the top, 3 per SA, 2
-in the rx replica).
+Device count (netlist `build/sch/detector.spice`, release 2 with the input
+buffers): 104 kit devices in the top (incl. 4 MIM, 2 res_high_po; before the
+buffers 88; release 1: 78), 21 per SA (x2), rx replica 4: 150 kit devices,
+plus 19 wire capacitors (11 in the top, 3 per SA, 2 in the rx replica).
 
-## Measured, release 2 (phase splitters)
+## Measured, release 2 with the input buffers (failure 14)
+
+Design-time runs of `tclsh benches/blocks/core_zero.tcl CORNER ...`
+(`core_zero.sp`: the real harnix_core at 500 MHz, codes from sources, trim =
+1 then trim = 0 with the same codes; project `.spiceinit`; maximum step T/50,
+trtol = 1, KLU, as the lock bench; ntr = 3, nlk = 3), final netlist
+(NRFP1 and NDFP1 4.6), 2026-12-21, runs ended: tt 06:36 (tap 10, fine 4, tc
+80), ss 06:40 (tap 6, fine 4, tc 90), ff 06:45 (tap 14, fine 34, tc 20). Each
+figure is the mean of the last two periods of its mode. "Zero error" is the
+hold edge's delay from ref_in in trim mode less its delay from the spine end
+in lock mode: where the loop settles after a trim (spine end against ref_in;
++ late). The ramp path is common to both modes and cancels; vth at the
+decision is the same in both modes within 1.4 mV.
+
+| figure | target | tt | ss | ff |
+|---|---|---|---|---|
+| zero error, trim less lock (ps) | within 2 (brief) | **+1.12** | **-1.98** | **+1.58** |
+| the same with NRFP1 / NDFP1 at 8 (runs ended 06:11, 06:20, 06:08) | | +0.80 | -1.78 | +1.37 |
+| before the buffers: core_zero / the CI lock run's static error (ps) | | -13.0 / -14.0 | not run / -22.4 | not run / not locked (code railed at 0) |
+| hold edge after the input, trim / lock (ps) | | 527.8 / 526.7 | 700.7 / 702.7 | 394.9 / 393.3 |
+| mux node sx after the input, trim / lock (ps) | | 124.7 / 124.0 | 160.4 / 162.5 | 91.9 / 90.5 |
+| spine end 10-90 % rise (ps; ref_in 60) | 60 +- 15 | 61.3 | 73.2 | 49.8 |
+| V_hold in trim mode (V) | mid-DAC | 0.858 | 0.864 | 0.774 |
+| SA1's sign in trim mode at the held tc | | 1 at tc 80 | 1 at tc 90 | 1 at tc 20 |
+| trim code | off 0 and 255 | between 80 and 100 (sign 0 at tc 100, run ended 06:49, zero error +1.26 there) | about 120 (estimate) | about 50 (estimate) |
+| K, chord from the lock periods to the trimmed zero (mV/ps) | >= 3 | 5.5 | 4.0 | 8.8 |
+
+Reading:
+
+- The residual follows the spine end's edge against ref_in's 60 ps (about
+  0.17 ps per ps: +1.1 at 61 ps, -2.0 at 73 ps, +1.6 at 50 ps); it is the
+  sampler input stage's slew sensitivity, the term the architecture budgets
+  as the receiver slew residual (2.5 ps). A spine end held nearer 60 ps at ss
+  and ff would shrink it (the spine's edge, not this cell).
+- The trim codes are estimates: V_hold in trim mode less the SA's systematic
+  offset (10-40 mV: the sign patterns of these runs and the old loop's code
+  30 at V_hold 0.70 V), over dac8's LSB. The comparator's own decisions
+  bracket them: sign 1 at the held tc at every corner, 0 at tc 100 at tt,
+  and at ff, with NRFP1
+  at 8 (V_hold 0.818 V then), sign 1 at tc 20 and 0 at tc 100 after 8
+  periods each (runs ended 06:08 and 06:16). No successive-approximation run
+  of the logic was made with the buffers.
+- K here is a chord over 5-15 ps below the zero, so it reads a little above
+  the local K at the zero (the RC ramp flattens upward); ss's 4.0 leaves room
+  over 3. V_hold at the zero moved from 0.70 V (tt, code 30) to 0.86 V.
+- With RQ at 8.6 and NRFP1 8 (runs ended 05:52-06:00) the zero errors were
+  +0.4, -2.2, +1.65 ps and ff's V_hold 0.726 V (tc 30 read sign 0 at +8 mV:
+  a code near 25); RQ 10 moved the sampler about 9 ps later at ff.
+
+`detector_split.sp` on the final netlist (800 MHz, ideal ref_in and fb, 60 ps
+edges, 10 fF on ref_rx; design-time runs, 2026-12-21, ended 06:29 tt, 06:31 ss,
+06:32 ff):
+
+| figure | target | tt | ss | ff |
+|---|---|---|---|---|
+| rising trim less rising lock, hold edge (ps) | within 2 | -0.04 | -0.15 | 0.00 |
+| falling trim less falling lock, hold edge (ps) | within 2 | 0.00 | **-3.37** | **+7.67** |
+| the same from V_hold / K (ps) | | +0.24 | -2.93 | +7.74 |
+| K in this bench, pol = 0 (mV/ps) | >= 3 | 4.21 | 2.95 | 6.47 |
+| path offset in this bench, pol = 0 (ps) | | -31.5 | -50.8 | -9.4 |
+| power, normal mode, pol = 0, skew 0 (mW) | <= 0.8 at tt | **0.950** | 0.913 | 0.981 |
+| power, pol = 1 (mW) | | 0.982 | 0.942 | 1.013 |
+
+K and the path offset here are read where this bench's lightly loaded ref_rx
+puts the ramp (V_hold about 1.05 V at tt), higher up the ramp than in the
+core, where the zero sits at 0.86 V (K 5.5 tt, 4.0 ss as chords, table
+above). The power now includes the fb buffer charging the TG network that the
+spine end (an ideal source here) charged before; in the chip part of it moves
+from the spine's supply to the detector's. Falling trim: see failure 15.
+
+## Measured, release 2 (phase splitters, before the input buffers of failure 14)
 
 Design-time runs of `benches/blocks/detector_split.sp` at tt, ss and ff,
 2026-12-20 23:03-23:09 (final netlist; project `.spiceinit`; maximum step
@@ -103,7 +186,7 @@ path offset, 20 ps of path skew and 45 mV / K); the ss-to-ff spread is now 29
 ps (release 1: 18), so ss sits 1.9 ps outside the architecture's +-20 ps
 (open).
 
-### Trim and static offset after trim (`detector_trim.sp`, `detector_trim.tcl`)
+### Trim and static offset after trim (`detector_trim.sp`, `detector_trim.tcl`; before the input buffers)
 
 Design-time runs of `tclsh benches/blocks/detector_trim.tcl CORNER CASES`,
 2026-12-20 23:13 to 2026-12-21 00:14 (final netlist; project `.spiceinit`; maximum step
@@ -311,10 +394,75 @@ residue is the same in trim and in normal mode, so trim removes it.
     visible after `tran` (as failure 7). Fix: numeric mode flags; the
     temperature set after each reset; the period a control variable.
 
+14. **The loop settled 14-22 ps early after its trim (release 2, the CI test
+    run of 7cd6485: -14.0 ps at tt, -22.4 ps at ss, 500 MHz; trim codes 30 tt,
+    76 ss, railed at 0 ff).** Found with `core_zero.sp` (the real harnix_core,
+    codes from sources, trim = 1 then trim = 0 with the same codes; design-time
+    runs at tt, 500 MHz, 2026-12-21 05:20-05:40): the hold edge (gn falling)
+    came 502.3 ps after ref_in in trim mode and 515.3 ps after the spine end in
+    lock mode, 13 ps later, already 8 ps later at the mux node sx and 12 ps at
+    sx1; V_hold at the logged lock skew (-13 ps) equalled trim mode's, and vth
+    at the decision was the same in both modes within 1 mV (dac8 settling and
+    kickback are not the cause). Substitution (detector alone, scratch
+    decks not kept, tt, 05:25 and 05:36): the recorded spine-end waveform
+    replayed from an ideal source gave +7.6 ps (recorded in trim mode) and +12.8 ps (recorded in lock mode)
+    against trim mode, an ideal 60 ps edge at the same VDD/2 crossings +0.5 ps.
+    Cause: the sampler-clock input was passive (splitter TG, mux TG, the mux
+    node sx with a 160 ps edge, then IS1), so its delay followed the whole
+    input waveform, not its VDD/2 crossing; the spine end, driven through the
+    spine's end resistors into that TG network, rose fast through mid-rail and
+    then crept to VDD (1.60 V at +40 ps, 1.72 V at +80 ps) where ref_in's
+    linear 60 ps edge was already at VDD, and in lock mode the TG network it
+    drove made its tail longer. The detector benches drive fb from an ideal
+    source, so they could not see it. Fix: an input buffer on each of fb and
+    ref_in (NAND + inverter, equal; NBR gated by trim), NRF's load copied onto
+    fb's buffer (NDF), RQ 15.1 -> 10 for the buffers' delay. Trim less lock,
+    same deck, final netlist: +1.1 ps tt, -2.0 ps ss, +1.6 ps ff (see
+    "Measured, release 2 with the input buffers"). Intermediate steps:
+    3/3/3 NAND and 2/4 inverter without NDF: riq 22 ps after fbq (NRF's 8 um gate on riq), lock 4.3 ps
+    early; with NDF: 2.4 ps (spine end 37 ps, lighter load); 5/5/5: 2.3 ps
+    (spine end 46 ps); 7/7/7 keeps the spine end at 61 ps (tt). The residual
+    is the input stage's slew sensitivity, about 0.17 ps per ps of the spine
+    end's edge against ref_in's; the trip point is not it (6/6/4, 7/7/3 and
+    5/5/3 gave 2.5-2.6 ps where 5/5/5 gave 2.3 on the same replayed edge).
+
+15. **Falling trim off the falling lock at ss and ff after the input buffers
+    (open).** With the buffers the falling trim's path is ref_in falling ->
+    NBR pull-up -> IBR pull-down -> NRF pull-up, the falling lock's fb rising
+    -> NBF pull-down (stack) -> IBF pull-up -> SF (TG): the device types
+    differ at every stage, so no single NRF size holds over corners. NRFP1 8
+    gave -10.7 ps at tt; 4.6 gives 0.0 tt, -3.4 ss, +7.7 ff (detector_split,
+    800 MHz, 06:29-06:33). The rising trim, which sets the static error, is
+    not affected (-0.15 to 0.00 ps). Proposed: take the falling trim's
+    inverted edge from a stage of the fb buffer's own kind (for example a
+    second buffer on ref_in whose first stage is an inverter, so that ref_in
+    falling passes a pull-down, a pull-up and a TG like fb rising), then
+    re-centre; not built (time).
+
 ## Open
 
+- **Static error after trim, the sampler input's slew term (failure 14)**:
+  trim less lock is now +1.1 / -2.0 / +1.6 ps (tt / ss / ff, core_zero, 500
+  MHz), set by the spine end's edge (61 / 73 / 50 ps) against ref_in's 60 ps
+  at about 0.17 ps/ps. Not yet measured in the lock bench with the logic (the
+  lock bench and its loop are not this cell's runs); 800 MHz not run.
+- **The spine end's load changed** (report for the spine): fb now drives the
+  input NAND NBF (7 + 7 um of gate) instead of the TG network; its edge at
+  500 MHz in the core reads 61.3 tt, 73.2 ss, 49.8 ff (core_zero runs). A
+  spine end nearer 60 ps at ss and ff would shrink the residual above.
+- **The block benches cannot see failure 14**: detector_split, detector_trim,
+  detector_skew and detector_period drive fb from an ideal source and load
+  ref_rx with 10 fF, where the core's ramp starts later (rx4 395 ps after
+  ref_in at tt in the core); their path offsets and trim codes are not the
+  core's (before the buffers: code 123 in detector_trim against the loop's
+  30 at tt). core_zero is the check in the core; the block benches' ref_rx
+  load should be set from the core (not done).
+- The items below were written before the input buffers (failure 14) and
+  read the block benches, not the core.
 - **DR4 at ff not met**: +20 ps path skew with +45 mV rails the trim code at
-  0 (3.0 ps left). Cause: K about 8 at ff (trim range +-41 ps), a nominal
+  0 (3.0 ps left). In the core with the buffers the nominal ff code is about
+  50 (core_zero), and DR4 asks about 20 ps x 9 mV/ps + 45 mV = 225 mV,
+  about 90 codes, below it: still railed (not run). Cause: K about 8 at ff (trim range +-41 ps), a nominal
   code already 39 low (path offset +7 ps and about 40 mV of systematic SA
   offset on vth). vth's capacitor 8 x 8 (variant run) did not help. Proposed:
   the path offset centred for ff (RQ longer, about -12 ps at ff), checking
@@ -323,8 +471,10 @@ residue is the same in trim and in normal mode, so trim removes it.
 - RV17: after trim the offset moves 0.20-0.29 ps per ps of ref_in's edge
   (sampler input, not rx); 8 ps holds for ref_in edges of about 25-90 ps at
   tt only. Not met for 30-200 ps.
-- Power has no margin at tt: 0.791 mW (pol = 0, skew 0) of 0.8; a falling
-  lock (pol = 1, NRX toggling) draws 0.840 mW.
+- **Power over budget at tt: 0.950 mW** (pol = 0, skew 0; 0.8 budgeted; 0.791
+  before the input buffers; detector_split, 800 MHz). Part of it is the TG
+  network that the spine end charged before. A falling lock draws 0.982 mW.
+- **Falling trim** -3.4 ps at ss and +7.7 ps at ff (failure 15).
 - Path offset at ss -21.9 ps (pol = 0), outside the +-20 ps of the
   architecture by 1.9 ps; the ss-to-ff spread grew from 18 to 29 ps with the
   splitters and the new C_hold / RQ (cause not isolated). Centring it (RQ L
@@ -341,8 +491,9 @@ residue is the same in trim and in normal mode, so trim removes it.
   path offset and K were measured with it. A change of rx changes both paths
   alike, but its load differs (the chip's ref_rx net vs IQ).
 - Loads on other blocks changed: rx's output (ref_rx) now sees SR (2/4) and
-  NRX (1 + 3.8 of gate), about 8 fF more than release 1; the spine end (fb)
-  sees SF (2/4), about 5 fF more.
+  NRX (1 + 3.8 of gate), about 8 fF more than release 1. With the input
+  buffers the spine end (fb) and ref_in each see one NAND input (7 um NMOS +
+  7 um PMOS of gate) instead of the splitter TG (fb) or SP and NRF (ref_in).
 
 ## K over corners (release 1 text, for the record)
 

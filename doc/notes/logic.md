@@ -110,31 +110,35 @@ d_out (33): strobe trim pol lock lol wd_pre
 ```
 
 The wrapper writes the configuration inputs into the registers on the first
-five clk edges after rst_n rises (CTRL start = 0, PRESET, CARRY unless 0,
-TRIMOFS sign-extended, CTRL start = 1, with the test modes and `fast`); the
-sequence starts at edge 6, so tracking from the preset (test mode a) starts
-at edge 22, or at edge 15 with `fast` (settle of 1 update: the transistor
-benches save 7 simulated updates; the rising trim's 8 stay). A rising
-`mon_req` writes CTRL.mon_start.
+five clk edges after rst_n rises: CTRL start = 0, PRESET, CTRL start = 1
+(with the test modes and `fast`), then, during the settle, CARRY unless 0
+and TRIMOFS sign-extended (both are used only once tracking starts or the
+trim ends). The sequence starts at edge 4, so tracking from the preset
+(test mode a) starts at edge 20, or at edge 13 with `fast` (settle of 1
+update: the transistor benches save 7 simulated updates; the rising trim's
+8 stay). A rising `mon_req` writes CTRL.mon_start. (Until 2026-12-21 the
+wrapper wrote all five before the start, edge 6; C and the offset moved
+behind the start to save two whole-loop updates a lock run: benches notes,
+"Cost".)
 
 Smoke deck (`tclsh benches/blk.tcl benches/blocks/logic_cosim_smoke.sp tt`):
 test modes a and b, fast, preset 5/59, C = 30, offset +5, sign 0, alive
-toggling: reset codes on edges 1-5, the preset from edge 6, trim 128 64 … 1
-on edges 7-14 with trim = 1, result 0 + 5 at edge 15, then 60 61 62 63 and
-the carry to tap 6, fine 33 in one load at edge 20, 34 … 43; after alive's
+toggling: reset codes on edges 1-3, the preset from edge 4, trim 128 64 … 1
+on edges 5-12 with trim = 1, result 0 + 20 at edge 13, then 60 61 62 63 and
+the carry to tap 6, fine 33 in one load at edge 18, 34 … 45; after alive's
 last toggle (280 ns) wd_pre for one update at edge 31 with tap 1, fine 32,
 then a search from tap 0 (taps 0, 1, 2 on edges 32-34); mon_code 128, pol,
 lock, lol 0; strobe high/low in the two half-updates: `smoke_failures = 0`.
 The bits it does not move (pol, lock, lol) sit between bits it checks in
 the same vector. (Design-time run of
-benches/blocks/logic_cosim_smoke.sp at tt, 2026-12-20 23:17, on the final
-RTL.)
+benches/blocks/logic_cosim_smoke.sp at tt, 2026-12-21 05:58, with the
+wrapper's present order of writes.)
 
 ## Logic bench
 
 `tclsh benches/logic.tcl`: the bench on the RTL (Verilator 5.046), the
-wrapper's bench (configuration writes on edges 1-5 read back, start at edge
-6, tracking from the preset at edge 22, both output vectors against
+wrapper's bench (test modes and preset read back by edge 3, start at edge
+4, C and offset by edge 5, tracking from the preset at edge 20, both output vectors against
 harnix_ctrl's ports at every update, mon_req starting the monitor with lock
 low until relocked; RTL only, counted in rtl_failures), Yosys
 (read_slang, synth, dfflibmap, abc on the tt liberty, no lpflow/probe cells)
