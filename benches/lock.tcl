@@ -52,7 +52,8 @@ set PRESET_PS 36.0     ;# preset distance from the probed lock point: the row lo
                        ;# plus the probe's error and the static error after trim (3 ps each)
 set LOCK_WIN 16        ;# lock window length (updates), specification
 set LOCK_WITHIN 64     ;# the window must start within this many updates
-set WIN_SLACK 2        ;# tracking updates beyond the approach (one a fine code) and the window
+set WIN_SLACK 3        ;# tracking updates beyond the approach (one a fine code) and the window
+                       ;# (the probe's and the static error's few codes)
 # the leaf cells of the core (signoff/harnix.toml lists the same for this bench)
 set CELLS {rx coarse_line tapdec fine_line outbuf spine detector dac8 tspc_dff tspc_dffr tspc_dff_pl tspc_dff_tl clkinv clkinv_buf clkinv_en clkinv_pulse clkinv_tl clkinv_drv div8}
 
@@ -226,10 +227,17 @@ if {$opt(-mode) eq "3132"} {
     set fset 31.5
     puts "trim_offset_codes = [expr {4 * $TOFS}]"
 }
+# The preset stands on the late side of the probed lock point (the loop
+# walks down to it): the probe's error and a static error after trim have
+# both come out early-going (the loop later than the probe by 2 to 6 ps, and
+# settled 2.5 to 3.8 ps early at ss in the CI test run of commit 74bc937),
+# which on the early side ate into the row lock_start's 30 ps (26.6 and
+# 29.95 ps at ss) and on the late side add to it. The early side only where
+# the late one leaves the fine range.
 set dcode [expr {int(ceil($PRESET_PS * 1e-12 / $lsb))}]
-set fpre [expr {int(round($fset)) - $dcode}]
-if {$fpre < 0} { set fpre [expr {int(round($fset)) + $dcode}] }
-if {$fpre > 63} { fail "probe: preset out of the fine range (settle point at fine $fset)" }
+set fpre [expr {int(round($fset)) + $dcode}]
+if {$fpre > 63} { set fpre [expr {int(round($fset)) - $dcode}] }
+if {$fpre < 0} { fail "probe: preset out of the fine range (settle point at fine $fset)" }
 # the coarse step at the lock tap, from its measured neighbour
 if {[dict exists $abs [expr {$k - 1}]]} {
     set step [expr {[dict get $abs $k] - [dict get $abs [expr {$k - 1}]]}]

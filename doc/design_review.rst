@@ -198,9 +198,13 @@ Review of release 1
      - As case 2.
      - As case 2.
    * - RV10 DJ read at 50 steps a cycle
-     - Lock bench: the last 20 updates at 200 time points a period, the
-       window looked for there, every spine-end edge of it read.
-     - Built; figures in the CI run.
+     - Lock bench: a maximum step of T/200 over the whole run (the largest
+       step over the window is checked and printed, ``step_max_ps``), every
+       spine-end edge of the window read.
+     - The first grid (a breakpoint source every T/200 over 18 updates) cost
+       6.3 times the points and kept the 800 MHz runs from ending in CI; the
+       maximum step costs 1.13 times at 800 MHz (benches notes). Figures in
+       the README's results.
    * - RV11 the slew term decides the static-error margin
      - As RV6 and DR5.
      - As DR5.
@@ -223,8 +227,12 @@ Review of release 1
    * - RV16 ``make lock`` fails DJ and fails on a fresh machine
      - Project row ``dj_31_32`` (trim-code offset places the limit cycle at
        31/32); ``make lock`` and ``make test`` install the Python packages.
-     - ``dj_31_32`` at tt in CI (ss, ff pending); ``make pydeps`` installs
-       NumPy, SciPy and Matplotlib when missing.
+     - The ``dj_31_32`` bench mode is built (``benches/lock.tcl -mode
+       3132``) but not run: three more whole-loop runs do not fit CI
+       (pending ``dj_31_32``). ``make pydeps`` installs NumPy, SciPy and
+       Matplotlib when missing. The tt, 800 MHz lock run of 2026-12-21 05:53
+       (design-time, before the detector's input buffers) settled across fine
+       32/33, next to the 31/32 load, with a DJ of 9.4 ps.
    * - RV17 a slower reference edge moves the lock
      - Detector trim bench with ``ref_in`` edges 30-200 ps.
      - As DR5: the static error holds 8 ps for edges of about 25-90 ps.

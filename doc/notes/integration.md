@@ -188,4 +188,43 @@ See the benches notes, "Cost of a whole-loop update": 64 s of one core an
 update at tt, 800 MHz against the budget's 25 s; the 200-step grid over the
 lock window doubles its updates' cost. The sign-off configuration keeps the
 lock bench's six runs and leaves the project's 31/32 runs and the carry
-bench's planted fault out (pending).
+bench's planted fault out (pending). Since section 16 the grid costs nothing
+extra, but an update still costs about 67 s of one core at tt, 800 MHz
+(design-time run 2026-12-21 05:53, 45 updates in 3030 s): the budget is
+still not met.
+
+## 16. The 200-step grid made the 800 MHz lock runs unfinishable (fixed)
+Cause: the isolated source with a corner every T/200 that release 2 used
+for the row dj is a breakpoint every T/200, and ngspice cuts the step to a
+tenth of the gap and the order to one after each breakpoint: 882 time
+points a period under the grid against 139 without it (design-time runs,
+2026-12-21 05:23-05:45). No 800 MHz lock run of the CI test run of commit
+1d1655f ended in CI's 120 minutes. Fix: a maximum step of T/200 over the
+whole run, which costs 1.13 times the edges' own steps at 800 MHz and no
+more at 500 MHz (fewer rejected points), and device bypass after the
+operating point (0.8 of the time; edges within 0.84 ps). Benches notes,
+"The 200-step grid and device bypass after the operating point".
+
+## 17. The loop settled 14-22 ps early at 500 MHz after its trim (fixed at the cause)
+Cause: the detector's sampler-clock input was passive (two transmission
+gates into a slow node) and its delay followed the whole shape of the
+driving edge: the spine end, driven through the spine's end resistors,
+rises fast through mid-rail and then creeps to VDD, where ref_in in trim
+mode rises linearly, so the hold edge came 13 ps later in lock mode than
+in trim mode at tt, 500 MHz (core deck benches/blocks/core_zero.tcl; the
+detector's block benches drive fb from an ideal source and could not see
+it). Fix: fb and ref_in each enter through an equal NAND and inverter
+before the splitters (detector notes, failure 14): trim zero less lock
+zero +1.1 tt, -2.0 ss, +1.6 ff ps in the core at 500 MHz. Its price: the
+falling trim moved off the falling lock at ss and ff (detector notes,
+failure 15; pending RV7) and the detector's power rose to 0.95 mW at tt.
+
+## 18. The probe put the preset next to the settle point (fixed)
+Cause: the probe's line path modelled the detector's load on the
+receiver's output and the spine end by release-1 capacitors; release 2's
+splitter leg on ref_rx acts as about 17 fF, and the probe ran 21-31 ps
+faster than the loop at the same codes (probe notes). Fix: the probe deck
+carries the core's own detector and alive divider (within 2.2 ps of the
+core at tt, ss, ff 500 and tt 800 MHz), runs at the loop's frequency in two
+short runs, and the preset stands 36 ps from the probed lock point (30 for
+the row lock_start, 3 for the probe, 3 for the static error after trim).
