@@ -68,10 +68,13 @@ proc start {name segs per steps opts} {
     file delete -force $dir/$name.dat $dir/$name.log $dir/$name.done
     # the shell writes NAME.done when ngspice has ended, whatever its status
     global started
-    # at the same priority as the lock runs: at nice 10 (release 1) the four
-    # runs starved behind five lock runs for 40 minutes and held the slot
-    # that the sixth lock run waited for (benches notes, "Wall time in CI")
-    lappend started [exec sh -c "cd '$dir' && ngspice -b $name.sp -o $name.log > /dev/null 2>&1; touch $name.done" &]
+    # at nice 10: the six lock runs, the sign-off run's long pole, each keep a
+    # whole core while the line bench's twelve runs share the other two (in
+    # release 1, with one slot fewer than runs, the niced runs held the slot
+    # that the sixth lock run waited for; `make test` now gives signoff nine
+    # places, so every lock run starts at once: benches notes, "Wall time in
+    # CI"). The priority changes no figure, only who waits.
+    lappend started [exec sh -c "cd '$dir' && nice -n 10 ngspice -b $name.sp -o $name.log > /dev/null 2>&1; touch $name.done" &]
 }
 proc finish {name} {
     global dir

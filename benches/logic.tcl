@@ -11,10 +11,13 @@
 # order, read from the cells' netlists), checks, cells, area_um2, the lock
 # time (lock_updates_max) and the latency-1 limit cycle of DR1
 # (lat1_pp_codes, printed, not judged). A build or a run that does not finish
-# with its own `failures` line counts as a failure and the script exits 1;
-# so does a netlist run whose check count or trace hash (every output at
-# every update) differs from the RTL's (the bench drives both from one
-# fixed-seed sequence of updates). Each simulation is stopped after 240 s
+# with its own `failures` line counts as a failure and the script exits 1; a
+# netlist run whose check count or trace hash (every output at every update)
+# differs from the RTL's (the bench drives both from one fixed-seed sequence
+# of updates) counts as a netlist failure. Failed checks alone leave the exit
+# status 0: they are the row's figure (signoff reads no figure from a bench
+# that exits 1, and the planted fault logic_search_falling went uncaught so
+# in the CI test run of commit 74bc937). Each simulation is stopped after 240 s
 # (a run that does not finish counts as failures).
 # Works in $SIGNOFF_DIR when signoff runs it, else in build/logic.
 
@@ -34,13 +37,17 @@ set kit   [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd]
 set lib   [file join $kit lib sky130_fd_sc_hd__tt_025C_1v80.lib]
 set cellv [list [file join $kit verilog primitives.v] [file join $kit verilog sky130_fd_sc_hd.v]]
 
+# A failed check is counted in the failures it prints (the row judges them;
+# a planted fault must show there); a build or run that cannot finish, or a
+# missing file, makes the bench exit 1 (a check that can't run fails).
 set bad 0
-proc fail {msg} { global bad; puts stderr "logic bench: $msg"; set bad 1 }
+proc fail {msg} { puts stderr "logic bench: $msg" }
+proc broken {msg} { global bad; puts stderr "logic bench: $msg"; set bad 1 }
 
 # Runs a command with its output to a log; returns 1 when it succeeded.
 proc run {log args} {
     if {[catch {exec {*}$args > $log 2>@1} err]} {
-        fail "[lindex $args 0] failed, see $log"
+        broken "[lindex $args 0] failed, see $log"
         return 0
     }
     return 1
@@ -64,7 +71,7 @@ set ::shown 0
 # A bench run counts when it printed failures and a plausible number of checks.
 proc judged {name d {min_checks 1000}} {
     if {![dict exists $d failures] || ![dict exists $d checks] || [dict get $d checks] < $min_checks} {
-        fail "$name run did not finish with its failures line"
+        broken "$name run did not finish with its failures line"
         return 1
     }
     return [dict get $d failures]
@@ -117,7 +124,7 @@ if {$syn_ok} {
     # "      226  1699.13 cells" (the area column may be in E notation)
     regexp -line {^\s*(\d+)\s+[-+0-9.eE]+\s+cells\s*$} $stat -> cells
     regexp {Chip area for module '\\harnix_ctrl':\s*([-+0-9.eE]+)} $stat -> area
-    if {$cells <= 0} { fail "no cell count in $dn/stat.txt"; set syn_ok 0 }
+    if {$cells <= 0} { broken "no cell count in $dn/stat.txt"; set syn_ok 0 }
 }
 
 # ---- 3. Netlist, Icarus with the kit's functional models
@@ -153,7 +160,7 @@ if {[info exists ::env(SIGNOFF_NETLIST)]} {
 }
 set text ""
 foreach f $nets {
-    if {[catch {open $f} fh]} { fail "no netlist $f"; continue }
+    if {[catch {open $f} fh]} { broken "no netlist $f"; continue }
     append text [read $fh]; close $fh
 }
 # SPICE continuation lines ("+" at the start) joined: xschem wraps a long
@@ -201,4 +208,4 @@ if {[dict exists $drtl lat1_sign_run_max]} { puts "lat1_sign_run_max = [dict get
 if {$syn_ok} { puts "cells = $cells"; puts "area_um2 = $area" }
 # wall time of this run (reported in the README, judged by no row)
 puts "bench_seconds = [expr {[clock seconds] - $t_start}]"
-exit [expr {$bad || $rtl_failures + $net_failures + $iface_failures > 0}]
+exit $bad

@@ -70,13 +70,22 @@ Design review of the plan
        +41.4 (200 ps) at tt: 0.2-0.3 ps a ps, the sampler input's
        sensitivity; the spine end's edge moves it +3.5 / -3.8 ps (45 / 75 ps).
        Spine end's edges 58.3-58.7 tt, 73.8-74.2 ss, 45.9-46.5 ff (outbuf and
-       spine bench, 2026-12-20 23:11). Open (pending DR5).
+       spine bench, 2026-12-20 23:11). With the detector's input buffers
+       (RV5) the offset left after trim in the core follows the spine end's
+       edge at about 0.17 ps a ps; the spine end's edge in the core is 61.3
+       tt, 73.2 ss, 49.8 ff ps (``core_zero.tcl``, 2026-12-21 06:36-06:45).
+       Open (pending DR5).
    * - DR6 the monitor's calibration is biased by the trim
      - Phase splitter on each mux leg; ``pol`` trims each edge; detector
        bench compares each trim with its lock.
      - Rising trim within 0.24 ps and falling trim within 1.32 ps of the
        matching lock at tt, ss, ff (``detector_split.sp``, 2026-12-20
-       23:03-23:09). The monitor bench is release 3 (pending ``monitor``).
+       23:03-23:09). After the detector's input buffers (RV5, detector notes
+       failure 14) the rising trim stays within 0.15 ps, but the falling trim
+       is -3.37 ps off the falling lock at ss and +7.67 ps at ff
+       (``detector_split.sp``, 2026-12-21 06:29-06:33; detector notes,
+       failure 15): open (pending RV7). The monitor bench is release 3
+       (pending ``monitor``).
    * - DR7 a monitor bench without the loop cannot measure the monitor
      - The monitor bench, whole loop (release 3); the logic's monitor
        sequence is built.
@@ -187,7 +196,8 @@ Review of release 1
        (DR5 above).
    * - RV7 the falling trim sees the path 42 ps later than a falling lock
      - Phase splitter on each leg; detector split deck.
-     - Within 0.41 tt, 1.32 ss, 0.22 ff ps (DR6 above).
+     - Within 0.41 tt, 1.32 ss, 0.22 ff ps with the splitters; after the
+       input buffers -3.37 ps ss and +7.67 ps ff (DR6 above; pending RV7).
    * - RV8 the fine line's rising and falling spans differ
      - Fine line delay deck.
      - Second cut (W = 0.84 unit caps, for the span): -4.4 tt, -15.9 ss,

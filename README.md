@@ -90,20 +90,23 @@ rising trim: 76 at ss, 30 at tt (128 before).
   register's load edge); the code register in two quiet windows (tap
   latches while the received reference is low, fine pulsed latches after
   the falling clock edge leaves the fine line); the detector's phase
-  splitters; the spine end's edge at 60 ± 15 ps at every corner; the
-  complete logic with its Yosys netlist in the logic bench; the lock bench
-  with the logic's trim on the transistors; the carry bench; the model bench
-  (rows rj and lock_time met in the CI test run). Every design-time run
-  starts ngspice with signoff's start-up lines (`spice/init/.spiceinit`).
-- Not met, with their reasons in `signoff/pending`: lock at ff, 500 MHz (the
-  trim railed at code 0 and the loop walked down); the static error after
-  trim (the loop settles at the detector's zero, 22 ps early at ss, 500
-  MHz: the trim in the loop does not find the zero the tracking sees); the
-  preset's start error (the probe's path is about 30 ps faster than the
-  loop's); the carry row (first edge after a fine load up to 3.7 LSB off at
-  ss; the tap code late at ss, 800 MHz); simulation cost (64 s an update of
-  the whole loop at tt against 25 s); the project's 31/32 lock runs and the
-  agreement bench (not run: cost); the benches of releases 3 and 4.
+  splitters and, since 2026-12-21, its input buffers (the static error's
+  cause: detector notes, failure 14); the spine end's edge at 60 ± 15 ps at
+  every corner; the complete logic with its Yosys netlist in the logic
+  bench; the lock bench with the logic's trim on the transistors, at T/200
+  over the whole run; the carry bench; the model bench. Every design-time
+  run starts ngspice with signoff's start-up lines (`spice/init/.spiceinit`).
+- In the CI test runs of 2026-12-21 (below) the loop locks at every corner
+  at 500 and 800 MHz after the rising trim, with its static error within
+  ±4 ps and DJ at most 13.3 ps.
+- Not met, with their reasons in `signoff/pending`: the carry row (first
+  edge after a fine load up to 3.7 LSB off at ss; the tap code late at ss,
+  800 MHz; bench not in CI); simulation cost (74-104 s an update of the
+  whole loop against 25 s); the project's 31/32 lock runs and the
+  agreement bench (not run: cost); the falling trim at ss and ff since the
+  detector's input buffers (RV7); block budgets (detector power, the
+  receiver's load, tau0 at ss with the core's loads); the benches of
+  releases 3 and 4.
 - Each block's sizes, figures against budget and design failures are in
   `doc/notes/`; the review record is `doc/design_review.rst`.
 
@@ -111,8 +114,9 @@ rising trim: 76 at ss, 30 at tt (128 before).
 
 - `make lock` — the typical lock transient at 800 MHz on transistors (logic in
   d_cosim: configuration, the rising trim on the transistors, then tracking
-  from preset codes 32 ps off the settle point), with its figures printed and
-  the plot `doc/plots/lock_tt_800.png`. It takes about an hour of one core.
+  from preset codes 36 ps late of the probed settle point), with its figures
+  printed and the plot `doc/plots/lock_tt_800.png`. It takes about an hour
+  of one core.
 - `make test` — the project's test command, as CI runs it: netlists from the
   schematics, the logic's Verilator model, `signoff run signoff/harnix.toml`
   (every bench at every corner), then the pending list `signoff/pending`.
