@@ -163,13 +163,18 @@ Review of release 1
        N = 1 at 800 MHz; ``periods_in_line`` = 1 in the ss, 500 MHz lock run
        (CI test run of commit 7cd6485).
    * - RV2 simulation cost leaves no room
-     - Cost measured in the benches notes, "Cost of a whole-loop update";
+     - Cost measured in the benches notes, "Cost of a whole-loop update"
+       and "The 200-step grid and device bypass after the operating point";
        each run's seconds in the README.
-     - Release-1 loop 73 s an update at tt, 800 MHz; release-2 loop 64 s an
-       update (1508 devices, 112 accepted points a ns; design-time run
-       2026-12-21 00:39); 94 s an update at ss, 500 MHz under CI load (CI
-       test run). The 25 s budget is not met (pending); the carry bench and
-       the 31/32 runs are out of CI for it.
+     - Release-1 loop 73 s an update at tt, 800 MHz; release-2 loop 64 s
+       (design-time run 2026-12-21 00:39). The 200-step grid of a
+       breakpoint source cost 6.3 times the points and kept every 800 MHz
+       run from ending in CI; replaced by a maximum step of T/200 (1.13
+       times) and device bypass after the operating point (0.8 times): 67 s
+       an update at tt 800 (design-time, 2026-12-21 05:53), 74-104 s under
+       CI load (CI test run of commit 74bc937). The 25 s budget is not met
+       (pending); the carry bench, the 31/32 runs and the agreement bench
+       stay out of CI for it.
    * - RV3 the fine line remembers its last code
      - Fine line load bench (first edge after a load, drift over an update).
      - Drift at most 0.07 ps at every corner; first edge within 1 ps where
@@ -181,14 +186,22 @@ Review of release 1
      - Equal 3.2 fF on all six bits; skew at the pins within 0.7 ps; inside
        the fine line the bit drivers take 52-140 ps to the banks (pending).
    * - RV5 the ss lock runs proved no acquisition
-     - Trim before release; ``start_error_ps`` from the settle point too.
-     - Lock bench trims first (codes before and after printed). CI test run
-       of commit 7cd6485, ss 500 MHz: trim 128 -> 76, then the loop settled
-       at -22.4 ps, next to the preset (start error 4.5 ps): the probe's path
-       is about 30 ps faster than the loop's, and the trim in the loop does
-       not find the tracking's zero; tt 500 MHz: trim -> 30, static -14.0 ps;
-       ff 500 MHz: trim railed at 0, not locked (the code walked down for
-       the whole run). Open (pending lock, static_error, lock_start, dj).
+     - Trim before release; ``start_error_ps`` from the settle point too;
+       the probe with the core's own loads; the detector's zero in trim and
+       lock mode compared in the core (``benches/blocks/core_zero.tcl``).
+     - CI test run of commit 7cd6485: the loop settled 14-22 ps early at 500
+       MHz next to its preset, and at ff the trim railed. Causes found: the
+       detector's passive sampler-clock input timed the spine end's edge
+       13 ps later than ref_in's (detector notes, failure 14; fixed by input
+       buffers), and the probe lacked the detector's load on the receiver
+       (probe notes; fixed). CI test run of commit 74bc937 (2026-12-21
+       06:49): every corner locked at 500 and 800 MHz after the trim (codes
+       120 ss, 96 tt, 40-44 ff), static error -3.8 to +0.9 ps; start error
+       36.1-37.6 ps at tt and ff, 26.6 and 29.95 ps at ss (preset on the
+       early side, where the probe's and the static error's few ps ate into
+       it); the preset moved to the late side: sign-off run of commit ebf0f59
+       (2026-12-21 07:52): start error 39.8-46.1 ps, static error -2.7 to
+       +1.8 ps, DJ 7.3-13.1 ps at 800 MHz (README results).
    * - RV6 the receiver's slew sensitivity
      - Spine end's edge within 60 ± 15 ps at every corner.
      - Met with 0.8-1.5 ps to spare (outbuf and spine bench, 2026-12-20

@@ -51,36 +51,58 @@ tests are in the review record, `doc/design_review.rst`.
 ## Results
 
 <!-- results table: written by tools/results_table.py (make table) from a sign-off run's spec/table.md -->
-No whole sign-off run of this commit has finished yet, so this table is not
-the generated one: it gathers the figures that the runs below printed, each
-naming its run. The CI test run of commit 7cd6485 (`.ci/run` on a fresh
-clone, 2026-12-21 01:24; same circuits and benches as this commit, which adds
-`.save` to the lock and line decks, the line bench at normal priority, nine
-places for signoff's runs and the carry bench out of the configuration) is
-called "CI test run" below; its line runs were ended by hand and its ss,
-800 MHz lock run was ended by the kernel's out-of-memory killer (benches
-notes, "Wall time in CI"). All figures are on the schematic netlists.
+This table is assembled by hand from two runs, each figure naming its run:
+"S" is the sign-off run of commit ebf0f59 (`signoff run -j 9
+signoff/harnix.toml --only spec` on a fresh clone, 2026-12-21 07:52: every
+bench at every corner; the lock bench and every block as in this commit),
+"C" the CI test run of commit 74bc937 (`.ci/run` on a fresh clone with an
+empty HOME, 2026-12-21 06:49: the same circuits, line, model and logic
+benches; its lock runs placed the preset on the early side). Later commits
+change no figure: the logic bench's exit status, the line bench's priority,
+a bench time limit. `make table` regenerates this table from a whole run's
+`spec/table.md`. All figures are on the schematic netlists.
 
-| Row | Limit | Figure | Where | Run | Status |
+| Row | Limit | Worst figure (where) | All runs | Run | Status |
 |---|---|---|---|---|---|
-| coarse line range, ff | at least 2 ns | 2.877 ns (coarse line block deck) | ff | design-time, 2026-12-20 23:31 | met (block level) |
-| fine span over the largest coarse step | at least 1.25 | 1.561 | ss | line bench, design-time, 2026-12-21 02:33 | met at ss |
-| largest fine step, ss | at most 6 ps | 4.822 ps | ss | same | met |
-| smallest fine step | at least 0 | 2.893 ps | ss | same | met at ss |
-| tau0 | (DR8: at most 1.0 ns) | 0.985 ns | ss | same | |
-| loop locks and holds | at least 1 | 1 at ss 500 and tt 500 MHz; 0 at ff 500 MHz (trim railed at 0) | 500 MHz | CI test run | not met (pending) |
-| static phase error after trim | ±8 ps | −22.4 ps (ss 500), −14.0 ps (tt 500) | 500 MHz | CI test run | not met (pending) |
-| initial error of the preset codes | at least 30 ps | 4.5 ps (ss 500), 4.3 ps (tt 500), 11.1 ps (ff 500) | 500 MHz | CI test run | not met (pending) |
-| supply power of the transistor blocks | (row at tt, 800 MHz) | 2.44 mW (ss 500), 2.68 mW (tt 500) | 500 MHz | CI test run | |
-| random jitter added, ss | at most 2 ps rms | 0.266 (800 MHz), 0.373 (500 MHz) | ss | CI test run (model bench) | met |
-| lock from reset, 500 MHz | at most 5 µs | 1.504 (ff), 1.168 (tt), 1.008 (ss) | 500 MHz | CI test run (model bench) | met |
-| failed checks of the logic bench | at most 0 | 0 | — | CI test run | met |
-| carries at 500-800 MHz (the project's row) | 0 failures | 1 to 4 failures at 560-800 MHz, ss and tt | tt, ss, ff | design-time carry bench runs 2026-12-21 00:24-01:12 | not met (pending; bench not in CI) |
+| coarse_range | at least 2 ns, ff | 2.8825 ns | ff | S | met |
+| fine_span | at least 1.25 steps | 1.5606 (ss) | 1.6669 ff, 1.5606 ss, 1.6582 tt | S | met |
+| fine_step | at most 6 ps, ss | 4.822 ps | ss | S | met |
+| fine_monotonic | at least 0 ps | 1.783 ps (ff) | 1.783 ff, 2.893 ss, 2.389 tt | S | met |
+| lock_start | at least 30 ps | 39.027 ps (ff 500) | ss 500 46.130, ss 800 40.135, tt 500 41.114, tt 800 39.985, ff 800 39.797, ff 500 39.027 | S | met |
+| lock_tt | 1 | 1 | tt 500, tt 800 | S | met |
+| lock | 1 | 1 | every corner, 500 and 800 MHz | S | met |
+| static_error | ±8 ps | -2.726 ps (ss 800) | ss 500 -1.296, ss 800 -2.726, tt 500 0.974, tt 800 1.817, ff 800 0.825, ff 500 1.631 | S | met |
+| static_error_stretch | ±4 ps (stretch) | as static_error | | S | met (stretch) |
+| dj | at most 15 ps, 800 MHz | 13.094 ps (ss 800) | ss 13.094, tt 9.763, ff 7.344 | S | met |
+| power_analog | at most 8 mW, tt 800 | 4.2476 mW | tt 800 | S | met |
+| rj | at most 2 ps rms, ss | 0.372897 ps (ss 500) | ss 500 0.372897, ss 800 0.265633 | S | met |
+| lock_time | at most 5 µs, 500 MHz | 1.504 µs (ff) | ss 1.008, tt 1.168 (S); ff 1.504 (C: the S run's ff model run passed its 30-minute limit under two sign-off runs at once) | S, C | met |
+| logic | 0 failures | 0 (40322 checks) | RTL and netlist | S | met |
+| carry (the project's row) | 0 failures | 1 to 4 failures at 560-800 MHz, ss and tt | design-time carry bench runs 2026-12-21 00:24-01:12 | — | not met (pending; bench not in CI) |
+| detector_residual, duty, duty_mismatch, model_agreement, monitor, flow_*, power_logic | | not measured | | — | bench not built (pending) |
 
-Time of each bench run in the CI test run (wall seconds, under load): lock
-ss 500 MHz 4439 (93.9 s an update of the whole loop), tt 500 MHz 5309;
-logic 56; model runs about 12 minutes each. The trim codes after the
-rising trim: 76 at ss, 30 at tt (128 before).
+Lock bench, run by run (S): trim code after the rising trim (128 before),
+start error, static error, DJ over the window's every edge (200 steps a
+period), power over the window, wall seconds of the run (probe included):
+
+| run | trim after | start error (ps) | static error (ps) | DJ (ps) | power (mW) | seconds |
+|---|---|---|---|---|---|---|
+| ss 500 MHz | 120 | 46.130 | -1.296 | 12.389 | 2.6925 | 4888 |
+| ss 800 MHz | 120 | 40.135 | -2.726 | 13.094 | 3.8696 | 4550 |
+| tt 500 MHz | 96 | 41.114 | 0.974 | 13.494 | 2.9424 | 5441 |
+| tt 800 MHz | 96 | 39.985 | 1.817 | 9.763 | 4.2476 | 4896 |
+| ff 800 MHz | 40 | 39.797 | 0.825 | 7.344 | 4.6824 | 5451 |
+| ff 500 MHz | 44 | 39.027 | 1.631 | 8.821 | 3.2130 | 6525 |
+
+Every lock run: `periods_in_line = 1`, the largest time step over the
+window T/200. Wall times of the S run are those of two sign-off runs
+sharing the machine from its start to 08:55; the C run (alone until
+07:52): lock ss 800 MHz 3343 s (73.8 s an update of the whole loop), tt
+800 3639 s (74.9 s), ss 500 3633 s (80.9 s); line bench 928-992 s a corner;
+model runs 12-18 minutes; logic 55 s; the two planted faults 1172 s (the
+line fault caught; the logic fault uncaught, fixed since: benches notes,
+"CI test runs of 2026-12-21"). The C run took 125 minutes in all, 62 of
+them beside the S run.
 <!-- end of results table -->
 
 ## State of release 2

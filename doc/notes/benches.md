@@ -250,3 +250,34 @@ waveform, about 5 GB at 800 MHz, and the kernel's out-of-memory killer ended
 the ss, 800 MHz run after an hour (six runs and the line bench's twelve
 simulations on 24 GB); the lock and line decks now `.save` only the vectors
 they write.
+
+## CI test runs of 2026-12-21 (commits 74bc937 and ebf0f59)
+
+`.ci/run` on a fresh clone of commit 74bc937 with an empty HOME started at
+06:49 and ended at 08:55: 125 minutes, SIGNOFF FAIL. From 07:52 on a
+second sign-off run (`signoff run --only spec` on a fresh clone of commit
+ebf0f59, the preset moved to the late side: below) shared the machine, so
+its times from then on are those of two runs at once. Lock runs (wall
+seconds, the probe included; seconds an update of the whole loop): ss 800
+MHz 3343 (73.8), tt 800 3639 (74.9), ss 500 3633 (80.9), tt 500 4934
+(104.4), ff 800 5061 (99.2), ff 500 6306; the line bench 928-992 s a corner;
+the logic bench 55 s; the planted faults 1172 s. Every lock run locked
+(static error -3.8 to +0.9 ps); its failures were the pending list's rows
+that now pass (lock, dj, static_error), the row lock_start at ss (26.6 and
+29.95 ps: the preset on the early side, fixed in ebf0f59) and the planted
+fault below.
+
+Design failure (flow): the planted fault logic_search_falling went uncaught:
+"1 of 1 runs gave no value": the faulted logic bench printed failures = 40
+but exited 1, as it did on any failed check, and signoff reads no figure
+from a command that exits non-zero. Fix: the logic bench exits 1 only when a
+check cannot run (a build or run that does not finish, a missing netlist);
+failed checks are its figure. On a faulted copy (design-time run
+2026-12-21 08:57): failures = 40, exit status 0.
+
+Design failure (CI time): the line bench's twelve simulations ran beside
+the six lock runs at the same priority for the first 16 minutes (18
+simulations on 8 cores), which slowed the lock runs, the sign-off run's
+long pole. Since every lock run has its own slot (`-j 9`), the line bench's
+simulations now run at nice 10: the lock runs keep a core each and the line
+runs share the other two (the priority changes no figure).
