@@ -5,7 +5,7 @@
 # at a time, to find what the probe leaves out (doc/notes/probe.md).
 #   tclsh benches/blocks/core_delay.tcl -corner tt -fref 500 -tap 10 -fine 5 \
 #         -variant core|probe|parts [-rxl lump|real] [-sel src|dec] \
-#         [-fb src|reg] [-alive 0|1] [-det 0|1] [-dir /tmp/h2] [-per 16]
+#         [-fb src|reg] [-alive 0|1] [-det 0|1] [-dir build/core_delay] [-per 16]
 # core: harnix_core as the lock bench instantiates it. probe: the probe's
 # line path (Crx 22 fF, sel and fine bits from sources, Cfo 1.5 fF, Cconv,
 # Cfb 20 fF). parts: the probe with the chosen parts of the core in place:
@@ -33,7 +33,7 @@ source [file join $root benches lib corners.tcl]
 source [file join $root benches lib wave.tcl]
 source [file join $root benches lib ngrun.tcl]
 array set o {-corner tt -fref 500 -tap 10 -fine 5 -variant core -rxl lump -sel src
-             -fb src -alive 0 -det 0 -dir /tmp/h2 -per 16 -name "" -steps 50 -crx 22f -cfb 20f -extra "" -near 1.9e-9 -slew ""}
+             -fb src -alive 0 -det 0 -dir build/core_delay -per 16 -name "" -steps 50 -crx 22f -cfb 20f -extra "" -near 1.9e-9 -slew ""}
 array set o $argv
 set corner $o(-corner)
 set vdd [corners::get $corner vdd]
