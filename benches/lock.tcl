@@ -46,8 +46,8 @@ set STEPS 200          ;# time steps a reference period at most, over the whole 
 set SOLVER klu         ;# KLU: doc/notes/benches.md, "Solver"
 set NUMDGT 10          ;# digits of the written waveform (time to 1e-16 s in a microsecond run)
 set BYPASS_AFTER 1     ;# periods simulated without device bypass (the operating point and the first
-                       ;# edges); bypass from there on (benches notes, "Device bypass after the
-                       ;# operating point")
+                       ;# edges); bypass from there on (benches notes, "The 200-step grid and
+                       ;# device bypass after the operating point")
 set PRESET_PS 36.0     ;# preset distance from the probed lock point: the row lock_start's 30 ps,
                        ;# plus the probe's error and the static error after trim (3 ps each)
 set LOCK_WIN 16        ;# lock window length (updates), specification
@@ -104,6 +104,11 @@ proc simulate {name {stops 0}} {
 # The tap is then chosen among the measured ones. (The first probe stepped
 # all 32 taps at 800 MHz with lumped loads: 25 ps short of the loop at the
 # same codes, probe notes.)
+# N periods at lock: the first multiple of T that the line can reach
+proc periods_in_line {tau0} {
+    global T
+    return [expr {max(1, int(ceil(($tau0 + 2e-12) / $T)))}]
+}
 proc probe_run {name segs step_est} {
     global dir header cells T vdd PROBE_PER PROBE_STEPS SOLVER
     set fh [open $dir/$name.sp w]
@@ -129,7 +134,7 @@ if {$opt(-reuse) && [file exists $dir/probe.txt]} {
     set abs [dict create 0 [lindex $d 2] $PROBE_K [lindex $d 3]]
     set step_avg [expr {([lindex $d 3] - [lindex $d 2]) / double($PROBE_K)}]
     if {$step_avg <= 0} { fail "probe: the coarse line gives no delay (step $step_avg)" }
-    set N [expr {max(1, int(ceil(($tau0 + 2e-12) / $T)))}]
+    set N [periods_in_line $tau0]
     # the tap whose delay at fine 31.5 is nearest N periods, by the mean step
     set kk [expr {int(round(($N * $T - [lindex $d 2] + 0.5 * $lsb) / $step_avg))}]
     set kk [expr {min(30, max(1, $kk))}]
@@ -141,8 +146,7 @@ if {$opt(-reuse) && [file exists $dir/probe.txt]} {
     puts $fh "tap_delays_ps [join [lmap k [lsort -integer [dict keys $abs]] {format "%d %.2f" $k [expr {[dict get $abs $k]*1e12}]}]]"
     close $fh
 }
-# N periods at lock: the first multiple of T that the line can reach
-set N [expr {max(1, int(ceil(($tau0 + 2e-12) / $T)))}]
+set N [periods_in_line $tau0]
 
 # ================= 1b. detector gain (mode 3132 only) =================
 # The limit cycle is placed across fine 31/32 by test mode b (a trim-code
@@ -302,7 +306,8 @@ append lk ".save v(ref_in) v(spine_end) v(clk_lgc) v(sign_q) v(fcode) v(tapc) v(
 # first BYPASS_AFTER periods without it (bypass gave a wrong operating point
 # at ff in release 1), then the run stops, bypass goes on and it resumes.
 # Edges against a run without bypass: within 0.84 ps, mean 0.00 ps, at 0.8
-# of its time (benches notes, "Device bypass after the operating point").
+# of its time (benches notes, "The 200-step grid and device bypass after
+# the operating point").
 append lk ".option method=trap trtol=1 $SOLVER\n.tran $tstep $tstop 0 $tstep\n"
 append lk ".control\nstop when time > [expr {$BYPASS_AFTER * $T}]\nrun\noption bypass=1\ndelete all\nresume\n"
 append lk "rusage all\nset wr_singlescale\nset wr_vecnames\noption numdgt=$NUMDGT\n"

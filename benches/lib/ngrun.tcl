@@ -8,9 +8,9 @@ namespace eval ngrun {
     # `resume`, as the lock bench does to turn on device bypass after the
     # operating point): ngspice prints each as three lines, "condition met:
     # stop ...", "doAnalyses: Too many iterations without convergence" and
-    # "run simulation interrupted"; the last two are the stop's own only
-    # straight after the first, and only STOPS times. Any other such line, or
-    # a stop more than STOPS times, fails the run.
+    # "run simulation interrupted"; the last two are taken as the stop's own
+    # once each after a "condition met" line, and only STOPS times. Any other
+    # such line, or a count of stops other than STOPS, fails the run.
     proc problem {dir name {stops 0}} {
         if {![file exists $dir/$name.log]} { return "no log $dir/$name.log" }
         set fh [open $dir/$name.log]; set log [read $fh]; close $fh
