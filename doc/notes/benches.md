@@ -281,3 +281,25 @@ simulations on 8 cores), which slowed the lock runs, the sign-off run's
 long pole. Since every lock run has its own slot (`-j 9`), the line bench's
 simulations now run at nice 10: the lock runs keep a core each and the line
 runs share the other two (the priority changes no figure).
+
+## CI run of commit 3c04255 (the submission of 2026-12-21): the line bench ended by its limit
+
+The project's CI on commit 3c04255 ended SIGNOFF FAIL after 5615 s (94
+minutes), with "fine_msb_load_dropped: spec:fine_monotonic fails without the
+fault too": the row fine_monotonic had no passing figure in the spec runs.
+The printed part of CI's output names no other row; the lock runs gave
+their six static errors (-2.726 to +1.817 ps, the same as the sign-off run
+of ebf0f59), so the lock bench ran as before.
+
+Design failure (CI time): at nice 10 the line bench's twelve simulations
+(about 62 core-minutes: 4 minutes for a tap sweep and 5.5 for a fine sweep,
+from the CI test run of commit 74bc937, where they ran at 0.36 of a core
+each for 15 minutes) got about 0.9 of a core while the six lock runs and
+the model bench's four runs (ten simulations at nice 0 on eight cores) ran,
+and two cores after the model bench ended: about 58 core-minutes by 40
+minutes, the line bench's limit then. signoff ended them unfinished. Fix:
+the line bench's limit is 100 minutes (its work ends at about 50 minutes on
+what the lock runs leave); the priority stays, since it keeps the lock runs,
+the long pole, on a core each. Expected CI time: the ff 500 MHz lock run
+(about 82 minutes in that run) and the faults (11.5 minutes): about 95
+minutes.
