@@ -26,6 +26,18 @@
 #    offset, from the detector's gain K measured by a short detector deck, so
 #    that the limit cycle sits across fine 31/32; the figures are the same
 #    (design review RV16).
+# -mode agree (the agreement bench, run by benches/model.py -agreement): the
+#    loop preset at its probed lock point, held HOLD updates, then a +STEP_PS
+#    step in the spine delay that the detector sees, applied in a low phase,
+#    and enough updates to resettle. The step: a bench-local copy of
+#    harnix_core (text substitution here, no product file changes) whose
+#    detector takes fb from a port; the bench drives it with the spine end
+#    through an ideal delay (a lossless line behind an ideal buffer) that a
+#    behavioural mux switches from 0 to STEP_PS while both are low, and puts a
+#    copy of the detector's fb input gate on the spine end instead. Writes
+#    step_log.csv (update, time, sign, tap, fine, port skew, the skew the
+#    detector sees, post-step flag) and prints the applied step measured
+#    from the edges.
 set root [pwd]
 set t_start [clock seconds]
 source [file join $root benches lib corners.tcl]
@@ -54,6 +66,13 @@ set LOCK_WIN 16        ;# lock window length (updates), specification
 set LOCK_WITHIN 64     ;# the window must start within this many updates
 set WIN_SLACK 3        ;# tracking updates beyond the approach (one a fine code) and the window
                        ;# (the probe's and the static error's few codes)
+# -mode agree only
+set STEP_PS 40.0       ;# the step in the spine delay the loop sees (specification, model_agreement)
+set HOLD 8             ;# updates held at the lock point before the step (fewer when the count needs it)
+set HOLD_MIN 5         ;# never fewer: the probe's error of a code or two and a limit cycle to average
+set STEP_LATENCY 1     ;# updates beyond one a fine code to resettle (the logic's latency, at most one)
+set STEP_TAIL 3        ;# updates after that, to show the skew stays settled
+set AGREE_MAX 40       ;# whole-loop updates of the agreement run at most (architecture, "Budgets")
 # the leaf cells of the core (signoff/harnix.toml lists the same for this bench)
 set CELLS {rx coarse_line tapdec fine_line outbuf spine detector dac8 tspc_dff tspc_dffr tspc_dff_pl tspc_dff_tl clkinv clkinv_buf clkinv_en clkinv_pulse clkinv_tl clkinv_drv div8}
 
@@ -81,7 +100,7 @@ set vdd [corners::get $corner vdd]
 if {[info exists env(SIGNOFF_VDD)]} { set vdd $env(SIGNOFF_VDD) }
 set tstep [expr {$T / $STEPS}]
 proc fail {msg} { puts stderr "lock bench: $msg"; exit 1 }
-if {$opt(-mode) ni {lock 3132}} { fail "unknown -mode $opt(-mode) (lock or 3132)" }
+if {$opt(-mode) ni {lock 3132 agree}} { fail "unknown -mode $opt(-mode) (lock, 3132 or agree)" }
 proc bus {name hi lo} { linepath::bus $name $hi $lo }
 
 # Runs deck NAME.sp in the run folder (unless re-analysing) and fails on a
@@ -151,47 +170,79 @@ set N [periods_in_line $tau0]
 # ================= 1b. detector gain (mode 3132 only) =================
 # The limit cycle is placed across fine 31/32 by test mode b (a trim-code
 # offset): the loop then settles where the held voltage is the trimmed
-# threshold plus the offset, i.e. offset x DAC LSB / K ps from the trimmed
-# zero. K and the DAC's LSB are measured here at the corner: the flip
-# threshold of SA1 at two skews of an ideal spine-end edge (bisection on an
-# ideal threshold source, one short transient a step), and the DAC's output
-# at codes 0 and 255.
+# threshold plus the offset. The held voltage against the spine end's skew,
+# V(s), is measured here at the corner, one short transient a skew, with
+# the detector as in lock mode (sampler clock from fb); in trim mode
+# (sampler clock from ref_in) the same deck gives the trimmed threshold
+# V_trim, so the trimmed zero s0 is where V(s0) = V_trim, and the offset
+# that moves the settle point by z ps is V(s0 + z) - V_trim (the ramp is an
+# RC charge: V(s) is read as a table, not as one slope). The held voltage is
+# read 5 ps before the comparators' clock rises in the last period. The
+# DAC's LSB is measured at codes 0 and 255. (The first form bisected SA1's
+# flip at +-10 ps skew around an untrimmed zero, which lay below the DAC's
+# range at tt and ff: K = 0, design-time runs 2026-12-21 11:27.)
 set TOFS 0
 if {$opt(-mode) eq "3132"} {
-    set SKEW_PS 10.0   ;# +- skew of the two flip points
-    set BISECT 9       ;# bisection steps on the threshold (0.6 V / 2^9 = 1.2 mV)
-    set KPER 4         ;# periods a transient (the comparator decides every period)
-    proc kdeck {s vth} {
+    set KPER 4          ;# periods a transient (the held value repeats every period)
+    set SGRID {-120 -100 -80 -60 -40 -20 0 20 40 60 80 100 120 140}   ;# skews (ps) of V(s)
+    proc kdeck {s trim} {
         global header cells T vdd KPER
-        set d "* detector gain: flip of SA1 at skew [format %.1f [expr {$s*1e12}]] ps\n$header$cells"
+        set d "* detector: held voltage at skew [format %.1f [expr {$s*1e12}]] ps, trim $trim\n$header$cells"
         append d ".option num_threads=1\nVdd vdd 0 $vdd\n"
         append d "Vref ref_in 0 pulse(0 $vdd [expr {$T/2}] 75p 75p [expr {$T/2 - 75e-12}] $T)\n"
         append d "Vfb fb 0 pulse(0 $vdd [expr {$T/2 + $s}] 75p 75p [expr {$T/2 - 75e-12}] $T)\n"
-        append d "Xrx ref_in ref_rx vdd 0 rx\nCrx ref_rx 0 60f\n"
-        append d "Vtrim trim 0 0\nVpol pol 0 0\nVth vth 0 $vth\nVmon vmon 0 [expr {$vdd/2}]\n"
+        # the receiver with the core's other loads on ref_rx (about 60 fF with
+        # the detector's own, which is in the deck: signoff/pending, rx_budget)
+        append d "Xrx ref_in ref_rx vdd 0 rx\nCrx ref_rx 0 43f\n"
+        append d "Vtrim trim 0 [expr {$trim ? $vdd : 0}]\nVpol pol 0 0\nVth vth 0 [expr {$vdd/2}]\nVmon vmon 0 [expr {$vdd/2}]\n"
         append d "Xdet ref_rx ref_in fb trim pol vth vmon sign msign vdd 0 detector\n"
-        append d ".option method=trap klu\n.tran [expr {$T/100}] [expr {($KPER + 0.5) * $T}] 0 [expr {$T/100}]\n"
-        append d ".control\nrun\nset wr_singlescale\nset wr_vecnames\nwrdata kg.dat v(sign)\n.endc\n.end\n"
+        append d ".option method=trap klu\n.tran [expr {$T/200}] [expr {($KPER + 0.5) * $T}] 0 [expr {$T/200}]\n"
+        append d ".control\nrun\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\nwrdata kg.dat v(xdet.hold) v(xdet.saclk)\n.endc\n.end\n"
         return $d
     }
-    proc flip {s} {
+    proc vhold {s trim} {
         global dir vdd
-        set lo [expr {$vdd/2 - 0.3}]; set hi [expr {$vdd/2 + 0.3}]
-        for {set i 0} {$i < $::BISECT} {incr i} {
-            set v [expr {($lo + $hi) / 2}]
-            set fh [open $dir/kg.sp w]; puts $fh [kdeck $s $v]; close $fh
-            simulate kg
-            set w [wave::read $dir/kg.dat]
-            set sg [lindex [dict get $w v(sign)] end]
-            # sign = 1: the held voltage is above the threshold
-            if {$sg > $vdd/2} { set lo $v } else { set hi $v }
-        }
-        return [expr {($lo + $hi) / 2}]
+        set fh [open $dir/kg.sp w]; puts $fh [kdeck $s $trim]; close $fh
+        simulate kg
+        set w [wave::read $dir/kg.dat]
+        set t [dict get $w time]
+        set tc [wave::crossings $t [dict get $w v(xdet.saclk)] [expr {$vdd/2}] rise]
+        if {[llength $tc] < 2} { fail "detector gain: the comparators' clock rose [llength $tc] times at skew $s, trim $trim" }
+        return [wave::at $t [dict get $w v(xdet.hold)] [expr {[lindex $tc end] - 5e-12}]]
     }
-    set vlate [flip [expr {$SKEW_PS * 1e-12}]]
-    set vearly [flip [expr {-$SKEW_PS * 1e-12}]]
-    set K [expr {($vlate - $vearly) / (2 * $SKEW_PS * 1e-12)}]
-    if {$K <= 0} { fail "detector gain: K = $K V/s (flip $vearly V early, $vlate V late)" }
+    # V(s) in ps -> V by linear interpolation in the table; fails outside it
+    proc vofs {sps} {
+        global SGRID vtab
+        for {set i 1} {$i < [llength $SGRID]} {incr i} {
+            set a [lindex $SGRID [expr {$i-1}]]; set b [lindex $SGRID $i]
+            if {$sps >= $a && $sps <= $b} {
+                set va [lindex $vtab [expr {$i-1}]]; set vb [lindex $vtab $i]
+                return [expr {$va + ($vb - $va) * ($sps - $a) / double($b - $a)}]
+            }
+        }
+        fail "detector gain: skew $sps ps outside the measured V(s) ([lindex $SGRID 0] to [lindex $SGRID end] ps)"
+    }
+    set vtrim [vhold 0 1]
+    set vtab [lmap s $SGRID {vhold [expr {$s * 1e-12}] 0}]
+    set fh [open $dir/vhold.txt w]
+    puts $fh "v_trim_v $vtrim"
+    foreach s $SGRID v $vtab { puts $fh "skew_ps $s v_hold_v $v" }
+    close $fh
+    # the trimmed zero s0: V(s) rises with s (a later spine end samples the
+    # ramp later); the first crossing of V_trim
+    set s0 ""
+    for {set i 1} {$i < [llength $SGRID]} {incr i} {
+        set va [lindex $vtab [expr {$i-1}]]; set vb [lindex $vtab $i]
+        if {$va <= $vtrim && $vb > $vtrim} {
+            set a [lindex $SGRID [expr {$i-1}]]; set b [lindex $SGRID $i]
+            set s0 [expr {$a + ($b - $a) * ($vtrim - $va) / ($vb - $va)}]
+            break
+        }
+    }
+    if {$s0 eq ""} { fail "detector gain: V_trim $vtrim V not crossed by V(s) (see $dir/vhold.txt)" }
+    # the slope at the zero (printed; the offset uses the table)
+    set K [expr {([vofs [expr {$s0 + 10}]] - [vofs [expr {$s0 - 10}]]) / 20e-12}]
+    if {$K <= 0} { fail "detector gain: K = $K V/s at the trimmed zero $s0 ps" }
     # the DAC's LSB at the corner
     set d "* dac8 LSB\n$header$cells.option num_threads=1\nVdd vdd 0 $vdd\nVhi hi 0 $vdd\n"
     append d "X0 0 0 0 0 0 0 0 0 v0 vdd 0 dac8\nX1 hi hi hi hi hi hi hi hi v1 vdd 0 dac8\n"
@@ -204,7 +255,90 @@ if {$opt(-mode) eq "3132"} {
     }
     set dlsb [expr {($v1 - $v0) / 255.0}]
     puts "detector_k_mv_ps = [format %.3f [expr {$K * 1e-9}]]"
+    puts "detector_zero_ps = [format %.2f $s0]"
     puts "dac_lsb_mv = [format %.3f [expr {$dlsb * 1e3}]]"
+}
+
+# ================= 1c. the agreement step (mode agree only) =================
+namespace eval agree {
+    # The core with the detector's fb input on a port of its own (fbd): a
+    # bench-local copy of spice/harnix_core.sp by text substitution.
+    proc core {root} {
+        set fh [open $root/spice/harnix_core.sp]; set c [read $fh]; close $fh
+        foreach {old new} {
+            ".subckt harnix_core ref_in clk_out spine_end clk_lgc " ".subckt harnix_core_agree ref_in clk_out spine_end fbd clk_lgc "
+            "Xdet ref_rx ref_in spine_end trim " "Xdet ref_rx ref_in fbd trim "
+            ".ends harnix_core" ".ends harnix_core_agree"
+        } {
+            if {[regexp -all -- [string map {. \\. ( \\( ) \\)} $old] $c] != 1} { ::fail "agree: harnix_core.sp has not one '$old'" }
+            set c [string map [list $old $new] $c]
+        }
+        return "* --- bench-local copy of spice/harnix_core.sp: the detector's fb on port fbd ---\n$c"
+    }
+    # The nodes of a netlist line: the words before the first parameter; a
+    # subcircuit call (X) drops its last word (the model or subcircuit), a
+    # C or R keeps two.
+    proc nodes {l} {
+        set n {}
+        foreach w [lrange $l 1 end] {
+            if {[string first = $w] >= 0 || [string match '* $w]} { break }
+            lappend n $w
+        }
+        if {[string match -nocase x* [lindex $l 0]]} { set n [lrange $n 0 end-1] }
+        if {[string match -nocase {[cr]*} [lindex $l 0]]} { set n [lrange $n 0 1] }
+        return $n
+    }
+    # The devices of the detector's fb input, from the detector's netlist in
+    # the included cell files: every device with a terminal on fb, and every
+    # device on a node of those (other than the supplies): the input gate,
+    # its series devices and the gate it drives. Returns a subcircuit
+    # fb_load (fb vdd vss).
+    proc fbload {cells} {
+        set text ""
+        foreach {- f} [regexp -all -inline {\.include\s+(\S+)} $cells] {
+            set fh [open $f]; append text [read $fh] "\n"; close $fh
+        }
+        # joined lines of the detector subcircuit
+        set lines {}; set in 0
+        foreach l [split [string map {"\n+" " "} $text] \n] {
+            if {[regexp -nocase {^\.subckt\s+detector\s} $l]} { set in 1; continue }
+            if {$in && [regexp -nocase {^\.ends} $l]} { break }
+            if {$in && [regexp {^[XxMmCcRr]} $l]} { lappend lines $l }
+        }
+        if {$lines eq {}} { ::fail "agree: no detector subcircuit in the cells" }
+        set take {}; set front {fb}
+        foreach level {1 2} {
+            set next {}
+            foreach l $lines {
+                if {$l in $take} { continue }
+                set n [nodes $l]
+                foreach x $front { if {$x in $n} { lappend take $l; foreach y $n { if {$y ni {fb vdd vss} && $y ni $front} { lappend next $y } }; break } }
+            }
+            set front $next
+        }
+        if {[llength $take] < 2} { ::fail "agree: the detector's fb input not found" }
+        return ".subckt fb_load fb vdd vss\n[join $take \n]\n.ends fb_load\n"
+    }
+    # The step: fbd follows the spine end through an ideal buffer (Estp),
+    # either directly or through a matched lossless line of delay STEP; a
+    # behavioural mux moves from the first to the second in 20 ps at T_AT,
+    # in a low phase of both. The spine end keeps the detector's input load
+    # (a copy of the fb input gate, Xfbl) and its own edge; the detector
+    # sees the same edge, STEP later from T_AT on.
+    proc step {cells t_at step} {
+        set d "* --- agreement step: [format %.1f [expr {$step*1e12}]] ps in the spine delay the detector sees, at [format %.4f [expr {$t_at*1e9}]] ns ---\n"
+        append d "* the detector's fb input gate (copied from its netlist) as the spine end's load\n"
+        append d [fbload $cells]
+        append d "Xfbl spine_end vddc 0 fb_load\n"
+        # rel/abs: the line sets a breakpoint one delay after every time point
+        # where its ports' slope changes by more than rel x slope + abs (V/s);
+        # at the default abs of 1 V/s every numerical wiggle of a real node
+        # does, and the breakpoints cascade (design failure in the model notes)
+        append d "Estp stp_a 0 spine_end 0 1\nTstp stp_a 0 stp_b 0 z0=50 td=$step rel=1 abs=1e12\nRstp stp_b 0 50\n"
+        append d "Vstp stp_s 0 pwl(0 0 $t_at 0 [expr {$t_at + 20e-12}] 1)\n"
+        append d "Bstp fbd 0 V = v(spine_end) * (1 - v(stp_s)) + v(stp_b) * v(stp_s)\n"
+        return $d
+    }
 }
 
 # ================= 2. lock =================
@@ -225,8 +359,12 @@ set k $best; set flock $bestf
 set fset $flock
 if {$opt(-mode) eq "3132"} {
     # offset in trim codes (units of 4 in the wrapper: rtl/harnix_cosim.v)
+    # z: the settle point's delay change, fine flock -> 31.5 (a later spine
+    # end, a higher held voltage, when z > 0)
     set z [expr {(31.5 - $flock) * $lsb}]
-    set TOFS [expr {int(round($K * $z / $dlsb / 4.0))}]
+    set voff [expr {[vofs [expr {$s0 + $z * 1e12}]] - $vtrim}]
+    set TOFS [expr {int(round($voff / $dlsb / 4.0))}]
+    puts "trim_offset_mv = [format %.2f [expr {$voff * 1e3}]]"
     if {$TOFS < -32 || $TOFS > 31} { fail "trim offset $TOFS (units of 4 codes) out of the test mode's range" }
     set fset 31.5
     puts "trim_offset_codes = [expr {4 * $TOFS}]"
@@ -241,6 +379,10 @@ if {$opt(-mode) eq "3132"} {
 set dcode [expr {int(ceil($PRESET_PS * 1e-12 / $lsb))}]
 set fpre [expr {int(round($fset)) + $dcode}]
 if {$fpre > 63} { set fpre [expr {int(round($fset)) - $dcode}] }
+# agreement: preset at the probed lock point itself (the probe is within a
+# code or two of the loop), and the run leaves 40 ps / LSB updates of room
+# above it for the resettle
+if {$opt(-mode) eq "agree"} { set fpre [expr {int(round($fset))}] }
 if {$fpre < 0} { fail "probe: preset out of the fine range (settle point at fine $fset)" }
 # the coarse step at the lock tap, from its measured neighbour
 if {[dict exists $abs [expr {$k - 1}]]} {
@@ -256,6 +398,13 @@ close $fh
 # tracking updates: the approach from the preset (one fine code an update),
 # the window, and a little slack; -updates N sets them by hand
 set UPDATES [expr {$dcode + $LOCK_WIN + $WIN_SLACK}]
+if {$opt(-mode) eq "agree"} {
+    # hold, then one update a fine code for the step, the latency and a tail;
+    # the hold gives way (down to HOLD_MIN) to keep the run within AGREE_MAX
+    set after [expr {int(ceil($STEP_PS * 1e-12 / $lsb)) + $STEP_LATENCY + $STEP_TAIL}]
+    set hold [expr {max($HOLD_MIN, min($HOLD, $AGREE_MAX - $RESET - $PRE_UPDATES - $after))}]
+    set UPDATES [expr {$hold + $after}]
+}
 if {$opt(-updates) ne ""} { set UPDATES $opt(-updates) }
 set total [expr {$RESET + $PRE_UPDATES + $UPDATES}]
 # div8 leaves reset after 2.3 periods and gives its first rising edge 0.6
@@ -267,7 +416,10 @@ set tstop [expr {$trst + 4 * $T + $total * $tlgc + 2 * $T}]
 set cosim [file join $root build cosim harnix_cosim.so]
 if {![file exists $cosim]} { fail "no logic model $cosim (make logic-model)" }
 set lk "* lock bench: whole loop, logic in d_cosim ($opt(-mode))\n$header$cells"
-foreach f {harnix_codereg harnix_path harnix_core} { append lk ".include $root/spice/$f.sp\n" }
+foreach f {harnix_codereg harnix_path harnix_core} {
+    if {$opt(-mode) eq "agree" && $f eq "harnix_core"} { append lk [agree::core $root]; continue }
+    append lk ".include $root/spice/$f.sp\n"
+}
 append lk ".option num_threads=1\n"
 append lk "Vcore vddc 0 $vdd\n"
 append lk "Vref ref_in 0 pulse(0 $vdd [expr {$T/2}] 75p 75p [expr {$T/2 - 75e-12}] $T)\n"
@@ -286,7 +438,19 @@ foreach {name val n} [list pt $k 5 pf $fpre 6 pc $C 6 po $ofsbits 6] {
         append lk "V$name$i $name$i 0 [expr {(($val >> $i) & 1) ? $vdd : 0}]\n"
     }
 }
+if {$opt(-mode) eq "agree"} {
+    append lk "Xcore ref_in clk_out spine_end fbd clk_lgc sign_q mon_sign_q alive [bus td 4 0] [bus fd 5 0] strobe pre trim pol [bus tc 7 0] [bus mc 7 0] rst vddc 0 harnix_core_agree\n"
+    # the step between two edges: mid-way between tracking updates hold-1
+    # and hold, at the centre of the reference's low phase (ref_in is low
+    # from mT to mT + T/2; the spine end at lock likewise, its copy 40 ps
+    # later). Tracking update n comes at about trst + 0.6 T + (RESET +
+    # PRE_UPDATES + 1 + n) clk_lgc periods (div8's first edge, above).
+    set m [expr {int(floor(($trst + 0.6 * $T + ($RESET + $PRE_UPDATES + $hold) * $tlgc + 4 * $T) / $T))}]
+    set tstep_at [expr {($m + 0.25) * $T}]
+    append lk [agree::step $cells $tstep_at [expr {$STEP_PS * 1e-12}]]
+} else {
 append lk "Xcore ref_in clk_out spine_end clk_lgc sign_q mon_sign_q alive [bus td 4 0] [bus fd 5 0] strobe pre trim pol [bus tc 7 0] [bus mc 7 0] rst vddc 0 harnix_core\n"
+}
 append lk [source [file join $root benches lib cosim.tcl]]
 # monitors of the logic's codes (ideal, cheap)
 set fc {}; for {set i 0} {$i < 6} {incr i} { lappend fc "(v(fd$i)>[expr {$vdd/2}]?[expr {1<<$i}]:0)" }
@@ -312,6 +476,10 @@ append lk ".option method=trap trtol=1 $SOLVER\n.tran $tstep $tstop 0 $tstep\n"
 append lk ".control\nstop when time > [expr {$BYPASS_AFTER * $T}]\nrun\noption bypass=1\ndelete all\nresume\n"
 append lk "rusage all\nset wr_singlescale\nset wr_vecnames\noption numdgt=$NUMDGT\n"
 append lk "wrdata lock.dat v(ref_in) v(spine_end) v(clk_lgc) v(sign_q) v(fcode) v(tapc) v(tcode) v(trim) v(lock) i(vcore) v(rstn)\n.endc\n.end\n"
+if {$opt(-mode) eq "agree"} {
+    # the detector's fb input, written and saved with the rest
+    set lk [string map {".save v(ref_in) " ".save v(fbd) v(ref_in) " "wrdata lock.dat v(ref_in) " "wrdata lock.dat v(fbd) v(ref_in) "} $lk]
+}
 set fh [open $dir/lock.sp w]; puts $fh $lk; close $fh
 set t_sim [clock seconds]
 simulate lock 1
@@ -361,6 +529,68 @@ foreach r $log {
     puts $fh [format "%d,%.3f,%d,%d,%d,%d,%.2f" $n [expr {$e*1e9}] $s $k2 $l $f [expr {$sk*1e12}]]
 }
 close $fh
+# ---- agreement: the step's log and figures (the settling is computed by
+# benches/model.py -agreement from step_log.csv, as the model's) ----
+if {$opt(-mode) eq "agree"} {
+    # the step must fall where the spine end and its delayed copy are low
+    foreach tx [list $tstep_at [expr {$tstep_at + 20e-12}]] {
+        foreach node {v(spine_end) v(fbd)} {
+            set v [wave::at $t [dict get $w $node] $tx]
+            if {$v > 0.05 * $vdd} { fail "agree: $node at [expr {$v}] V at the step ([expr {$tx*1e9}] ns): not in a low phase" }
+        }
+    }
+    set tf [wave::crossings $t [dict get $w v(fbd)] $half rise]
+    set skf [wave::skews $tr $tf]
+    # the applied step from the edges: each detector fb edge less the spine
+    # edge it copies (the last one at or before it), after the step less before
+    set pre {}; set post {}
+    foreach x $tf {
+        set y ""
+        foreach e $ts { if {$e <= $x + 1e-13} { set y $e } else { break } }
+        if {$y eq "" || $x - $y > $T / 2} { continue }
+        if {$x < $tstep_at} { lappend pre [expr {$x - $y}] } elseif {$y > $tstep_at} { lappend post [expr {$x - $y}] }
+    }
+    if {[llength $pre] < 8 || [llength $post] < 8} { fail "agree: [llength $pre] fb edges before the step, [llength $post] after" }
+    set dpre [expr {[tcl::mathop::+ {*}$pre] / double([llength $pre])}]
+    set dpost [expr {[tcl::mathop::+ {*}$post] / double([llength $post])}]
+    set fh [open $dir/step_log.csv w]
+    puts $fh "update,time_ns,sign,tap,fine,skew_port_ps,skew_seen_ps,post_step"
+    set first_post ""
+    set n 0
+    foreach r $log {
+        lassign $r n e s k2 l f sk
+        set te ""; set sf ""
+        foreach p $skf { if {[lindex $p 0] < $e} { set te [lindex $p 0]; set sf [lindex $p 1] } }
+        if {$sf eq ""} { fail "agree: no fb edge before update $n" }
+        set ps [expr {$te > $tstep_at}]
+        if {$ps && $first_post eq ""} { set first_post $n }
+        puts $fh [format "%d,%.3f,%d,%d,%d,%.2f,%.2f,%d" $n [expr {$e*1e9}] $s $k2 $f [expr {$sk*1e12}] [expr {$sf*1e12}] $ps]
+    }
+    close $fh
+    if {$first_post eq ""} { fail "agree: no update after the step" }
+    puts "lsb_probe_ps = [format %.3f [expr {$lsb*1e12}]]"
+    puts "tau0_probe_ns = [format %.4f [expr {$tau0*1e9}]]"
+    puts "periods_in_line = $N"
+    puts "lock_tap = $k"
+    puts "preset_fine = $fpre"
+    puts "trim_code_before = $trim_before"
+    puts "trim_code_after = $trim_after"
+    puts "applied_step_ps = [format %.3f [expr {($dpost - $dpre)*1e12}]]"
+    puts "fb_copy_offset_ps = [format %.3f [expr {$dpre*1e12}]]"
+    puts "step_at_ns = [format %.4f [expr {$tstep_at*1e9}]]"
+    puts "hold_updates = $first_post"
+    puts "updates_after_step = [expr {[llength $log] - $first_post}]"
+    puts "tracking_updates = [llength $log]"
+    puts "updates = $total"
+    set fh [open $dir/lock.log]; set lg [read $fh]; close $fh
+    foreach {key name} {{Accepted timepoints} points_accepted {Rejected timepoints} points_rejected {Transient iterations} iterations} {
+        if {[regexp "$key\\s*=\\s*(\\d+)" $lg -> v]} { puts "$name = $v" }
+    }
+    puts "sim_seconds = $sim_seconds"
+    puts "seconds_per_update = [format %.1f [expr {$sim_seconds / double($total)}]]"
+    puts "bench_seconds = [expr {[clock seconds] - $t_start}]"
+    exit 0
+}
 # the lock window: the first start s < LOCK_WITHIN from which LOCK_WIN or
 # more updates keep the code (after the update) within +-2 of their mean with
 # no coarse change; extended as far as it holds. Every update of the run is

@@ -3,7 +3,7 @@
 transistors, then runs the phase-domain model (model/dll.py) and prints
 `name = number` lines.
 
-  python3 benches/model.py [-corner tt|ss|ff] [-fref MHZ] [-plots]
+  python3 benches/model.py [-corner tt|ss|ff] [-fref MHZ] [-plots] [-agreement [-reuse]]
 
 Under signoff it reads $SIGNOFF_HEADER (models, corner, seed),
 $SIGNOFF_NETLIST (the leaf cells), works in $SIGNOFF_DIR and gets
@@ -27,6 +27,18 @@ Four ngspice runs (one thread each, one at a time), then the model:
         devices driving its output node; the
         detector's hold node in the track state (default solver: KLU breaks
         .noise)
+
+With -agreement (the agreement bench, row model_agreement) the script goes
+on to the corner's whole transistor loop: benches/lock.tcl -mode agree (the
+loop preset at its lock point, held, then a +40 ps step in the spine delay
+that the detector sees, and the resettle), and compares the settling time
+of the transistors, from the skew the detector sees at each update, with
+the model's (dll.settle_time at the applied step), both by
+dll.settle_updates. Prints settle_error_pct, settle_transistors_ns,
+settle_model_ns, applied_step_ps, updates, bench_seconds and the rest. At
+design time it works in build/model/agree_CORNER_FREF and the loop in
+build/lock/agree_CORNER_FREF. -reuse (with -agreement) analyses the last
+agreement run again without simulating.
 """
 import json
 import math
@@ -34,6 +46,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 sys.path.insert(0, ROOT)
@@ -80,7 +93,7 @@ def design_header(corner, seed=1):
     return h
 
 
-def setup(argv):
+def setup(argv, agreement=False):
     """Corner, frequency, folder, header and cell text, for sign-off or design time."""
     env = os.environ
     if env.get("SIGNOFF_DIR"):
@@ -107,7 +120,7 @@ def setup(argv):
                 raise BenchError("unknown argument %s" % argv[i])
             i += 1
         fref = fmhz * 1e6
-        d = os.path.join(ROOT, "build/model/%s_%d" % (corner, round(fmhz)))
+        d = os.path.join(ROOT, "build/model/%s%s_%d" % ("agree_" if agreement else "", corner, round(fmhz)))
         header = design_header(corner)
         netfiles = [os.path.join(ROOT, "build/sch/%s.spice" % c) for c in CELLS]
         for f in netfiles:
@@ -119,7 +132,7 @@ def setup(argv):
     os.makedirs(d, exist_ok=True)
     cells = "".join(".include %s\n" % os.path.abspath(f) for f in netfiles)
     return dict(corner=corner, fref=fref, T=1.0 / fref, dir=d, header=header, cells=cells, netfiles=netfiles,
-                vdd=vdd, temp=temp, plots=plots)
+                vdd=vdd, temp=temp, plots=plots, signoff=bool(env.get("SIGNOFF_DIR")))
 
 
 def ngspice(cfg, name, deck):
@@ -482,8 +495,117 @@ def noise_run(cfg, net, line, only=None):
     return res
 
 
+# ---------------------------------------------------------------- agreement
+AGREE_STEP = 40e-12     # s, the step in spine delay (specification, model_agreement)
+AGREE_ZERO_UPDATES = 4  # pre-step updates whose mean skew is the transistor loop's lock point (two limit cycles)
+
+
+def agreement(cfg, meas):
+    """The corner's whole transistor loop with the spine step (benches/lock.tcl
+    -mode agree), and the comparison with the model. Returns the printed figures."""
+    fmhz = cfg["fref"] / 1e6
+    cmd = ["tclsh", os.path.join("benches", "lock.tcl"), "-corner", cfg["corner"], "-fref", "%g" % fmhz,
+           "-mode", "agree"]
+    if cfg.get("reuse"):
+        # re-analysis: the transistor run's output of the last run
+        with open(os.path.join(cfg["dir"], "agree_lock.out")) as fh:
+            stdout = fh.read()
+    else:
+        r = subprocess.run(cmd, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        stdout = r.stdout
+        with open(os.path.join(cfg["dir"], "agree_lock.out"), "w") as fh:
+            fh.write(stdout)
+        if r.returncode != 0:
+            raise BenchError("transistor loop (%s): %s" % (" ".join(cmd), stdout.strip().splitlines()[-1:]))
+    lk = {}
+    for line in stdout.splitlines():
+        m = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if m:
+            lk[m.group(1)] = float(m.group(2))
+    for key in ("lsb_probe_ps", "applied_step_ps", "updates", "hold_updates"):
+        if key not in lk:
+            raise BenchError("transistor loop: no %s in its output" % key)
+    ldir = os.environ["SIGNOFF_DIR"] if cfg["signoff"] else os.path.join(
+        ROOT, "build/lock/agree_%s_%s" % (cfg["corner"], "%g" % fmhz))
+    with open(os.path.join(ldir, "step_log.csv")) as fh:
+        head = fh.readline().strip().split(",")
+        rows = [dict(zip(head, l.strip().split(","))) for l in fh if l.strip()]
+    seen = np.array([float(x["skew_seen_ps"]) for x in rows]) * 1e-12
+    post = np.array([int(x["post_step"]) for x in rows]) == 1
+    pre = np.nonzero(~post)[0]
+    if len(pre) < 2 or post.sum() < 2:
+        raise BenchError("transistor loop: %d updates before the step, %d after" % (len(pre), post.sum()))
+    # the loop's lock point: the mean skew over the last updates before the
+    # step (the model's is its detector zero, 0)
+    zero = float(np.mean(seen[pre[-AGREE_ZERO_UPDATES:]]))
+    sk_t = seen[post] - zero
+    lsb_t = lk["lsb_probe_ps"] * 1e-12
+    n_t = dll.settle_updates(sk_t, lsb_t)
+    U = dll.EDGES_PER_UPDATE * cfg["T"]
+    step = lk["applied_step_ps"] * 1e-12
+    t_m, sk_m = dll.settle_time(meas, step)
+    t_t = n_t * U
+    # Diagnostic (not the row's figure): the model's loop run from the
+    # transistor loop's own codes and limit-cycle phase at the step (the
+    # model's line table relative to those codes, its zero at the loop's
+    # lock point), so that both cross the same fine codes. The model's own
+    # lock codes differ where its line path's absolute delay does.
+    line, loop = dll.Line(meas), dll.Loop(dll.Line(meas))
+    rp = [x for x, p in zip(rows, post) if not p]
+    k, f = int(rp[-1]["tap"]), int(rp[-1]["fine"])
+    x0 = sk_t[0] - step                   # the code in force at the step, from the lock point
+    base = line.D(k, f)
+    sk_l = []
+    for _ in range(4 * len(sk_t)):
+        x = line.D(k, f) - base + x0 + step
+        sk_l.append(x)
+        k, f, _ = loop.step(k, f, int(x >= 0))
+    t_l = dll.settle_updates(np.array(sk_l), line.lsb) * U
+    out = {
+        "settle_error_pct": (t_m - t_t) / t_t * 100.0 if t_t > 0 else float("nan"),
+        "settle_transistors_ns": t_t * 1e9,
+        "settle_model_ns": t_m * 1e9,
+        "settle_transistors_updates": n_t,
+        "settle_model_updates": int(round(t_m / U)),
+        # the run shows the skew staying settled over its last two updates or more
+        "settled": int(len(sk_t) - n_t >= 2),
+        "applied_step_ps": lk["applied_step_ps"],
+        "lsb_transistors_ps": lk["lsb_probe_ps"],
+        "lsb_model_ps": dll.Line(meas).lsb * 1e12,
+        "lock_point_before_ps": zero * 1e12,
+        "limit_cycle_before_pp_ps": float(np.ptp(seen[pre[-AGREE_ZERO_UPDATES:]])) * 1e12,
+        "first_skew_after_ps": sk_t[0] * 1e12,
+        "settle_model_loop_codes_ns": t_l * 1e9,
+        "settle_error_loop_codes_pct": (t_l - t_t) / t_t * 100.0 if t_t > 0 else float("nan"),
+        "updates": lk["updates"],
+        "hold_updates": lk["hold_updates"],
+        "updates_after_step": int(post.sum()),
+    }
+    for key in ("lock_tap", "preset_fine", "trim_code_before", "trim_code_after", "fb_copy_offset_ps",
+                "sim_seconds", "seconds_per_update", "points_accepted", "iterations"):
+        if key in lk:
+            out["transistor_" + key] = lk[key]
+    with open(os.path.join(cfg["dir"], "agreement.json"), "w") as fh:
+        json.dump(dict(out, skew_transistors=sk_t.tolist(), skew_model=np.asarray(sk_m[:len(sk_t) + 8]).tolist(),
+                       update_s=U), fh, indent=1)
+    return out
+
+
 def main(argv):
-    cfg = setup(argv)
+    t0 = time.time()
+    agree = "-agreement" in argv
+    reuse = agree and "-reuse" in argv
+    argv = [a for a in argv if a not in ("-agreement", "-reuse")]
+    cfg = setup(argv, agree)
+    cfg["reuse"] = reuse
+    if reuse:
+        # re-analysis of the last agreement run: its measured blocks and its
+        # transistor run, nothing simulated
+        with open(os.path.join(cfg["dir"], "blocks.json")) as fh:
+            meas = json.load(fh)
+        for k, v in agreement(cfg, meas).items():
+            print("%s = %.6g" % (k, v))
+        return 0
     net = spicenet.parse(cfg["netfiles"])
     meas = {"corner": cfg["corner"], "fref": cfg["fref"], "vdd": cfg["vdd"], "temp": cfg["temp"]}
     meas["line"] = line_run(cfg)
@@ -497,6 +619,11 @@ def main(argv):
         json.dump(fig, fh, indent=1, default=lambda o: o.tolist() if hasattr(o, "tolist") else str(o))
     for k, v in fig["print"].items():
         print("%s = %.6g" % (k, v))
+    if agree:
+        sys.stdout.flush()
+        for k, v in agreement(cfg, meas).items():
+            print("%s = %.6g" % (k, v))
+        print("bench_seconds = %d" % round(time.time() - t0))
     if cfg["plots"]:
         from model import plots
         plots.all(os.path.join(ROOT, "build/model"), os.path.join(ROOT, "doc/plots"))

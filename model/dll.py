@@ -179,27 +179,46 @@ def lock_codes(meas):
     return r["tap"], r["fine"], r.get("N", 1)
 
 
-def settle_time(meas, step_s=40e-12, max_updates=400):
+def settle_time(meas, step_s=40e-12, max_updates=400, phase=None):
     """Settling after a step of step_s in spine delay, from lock (noiseless):
     the time from the step to the first update after which the skew stays
     within 1.5 mean fine LSB of zero (the limit cycle's +-1 LSB, and half an
     LSB for uneven steps).
-    Callable by the agreement bench with its own measured tables."""
+    Callable by the agreement bench with its own measured tables. phase
+    ("late" or "early"): the step arrives while the code of that side of the
+    limit cycle is in force (skew >= 0 late, < 0 early), as the transistor
+    run's did; None: at the lock codes as the start-up leaves them."""
     line = Line(meas)
     T = line.T
     k, f, N = lock_codes(meas)
     loop = Loop(line)
+    if phase is not None:
+        for _ in range(2):
+            late = (line.D(k, f) - N * T) >= 0
+            if late == (phase == "late"):
+                break
+            k, f, _ = loop.step(k, f, int(loop.sign(line.D(k, f) - N * T)))
     sk = []
     for n in range(max_updates):
         skew = line.D(k, f) + step_s - N * T
         sk.append(skew)
         k, f, _ = loop.step(k, f, int(loop.sign(skew)))
     sk = np.array(sk)
-    band = 1.5 * line.lsb            # the limit cycle's +-1 LSB, half an LSB for uneven steps
-    out = np.nonzero(np.abs(sk) > band)[0]
-    n_settle = 0 if len(out) == 0 else int(out[-1]) + 1
+    n_settle = settle_updates(sk, line.lsb)
     U = EDGES_PER_UPDATE * T
     return n_settle * U, sk
+
+
+def settle_updates(sk, lsb):
+    """The settling definition, shared by the model and the agreement
+    bench's transistor run: sk[n] is the skew read at the n-th update after
+    the step (sk[0] the first that sees it), from the lock point; the count
+    of updates until the skew stays within 1.5 mean fine LSB (the limit
+    cycle's +-1 LSB, and half an LSB for uneven steps), i.e. one past the
+    last update outside that band."""
+    band = 1.5 * lsb
+    out = np.nonzero(np.abs(np.asarray(sk)) > band)[0]
+    return 0 if len(out) == 0 else int(out[-1]) + 1
 
 
 def source_psds(meas):

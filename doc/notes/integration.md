@@ -228,3 +228,26 @@ carries the core's own detector and alive divider (within 2.2 ps of the
 core at tt, ss, ff 500 and tt 800 MHz), runs at the loop's frequency in two
 short runs, and the preset stands 36 ps from the probed lock point (30 for
 the row lock_start, 3 for the probe, 3 for the static error after trim).
+
+## 19. The dj_31_32 mode measured no detector gain (fixed)
+
+The first runs of `benches/lock.tcl -mode 3132` (design-time, 2026-12-21
+11:27, ss, tt and ff at 800 MHz) stopped at the detector-gain step at tt
+and ff ("K = 0.0 V/s": both bisections ended at the bottom of the DAC's
+range) and gave K = 0.234 mV/ps at ss, a sixteenth of the detector's slope.
+Cause: the gain deck bisected SA1's flip at +-10 ps of skew about fb =
+ref_in with 60 fF beside the detector on ref_rx. In lock mode the ramp
+starts at ref_rx and the sampler at fb, and the received edge is very
+sensitive to its load: with 60 fF plus the detector's own the held voltage
+at zero skew was 0.585 V at tt, below the DAC's 0.6-1.2 V, so no threshold
+in range flipped. With 43 fF (the core's other loads, rx_budget) it is
+0.771 V in lock mode and 0.7707 V in trim mode (one transient each, tt,
+11:45). Fix: the gain deck reads the held voltage itself (5 ps before the
+comparators' clock, last of four periods) at 14 skews from -120 to +140 ps
+and once in trim mode; the trimmed zero is where V(s) = V_trim, and the
+offset for a settle-point move of z is V(s0 + z) - V_trim from the table
+(the ramp is an RC charge, so its slope falls from 9.8 to 2.3 mV/ps over
+the range at ss). Design-time runs of 11:42: K at the zero 4.11 (ss), 6.58
+(tt), 14.86 (ff) mV/ps; zero -0.12, -0.04, -0.01 ps; offsets +172.7, -41.0,
++4.2 mV, i.e. +76, -16, 0 trim codes for settle points moved from fine
+19.3, 33.2, 31.3 to 31.5.

@@ -9,7 +9,8 @@ section "How the figures are measured").
 
 | file | what |
 |---|---|
-| `benches/model.py` | the command bench: writes and runs the decks, reads the results, runs the model, prints `name = number` |
+| `benches/model.py` | the command bench: writes and runs the decks, reads the results, runs the model, prints `name = number`; with `-agreement` it goes on to the transistor loop with the spine step and the comparison (section "Agreement bench") |
+| `benches/lock.tcl -mode agree` | the agreement bench's transistor run: the whole loop preset at its lock point, a +40 ps step in the spine delay the detector sees, the resettle |
 | `model/dll.py` | the loop: line tables, detector, bang-bang update with carries, start-up sequencer, lock rule, settling after a spine step, added jitter |
 | `model/jitter.py` | block edge jitter from `.noise` and the impulse sensitivity (ISF) |
 | `model/spicenet.py` | netlist reading (which devices drive a node) and ngspice ASCII raw files |
@@ -123,7 +124,7 @@ model.
 | run start (UTC), wall s | 23:24, 629 | 23:34, 660 | 23:45, 579 | 23:55, 613 | 10 min a corner (brief) |
 | `rj_ps` (10 kHz-100 MHz, dither left out) | 0.23 | 0.37 | 0.31 | 0.66 | 2 (row at ss) |
 | `lock_time_us` (reset to lock) | 0.88 | 0.93 | 1.09 | 1.47 | 5 (rows at 500 MHz) |
-| `settle_40ps_ns` (updates) | 120 (12) | 192 (12) | 256 (16) | 320 (20) | (agreement, later) |
+| `settle_40ps_ns` (updates) | 120 (12) | 192 (12) | 256 (16) | 320 (20) | (agreement: section "Agreement bench") |
 | lock codes tap / fine | 1 / 38 | 6 / 25 | 10 / 23 | 15 / 9 |  |
 | tau0 (tap 0, fine 0), ns | 0.974 | 0.974 | 0.755 | 0.587 |  |
 | coarse step, ps (range, ns) | 157.8 (4.89) | 157.9 (4.90) | 119.0 (3.69) | 93.0 (2.88) |  |
@@ -169,6 +170,138 @@ Reading them:
   are the DLL's added jitter).
 - Taps at fine 0 and fine codes at tap 0 are taken as independent (the fine
   line's load on the coarse output does not change with the tap).
+
+## Agreement bench
+
+Row `model_agreement` (specification, "How the figures are measured":
+`agreement.settle_error_pct` = (model - transistors) / transistors x 100 of
+the settling time after a 40 ps step in spine delay, within +-20 % at every
+corner, 800 MHz). The same script goes on to the corner's whole transistor
+loop (architecture, "Benches", row agreement):
+
+    nice -n 5 python3 benches/model.py -corner ss -fref 800 -agreement
+
+It runs the model bench as above (in `build/model/agree_CORNER_FREF`), then
+`tclsh benches/lock.tcl -corner CORNER -fref FREF -mode agree` (in
+`build/lock/agree_CORNER_FREF`; under signoff both in `$SIGNOFF_DIR`), and
+prints, besides the model's lines: `settle_error_pct`,
+`settle_transistors_ns`, `settle_model_ns` (and both in updates),
+`applied_step_ps`, `updates` (whole-loop updates of the run, reset and trim
+included), `bench_seconds` (the whole script), `settled` (1 when the run
+shows the skew staying in the band over its last two updates or more),
+`lsb_transistors_ps`, `lsb_model_ps`, `lock_point_before_ps`,
+`limit_cycle_before_pp_ps`, `first_skew_after_ps`, the diagnostic
+`settle_model_loop_codes_ns` and `settle_error_loop_codes_pct` (below), `hold_updates`,
+`updates_after_step` and the loop run's `transistor_*` figures (lock tap,
+preset, trim codes, simulator seconds, seconds an update). `agreement.json`
+in the model folder keeps both skew sequences. `-agreement -reuse`
+analyses the last run again without simulating.
+
+### The transistor run (`lock.tcl -mode agree`)
+
+- Probe as the lock bench (line path with the core's loads: tau0, LSB, the
+  tap and fine code of the lock point). Reset, the logic's configuration
+  (test mode a: preset codes and C), bias settle and rising trim as the lock
+  bench (13 updates), then tracking from the preset **at the probed lock
+  point** (round of the probed fine code: the probe is within a code or two
+  of the loop).
+- Held HOLD = 8 updates, then the step, then ceil(40 ps / LSB) + 1 (latency)
+  + 3 (tail) updates. The run is kept within 40 whole-loop updates
+  (architecture, "Budgets", agreement <= 40) by shortening the hold, never
+  below 5: at ff (LSB 2.5 ps) the hold is 7 and the run 40 updates.
+- **How the step is applied.** A bench-local copy of `spice/harnix_core.sp`
+  (text substitution at deck build; no product file changes) gives the
+  detector's `fb` input a port of its own (`fbd`). The bench drives it with
+  the spine end through an ideal buffer (E source) and a behavioural mux
+  between the spine end itself and the spine end through a matched lossless
+  line of 40 ps (T element, 50 ohm, terminated); the mux moves from the
+  first to the second over 20 ps at the centre of a low phase of the
+  reference (mT + T/4), about mid-way between two updates, where both the
+  spine end and its delayed copy are at 0 V (the bench checks both below
+  5 % of VDD at the switch, else fails). The spine end keeps the detector's
+  input load: a copy of the detector's fb input gate (every device on `fb`
+  and every device on their other nodes, taken from the detector's own
+  netlist at deck build: the NAND-style input gate and the inverter behind
+  it). So the loop sees a pure +40 ps step in the spine delay, with the spine
+  end's own edge (shape and rate) unchanged, the detector's load on the
+  spine end unchanged, and nothing in the line path touched.
+  Why not a switched capacitor on a spine node: its step differs by corner
+  (the node's drive), changes the edge it slows, and needs two more runs a
+  corner to measure it; the delay is 40 ps exactly at every corner and is
+  measured anyway. The bench prints `applied_step_ps`: the mean delay of
+  each detector fb edge after its spine-end edge after the switch, less the
+  same before (0 before the switch; 40.0 after).
+- `step_log.csv` per update: update, time, sign, tap, fine, the port skew
+  (spine end less reference), the skew the detector sees (fbd less
+  reference), and whether the update reads an edge after the step. The
+  lock deck of `-mode lock` is byte for byte unchanged (checked by
+  generating it with the bench before and after the change from the same
+  probe results: `cmp` equal, 5696 bytes).
+
+### The definition (`dll.settle_updates`, shared)
+
+sk(n) is the skew read at the n-th update after the step (sk(0) the first
+update whose read edge carries the step), less the lock point; the settling
+is the count of updates until the skew stays within 1.5 mean fine LSB (the
+limit cycle's +-1 LSB and half an LSB for uneven steps): one past the last
+update outside the band, times the update (8 T). Model: `dll.settle_time`
+from its noiseless lock codes with the step applied (at the measured
+applied step), the lock point its detector zero; mean LSB from its line
+table. Transistors: the skew the detector sees, the lock point the mean of
+the last four updates before the step (two limit cycles), mean LSB from the
+probe (fine 63 less fine 0 at tap 0, over 63), as the model's.
+
+### Figures
+
+Design-time runs of `python3 benches/model.py -corner C -fref 800
+-agreement` (nice 5, one thread a run, the three corners at once on the
+shared machine beside other workers' runs), started 2026-12-21 11:41 UTC, on
+the schematic netlists in `build/sch` and `spice/*.sp` as they stood then.
+Wall time is the whole script (model bench, probe, whole loop). Settling in
+ns and (updates of 10 ns).
+
+| figure | ss 800 | tt 800 | ff 800 | limit |
+|---|---|---|---|---|
+| end (UTC), wall s (`bench_seconds`) | 12:35, 3205 | 12:44, 3739 | 12:56, 4444 | |
+| whole-loop updates (hold before the step) | 35 (8) | 38 (8) | 40 (7) | 40 |
+| transistor run: ngspice s, s an update | 2315, 66.1 | 2776, 73.1 | 3299, 82.5 | |
+| `applied_step_ps` | 40.05 | 40.02 | 40.01 | 40 |
+| LSB, ps: loop (probe) / model | 4.04 / 3.90 | 3.20 / 3.20 | 2.54 / 2.57 | |
+| lock point: loop tap/fine (model's) | 1/19 (1/31) | 3/33 (4/7) | 6/31 (7/6) | |
+| tau0, ns: probe / model's line run | 1.017 / 0.974 | 0.791 / 0.755 | 0.617 / 0.587 | |
+| loop before the step: lock point, limit cycle pk-pk, ps | -3.3, 4.85 | 1.2, 2.59 | 0.3, 2.04 | |
+| `settle_transistors_ns` | 80 (8) | 120 (12) | 140 (14) | |
+| `settle_model_ns` | 100 (10) | 130 (13) | 160 (16) | |
+| **`settle_error_pct`** | **+25.0** | **+8.3** | **+14.3** | +-20 |
+| diagnostic: model from the loop's codes, error % | +12.5 (9) | 0.0 (12) | 0.0 (14) | |
+
+Reading them:
+
+- tt and ff are within +-20 %; **ss is not (+25 %)**: the model settles in
+  10 updates, the transistors in 8. One update is 10-12.5 % of these
+  settling times, so the row resolves the agreement to about one update; at
+  ss the difference is two.
+- The model's own lock point is not the loop's: the model bench's line
+  path has lumped loads (Crx 15 fF, Cfb 5 fF on the spine end) where the
+  loop has the detector on the receiver and the spine end, and its tau0 is
+  30-43 ps short (0.974 against the probe's 1.017 ns at ss). So the model locks
+  12 codes higher at ss (fine 31, at the 31/32 major code transition, an
+  8.8 ps step in the model's table), and at tt and ff below fine 16, where the 40 ps step takes
+  it through a carry; the loop steps down fine 17 -> 8 at ss without one.
+  The model's steps over its codes average 3.8 ps against the loop's 4.1 ps,
+  and its 10th update at ss reads 5.88 ps against a band of 5.86 ps
+  (`agreement.json`): both costs of a different lock point.
+- The diagnostic line runs the same model (its line table, bang-bang law,
+  band) from the loop's own codes and limit-cycle phase at the step: 9, 12
+  and 14 updates (+12.5, 0, 0 %). The loop dynamics and the fine weights
+  agree; what separates the row's figures at ss is the model line's
+  absolute delay. Moving the model bench's line loads to the core's own (as
+  the lock bench's probe did, probe notes) is a change to the model's other
+  rows and is left to the lead (pending list).
+- The applied step is 40.0 ps at every corner (the ideal line), and the
+  spine end's own edges are untouched (port skew before the step as in the
+  lock runs: 2.51 / -0.08 ps at tt against 2.55 / -0.03 in the lock run of
+  09:48).
 
 ## Design failures (cause, fix)
 
@@ -225,3 +358,27 @@ Reading them:
    period): 173 periods at 800 MHz, 133 at 500 MHz, instead of 98. The same
    holds for the line bench's tap sweep and the lock bench's probe once the
    entry-selected line lands (reported to the lead).
+8. **The agreement deck ran at a tenth of the lock deck's speed.** A 4 ns
+   cut of the agreement deck at tt was still running after 5.5 min where the
+   same cut of the lock deck took 26 s (design-time runs 2026-12-21
+   11:34-11:41). Cause: the lossless line (T element) that delays the
+   detector's fb sets a breakpoint one delay after every time point where
+   the slope at a port changes by more than rel x slope + abs, abs = 1 V/s
+   by default: every numerical wiggle of a real node qualifies, and each
+   breakpoint makes time points that set further ones (on a small deck with
+   1 mV of ripple the default doubled the time points). Fix: `rel=1
+   abs=1e12` on the line (no breakpoints; the line still interpolates its
+   history, and the 6.25 ps maximum step and the detector's own edges set
+   the time points): 692 time points against the lock deck's 690, 26.6 s
+   against 26.4 s, and fbd equal to the spine end within 1e-15 V before the
+   step.
+9. **The agreement row is not met at ss (+25 %).** Design-time run of
+   2026-12-21 11:41 (section "Agreement bench"): model 10 updates,
+   transistors 8. Cause: the model's lock point is 12 fine codes from the
+   loop's (its line path's lumped loads make tau0 43 ps short at ss), so it
+   crosses other fine codes with smaller mean steps and lands 0.02 ps
+   outside the band on its 10th update; run from the loop's own codes the
+   same model gives 9 (+12.5 %). Not fixed here: the fix is the model
+   bench's line loads (the core's detector on ref_rx and the spine end, as
+   the lock bench's probe), which moves the model's other rows too; on the
+   pending list.
