@@ -121,7 +121,7 @@ set core 0
 # = 1 for tap == k, 100 ps from a tap bit's VDD/2 to sel's VDD/2 (RC), the
 # architecture's 150 ps at ss less margin.
 proc tapdec_standin {vdd} {
-    set s ".subckt tapdec t4 t3 t2 t1 t0"
+    set s ".subckt tapdec t4 t3 t2 t1 t0 tn4 tn3 tn2 tn1 tn0"
     for {set k 31} {$k >= 0} {incr k -1} { append s " sel$k" }
     append s " vdd vss\n"
     for {set k 0} {$k < 32} {incr k} {

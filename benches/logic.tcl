@@ -152,7 +152,8 @@ if {$rtl_ok && $net_ok && [dict exists $drtl checks] && [dict exists $dnet check
 # spice/harnix_core.sp); the cells they drive must take them in that order.
 # Checked on the cells' netlists ($SIGNOFF_NETLIST under signoff): the
 # coarse line's sel and the fine line's f; the tap decoder's tap[4:0] when
-# its netlist exists (architecture, "Blocks": tapdec tap[4:0] sel[31:0]).
+# its netlist exists (architecture, "Blocks": tapdec tap[4:0] sel[31:0]; since
+# release 2 part 4 tap[4:0] tapn[4:0] sel[31:0], the complement from the register).
 if {[info exists ::env(SIGNOFF_NETLIST)]} {
     set nets [list $::env(SIGNOFF_NETLIST)]
 } else {
@@ -175,6 +176,7 @@ set iface_failures 0
 if {[regexp -line {^\.subckt tapdec (.*)$} $text -> ports]} {
     set want {}
     for {set i 4} {$i >= 0} {incr i -1} { lappend want "tap\[$i\]" }
+    for {set i 4} {$i >= 0} {incr i -1} { lappend want "tapn\[$i\]" }
     for {set i 31} {$i >= 0} {incr i -1} { lappend want "sel\[$i\]" }
     lappend want vdd vss
     if {[string map {\\ ""} [join $want]] ne [join [regexp -all -inline {\S+} $ports]]} {

@@ -3,7 +3,7 @@
 transistors, then runs the phase-domain model (model/dll.py) and prints
 `name = number` lines.
 
-  python3 benches/model.py [-corner tt|ss|ff] [-fref MHZ] [-plots] [-agreement [-reuse]]
+  python3 benches/model.py [-corner tt|ss|ff] [-fref MHZ] [-plots] [-agreement [-reuse | -reuse-loop]]
 
 Under signoff it reads $SIGNOFF_HEADER (models, corner, seed),
 $SIGNOFF_NETLIST (the leaf cells), works in $SIGNOFF_DIR and gets
@@ -38,7 +38,9 @@ dll.settle_updates. Prints settle_error_pct, settle_transistors_ns,
 settle_model_ns, applied_step_ps, updates, bench_seconds and the rest. At
 design time it works in build/model/agree_CORNER_FREF and the loop in
 build/lock/agree_CORNER_FREF. -reuse (with -agreement) analyses the last
-agreement run again without simulating.
+agreement run again without simulating; -reuse-loop measures the blocks and
+runs the model again but reads the transistor loop's last run (its deck does
+not depend on the model) and says so (transistor_run_reused = 1).
 """
 import json
 import math
@@ -179,14 +181,26 @@ def bus(name, hi, lo):
 
 
 def path_text(cfg, name):
-    """The line path with the core's loads (as benches/lib/linepath.tcl)."""
+    """The line path with the core's loads, as the lock bench's probe has them
+    (benches/lib/linepath.tcl with coreloads): the detector itself on the
+    receiver and the spine end. The alive divider's input on clk_out (a few fF
+    beside the 50 fF of the converter's spine driver, on the output buffer's
+    strong node) is left out. (Lumped loads, 15 fF on the receiver and 5 fF on
+    the spine end, put tau0 30-43 ps short of the loop's: model notes,
+    "Agreement bench".)"""
+    vdd = cfg["vdd"]
     return ("Xrx ref_in ref_rx vdd 0 rx\n"
-            "* the core's other loads on the receiver: detector ramp, div8, clock inverter\nCrx ref_rx 0 15f\n"
-            "Xcl ref_rx %s cout vdd 0 coarse_line\n* the strobe retiming's clock inverter\nCco cout 0 3f\n"
+            "* the core's other loads on the receiver: div8, the sign retiming's clock\n"
+            "* inverter (15 fF) and the code register's clocks (6.6 fF)\nCrx ref_rx 0 22f\n"
+            "Xcl ref_rx %s cout vdd 0 coarse_line\n"
             "Xfl cout %s fout vdd 0 fine_line\n"
+            "* the fine register's pulse generator on the fine line's output\nCfo fout 0 1.5f\n"
             "Xob fout clk_out vdd 0 outbuf\n* the converter's spine driver input\nCconv clk_out 0 '50e-15*wire'\n"
-            "Xsp clk_out spine_end vdd 0 spine\n* the detector's fb input\nCfb spine_end 0 5f\n"
-            % (bus("sel", 31, 0), bus("f", 5, 0)))
+            "Xsp clk_out spine_end vdd 0 spine\n"
+            "* the core's detector (lock mode, thresholds at VDD/2) on ref_rx and the spine end\n"
+            "Vtrim trim 0 0\nVpol pol 0 0\nVvth vth 0 %g\nVvmon vmon 0 %g\n"
+            "Xdet ref_rx ref_in spine_end trim pol vth vmon sign mon_sign vdd 0 detector\n"
+            % (bus("sel", 31, 0), bus("f", 5, 0), vdd / 2, vdd / 2))
 
 
 WARM = 4    # periods of the first segment: the first edges after the operating point are off
@@ -506,8 +520,10 @@ def agreement(cfg, meas):
     fmhz = cfg["fref"] / 1e6
     cmd = ["tclsh", os.path.join("benches", "lock.tcl"), "-corner", cfg["corner"], "-fref", "%g" % fmhz,
            "-mode", "agree"]
-    if cfg.get("reuse"):
-        # re-analysis: the transistor run's output of the last run
+    if cfg.get("reuse") or cfg.get("reuse_loop"):
+        # re-analysis: the transistor run's output of the last run (-reuse-loop:
+        # the model measured again, the transistor loop, which does not depend
+        # on it, read from its last run)
         with open(os.path.join(cfg["dir"], "agree_lock.out")) as fh:
             stdout = fh.read()
     else:
@@ -595,9 +611,11 @@ def main(argv):
     t0 = time.time()
     agree = "-agreement" in argv
     reuse = agree and "-reuse" in argv
-    argv = [a for a in argv if a not in ("-agreement", "-reuse")]
+    reuse_loop = agree and "-reuse-loop" in argv
+    argv = [a for a in argv if a not in ("-agreement", "-reuse", "-reuse-loop")]
     cfg = setup(argv, agree)
     cfg["reuse"] = reuse
+    cfg["reuse_loop"] = reuse_loop
     if reuse:
         # re-analysis of the last agreement run: its measured blocks and its
         # transistor run, nothing simulated
@@ -623,6 +641,8 @@ def main(argv):
         sys.stdout.flush()
         for k, v in agreement(cfg, meas).items():
             print("%s = %.6g" % (k, v))
+        if reuse_loop:
+            print("transistor_run_reused = 1")
         print("bench_seconds = %d" % round(time.time() - t0))
     if cfg["plots"]:
         from model import plots

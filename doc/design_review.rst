@@ -58,10 +58,14 @@ Design review of the plan
    * - DR4 a ±100 mV 6-bit trim DAC cannot cover the offset
      - Detector trim bench (``detector_trim.tcl``): 8-step trim with
        ±45 mV forced comparator offset and +20 ps path skew.
-     - tt (codes 57, 96) and ss (code 98): trim off both rails, within
-       0.25 ps of the nominal residual. ff with +45 mV: trim rails at 0,
-       3.0 ps left (design-time runs 2026-12-20 23:13 to 2026-12-21 00:14;
-       pending DR4).
+     - Before the detector's input buffers: tt (codes 57, 96) and ss (code
+       98) off both rails, within 0.25 ps of the nominal residual; ff with
+       +45 mV railed at 0, 3.0 ps left (design-time runs 2026-12-20 23:13 to
+       2026-12-21 00:14). With the buffers, +-45 mV and +20 ps at every
+       corner: codes 111 / 149 tt, 133 / 173 ss, 58 / 94 ff, off both rails;
+       residuals -0.125 to -0.625 ps, within 0.25 ps of the nominal case
+       (design-time runs of ``detector_trim.tcl``, 2026-12-21 12:50-13:06;
+       detector notes). Met on the block bench.
    * - DR5 trim cannot see the edge-rate difference
      - Detector trim bench: offset after trim against ``ref_in``'s edge (30,
        60, 120, 200 ps) and the spine end's (45, 60, 75 ps); spine end's

@@ -13,6 +13,8 @@
 *   pre           asynchronous preset: tap 1, fine 32
 *   rst           reset of the strobe retiming
 *   t4..t0        tap code to the tap decoder beside the coarse line
+*   tn4..tn0      its complement (tn = !t), to the same decoder: the decoder
+*                 has no input inverters (two gate levels from either polarity)
 *   f5..f0        fine code to the fine line
 *
 * Update timing (architecture, "Update timing"; design review RV9, RV12,
@@ -51,7 +53,7 @@
 * asynchronously; the fine register
 * copies 32 at the line's next edge (the line runs at every fine code).
 .subckt harnix_codereg ref_rx fout td4 td3 td2 td1 td0 fd5 fd4 fd3 fd2 fd1 fd0
-+ strobe pre rst t4 t3 t2 t1 t0 f5 f4 f3 f2 f1 f0 vdd vss
++ strobe pre rst t4 t3 t2 t1 t0 tn4 tn3 tn2 tn1 tn0 f5 f4 f3 f2 f1 f0 vdd vss
 
 * --- strobe retiming on the receiver's rising edge (1 above) ---
 * clkinv_buf: 4.4 fF on ref_rx instead of two flop clocks (11 fF)
@@ -74,19 +76,30 @@ Cwt tclk vss '8e-15*wire'
 * p = !ref_rx: 8.8 fF more on ref_rx, an inverter that always switches
 Xtc ref_rx en tp ten vdd vss clkinv_tl
 * tap 1 on preset: bit 0 set, bits 1-4 cleared (the unused preset input tied off)
-Xt0 td0 en ten tp pre vss tq0 vdd vss tspc_dff_tl
-Xt1 td1 en ten tp vss pre tq1 vdd vss tspc_dff_tl
-Xt2 td2 en ten tp vss pre tq2 vdd vss tspc_dff_tl
-Xt3 td3 en ten tp vss pre tq3 vdd vss tspc_dff_tl
-Xt4 td4 en ten tp vss pre tq4 vdd vss tspc_dff_tl
-* each tap bit drives about 50 fF of decoder input (tapdec: 6/2.5 um
-* inverter and 16 um of predecoder gates); a latch's q is made for 5 fF
-* (a flop's q direct: the decoder's sel rose 0.6 ns after tclk at tt): 8/4 um drivers
-Xtb0 tq0 t0 vdd vss clkinv_drv
-Xtb1 tq1 t1 vdd vss clkinv_drv
-Xtb2 tq2 t2 vdd vss clkinv_drv
-Xtb3 tq3 t3 vdd vss clkinv_drv
-Xtb4 tq4 t4 vdd vss clkinv_drv
+Xt0 td0 en ten tp pre vss tq0 tqb0 vdd vss tspc_dff_tl
+Xt1 td1 en ten tp vss pre tq1 tqb1 vdd vss tspc_dff_tl
+Xt2 td2 en ten tp vss pre tq2 tqb2 vdd vss tspc_dff_tl
+Xt3 td3 en ten tp vss pre tq3 tqb3 vdd vss tspc_dff_tl
+Xt4 td4 en ten tp vss pre tq4 tqb4 vdd vss tspc_dff_tl
+* bit drivers: one inverter from each latch node into the decoder's inputs of
+* one polarity (2 NAND2 or 4 NAND3 inputs, 30-45 fF): t = !qb, tn = !q. A
+* latch writes q or qb low through a stack (fast) and the other node rises
+* one cross-coupled inverter later, so the decoder input that rises (the one
+* that selects the new tap) follows the fast edge, and the one that falls
+* (releasing the old tap) the slow one, where the decoder's own edges are
+* fast (NAND2/NAND3 pull-up, NOR2 pull-down). Release 2 part 3 had a
+* two-stage driver from q only and an inverter level in the decoder: every
+* new select waited for the slow edge and three decoder levels.
+Xtb0 tqb0 t0 vdd vss clkinv_drv
+Xtb1 tqb1 t1 vdd vss clkinv_drv
+Xtb2 tqb2 t2 vdd vss clkinv_drv
+Xtb3 tqb3 t3 vdd vss clkinv_drv
+Xtb4 tqb4 t4 vdd vss clkinv_drv
+Xtn0 tq0 tn0 vdd vss clkinv_drv
+Xtn1 tq1 tn1 vdd vss clkinv_drv
+Xtn2 tq2 tn2 vdd vss clkinv_drv
+Xtn3 tq3 tn3 vdd vss clkinv_drv
+Xtn4 tq4 tn4 vdd vss clkinv_drv
 
 * --- fine staging register: 32 on preset (bit 5 the flop with a preset) ---
 Xs0 fd0 tclk pre s0 vdd vss tspc_dffr
@@ -100,9 +113,12 @@ Xs5 fd5 tclk pre s5 vdd vss tspc_dff
 * opened by a pulse that starts when the fine line's output rises (a falling
 * clock edge has left the fine line). The staging register is stable for
 * 0.38 ns or more on either side of that pulse at lock, so the latches act as
-* flops clocked by that edge, with one transmission gate of delay after the
-* pulse instead of a buffer and a flop's clock to q: the fine load fits the
-* carry-down window (T/2 - one coarse step - the fine line's delay).
+* flops clocked by that edge: a clocked inverter writes each bit as soon as
+* the pulse opens (a rising bit one pmos stack after pb falls, one NAND after
+* fout), and a clocked minimum keeper, off during the pulse, is the only load
+* besides the fine line's bit input. The carry-down window (T/2 - one coarse
+* step - the fine line's delay) must hold this and the fine line's own bit
+* drivers.
 * clkinv_pulse: 1.5 fF on the fine line's output ---
 Xfp fout fp fpb vdd vss clkinv_pulse
 * six identical latches on one pulse, no asynchronous input (RV4)

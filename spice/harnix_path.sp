@@ -22,7 +22,7 @@
 
 * --- clock path ---
 Xcl ref_rx sel31 sel30 sel29 sel28 sel27 sel26 sel25 sel24 sel23 sel22 sel21 sel20 sel19 sel18 sel17 sel16 sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 cout vdd vss coarse_line
-Xdec t4 t3 t2 t1 t0 sel31 sel30 sel29 sel28 sel27 sel26 sel25 sel24 sel23 sel22 sel21 sel20 sel19 sel18 sel17 sel16 sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 vdd vss tapdec
+Xdec t4 t3 t2 t1 t0 tn4 tn3 tn2 tn1 tn0 sel31 sel30 sel29 sel28 sel27 sel26 sel25 sel24 sel23 sel22 sel21 sel20 sel19 sel18 sel17 sel16 sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 vdd vss tapdec
 Xfl cout f5 f4 f3 f2 f1 f0 fout vdd vss fine_line
 Xob fout clk_out vdd vss outbuf
 * The converter's spine driver input, an estimated load beside the replica.
@@ -32,7 +32,7 @@ Xsp clk_out spine_end vdd vss spine
 * --- the code register with its strobe retiming and alive
 * (spice/harnix_codereg.sp) ---
 Xreg ref_rx fout td4 td3 td2 td1 td0 fd5 fd4 fd3 fd2 fd1 fd0 strobe pre rst
-+ t4 t3 t2 t1 t0 f5 f4 f3 f2 f1 f0 vdd vss harnix_codereg
++ t4 t3 t2 t1 t0 tn4 tn3 tn2 tn1 tn0 f5 f4 f3 f2 f1 f0 vdd vss harnix_codereg
 
 * --- alive: the line's output / 16 (div8 on clk_out, a strong node, then a
 * toggle). Sampled by the logic on clk_lgc (ref / 8) it changes at every

@@ -5,38 +5,21 @@ V {}
 S {}
 E {}
 T {tapdec: 5-to-32 one-hot decoder beside the coarse line, static CMOS. sel[k] = 1 for tap == k.} -800 -900 0 0 0.2 0.2 {}
-T {tn = ~tap (5 inverters); a_n[i] = NAND2 of tap[1:0] or their complements (active low, i = tap[1:0]);} -800 -870 0 0 0.2 0.2 {}
-T {b_n[j] = NAND3 of tap[4:2] or their complements (active low, j = tap[4:2]); sel[4j+i] = NOR2(a_n[i], b_n[j]).} -800 -840 0 0 0.2 0.2 {}
-T {Three gate levels from a tap bit to sel (two where the bit enters a predecoder directly).} -800 -810 0 0 0.2 0.2 {}
+T {tapn = ~tap comes from the code register (each tap latch's other node); a_n[i] = NAND2 of tap[1:0] or tapn[1:0] (active low, i = tap[1:0]);} -800 -870 0 0 0.2 0.2 {}
+T {b_n[j] = NAND3 of tap[4:2] or tapn[4:2] (active low, j = tap[4:2]); sel[4j+i] = NOR2(a_n[i], b_n[j]).} -800 -840 0 0 0.2 0.2 {}
+T {Two gate levels from either polarity of a tap bit to sel (release 2 part 4: the input inverters, a third level, went to the register).} -800 -810 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -800 -500 0 0 {name=p1 lab=tap[4:0]}
+C {devices/ipin.sym} -800 -480 0 0 {name=p5 lab=tapn[4:0]}
 C {devices/opin.sym} -800 -460 0 0 {name=p2 lab=sel[31:0]}
 C {devices/iopin.sym} -800 -420 0 0 {name=p3 lab=vdd}
 C {devices/iopin.sym} -800 -380 0 0 {name=p4 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MTP[4:0] W=5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 -330 0 1 {name=l1 lab=vdd}
-C {devices/lab_pin.sym} 20 -270 0 1 {name=l2 lab=tn[4:0]}
-C {devices/lab_pin.sym} -20 -300 0 0 {name=l3 lab=tap[4:0]}
-C {devices/lab_pin.sym} 20 -300 0 1 {name=l4 lab=vdd}
-T {MTP[4:0] W=5 L=0.15: complement of each tap bit: drives 2 (bits 1:0) or 4 (bits 4:2) predecoder inputs, 20-40 fF, in about 50 ps at ss} -40 -250 0 0 0.12 0.12 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -300 0 0 {name=MTN[4:0] W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 -330 0 1 {name=l5 lab=tn[4:0]}
-C {devices/lab_pin.sym} 420 -270 0 1 {name=l6 lab=vss}
-C {devices/lab_pin.sym} 380 -300 0 0 {name=l7 lab=tap[4:0]}
-C {devices/lab_pin.sym} 420 -300 0 1 {name=l8 lab=vss}
-T {MTN[4:0] W=2 L=0.15: with MTP, p/n 2.5} 360 -250 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MAP1[3:0] W=6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l10 lab=a_n[3:0]}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l11 lab=tap[1],tap[1],tn[1],tn[1]}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l11 lab=tap[1],tap[1],tapn[1],tapn[1]}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l12 lab=vdd}
 T {MAP1[3:0] W=6 L=0.15: predecoder A pull-up: a_n drives 8 NOR2 inputs (4.8 um each) + 8 fF wire, about 65 fF} -40 50 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MAP0[3:0] W=6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
@@ -45,7 +28,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l14 lab=a_n[3:0]}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l15 lab=tap[0],tn[0],tap[0],tn[0]}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l15 lab=tap[0],tapn[0],tap[0],tapn[0]}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l16 lab=vdd}
 T {MAP0[3:0] W=6 L=0.15: as MAP1} 360 50 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MAN1[3:0] W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -54,7 +37,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l17 lab=a_n[3:0]}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l18 lab=ax[3:0]}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l19 lab=tap[1],tap[1],tn[1],tn[1]}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l19 lab=tap[1],tap[1],tapn[1],tapn[1]}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l20 lab=vss}
 T {MAN1[3:0] W=4 L=0.15: stack of two: a_n falls about as fast as it rises} -40 250 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MAN0[3:0] W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -63,7 +46,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 420 170 0 1 {name=l21 lab=ax[3:0]}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l22 lab=vss}
-C {devices/lab_pin.sym} 380 200 0 0 {name=l23 lab=tap[0],tn[0],tap[0],tn[0]}
+C {devices/lab_pin.sym} 380 200 0 0 {name=l23 lab=tap[0],tapn[0],tap[0],tapn[0]}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l24 lab=vss}
 T {MAN0[3:0] W=4 L=0.15: as MAN1} 360 250 0 0 0.12 0.12 {}
 C {devices/capa.sym} 800 100 0 0 {name=Cwa[3:0] value="'8e-15*wire'" m=1}
@@ -76,7 +59,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 20 530 0 1 {name=l28 lab=b_n[7:0]}
-C {devices/lab_pin.sym} -20 500 0 0 {name=l29 lab=tap[4],tap[4],tap[4],tap[4],tn[4],tn[4],tn[4],tn[4]}
+C {devices/lab_pin.sym} -20 500 0 0 {name=l29 lab=tap[4],tap[4],tap[4],tap[4],tapn[4],tapn[4],tapn[4],tapn[4]}
 C {devices/lab_pin.sym} 20 500 0 1 {name=l30 lab=vdd}
 T {MBP4[7:0] W=3 L=0.15: predecoder B pull-up: b_n drives 4 NOR2 inputs + 5 fF wire, about 35 fF} -40 550 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 500 0 0 {name=MBP3[7:0] W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
@@ -85,7 +68,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 420 470 0 1 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 420 530 0 1 {name=l32 lab=b_n[7:0]}
-C {devices/lab_pin.sym} 380 500 0 0 {name=l33 lab=tap[3],tap[3],tn[3],tn[3],tap[3],tap[3],tn[3],tn[3]}
+C {devices/lab_pin.sym} 380 500 0 0 {name=l33 lab=tap[3],tap[3],tapn[3],tapn[3],tap[3],tap[3],tapn[3],tapn[3]}
 C {devices/lab_pin.sym} 420 500 0 1 {name=l34 lab=vdd}
 T {MBP3[7:0] W=3 L=0.15: as MBP4} 360 550 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 500 0 0 {name=MBP2[7:0] W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
@@ -94,7 +77,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 820 470 0 1 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 820 530 0 1 {name=l36 lab=b_n[7:0]}
-C {devices/lab_pin.sym} 780 500 0 0 {name=l37 lab=tap[2],tn[2],tap[2],tn[2],tap[2],tn[2],tap[2],tn[2]}
+C {devices/lab_pin.sym} 780 500 0 0 {name=l37 lab=tap[2],tapn[2],tap[2],tapn[2],tap[2],tapn[2],tap[2],tapn[2]}
 C {devices/lab_pin.sym} 820 500 0 1 {name=l38 lab=vdd}
 T {MBP2[7:0] W=3 L=0.15: as MBP4} 760 550 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=MBN4[7:0] W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -103,7 +86,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 670 0 1 {name=l39 lab=b_n[7:0]}
 C {devices/lab_pin.sym} 20 730 0 1 {name=l40 lab=bx[7:0]}
-C {devices/lab_pin.sym} -20 700 0 0 {name=l41 lab=tap[4],tap[4],tap[4],tap[4],tn[4],tn[4],tn[4],tn[4]}
+C {devices/lab_pin.sym} -20 700 0 0 {name=l41 lab=tap[4],tap[4],tap[4],tap[4],tapn[4],tapn[4],tapn[4],tapn[4]}
 C {devices/lab_pin.sym} 20 700 0 1 {name=l42 lab=vss}
 T {MBN4[7:0] W=4 L=0.15: stack of three: b_n falls about as fast as it rises} -40 750 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 700 0 0 {name=MBN3[7:0] W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -112,7 +95,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 420 670 0 1 {name=l43 lab=bx[7:0]}
 C {devices/lab_pin.sym} 420 730 0 1 {name=l44 lab=by[7:0]}
-C {devices/lab_pin.sym} 380 700 0 0 {name=l45 lab=tap[3],tap[3],tn[3],tn[3],tap[3],tap[3],tn[3],tn[3]}
+C {devices/lab_pin.sym} 380 700 0 0 {name=l45 lab=tap[3],tap[3],tapn[3],tapn[3],tap[3],tap[3],tapn[3],tapn[3]}
 C {devices/lab_pin.sym} 420 700 0 1 {name=l46 lab=vss}
 T {MBN3[7:0] W=4 L=0.15: as MBN4} 360 750 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 700 0 0 {name=MBN2[7:0] W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -121,7 +104,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 820 670 0 1 {name=l47 lab=by[7:0]}
 C {devices/lab_pin.sym} 820 730 0 1 {name=l48 lab=vss}
-C {devices/lab_pin.sym} 780 700 0 0 {name=l49 lab=tap[2],tn[2],tap[2],tn[2],tap[2],tn[2],tap[2],tn[2]}
+C {devices/lab_pin.sym} 780 700 0 0 {name=l49 lab=tap[2],tapn[2],tap[2],tapn[2],tap[2],tapn[2],tap[2],tapn[2]}
 C {devices/lab_pin.sym} 820 700 0 1 {name=l50 lab=vss}
 T {MBN2[7:0] W=4 L=0.15: as MBN4} 760 750 0 0 0.12 0.12 {}
 C {devices/capa.sym} 1200 600 0 0 {name=Cwb[7:0] value="'5e-15*wire'" m=1}

@@ -11,6 +11,9 @@ P 4 5 -60 -60 60 -60 60 60 -60 60 -60 -60 {}
 L 4 -80 -40 -60 -40 {}
 B 5 -82.5 -42.5 -77.5 -37.5 {name=tap[4:0] dir=in}
 T {tap[4:0]} -55 -46 0 0 0.2 0.2 {}
+L 4 -80 -20 -60 -20 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=tapn[4:0] dir=in}
+T {tapn[4:0]} -55 -26 0 0 0.2 0.2 {}
 L 4 60 -40 80 -40 {}
 B 5 77.5 -42.5 82.5 -37.5 {name=sel[31:0] dir=out}
 T {sel[31:0]} 55 -46 0 1 0.2 0.2 {}

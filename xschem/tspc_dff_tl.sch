@@ -5,12 +5,14 @@ V {}
 S {}
 E {}
 T {tspc_dff_tl} -100 -320 0 0 0.25 0.25 {}
-T {Tap latch of the code register: while p = 1, q takes m = (en ? d : q); cross-coupled inverters hold it.} -100 -290 0 0 0.25 0.25 {}
+T {Tap latch of the code register: while p = 1, q takes m = (en ? d : q), qb = !q; cross-coupled inverters hold it.} -100 -290 0 0 0.25 0.25 {}
 T {p is the receiver's output inverted: the tap code moves as soon as the received reference falls, with no gated} -100 -260 0 0 0.25 0.25 {}
 T {clock and no pass gate in the way (one nmos stack and one inverter for either edge). en and d change only} -100 -230 0 0 0.25 0.25 {}
 T {while the reference is high (p = 0). With en = 0 the latch rewrites its own state, so no stack node is left at} -100 -200 0 0 0.25 0.25 {}
 T {a stale level (a foot gated by en lost the state by charge sharing). set / clr = 1: asynchronous preset to} -100 -170 0 0 0.25 0.25 {}
-T {1 / 0 (DR3), on both the latch and its data (the open latch holds itself); tie the unused one to vss. 18 devices.} -100 -140 0 0 0.25 0.25 {}
+T {1 / 0 (DR3), on both the latch and its data (the open latch holds itself); tie the unused one to vss. 18 devices. Both outputs are
+written low by a stack (the fast edge) and rise one cross-coupled inverter later: q and qb each drive one inverting bit driver,
+so the decoder gets each polarity's rising edge from the other node's stack (tap = !qb, tapn = !q).} -100 -140 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MXN1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -65,16 +67,16 @@ C {devices/lab_pin.sym} 320 290 0 1 {name=l5b sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 260 0 0 {name=l5c sig_type=std_logic lab=m}
 C {devices/lab_pin.sym} 320 260 0 1 {name=l5d sig_type=std_logic lab=vss}
 T {MIN W=0.42 L=0.15: mb} 260 310 0 0 0.12 0.12 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 260 0 0 {name=MPA W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 600 260 0 0 {name=MPA W=3.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 620 230 0 1 {name=l6a sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 620 230 0 1 {name=l6a sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 620 290 0 1 {name=l6b sig_type=std_logic lab=sa}
 C {devices/lab_pin.sym} 580 260 0 0 {name=l6c sig_type=std_logic lab=p}
 C {devices/lab_pin.sym} 620 260 0 1 {name=l6d sig_type=std_logic lab=vss}
-T {MPA W=2.0 L=0.15: stack a, clock on top (the switching device next to the output): p = !ref_rx} 560 310 0 0 0.12 0.12 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 260 0 0 {name=MDA W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {MPA W=3.0 L=0.15: stack qb, clock on top (the switching device next to the output): p = !ref_rx; as the q stack, since qb drives a bit driver too} 560 310 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 260 0 0 {name=MDA W=3.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -82,7 +84,7 @@ C {devices/lab_pin.sym} 920 230 0 1 {name=l7a sig_type=std_logic lab=sa}
 C {devices/lab_pin.sym} 920 290 0 1 {name=l7b sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 880 260 0 0 {name=l7c sig_type=std_logic lab=m}
 C {devices/lab_pin.sym} 920 260 0 1 {name=l7d sig_type=std_logic lab=vss}
-T {MDA W=2.0 L=0.15: stack a, data: m = 1 pulls a low (q = 1); 2/2 um (1 um alone) beats the 0.84 um pull-up} 860 310 0 0 0.12 0.12 {}
+T {MDA W=3.0 L=0.15: stack qb, data: m = 1 pulls qb low (q = 1); 3/3 um (1.5 um alone) beats the 1.68 um pull-up 2 : 1} 860 310 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MPQ W=3.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -101,51 +103,51 @@ C {devices/lab_pin.sym} 320 550 0 1 {name=l9b sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 520 0 0 {name=l9c sig_type=std_logic lab=mb}
 C {devices/lab_pin.sym} 320 520 0 1 {name=l9d sig_type=std_logic lab=vss}
 T {MDQ W=3.0 L=0.15: stack q, data: m = 0 pulls q low} 260 570 0 0 0.12 0.12 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 520 0 0 {name=MAP W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 600 520 0 0 {name=MAP W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 620 490 0 1 {name=l10a sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 620 550 0 1 {name=l10b sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 620 550 0 1 {name=l10b sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 580 520 0 0 {name=l10c sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 620 520 0 1 {name=l10d sig_type=std_logic lab=vdd}
-T {MAP W=0.84 L=0.15: a = !q, cross-coupled: weak, so a stack overturns it} 560 570 0 0 0.12 0.12 {}
+T {MAP W=1.68 L=0.15: qb = !q, cross-coupled: qb rises through it into its bit driver (7 um) when the q stack pulls q low; as MQP} 560 570 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 520 0 0 {name=MAN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 920 490 0 1 {name=l11a sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 920 490 0 1 {name=l11a sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 920 550 0 1 {name=l11b sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 880 520 0 0 {name=l11c sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 920 520 0 1 {name=l11d sig_type=std_logic lab=vss}
-T {MAN W=0.42 L=0.15: a = !q} 860 570 0 0 0.12 0.12 {}
+T {MAN W=0.42 L=0.15: qb = !q, weak: the stacks write both nodes low, no pull-down help needed} 860 570 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=MQP W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 750 0 1 {name=l12a sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 810 0 1 {name=l12b sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} -20 780 0 0 {name=l12c sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} -20 780 0 0 {name=l12c sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 20 780 0 1 {name=l12d sig_type=std_logic lab=vdd}
-T {MQP W=1.68 L=0.15: q = !a, cross-coupled: q rises through it into the bit driver (4.5 um) and the mux (0.84 took 124 ps at tt)} -40 830 0 0 0.12 0.12 {}
+T {MQP W=1.68 L=0.15: q = !qb, cross-coupled: q rises through it into its bit driver (7 um) and the mux (0.84 took 124 ps at tt)} -40 830 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 780 0 0 {name=MQN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 750 0 1 {name=l13a sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 320 810 0 1 {name=l13b sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 280 780 0 0 {name=l13c sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 280 780 0 0 {name=l13c sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 320 780 0 1 {name=l13d sig_type=std_logic lab=vss}
-T {MQN W=0.42 L=0.15: q = !a, weak: the a stack's write is fast, the q side needs no pull-down help} 260 830 0 0 0.12 0.12 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 780 0 0 {name=MSN W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {MQN W=0.42 L=0.15: q = !qb, weak: the qb stack's write is fast, the q side needs no pull-down help} 260 830 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 780 0 0 {name=MSN W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 620 750 0 1 {name=l14a sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 620 750 0 1 {name=l14a sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 620 810 0 1 {name=l14b sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 580 780 0 0 {name=l14c sig_type=std_logic lab=set}
 C {devices/lab_pin.sym} 620 780 0 1 {name=l14d sig_type=std_logic lab=vss}
-T {MSN W=1.0 L=0.15: asynchronous preset to 1: pulls a low against the 0.84 um pull-up} 560 830 0 0 0.12 0.12 {}
+T {MSN W=1.5 L=0.15: asynchronous preset to 1: pulls qb low against the 1.68 um pull-up (as MCN)} 560 830 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 780 0 0 {name=MCN W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -172,15 +174,15 @@ C {devices/lab_pin.sym} 320 1010 0 1 {name=l17a sig_type=std_logic lab=m}
 C {devices/lab_pin.sym} 320 1070 0 1 {name=l17b sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 1040 0 0 {name=l17c sig_type=std_logic lab=clr}
 C {devices/lab_pin.sym} 320 1040 0 1 {name=l17d sig_type=std_logic lab=vss}
-T {MCM W=1.0 L=0.15: preset to 0, data side: m = 0 shuts the a stack, which with p = 1 and en = 0 holds the old q against MCN} 260 1090 0 0 0.12 0.12 {}
+T {MCM W=1.0 L=0.15: preset to 0, data side: m = 0 shuts the qb stack, which with p = 1 and en = 0 holds the old q against MCN} 260 1090 0 0 0.12 0.12 {}
 C {devices/capa.sym} 0 1400 0 0 {name=Cw1 value="'0.3e-15*wire'" m=1}
 C {devices/lab_pin.sym} 0 1370 0 0 {name=l100e sig_type=std_logic lab=m}
 C {devices/lab_pin.sym} 0 1430 0 0 {name=l100f sig_type=std_logic lab=vss}
 T {Cw1: cell wiring} -40 1450 0 0 0.12 0.12 {}
-C {devices/capa.sym} 300 1400 0 0 {name=Cw2 value="'0.3e-15*wire'" m=1}
-C {devices/lab_pin.sym} 300 1370 0 0 {name=l101e sig_type=std_logic lab=a}
+C {devices/capa.sym} 300 1400 0 0 {name=Cw2 value="'1e-15*wire'" m=1}
+C {devices/lab_pin.sym} 300 1370 0 0 {name=l101e sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 300 1430 0 0 {name=l101f sig_type=std_logic lab=vss}
-T {Cw2: cell wiring} 260 1450 0 0 0.12 0.12 {}
+T {Cw2: cell wiring to the output pin} 260 1450 0 0 0.12 0.12 {}
 C {devices/capa.sym} 600 1400 0 0 {name=Cw3 value="'1e-15*wire'" m=1}
 C {devices/lab_pin.sym} 600 1370 0 0 {name=l102e sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 600 1430 0 0 {name=l102f sig_type=std_logic lab=vss}
@@ -192,5 +194,6 @@ C {devices/ipin.sym} -300 -30 0 0 {name=p4 lab=p}
 C {devices/ipin.sym} -300 0 0 0 {name=p5 lab=set}
 C {devices/ipin.sym} -300 30 0 0 {name=p6 lab=clr}
 C {devices/opin.sym} -300 60 0 0 {name=p7 lab=q}
+C {devices/opin.sym} -300 75 0 0 {name=p10 lab=qb}
 C {devices/iopin.sym} -300 90 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -300 120 0 0 {name=p9 lab=vss}

@@ -29,6 +29,9 @@ T {clr} -55 34 0 0 0.2 0.2 {}
 L 4 60 -60 80 -60 {}
 B 5 77.5 -62.5 82.5 -57.5 {name=q dir=out}
 T {q} 55 -66 0 1 0.2 0.2 {}
+L 4 60 -40 80 -40 {}
+B 5 77.5 -42.5 82.5 -37.5 {name=qb dir=out}
+T {qb} 55 -46 0 1 0.2 0.2 {}
 L 4 0 -100 0 -80 {}
 B 5 -2.5 -102.5 2.5 -97.5 {name=vdd dir=inout}
 L 4 0 80 0 100 {}

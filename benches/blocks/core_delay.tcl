@@ -84,15 +84,18 @@ if {$o(-variant) eq "core"} {
         set sg [expr {$det ? "sign" : "0"}]
         set msg [expr {$det ? "mon_sign" : "0"}]
         append d "Xsq $sg ref_rxb rst sign_q vdd 0 tspc_dffr\nXmq $msg ref_rxb rst mon_sign_q vdd 0 tspc_dffr\n"
-        set to [expr {$sel eq "dec" ? "t4 t3 t2 t1 t0" : "xt4 xt3 xt2 xt1 xt0"}]
+        set to [expr {$sel eq "dec" ? "t4 t3 t2 t1 t0 tn4 tn3 tn2 tn1 tn0" : "xt4 xt3 xt2 xt1 xt0 xtn4 xtn3 xtn2 xtn1 xtn0"}]
         set fo [expr {$fb eq "reg" ? "f5 f4 f3 f2 f1 f0" : "xf5 xf4 xf3 xf2 xf1 xf0"}]
         append d "Xreg ref_rx fout [bus td 4 0] [bus fd 5 0] strobe pre rst $to $fo vdd 0 harnix_codereg\n"
     }
     if {$sel eq "dec"} {
         if {$rxl ne "real"} {
-            for {set i 0} {$i < 5} {incr i} { append d "Vt$i t$i 0 [lv [expr {($o(-tap) >> $i) & 1}]]\n" }
+            for {set i 0} {$i < 5} {incr i} {
+                append d "Vt$i t$i 0 [lv [expr {($o(-tap) >> $i) & 1}]]\n"
+                append d "Vtn$i tn$i 0 [lv [expr {!(($o(-tap) >> $i) & 1)}]]\n"
+            }
         }
-        append d "Xdec [bus t 4 0] [bus sel 31 0] vdd 0 tapdec\n"
+        append d "Xdec [bus t 4 0] [bus tn 4 0] [bus sel 31 0] vdd 0 tapdec\n"
     } else {
         for {set i 0} {$i < 32} {incr i} { append d "Vs$i sel$i 0 [lv [expr {$i == $o(-tap)}]]\n" }
     }

@@ -1,7 +1,7 @@
 tapdec: settling of the one-hot select after a one-hot change k -> k+-1, and the worst glitch on the other selects
 * cells: tapdec
 * The tap code is driven as the code register's outputs (30 ps 0-100 % edges,
-* all bits together) through the sequence a0 b0 a1 b1 ... of the transitions
+* all bits together, each with its complement at the same time) through the sequence a0 b0 a1 b1 ... of the transitions
 * below, one slot each; transition j is at the start of slot 2j+1. Settling of
 * transition j: from the tap bits' mid-swing to the later of sel[new] rising
 * through 90 % and sel[old] falling through 10 % (settle); the same to 50 %
@@ -15,7 +15,13 @@ Vt1 t1 0 pwl(0 0 {3*tslot-15p} 0 {3*tslot+15p} {vdd} {5*tslot-15p} {vdd} {5*tslo
 Vt2 t2 0 pwl(0 0 {5*tslot-15p} 0 {5*tslot+15p} {vdd} {7*tslot-15p} {vdd} {7*tslot+15p} 0 {8*tslot-15p} 0 {8*tslot+15p} {vdd} {9*tslot-15p} {vdd} {9*tslot+15p} 0 {11*tslot-15p} 0 {11*tslot+15p} {vdd} {12*tslot-15p} {vdd} {12*tslot+15p} 0 {13*tslot-15p} 0 {13*tslot+15p} {vdd} {15*tslot-15p} {vdd} {15*tslot+15p} 0 {18*tslot-15p} 0 {18*tslot+15p} {vdd} {23*tslot-15p} {vdd} {23*tslot+15p} 0)
 Vt3 t3 0 pwl(0 0 {7*tslot-15p} 0 {7*tslot+15p} {vdd} {9*tslot-15p} {vdd} {9*tslot+15p} 0 {11*tslot-15p} 0 {11*tslot+15p} {vdd} {13*tslot-15p} {vdd} {13*tslot+15p} 0 {18*tslot-15p} 0 {18*tslot+15p} {vdd} {22*tslot-15p} {vdd} {22*tslot+15p} 0 {23*tslot-15p} 0 {23*tslot+15p} {vdd})
 Vt4 t4 0 pwl(0 0 {9*tslot-15p} 0 {9*tslot+15p} {vdd} {11*tslot-15p} {vdd} {11*tslot+15p} 0 {18*tslot-15p} 0 {18*tslot+15p} {vdd})
-X1 t4 t3 t2 t1 t0 s31 s30 s29 s28 s27 s26 s25 s24 s23 s22 s21 s20 s19 s18 s17 s16 s15 s14 s13 s12 s11 s10 s9 s8 s7 s6 s5 s4 s3 s2 s1 s0 vdd 0 tapdec
+* the complements, as the register's second outputs (here ideal, with the true bits)
+Btn0 tn0 0 V={vdd}-v(t0)
+Btn1 tn1 0 V={vdd}-v(t1)
+Btn2 tn2 0 V={vdd}-v(t2)
+Btn3 tn3 0 V={vdd}-v(t3)
+Btn4 tn4 0 V={vdd}-v(t4)
+X1 t4 t3 t2 t1 t0 tn4 tn3 tn2 tn1 tn0 s31 s30 s29 s28 s27 s26 s25 s24 s23 s22 s21 s20 s19 s18 s17 s16 s15 s14 s13 s12 s11 s10 s9 s8 s7 s6 s5 s4 s3 s2 s1 s0 vdd 0 tapdec
 * each sel drives one entry gate's select input (MEQ 1 um + MES 1 um; 1.6 x at tap 0)
 .param csel=3f
 Cs0 s0 0 {csel}

@@ -155,6 +155,26 @@ above). The power now includes the fb buffer charging the TG network that the
 spine end (an ideal source here) charged before; in the chip part of it moves
 from the spine's supply to the detector's. Falling trim: see failure 15.
 
+DR4 again with the input buffers (`tclsh benches/blocks/detector_trim.tcl
+CORNER nom dr4p dr4n`, the bench of the section "Trim and static offset
+after trim" below, unchanged; design-time runs 2026-12-21 12:50-13:06, the
+three corners at once, one ngspice run each; 250-302 s a case): the
+logic's successive approximation on dac8, 8 steps of one update each, with
++20 ps of path skew and +45 / -45 mV in series with SA1's threshold.
+
+| case | tt code / offset after trim (ps) | ss | ff |
+|---|---|---|---|
+| nominal (60 ps edges) | 168 / -0.375 | 181 / -0.375 | 135 / -0.375 |
+| DR4: +20 ps, +45 mV | 111 / -0.125 | 133 / -0.375 | 58 / -0.125 |
+| DR4: +20 ps, -45 mV | 149 / -0.375 | 173 / -0.625 | 94 / -0.125 |
+
+Every code is off both rails (58 to 181) and every residual within 0.25 ps
+of the nominal case's (DR4: within 1 ps): before the buffers the code
+railed at 0 at ff with +45 mV (3.0 ps left). The nominal codes sit higher
+than the loop's (96 tt, 120 ss, 40 ff in the lock runs) since this bench's
+ref_rx carries 10 fF where the core's carries about 60 (rx_budget): the
+ramp starts earlier and V_hold at the zero is higher.
+
 ## Measured, release 2 (phase splitters, before the input buffers of failure 14)
 
 Design-time runs of `benches/blocks/detector_split.sp` at tt, ss and ff,

@@ -14,13 +14,13 @@ budgets").
 | `spice/harnix_path.sp` | the clock path: coarse line + `tapdec`, fine line, outbuf, the converter's load, spine replica, the register, `alive` (line output / 16) |
 | `spice/harnix_core.sp` | the analog top, new port list (below); receiver, path, detector, DACs, sign retiming, div8 |
 | `xschem/clkinv_en.sch/.sym` | gated clock `out = !in & en` (input inverter, NAND, output inverter), 8 devices: the staging clock tclk |
-| `xschem/tspc_dff_tl.sch/.sym` | tap latch: set-reset latch written by nmos stacks while p = 1, load mux m = en ? d : q, preset to 1 or 0, 18 devices |
+| `xschem/tspc_dff_tl.sch/.sym` | tap latch: set-reset latch written by nmos stacks while p = 1, load mux m = en ? d : q, preset to 1 or 0, both nodes out (q, qb), 18 devices |
 | `xschem/clkinv_tl.sch/.sym` | the tap latches' clocks: p = !ref_rx, enb = !en, 4 devices |
-| `xschem/clkinv_drv.sch/.sym` | tap bit driver into a decoder input (3/1.5 then 12/6 um), 4 devices |
+| `xschem/clkinv_drv.sch/.sym` | tap bit driver: one inverter (4/3 um) from a latch node into the decoder's inputs of one polarity, 2 devices (part 3: two stages, 4 devices) |
 | `xschem/clkinv_buf.sch/.sym` | non-inverting driver (two inverters), 4 devices: strobe retiming clock |
 | `xschem/clkinv_pulse.sch/.sym` | pulse after each rising edge of the fine line's output, 12 devices |
-| `xschem/tspc_dff_pl.sch/.sym` | pulsed latch of the fine register, 8 devices |
-| `benches/blocks/register_load.sp` | the register alone: load times, fine-bit skew, fine code held until the fine edge |
+| `xschem/tspc_dff_pl.sch/.sym` | pulsed latch of the fine register: input inverter, clocked inverter writing q, clocked keeper off during the pulse, 12 devices (part 3: transmission gate, output inverter, L = 2 keeper, 8 devices) |
+| `benches/blocks/register_load.sp` | the register with the real tap decoder: load times, select settling, fine-bit skew, fine code held until the fine edge, preset |
 | `benches/carry.tcl` | the carry bench (sign-off command bench): the logic's carry up and carry down at five frequencies |
 | `tests/faults/carry_single_load.patch` | planted fault: fine code loaded with the tap (release 1's single window); the carry bench must fail on it |
 
@@ -28,8 +28,10 @@ Core ports (fixed by the brief):
 `harnix_core ref_in clk_out spine_end clk_lgc sign_q mon_sign_q alive td4 td3
 td2 td1 td0 fd5 fd4 fd3 fd2 fd1 fd0 strobe pre trim pol tc7..tc0 mc7..mc0 rst
 vdd vss`. Path: `harnix_path ref_rx clk_out spine_end alive td4..td0 fd5..fd0
-strobe pre rst vdd vss`. Register: `harnix_codereg ref_rx fout td4..td0
-fd5..fd0 strobe pre rst t4..t0 f5..f0 vdd vss`.
+strobe pre rst vdd vss` (unchanged). Register (part 4, the complements
+added): `harnix_codereg ref_rx fout td4..td0 fd5..fd0 strobe pre rst t4..t0
+tn4..tn0 f5..f0 vdd vss`, tn = !t into `tapdec tap[4:0] tapn[4:0] sel[31:0]
+vdd vss`. Tap latch: `tspc_dff_tl d en enb p set clr q qb vdd vss`.
 
 ## The window analysis
 
@@ -103,31 +105,145 @@ is therefore two windows, one per code; the brief asked for this check.
   11 flops in the first cut; not timed now: the fine register samples the
   staging register 0.3 ns or more later).
 - Tap register: five `tspc_dff_tl` on `p = !ref_rx` (`clkinv_tl`, 4/2 um: 8.8
-  fF on ref_rx, an inverter that always switches, whatever en and the code),
-  each followed by a `clkinv_drv` (3/1.5 then 12/6 um) into a decoder input
-  of about 50 fF (its 6/2.5 um inverter and 16 um of predecoder gates). In
-  the latch the clock device is on top of each nmos stack (2 um on the a
-  side, 3 um on the q side, which must beat the 1.68 um pull-up that lifts q
-  into the driver), the data (m = en ? td : q) below. Path from ref_rx
-  falling: p (50 ps at tt), one stack and at most one inverter, two driver
-  stages: 255-317 ps at tt against 439-459 ps for tclk, a flop and a
-  `clkinv_buf`. Preset: bit 0 `set`, bits 1-4 `clr` (tap 1).
+  fF on ref_rx, an inverter that always switches, whatever en and the code).
+  Part 4: each latch's two nodes drive one inverting `clkinv_drv` each (4/3
+  um), t = !qb and tn = !q, into the decoder's inputs of one polarity (2
+  NAND2 inputs for bits 1:0, 4 NAND3 inputs for bits 4:2, 30-45 fF); the
+  decoder has no input inverters. A stack writes q or qb low (the fast
+  edge) and the other node rises one cross-coupled inverter later, so the
+  decoder input that rises, which selects the new tap, follows the fast
+  edge; the one that falls, which releases the old tap, follows the slow
+  one. In the latch both sides are alike: clock device on top of each nmos
+  stack, 3/3 um, against 1.68 um pull-ups (part 3: 2/2 um and 0.84 um on
+  the a side, which drove nothing), the data (m = en ? td : q) below,
+  presets 1.5 um. Path from ref_rx falling at ss (0 <-> 1, one bit
+  moving, design-time run of a copy of register_load 12:38): p (79 ps), the
+  fast node (160 ps), its driver (255 ps), two decoder levels: the new
+  select at 464-467 ps; the slow node 295 ps, its driver 371-375 ps, the
+  old select released at 577-582 ps. The driver's nmos is 3 um (2 um
+  released the old select 17 ps later and the new one 8 ps sooner). Part 3:
+  322-397 ps to the bits and about 280 ps more in a three-level decoder.
+  Preset: bit 0 `set`, bits 1-4 `clr` (tap 1, every tn its inverse:
+  register_load at ss).
 - Fine staging register: `tspc_dff` (bit 5, preset) and five `tspc_dffr`
   on tclk.
 - Fine register: `clkinv_pulse` on the fine line's output (1.5 fF there) and
-  six identical `tspc_dff_pl` pulsed latches (equal bits: RV4). A pulsed
-  latch after the edge is one gate and a transmission gate, where a flop on a
-  buffered clock was a two-stage buffer and a clock to q (200-212 ps at tt
-  against 186-192 ps now, and 130 devices against 60).
+  six identical `tspc_dff_pl` pulsed latches (equal bits: RV4). Part 4: a
+  clocked inverter (pmos 3/3 um, clock pb next to q; nmos 2/2 um, clock p
+  next to q) writes q from di = !d while the pulse is on, and a clocked
+  minimum inverter from qk = !q holds q between pulses, off during the
+  pulse. q rises one pmos stack after pb falls (one NAND after the fine
+  line's output rises): 142 ps from fout to the bit at ss (part 3: 235 ps,
+  through the transmission gate, the latch node and an output inverter into
+  the L = 2 keeper's 14 fF; 197 ps with the keeper switched off, step 2a);
+  q falls after p, one inverter later: 186 ps (part 3: 243; 2a: 185). The fine line's bit input and 2 fF of route are the whole load
+  (about 7 fF).
 - `alive`: `div8` on clk_out (a strong node: no load on the fine line's
   output), then a `tspc_dffr` toggle with a `clkinv` as inverter: the line's
   output / 16. The logic samples it on clk_lgc (ref / 8): /16 changes at every
   sample while the line runs; /2 or /8 alias to a constant at lock.
-- Devices: register 351 kit devices (first cut of release 2: 359; release
-  1: 40 flops, about 830 with their drivers), alive 64. The tap register is
-  4 + 5 x 18 + 5 x 4 = 114 devices (first cut: 122).
+- Devices: register 363 kit devices (part 3: 351; first cut of release 2:
+  359; release 1: 40 flops, about 830 with their drivers), alive 64. The tap
+  register is 4 + 5 x 18 + 10 x 2 = 114 devices (unchanged), the fine
+  register 12 + 6 x 12 = 84 (part 3: 60). The decoder lost its 10 input
+  devices (tapdec 192): register and decoder 555 against 553 (+2).
+- Power of the changes (estimates from gate areas, not measured): the tap
+  drivers switch only when a tap bit changes, at most once an update (8 T):
+  about 0.15 pJ an edge (45 fF), no more than part 3's two-stage drivers
+  and the decoder's inverters into the same inputs. The pulse nets p and pb
+  carry 1.4 um more gate each a latch (the clocked inverter's clock devices
+  and the keeper's), about 26 fF in all switched every period: about 65 uW
+  more at 800 MHz, 1.8 V.
 
 ## Measured
+
+### Release 2 part 4: both tap polarities, the fine register's clocked inverter (design-time runs 2026-12-21)
+
+Changes (brief of the carry fix): (1) `tapdec` takes `tap` and `tapn`, the
+register gives both from each latch's two nodes through one inverter each,
+the decoder's input inverters gone; (2) the fine register's L = 2 keeper
+(14 fF on each fine bit) replaced, first by a minimum keeper switched off
+during the pulse (transmission gate kept), then by a clocked inverter that
+writes q directly with a clocked minimum keeper. (3), faster bit drivers
+inside the fine line, was tried and not kept (failure 16). Runs one at a
+time, one thread; the other blocks' netlists built at 11:27 from the
+sources of commit 3c04255 (unchanged during the runs). The "part 3" columns
+are the runs of 00:31-00:36 and 00:40-01:08 above (other blocks' netlists of
+that time).
+
+Register with the decoder (benches/blocks/register_load.sp; ss 12:27-12:29
+with the 2 um driver nmos, final cells ss 12:46-12:49 and tt 13:19-13:20;
+ff not run):
+
+| figure | window / target | ss, part 4 | tt, part 4 | ss, part 3 | tt, part 3 |
+|---|---|---|---|---|---|
+| preset: tap code / complements inverse | tap 1 / yes | 1 / yes | 1 / yes | 1 / (none) | 1 / (none) |
+| ref_rx falling -> tap bits t and tn at VDD/2, first - last (ps) | | 263-400 (2 um nmos: 256-415) | 212-316 | 322-397 (t only) | 256-317 |
+| ref_rx falling -> new select rising / old select falling, VDD/2 (ps), taps 21 <-> 10 | T/2 = 625 | 490-504 / 481-482 (2 um nmos: 483-498 / 497-498) | 387-399 / 379-380 | (bits + about 280) | |
+| fout rising -> latch pulse p (ps) | | 115-125 | 92-100 | 91 | 73 |
+| fout rising -> last fine bit at VDD/2, 63 -> 0 / 0 -> 63 (ps) | as short as possible | 186 / 142 | 144 / 114 | 243 / 235 | 186-192 |
+| fine-bit skew at the register's pins (ps) | 20 (RV4) | 0.2-0.4 | 0.2-0.3 | 0.1-0.5 | 0.1-0.7 |
+| pulse width at VDD/2 (ps) | < 600 (hold) | 255 | 201 | 224 | 173 |
+| fine code held until the fine edge | held | held | held | held | held |
+
+Carry bench (benches/carry.tcl, one frequency a run; probe ss: tap 0 fine
+63 1.234 ns, step 158.6 ps, LSB 3.95 ps, C = 40; tt: 0.966 ns, 118.9 ps,
+3.19 ps, C = 37). Columns: (1) only, the fine register of part 3 (its
+netlist from /work/main through `-sch`), 11:36-11:42; (1) + (2a) minimum
+keeper off during the pulse, 11:51-11:58 and 11:58-12:07; (1) + (2b) the
+clocked-inverter latch, 12:17-12:24 and 12:29-12:37 (tt, driver nmos 2 um);
+final (driver nmos 3 um), 12:40-12:46.
+
+| figure | limit | ss 800 part 3 | ss 800 (1) | ss 800 (1)+(2a) | ss 720 (1)+(2a) | ss 800 (1)+(2b) | tt 800 (1)+(2b) | ss 800 final |
+|---|---|---|---|---|---|---|---|---|
+| k, N | | 0, 1 | 0, 1 | 0, 1 | 1, 1 | 0, 1 | 2, 1 | 0, 1 |
+| tap margin up / down (ps) | > 0 | **-49** / 44 | 1.8 / 12.7 | 1.7 / 12.6 | 151 / 151 | 1.8 / 12.6 | 153 / 156 | 19.5 / 29.7 |
+| fine margin at the pins up / down (ps) | > the fine line's bit drivers (136-187 ss) | 36 / **-5** | 72 / **-5** | 129 / **31** | 198 / **101** | 126 / **96** | 230 / 220 | 126 / **95** |
+| fout rising -> first fine bit (ps) | | | 259 | 208 | 208 | 158 | 126 | 158 |
+| high time min / max (%) | 46 / 54 | 48.52 / **62.43** | 49.35 / **60.68** | 50.86 / 52.32 | 50.92 / 52.26 | 50.73 / 52.39 | 50.93 / 51.84 | 50.73 / 52.41 |
+| pulses missing / extra | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| edge error, worst (LSB) | 1 | **31.0** | **29.9** | **3.32** | **4.05** | **3.73** | 0.74 | **3.74** |
+| carry.failures | 0 | **4** | **4** | **2** | **1** | **3** | 0 | **3** |
+| core seconds (probe + run) | | 295 | 357 | 378 | 305 | 389 | 434 | 398 |
+
+Final cells at the other frequencies (benches/carry.tcl -corner ss -freqs
+"720 640 560", 12:49-13:09, one ngspice run at a time, core_seconds 1152 with
+the probe; tt 720: benches/carry.tcl -corner tt -freqs 720, 13:09-13:17,
+core_seconds 440):
+
+| figure | limit | ss 720 | ss 640 | ss 560 | tt 720 |
+|---|---|---|---|---|---|
+| k, N | | 1, 1 | 2, 1 | 3, 1 | 4, 1 |
+| tap margin up / down (ps) | > 0 | 166 / 166 | 184 / 185 | 365 / 364 | 234 / 236 |
+| fine margin at the pins up / down (ps) | | 195 / 167 | 280 / 254 | 392 / 365 | 302 / 289 |
+| high time min / max (%) | 46 / 54 | 50.87 / 52.06 | 50.74 / 51.91 | 50.59 / 51.65 | 50.63 / 51.56 |
+| pulses missing / extra | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| edge error, worst (LSB) | 1 | **1.88** | **1.10** | 0.37 | 0.54 |
+| failures | 0 | **1** | **1** | 0 | 0 |
+| part 3: worst edge (LSB) / failures | | 3.66 / 3 | 3.14 / 1 | 1.09 / 1 | 1.12 / 1 |
+
+The failing edge at 640 and 720 MHz is the carry down's first, early
+(-1.10 and -1.88 LSB; carry up +0.11 / +0.38, fine step +0.22 / +0.51). At
+640 MHz the bits are at the pins 254 ps before R(n+1) enters the fine line,
+where the fine line alone reads a first edge within 0.5-1 ps from 250-300
+ps of lead at ss (its notes): the 4.3 ps seen here is not all the bits'
+lateness; the bench does not separate the fine line's first-edge error or
+the coarse line's after a tap change from it (open).
+
+Where the edges went (first edge after each load, error in LSB; the edges
+after them within 0.3 LSB):
+
+- ss 800, final: carry up +2.66 (pulse 50.7 %), fine step +1.07, carry down
+  -3.73. The tap now settles before ref_rx rises (old select released 594-604
+  ps after ref_rx falls, new select 481-486, low phase 623 ps); every
+  failing edge is a fine load: the fine bits reach the fine line's pins 158
+  ps (bits rising) / 208-211 ps (falling) after fout rises, and the next
+  edge enters the fine line 253 ps (carry down) / 331-337 ps after it.
+- ss 800 with (1) only: the carry down's first edge saw the new tap with the
+  old fine code (pulse 60.7 %, 29.9 LSB): the fine bits 5 ps after R(n+1).
+- ss 720 (1)+(2a): only the carry down's first edge fails (-4.05 LSB, fine
+  bits 101 ps ahead of R(n+1) at the pins).
+- tt 800: every edge within 0.74 LSB (the carry down's first, -0.73).
 
 ### Release 2 part 3: register alone (benches/blocks/register_load.sp, design-time runs 2026-12-21 00:38 ss, 00:39 ff, 00:40 tt)
 
@@ -383,28 +499,65 @@ update 1 with a preset nearer (k, 63).
    (k, 63)). Fix: four updates, carry up (k, 63) -> (k+1, 63 - C) and carry
    down (k+1, 0) -> (k, C), as rtl/harnix_ctrl.sv carries.
 
-## Open (release 2, part 3)
+13. **The tap path did not fit T/2 at ss, 800 MHz, with the decoder's
+   input inverters** (part 3, tap margin -49 ps). Fix: both polarities from
+   the latch's two nodes, one inverter each, two decoder levels (register
+   and decoder 2 devices more in all): tap margin +1.8 / 12.7 ps, then +19.5
+   / 29.7 ps with the drivers' nmos at 3 um (carry bench, ss, 800 MHz).
+14. **With one inverting driver on each node, the old select waits for the
+   slow node.** The node a stack pulls low drives the rising decoder input
+   (new select, 464-481 ps at ss); the other rises one cross-coupled
+   inverter later and drives the falling one (old select released 577-622
+   ps). Stacks 4/4 um and 2.5 um pull-ups: 10 ps sooner, p 15 ps later (not
+   kept); driver nmos 3 um instead of 2: 17 ps sooner (kept). Both
+   decoder inputs fast would need the rising node written as well (a pmos
+   stack on each side, clocked by ref_rx: 15 devices and about 15 fF on
+   the receiver's output; not tried).
+15. **A wider transmission gate and output inverter in the pulsed latch
+   were slower** (MTN 2.0, MOP/MON 2.5/1.2 um: fout to the last bit 190-200
+   ps against 185-197 ps at ss, register_load 12:08): more gate on p. Fix:
+   the clocked inverter writes q directly (142 ps for a rising bit); a 6/3
+   um pulse inverter did not make p sooner (pb's slope sets it, 12:15).
+16. **Faster bit drivers inside the fine line do not close the window**
+   (design-time runs of a copy of the fine line alone at ss, every bit
+   stepped, 11:58-12:10, `fine_line_bits` edited in the worktree and put
+   back): I1 1.26/2.52 um on every bit and an inverter from nb to I3 on
+   bits 3-5 (6 devices, 4.8 fF on each bit input) moved ft[5] from 136 to
+   115 ps and fb[5] from 187 to 171 ps after the pin; wider I3/I4 on bits 4-5
+   were slower (176 ps: I4's pmos into I3). Not kept: the fine line is
+   unchanged (its notes and delays stand).
+17. **The carry-down window at ss, 800 MHz is shorter than the fine line's
+   own lead.** From fout rising (F(n) has left the fine line) to R(n+1)
+   entering it: 253 ps on the carry down, 331-337 ps on the carry up and the
+   fine step; the fine line wants its bits at the pins 165-300 ps ahead of
+   the edge at ss for a first edge within 3.2-0.14 ps (its notes, loads
+   after an output rising edge). With the register's 158-211 ps the lead is
+   95-126 ps. Not fixed here (below).
 
-- **ss, 800 MHz, carry up: the tap path is about 50 ps too slow** (tap
-  margin -49 ps, first edge 32 ps late). The register gives its bits in
-  320-400 ps; the decoder takes about 280 ps more at ss against a low phase
-  of 623 ps. The register's share is now p (65 ps at ss), one stack, at most
-  one inverter and a two-stage driver into 50 fF; the decoder's input
-  inverter (the first of its three levels) would go if the register gave it
-  both polarities: the latch has them (a = !q), five more drivers (20
-  devices). That is an interface change of tapdec (its owner; pending list).
-- **The fine load is short on the carry down at tt (2.3 LSB) and ss (a mixed
-  edge, 62.4 %)** and on the fine step at ss: the fine bits reach the fine
-  line's pins 144 ps (tt) / -5 ps (ss) before R(n+1) enters it, and the fine
-  line's own bit drivers take 100-140 ps (tt) from its pins to its banks.
-  In this block the pulsed latch's L = 2 keeper puts about 14 fF on each
-  fine bit (the same cost the tap latch had); a keeper switched off during
-  the pulse (two more devices a latch) would leave the output inverter its
-  5 fF: not tried. The larger part is the fine line's bit drivers (its
-  owner; pending list).
+## Open (release 2, part 4)
+
+Part 3's items, as they stand now:
+
+- **Tap path at ss, 800 MHz: met, thin.** Tap margin 19.5 / 29.7 ps (part
+  3: -49 / 44). The old select is released by the latch node that rises
+  second (failure 14).
+- **Fine loads at ss are still late** (carry bench: ss 800 three first edges,
+  +2.66 / +1.07 / -3.73 LSB; ss 720 and 640 the carry down's first edge,
+  -1.88 / -1.10 LSB; ss 560 and tt 800 clean; "Measured", part 4). The register's share is now 158 ps (rising bit) / 186-211 ps
+  (falling bit) from fout at ss (part 3: 235-259); the fine line's own bit
+  drivers take 136 ps (ft[5]) / 187 ps (fb[5]) at ss, and the window from
+  fout to R(n+1) is 253 ps on the carry down at 800 MHz (failure 17). What
+  would meet it, for the pending list: bit drivers and banks inside the
+  fine line that settle within about 100 ps of the pin at ss (its block;
+  sizing alone gave 16-21 ps, failure 16). The carry down's window is the
+  short one because R(n+1) enters a coarse step sooner (T/2 - step - the
+  fine line's delay at code 0). In the register, a falling bit still waits
+  for the pulse's p, one inverter after pb (failure 15).
 - **Five frequencies at every corner**: measured cost with four updates:
   800 MHz 295-459 s with the probe, the other four 1390 s (ss) and 1710 s
   (tt, shared machine): 28-36 core-minutes a corner against the brief's 10.
   Run: tt and ss at all five, ff at 800 MHz only (500-720 MHz at ff not
-  run: time). Fewer periods would need the preset nearer (k, 63) (a preset
+  run: time). Part 4 (final cells): ss 560-800 and tt 720-800 run; ss and
+  tt at 500 MHz and every ff frequency not run (time); ff 800 was clean in
+  part 3, with wider margins than tt. Fewer periods would need the preset nearer (k, 63) (a preset
   input per bit, or the logic's first update dropped from the check).

@@ -258,3 +258,45 @@ Design failures of these cells:
    point tap 0 instead of 1): with p = 1 and en = 0 the stack of the old
    state held q against the preset device. Fix: the preset also pulls the
    data (m or mb) low, shutting that stack.
+
+## Release 2, part 4: both tap polarities, a faster pulsed latch
+
+Carry bench failures at ss (doc/notes/register.md, "Open" of part 3): the
+tap path was 50 ps too long at 800 MHz and the fine bits reached the fine
+line too late. Cell changes:
+
+- `tspc_dff_tl d en enb p set clr q qb vdd vss`: the latch's other node
+  (`qb`, was the internal node a) is an output. Both sides alike: stacks
+  3/3 um (a side was 2/2), cross-coupled pull-ups 1.68 um (MAP was 0.84),
+  presets 1.5 um (MSN was 1.0), since qb now drives a bit driver too. Still
+  18 devices.
+- `clkinv_drv in out vdd vss`: one inverter, 4/3 um (2 devices; was two
+  stages 3/1.5 and 12/6 um, 4 devices). The register puts one on q (giving
+  tn) and one on qb (giving t): each decoder input's rising edge follows the
+  node a stack pulls low.
+- `tspc_dff_pl d p pb q vdd vss`: 12 devices (was 8). Input inverter, then
+  a clocked inverter (pmos 3/3 um with pb next to q, nmos 2/2 um with p
+  next to q) writes q directly; a minimum inverter qk = !q and a clocked
+  minimum inverter back onto q hold it between pulses, off during the pulse.
+
+Measured (benches/blocks/register_load.sp with the real decoder, ss,
+design-time runs 2026-12-21; figures in doc/notes/register.md):
+fout rising to the last fine bit 142 ps (bit rising) and 186 ps (falling)
+at ss (part 3: 235 / 243 ps); the tap latch's fast node 157-161 ps after
+ref_rx falls, the other 285-298 ps.
+
+Design failures of these cells:
+
+7. **The L = 2 keeper put 14 fF on each fine bit** and the transmission
+   gate's latch node needed an output inverter after it: fout to the bit
+   235-243 ps at ss. A minimum keeper switched off during the pulse (two
+   clock devices, transmission gate kept) gave 185-197 ps; writing q with a
+   clocked inverter instead of the gate and output inverter gave 142 ps for
+   a rising bit. A rising bit waits for pb only (one NAND after fout); a
+   falling bit waits for p, one inverter later (186 ps): a wider nmos
+   clock (2 um) or a 6/3 um pulse inverter did not make p earlier (pb's
+   slope sets it).
+8. **A tap latch node that rises does so one cross-coupled inverter after
+   the other node falls** (285 against 157 ps at ss), and the decoder input
+   that releases the old tap follows it. Stacks 4/4 um with 2.5 um pull-ups
+   gained 10 ps there and cost 15 ps on p (more gate on it): not kept.
