@@ -102,6 +102,20 @@ set tstep [expr {$T / $STEPS}]
 proc fail {msg} { puts stderr "lock bench: $msg"; exit 1 }
 if {$opt(-mode) ni {lock 3132 agree}} { fail "unknown -mode $opt(-mode) (lock, 3132 or agree)" }
 proc bus {name hi lo} { linepath::bus $name $hi $lo }
+# The simulator's cost of the lock run (benches notes, "Cost") and the
+# bench's wall time (reported in the README, judged by no row); then the
+# bench ends.
+proc cost_figures {} {
+    global dir sim_seconds total t_start
+    set fh [open $dir/lock.log]; set lg [read $fh]; close $fh
+    foreach {key name} {{Accepted timepoints} points_accepted {Rejected timepoints} points_rejected {Transient iterations} iterations} {
+        if {[regexp "$key\\s*=\\s*(\\d+)" $lg -> v]} { puts "$name = $v" }
+    }
+    puts "sim_seconds = $sim_seconds"
+    puts "seconds_per_update = [format %.1f [expr {$sim_seconds / double($total)}]]"
+    puts "bench_seconds = [expr {[clock seconds] - $t_start}]"
+    exit 0
+}
 
 # Runs deck NAME.sp in the run folder (unless re-analysing) and fails on a
 # failed run (benches/lib/ngrun.tcl).
@@ -222,12 +236,22 @@ if {$opt(-mode) eq "3132"} {
         }
         fail "detector gain: skew $sps ps outside the measured V(s) ([lindex $SGRID 0] to [lindex $SGRID end] ps)"
     }
-    set vtrim [vhold 0 1]
-    set vtab [lmap s $SGRID {vhold [expr {$s * 1e-12}] 0}]
-    set fh [open $dir/vhold.txt w]
-    puts $fh "v_trim_v $vtrim"
-    foreach s $SGRID v $vtab { puts $fh "skew_ps $s v_hold_v $v" }
-    close $fh
+    if {$opt(-reuse)} {
+        # re-analysis: the table of the last run (its kg.dat holds one skew only)
+        set fh [open $dir/vhold.txt]; set vt [read $fh]; close $fh
+        if {![regexp {v_trim_v (\S+)} $vt -> vtrim]} { fail "detector gain: no V_trim in $dir/vhold.txt" }
+        set vtab [lmap s $SGRID {
+            if {![regexp "skew_ps $s v_hold_v (\\S+)" $vt -> v]} { fail "detector gain: no skew $s in $dir/vhold.txt" }
+            set v
+        }]
+    } else {
+        set vtrim [vhold 0 1]
+        set vtab [lmap s $SGRID {vhold [expr {$s * 1e-12}] 0}]
+        set fh [open $dir/vhold.txt w]
+        puts $fh "v_trim_v $vtrim"
+        foreach s $SGRID v $vtab { puts $fh "skew_ps $s v_hold_v $v" }
+        close $fh
+    }
     # the trimmed zero s0: V(s) rises with s (a later spine end samples the
     # ramp later); the first crossing of V_trim
     set s0 ""
@@ -582,14 +606,7 @@ if {$opt(-mode) eq "agree"} {
     puts "updates_after_step = [expr {[llength $log] - $first_post}]"
     puts "tracking_updates = [llength $log]"
     puts "updates = $total"
-    set fh [open $dir/lock.log]; set lg [read $fh]; close $fh
-    foreach {key name} {{Accepted timepoints} points_accepted {Rejected timepoints} points_rejected {Transient iterations} iterations} {
-        if {[regexp "$key\\s*=\\s*(\\d+)" $lg -> v]} { puts "$name = $v" }
-    }
-    puts "sim_seconds = $sim_seconds"
-    puts "seconds_per_update = [format %.1f [expr {$sim_seconds / double($total)}]]"
-    puts "bench_seconds = [expr {[clock seconds] - $t_start}]"
-    exit 0
+    cost_figures
 }
 # the lock window: the first start s < LOCK_WITHIN from which LOCK_WIN or
 # more updates keep the code (after the update) within +-2 of their mean with
@@ -669,13 +686,4 @@ if {$locked} {
 } else {
     puts "start_error_ps = [format %.3f [expr {abs($sk0)}]]"
 }
-# the simulator's cost of this run (benches notes, "Cost")
-set fh [open $dir/lock.log]; set lg [read $fh]; close $fh
-foreach {key name} {{Accepted timepoints} points_accepted {Rejected timepoints} points_rejected {Transient iterations} iterations} {
-    if {[regexp "$key\\s*=\\s*(\\d+)" $lg -> v]} { puts "$name = $v" }
-}
-puts "sim_seconds = $sim_seconds"
-puts "seconds_per_update = [format %.1f [expr {$sim_seconds / double($total)}]]"
-# wall time of this run (reported in the README, judged by no row)
-puts "bench_seconds = [expr {[clock seconds] - $t_start}]"
-exit 0
+cost_figures

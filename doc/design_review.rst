@@ -45,7 +45,11 @@ Design review of the plan
      - Register block bench: the six fine bits within 0.7 ps of each other at
        the fine line's pins (tt/ss/ff, 2026-12-20 23:43-23:47). The fine line
        itself then spreads the bits by 52-140 ps from its pins to its banks
-       (pending RV4). ``dj_31_32`` runs at tt in CI (pending at ss and ff).
+       (pending RV4). ``dj_31_32`` (the lock bench's ``-mode 3132``, not in
+       CI) at 800 MHz on the cells of commit a38aa18 (design-time runs
+       2026-12-21 11:42-12:47): tt 9.36 ps and ff 7.35 ps, met; ss 29.0 ps,
+       the first edge after each 32 -> 31 load 25.6 ps late, the fine bits
+       in the banks after the next edge (pending ``dj_31_32``).
    * - DR3 a self-clocked code register can stop its own clock
      - Asynchronous preset of the code register (tap 1, fine 32) from reset and
        from the logic's line watchdog (``alive`` = the line's output divided
@@ -102,7 +106,11 @@ Design review of the plan
      - Entry-selected coarse line: tap 0 is 233 ps tt, 290 ps ss (budget 200
        at ss); tau0 0.765 ns at tt (line bench, design-time run 2026-12-21
        00:08), 0.974 ns at ss (model bench, 2026-12-20 23:24), within 1.0 ns.
-       ``periods_in_line`` of every lock run: CI run.
+       ``periods_in_line`` of every lock run: CI run. The agreement bench at
+       ss with the +40 ps step (design-time run 2026-12-21 11:41, tau0 1.017
+       ns with the core's loads): N = 1, tap 1, the loop resettled in 8
+       updates stepping down fine 19 -> 9 without a carry or a rail; the
+       model's figure is +25 % off (pending ``model_agreement``).
 
 Cases from the second reading of the plan
 =========================================
@@ -128,7 +136,16 @@ Cases from the second reading of the plan
        00:01): no pulse cut or added at tt, ss, ff; high time 51.1-51.8 % tt,
        50.1-50.9 % ff, but 40.9 % once at ss, where the tap decoder settled
        149 ps after the received reference rose; first-edge errors 1.25-3.4
-       LSB. Still open (row ``carry`` pending with the CI run's figures).
+       LSB. Part 3 (tap latches on the received reference's low phase,
+       pulsed fine latches; 2026-12-21 00:24-01:12): failures 1/1/3/4 at ss
+       560-800 MHz, 1 at tt 720 and 800. Part 4 (both tap polarities into a
+       two-level tapdec, a clocked-inverter fine latch; commit 9f01211,
+       design-time carry bench runs 2026-12-21 12:00-13:20): no pulse cut or
+       added; failures 0 at ss 560 and tt 720 (and tt 800 on the cells
+       just before the last driver width), 1 at ss 640 and 720, 3 at ss 800
+       (first edges after fine loads, up to 3.7 LSB; high time 50.7-52.4 %).
+       The fine line's own bit drivers (136-187 ps at ss) are what is left.
+       Still open (row ``carry`` pending; the bench is not in CI).
    * - 3 coarse steps between the rising and falling locks cannot be measured
      - Coarse-line mismatch run (30 samples); the monitor's scale takes the
        mean of the measured steps (release 3 bench).
@@ -254,12 +271,15 @@ Review of release 1
    * - RV16 ``make lock`` fails DJ and fails on a fresh machine
      - Project row ``dj_31_32`` (trim-code offset places the limit cycle at
        31/32); ``make lock`` and ``make test`` install the Python packages.
-     - The ``dj_31_32`` bench mode is built (``benches/lock.tcl -mode
-       3132``) but not run: three more whole-loop runs do not fit CI
-       (pending ``dj_31_32``). ``make pydeps`` installs NumPy, SciPy and
-       Matplotlib when missing. The tt, 800 MHz lock run of 2026-12-21 05:53
-       (design-time, before the detector's input buffers) settled across fine
-       32/33, next to the 31/32 load, with a DJ of 9.4 ps.
+     - ``benches/lock.tcl -mode 3132`` (not in CI: three more whole-loop
+       runs), 800 MHz, the circuits of commit a38aa18, design-time runs
+       2026-12-21 11:42-12:47 (the first form's gain deck measured K = 0:
+       integration notes, section 19): codes 30-33 ss, 30-32 tt and ff,
+       across 31/32 in each; DJ 29.0 ps at ss (not met: the first edge
+       after each 32 -> 31 load 25.6 ps late of its settled delay), 9.36 ps
+       tt and 7.35 ps ff (met). The ss run on the register of commit 9f01211:
+       see ``signoff/pending`` (``dj_31_32``). ``make pydeps`` installs
+       NumPy, SciPy and Matplotlib when missing.
    * - RV17 a slower reference edge moves the lock
      - Detector trim bench with ``ref_in`` edges 30-200 ps.
      - As DR5: the static error holds 8 ps for edges of about 25-90 ps.

@@ -107,28 +107,35 @@ them beside the S run.
 
 ## State of release 2
 
-- Built, one block a file: the entry-selected coarse line and `tapdec`; the
-  fine line without memory (transmission-gate units with keepers on the
+- Built, one block a file: the entry-selected coarse line and `tapdec`
+  (two gate levels, both polarities of the tap code from the register);
+  the fine line without memory (transmission-gate units with keepers on the
   register's load edge); the code register in two quiet windows (tap
-  latches while the received reference is low, fine pulsed latches after
-  the falling clock edge leaves the fine line); the detector's phase
-  splitters and, since 2026-12-21, its input buffers (the static error's
-  cause: detector notes, failure 14); the spine end's edge at 60 ± 15 ps at
-  every corner; the complete logic with its Yosys netlist in the logic
-  bench; the lock bench with the logic's trim on the transistors, at T/200
-  over the whole run; the carry bench; the model bench. Every design-time
-  run starts ngspice with signoff's start-up lines (`spice/init/.spiceinit`).
-- In the CI test runs of 2026-12-21 (below) the loop locks at every corner
-  at 500 and 800 MHz after the rising trim, with its static error within
-  ±4 ps and DJ at most 13.3 ps.
-- Not met, with their reasons in `signoff/pending`: the carry row (first
-  edge after a fine load up to 3.7 LSB off at ss; the tap code late at ss,
-  800 MHz; bench not in CI); simulation cost (74-104 s an update of the
-  whole loop against 25 s); the project's 31/32 lock runs and the
-  agreement bench (not run: cost); the falling trim at ss and ff since the
-  detector's input buffers (RV7); block budgets (detector power, the
-  receiver's load, tau0 at ss with the core's loads); the benches of
-  releases 3 and 4.
+  latches while the received reference is low, fine latches after the
+  falling clock edge leaves the fine line); the detector's phase splitters
+  and its input buffers (the static error's cause: detector notes, failure
+  14); the spine end's edge at 60 ± 15 ps at every corner; the complete
+  logic with its Yosys netlist in the logic bench; the lock bench with the
+  logic's trim on the transistors, at T/200 over the whole run; the carry
+  bench; the model bench and its agreement run; the lock bench's 31/32
+  mode. Every design-time run starts ngspice with signoff's start-up lines
+  (`spice/init/.spiceinit`).
+- Measured outside CI (design-time runs of 2026-12-21, cost: each is a
+  whole-loop run of 49 to 74 minutes of one core): the 31/32 lock runs
+  (DJ 9.36 ps tt, 7.35 ps ff, 29.0 ps at ss on the cells before the
+  register's part 4: the first edge after a 32 -> 31 load is late), the
+  agreement runs (model less transistors +25 % ss, -8.3 % tt, 0 % ff), the
+  carry bench (3 failures at ss 800, 1 at ss 640 and 720, none at ss 560
+  and tt 720-800), DR4's trim with ±45 mV and +20 ps (off both rails at
+  every corner). Their figures and runs are in `signoff/pending`, the
+  review record and the notes.
+- Not met, with their reasons in `signoff/pending`: the carry row and DJ at
+  31/32 at ss (the fine line's own bit drivers are too slow for the
+  carry-down window at ss, 800 MHz); the agreement at ss; simulation cost
+  (an update of the whole loop 66-104 s against 25 s, so the carry, 31/32
+  and agreement runs stay out of CI); the falling trim at ss and ff (RV7);
+  block budgets (detector power, the receiver's load, tau0 at ss with the
+  core's loads, tapdec's settling); the benches of releases 3 and 4.
 - Each block's sizes, figures against budget and design failures are in
   `doc/notes/`; the review record is `doc/design_review.rst`.
 

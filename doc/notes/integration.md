@@ -251,3 +251,9 @@ the range at ss). Design-time runs of 11:42: K at the zero 4.11 (ss), 6.58
 (tt), 14.86 (ff) mV/ps; zero -0.12, -0.04, -0.01 ps; offsets +172.7, -41.0,
 +4.2 mV, i.e. +76, -16, 0 trim codes for settle points moved from fine
 19.3, 33.2, 31.3 to 31.5.
+
+A re-analysis (`-reuse 1`) of a 31/32 run read every held voltage from the
+last gain transient (its kg.dat holds one skew) and overwrote the table
+with it ("V_trim not crossed", tt, 13:35). Fix: with -reuse the table is
+read from the run's vhold.txt; the ff run's re-analysis printed its figures
+again (trim offset 4.24 against 4.22 mV, the same code).

@@ -382,3 +382,34 @@ Reading them:
    bench's line loads (the core's detector on ref_rx and the spine end, as
    the lock bench's probe), which moves the model's other rows too; on the
    pending list.
+10. **Attempt 2 on the agreement row: the model's line path with the core's
+   detector** (`path_text` in benches/model.py: the detector itself on
+   ref_rx and the spine end, 22 fF beside it on ref_rx and 1.5 fF on the
+   fine line's output, as the lock bench's probe; the alive divider's input
+   on clk_out left out). Design-time runs of `python3 benches/model.py
+   -corner C -fref 800 -agreement -reuse-loop`, 2026-12-21 12:59, the three
+   at once, nice 5 (the model measured again, the transistor runs of 11:41
+   read again: their decks do not depend on the model; the line path's
+   circuits were those of commit a38aa18):
+
+   | figure | ss 800 | tt 800 | ff 800 |
+   |---|---|---|---|
+   | tau0, ns: probe / model's line run (attempt 1: lumped) | 1.017 / 1.014 (0.974) | 0.791 / 0.788 (0.755) | 0.617 / 0.614 (0.587) |
+   | lock point: loop tap/fine / model's | 1/19 / 1/21 | 3/33 / 3/34 | 6/31 / 6/31 |
+   | settle, updates: transistors / model | 8 / 10 | 12 / 11 | 14 / 14 |
+   | **`settle_error_pct`** (attempt 1) | **+25.0** (+25.0) | -8.3 (+8.3) | 0.0 (+14.3) |
+   | diagnostic, model from the loop's codes, % | 0.0 | 0.0 | +7.1 |
+   | rj_ps, lock_time_us at 800 MHz (not rows there) | 0.244, 0.52 | 0.195, 0.84 | 0.231, 0.90 |
+   | wall s of the model part | 1045 | 1225 | 1494 |
+
+   The model's fixed delay now agrees with the probe's within 3 ps at every
+   corner and its lock point within 2 codes, and tt and ff moved toward
+   zero; ss is still +25 %: from fine 21 the model needs 10 updates, the
+   loop from fine 19 needs 8. Run from the loop's own codes and limit-cycle
+   phase the model gives 8 (0 %). What is left at ss is where in its limit
+   cycle and on which codes each side meets the step: one update is 12.5 %
+   of 8, and the row allows 1.6 updates, so a start two codes apart and half
+   a limit cycle out of phase uses all of it. Attempts recorded on the row:
+   two (above); a third would start the model from the transistor loop's
+   codes and phase, which changes what the row compares and is the
+   specification owner's to decide (pending list, row model_agreement).
