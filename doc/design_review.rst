@@ -49,7 +49,8 @@ Design review of the plan
        CI) at 800 MHz on the cells of commit a38aa18 (design-time runs
        2026-12-21 11:42-12:47): tt 9.36 ps and ff 7.35 ps, met; ss 29.0 ps,
        the first edge after each 32 -> 31 load 25.6 ps late, the fine bits
-       in the banks after the next edge (pending ``dj_31_32``).
+       in the banks after the next edge; 16.72 ps at ss on the register of
+       commit 9f01211 (pending ``dj_31_32``).
    * - DR3 a self-clocked code register can stop its own clock
      - Asynchronous preset of the code register (tap 1, fine 32) from reset and
        from the logic's line watchdog (``alive`` = the line's output divided
@@ -260,7 +261,10 @@ Review of release 1
      - 5-bit tap code decoded at the line; devices counted
        (``tools/device_count.py``); budgets from counts.
      - Register 359 devices for 11 codes (release 1: 876 for 38); whole
-       core 1508 devices (1739). Budget not met (RV2).
+       core 1508 devices (1739). Since the detector's input buffers and the
+       register's part 4 (commit 9f01211): register with its strobe
+       retiming 375, tapdec 192, detector 150, whole core 1530
+       (``tools/device_count.py``, 2026-12-21). Budget not met (RV2).
    * - RV14 the monitor's budget left out its zero and the ramp's curvature
      - The monitor bench (release 3); G as the chord toward V0 in the logic.
      - Logic built (stepping toward V0); bench not built (pending
@@ -277,8 +281,10 @@ Review of release 1
        integration notes, section 19): codes 30-33 ss, 30-32 tt and ff,
        across 31/32 in each; DJ 29.0 ps at ss (not met: the first edge
        after each 32 -> 31 load 25.6 ps late of its settled delay), 9.36 ps
-       tt and 7.35 ps ff (met). The ss run on the register of commit 9f01211:
-       see ``signoff/pending`` (``dj_31_32``). ``make pydeps`` installs
+       tt and 7.35 ps ff (met). On the register and tapdec of commit 9f01211
+       (ss, 2026-12-21 13:27-14:22): 16.72 ps, not met; the 32 -> 31 load's
+       first edge 12.6 ps late (was 25.6): bit 5 falls one inverter after
+       bits 0-4 rise (pending ``dj_31_32``). ``make pydeps`` installs
        NumPy, SciPy and Matplotlib when missing.
    * - RV17 a slower reference edge moves the lock
      - Detector trim bench with ``ref_in`` edges 30-200 ps.

@@ -122,8 +122,8 @@ them beside the S run.
   (`spice/init/.spiceinit`).
 - Measured outside CI (design-time runs of 2026-12-21, cost: each is a
   whole-loop run of 49 to 74 minutes of one core): the 31/32 lock runs
-  (DJ 9.36 ps tt, 7.35 ps ff, 29.0 ps at ss on the cells before the
-  register's part 4: the first edge after a 32 -> 31 load is late), the
+  (DJ 9.36 ps tt, 7.35 ps ff; at ss 29.0 ps before the register's part 4
+  and 16.72 ps with it: the first edge after a 32 -> 31 load is late), the
   agreement runs (model less transistors +25 % ss, -8.3 % tt, 0 % ff), the
   carry bench (3 failures at ss 800, 1 at ss 640 and 720, none at ss 560
   and tt 720-800), DR4's trim with ±45 mV and +20 ps (off both rails at
@@ -153,8 +153,10 @@ them beside the S run.
   when missing (`make pydeps`).
 - While designing: `make line CORNER=ss`, `make lock CORNER=tt`, block benches
   with `tclsh benches/blk.tcl benches/blocks/DECK.sp CORNER`, the model bench
-  with `python3 benches/model.py -corner ss -fref 800`, the carry bench with
-  `tclsh benches/carry.tcl -corner tt`. Every design-time ngspice run starts
+  with `python3 benches/model.py -corner ss -fref 800`, the agreement run
+  with `python3 benches/model.py -corner ss -fref 800 -agreement`, the carry
+  bench with `tclsh benches/carry.tcl -corner tt`, the 31/32 lock run with
+  `tclsh benches/lock.tcl -corner ss -fref 800 -mode 3132`. Every design-time ngspice run starts
   with `spice/init/.spiceinit`, the lines signoff uses (the kit's
   compatibility mode).
 

@@ -257,3 +257,28 @@ last gain transient (its kg.dat holds one skew) and overwrote the table
 with it ("V_trim not crossed", tt, 13:35). Fix: with -reuse the table is
 read from the run's vhold.txt; the ff run's re-analysis printed its figures
 again (trim offset 4.24 against 4.22 mV, the same code).
+
+## 20. DJ across fine 31/32 at ss is 16.7 ps (open)
+
+`benches/lock.tcl -mode 3132` at 800 MHz (design-time runs, 2026-12-21),
+the limit cycle placed across 31/32 by the trim-code offset (the settle
+point moved to fine 31.5 from the probed 19.3 at ss, 33.2 at tt, 31.3 at ff):
+
+| run | ss | tt | ff |
+|---|---|---|---|
+| cells of commit a38aa18, 11:42-12:47: DJ (ps), codes | **29.01**, 30-33 | 9.36, 30-32 | 7.35, 30-32 |
+| register and tapdec of commit 9f01211, 13:27-14:22 | **16.72**, 30-33 | not run | not run |
+| seconds an update (six whole-loop runs at once) | 65.8 / 73.7 | 69.1 | 75.6 |
+
+Edge by edge at ss (spine end against ref_in, the window): the settled
+skews are 50.2 ps at fine 30, 53.7 at 31, 58.3 at 32; the first edge after
+a 32 -> 31 load read 79.2 ps (25.6 late of 53.7) with the old register and
+66.3 ps (12.6 late) with the new, after a 31 -> 32 load 63.4 (5.1 late) and
+56.5 (1.8 early); every other edge within 0.9 ps. A 32 -> 31 load clears
+bit 5 and sets bits 0-4: the rising bits leave the pulsed latch one
+inverter before the falling one (register notes, failure 15), and the fine
+line's own bit drivers (136-187 ps at ss) spread them, so for the next edge
+the banks hold more than code 32. The carry bench's carry-down failures at
+ss are the same window. Fix planned (row carry): a fine latch whose rising
+and falling bits leave on one clock phase, and bit drivers inside the fine
+line that settle within about 100 ps of its pins at ss.
