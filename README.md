@@ -51,59 +51,79 @@ tests are in the review record, `doc/design_review.rst`.
 ## Results
 
 <!-- results table: written by tools/results_table.py (make table) from a sign-off run's spec/table.md -->
-This table is assembled by hand from two runs, each figure naming its run:
-"S" is the sign-off run of commit ebf0f59 (`signoff run -j 9
-signoff/harnix.toml --only spec` on a fresh clone, 2026-12-21 07:52: every
-bench at every corner; the lock bench and every block as in this commit),
-"C" the CI test run of commit 74bc937 (`.ci/run` on a fresh clone with an
-empty HOME, 2026-12-21 06:49: the same circuits, line, model and logic
-benches; its lock runs placed the preset on the early side). Later commits
-change no figure: the logic bench's exit status, the line bench's priority,
-a bench time limit. `make table` regenerates this table from a whole run's
-`spec/table.md`. All figures are on the schematic netlists.
+Figures from `signoff run 2026-12-21 14:58 UTC` (`signoff run signoff/harnix.toml`, every bench at every corner on the schematic netlists; worst over corners). Rows that are not met are in `signoff/pending` with their reason.
 
-| Row | Limit | Worst figure (where) | All runs | Run | Status |
-|---|---|---|---|---|---|
-| coarse_range | at least 2 ns, ff | 2.8825 ns | ff | S | met |
-| fine_span | at least 1.25 steps | 1.5606 (ss) | 1.6669 ff, 1.5606 ss, 1.6582 tt | S | met |
-| fine_step | at most 6 ps, ss | 4.822 ps | ss | S | met |
-| fine_monotonic | at least 0 ps | 1.783 ps (ff) | 1.783 ff, 2.893 ss, 2.389 tt | S | met |
-| lock_start | at least 30 ps | 39.027 ps (ff 500) | ss 500 46.130, ss 800 40.135, tt 500 41.114, tt 800 39.985, ff 800 39.797, ff 500 39.027 | S | met |
-| lock_tt | 1 | 1 | tt 500, tt 800 | S | met |
-| lock | 1 | 1 | every corner, 500 and 800 MHz | S | met |
-| static_error | ±8 ps | -2.726 ps (ss 800) | ss 500 -1.296, ss 800 -2.726, tt 500 0.974, tt 800 1.817, ff 800 0.825, ff 500 1.631 | S | met |
-| static_error_stretch | ±4 ps (stretch) | as static_error | | S | met (stretch) |
-| dj | at most 15 ps, 800 MHz | 13.094 ps (ss 800) | ss 13.094, tt 9.763, ff 7.344 | S | met |
-| power_analog | at most 8 mW, tt 800 | 4.2476 mW | tt 800 | S | met |
-| rj | at most 2 ps rms, ss | 0.372897 ps (ss 500) | ss 500 0.372897, ss 800 0.265633 | S | met |
-| lock_time | at most 5 µs, 500 MHz | 1.504 µs (ff) | ss 1.008, tt 1.168 (S); ff 1.504 (C: the S run's ff model run passed its 30-minute limit under two sign-off runs at once) | S, C | met |
-| logic | 0 failures | 0 (40322 checks) | RTL and netlist | S | met |
-| carry (the project's row) | 0 failures | 1 to 4 failures at 560-800 MHz, ss and tt | design-time carry bench runs 2026-12-21 00:24-01:12 | — | not met (pending; bench not in CI) |
-| detector_residual, duty, duty_mismatch, model_agreement, monitor, flow_*, power_logic | | not measured | | — | bench not built (pending) |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Run | View |
+|---|---|---|---|---|---|---|---|---|---|
+| coarse line range, tap 31 less tap 0, fast corner | at least 2 | 2.8825 | ns | ff | 2.8825 | 2.8825 | met on the schematic | signoff run 2026-12-21 14:58 UTC | schematic |
+| fine line span over the largest coarse step | at least 1.25 | 1.5606 | coarse steps | ss | 1.5606 | 1.6669 | met on the schematic | signoff run 2026-12-21 14:58 UTC | schematic |
+| largest fine step, slow corner | at most 6 | 4.822 | ps | ss | 4.822 | 4.822 | met on the schematic | signoff run 2026-12-21 14:58 UTC | schematic |
+| smallest fine step (monotonic line) | at least 0 | 1.783 | ps | ff | 1.783 | 2.893 | met on the schematic | signoff run 2026-12-21 14:58 UTC | schematic |
+| initial error of the preset codes | at least 30 | 38.776 | ps | ff fref_mhz=500 | 38.776 | 46.044 | met on the schematic | signoff run 2026-12-21 14:58 UTC | schematic |
+| loop locks and holds at the typical corner (release 1) | at least 1 | 1 |  | tt fref_mhz=500 | 1 | 1 | met on the schematic | signoff run 2026-12-21 14:58 UTC | schematic |
+| loop locks and holds | at least 1 | 1 |  | tt fref_mhz=500 | 1 | 1 | met on the schematic | signoff run 2026-12-21 14:58 UTC | schematic |
+| static phase error after trim, transistor loop | at least -8, at most 8 | -2.73 | ps | ss fref_mhz=800 | -2.73 | 1.778 | met on the schematic | signoff run 2026-12-21 14:58 UTC | schematic |
+| static phase error after trim (stretch; the goal static_phase_error_total_ps adds the detector's 3 sigma) | at least -4, at most 4 | -2.73 | ps | ss fref_mhz=800 | -2.73 | 1.778 | met on the schematic (stretch) | signoff run 2026-12-21 14:58 UTC | schematic |
+| deterministic jitter at lock, noiseless, 800 MHz | at most 15 | 13.179 | ps pk-pk | ss fref_mhz=800 | 7.333 | 13.179 | met on the schematic | signoff run 2026-12-21 14:58 UTC | schematic |
+| supply power of the transistor blocks at lock, 800 MHz, typical | at most 8 | 4.2931 | mW | tt fref_mhz=800 | 4.2931 | 4.2931 | met on the schematic | signoff run 2026-12-21 14:58 UTC | schematic |
+| detector residual after trim, sigma over mismatch samples | at most 2.666 |  | ps |  |  |  | not measured | — | — |
+| output duty cycle at 800 MHz for a 50 % input, mean +- 3 sigma of line and buffer mismatch | at least 46, at most 54 |  | % |  |  |  | not measured | — | — |
+| output duty cycle at 800 MHz for a 50 % input, nominal | at least 46, at most 54 |  | % |  |  |  | not measured | — | — |
+| random jitter added relative to the reference, 10 kHz to 100 MHz, less bang-bang dither | at most 2 | 0.37465 | ps rms | ss fref_mhz=500 | 0.24404 | 0.37465 | met on the schematic | signoff run 2026-12-21 14:58 UTC | schematic |
+| lock from reset with trim and coarse search, 500 MHz | at most 5 | 1.68 | us | ff fref_mhz=500 | 1.152 | 1.68 | met on the schematic | signoff run 2026-12-21 14:58 UTC | schematic |
+| model less transistors, settling time after a 40 ps step in spine delay | at least -20, at most 20 |  | % |  |  |  | not measured | — | — |
+| monitor report less an applied 20 ps skew | at least -4, at most 4 |  | ps |  |  |  | not measured | — | — |
+| edge shift for 20 mV pk-pk supply ripple at 10 MHz (stretch) | at most 20 |  | ps pk-pk |  |  |  | not measured (stretch) | — | — |
+| failed checks of the logic bench, RTL and synthesised netlist | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | signoff run 2026-12-21 14:58 UTC | schematic |
+| worst setup slack of the placed and routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured | — | — |
+| worst hold slack of the placed and routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured | — | — |
+| routing and DRC violations of the logic's layout | at most 0 |  |  |  |  |  | not measured | — | — |
+| logic power at 100 MHz from the routed netlist, typical | at most 8 |  | mW |  |  |  | not measured | — | — |
+| carries up and down at 500-800 MHz: pulses cut, added, or off 50 +- 4 % high time, and edges off their code's settled delay by more than 1 LSB | at most 0 |  |  |  |  |  | not measured | — | — |
 
-Lock bench, run by run (S): trim code after the rising trim (128 before),
-start error, static error, DJ over the window's every edge (200 steps a
-period), power over the window, wall seconds of the run (probe included):
+Time of each bench run in that run (wall seconds, runs in parallel on 8 cores; — where the bench prints no time):
 
-| run | trim after | start error (ps) | static error (ps) | DJ (ps) | power (mW) | seconds |
-|---|---|---|---|---|---|---|
-| ss 500 MHz | 120 | 46.130 | -1.296 | 12.389 | 2.6925 | 4888 |
-| ss 800 MHz | 120 | 40.135 | -2.726 | 13.094 | 3.8696 | 4550 |
-| tt 500 MHz | 96 | 41.114 | 0.974 | 13.494 | 2.9424 | 5441 |
-| tt 800 MHz | 96 | 39.985 | 1.817 | 9.763 | 4.2476 | 4896 |
-| ff 800 MHz | 40 | 39.797 | 0.825 | 7.344 | 4.6824 | 5451 |
-| ff 500 MHz | 44 | 39.027 | 1.631 | 8.821 | 3.2130 | 6525 |
+| bench | run | seconds |
+|---|---|---|
+| line | ff | 3872 |
+| line | ss | 3676 |
+| line | tt | 3801 |
+| lock | ff_fref_mhz_500 | 5074 |
+| lock | ff_fref_mhz_800 | 4129 |
+| lock | ss_fref_mhz_500 | 3540 |
+| lock | ss_fref_mhz_800 | 3258 |
+| lock | tt_fref_mhz_500 | 4125 |
+| lock | tt_fref_mhz_800 | 3649 |
+| logic | tt | 55 |
+| model | ff_fref_mhz_500 | — |
+| model | ss_fref_mhz_500 | — |
+| model | ss_fref_mhz_800 | — |
+| model | tt_fref_mhz_500 | — |
 
-Every lock run: `periods_in_line = 1`, the largest time step over the
-window T/200. Wall times of the S run are those of two sign-off runs
-sharing the machine from its start to 08:55; the C run (alone until
-07:52): lock ss 800 MHz 3343 s (73.8 s an update of the whole loop), tt
-800 3639 s (74.9 s), ss 500 3633 s (80.9 s); line bench 928-992 s a corner;
-model runs 12-18 minutes; logic 55 s; the two planted faults 1172 s (the
-line fault caught; the logic fault uncaught, fixed since: benches notes,
-"CI test runs of 2026-12-21"). The C run took 125 minutes in all, 62 of
-them beside the S run.
+Lock bench, run by run (— where the run printed no figure, e.g. ended by its time limit):
+
+| run | start_error_ps | locked | static_error_ps | dj_pp_ps | power_mw | periods_in_line | trim_code_before | trim_code_after | code_min | code_max | sign_run_max | seconds_per_update |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| lock ff_fref_mhz_500 | 38.776 | 1 | 1.583 | 8.716 | 3.2463 | 1 | 128 | 44 | 33 | 35 | 3 | 100.8 |
+| lock ff_fref_mhz_800 | 39.826 | 1 | 0.754 | 7.333 | 4.7514 | 1 | 128 | 41 | 30 | 32 | 3 | 81.4 |
+| lock ss_fref_mhz_500 | 46.044 | 1 | -1.333 | 12.372 | 2.7208 | 1 | 128 | 120 | 46 | 48 | 3 | 80.3 |
+| lock ss_fref_mhz_800 | 40.175 | 1 | -2.730 | 13.179 | 3.9088 | 1 | 128 | 120 | 17 | 19 | 3 | 73.7 |
+| lock tt_fref_mhz_500 | 40.973 | 1 | 1.130 | 13.608 | 2.9719 | 1 | 128 | 96 | 43 | 46 | 4 | 87.5 |
+| lock tt_fref_mhz_800 | 40.045 | 1 | 1.778 | 9.937 | 4.2931 | 1 | 128 | 96 | 32 | 34 | 3 | 76.9 |
 <!-- end of results table -->
+
+The run in this table is the CI test run of commit 36b24b4 (`.ci/run` on a
+fresh clone with an empty HOME, started 2026-12-21 13:30; "signoff run
+2026-12-21 14:58 UTC" is signoff's own stamp of its spec section). It ended
+SIGNOFF OPEN with both planted faults caught (704 s); `make test` took 6013
+s (100.2 minutes). For its first 52 minutes a design-time 31/32 lock run
+shared the 8 cores, and a niced carry run for 71: they held back the line
+bench, whose runs are niced behind the lock runs (3676-3872 s here), and
+with it the model bench, which waits for a free place among signoff's nine.
+The model bench prints no wall time. Later commits change documents and
+the pending list's keys that are not rows only. Figures outside CI (the
+31/32 runs, the agreement runs, the carry bench) are in "State of release
+2" below and in `signoff/pending`, each with its run.
 
 ## State of release 2
 

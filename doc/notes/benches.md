@@ -303,3 +303,20 @@ what the lock runs leave); the priority stays, since it keeps the lock runs,
 the long pole, on a core each. Expected CI time: the ff 500 MHz lock run
 (about 82 minutes in that run) and the faults (11.5 minutes): about 95
 minutes.
+
+## CI test run of commit 36b24b4 (2026-12-21 13:30)
+
+`.ci/run` on a fresh clone with an empty HOME: SIGNOFF OPEN (every
+measured row met; spec 5285 s; faults 704 s, both caught), `make test` 6013
+s. Beside it: a design-time 31/32 lock run at ss (nice 0, 13:27-14:22) and
+the planted carry fault's carry bench on a copy (nice 10, 13:31-14:41).
+With six lock runs and that run at nice 0 on eight cores the line bench's
+niced runs got almost nothing for 52 minutes (tap sweeps done at 42-50
+minutes, the fine sweeps at 59-63): 3676-3872 s a corner, and the model
+bench, which waits for one of signoff's nine places, started only after
+them. Lock runs (wall s, s an update): ss 500 3540 (80.3), ss 800 3258
+(73.7), tt 500 4125 (87.5), tt 800 3649 (76.9), ff 800 4129 (81.4), ff 500
+5074 (100.8). Without the run beside it the line bench gets two cores from
+the start (about 31 minutes), the model bench then runs beside the lock
+runs, and the ff 500 MHz lock run (85 minutes) and the faults (12 minutes)
+set CI's time: about 97 minutes, against the 90-minute target (RV2).
