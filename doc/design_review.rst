@@ -194,9 +194,11 @@ Review of release 1
        run from ending in CI; replaced by a maximum step of T/200 (1.13
        times) and device bypass after the operating point (0.8 times): 67 s
        an update at tt 800 (design-time, 2026-12-21 05:53), 74-104 s under
-       CI load (CI test run of commit 74bc937). The 25 s budget is not met
-       (pending); the carry bench, the 31/32 runs and the agreement bench
-       stay out of CI for it.
+       CI load (CI test run of commit 74bc937); 73.7-100.8 s in the CI test
+       run of commit 36b24b4 (2026-12-21 13:30: ``make test`` 6013 s, with a
+       design-time run beside it for 52 minutes; benches notes). The 25 s
+       budget is not met (pending); the carry bench, the 31/32 runs and the
+       agreement bench stay out of CI for it.
    * - RV3 the fine line remembers its last code
      - Fine line load bench (first edge after a load, drift over an update).
      - Drift at most 0.07 ps at every corner; first edge within 1 ps where
