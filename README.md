@@ -146,7 +146,8 @@ the pending list's keys that are not rows only. Figures outside CI (the
   and 16.72 ps with it: the first edge after a 32 -> 31 load is late), the
   agreement runs (model less transistors +25 % ss, -8.3 % tt, 0 % ff), the
   carry bench (3 failures at ss 800, 1 at ss 640 and 720, none at ss 560
-  and tt 720-800), DR4's trim with ±45 mV and +20 ps (off both rails at
+  and tt 720; tt 800 clean on the cells just before the last driver
+  width), DR4's trim with ±45 mV and +20 ps (off both rails at
   every corner). Their figures and runs are in `signoff/pending`, the
   review record and the notes.
 - Not met, with their reasons in `signoff/pending`: the carry row and DJ at
