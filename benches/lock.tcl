@@ -227,14 +227,10 @@ if {$opt(-mode) eq "3132"} {
     # V(s) in ps -> V by linear interpolation in the table; fails outside it
     proc vofs {sps} {
         global SGRID vtab
-        for {set i 1} {$i < [llength $SGRID]} {incr i} {
-            set a [lindex $SGRID [expr {$i-1}]]; set b [lindex $SGRID $i]
-            if {$sps >= $a && $sps <= $b} {
-                set va [lindex $vtab [expr {$i-1}]]; set vb [lindex $vtab $i]
-                return [expr {$va + ($vb - $va) * ($sps - $a) / double($b - $a)}]
-            }
+        if {$sps < [lindex $SGRID 0] || $sps > [lindex $SGRID end]} {
+            fail "detector gain: skew $sps ps outside the measured V(s) ([lindex $SGRID 0] to [lindex $SGRID end] ps)"
         }
-        fail "detector gain: skew $sps ps outside the measured V(s) ([lindex $SGRID 0] to [lindex $SGRID end] ps)"
+        return [wave::at $SGRID $vtab $sps]
     }
     if {$opt(-reuse)} {
         # re-analysis: the table of the last run (its kg.dat holds one skew only)
@@ -254,15 +250,7 @@ if {$opt(-mode) eq "3132"} {
     }
     # the trimmed zero s0: V(s) rises with s (a later spine end samples the
     # ramp later); the first crossing of V_trim
-    set s0 ""
-    for {set i 1} {$i < [llength $SGRID]} {incr i} {
-        set va [lindex $vtab [expr {$i-1}]]; set vb [lindex $vtab $i]
-        if {$va <= $vtrim && $vb > $vtrim} {
-            set a [lindex $SGRID [expr {$i-1}]]; set b [lindex $SGRID $i]
-            set s0 [expr {$a + ($b - $a) * ($vtrim - $va) / ($vb - $va)}]
-            break
-        }
-    }
+    set s0 [lindex [wave::crossings $SGRID $vtab $vtrim rise] 0]
     if {$s0 eq ""} { fail "detector gain: V_trim $vtrim V not crossed by V(s) (see $dir/vhold.txt)" }
     # the slope at the zero (printed; the offset uses the table)
     set K [expr {([vofs [expr {$s0 + 10}]] - [vofs [expr {$s0 - 10}]]) / 20e-12}]
@@ -489,7 +477,10 @@ append lk "Bfc fcode 0 V = [join $fc +]\nBtc tapc 0 V = [join $tc +]\nBcc tcode 
 # about 5 GB at 800 MHz, and six runs at once exceed the machine's 24 GB (the
 # CI test run of 2026-12-21 01:24 lost its ss, 800 MHz run to the kernel's
 # out-of-memory killer). .save changes what is stored, not the solution.
-append lk ".save v(ref_in) v(spine_end) v(clk_lgc) v(sign_q) v(fcode) v(tapc) v(tcode) v(trim) v(lock) i(vcore) v(rstn)\n"
+set vecs "v(ref_in) v(spine_end) v(clk_lgc) v(sign_q) v(fcode) v(tapc) v(tcode) v(trim) v(lock) i(vcore) v(rstn)"
+# agreement: the detector's fb input too
+if {$opt(-mode) eq "agree"} { set vecs "v(fbd) $vecs" }
+append lk ".save $vecs\n"
 # Device bypass after the operating point: the operating point and the
 # first BYPASS_AFTER periods without it (bypass gave a wrong operating point
 # at ff in release 1), then the run stops, bypass goes on and it resumes.
@@ -499,11 +490,7 @@ append lk ".save v(ref_in) v(spine_end) v(clk_lgc) v(sign_q) v(fcode) v(tapc) v(
 append lk ".option method=trap trtol=1 $SOLVER\n.tran $tstep $tstop 0 $tstep\n"
 append lk ".control\nstop when time > [expr {$BYPASS_AFTER * $T}]\nrun\noption bypass=1\ndelete all\nresume\n"
 append lk "rusage all\nset wr_singlescale\nset wr_vecnames\noption numdgt=$NUMDGT\n"
-append lk "wrdata lock.dat v(ref_in) v(spine_end) v(clk_lgc) v(sign_q) v(fcode) v(tapc) v(tcode) v(trim) v(lock) i(vcore) v(rstn)\n.endc\n.end\n"
-if {$opt(-mode) eq "agree"} {
-    # the detector's fb input, written and saved with the rest
-    set lk [string map {".save v(ref_in) " ".save v(fbd) v(ref_in) " "wrdata lock.dat v(ref_in) " "wrdata lock.dat v(fbd) v(ref_in) "} $lk]
-}
+append lk "wrdata lock.dat $vecs\n.endc\n.end\n"
 set fh [open $dir/lock.sp w]; puts $fh $lk; close $fh
 set t_sim [clock seconds]
 simulate lock 1

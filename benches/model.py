@@ -510,7 +510,6 @@ def noise_run(cfg, net, line, only=None):
 
 
 # ---------------------------------------------------------------- agreement
-AGREE_STEP = 40e-12     # s, the step in spine delay (specification, model_agreement)
 AGREE_ZERO_UPDATES = 4  # pre-step updates whose mean skew is the transistor loop's lock point (two limit cycles)
 
 
@@ -566,7 +565,8 @@ def agreement(cfg, meas):
     # model's line table relative to those codes, its zero at the loop's
     # lock point), so that both cross the same fine codes. The model's own
     # lock codes differ where its line path's absolute delay does.
-    line, loop = dll.Line(meas), dll.Loop(dll.Line(meas))
+    line = dll.Line(meas)
+    loop = dll.Loop(line)
     rp = [x for x, p in zip(rows, post) if not p]
     k, f = int(rp[-1]["tap"]), int(rp[-1]["fine"])
     x0 = sk_t[0] - step                   # the code in force at the step, from the lock point
@@ -587,7 +587,7 @@ def agreement(cfg, meas):
         "settled": int(len(sk_t) - n_t >= 2),
         "applied_step_ps": lk["applied_step_ps"],
         "lsb_transistors_ps": lk["lsb_probe_ps"],
-        "lsb_model_ps": dll.Line(meas).lsb * 1e12,
+        "lsb_model_ps": line.lsb * 1e12,
         "lock_point_before_ps": zero * 1e12,
         "limit_cycle_before_pp_ps": float(np.ptp(seen[pre[-AGREE_ZERO_UPDATES:]])) * 1e12,
         "first_skew_after_ps": sk_t[0] * 1e12,

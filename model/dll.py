@@ -179,25 +179,16 @@ def lock_codes(meas):
     return r["tap"], r["fine"], r.get("N", 1)
 
 
-def settle_time(meas, step_s=40e-12, max_updates=400, phase=None):
+def settle_time(meas, step_s=40e-12, max_updates=400):
     """Settling after a step of step_s in spine delay, from lock (noiseless):
     the time from the step to the first update after which the skew stays
     within 1.5 mean fine LSB of zero (the limit cycle's +-1 LSB, and half an
     LSB for uneven steps).
-    Callable by the agreement bench with its own measured tables. phase
-    ("late" or "early"): the step arrives while the code of that side of the
-    limit cycle is in force (skew >= 0 late, < 0 early), as the transistor
-    run's did; None: at the lock codes as the start-up leaves them."""
+    Callable by the agreement bench with its own measured tables."""
     line = Line(meas)
     T = line.T
     k, f, N = lock_codes(meas)
     loop = Loop(line)
-    if phase is not None:
-        for _ in range(2):
-            late = (line.D(k, f) - N * T) >= 0
-            if late == (phase == "late"):
-                break
-            k, f, _ = loop.step(k, f, int(loop.sign(line.D(k, f) - N * T)))
     sk = []
     for n in range(max_updates):
         skew = line.D(k, f) + step_s - N * T
