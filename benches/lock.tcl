@@ -38,6 +38,11 @@
 #    step_log.csv (update, time, sign, tap, fine, port skew, the skew the
 #    detector sees, post-step flag) and prints the applied step measured
 #    from the edges.
+# -mode startup -start ramp|zeros|ones (design review DR3): the start-up
+#    bench, benches/lib/startup.tcl: no probe; the same core and logic
+#    (coredeck below) from a supply ramp or from an operating point with
+#    the code register forced to all-0 or all-1 selects, about 5 clk_lgc;
+#    prints the clk_lgc edges to the loaded codes and the running line.
 set root [pwd]
 set t_start [clock seconds]
 source [file join $root benches lib corners.tcl]
@@ -77,7 +82,7 @@ set AGREE_MAX 40       ;# whole-loop updates of the agreement run at most (archi
 set CELLS {rx coarse_line tapdec fine_line outbuf spine detector dac8 tspc_dff tspc_dffr tspc_dff_pl tspc_dff_tl clkinv clkinv_buf clkinv_en clkinv_pulse clkinv_tl clkinv_drv div8}
 
 # ---- arguments and environment ----
-array set opt {-corner "" -fref "" -updates "" -behav "" -reuse 0 -mode lock}
+array set opt {-corner "" -fref "" -updates "" -behav "" -reuse 0 -mode lock -start ramp}
 array set opt $argv
 if {[info exists env(SIGNOFF_DIR)]} {
     set mode signoff
@@ -90,7 +95,7 @@ if {[info exists env(SIGNOFF_DIR)]} {
     set mode design
     set corner [expr {$opt(-corner) eq "" ? "tt" : $opt(-corner)}]
     set fref [expr {$opt(-fref) eq "" ? 800 : $opt(-fref)}]
-    set dir [file join $root build lock [expr {$opt(-behav) eq "" ? "" : "beh_"}][expr {$opt(-mode) eq "lock" ? "" : "$opt(-mode)_"}]${corner}_$fref]
+    set dir [file join $root build lock [expr {$opt(-behav) eq "" ? "" : "beh_"}][expr {$opt(-mode) eq "lock" ? "" : "$opt(-mode)_"}][expr {$opt(-mode) eq "startup" ? "$opt(-start)_" : ""}]${corner}_$fref]
     set header [corners::header $corner]
     set cells [linepath::cells $root $CELLS $opt(-behav)]
 }
@@ -100,7 +105,7 @@ set vdd [corners::get $corner vdd]
 if {[info exists env(SIGNOFF_VDD)]} { set vdd $env(SIGNOFF_VDD) }
 set tstep [expr {$T / $STEPS}]
 proc fail {msg} { puts stderr "lock bench: $msg"; exit 1 }
-if {$opt(-mode) ni {lock 3132 agree}} { fail "unknown -mode $opt(-mode) (lock, 3132 or agree)" }
+if {$opt(-mode) ni {lock 3132 agree startup}} { fail "unknown -mode $opt(-mode) (lock, 3132, agree or startup)" }
 proc bus {name hi lo} { linepath::bus $name $hi $lo }
 # The simulator's cost of the lock run (benches notes, "Cost") and the
 # bench's wall time (reported in the README, judged by no row); then the
@@ -127,6 +132,77 @@ proc simulate {name {stops 0}} {
     set p [ngrun::problem $dir $name $stops]
     if {$p ne ""} { fail "$name: $p" }
 }
+
+# The whole core with the logic in d_cosim, as the lock run and the start-up
+# run build it (deck text up to the run's own lines): models and cells, the
+# core's levels (mode agree: its bench-local copy), the supply line SUPPLY,
+# the reference, the resets timed by trst (the core's) and trel (the
+# logic's), the code register's preset, the logic's configuration (test mode
+# a codes K FPRE and C, test mode b offset OFSBITS in mode 3132), the core
+# instance XCORE ("" = harnix_core; mode agree passes its own with the
+# step), the logic, and the monitors of its codes.
+proc coredeck {supply k fpre C ofsbits xcore} {
+    global header cells root opt T vdd trst trel cosim
+    set lk "* lock bench: whole loop, logic in d_cosim ($opt(-mode))\n$header$cells"
+    foreach f {harnix_codereg harnix_path harnix_core} {
+        if {$opt(-mode) eq "agree" && $f eq "harnix_core"} { append lk [agree::core $root]; continue }
+        append lk ".include $root/spice/$f.sp\n"
+    }
+    append lk ".option num_threads=1\n"
+    append lk $supply
+    append lk "Vref ref_in 0 pulse(0 $vdd [expr {$T/2}] 75p 75p [expr {$T/2 - 75e-12}] $T)\n"
+    append lk "Vrst rst 0 pwl(0 $vdd $trst $vdd [expr {$trst + 50e-12}] 0)\n"
+    append lk "* code register preset (DR3) from the start for two periods after reset, or by the logic's watchdog\n"
+    append lk "Vpreb preb 0 pwl(0 $vdd [expr {$trst + 2*$T}] $vdd [expr {$trst + 2*$T + 50e-12}] 0)\n"
+    append lk "Bpre pre 0 V = max(v(preb), v(wdpre))\n"
+    append lk "Vrstn rstn 0 pwl(0 0 $trel 0 [expr {$trel + 50e-12}] $vdd)\n"
+    # the logic's configuration (rtl/harnix_cosim.v): test mode a (preset codes
+    # and C) always, test mode b (trim offset) in mode 3132
+    set cfg [list mreq 0 tpre 1 tofs [expr {$opt(-mode) eq "3132"}] fast 1]
+    foreach {name v} $cfg { append lk "V$name $name 0 [expr {$v ? $vdd : 0}]\n" }
+    foreach {name val n} [list pt $k 5 pf $fpre 6 pc $C 6 po $ofsbits 6] {
+        for {set i 0} {$i < $n} {incr i} {
+            append lk "V$name$i $name$i 0 [expr {(($val >> $i) & 1) ? $vdd : 0}]\n"
+        }
+    }
+    if {$xcore eq ""} {
+        set xcore "Xcore ref_in clk_out spine_end clk_lgc sign_q mon_sign_q alive [bus td 4 0] [bus fd 5 0] strobe pre trim pol [bus tc 7 0] [bus mc 7 0] rst vddc 0 harnix_core\n"
+    }
+    append lk $xcore
+    append lk [source [file join $root benches lib cosim.tcl]]
+    # monitors of the logic's codes (ideal, cheap)
+    set fc {}; for {set i 0} {$i < 6} {incr i} { lappend fc "(v(fd$i)>[expr {$vdd/2}]?[expr {1<<$i}]:0)" }
+    set tc {}; for {set i 0} {$i < 5} {incr i} { lappend tc "(v(td$i)>[expr {$vdd/2}]?[expr {1<<$i}]:0)" }
+    set cc {}; for {set i 0} {$i < 8} {incr i} { lappend cc "(v(tc$i)>[expr {$vdd/2}]?[expr {1<<$i}]:0)" }
+    append lk "Bfc fcode 0 V = [join $fc +]\nBtc tapc 0 V = [join $tc +]\nBcc tcode 0 V = [join $cc +]\n"
+    return $lk
+}
+# The run's own lines: the kept vectors VECS, the transient at most TSTEP a
+# step to TSTOP, device bypass from TBYPASS on, the waveform lock.dat.
+# trtol=1 makes the truncation-error control resolve each edge: on the line
+# path it timed edges within 0.4 ps of a T/200 run at 55 % of its time points
+# (benches notes, "Cost"); ngspice sets trtol to 1 in any deck with XSPICE
+# devices anyway.
+# Only the written vectors are kept: a whole run keeps every node otherwise,
+# about 5 GB at 800 MHz, and six runs at once exceed the machine's 24 GB (the
+# CI test run of 2026-12-21 01:24 lost its ss, 800 MHz run to the kernel's
+# out-of-memory killer). .save changes what is stored, not the solution.
+# Device bypass after the operating point: the operating point and the
+# first BYPASS_AFTER periods without it (bypass gave a wrong operating point
+# at ff in release 1), then the run stops, bypass goes on and it resumes.
+# Edges against a run without bypass: within 0.84 ps, mean 0.00 ps, at 0.8
+# of its time (benches notes, "The 200-step grid and device bypass after
+# the operating point").
+proc runtail {tstep tstop tbypass vecs} {
+    global SOLVER NUMDGT
+    set lk ".save $vecs\n"
+    append lk ".option method=trap trtol=1 $SOLVER\n.tran $tstep $tstop 0 $tstep\n"
+    append lk ".control\nstop when time > $tbypass\nrun\noption bypass=1\ndelete all\nresume\n"
+    append lk "rusage all\nset wr_singlescale\nset wr_vecnames\noption numdgt=$NUMDGT\n"
+    append lk "wrdata lock.dat $vecs\n.endc\n.end\n"
+    return $lk
+}
+if {$opt(-mode) eq "startup"} { source [file join $root benches lib startup.tcl] }
 
 # ================= 1. probe =================
 # Two short runs of the line path with the core's own loads on the receiver,
@@ -427,31 +503,10 @@ set trel [expr {$trst + 4 * $T + ($RESET - 0.5) * $tlgc}]
 set tstop [expr {$trst + 4 * $T + $total * $tlgc + 2 * $T}]
 set cosim [file join $root build cosim harnix_cosim.so]
 if {![file exists $cosim]} { fail "no logic model $cosim (make logic-model)" }
-set lk "* lock bench: whole loop, logic in d_cosim ($opt(-mode))\n$header$cells"
-foreach f {harnix_codereg harnix_path harnix_core} {
-    if {$opt(-mode) eq "agree" && $f eq "harnix_core"} { append lk [agree::core $root]; continue }
-    append lk ".include $root/spice/$f.sp\n"
-}
-append lk ".option num_threads=1\n"
-append lk "Vcore vddc 0 $vdd\n"
-append lk "Vref ref_in 0 pulse(0 $vdd [expr {$T/2}] 75p 75p [expr {$T/2 - 75e-12}] $T)\n"
-append lk "Vrst rst 0 pwl(0 $vdd $trst $vdd [expr {$trst + 50e-12}] 0)\n"
-append lk "* code register preset (DR3) from the start for two periods after reset, or by the logic's watchdog\n"
-append lk "Vpreb preb 0 pwl(0 $vdd [expr {$trst + 2*$T}] $vdd [expr {$trst + 2*$T + 50e-12}] 0)\n"
-append lk "Bpre pre 0 V = max(v(preb), v(wdpre))\n"
-append lk "Vrstn rstn 0 pwl(0 0 $trel 0 [expr {$trel + 50e-12}] $vdd)\n"
-# the logic's configuration (rtl/harnix_cosim.v): test mode a (preset codes
-# and C) always, test mode b (trim offset) in mode 3132
-set cfg [list mreq 0 tpre 1 tofs [expr {$opt(-mode) eq "3132"}] fast 1]
-foreach {name v} $cfg { append lk "V$name $name 0 [expr {$v ? $vdd : 0}]\n" }
 set ofsbits [expr {$TOFS & 0x3f}]
-foreach {name val n} [list pt $k 5 pf $fpre 6 pc $C 6 po $ofsbits 6] {
-    for {set i 0} {$i < $n} {incr i} {
-        append lk "V$name$i $name$i 0 [expr {(($val >> $i) & 1) ? $vdd : 0}]\n"
-    }
-}
+set xcore ""
 if {$opt(-mode) eq "agree"} {
-    append lk "Xcore ref_in clk_out spine_end fbd clk_lgc sign_q mon_sign_q alive [bus td 4 0] [bus fd 5 0] strobe pre trim pol [bus tc 7 0] [bus mc 7 0] rst vddc 0 harnix_core_agree\n"
+    set xcore "Xcore ref_in clk_out spine_end fbd clk_lgc sign_q mon_sign_q alive [bus td 4 0] [bus fd 5 0] strobe pre trim pol [bus tc 7 0] [bus mc 7 0] rst vddc 0 harnix_core_agree\n"
     # the step between two edges: mid-way between tracking updates hold-1
     # and hold, at the centre of the reference's low phase (ref_in is low
     # from mT to mT + T/2; the spine end at lock likewise, its copy 40 ps
@@ -459,38 +514,13 @@ if {$opt(-mode) eq "agree"} {
     # PRE_UPDATES + 1 + n) clk_lgc periods (div8's first edge, above).
     set m [expr {int(floor(($trst + 0.6 * $T + ($RESET + $PRE_UPDATES + $hold) * $tlgc + 4 * $T) / $T))}]
     set tstep_at [expr {($m + 0.25) * $T}]
-    append lk [agree::step $cells $tstep_at [expr {$STEP_PS * 1e-12}]]
-} else {
-append lk "Xcore ref_in clk_out spine_end clk_lgc sign_q mon_sign_q alive [bus td 4 0] [bus fd 5 0] strobe pre trim pol [bus tc 7 0] [bus mc 7 0] rst vddc 0 harnix_core\n"
+    append xcore [agree::step $cells $tstep_at [expr {$STEP_PS * 1e-12}]]
 }
-append lk [source [file join $root benches lib cosim.tcl]]
-# monitors of the logic's codes (ideal, cheap)
-set fc {}; for {set i 0} {$i < 6} {incr i} { lappend fc "(v(fd$i)>[expr {$vdd/2}]?[expr {1<<$i}]:0)" }
-set tc {}; for {set i 0} {$i < 5} {incr i} { lappend tc "(v(td$i)>[expr {$vdd/2}]?[expr {1<<$i}]:0)" }
-set cc {}; for {set i 0} {$i < 8} {incr i} { lappend cc "(v(tc$i)>[expr {$vdd/2}]?[expr {1<<$i}]:0)" }
-append lk "Bfc fcode 0 V = [join $fc +]\nBtc tapc 0 V = [join $tc +]\nBcc tcode 0 V = [join $cc +]\n"
-# trtol=1 makes the truncation-error control resolve each edge: on the line
-# path it timed edges within 0.4 ps of a T/200 run at 55 % of its time points
-# (benches notes, "Cost"); ngspice sets trtol to 1 in any deck with XSPICE
-# devices anyway.
-# Only the written vectors are kept: a whole run keeps every node otherwise,
-# about 5 GB at 800 MHz, and six runs at once exceed the machine's 24 GB (the
-# CI test run of 2026-12-21 01:24 lost its ss, 800 MHz run to the kernel's
-# out-of-memory killer). .save changes what is stored, not the solution.
+set lk [coredeck "Vcore vddc 0 $vdd\n" $k $fpre $C $ofsbits $xcore]
 set vecs "v(ref_in) v(spine_end) v(clk_lgc) v(sign_q) v(fcode) v(tapc) v(tcode) v(trim) v(lock) i(vcore) v(rstn)"
 # agreement: the detector's fb input too
 if {$opt(-mode) eq "agree"} { set vecs "v(fbd) $vecs" }
-append lk ".save $vecs\n"
-# Device bypass after the operating point: the operating point and the
-# first BYPASS_AFTER periods without it (bypass gave a wrong operating point
-# at ff in release 1), then the run stops, bypass goes on and it resumes.
-# Edges against a run without bypass: within 0.84 ps, mean 0.00 ps, at 0.8
-# of its time (benches notes, "The 200-step grid and device bypass after
-# the operating point").
-append lk ".option method=trap trtol=1 $SOLVER\n.tran $tstep $tstop 0 $tstep\n"
-append lk ".control\nstop when time > [expr {$BYPASS_AFTER * $T}]\nrun\noption bypass=1\ndelete all\nresume\n"
-append lk "rusage all\nset wr_singlescale\nset wr_vecnames\noption numdgt=$NUMDGT\n"
-append lk "wrdata lock.dat $vecs\n.endc\n.end\n"
+append lk [runtail $tstep $tstop [expr {$BYPASS_AFTER * $T}] $vecs]
 set fh [open $dir/lock.sp w]; puts $fh $lk; close $fh
 set t_sim [clock seconds]
 simulate lock 1

@@ -1,0 +1,209 @@
+# Start-up mode of the lock bench (design review DR3), sourced by
+# benches/lock.tcl with -mode startup; uses its procs (coredeck, runtail,
+# simulate, fail, cost_figures) and settings, and ends the bench.
+#
+#   tclsh benches/lock.tcl -mode startup -corner C -fref F -start ramp|zeros|ones
+#
+# The whole core (spice/harnix_core.sp) with the logic in d_cosim, as the lock
+# run builds it; no probe (no lock point is sought). The logic's configuration
+# is the lock run's with the preset codes equal to its reset codes (tap 1,
+# fine 32) and C left at its reset value.
+#  ramp   vdd (vddc) from 0 to the corner's supply over RAMP reference
+#         periods; ref_in runs from time 0 (full swing, as the lock run's);
+#         the core's reset, the register's preset and the logic's reset as in
+#         the lock run, shifted by the ramp (released after it).
+#  zeros  the operating point with the five tap latches holding q = qb = 1:
+#         the bit drivers give t = tn = 0, every NAND2/NAND3 of tapdec
+#         outputs 1 and every sel (NOR2) is 0 (no entry into the coarse
+#         line, DR3's dead line); the fine staging and fine registers at 0.
+#  ones   q = qb = 0: t = tn = 1, every sel is 1; staging and fine at 63.
+#         The forcing is `.ic` on the latch nodes and the fine nodes, held
+#         in the operating point and released at time 0, with the resets
+#         and the preset from time 0 as in the lock run.
+# The run: the lock run's timing with SU_UPDATES clk_lgc periods after div8
+# starts (5 updates, 6 with the ramp), at most T/SU_STEPS a step.
+# Figures, counted from t_ref (vdd at 90 % for ramp, time 0 for zeros and
+# ones): clk_lgc rising edges until the register holds tap 1 (t and tn
+# complementary, sel1 alone high) and fine 32 for good, and until the line's
+# output (clk_out) toggles for good (every later rising edge within 1.5 T of
+# the one before, to the end of the run); alive's edges and its changes at
+# the logic's samples (clk_lgc edges after the logic's reset release); the
+# watchdog's presets; the count of sel high at the end; the register's
+# codes against the logic's at the end; pass = both within SU_WITHIN edges
+# and SU_WITHIN clk_lgc periods of t_ref, alive seen to change, one sel high
+# at the end.
+
+set RAMP 8            ;# supply ramp, reference periods
+set SU_UPDATES 4      ;# clk_lgc periods from div8's start to the end (lock run's timing)
+set SU_STEPS 50       ;# time steps a period at most: edges and codes, no jitter read here
+set SU_WITHIN 3       ;# clk_lgc edges to the loaded codes and the running line (DR3)
+set start $opt(-start)
+if {$start ni {ramp zeros ones}} { fail "unknown -start $start (ramp, zeros or ones)" }
+set tlgc [expr {8 * $T}]
+set t0 [expr {$start eq "ramp" ? $RAMP * $T : 0.0}]
+set RESET 1
+# the lock run's reset timing (section 2 of benches/lock.tcl), after t0
+set trst [expr {$t0 + 2 * $T + 0.3 * $T}]
+set trel [expr {$trst + 4 * $T + ($RESET - 0.5) * $tlgc}]
+set tstop [expr {$trst + 4 * $T + $SU_UPDATES * $tlgc + 2 * $T}]
+set total [expr {$tstop / $tlgc}]
+set cosim [file join $root build cosim harnix_cosim.so]
+if {![file exists $cosim]} { fail "no logic model $cosim (make logic-model)" }
+
+if {$start eq "ramp"} {
+    set supply "Vcore vddc 0 pwl(0 0 $t0 $vdd)\n"
+} else {
+    set supply "Vcore vddc 0 $vdd\n"
+}
+set su [coredeck $supply 1 32 0 0 ""]
+set P xcore.xpath
+set R $P.xreg
+if {$start ne "ramp"} {
+    set lat [expr {$start eq "zeros" ? $vdd : 0}]
+    set fin [expr {$start eq "zeros" ? 0 : $vdd}]
+    append su "* forced code register (DR3's dead state, start $start): tap latches q = qb = $lat, fine staging and fine = $fin\n"
+    set ic {}
+    for {set i 0} {$i < 5} {incr i} { lappend ic "v($R.tq$i)=$lat" "v($R.tqb$i)=$lat" }
+    for {set i 0} {$i < 6} {incr i} { lappend ic "v($R.s$i)=$fin" "v($P.f$i)=$fin" }
+    append su ".ic [join $ic]\n"
+}
+set regv {}
+for {set i 0} {$i < 5} {incr i} { lappend regv "v($P.t$i)" "v($P.tn$i)" }
+for {set i 0} {$i < 6} {incr i} { lappend regv "v($P.f$i)" }
+for {set i 0} {$i < 32} {incr i} { lappend regv "v($P.sel$i)" }
+set vecs "v(vddc) v(ref_in) v(clk_out) v(clk_lgc) v(rstn) v(pre) v(wdpre) v(alive) v(tapc) v(fcode) i(vcore) [join $regv]"
+append su [runtail [expr {$T / $SU_STEPS}] $tstop [expr {$t0 + $BYPASS_AFTER * $T}] $vecs]
+set fh [open $dir/lock.sp w]; puts $fh $su; close $fh
+set t_sim [clock seconds]
+simulate lock 1
+set sim_seconds [expr {[clock seconds] - $t_sim}]
+set w [wave::read $dir/lock.dat]
+
+# ---- figures ----
+set t [dict get $w time]
+set np [llength $t]
+set half [expr {$vdd / 2}]
+set vc [dict get $w v(vddc)]
+set tref [expr {$start eq "ramp" ? [lindex [wave::crossings $t $vc [expr {0.9 * $vdd}] rise] 0] : 0.0}]
+if {$tref eq ""} { fail "vdd never reached 90 %" }
+# the register's state at time point j (bits at half the supply of the moment)
+# columns by name (a dict: the names hold parentheses)
+set col [dict create]
+foreach n $regv { dict set col $n [dict get $w $n] }
+proc su_state {j} {
+    global col P vc
+    set h [expr {0.5 * [lindex $vc $j]}]
+    set tap 0; set comp 1; set fine 0; set nsel 0
+    for {set i 0} {$i < 5} {incr i} {
+        set b [expr {[lindex [dict get $col v($P.t$i)] $j] > $h}]
+        set bn [expr {[lindex [dict get $col v($P.tn$i)] $j] > $h}]
+        if {$b == $bn} { set comp 0 }
+        incr tap [expr {$b << $i}]
+    }
+    for {set i 0} {$i < 6} {incr i} { incr fine [expr {([lindex [dict get $col v($P.f$i)] $j] > $h) << $i}] }
+    set sel1 [expr {[lindex [dict get $col v($P.sel1)] $j] > $h}]
+    for {set i 0} {$i < 32} {incr i} { incr nsel [expr {[lindex [dict get $col v($P.sel$i)] $j] > $h}] }
+    return [list $tap $comp $fine $nsel $sel1]
+}
+proc su_held {s} {
+    lassign $s tap comp fine nsel sel1
+    return [expr {$tap == 1 && $comp && $fine == 32 && $nsel == 1 && $sel1}]
+}
+# the operating point (zeros, ones: the forced state)
+lassign [su_state 0] tap0 comp0 fine0 nsel0
+# the last time point that does not hold tap 1 / fine 32: the load is the next one
+set tload ""; set nmin 32; set nmax 0
+if {[su_held [su_state [expr {$np - 1}]]]} { set tload $tref }
+for {set j [expr {$np - 1}]} {$j >= 0} {incr j -1} {
+    set tj [lindex $t $j]
+    set s [su_state $j]
+    if {![su_held $s] || $tj < $tref} {
+        if {$j < $np - 1} { set tload [expr {max($tref, [lindex $t [expr {$j + 1}]])}] } else { set tload "" }
+        break
+    }
+}
+# sel high after the load (min, max) and at the end
+if {$tload ne ""} {
+    for {set j 0} {$j < $np} {incr j} {
+        if {[lindex $t $j] < $tload} { continue }
+        set ns [lindex [su_state $j] 3]
+        set nmin [expr {min($nmin, $ns)}]; set nmax [expr {max($nmax, $ns)}]
+    }
+}
+lassign [su_state [expr {$np - 1}]] tapE compE fineE nselE
+# the line's output: rising edges after t_ref; running from the first edge
+# after the last gap above 1.5 T, if it still runs at the end
+set tco {}
+foreach x [wave::crossings $t [dict get $w v(clk_out)] $half rise] { if {$x > $tref} { lappend tco $x } }
+set ttog ""
+if {[llength $tco] >= 2 && [lindex $tco end] > $tstop - 1.5 * $T} {
+    set ttog [lindex $tco 0]
+    for {set i 1} {$i < [llength $tco]} {incr i} {
+        if {[lindex $tco $i] - [lindex $tco [expr {$i - 1}]] > 1.5 * $T} { set ttog [lindex $tco $i] }
+    }
+}
+set tl [wave::crossings $t [dict get $w v(clk_lgc)] $half rise]
+proc su_edges {tl a b} {
+    if {$b eq ""} { return -1 }
+    set n 0
+    foreach e $tl { if {$e > $a && $e <= $b} { incr n } }
+    return $n
+}
+set nload [su_edges $tl $tref $tload]
+set ntog [su_edges $tl $tref $ttog]
+# alive: its edges after t_ref, and its changes at the logic's samples (each
+# clk_lgc edge after the logic's reset release, 10 ps before the edge)
+set av [dict get $w v(alive)]
+set aedges 0
+foreach dirn {rise fall} { foreach x [wave::crossings $t $av $half $dirn] { if {$x > $tref} { incr aedges } } }
+set seen 0; set prev ""; set nsamp 0
+foreach e $tl {
+    if {$e <= $trel} { continue }
+    set a [expr {[wave::at $t $av [expr {$e - 10e-12}]] > $half}]
+    if {$prev ne "" && $a != $prev} { incr seen }
+    set prev $a; incr nsamp
+}
+set wd [llength [wave::crossings $t [dict get $w v(wdpre)] $half rise]]
+set ltap [expr {int(round([lindex [dict get $w v(tapc)] end]))}]
+set lfine [expr {int(round([lindex [dict get $w v(fcode)] end]))}]
+set ok [expr {$nload >= 0 && $nload <= $SU_WITHIN && $ntog >= 0 && $ntog <= $SU_WITHIN
+               && $tload - $tref <= $SU_WITHIN * $tlgc && $ttog - $tref <= $SU_WITHIN * $tlgc
+               && $seen >= 1 && $nselE == 1}]
+set fh [open $dir/startup.txt w]
+puts $fh "corner $corner fref $fref start $start t_ref_ns [format %.3f [expr {$tref*1e9}]] load_ns [expr {$tload eq "" ? "none" : [format %.3f [expr {$tload*1e9}]]}] toggle_ns [expr {$ttog eq "" ? "none" : [format %.3f [expr {$ttog*1e9}]]}]"
+puts $fh "clk_lgc_edges_ns [join [lmap e $tl {format %.3f [expr {$e*1e9}]}]]"
+close $fh
+if {$start ne "ramp"} {
+    puts "op_tap = $tap0"
+    puts "op_tap_complementary = $comp0"
+    puts "op_fine = $fine0"
+    puts "op_sel_high = $nsel0"
+}
+puts "t_ref_ns = [format %.3f [expr {$tref*1e9}]]"
+puts "core_reset_release_ns = [format %.3f [expr {$trst*1e9}]]"
+puts "logic_reset_release_ns = [format %.3f [expr {$trel*1e9}]]"
+puts "load_after_ref_ns = [expr {$tload eq "" ? -1 : [format %.3f [expr {($tload - $tref)*1e9}]]}]"
+puts "toggle_after_ref_ns = [expr {$ttog eq "" ? -1 : [format %.3f [expr {($ttog - $tref)*1e9}]]}]"
+# the same in clk_lgc periods (div8 is held in reset with the core until
+# core_reset_release, so an edge count alone reads 0 for anything before it)
+puts "load_after_ref_lgc = [expr {$tload eq "" ? -1 : [format %.2f [expr {($tload - $tref) / $tlgc}]]}]"
+puts "toggle_after_ref_lgc = [expr {$ttog eq "" ? -1 : [format %.2f [expr {($ttog - $tref) / $tlgc}]]}]"
+puts "lgc_edges_to_load = $nload"
+puts "lgc_edges_to_toggle = $ntog"
+puts "lgc_edges = [su_edges $tl $tref $tstop]"
+puts "line_edges_after_ref = [llength $tco]"
+puts "alive_edges = $aedges"
+puts "alive_samples = $nsamp"
+puts "alive_toggles_seen = $seen"
+puts "wd_presets = $wd"
+puts "sel_high_min_after_load = [expr {$tload eq "" ? -1 : $nmin}]"
+puts "sel_high_max_after_load = [expr {$tload eq "" ? -1 : $nmax}]"
+puts "sel_high_end = $nselE"
+puts "tap_end = $tapE"
+puts "tap_complementary_end = $compE"
+puts "fine_end = $fineE"
+puts "logic_tap_end = $ltap"
+puts "logic_fine_end = $lfine"
+puts "codes_match_logic = [expr {$tapE == $ltap && $fineE == $lfine && $compE}]"
+puts "pass = $ok"
+cost_figures

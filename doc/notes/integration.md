@@ -282,3 +282,83 @@ the banks hold more than code 32. The carry bench's carry-down failures at
 ss are the same window. Fix planned (row carry): a fine latch whose rising
 and falling bits leave on one clock phase, and bit drivers inside the fine
 line that settle within about 100 ps of its pins at ss.
+
+## 21. Start-up bench (DR3): the code register loads before the first clk_lgc edge; the coarse chain stalls 2.9 ns after a fast ramp (observed, no fix needed)
+
+The bench: `tclsh benches/lock.tcl -mode startup -corner C -fref F -start
+ramp|zeros|ones` (benches/lib/startup.tcl, sourced by the lock bench; the
+deck is the lock run's core and logic through the lock bench's own procs
+`coredeck` and `runtail`, which the lock, 3132 and agree modes now use too:
+the lock-mode and agree-mode decks are byte-identical to those of the
+bench before the change, checked by writing both with `-reuse 1` from one
+probe.txt at tt, 800 MHz). No probe: the logic is configured as in the lock
+run with the preset codes equal to its reset codes (tap 1, fine 32) and C
+at its reset value. Resets as in the lock run: the core's `rst` for 2.3
+periods, the register's preset (`pre` = the bench's boot preset or the
+logic's `wd_pre`) two periods more, the logic's `rst_n` 0.6 period before
+the second clk_lgc edge.
+- `ramp`: vddc from 0 to the corner's supply over 8 reference periods,
+  ref_in (full swing) from time 0, every reset shifted by the ramp.
+- `zeros`, `ones`: `.ic` in the operating point on the five tap latches'
+  q and qb together (both 1 for zeros, both 0 for ones), the six fine
+  staging flops' outputs and the six fine register outputs (0 for zeros,
+  1 for ones); released at time 0. With q = qb the bit drivers give
+  t = tn (0 or 1) and tapdec, one-hot only for complementary inputs, puts
+  every sel at 0 (every NAND2/NAND3 at 1, NOR2 at 0: no entry, DR3's dead
+  line) or every sel at 1. The runs read the forced state back from the
+  operating point: tap bits not complementary, 0 (zeros) or 32 (ones) sel
+  high, fine 0 or 63.
+- Figures from t_ref (vdd at 90 % for ramp, time 0 otherwise): clk_lgc
+  edges (and clk_lgc periods) until the register holds tap 1 (t, tn
+  complementary, sel1 alone high) and fine 32 to the end, and until
+  clk_out toggles to the end (no gap over 1.5 T); alive's changes at the
+  logic's samples after its reset; watchdog presets; sel high at the end;
+  pass = both within 3 clk_lgc edges and 3 clk_lgc periods, alive seen,
+  one sel. Length 40.3 periods from the start of reset (5 clk_lgc), 48.3
+  with the ramp; at most T/50 a step; bypass after the first period after
+  the ramp, as in the lock run.
+
+Design-time runs at 800 MHz, 2026-12-21 16:57-17:34 UTC, one at a time
+(nice 5), bench time per run in the last row:
+
+| corner, start | ss zeros | ss ones | ss ramp | ff zeros | ff ones | ff ramp |
+|---|---|---|---|---|---|---|
+| forced sel high in the operating point | 0 | 32 | - | 0 | 32 | - |
+| register at tap 1 / fine 32 after t_ref (ns) | 2.23 | 2.52 | 3.22 | 1.86 | 2.03 | 1.61 |
+| clk_out toggling from (ns after t_ref) | 1.50 | 1.76 | 3.88 | 1.18 | 1.34 | 2.26 |
+| clk_lgc edges to load / to toggle | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| the same in clk_lgc periods (load) | 0.22 | 0.25 | 0.32 | 0.19 | 0.20 | 0.16 |
+| alive changes seen by the logic (of 4 samples) | 3 | 3 | 3 | 3 | 3 | 3 |
+| watchdog presets | 0 | 0 | 0 | 0 | 0 | 0 |
+| sel high at the end (min-max after load) | 1 (1-1) | 1 (1-1) | 1 (1-1) | 1 (1-1) | 1 (1-1) | 1 (1-1) |
+| register = logic's codes at the end | yes | yes | yes | yes | yes | yes |
+| pass | 1 | 1 | 1 | 1 | 1 | 1 |
+| ngspice seconds (updates) | 285 (5.0) | 271 (5.0) | 292 (6.0) | 435 (5.0) | 465 (5.0) | 445 (6.0) |
+
+Every start loads before the first clk_lgc edge: the boot preset holds tap
+1 and staging fine 32 while the core is in reset, and the fine register
+copies 32 at the line's first edge. The loop is never dead here; the logic's
+watchdog never fires (the line runs before the logic leaves reset). What
+the bench does not show: a dead state that arises after the boot preset
+has ended (a capture mid tap change), where only the watchdog acts; the
+logic arms it after its configuration (state out of IDLE at the fourth
+clk_lgc edge after rst_n) and fires after two quiet edges, so such a run
+needs about 10 clk_lgc by that count, past this bench's 6 updates (not
+run).
+
+Observed in the ramp (not a failure against DR3): at ss the line's output
+stayed high from 6.7 ns to 12.1 ns (vdd at 90 % at 9.0 ns) while ref_rx and
+the coarse line's broadcast node toggled and sel1 alone was high (debug
+rerun of the ss ramp deck to 13.5 ns with the line's internal nodes,
+design-time run 2026-12-21 17:35). Cause: during the ramp every chain node of the coarse line above
+the entry sits mid-rail and resolves to 0 (y = 0), and the rest state
+y[k] = 1 has to run down from y[32] = vdd through the 30 unused pairs; until
+it reaches y[2], z[1] = NAND2(y[2], e[1]) holds the output. A block run of
+the coarse line alone (ss, the same 8-period ramp, tap 1, design-time run
+2026-12-21 17:39, read every 0.5 ns) shows the wave: y[31] high by 5.5 ns,
+y[24] by 7.5, y[16] by 9.0, y[8] by 10.5, y[4] by 11.0, y[2] by 11.5, the
+output toggling from 12.0 ns (about 0.19 ns a pair over taps 24 to 8). It cost 0.39 clk_lgc at ss and 0.23 at ff from vdd
+at 90 %, inside the 3 clk_lgc of DR3, and a supply ramp of microseconds
+would settle the chain during the ramp (not run). In operation the chain is always at rest
+above the entry (every e = 1), so a watchdog preset does not meet it. No
+change.
