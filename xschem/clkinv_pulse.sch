@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {clkinv_pulse} -100 -320 0 0 0.25 0.25 {}
-T {Pulse clock of the fine register: p = in & !in delayed (NAND of in and three slow inverters of in, then an inverter),} -100 -290 0 0 0.25 0.25 {}
-T {pb = !p. A pulse of about 120 ps tt starts one NAND and one inverter after in rises; it opens the six} -100 -260 0 0 0.25 0.25 {}
+T {Pulse clock of the fine register: p = in & !in delayed (NAND of in and three inverters of in, pbx, then an inverter),} -100 -290 0 0 0.25 0.25 {}
+T {pb = !p from its own NAND (same inputs), so that p does not wait for pb's load. The pulse opens the six} -100 -260 0 0 0.25 0.25 {}
 T {pulsed latches (tspc_dff_pl) of the fine register, whose data is stable for 0.38 ns or more around it.} -100 -230 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MD1P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -80,7 +80,7 @@ C {devices/lab_pin.sym} 920 290 0 1 {name=l7b sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 880 260 0 0 {name=l7c sig_type=std_logic lab=d3}
 C {devices/lab_pin.sym} 920 260 0 1 {name=l7d sig_type=std_logic lab=vdd}
 T {MPB W=3.0 L=0.15: NAND pull-up (d3): ends the pulse (1.0 gave 300 ps pulses)} 860 310 0 0 0.12 0.12 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MNA W=4.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MNA W=5.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -88,8 +88,8 @@ C {devices/lab_pin.sym} 20 490 0 1 {name=l8a sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l8b sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l8c sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 20 520 0 1 {name=l8d sig_type=std_logic lab=vss}
-T {MNA W=4.0 L=0.15: NAND pull-down, output side: pb falls on in rising, the timed edge} -40 570 0 0 0.12 0.12 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 520 0 0 {name=MNB W=4.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {MNA W=5.0 L=0.15: NAND pull-down, output side: pb falls on in rising, the timed edge (4.0: q rose 10 ps later at ss)} -40 570 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 520 0 0 {name=MNB W=5.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -97,25 +97,25 @@ C {devices/lab_pin.sym} 320 490 0 1 {name=l9a sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 320 550 0 1 {name=l9b sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 520 0 0 {name=l9c sig_type=std_logic lab=d3}
 C {devices/lab_pin.sym} 320 520 0 1 {name=l9d sig_type=std_logic lab=vss}
-T {MNB W=4.0 L=0.15: NAND pull-down, ground side (d3 high before in rises)} 260 570 0 0 0.12 0.12 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 520 0 0 {name=MPI W=4.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {MNB W=5.0 L=0.15: NAND pull-down, ground side (d3 high before in rises)} 260 570 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 520 0 0 {name=MPI W=6.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 620 490 0 1 {name=l10a sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 620 550 0 1 {name=l10b sig_type=std_logic lab=p}
-C {devices/lab_pin.sym} 580 520 0 0 {name=l10c sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 580 520 0 0 {name=l10c sig_type=std_logic lab=pbx}
 C {devices/lab_pin.sym} 620 520 0 1 {name=l10d sig_type=std_logic lab=vdd}
-T {MPI W=4.0 L=0.15: p rise into six latch NMOS gates (5 um) and wire} 560 570 0 0 0.12 0.12 {}
+T {MPI W=6.0 L=0.15: p rise into six latch NMOS gates (20 um) and wire; its input is pbx, not pb (4.0 gave p 20 ps later)} 560 570 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 520 0 0 {name=MNI W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 920 490 0 1 {name=l11a sig_type=std_logic lab=p}
 C {devices/lab_pin.sym} 920 550 0 1 {name=l11b sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 880 520 0 0 {name=l11c sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 880 520 0 0 {name=l11c sig_type=std_logic lab=pbx}
 C {devices/lab_pin.sym} 920 520 0 1 {name=l11d sig_type=std_logic lab=vss}
-T {MNI W=2.0 L=0.15: p fall} 860 570 0 0 0.12 0.12 {}
+T {MNI W=2.0 L=0.15: p fall (the end of the pulse, not timed)} 860 570 0 0 0.12 0.12 {}
 C {devices/capa.sym} 0 880 0 0 {name=Cw1 value="'0.3e-15*wire'" m=1}
 C {devices/lab_pin.sym} 0 850 0 0 {name=l100e sig_type=std_logic lab=d3}
 C {devices/lab_pin.sym} 0 910 0 0 {name=l100f sig_type=std_logic lab=vss}
@@ -128,6 +128,46 @@ C {devices/capa.sym} 600 880 0 0 {name=Cw3 value="'3e-15*wire'" m=1}
 C {devices/lab_pin.sym} 600 850 0 0 {name=l102e sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 600 910 0 0 {name=l102f sig_type=std_logic lab=vss}
 T {Cw3 3 fF x wire: the pulse net along six latches} 560 930 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 700 0 0 {name=MXPA W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 670 0 1 {name=l12a sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 730 0 1 {name=l12b sig_type=std_logic lab=pbx}
+C {devices/lab_pin.sym} -20 700 0 0 {name=l12c sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} 20 700 0 1 {name=l12d sig_type=std_logic lab=vdd}
+T {MXPA W=0.5 L=0.15: second NAND pull-up (in): pbx back to 1 is not timed} -40 750 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 700 0 0 {name=MXPB W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 670 0 1 {name=l13a sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 320 730 0 1 {name=l13b sig_type=std_logic lab=pbx}
+C {devices/lab_pin.sym} 280 700 0 0 {name=l13c sig_type=std_logic lab=d3}
+C {devices/lab_pin.sym} 320 700 0 1 {name=l13d sig_type=std_logic lab=vdd}
+T {MXPB W=2.0 L=0.15: second NAND pull-up (d3): ends p with pb} 260 750 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 700 0 0 {name=MXNA W=3.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 670 0 1 {name=l14a sig_type=std_logic lab=pbx}
+C {devices/lab_pin.sym} 620 730 0 1 {name=l14b sig_type=std_logic lab=xx}
+C {devices/lab_pin.sym} 580 700 0 0 {name=l14c sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} 620 700 0 1 {name=l14d sig_type=std_logic lab=vss}
+T {MXNA W=3.0 L=0.15: second NAND (pbx = pb, for the p inverter only): p no longer waits for pb, which carries six 4.5 um clock gates} 560 750 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 700 0 0 {name=MXNB W=3.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 920 670 0 1 {name=l15a sig_type=std_logic lab=xx}
+C {devices/lab_pin.sym} 920 730 0 1 {name=l15b sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 880 700 0 0 {name=l15c sig_type=std_logic lab=d3}
+C {devices/lab_pin.sym} 920 700 0 1 {name=l15d sig_type=std_logic lab=vss}
+T {MXNB W=3.0 L=0.15: second NAND, ground side} 860 750 0 0 0.12 0.12 {}
+C {devices/capa.sym} 900 880 0 0 {name=Cw4 value="'0.5e-15*wire'" m=1}
+C {devices/lab_pin.sym} 900 850 0 0 {name=l103e sig_type=std_logic lab=pbx}
+C {devices/lab_pin.sym} 900 910 0 0 {name=l103f sig_type=std_logic lab=vss}
+T {Cw4 0.5 fF x wire: pbx, inside the cell} 860 930 0 0 0.12 0.12 {}
 C {devices/ipin.sym} -300 -120 0 0 {name=p1 lab=in}
 C {devices/opin.sym} -300 -90 0 0 {name=p2 lab=p}
 C {devices/opin.sym} -300 -60 0 0 {name=p3 lab=pb}

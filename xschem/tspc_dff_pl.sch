@@ -9,7 +9,7 @@ T {Pulsed latch of the fine register: q = d while the pulse is on (p = 1, pb = 0
 T {fine line's output. d is buffered (di = !d: the staging flop's q is a weakly kept node); a clocked inverter writes q} -100 -260 0 0 0.25 0.25 {}
 T {directly (q = !di), so q rises one pmos stack after pb falls; between pulses a clocked minimum inverter from qk = !q} -100 -230 0 0 0.25 0.25 {}
 T {holds q and is off during the pulse (it never fights the write). 12 devices.} -100 -200 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MAP W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MAP W=3.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -17,8 +17,8 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=lMAPa sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 30 0 1 {name=lMAPb sig_type=std_logic lab=di}
 C {devices/lab_pin.sym} -20 0 0 0 {name=lMAPc sig_type=std_logic lab=d}
 C {devices/lab_pin.sym} 20 0 0 1 {name=lMAPd sig_type=std_logic lab=vdd}
-T {MAP W=2.0 L=0.15: input inverter: the staging flop sees one gate; di drives the two data gates (5 um)} -40 50 0 0 0.12 0.12 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MAN W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {MAP W=3.0 L=0.15: input inverter: the staging flop sees one gate; di drives the two data gates (9 um)} -40 50 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MAN W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -26,8 +26,8 @@ C {devices/lab_pin.sym} 320 -30 0 1 {name=lMANa sig_type=std_logic lab=di}
 C {devices/lab_pin.sym} 320 30 0 1 {name=lMANb sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 0 0 0 {name=lMANc sig_type=std_logic lab=d}
 C {devices/lab_pin.sym} 320 0 0 1 {name=lMANd sig_type=std_logic lab=vss}
-T {MAN W=1.0 L=0.15: input inverter} 260 50 0 0 0.12 0.12 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MWP1 W=3.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {MAN W=1.5 L=0.15: input inverter} 260 50 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MWP1 W=5.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -35,8 +35,8 @@ C {devices/lab_pin.sym} 620 -30 0 1 {name=lMWP1a sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 620 30 0 1 {name=lMWP1b sig_type=std_logic lab=wp}
 C {devices/lab_pin.sym} 580 0 0 0 {name=lMWP1c sig_type=std_logic lab=di}
 C {devices/lab_pin.sym} 620 0 0 1 {name=lMWP1d sig_type=std_logic lab=vdd}
-T {MWP1 W=3.0 L=0.15: write stack, data: q rises through MWP1 + MWP2 once pb falls (one gate after the fine line output rises)} 560 50 0 0 0.12 0.12 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MWP2 W=3.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {MWP1 W=5.5 L=0.15: write stack, data: q rises through MWP1 + MWP2 once pb falls (one gate after the fine line output rises)} 560 50 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MWP2 W=5.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -44,8 +44,8 @@ C {devices/lab_pin.sym} 920 -30 0 1 {name=lMWP2a sig_type=std_logic lab=wp}
 C {devices/lab_pin.sym} 920 30 0 1 {name=lMWP2b sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 880 0 0 0 {name=lMWP2c sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 920 0 0 1 {name=lMWP2d sig_type=std_logic lab=vdd}
-T {MWP2 W=3.0 L=0.15: write stack, clock next to q: 3/3 um into the fine line bit input (3.2 fF), 2 fF of route and the keeper} 860 50 0 0 0.12 0.12 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 260 0 0 {name=MWN2 W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {MWP2 W=5.5 L=0.15: write stack, clock next to q: 5.5/5.5 um into the fine line bit input (I1 + I3, about 9 fF), 2 fF of route and the keeper (3/3 um: q 9 ps later at ss, 4.5: 3 ps)} 860 50 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 260 0 0 {name=MWN2 W=3.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -53,8 +53,8 @@ C {devices/lab_pin.sym} 620 230 0 1 {name=lMWN2a sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 620 290 0 1 {name=lMWN2b sig_type=std_logic lab=wn}
 C {devices/lab_pin.sym} 580 260 0 0 {name=lMWN2c sig_type=std_logic lab=p}
 C {devices/lab_pin.sym} 620 260 0 1 {name=lMWN2d sig_type=std_logic lab=vss}
-T {MWN2 W=2.0 L=0.15: write stack, clock next to q: q falls once p rises} 560 310 0 0 0.12 0.12 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 260 0 0 {name=MWN1 W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {MWN2 W=3.5 L=0.15: write stack, clock next to q: q falls once p rises} 560 310 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 260 0 0 {name=MWN1 W=3.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 920 230 0 1 {name=lMWN1a sig_type=std_logic lab=wn}
 C {devices/lab_pin.sym} 920 290 0 1 {name=lMWN1b sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 880 260 0 0 {name=lMWN1c sig_type=std_logic lab=di}
 C {devices/lab_pin.sym} 920 260 0 1 {name=lMWN1d sig_type=std_logic lab=vss}
-T {MWN1 W=2.0 L=0.15: write stack, data} 860 310 0 0 0.12 0.12 {}
+T {MWN1 W=3.5 L=0.15: write stack, data} 860 310 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=MIP W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

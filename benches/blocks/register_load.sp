@@ -11,8 +11,9 @@ register_load: the code register's two loads against their windows, fine-bit ske
 * fine register at fout's next rising edge (18.3 / 28.3 ns).
 * Loads: the tap bits and their complements drive the tap decoder itself
 * (tapdec), each of its selects 3 fF (an entry gate's select input, as in
-* benches/blocks/tapdec_settle.sp); each fine bit 3 fF (the fine line's bit
-* input and its pin).
+* benches/blocks/tapdec_settle.sp); each fine bit 9.7 fF (the fine line's bit
+* input, I1 + I3 since release 2 part 5: 9.7 fF at ss in
+* benches/blocks/fine_line_load.sp; 3 fF until then).
 * fclk = fout rising to the fine register's pulse (xr.fp) rising; pulse_width
 * its width at VDD/2.
 * Figures (ps): tap_load = ref_rx falling -> last tap bit (t or tn) at VDD/2;
@@ -81,12 +82,12 @@ Cs28 s28 0 3f
 Cs29 s29 0 3f
 Cs30 s30 0 3f
 Cs31 s31 0 3f
-Cf0 f0 0 3f
-Cf1 f1 0 3f
-Cf2 f2 0 3f
-Cf3 f3 0 3f
-Cf4 f4 0 3f
-Cf5 f5 0 3f
+Cf0 f0 0 9.7f
+Cf1 f1 0 9.7f
+Cf2 f2 0 9.7f
+Cf3 f3 0 9.7f
+Cf4 f4 0 9.7f
+Cf5 f5 0 9.7f
 .option method=trap
 .tran 2p 32n 0 5p
 .control

@@ -14,7 +14,7 @@ shortest delay. Files:
 | `benches/blocks/fine_line_load.sp` | first edge after a code load and drift over the update after it (loads 31->32, 32->31, 31->0, 0->63, 63->0, 0->1, 1->0); each bit's input capacitance |
 | `tests/faults/fine_msb_load_dropped.patch` | planted fault: bank lo's bit-5 caps cut from 16 units to 1 |
 
-Kit devices: 86 (release 1: 42): 6 in the three inverters, 24 in bank lo,
+Kit devices: 86 (release 1: 42; unchanged by part 5): 6 in the three inverters, 24 in bank lo,
 20 in bank hi, 36 in the bit drivers; 26 wire capacitors.
 
 ## Interface (what the code register must give)
@@ -36,9 +36,10 @@ Kit devices: 86 (release 1: 42): 6 in the three inverters, 24 in bank lo,
   625 - 40 - 345 - 115 = 125 ps from code 63 (a load from code 63 only
   releases units) and over 200 ps from codes up to 32; at tt about 250 ps
   from code 63 and 390 ps from code 0.
-- **Bit inputs**: every f[k] drives one equal inverter (0.84/1.68): 3.2 fF
-  measured on each of the six bits at every corner (3.16-3.22 fF), so the
-  six register flops see equal loads and need no buffers of their own.
+- **Bit inputs**: every f[k] drives two equal inverters, I1 (1.4/2.2,
+  towards ft) and I3 (1.6/2.4, fb = !f): 9.68-9.72 fF measured on each of the
+  six bits at ss (release 2 part 5; 3.2 fF with I1 0.84/1.68 alone before),
+  so the six register latches see equal loads (RV4).
 
 ## Topology and sizes
 
@@ -50,7 +51,8 @@ unit on node n (one of bit k's):
    n --[MNk gate ft[k] | MPk gate fb[k]]-- xk --gate of MCk (pmos 0.42/0.30, S/D/B vdd)
                                            xk --MKk (keeper, gate fb[k] to vss in bank lo,
                                                      gate ft[k] to vdd in bank hi)
-bit driver: f[k] -> I1 (0.84/1.68, every bit) -> nb -> I2 -> ft[k] -> I3 -> fb[k]
+bit driver: f[k] -> I1 (1.4/2.2, every bit) -> nb -> I2 -> ft[k];  f[k] -> I3 (1.6/2.4, every bit) -> fb[k]
+(part 5; until then f -> I1 -> nb -> I2 -> ft -> I3 -> fb, three in series)
 ```
 
 - **63 identical units, one an LSB.** Bit k switches 2^k units, split
@@ -85,11 +87,21 @@ bit driver: f[k] -> I1 (0.84/1.68, every bit) -> nb -> I2 -> ft[k] -> I3 -> fb[k
   stage 2's N was changed).
 - **Output inverter** MNO/MPO 2.0/3.3 into the output buffer (10 fF + 2 fF
   route): its gate is the fixed part of b's load.
-- **Bit drivers.** I1 0.84/1.68 on every bit (sized for bit 5, which drives
-  I2 of bit 5) gives equal input loads; I2 (nmos 0.42 0.42 0.5 0.84 1.6 3.2,
-  pmos 2x) drives ft[k], I3 (nmos 0.42 0.42 0.5 0.84 2.0 4.0, pmos 2x) drives
-  fb[k]; each line carries 1.5 minimum gates a unit (48 for bit 5) plus wire.
-  Sized so that a load 120 ps ahead of the edge settles to 0.5 ps at ss.
+- **Bit drivers** (release 2 part 5). fb[k] = !f[k] through one inverter
+  I3, 1.6/2.4 on every bit (sized for bit 5's line; equal on all six so the
+  inputs stay equal), ft[k] = f[k] through I1 (1.4/2.2, every bit) and I2
+  (nmos 0.6 0.6 0.8 1.2 2.2 3.6, pmos 1.0 1.0 1.3 2.0 4.0 7.0). Each line
+  carries 1.5 minimum gates a unit (48 for bit 5) plus wire; ft no longer
+  carries I3. All four edges count: at the register's load the nodes sit
+  at the keepers' rails (a high, b low), so a connect goes through fb
+  falling in bank lo (the gate's pmos) and ft rising in bank hi (its nmos),
+  and the other device must follow before the edge swings the node past a
+  threshold; a release needs fb high and ft low. I3 1.0/2.5 with I1
+  0.84/1.68 left the connect last, I3 1.4/2.2 with I1 1.1/1.9 still 10-15
+  ps late there (failure 12).
+  Until part 5: I1 0.84/1.68, then I2 (nmos 0.42 0.42 0.5 0.84 1.6 3.2) to
+  ft, then I3 (nmos 0.42 0.42 0.5 0.84 2.0 4.0) from ft to fb: three stages
+  to fb.
 - **Wire estimates** (x `wire`): 3 fF on a and on b (the bus along about 32
   units), 0.1 fF a unit on xk, 1 fF + 0.05 fF a unit on each ft[k] and fb[k],
   2 fF on out.
@@ -172,6 +184,11 @@ Planted fault (`tests/faults/fine_msb_load_dropped.patch` applied with
   next edge enters for a load that connects units from low codes. To be
   checked in the register's bench (its load window) and in the line bench,
   which changes fine codes a quarter period after the reference edge.
+- Part 5: the lines of bit 5 settle 223-284 ps after the fine line's
+  output edge at ss through the register (brief: about 230 ps); a release
+  of bit 5 still completes after other bits' connect (267 against 171 ps
+  on 32 -> 31); 0 -> 63 with 165 ps of lead at the pins reads +4.5 ps at ss
+  (load bench; -0.45 ps with the part 4 drivers).
 - No plots (no Matplotlib on this machine).
 
 ## Design failures (cause, fix)
@@ -260,3 +277,89 @@ register gives, except 31 -> 32 at ss, which lies between the two runs;
 the carry and lock benches read the edges in the loop. The delay figures
 are unchanged (tt: LSB 2.24 ps, largest step 2.95, smallest 1.48, spans
 140.7 / 141.4 ps rise / fall, code-0 delay 131.6 / 129.7 ps; run 23:52).
+
+## Release 2 part 5: bit drivers one stage to fb, two to ft (2026-12-21)
+
+Brief: the fine code's path from the fine line's output edge to the banks
+must fit the carry-down window at ss, 800 MHz (code register notes,
+failure 17: 253 ps from the fine line's output rising to R(n+1) entering
+it). Changes in this block: the bit drivers only (sizes under "Topology and
+sizes"); no device added (36 in the bit drivers, 86 in the block); ports
+unchanged. The register's pulse generator and latch changed with it (code
+register notes, part 5).
+
+Measured: the fine line's output rising (ideal 75 ps edge) to each line at
+VDD/2 through the fine register (clkinv_pulse and six tspc_dff_pl, 2 fF of
+route a bit) into this fine line, its input held low (a high, b low: the
+rails at the register's load), six loads 32 -> 31 -> 32 -> 63 -> 0 -> 63 ->
+32; design-time scratch deck of the fine register and this block at ss
+(build/fp, 2026-12-21: part 4 cells 16:57, final cells 17:31). ps after
+the output edge:
+
+| figure | part 4 cells | part 5 cells | target |
+|---|---|---|---|
+| latch clocks pb / p | 54-56 / 115-125 | 52-53 / 88-95 | |
+| latch q rising / falling | 139-142 / 169-185 | 135-138 / 138-151 | |
+| ft[5] rising / falling | 316-321 / 325-343 | 260-263 / 267-284 | 230 |
+| fb[5] falling / rising | 368-373 / 379-397 | 223-226 / 233-249 | 230 |
+| ft[4] / fb[4], any direction | 286-310 / 342-365 | 242-257 / 202-220 | 230 |
+| ft[0] / fb[0], any direction | 242-277 / 295-325 | 212-224 / 171-188 | 230 |
+| every line of every bit, worst load | 397 (63 -> 0, fb[5]) | 284 (63 -> 0, ft[5] falling) | 230 |
+| 32 -> 31: bit 5 released / first of bits 0-4 connected | 379 / 242 | 267 / 171 | release first |
+
+Block benches, before and after (design-time runs at ss, 2026-12-21;
+benches/blocks/fine_line_delay.sp, part 4 cells 16:56, final cells 17:38):
+
+| figure | before | after |
+|---|---|---|
+| LSB (span / 63), ps | 3.471 | 3.469 |
+| span code 63 - code 0, rise / fall, ps | 210.76 / 226.64 | 210.86 / 226.25 |
+| largest step rise / fall, ps | 4.510 / 4.152 | 4.527 / 4.113 |
+| smallest step rise / fall, ps | 2.072 / 2.759 | 2.046 / 2.756 |
+| code-0 delay rise / fall, ps | 169.21 / 171.11 | 169.21 / 171.11 |
+| code-63 delay rise / fall, ps | 379.97 / 397.74 | 380.08 / 397.36 |
+| rising - falling span, ps | -15.87 | -15.39 |
+| same code from below and above, ps | 0.14 | 0.06 |
+| power code 0 / 63, uW | 207.5 / 652.7 | 207.5 / 651.2 |
+
+(These ss figures are the line as it stands, not the older table above.)
+The drivers drive gates only; the delays move only through the lines' hold
+while an edge passes (the swing of a and b couples through the gates'
+overlap into ft and fb, now held by I3 1.6/2.4 on fb[5] instead of
+4.0/8.0).
+
+Load bench at ss, loads just after an output rising edge as the register
+makes them (benches/blocks/fine_line_load.sp pol=1 lead=165p, ideal 40 ps
+ramps at the pins, final cells 17:39): first edge 31 -> 32 +0.46, 32 -> 31
++0.65, 0 -> 63 **+4.52**, 63 -> 0 +0.02, others within 0.01 ps; drift at
+most 0.24 ps; bit input 9.68-9.72 fF on all six bits. The same deck with
+the part 4 line (its netlist, 18:01): 31 -> 32 -1.33, 32 -> 31 -0.24,
+0 -> 63 -0.45, 63 -> 0 +0.39 ps, drift 0.003 ps. So with ideal pins the
+part 5 drivers lose on 0 -> 63 (late by 4.5 ps: a connect of every unit;
+likely cause, not checked: fb now falls two stages before ft rises, so in
+bank lo a unit is connected through its pmos while its keeper, gated by
+ft, still holds xk at vdd); that load comes from code 0, about 340 ps of
+lead at ss in the loop, and the carry bench (whose loads are the register's
+own) reads its first edges within 0.9 LSB at ss 800 MHz. Open: check the
+keeper order on 0 -> 63 (gate bank lo's keepers from fb's side, or ft
+sooner).
+
+11. **Three inverters in series were too slow for the register's window**
+   (part 4 cells: 330-400 ps from the fine line's output edge to the last
+   line at ss, of which 160-210 ps in this block; a 32 -> 31 load released
+   bit 5 137 ps after bits 0-4 connected). Cause: fb came from ft, so it
+   waited for ft and loaded it with I3 (12 um on ft[5]). Fix: fb = !f
+   through one inverter, ft through two, with the latch and pulse faster
+   (code register notes, part 5): 283 ps worst.
+12. **The first part-5 sizing left the connect last** (I1 0.84/1.68, I3
+   1.0/2.5 with its pmos wide for the release, register latch 4.5/3 um,
+   pulse NAND 4 um): ft[5] rising 298-304 ps and fb[5] falling 266-273 ps;
+   the carry bench at ss, 800 MHz passed the carry up but the carry down's
+   first edge read -3.74 LSB (its load (k+1, 0) -> (k, 40) connects bits 5
+   and 3). Cause: a connect at the load's rails needs the gate's pmos in
+   bank lo and its nmos in bank hi, and the swing needs both: every edge of
+   ft and fb counts, not only the release. Fix, in two steps: I3 1.4/2.2,
+   I1 1.1/1.9, I2 of bits 4-5 widened, pulse NAND 5 um (bit 5's lines
+   233-283 ps, carry down first edge -1.39 LSB, carry bench ss 800 MHz
+   17:21-17:27); then I3 1.6/2.4, I1 1.4/2.2, I2 of bit 5 3.6/7.0, latch
+   stacks 5.5/3.5 um: bit 5's connect 223-263 ps, release 233-284 ps.

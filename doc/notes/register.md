@@ -127,22 +127,29 @@ is therefore two windows, one per code; the brief asked for this check.
   register_load at ss).
 - Fine staging register: `tspc_dff` (bit 5, preset) and five `tspc_dffr`
   on tclk.
-- Fine register: `clkinv_pulse` on the fine line's output (1.5 fF there) and
-  six identical `tspc_dff_pl` pulsed latches (equal bits: RV4). Part 4: a
-  clocked inverter (pmos 3/3 um, clock pb next to q; nmos 2/2 um, clock p
-  next to q) writes q from di = !d while the pulse is on, and a clocked
-  minimum inverter from qk = !q holds q between pulses, off during the
-  pulse. q rises one pmos stack after pb falls (one NAND after the fine
-  line's output rises): 142 ps from fout to the bit at ss (part 3: 235 ps,
-  through the transmission gate, the latch node and an output inverter into
-  the L = 2 keeper's 14 fF; 197 ps with the keeper switched off, step 2a);
-  q falls after p, one inverter later: 186 ps (part 3: 243; 2a: 185). The fine line's bit input and 2 fF of route are the whole load
-  (about 7 fF).
+- Fine register: `clkinv_pulse` on the fine line's output and six
+  identical `tspc_dff_pl` pulsed latches (equal bits: RV4). Part 5: the
+  pulse has two NANDs of the same inputs (fout and d3, the delayed
+  complement): one gives pb (5/5 um pull-down into the six latches' 5.5 um
+  pmos clocks), the other pbx, which drives only the 6/2 um inverter that
+  gives p (the latches' 3.5 um nmos clocks). p no longer waits for pb's load:
+  88-95 ps after fout at ss (part 4: 115-125), pb 52-53 ps (54-56). The
+  latch writes q with a clocked inverter (pmos 5.5/5.5 um, clock pb next to
+  q; nmos 3.5/3.5 um, clock p next to q; input inverter 3/1.5 um) from di = !d
+  while the pulse is on, and a clocked minimum inverter from qk = !q holds
+  q between pulses, off during the pulse. q rises one pmos stack after pb,
+  q falls one nmos stack after p: 135-138 / 138-151 ps after fout at ss
+  with the fine line's part-5 bit inputs (I1 + I3, 7.6 um of gate, 9.7 fF each) and 2 fF of route
+  (part 4: 139-142 / 169-185 ps into 3.2 fF inputs). Part 4 had pmos 3/3,
+  nmos 2/2 um, one NAND and p = !pb (4/2 um); part 3 a transmission gate,
+  an output inverter and an L = 2 keeper (235-243 ps).
 - `alive`: `div8` on clk_out (a strong node: no load on the fine line's
   output), then a `tspc_dffr` toggle with a `clkinv` as inverter: the line's
   output / 16. The logic samples it on clk_lgc (ref / 8): /16 changes at every
   sample while the line runs; /2 or /8 alias to a constant at lock.
-- Devices: register 363 kit devices (part 3: 351; first cut of release 2:
+- Devices: part 5 adds 4 (the pulse's second NAND): register 367, core
+  1534 (1530 before; `python3 tools/device_count.py harnix_core` on the
+  core's sources and build/sch). Part 4: register 363 kit devices (part 3: 351; first cut of release 2:
   359; release 1: 40 flops, about 830 with their drivers), alive 64. The tap
   register is 4 + 5 x 18 + 10 x 2 = 114 devices (unchanged), the fine
   register 12 + 6 x 12 = 84 (part 3: 60). The decoder lost its 10 input
@@ -156,6 +163,80 @@ is therefore two windows, one per code; the brief asked for this check.
   more at 800 MHz, 1.8 V.
 
 ## Measured
+
+### Release 2 part 5: the fine code's path to the banks (design-time runs 2026-12-21 16:56-18:00)
+
+Brief (fine bits): fout rising -> every line of the fine line's banks
+settled within about 230 ps at ss, a release no later than a connect,
+carry.failures = 0 at ss 800 MHz. Changes: `clkinv_pulse` p from its own
+NAND (+4 devices), `tspc_dff_pl` write stacks 5.5/3.5 um, the fine line's
+bit drivers one stage to fb and two to ft (doc/notes/fine_line.md, part 5;
+its input per bit 9.7 fF, was 3.2). Core 1534 kit devices (1530 before).
+Runs one at a time, one thread; other blocks' netlists as in the worktree's
+build/sch (unchanged during the runs).
+
+Fine register into the real fine line (scratch deck of clkinv_pulse, six
+tspc_dff_pl and the fine line, fout an ideal 75 ps edge, six loads 32 -> 31
+-> 32 -> 63 -> 0 -> 63 -> 32; ss 16:57 part 4 cells, 17:31 final; tt 17:56), ps after fout
+rising (tt: part 4 p 93-98, q 111-114 / 130-143, every line 268-313 ps;
+part 5 p 72-76, q 108-111 / 107-119, every line 192-224 ps):
+
+| figure | part 4 | part 5 |
+|---|---|---|
+| pb / p | 54-56 / 115-125 | 52-53 / 88-95 |
+| q rising / falling | 139-142 / 169-185 | 135-138 / 138-151 |
+| ft[5] rising / falling | 316-321 / 325-343 | 260-263 / 267-284 |
+| fb[5] falling / rising | 368-373 / 379-397 | 223-226 / 233-249 |
+| every line settled, worst | 397 | 284 |
+| 32 -> 31: bit 5 released / first other bit connected | 379 / 242 | 267 / 171 |
+
+Register with the decoder (benches/blocks/register_load.sp at ss, fine bits
+into 7.5 fF each at 17:39 and into 9.7 fF (the measured input, the deck as
+now) at 17:58; part 4 12:46 into 3 fF):
+
+| figure | part 5 | part 4 |
+|---|---|---|
+| fout rising -> p (ps) | 88-95 (9.7 fF: 88-95) | 115-125 |
+| fout rising -> last fine bit, 63 -> 0 / 0 -> 63 (ps) | 150 / 133 (9.7 fF: 153 / 139) | 186 / 142 |
+| fine-bit skew at the pins (ps) | 0.2-0.5 | 0.2-0.4 |
+| pulse width at VDD/2 (ps) | 273 (9.7 fF: 272) | 255 |
+| fine code held until the fine edge | held (both loads) | held |
+| preset tap / complements | 1 / yes | 1 / yes |
+| ref_rx falling -> last tap bit / sel (ps) | 396-400 / 504 | 400 / 504 |
+
+Carry bench (benches/carry.tcl, one frequency a run; ss probe: tap 0 fine 63
+1.234 ns, step 158.6 ps, LSB 3.95 ps, C = 40):
+
+Columns: part 4 final cells (12:40-12:46, 12:49-13:09); part 5 first cut
+(I3 1.0/2.5, latch 4.5/3 um, NAND 4 um; 17:12-17:18); part 5 second cut (I3
+1.4/2.2, NAND 5 um; 17:21-17:27); part 5 final (17:31-17:38 ss 800,
+17:41-17:48 ss 720, 17:48-17:55 tt 800; tt probe: 0.966 ns, 118.9 ps, 3.18 ps,
+C = 37).
+
+| figure | limit | ss 800 part 4 | ss 800 5a | ss 800 5b | ss 800 final | ss 720 part 4 | ss 720 final | tt 800 final |
+|---|---|---|---|---|---|---|---|---|
+| k, N | | 0, 1 | 0, 1 | 0, 1 | 0, 1 | 1, 1 | 1, 1 | 2, 1 |
+| tap margin up / down (ps) | > 0 | 19.5 / 29.7 | 19.4 / 29.9 | 19.2 / 30.1 | 19.2 / 29.8 | 166 / 166 | 165.7 / 165.7 | 163.5 / 165.9 |
+| fine margin at the pins up / down (ps) | | 126 / 95 | 161.6 / 80.7 | 156.3 / 89.6 | 154.0 / 88.4 | 195 / 167 | 223.9 / 158.2 | 249.4 / 211.0 |
+| fout rising -> first fine bit in the loop (ps) | | 158 | 165.4 | 155.9 | 156.7 | | 156.3 | 126.0 |
+| high time min / max (%) | 46 / 54 | 50.73 / 52.41 | 51.63 / 53.03 | 51.69 / 53.19 | 51.60 / 53.19 | 50.87 / 52.06 | 51.48 / 52.88 | 51.65 / 52.62 |
+| pulses missing / extra | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| edge error, worst (LSB) | 1 | **3.74** | **3.74** | **1.39** | 0.90 | **1.88** | 0.14 | 0.25 |
+| carry.failures | 0 | **3** | **1** | **1** | 0 | **1** | 0 | 0 |
+| core seconds (probe + run) | | 398 | 349 | 364 | 362 | | 382 | 454 |
+
+The margin "at the pins" is the bench's figure (R(n+1) at the coarse
+output less the last fine bit at the fine line's pins); the fine line's
+own drivers now take 85-135 ps after its pins (part 4: 160-210), so a
+smaller pin margin than part 4's at ss 800 is not a later load. First edges
+after each load at ss 800 final (from the run's waveforms): carry up below
+0.3 LSB, fine step +0.36, carry down -0.90 LSB (part 4: +2.66, +1.07,
+-3.73). High time: 51.5-53.2 % at ss against 50.7-52.4 % in part 4 (limit
+46-54 %): steady within each update (51.6, 52.2-52.3, 53.0-53.2, 51.9 %
+for the four codes; no excursion at the first edges after a load), about
+0.8 % above part 4's at every code. Likely cause, not separated in the
+time: the fine line's output carries 4.5 um more gate (the pulse's second
+NAND), which loads its rising and falling edges unequally.
 
 ### Release 2 part 4: both tap polarities, the fine register's clocked inverter (design-time runs 2026-12-21)
 
@@ -533,6 +614,33 @@ update 1 with a preset nearer (k, 63).
    the edge at ss for a first edge within 3.2-0.14 ps (its notes, loads
    after an output rising edge). With the register's 158-211 ps the lead is
    95-126 ps. Not fixed here (below).
+
+18. **The fine code reached the banks 330-400 ps after fout at ss**
+   against the carry-down window of 253 ps (failure 17): p one inverter
+   after pb's NAND, which carried six 3 um latch clocks and the p inverter,
+   so a falling bit came 30-45 ps after a rising one; and the fine line's
+   three bit inverters in series. Fix (part 5): p from its own NAND,
+   latch stacks 5.5/3.5 um, the fine line's fb one inverter from f and ft
+   two: 223-284 ps to every line, carry.failures 0 at ss 800 MHz (worst
+   edge 0.90 LSB). First cut of it (I3 1.0/2.5, stacks 4.5/3 um, NAND 4 um):
+   ss 800 still one failure, the carry down's first edge at -3.74 LSB: its
+   load connects bits 5 and 3, and the connect (fb falling, ft rising) was
+   the slow direction; the release is not the only slow case
+   (doc/notes/fine_line.md, failure 12).
+
+## Open (release 2, part 5)
+
+- **Fine loads at ss 800 MHz: met, thin.** carry.failures 0, worst edge
+  0.90 LSB (the carry down's first edge, early: its connect of bits 5 and
+  3); every line of the banks settled 223-284 ps after fout at ss against
+  the brief's 230 ps; a 32 -> 31 load still releases bit 5 (267 ps) after
+  bits 0-4 connect (171 ps): a release needs two devices off and goes
+  through ft's two stages, a connect through fb's one. Both at 230 ps would
+  need q 30-50 ps sooner (the latch's stack into 9.7 fF a bit) or the
+  fine line's lines lighter (its banks).
+- Other frequencies and corners of part 5: ss 720 and tt 800 clean (0.14 and 0.25 LSB); ss 640, 560, 500, tt 500-720 and every ff frequency not run with the part-5 cells (time). Fault tests/faults/carry_single_load.patch still applies (git apply --check); not rerun.
+- Power: the pulse's second NAND and the wider latch clocks, about 150 uW
+  more at 800 MHz (estimate, doc/notes/tspc_dff.md, part 5).
 
 ## Open (release 2, part 4)
 

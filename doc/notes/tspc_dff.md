@@ -300,3 +300,38 @@ Design failures of these cells:
    the other node falls** (285 against 157 ps at ss), and the decoder input
    that releases the old tap follows it. Stacks 4/4 um with 2.5 um pull-ups
    gained 10 ps there and cost 15 ps on p (more gate on it): not kept.
+
+## Release 2, part 5: the pulse's p from its own NAND, a wider latch
+
+The fine code reached the fine line's banks 330-400 ps after the fine
+line's output rose at ss, against a 253 ps carry-down window (code
+register notes, failure 17). Cell changes (ports unchanged):
+
+- `clkinv_pulse in p pb vdd vss`: 16 devices (was 12). A second NAND of
+  the same inputs (in, d3), pbx (pull-downs 3/3 um, pull-ups 0.5 and
+  2.0 um), drives only the p inverter (now 6/2 um); the first NAND (pull-
+  downs 5/5 um, was 4/4) drives pb into the six latches. p at 88-95 ps
+  after in at ss (was 115-125), pb 52-53 ps (was 54-56); pulse width
+  267-273 ps at VDD/2 (was 229-255). In carries 3.5 um more gate (the second NAND's
+  inputs) and 1 um more on the first NAND's pull-down.
+- `tspc_dff_pl d p pb q vdd vss`: still 12 devices; write stack pmos
+  5.5/5.5 um (was 3/3), nmos 3.5/3.5 um (was 2/2), input inverter 3/1.5 um
+  (was 2/1), for the fine line's part-5 bit inputs (I1 + I3, 7.6 um of
+  gate, was 2.5 um and 3.2 fF). 4.5/3 um gave q 3 ps later.
+
+Power of the changes (estimate from gate and drain areas, not measured):
+pbx (about 14 fF), the wider clock gates on p and pb (24 um more gate,
+about 36 fF) and the extra gate on the fine line's output (4.5 um, about
+7 fF) switch every period: about 57 fF, about 150 uW more at 800 MHz,
+1.8 V. The fine line's bit drivers switch only when a bit changes (at most
+once an update, 8 T): under 1 uW.
+
+Design failures of these cells:
+
+9. **The falling fine bit waited for p, one inverter after pb** (part 4:
+   q falling 169-185 ps after the fine line's output at ss, rising
+   139-142): pb's NAND carried the six latches' pmos clocks and the p
+   inverter, and a 6/3 um inverter on pb did not help (pb's slope set p).
+   Fix: p from its own NAND (pbx), which carries only the p inverter: q
+   falling 138-151 ps (rising 135-138) into the part-5 bit inputs. A 3/3 um main NAND with the second one (less gate on
+   the fine line's output) made pb 10 ps later (not kept).
