@@ -119,7 +119,8 @@ Xs5 fd5 tclk pre s5 vdd vss tspc_dff
 * besides the fine line's bit input. The carry-down window (T/2 - one coarse
 * step - the fine line's delay) must hold this and the fine line's own bit
 * drivers.
-* clkinv_pulse: 1.5 fF on the fine line's output ---
+* clkinv_pulse: 10.8 um of gate on the fine line's output (its delay chain
+* and two NANDs; register notes, part 5) ---
 Xfp fout fp fpb vdd vss clkinv_pulse
 * six identical latches on one pulse, no asynchronous input (RV4)
 Xf0 s0 fp fpb f0 vdd vss tspc_dff_pl
