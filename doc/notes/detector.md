@@ -49,6 +49,13 @@ gn -> IG2 = gp -> IC1 IC2 = saclk -> SA1 (hold vs vth -> sign), SA2 (hold vs vmo
   lock mode, and the spine end sees a gate instead of the transmission-gate
   network. In lock mode the ref_in buffer is held (NBR off), so SP, NRF and
   their legs stop toggling.
+- Falling trim (release 2, failure 15): by parity the falling trim's path has
+  one inverting stage more than the falling lock's, and it is a pull-up (ref_in
+  falling -> NBR pull-up -> IBR pull-down -> NRF pull-up, against fb rising ->
+  NBF pull-down -> IBF pull-up -> SF). NRF's timed pull-up is an lvt pfet
+  (L 0.35), whose delay scales over ss / ff like the NMOS-timed stages, with
+  NDF (its copy on fbq) alike, and the ~ref_in leg's NMOS (TNN) a little wider
+  than the other legs to centre it.
 - Sampler-clock path: trim mux of three equal transmission gates (fb; ref_in;
   ~ref_in), two inverters, the rx replica, then a replica ramp (same
   res_high_po / MIM construction, R.C about 0.7 of the ramp) and a threshold
@@ -69,23 +76,93 @@ gn -> IG2 = gp -> IC1 IC2 = saclk -> SA1 (hold vs vth -> sign), SA2 (hold vs vmo
 | MP | pfet W=12 | Ron about 450 ohm, 1/5 of the ramp R |
 | CH | MIM 6.1 x 6.1 (78 fF; was 6.5 x 6.5, 89 fF) | K >= 3 at ss at the lock point the splitters gave (failure 11); hold node about 95 fF |
 | MN | nfet W=4 | reset time constant about 30 ps |
-| RQ, CQ, MQP | 0p69 L=10 (about 5.2 kohm; 15.1 before the input buffers), MIM 2.6 x 2.6 (17.5 fF), pfet W=3 | replica; RQ sets the path offset (about 8-10 ps per um of L at tt); shortened for the buffers' delay so that the trimmed V_hold in the core sits near mid-DAC (failure 14) |
+| RQ, CQ, MQP | 0p69 L=9 (about 4.7 kohm; 10 before the lvt NRF of failure 15, 15.1 before the input buffers), MIM 2.6 x 2.6 (17.5 fF), pfet W=3 | replica; RQ sets the path offset (about 8-10 ps per um of L at tt); shortened for the buffers' delay so that the trimmed V_hold in the core sits near mid-DAC (failure 14) |
 | NBF, NBR | NAND, pull-down 7 + 7, pull-up 7 / 0.42 | input stage of each buffer, equal on fb and ref_in; 7 um keeps the spine end's edge near the 60 ps it was sized for with the TG network (3/3/3: 37 ps and 4 ps of slew residual; 5/5/5: 46 ps and 2.3 ps, tt) |
 | IBF, IBR | inverter 3 / 6 | drive the splitters, the mux legs and NRF (or its dummy NDF); 2/4 gave a 109 ps edge |
-| NDF | NAND 1 + 1 / 4.6 / 0.42, output held high | the load of NRF on riq copied onto fbq (without it riq rose 22 ps after fbq) |
+| NDF | NAND 1 + 1 / 4.6 lvt L 0.35 / 0.42, output held high | the load of NRF on riq copied onto fbq (without it riq rose 22 ps after fbq) |
 | SF, SP, SR | TG nfet 2 / pfet 4, gates tied on | splitter TGs, equal on the three inputs; 2/4 rather than 1/2 so that the TG's delay is short and tracks NRF over corners (failure 10) |
-| NRF | NAND, pull-up 4.6 (timed; 8 before the input buffers) / 0.42 (gated), pull-down 1 + 1 | falling trim's path (ref_in buffer falling, NRF rising) equal to the falling lock's (fb buffer rising, SF): with the buffers, 8 left the falling trim 10.7 ps early at tt, 4 +3.2 ps, 2.5 +17.2 ps (detector_split) |
+| NRF | NAND, pull-up pfet_01v8_lvt 4.6 / L 0.35 (timed; regular 4.6 / 0.15 before failure 15, regular 8 before the input buffers) / 0.42 (gated), pull-down 1 + 1 | falling trim's path (ref_in buffer falling, NRF rising) equal to the falling lock's (fb buffer rising, SF). NRF is the one stage more that the falling trim has, PMOS-timed; the regular pfet's delay barely scales from ss to ff (hot, 1.71 V against cold, 1.89 V, high threshold) while the NMOS-timed stages and the TG do, so its spread over corners was 11 ps (failure 15). The lvt device scales more like the NMOS stages. With the buffers, regular 8 left the falling trim 10.7 ps early at tt, 4 +3.2 ps, 2.5 +17.2 ps (detector_split) |
 | NRX | NAND, pull-up 3.8 / 0.42, pull-down 1 + 1 | pol = 1 ramp path within 3 ps of pol = 0 at tt, ss, ff (difference of the two polarities' path offsets: +0.6, +2.8, +0.5 ps); not 8, to keep the load on rx's output small |
 | NFB | NAND 0.42 (second input tied high) | fb leg's PMOS gate held like the ref_in legs' (failure 9) |
 | SA M1/M2 | nfet_01v8_lvt W=3 L=0.35 | speed at ss (see failures); offset |
 | TG legs | 0.42 / 0.84 | equal legs, minimum |
+| TNN (~ref_in leg, NMOS) | 0.53 (others 0.42) | centres the falling trim's spread over corners once NRF is lvt (with 0.42: -0.03 tt, +2.9 ss, +5.2 ff; 0.55: -3.4, -2.4, +2.2); only the falling trim passes this leg, and its extra drain on sx is the same in every mode |
 
 Device count (netlist `build/sch/detector.spice`, release 2 with the input
 buffers): 104 kit devices in the top (incl. 4 MIM, 2 res_high_po; before the
 buffers 88; release 1: 78), 21 per SA (x2), rx replica 4: 150 kit devices,
 plus 19 wire capacitors (11 in the top, 3 per SA, 2 in the rx replica).
 
-## Measured, release 2 with the input buffers (failure 14)
+## Measured, release 2, falling trim with the lvt pull-up (failure 15)
+
+Final netlist (NRFP1 and NDFP1 pfet_01v8_lvt 4.6 / 0.35, TNN 0.53, RQ L 9;
+150 kit devices as before). Design-time runs of `detector_split.sp` (800 MHz,
+as below), 2026-12-21, ended 17:55 tt, 17:57 ss, 17:59 ff; `core_zero.tcl` (500 MHz, as
+below, same tap / fine / tc per corner, ntr = 3, nlk = 3), ended 18:03 tt, 18:07 ss, 18:14 ff.
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| falling trim less falling lock, hold edge (ps) | within 2 | **-3.02** | -1.87 | **+2.93** |
+| the same before (release-2 cell, 06:29-06:33) | | 0.00 | -3.37 | +7.67 |
+| the same from V_hold / K (ps) | | -2.81 | -1.36 | +3.09 |
+| rising trim less rising lock, hold edge (ps) | -0.15 to 0.00 (as before) | -0.12 | **-0.32** | -0.03 |
+| the same before | | -0.04 | -0.15 | 0.00 |
+| K, pol = 0 (mV/ps; before) | must not move | 4.19 (4.21) | 2.97 (2.95) | 6.38 (6.47) |
+| path offset, pol = 0 (ps; before) | must not move | -31.9 (-31.5) | -48.2 (-50.8) | -11.5 (-9.4) |
+| power, pol = 0 / pol = 1 (mW; before 0.950 / 0.982 at tt) | <= 0.8 at tt | **0.966** / 0.997 | 0.926 / 0.955 | 0.999 / 1.031 |
+| core_zero: zero error, trim less lock (ps; before) | not worse by > 0.3 | +0.37 (+1.12) | -2.27 (-1.98) | +1.48 (+1.58) |
+| core_zero: spine end 10-90 % rise (ps; before) | not slower | 61.3 (61.3) | 73.1 (73.2) | 50.0 (49.8) |
+| core_zero: V_hold in trim mode (V; before) | mid-DAC | 0.855 (0.858) | 0.858 (0.864) | 0.786 (0.774) |
+| core_zero: hold edge after the input, trim / lock (ps) | | 528.3 / 527.9 | 699.2 / 701.4 | 396.9 / 395.4 |
+
+Reading:
+
+- Falling trim: the spread over corners fell from 11.0 ps (ss to ff) to
+  5.95 ps (tt -3.0 to ff +2.9), within about 3 ps of the falling lock at
+  every corner, not within 2. TNN centres it; the best it can do is about
+  +-2.8 ps (ss and ff sit 1.2 and 6.0 ps above tt). Not met.
+- Rising trim at ss -0.32 ps, 0.17 ps outside the -0.15 to 0.00 of the
+  release-2 cell (failure 17); tt and ff within it.
+- K and the path offset: within 0.1 mV/ps and 2.6 ps of the release-2 cell
+  (RQ 9); the path offset moved most at ss (+2.6 ps, toward 0) and ff (-2.1
+  ps). DR4 was not re-run with this netlist (time).
+- core_zero: +0.37 / -2.27 / +1.48 ps (tt / ss / ff) against +1.12 / -1.98 /
+  +1.58: ss 0.29 ps worse (inside the 0.3 allowed), tt and ff better. The
+  spine end's edge and the loads on fb and ref_in are unchanged (NBF, NBR
+  untouched; 50.0 against 49.8 ps at ff).
+- Devices: 150 kit devices, unchanged (three resized, RQ shortened, none added).
+
+Falling trim: sizes tried (scratch copy of detector_split that reads only the
+two trim errors, netlist variants of the release-2 cell, 2026-12-21
+17:02-17:48; not kept; falling trim less falling lock, hold edge, ps; the
+rising one stayed -0.15 to +0.03 except where noted):
+
+| variant | tt | ss | ff |
+|---|---|---|---|
+| release 2 cell (NRFP1 regular 4.6) | 0.00 | -3.37 | +7.67 |
+| NRFP1 / NDFP1 regular 3 | +11.26 | +10.62 | +16.97 |
+| NRFP1 / NDFP1 regular 8 | -10.7 (06:xx run) | -16.76 | -0.30 |
+| NBF = NBR 8 + 8 / 6 | +8.20 | +6.87 | +13.91 |
+| NBF = NBR 6 + 6 / 8 | | -12.39 | +1.94 |
+| SF = SP 1 / 6 | +2.92 | +1.11 | +9.56 |
+| SF = SP 0.42 / 8 | +1.39 | +0.15 | +8.08 |
+| SF = SP 0.42 / 12 | +0.03 | -0.36 | +6.96 |
+| SF = SP 4 / 2 | | -25.42 | -2.99 |
+| TNN 1.5 | -20.38 | -28.64 | -9.81 |
+| TNP 2.5 | -22.69 | -36.62 | -7.30 |
+| NRFP1 / NDFP1 lvt 4.6 / 0.35 | -0.03 | +2.93 (rising -0.32) | +5.18 |
+| the same with SF = SP 0.42 / 12 | -0.75 | +4.86 (rising -0.17) | +3.82 |
+| lvt 4.6 / 0.35, TNN 0.55 | -3.43 | -2.42 (rising -0.32) | +2.15 |
+| lvt 3.5 / 0.35, TNN 0.75 | +1.20 | +4.82 (rising -0.31) | +4.67 |
+
+Reading: every change to the regular devices moves ss less tt one way and
+ff less tt the other (their difference, -11 ps in the release-2 cell, moves
+by 0.4-0.9 ps per ps of tt shift), so the tt centring that NRF gives undoes
+them; the lvt pull-up moved the difference by +8 ps at no tt cost. The SF = SP
+0.42 / 12 variant with the lvt pull-up spreads least (ss and ff within 1 ps of
+each other) but changes the lock path (path offset, DR4 again); not taken.
+
+## Measured, release 2 with the input buffers (failure 14; regular NRFP1 4.6, RQ 10: before failure 15's fix)
 
 Design-time runs of `tclsh benches/blocks/core_zero.tcl CORNER ...`
 (`core_zero.sp`: the real harnix_core at 500 MHz, codes from sources, trim =
@@ -447,17 +524,49 @@ residue is the same in trim and in normal mode, so trim removes it.
     5/5/3 gave 2.5-2.6 ps where 5/5/5 gave 2.3 on the same replayed edge).
 
 15. **Falling trim off the falling lock at ss and ff after the input buffers
-    (open).** With the buffers the falling trim's path is ref_in falling ->
+    (improved, not closed).** With the buffers the falling trim's path is ref_in falling ->
     NBR pull-up -> IBR pull-down -> NRF pull-up, the falling lock's fb rising
     -> NBF pull-down (stack) -> IBF pull-up -> SF (TG): the device types
     differ at every stage, so no single NRF size holds over corners. NRFP1 8
-    gave -10.7 ps at tt; 4.6 gives 0.0 tt, -3.4 ss, +7.7 ff (detector_split,
-    800 MHz, 06:29-06:33). The rising trim, which sets the static error, is
-    not affected (-0.15 to 0.00 ps). Proposed: take the falling trim's
-    inverted edge from a stage of the fb buffer's own kind (for example a
-    second buffer on ref_in whose first stage is an inverter, so that ref_in
-    falling passes a pull-down, a pull-up and a TG like fb rising), then
-    re-centre; not built (time).
+    gave -10.7 ps at tt; 4.6 gave 0.0 tt, -3.4 ss, +7.7 ff (detector_split,
+    800 MHz, 06:29-06:33). Stage by stage (scratch probe deck, 2026-12-21
+    16:59-17:01, VDD/2 crossings, falling lock / falling trim, ps at tt, ss,
+    ff): input NAND 24.4 / 39.0, 30.8 / 42.7, 16.0 / 34.3 (the trim's is
+    NBR's pull-up from ref_in's slow falling edge, nearly flat over corners);
+    inverter 35.8 / 29.3, 43.0 / 40.2, 28.3 / 22.2; SF against NRF 19.2 / 22.8,
+    24.2 / 28.0, 14.3 / 17.6; leg and sx to sx1 94.9 / 84.4, 131.8 / 117.0,
+    68.5 / 61.5. Cause: the regular pfet (high threshold) gives delays that
+    scale little from ss (110 C, 1.71 V) to ff (-40 C, 1.89 V), the NMOS-timed
+    stages and the TG's slow edge scale much more, and the falling trim has one
+    PMOS-timed stage more than the falling lock (parity, failure 16). Every
+    size tried on the existing devices moved ss less tt and ff less tt
+    against each other (table "Falling trim: sizes tried"). Fix: NRFP1 (the
+    extra PMOS stage, seen only by the falling trim) as an lvt pfet 4.6 / 0.35,
+    whose delay scales like the NMOS stages, NDFP1 (its copy on fbq) alike,
+    TNN 0.42 -> 0.53 to centre the spread, RQ 10 -> 9 for the heavier fbq and
+    riq (failure 17). Now within about 3 ps at every corner (see "Measured,
+    release 2, falling trim with the lvt pull-up"), not within 2: what is
+    left is the spread's curvature (ss and ff both above tt by about 2.5-5 ps
+    with every size tried), which no knob tried here moved much.
+16. **The proposed "second buffer on ref_in whose first stage is an inverter"
+    cannot give ref_in falling a pull-down, a pull-up and a TG.** A falling
+    input can only start a pull-up, so whatever ref_in's falling edge meets
+    first is PMOS-timed; a stage of the fb buffer's kind after an inverter
+    adds a whole stage (NBR's pull-up, 39 ps at tt and nearly flat over
+    corners) that then has to be taken out elsewhere. The parity is fixed: the
+    falling trim has an odd number of inversions, the lock an even number, so
+    the falling trim always has one PMOS-timed stage more than the falling
+    lock (the lock has the TG in its place). Fix: not built; the extra stage
+    (NRF) was made to scale like the others instead (failure 15).
+17. **The lvt NRFP1 / NDFP1 moved the path offset and the rising trim at ss.**
+    lvt needs L >= 0.35, so 4.6 um of it is 1.61 um2 of gate against 0.69:
+    about 8 fF more on each of fbq and riq. With RQ at 10 the path offset
+    read -44.0 ps at tt (was -31.5), -65.3 at ss (was -50.8), K 3.97 and 2.81
+    (detector_split, 17:50-17:52); power rose 0.022 mW at tt (NDF's gate
+    toggles every period). Fix: RQ 10 -> 9 (8.6 gave -27.2 ps at tt). The
+    rising trim less rising lock at ss read -0.31 / -0.32 ps with every lvt
+    variant (-0.06 to -0.17 with the regular pfet): the slower fbq and riq
+    edges enlarge the legs' residual (failure 9); not fixed (see Measured).
 
 ## Open
 
@@ -491,10 +600,29 @@ residue is the same in trim and in normal mode, so trim removes it.
 - RV17: after trim the offset moves 0.20-0.29 ps per ps of ref_in's edge
   (sampler input, not rx); 8 ps holds for ref_in edges of about 25-90 ps at
   tt only. Not met for 30-200 ps.
-- **Power over budget at tt: 0.950 mW** (pol = 0, skew 0; 0.8 budgeted; 0.791
-  before the input buffers; detector_split, 800 MHz). Part of it is the TG
-  network that the spine end charged before. A falling lock draws 0.982 mW.
-- **Falling trim** -3.4 ps at ss and +7.7 ps at ff (failure 15).
+- **Power over budget at tt: 0.966 mW** (pol = 0, skew 0; 0.8 budgeted; 0.950
+  before the lvt NRF / NDF, whose larger gate on fbq toggles every period;
+  0.791 before the input buffers; detector_split, 800 MHz). Part of it is the TG
+  network that the spine end charged before. Not worked on in this pass.
+  Where it goes, by switched capacitance (estimates, C V^2 f, 2.6 uW per fF
+  at tt and 800 MHz, not measured node by node): the rx replica in the
+  sampler path (16 um and 9 um of gate, nf 2, driving only IQ) about 75 fF,
+  about 0.19 mW; the fb buffer (fbn, fbq with SF, the TF leg and NDF) about
+  55 fF, 0.14 mW; C_hold charged to V_hold each period about 0.14 mW; the two
+  SAs. Candidates: a replica scaled to its real load (it is the rx cell now,
+  so that a change of rx moves both paths alike; a scaled copy breaks that),
+  IBF / IBR smaller (their edge is in K's lock point and the path offset: RQ
+  and the rising trim again), SA2 clocked only while monitoring (needs a
+  port the symbol does not have).
+- **Falling trim** within about 3 ps at every corner, not 2 (failure 15).
+  Left to try: the SF = SP 0.42 / 12 splitter with the lvt NRF (ss and ff
+  within 1 ps of each other, tt about 5 ps below them before centring; it
+  moves the lock path, so the path offset, core_zero and DR4 again), and a
+  NRF pull-up that scales still more (lvt with smaller L is not in the kit).
+- **Rising trim at ss -0.32 ps** with the lvt NRF / NDF (-0.15 before),
+  failure 17.
+- **DR4 not re-run** after the path offset moved +2.6 ps at ss and -2.1 ps
+  at ff (RQ 9).
 - Path offset at ss -21.9 ps (pol = 0), outside the +-20 ps of the
   architecture by 1.9 ps; the ss-to-ff spread grew from 18 to 29 ps with the
   splitters and the new C_hold / RQ (cause not isolated). Centring it (RQ L
