@@ -202,6 +202,16 @@ proc runtail {tstep tstop tbypass vecs} {
     append lk "wrdata lock.dat $vecs\n.endc\n.end\n"
     return $lk
 }
+# Writes the whole-loop deck TEXT as lock.sp, runs it (the one stop of the
+# bypass switch), sets sim_seconds and returns its waveform.
+proc lockrun {text} {
+    global dir sim_seconds
+    set fh [open $dir/lock.sp w]; puts $fh $text; close $fh
+    set t_sim [clock seconds]
+    simulate lock 1
+    set sim_seconds [expr {[clock seconds] - $t_sim}]
+    return [wave::read $dir/lock.dat]
+}
 if {$opt(-mode) eq "startup"} { source [file join $root benches lib startup.tcl] }
 
 # ================= 1. probe =================
@@ -521,11 +531,7 @@ set vecs "v(ref_in) v(spine_end) v(clk_lgc) v(sign_q) v(fcode) v(tapc) v(tcode) 
 # agreement: the detector's fb input too
 if {$opt(-mode) eq "agree"} { set vecs "v(fbd) $vecs" }
 append lk [runtail $tstep $tstop [expr {$BYPASS_AFTER * $T}] $vecs]
-set fh [open $dir/lock.sp w]; puts $fh $lk; close $fh
-set t_sim [clock seconds]
-simulate lock 1
-set sim_seconds [expr {[clock seconds] - $t_sim}]
-set w [wave::read $dir/lock.dat]
+set w [lockrun $lk]
 
 # ================= 3. figures =================
 set t [dict get $w time]

@@ -1,6 +1,6 @@
 # Start-up mode of the lock bench (design review DR3), sourced by
 # benches/lock.tcl with -mode startup; uses its procs (coredeck, runtail,
-# simulate, fail, cost_figures) and settings, and ends the bench.
+# lockrun, fail, cost_figures) and settings, and ends the bench.
 #
 #   tclsh benches/lock.tcl -mode startup -corner C -fref F -start ramp|zeros|ones
 #
@@ -73,11 +73,7 @@ for {set i 0} {$i < 6} {incr i} { lappend regv "v($P.f$i)" }
 for {set i 0} {$i < 32} {incr i} { lappend regv "v($P.sel$i)" }
 set vecs "v(vddc) v(ref_in) v(clk_out) v(clk_lgc) v(rstn) v(pre) v(wdpre) v(alive) v(tapc) v(fcode) i(vcore) [join $regv]"
 append su [runtail [expr {$T / $SU_STEPS}] $tstop [expr {$t0 + $BYPASS_AFTER * $T}] $vecs]
-set fh [open $dir/lock.sp w]; puts $fh $su; close $fh
-set t_sim [clock seconds]
-simulate lock 1
-set sim_seconds [expr {[clock seconds] - $t_sim}]
-set w [wave::read $dir/lock.dat]
+set w [lockrun $su]
 
 # ---- figures ----
 set t [dict get $w time]
