@@ -55,11 +55,18 @@ Design review of the plan
      - Asynchronous preset of the code register (tap 1, fine 32) from reset and
        from the logic's line watchdog (``alive`` = the line's output divided
        by 16); logic bench checks the watchdog and that the tap never leaves
-       0..31; d_cosim smoke deck.
+       0..31; d_cosim smoke deck; the start-up bench (``lock.tcl -mode
+       startup``: the whole core with the logic from a supply ramp and from
+       an operating point forced to every select 0 and every select 1).
      - Logic bench: watchdog preset and new search checked (0 failures);
        smoke deck through ngspice: watchdog fires two updates after ``alive``
-       stops (design-time run 2026-12-20 23:17). The start-up bench from a
-       supply ramp and forced codes at ss and ff is not built (pending DR3).
+       stops (design-time run 2026-12-20 23:17). Start-up bench at ss and ff,
+       800 MHz (design-time runs 2026-12-21 16:57-17:34, integration notes,
+       section 21): in all six runs the register holds tap 1 / fine 32 and
+       the line runs 0.16-0.32 clk_lgc after the supply reaches 90 % (or
+       after the forced operating point), before the first clk_lgc edge;
+       one select high at the end. A dead state arising after the boot
+       preset, where only the watchdog acts, is not run (pending DR3).
    * - DR4 a ±100 mV 6-bit trim DAC cannot cover the offset
      - Detector trim bench (``detector_trim.tcl``): 8-step trim with
        ±45 mV forced comparator offset and +20 ps path skew.
@@ -70,7 +77,10 @@ Design review of the plan
        corner: codes 111 / 149 tt, 133 / 173 ss, 58 / 94 ff, off both rails;
        residuals -0.125 to -0.625 ps, within 0.25 ps of the nominal case
        (design-time runs of ``detector_trim.tcl``, 2026-12-21 12:50-13:06;
-       detector notes). Met on the block bench.
+       detector notes). With the lvt pull-up of RV7's second attempt, at ff
+       (the corner nearest the rail): codes 140 nominal, 64 / 100 with +45 /
+       -45 mV, residuals -0.125 ps (design-time run 2026-12-21 18:17-18:40).
+       Met on the block bench.
    * - DR5 trim cannot see the edge-rate difference
      - Detector trim bench: offset after trim against ``ref_in``'s edge (30,
        60, 120, 200 ps) and the spine end's (45, 60, 75 ps); spine end's
@@ -93,7 +103,10 @@ Design review of the plan
        failure 14) the rising trim stays within 0.15 ps, but the falling trim
        is -3.37 ps off the falling lock at ss and +7.67 ps at ff
        (``detector_split.sp``, 2026-12-21 06:29-06:33; detector notes,
-       failure 15): open (pending RV7). The monitor bench is release 3
+       failure 15). With the falling trim's extra pull-up as an lvt device
+       (detector notes, failures 15-17): -3.02 tt, -1.87 ss, +2.93 ff ps
+       (``detector_split.sp``, 2026-12-21 17:55-17:59), the rising trim within
+       0.32 ps: open (pending RV7). The monitor bench is release 3
        (pending ``monitor``).
    * - DR7 a monitor bench without the loop cannot measure the monitor
      - The monitor bench, whole loop (release 3); the logic's monitor
@@ -204,11 +217,19 @@ Review of release 1
      - Drift at most 0.07 ps at every corner; first edge within 1 ps where
        the register gives its lead at 800 MHz, except 31 -> 32 at ss
        (-0.14 to -1.6 ps between the two runs bracketing its lead) (fine line
-       notes, last section).
+       notes, last section). Since the part-5 bit drivers (one stage to fb):
+       0 -> 63 at ss +4.5 ps with 165 ps of lead (-0.45 before; fine line
+       load bench, 2026-12-21), a load the logic does not make in operation
+       (pending RV3).
    * - RV4 fine bits 3-5 reach the line late
      - Register block bench; fine line bits' input capacitance.
      - Equal 3.2 fF on all six bits; skew at the pins within 0.7 ps; inside
        the fine line the bit drivers take 52-140 ps to the banks (pending).
+       Part 5 (fb one inverter from each pin, ft two; p from its own NAND):
+       equal 9.7 fF inputs, skew at the pins within 0.5 ps; at ss every line
+       settled 171-284 ps after the fine line's output edge through the
+       register (242-397 before), bits 0-4 by 257 ps, bit 5 by 284 ps;
+       not within 20 ps of each other (pending).
    * - RV5 the ss lock runs proved no acquisition
      - Trim before release; ``start_error_ps`` from the settle point too;
        the probe with the core's own loads; the detector's zero in trim and
@@ -234,7 +255,9 @@ Review of release 1
    * - RV7 the falling trim sees the path 42 ps later than a falling lock
      - Phase splitter on each leg; detector split deck.
      - Within 0.41 tt, 1.32 ss, 0.22 ff ps with the splitters; after the
-       input buffers -3.37 ps ss and +7.67 ps ff (DR6 above; pending RV7).
+       input buffers -3.37 ps ss and +7.67 ps ff; with the lvt pull-up in the
+       falling trim's extra stage -3.02 tt, -1.87 ss, +2.93 ff (DR6 above;
+       pending RV7).
    * - RV8 the fine line's rising and falling spans differ
      - Fine line delay deck.
      - Second cut (W = 0.84 unit caps, for the span): -4.4 tt, -15.9 ss,

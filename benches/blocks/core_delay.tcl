@@ -7,7 +7,7 @@
 #         -variant core|probe|parts [-rxl lump|real] [-sel src|dec] \
 #         [-fb src|reg] [-alive 0|1] [-det 0|1] [-dir build/core_delay] [-per 16]
 # core: harnix_core as the lock bench instantiates it. probe: the probe's
-# line path (Crx 22 fF, sel and fine bits from sources, Cfo 1.5 fF, Cconv,
+# line path (Crx 22 fF, sel and fine bits from sources, Cfo 14 fF, Cconv,
 # Cfb 20 fF). parts: the probe with the chosen parts of the core in place:
 #   -rxl real   div8, the sign retiming (clkinv + 2 flops) and the code
 #               register (its clock cells on ref_rx, its pulse generator on
@@ -76,7 +76,7 @@ if {$o(-variant) eq "core"} {
     set det [expr {$parts ? $o(-det) : 0}]
     append d "Xrx ref_in ref_rx vdd 0 rx\n"
     if {$rxl eq "lump"} {
-        append d "Crx ref_rx 0 $o(-crx)\nCfo fout 0 1.5f\n"
+        append d "Crx ref_rx 0 $o(-crx)\nCfo fout 0 14f\n"
     } else {
         # the core's loads on the receiver: div8, the sign retiming, the register
         append d "Xd8 ref_rx rst clk_lgc vdd 0 div8\n"

@@ -125,7 +125,11 @@ Reading:
   release-2 cell (failure 17); tt and ff within it.
 - K and the path offset: within 0.1 mV/ps and 2.6 ps of the release-2 cell
   (RQ 9); the path offset moved most at ss (+2.6 ps, toward 0) and ff (-2.1
-  ps). DR4 was not re-run with this netlist (time).
+  ps). DR4 at ff, the corner nearest the rail (`tclsh
+  benches/blocks/detector_trim.tcl ff nom dr4p dr4n`, design-time run
+  2026-12-21 18:17-18:40, 330-373 s a case): codes 140 nominal, 64 with
+  +20 ps and +45 mV, 100 with +20 ps and -45 mV (before: 135, 58, 94),
+  every residual -0.125 ps: off both rails, met; tt and ss not re-run.
 - core_zero: +0.37 / -2.27 / +1.48 ps (tt / ss / ff) against +1.12 / -1.98 /
   +1.58: ss 0.29 ps worse (inside the 0.3 allowed), tt and ff better. The
   spine end's edge and the loads on fb and ref_in are unchanged (NBF, NBR
