@@ -158,15 +158,28 @@ Cases from the second reading of the plan
        added; failures 0 at ss 560 and tt 720 (and tt 800 on the cells
        just before the last driver width), 1 at ss 640 and 720, 3 at ss 800
        (first edges after fine loads, up to 3.7 LSB; high time 50.7-52.4 %).
-       The fine line's own bit drivers (136-187 ps at ss) are what is left.
-       Still open (row ``carry`` pending; the bench is not in CI).
+       The fine line's own bit drivers (136-187 ps at ss) were what was
+       left. Part 5 (fb one inverter from each fine pin and ft two, p from
+       its own NAND, wider latch stacks; commit 2667c62; register notes):
+       every bank line settled 223-284 ps after the fine line's output edge
+       at ss (397 before); carry bench at 500, 560, 640, 720 and 800 MHz at
+       ss, tt and ff (design-time runs 2026-12-21 18:05-19:00): 0 failures
+       in all fifteen, no pulse cut or added, high time 50.40-53.19 %, worst
+       edge 0.971 LSB (ff 500 MHz). Met at design time; the bench is not in
+       CI for its cost (row ``carry`` pending, RV2); the planted fault
+       ``carry_single_load`` on a copy: 3 failures (tt 800 MHz, 19:01-19:10).
    * - 3 coarse steps between the rising and falling locks cannot be measured
      - Coarse-line mismatch run (30 samples); the monitor's scale takes the
        mean of the measured steps (release 3 bench).
      - Step spread without mismatch: -0.12…+0.42 % tt, -0.14…+1.29 % ss,
-       -0.20…+0.22 % ff (coarse line taps deck, 2026-12-20 23:22-23:31). The
-       30-sample run was stopped unfinished; the monitor's per-step scale is
-       not built (pending ``review2_case3``).
+       -0.20…+0.22 % ff (coarse line taps deck, 2026-12-20 23:22-23:31).
+       With mismatch (``coarse_line_mismatch.sp`` at tt, design-time run
+       2026-12-21 16:55-19:14, ended by the out-of-memory killer after 21 of
+       30 samples): deviation sigma 2.68 %, extremes -7.99 / +8.57 % over
+       651 steps, against ±3 %: the case holds, and the steps the monitor
+       cannot measure are not within ±3 % of the measured ones. The
+       monitor's per-step scale is not built (pending ``review2_case3``,
+       ``coarse_line_budget``).
    * - 4 ``lock`` high while the monitor holds the clock half a period off
      - Logic: ``lock`` low from the monitor's start until relocked with the
        rising trim; logic bench check.
@@ -281,7 +294,9 @@ Review of release 1
    * - RV12 a carry while locked stretched eight pulses
      - One-hot tap change with the fine jump in the same update; carry bench
        reads every pulse.
-     - No make state (logic and register); pulse widths as case 2.
+     - No make state (logic and register); pulse widths as case 2: every
+       high time within 50.40-53.19 % through both carries at every corner
+       and frequency (carry bench, 2026-12-21 18:05-19:00).
    * - RV13 the simulation budgets did not add up
      - 5-bit tap code decoded at the line; devices counted
        (``tools/device_count.py``); budgets from counts.

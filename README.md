@@ -130,33 +130,42 @@ the pending list's keys that are not rows only. Figures outside CI (the
 - Built, one block a file: the entry-selected coarse line and `tapdec`
   (two gate levels, both polarities of the tap code from the register);
   the fine line without memory (transmission-gate units with keepers on the
-  register's load edge); the code register in two quiet windows (tap
-  latches while the received reference is low, fine latches after the
-  falling clock edge leaves the fine line); the detector's phase splitters
-  and its input buffers (the static error's cause: detector notes, failure
-  14); the spine end's edge at 60 ± 15 ps at every corner; the complete
-  logic with its Yosys netlist in the logic bench; the lock bench with the
-  logic's trim on the transistors, at T/200 over the whole run; the carry
-  bench; the model bench and its agreement run; the lock bench's 31/32
-  mode. Every design-time run starts ngspice with signoff's start-up lines
-  (`spice/init/.spiceinit`).
-- Measured outside CI (design-time runs of 2026-12-21, cost: each is a
-  whole-loop run of 49 to 74 minutes of one core): the 31/32 lock runs
-  (DJ 9.36 ps tt, 7.35 ps ff; at ss 29.0 ps before the register's part 4
-  and 16.72 ps with it: the first edge after a 32 -> 31 load is late), the
-  agreement runs (model less transistors +25 % ss, -8.3 % tt, 0 % ff), the
-  carry bench (3 failures at ss 800, 1 at ss 640 and 720, none at ss 560
-  and tt 720; tt 800 clean on the cells just before the last driver
-  width), DR4's trim with ±45 mV and +20 ps (off both rails at
-  every corner). Their figures and runs are in `signoff/pending`, the
-  review record and the notes.
-- Not met, with their reasons in `signoff/pending`: the carry row and DJ at
-  31/32 at ss (the fine line's own bit drivers are too slow for the
-  carry-down window at ss, 800 MHz); the agreement at ss; simulation cost
-  (an update of the whole loop 66-104 s against 25 s, so the carry, 31/32
-  and agreement runs stay out of CI); the falling trim at ss and ff (RV7);
-  block budgets (detector power, the receiver's load, tau0 at ss with the
-  core's loads, tapdec's settling); the benches of releases 3 and 4.
+  register's load edge), its bit drivers one inverter to fb and two to ft;
+  the code register in two quiet windows (tap latches while the received
+  reference is low, fine pulsed latches after the falling clock edge leaves
+  the fine line, their pulse's p from its own NAND); the detector's phase
+  splitters and its input buffers (the static error's cause: detector
+  notes, failure 14), the falling trim's extra pull-up an lvt device; the
+  spine end's edge at 60 ± 15 ps at every corner; the complete logic with
+  its Yosys netlist in the logic bench; the lock bench with the logic's
+  trim on the transistors, at T/200 over the whole run; the carry bench;
+  the model bench and its agreement run; the lock bench's 31/32 and
+  start-up modes. Every design-time run starts ngspice with signoff's
+  start-up lines (`spice/init/.spiceinit`).
+- Measured outside CI (design-time runs of 2026-12-21; their figures and
+  runs are in `signoff/pending`, the review record and the notes):
+  - the carry bench at 500-800 MHz at ss, tt and ff on the fine-bit path
+    of commit 2667c62: 0 failures in all fifteen runs, high time
+    50.40-53.19 %, worst edge 0.971 LSB (row carry met at design time; the
+    bench is about two core-hours, not in CI);
+  - the start-up bench (DR3) at ss and ff: the register loaded and the line
+    running 0.16-0.32 clk_lgc after the supply ramp or a forced dead
+    operating point;
+  - the 31/32 lock runs: before the fine-bit path DJ 16.72 ps at ss, 9.36
+    tt, 7.35 ff; on it the trim-code offset missed 31/32 by 3-4 codes (the
+    probe's stand-in for the pulse generator's load, fixed in commit
+    58a3730), so no 31/32 figure on these cells yet;
+  - the agreement runs (model less transistors +25 % ss, -8.3 % tt, 0 % ff,
+    on the cells of commit a38aa18);
+  - the detector's falling trim -3.02 / -1.87 / +2.93 ps (tt / ss / ff)
+    against 2; DR4's trim off both rails at every corner.
+- Not met, with their reasons in `signoff/pending`: DJ at 31/32 (no figure
+  on the current cells), the agreement at ss; simulation cost (an update of
+  the whole loop 66-104 s against 25 s, so the carry, 31/32 and agreement
+  runs stay out of CI); the falling trim (RV7); block budgets (detector
+  power, the receiver's load, tau0 at ss with the core's loads, tapdec's
+  settling, the fine bits' spread at the banks); the benches of releases 3
+  and 4.
 - Each block's sizes, figures against budget and design failures are in
   `doc/notes/`; the review record is `doc/design_review.rst`.
 
@@ -178,7 +187,8 @@ the pending list's keys that are not rows only. Figures outside CI (the
   with `python3 benches/model.py -corner ss -fref 800`, the agreement run
   with `python3 benches/model.py -corner ss -fref 800 -agreement`, the carry
   bench with `tclsh benches/carry.tcl -corner tt`, the 31/32 lock run with
-  `tclsh benches/lock.tcl -corner ss -fref 800 -mode 3132`. Every design-time ngspice run starts
+  `tclsh benches/lock.tcl -corner ss -fref 800 -mode 3132`, the start-up bench
+  with `tclsh benches/lock.tcl -corner ss -fref 800 -mode startup -start ramp`. Every design-time ngspice run starts
   with `spice/init/.spiceinit`, the lines signoff uses (the kit's
   compatibility mode).
 

@@ -95,13 +95,29 @@ Design-time runs, 2026-12-20: `benches/blocks/coarse_line_taps.sp` at tt
 left the line (4 periods of flush; the deck now has 6). Taps 0 to 30 are in the
 row; tap 31's falling figure is missing at ss.
 
-**Step uniformity with mismatch: not measured.** The 30-sample run
-(`coarse_line_mismatch.sp` at tt, `MC_MM_SWITCH=1`, seed 1; 30 lines of 446
-devices for 47.5 ns, about 13,400 devices) was stopped after 53 minutes of
-ngspice without a result, at the report deadline. A 2-instance check of the
-deck (10 ns) ran and showed the mismatch active (tap 0 differed by 1.4 ps
-between the two). The deck is ready; it needs about an hour of one core, or
-three runs of 10 instances.
+**Step uniformity with mismatch: not met (21 of 30 samples).** The 30-sample
+run (`coarse_line_mismatch.sp` at tt, `MC_MM_SWITCH=1`, seed 1; 30 lines of
+446 devices for 47.5 ns, about 13,400 devices) was stopped after 53 minutes
+of ngspice without a result in its first attempt. Second attempt
+(design-time run 2026-12-21 16:55-19:14, nice 5 beside other runs): the
+transient finished and the deck's measurement loop had read 703 of the 960
+tap delays (samples 1 to 21 whole) when the kernel's out-of-memory killer
+ended it (12.8 GB: the deck kept every node's waveform, and a sign-off run
+started beside it). From the 21 whole samples of its log (the deck's own
+definition: a step is tap k less tap k-1, its deviation taken from the same
+sample's mean step, tap 31 less tap 0 over 31): 651 steps, deviation sigma
+**2.68 %**, 3 sigma 8.0 %, extremes -7.99 % and +8.57 %, against +-3 %
+including mismatch (architecture, "Blocks"; case 3 of the second reading);
+mean step 118.43 ps with a sample-to-sample sigma of 0.34 ps; tap 0 232.99
+ps, sigma 1.58 ps. Without mismatch the steps are within -0.12 ... +0.42 %
+(above). Cause: the step is one entry gate and one NAND2 pair of 1.0-1.2 um
+devices, whose delay mismatch is a few per cent at this size (Pelgrom); +-3 %
+at 3 sigma needs a sigma near 1 %, about seven times the gate area of the
+entry gates and chain (power and the broadcast net's load with it). Not
+changed here (pending coarse_line_budget, review2_case3). Design failure:
+the deck kept every vector (fix: `.save` of the 31 measured nodes only; the
+next run of the 30 samples, about two and a half hours of one core beside
+other runs, not made yet).
 
 tau contribution (tap 0) for the lead's tau0 budget: 233 ps tt, 290 ps ss,
 191 ps ff. At ss: driver about 100 ps, entry gate about 45 ps, stage 0 into

@@ -216,6 +216,20 @@ two.
    the alive divider on clk_out. This is within 2.2 ps of the core at tt, ss
    and ff 500 MHz and tt 800 MHz (the detector alone misses by 4.6 ps at
    ss).
+2. **The probe placed the 31/32 runs 3-4 codes too high after the
+   register's part 5** (design-time 31/32 runs of the lock bench at ss and
+   tt, 800 MHz, on commit 2667c62, 2026-12-21 18:05-19:08: the trim-code
+   offset aimed the limit cycle at fine 31/32 and the loop settled at 27-29
+   at both corners; ss's start error 52.8 ps against the 36 ps aimed).
+   Cause: the shared line-path deck stood in for the fine register's pulse
+   generator on the fine line's output with `Cfo 1.5f`, where that input is
+   6.3 um of gate (about 8 fF) before part 5 and 10.8 um (about 14 fF at the
+   1.28 fF/um the fine line's bit inputs measure) since part 5 added the
+   pulse's second NAND: the loop's path is slower than the probe's by the
+   difference. Fix: `Cfo fout 0 14f` in the line-path deck (the lock
+   bench's probe and the line bench) and in the model bench's line path
+   (commit 58a3730); the 31/32 runs on it are in the pending list's
+   dj_31_32 when made.
 
 ## Adopted (lock bench, 2026-12-21)
 

@@ -238,6 +238,30 @@ for the four codes; no excursion at the first edges after a load), about
 time: the fine line's output carries 4.5 um more gate (the pulse's second
 NAND), which loads its rising and falling edges unequally.
 
+### Release 2 part 5 at every corner and frequency (carry bench, design-time runs 2026-12-21 18:05-19:00)
+
+`tclsh benches/carry.tcl -corner C -jobs 1` on commit 2667c62 (the cells of
+part 5), the three corners at once with three 31/32 lock runs and other
+runs on the machine (core seconds 2254 ss, 2591 tt, 3128 ff). Per
+frequency: high time min-max (%), worst edge error (LSB), failures; no
+pulse was cut or added in any run.
+
+| MHz | ss | tt | ff |
+|---|---|---|---|
+| 500 | 51.06-52.01, 0.331, 0 | 50.99-51.67, 0.508, 0 | 50.40-51.29, 0.971, 0 |
+| 560 | 51.19-52.29, 0.243, 0 | 51.05-51.79, 0.493, 0 | 50.41-51.40, 0.866, 0 |
+| 640 | 51.30-52.59, 0.214, 0 | 51.30-52.08, 0.381, 0 | 50.45-51.60, 0.907, 0 |
+| 720 | 51.48-52.88, 0.140, 0 | 51.41-52.32, 0.275, 0 | 50.51-51.80, 0.550, 0 |
+| 800 | 51.60-53.19, 0.897, 0 | 51.65-52.62, 0.245, 0 | 50.60-51.96, 0.503, 0 |
+| carry.failures | 0 | 0 | 0 |
+
+The row carry is met at every corner and frequency on the schematic
+netlists, at design time (the bench is not in the sign-off run: pending).
+Thin: the ff edges at 500-640 MHz (0.87-0.97 LSB; the ff LSB is about 2.5
+ps) and ss 800 (0.90 LSB). The planted fault (tests/faults/carry_single_load.patch)
+on a copy of commit 93665c7, tt 800 MHz (19:01-19:10): 3 failures, high time
+43.45-55.49 %: caught.
+
 ### Release 2 part 4: both tap polarities, the fine register's clocked inverter (design-time runs 2026-12-21)
 
 Changes (brief of the carry fix): (1) `tapdec` takes `tap` and `tapn`, the
