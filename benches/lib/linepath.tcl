@@ -77,10 +77,21 @@ namespace eval linepath {
         append d "Crx ref_rx 0 22f\n"
         append d "Xcl ref_rx [bus sel 31 0] cout vdd 0 coarse_line\n"
         append d "Xfl cout [bus f 5 0] fout vdd 0 fine_line\n"
-        append d "* the fine register's pulse generator on the fine line's output: 10.8 um of\n"
-        append d "* gate (its delay chain and two NANDs) at about 1.28 fF/um, as the fine line's\n"
-        append d "* bit inputs measure (7.6 um, 9.7 fF; fine line notes): 14 fF (1.5 fF until the\n"
-        append d "* register's part 5, when it was 6.3 um: the probe then put the lock 3-4 codes off)\nCfo fout 0 14f\n"
+        if {$coreloads} {
+            # the cell itself: as a lumped load neither 1.5 fF (the 31/32 runs of
+            # commit 2667c62 settled 3-4 codes off the probe's placement) nor the
+            # gate-area 14 fF (start errors 18.7-20.5 ps against 36 in the CI test
+            # run of commit 58a3730) holds it: probe notes, failures 2 and 3
+            append d "* the fine register's pulse generator and its six latches on the fine line's\n"
+            append d "* output, as in the core (harnix_codereg), the latches' data held low\n"
+            append d "Xfp fout fp fpb vdd 0 clkinv_pulse\n"
+            for {set i 0} {$i < 6} {incr i} { append d "Xfq$i 0 fp fpb fq$i vdd 0 tspc_dff_pl\n" }
+        } else {
+            append d "* the fine register's pulse generator on the fine line's output: 10.8 um of\n"
+            append d "* gate (its delay chain and two NANDs) at about 1.28 fF/um, as the fine line's\n"
+            append d "* bit inputs measure (7.6 um, 9.7 fF; fine line notes): 14 fF, a gate-area\n"
+            append d "* estimate that reads the path slower than the cell does (probe notes, failure 3)\nCfo fout 0 14f\n"
+        }
         append d "Xob fout clk_out vdd 0 outbuf\n* the converter's spine driver input\n"
         append d "Cconv clk_out 0 '50e-15*wire'\n"
         append d "Xsp clk_out spine_end vdd 0 spine\n"

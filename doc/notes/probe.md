@@ -230,6 +230,18 @@ two.
    bench's probe and the line bench) and in the model bench's line path
    (commit 58a3730); the 31/32 runs on it are in the pending list's
    dj_31_32 when made.
+3. **The gate-area 14 fF overstated the pulse generator's load** (CI test
+   run of commit 58a3730, 2026-12-21 19:10: start errors 18.8 ps at ss 800,
+   20.5 at tt 800, 18.7 at ss 500 MHz against the 36 aimed, so the row
+   lock_start failed, and with the preset four codes from the settle point
+   the lock window opened in the approach's tail: DJ 16.2 ps at ss 800).
+   From the runs' start errors (tt 800 MHz: 47.0 ps with 1.5 fF, 20.5 with
+   14 fF, 2.1 ps a fF) the cell acts as about 5 fF on the path's timing,
+   not the 14 fF of its gate area: its NAND inputs sit on stacks and switch
+   with the edge. Fix: the lock bench's probe carries the cell itself (the
+   pulse generator and its six latches, as in the code register) instead
+   of a lumped load; the line bench keeps its lumped 14 fF (its rows are
+   steps and spans, in which the load cancels; its tau0 reads long).
 
 ## Adopted (lock bench, 2026-12-21)
 
