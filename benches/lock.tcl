@@ -65,8 +65,11 @@ set NUMDGT 10          ;# digits of the written waveform (time to 1e-16 s in a m
 set BYPASS_AFTER 1     ;# periods simulated without device bypass (the operating point and the first
                        ;# edges); bypass from there on (benches notes, "The 200-step grid and
                        ;# device bypass after the operating point")
-set PRESET_PS 36.0     ;# preset distance from the probed lock point: the row lock_start's 30 ps,
-                       ;# plus the probe's error and the static error after trim (3 ps each)
+set PRESET_PS 42.0     ;# preset distance from the probed lock point: the row lock_start's 30 ps,
+                       ;# plus the probe's error and the static error after trim (3 ps each),
+                       ;# plus 6 ps: with the pulse generator's cell in the probe the loop settles
+                       ;# 1.1-1.2 fine codes (about 5 ps) beyond the probe's point at ss and tt,
+                       ;# 800 MHz (probe notes, failure 3), which left 36 ps about 31 ps from it
 set LOCK_WIN 16        ;# lock window length (updates), specification
 set LOCK_WITHIN 64     ;# the window must start within this many updates
 set WIN_SLACK 3        ;# tracking updates beyond the approach (one a fine code) and the window
