@@ -406,7 +406,10 @@ def det_run(cfg):
     d += "Vref ref_in 0 pulse(0 %g %g 75p 75p %g %g)\n" % (vdd, T / 2, T / 2 - 75e-12, T)
     d += "Vfb fb 0 pwl(%s)\n" % " ".join("%.6e" % x for x in pts)
     d += "Xrx ref_in ref_rx vdd 0 rx\n* the coarse line's and div8's load on ref_rx\nCref ref_rx 0 10f\n"
-    d += "Vtr trim 0 0\nVpo pol 0 0\n"
+    # the logic's trim and pol outputs through 1 k (a gate's drive): an ideal source
+    # there stopped the ss, 500 MHz run with "timestep too small" on its branch
+    # current (CI test run of commit 58a3730; model notes, design failure 11)
+    d += "Vtr trim_s 0 0\nRtr trim_s trim 1k\nVpo pol_s 0 0\nRpo pol_s pol 1k\n"
     d += "Vvt vth_s 0 %g\nRvt vth_s vth 100k\nVvm vmon_s 0 %g\nRvm vmon_s vmon 100k\n" % (vdd / 2 - dv, vdd / 2 + dv)
     d += "Xd ref_rx ref_in fb trim pol vth vmon sign mon_sign vdd 0 detector\n"
     d += ".save v(ref_in) v(sign) v(mon_sign)\n"

@@ -413,3 +413,12 @@ Reading them:
    two (above); a third would start the model from the transistor loop's
    codes and phase, which changes what the row compares and is the
    specification owner's to decide (pending list, row model_agreement).
+11. **The detector deck stopped with "timestep too small" at ss, 500 MHz**
+   (CI test run of commit 58a3730, 2026-12-21, after the detector's lvt
+   pull-up of RV7's second attempt: at 141 ns, trouble with node
+   `vpo#branch`). Cause: the deck drove the detector's `trim` and `pol`
+   inputs from ideal sources, whose branch currents carry every gate-drain
+   kick of the devices they drive; the lock bench drives them from the
+   logic's bridges, a gate in the chip. Fix: 1 k in series with both (about
+   5 ps with their gate load; DC inputs, so K and the flip point read the
+   same); the line path's and the noise decks' detector inputs unchanged.
