@@ -259,7 +259,13 @@ Review of release 1
        early side, where the probe's and the static error's few ps ate into
        it); the preset moved to the late side: sign-off run of commit ebf0f59
        (2026-12-21 07:52): start error 39.8-46.1 ps, static error -2.7 to
-       +1.8 ps, DJ 7.3-13.1 ps at 800 MHz (README results).
+       +1.8 ps, DJ 7.3-13.1 ps at 800 MHz (README results). After the
+       register's part 5 the probe needed the pulse generator's cell on the
+       fine line's output (a lumped 14 fF gave start errors 18.7-20.5 ps in
+       the CI test run of commit 58a3730; probe notes, failure 3); with the
+       cell and a 42 ps preset (commit 523ae82, design-time lock runs
+       2026-12-21 20:20 onward): start errors 36.5-40.2 ps, static error
+       -1.46 to +1.09 ps, N = 1 (README).
    * - RV6 the receiver's slew sensitivity
      - Spine end's edge within 60 ± 15 ps at every corner.
      - Met with 0.8-1.5 ps to spare (outbuf and spine bench, 2026-12-20

@@ -51,30 +51,30 @@ tests are in the review record, `doc/design_review.rst`.
 ## Results
 
 <!-- results table: written by tools/results_table.py (make table) from a sign-off run's spec/table.md -->
-Figures from `signoff run 2026-12-21 14:58 UTC` (`signoff run signoff/harnix.toml`, every bench at every corner on the schematic netlists; worst over corners). Rows that are not met are in `signoff/pending` with their reason.
+Figures from `CI test run of commit 58a3730` (`signoff run signoff/harnix.toml`, every bench at every corner on the schematic netlists; worst over corners). Rows that are not met are in `signoff/pending` with their reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Run | View |
 |---|---|---|---|---|---|---|---|---|---|
-| coarse line range, tap 31 less tap 0, fast corner | at least 2 | 2.8825 | ns | ff | 2.8825 | 2.8825 | met on the schematic | signoff run 2026-12-21 14:58 UTC | schematic |
-| fine line span over the largest coarse step | at least 1.25 | 1.5606 | coarse steps | ss | 1.5606 | 1.6669 | met on the schematic | signoff run 2026-12-21 14:58 UTC | schematic |
-| largest fine step, slow corner | at most 6 | 4.822 | ps | ss | 4.822 | 4.822 | met on the schematic | signoff run 2026-12-21 14:58 UTC | schematic |
-| smallest fine step (monotonic line) | at least 0 | 1.783 | ps | ff | 1.783 | 2.893 | met on the schematic | signoff run 2026-12-21 14:58 UTC | schematic |
-| initial error of the preset codes | at least 30 | 38.776 | ps | ff fref_mhz=500 | 38.776 | 46.044 | met on the schematic | signoff run 2026-12-21 14:58 UTC | schematic |
-| loop locks and holds at the typical corner (release 1) | at least 1 | 1 |  | tt fref_mhz=500 | 1 | 1 | met on the schematic | signoff run 2026-12-21 14:58 UTC | schematic |
-| loop locks and holds | at least 1 | 1 |  | tt fref_mhz=500 | 1 | 1 | met on the schematic | signoff run 2026-12-21 14:58 UTC | schematic |
-| static phase error after trim, transistor loop | at least -8, at most 8 | -2.73 | ps | ss fref_mhz=800 | -2.73 | 1.778 | met on the schematic | signoff run 2026-12-21 14:58 UTC | schematic |
-| static phase error after trim (stretch; the goal static_phase_error_total_ps adds the detector's 3 sigma) | at least -4, at most 4 | -2.73 | ps | ss fref_mhz=800 | -2.73 | 1.778 | met on the schematic (stretch) | signoff run 2026-12-21 14:58 UTC | schematic |
-| deterministic jitter at lock, noiseless, 800 MHz | at most 15 | 13.179 | ps pk-pk | ss fref_mhz=800 | 7.333 | 13.179 | met on the schematic | signoff run 2026-12-21 14:58 UTC | schematic |
-| supply power of the transistor blocks at lock, 800 MHz, typical | at most 8 | 4.2931 | mW | tt fref_mhz=800 | 4.2931 | 4.2931 | met on the schematic | signoff run 2026-12-21 14:58 UTC | schematic |
+| coarse line range, tap 31 less tap 0, fast corner | at least 2 | 2.8799 | ns | ff | 2.8799 | 2.8799 | met on the schematic | CI test run of commit 58a3730 | schematic |
+| fine line span over the largest coarse step | at least 1.25 | 1.6252 | coarse steps | ss | 1.6252 | 1.744 | met on the schematic | CI test run of commit 58a3730 | schematic |
+| largest fine step, slow corner | at most 6 | 5.224 | ps | ss | 5.224 | 5.224 | met on the schematic | CI test run of commit 58a3730 | schematic |
+| smallest fine step (monotonic line) | at least 0 | 1.9 | ps | ff | 1.9 | 2.954 | met on the schematic | CI test run of commit 58a3730 | schematic |
+| initial error of the preset codes | at least 30 |  | ps |  |  |  | not measured | — | — |
+| loop locks and holds at the typical corner (release 1) | at least 1 |  |  |  |  |  | not measured | — | — |
+| loop locks and holds | at least 1 |  |  |  |  |  | not measured | — | — |
+| static phase error after trim, transistor loop | at least -8, at most 8 |  | ps |  |  |  | not measured | — | — |
+| static phase error after trim (stretch; the goal static_phase_error_total_ps adds the detector's 3 sigma) | at least -4, at most 4 |  | ps |  |  |  | not measured (stretch) | — | — |
+| deterministic jitter at lock, noiseless, 800 MHz | at most 15 |  | ps pk-pk |  |  |  | not measured | — | — |
+| supply power of the transistor blocks at lock, 800 MHz, typical | at most 8 | 4.4935 | mW | tt fref_mhz=800 | 4.4935 | 4.4935 | met on the schematic | CI test run of commit 58a3730 | schematic |
 | detector residual after trim, sigma over mismatch samples | at most 2.666 |  | ps |  |  |  | not measured | — | — |
 | output duty cycle at 800 MHz for a 50 % input, mean +- 3 sigma of line and buffer mismatch | at least 46, at most 54 |  | % |  |  |  | not measured | — | — |
 | output duty cycle at 800 MHz for a 50 % input, nominal | at least 46, at most 54 |  | % |  |  |  | not measured | — | — |
-| random jitter added relative to the reference, 10 kHz to 100 MHz, less bang-bang dither | at most 2 | 0.37465 | ps rms | ss fref_mhz=500 | 0.24404 | 0.37465 | met on the schematic | signoff run 2026-12-21 14:58 UTC | schematic |
-| lock from reset with trim and coarse search, 500 MHz | at most 5 | 1.68 | us | ff fref_mhz=500 | 1.152 | 1.68 | met on the schematic | signoff run 2026-12-21 14:58 UTC | schematic |
+| random jitter added relative to the reference, 10 kHz to 100 MHz, less bang-bang dither | at most 2 |  | ps rms |  |  |  | not measured | — | — |
+| lock from reset with trim and coarse search, 500 MHz | at most 5 |  | us |  |  |  | not measured | — | — |
 | model less transistors, settling time after a 40 ps step in spine delay | at least -20, at most 20 |  | % |  |  |  | not measured | — | — |
 | monitor report less an applied 20 ps skew | at least -4, at most 4 |  | ps |  |  |  | not measured | — | — |
 | edge shift for 20 mV pk-pk supply ripple at 10 MHz (stretch) | at most 20 |  | ps pk-pk |  |  |  | not measured (stretch) | — | — |
-| failed checks of the logic bench, RTL and synthesised netlist | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | signoff run 2026-12-21 14:58 UTC | schematic |
+| failed checks of the logic bench, RTL and synthesised netlist | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | CI test run of commit 58a3730 | schematic |
 | worst setup slack of the placed and routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured | — | — |
 | worst hold slack of the placed and routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured | — | — |
 | routing and DRC violations of the logic's layout | at most 0 |  |  |  |  |  | not measured | — | — |
@@ -85,16 +85,16 @@ Time of each bench run in that run (wall seconds, runs in parallel on 8 cores; �
 
 | bench | run | seconds |
 |---|---|---|
-| line | ff | 3872 |
-| line | ss | 3676 |
-| line | tt | 3801 |
-| lock | ff_fref_mhz_500 | 5074 |
-| lock | ff_fref_mhz_800 | 4129 |
-| lock | ss_fref_mhz_500 | 3540 |
-| lock | ss_fref_mhz_800 | 3258 |
-| lock | tt_fref_mhz_500 | 4125 |
-| lock | tt_fref_mhz_800 | 3649 |
-| logic | tt | 55 |
+| line | ff | 3267 |
+| line | ss | 3025 |
+| line | tt | 3198 |
+| lock | ff_fref_mhz_500 | — |
+| lock | ff_fref_mhz_800 | — |
+| lock | ss_fref_mhz_500 | 3553 |
+| lock | ss_fref_mhz_800 | 3164 |
+| lock | tt_fref_mhz_500 | — |
+| lock | tt_fref_mhz_800 | 3438 |
+| logic | tt | 60 |
 | model | ff_fref_mhz_500 | — |
 | model | ss_fref_mhz_500 | — |
 | model | ss_fref_mhz_800 | — |
@@ -104,26 +104,35 @@ Lock bench, run by run (— where the run printed no figure, e.g. ended by its t
 
 | run | start_error_ps | locked | static_error_ps | dj_pp_ps | power_mw | periods_in_line | trim_code_before | trim_code_after | code_min | code_max | sign_run_max | seconds_per_update |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| lock ff_fref_mhz_500 | 38.776 | 1 | 1.583 | 8.716 | 3.2463 | 1 | 128 | 44 | 33 | 35 | 3 | 100.8 |
-| lock ff_fref_mhz_800 | 39.826 | 1 | 0.754 | 7.333 | 4.7514 | 1 | 128 | 41 | 30 | 32 | 3 | 81.4 |
-| lock ss_fref_mhz_500 | 46.044 | 1 | -1.333 | 12.372 | 2.7208 | 1 | 128 | 120 | 46 | 48 | 3 | 80.3 |
-| lock ss_fref_mhz_800 | 40.175 | 1 | -2.730 | 13.179 | 3.9088 | 1 | 128 | 120 | 17 | 19 | 3 | 73.7 |
-| lock tt_fref_mhz_500 | 40.973 | 1 | 1.130 | 13.608 | 2.9719 | 1 | 128 | 96 | 43 | 46 | 4 | 87.5 |
-| lock tt_fref_mhz_800 | 40.045 | 1 | 1.778 | 9.937 | 4.2931 | 1 | 128 | 96 | 32 | 34 | 3 | 76.9 |
+| lock ff_fref_mhz_500 | — | — | — | — | — | — | — | — | — | — | — | — |
+| lock ff_fref_mhz_800 | — | — | — | — | — | — | — | — | — | — | — | — |
+| lock ss_fref_mhz_500 | 18.662 | 1 | -1.655 | 17.547 | 2.8010 | 1 | 128 | 115 | 43 | 46 | 4 | 80.2 |
+| lock ss_fref_mhz_800 | 18.766 | 1 | -1.358 | 16.205 | 4.2720 | 1 | 128 | 115 | 52 | 55 | 4 | 72.6 |
+| lock tt_fref_mhz_500 | — | — | — | — | — | — | — | — | — | — | — | — |
+| lock tt_fref_mhz_800 | 20.548 | 1 | -0.388 | 10.633 | 4.4935 | 1 | 128 | 96 | 29 | 31 | 3 | 73.5 |
 <!-- end of results table -->
 
-The run in this table is the CI test run of commit 36b24b4 (`.ci/run` on a
-fresh clone with an empty HOME, started 2026-12-21 13:30; "signoff run
-2026-12-21 14:58 UTC" is signoff's own stamp of its spec section). It ended
-SIGNOFF OPEN with both planted faults caught (704 s); `make test` took 6013
-s (100.2 minutes). For its first 52 minutes a design-time 31/32 lock run
-shared the 8 cores, and a niced carry run for 71: they held back the line
-bench, whose runs are niced behind the lock runs (3676-3872 s here), and
-with it the model bench, which waits for a free place among signoff's nine.
-The model bench prints no wall time. Later commits change documents and
-the pending list's keys that are not rows only. Figures outside CI (the
-31/32 runs, the agreement runs, the carry bench) are in "State of release
-2" below and in `signoff/pending`, each with its run.
+The run in this table is the CI test run of commit 58a3730 (`.ci/run` on a
+fresh clone with an empty HOME, started 2026-12-21 19:10, SIGNOFF FAIL,
+`make test` exit 2; both planted faults caught, 2722 s). Two of its benches
+did not give the submitted commit's figures, and the commits after it fix
+them:
+- the lock bench: its probe stood in for the fine register's pulse
+  generator with a lumped 14 fF, which put the preset 19-21 ps from the
+  settle point (start errors 18.7-20.5 ps against 30); three runs were
+  ended by hand once that was seen. Fixed by the cell itself in the probe
+  and a 42 ps preset (commits d5eb2bb, 523ae82; probe notes, failure 3);
+- the model bench at ss and tt, 500 MHz: its detector deck stopped with
+  "timestep too small" on the ideal source of `pol` (model notes, failure
+  11). Fixed by 1 k in series (commit 9ff10ea).
+The line, logic and fault figures above stand for the submitted commit (the
+line bench's and the logic's decks are the same there). The lock bench on
+commit 523ae82 (the submitted lock bench; design-time runs in a fresh clone,
+2026-12-21 20:20 onward, six at once beside the CI test's model and fault
+runs), and the model bench at ss and tt, 500 MHz on commit 9ff10ea
+(design-time runs 20:21-21:02):
+
+LOCKTABLE
 
 ## State of release 2
 
