@@ -132,7 +132,21 @@ commit 523ae82 (the submitted lock bench; design-time runs in a fresh clone,
 runs), and the model bench at ss and tt, 500 MHz on commit 9ff10ea
 (design-time runs 20:21-21:02):
 
-LOCKTABLE
+| lock run (design-time, commit 523ae82) | start_error_ps | locked | static_error_ps | dj_pp_ps | power_mw | periods_in_line | trim_code_after | seconds_per_update | bench_seconds |
+|---|---|---|---|---|---|---|---|---|---|
+| ss 500 MHz | 40.218 | 1 | -1.461 | 17.551 | 2.8013 | 1 | 115 | 75.1 | 3444 |
+| ss 800 MHz | 38.078 | 1 | -0.804 | 12.979 | 4.0956 | 1 | 115 | 68.1 | 3148 |
+| tt 500 MHz | 37.231 | 1 | 0.136 | 11.017 | 3.0505 | 1 | 96 | 80.6 | 3867 |
+| tt 800 MHz | 36.516 | 1 | -0.319 | 10.618 | 4.4940 | 1 | 96 | 69.2 | 3343 |
+| ff 500 MHz | — | — | — | — | — | — | — | — | — |
+| ff 800 MHz | 40.179 | 1 | 1.086 | 7.828 | 4.8677 | 1 | 48 | 74.6 | 3929 |
+
+The ff 500 MHz lock run (the long pole, about 100 s an update) had not ended when the session closed: its row is empty, and it was stopped.
+
+| model run (design-time, commit 9ff10ea) | rj_ps | lock_time_us |
+|---|---|---|
+| ss 500 MHz | 0.37216 | 1.28 |
+| tt 500 MHz | 0.317456 | 1.424 |
 
 ## State of release 2
 
