@@ -62,7 +62,8 @@ CORNERS = {  # specification, section "Corners" (benches/lib/corners.tcl)
     "ss": dict(process="ss", vdd=1.71, temp=110, rescap="res_high__cap_high", res="high", cap="high", wire=1.11),
     "ff": dict(process="ff", vdd=1.89, temp=-40, rescap="res_low__cap_low", res="low", cap="low", wire=0.89),
 }
-CELLS = ["rx", "coarse_line", "fine_line", "outbuf", "spine", "detector"]
+CELLS = ["rx", "coarse_line", "fine_line", "outbuf", "spine", "detector", "clkinv_pulse", "tspc_dff_pl", "div8",
+         "tspc_dffr", "clkinv"]
 # The blocks of the clock path, their output node in the line path deck, and
 # the node that drives them.
 PATH = [("rx", "ref_rx", "ref_in"), ("coarse", "cout", "ref_rx"), ("fine", "fout", "cout"),
@@ -182,27 +183,43 @@ def bus(name, hi, lo):
 
 def path_text(cfg, name):
     """The line path with the core's loads, as the lock bench's probe has them
-    (benches/lib/linepath.tcl with coreloads): the detector itself on the
-    receiver and the spine end. The alive divider's input on clk_out (a few fF
-    beside the 50 fF of the converter's spine driver, on the output buffer's
-    strong node) is left out. (Lumped loads, 15 fF on the receiver and 5 fF on
-    the spine end, put tau0 30-43 ps short of the loop's: model notes,
-    "Agreement bench".)"""
-    vdd = cfg["vdd"]
+    (benches/lib/linepath.tcl with coreloads): the fine register's pulse
+    generator and its six latches on the fine line's output, the detector itself
+    on the receiver and the spine end, the alive divider on clk_out. (Lumped
+    loads put the model's path off the loop's: 15 fF on the receiver and 5 fF on
+    the spine end read tau0 30-43 ps short; 14 fF for the pulse generator, a
+    gate-area estimate, reads it slow: model notes, "Agreement bench", and the
+    probe notes, failure 3.)"""
+    vdd, T = cfg["vdd"], cfg["T"]
     return ("Xrx ref_in ref_rx vdd 0 rx\n"
             "* the core's other loads on the receiver: div8, the sign retiming's clock\n"
             "* inverter (15 fF) and the code register's clocks (6.6 fF)\nCrx ref_rx 0 22f\n"
             "Xcl ref_rx %s cout vdd 0 coarse_line\n"
             "Xfl cout %s fout vdd 0 fine_line\n"
-            "* the fine register's pulse generator on the fine line's output: 10.8 um of gate,\n"
-            "* 14 fF at the fine line's measured 1.28 fF/um (a gate-area estimate that reads the\n"
-            "* path slower than the cell, which the lock bench's probe carries: probe notes, failure 3)\nCfo fout 0 14f\n"
+            "* the fine register's pulse generator and its six latches on the fine line's\n"
+            "* output, as in the core (harnix_codereg), the latches' data held low\n"
+            "Xfp fout fp fpb vdd 0 clkinv_pulse\n%s"
             "Xob fout clk_out vdd 0 outbuf\n* the converter's spine driver input\nCconv clk_out 0 '50e-15*wire'\n"
             "Xsp clk_out spine_end vdd 0 spine\n"
             "* the core's detector (lock mode, thresholds at VDD/2) on ref_rx and the spine end\n"
-            "Vtrim trim 0 0\nVpol pol 0 0\nVvth vth 0 %g\nVvmon vmon 0 %g\n"
-            "Xdet ref_rx ref_in spine_end trim pol vth vmon sign mon_sign vdd 0 detector\n"
-            % (bus("sel", 31, 0), bus("f", 5, 0), vdd / 2, vdd / 2))
+            % (bus("sel", 31, 0), bus("f", 5, 0),
+               "".join("Xfq%d 0 fp fpb fq%d vdd 0 tspc_dff_pl\n" % (i, i) for i in range(6)))
+            + det_inputs(vdd / 2, vdd / 2)
+            + "Xdet ref_rx ref_in spine_end trim pol vth vmon sign mon_sign vdd 0 detector\n"
+            "* the alive divider on clk_out (harnix_path), out of reset after 2.3 periods\n"
+            "Vrst rst 0 pwl(0 %g %g %g %g 0)\n" % (vdd, 2.3 * T, vdd, 2.3 * T + 50e-12)
+            + "Xad clk_out rst a8 vdd 0 div8\nXat an a8 rst alive vdd 0 tspc_dffr\nXai alive an vdd 0 clkinv\n")
+
+
+def det_inputs(vth, vmon):
+    """The detector's static inputs in lock mode: the logic's trim and pol at 0
+    through 1 k (a gate's drive), the thresholds vth and vmon through 100 k (a
+    dac8 output). An ideal source on any of them stopped runs with "timestep too
+    small" on its branch current: trim and pol in the detector deck at ss and
+    tt, 500 MHz (CI test run of commit 58a3730), vmon in the line deck at tt,
+    800 MHz (agreement run of 2026-12-21 23:09; model notes, design failure 11)."""
+    return ("Vtr trim_s 0 0\nRtr trim_s trim 1k\nVpo pol_s 0 0\nRpo pol_s pol 1k\n"
+            "Vvt vth_s 0 %g\nRvt vth_s vth 100k\nVvm vmon_s 0 %g\nRvm vmon_s vmon 100k\n" % (vth, vmon))
 
 
 WARM = 4    # periods of the first segment: the first edges after the operating point are off
@@ -407,11 +424,7 @@ def det_run(cfg):
     d += "Vref ref_in 0 pulse(0 %g %g 75p 75p %g %g)\n" % (vdd, T / 2, T / 2 - 75e-12, T)
     d += "Vfb fb 0 pwl(%s)\n" % " ".join("%.6e" % x for x in pts)
     d += "Xrx ref_in ref_rx vdd 0 rx\n* the coarse line's and div8's load on ref_rx\nCref ref_rx 0 10f\n"
-    # the logic's trim and pol outputs through 1 k (a gate's drive): an ideal source
-    # there stopped the ss, 500 MHz run with "timestep too small" on its branch
-    # current (CI test run of commit 58a3730; model notes, design failure 11)
-    d += "Vtr trim_s 0 0\nRtr trim_s trim 1k\nVpo pol_s 0 0\nRpo pol_s pol 1k\n"
-    d += "Vvt vth_s 0 %g\nRvt vth_s vth 100k\nVvm vmon_s 0 %g\nRvm vmon_s vmon 100k\n" % (vdd / 2 - dv, vdd / 2 + dv)
+    d += det_inputs(vdd / 2 - dv, vdd / 2 + dv)
     d += "Xd ref_rx ref_in fb trim pol vth vmon sign mon_sign vdd 0 detector\n"
     d += ".save v(ref_in) v(sign) v(mon_sign)\n"
     steps = 200
