@@ -85,7 +85,7 @@ set AGREE_MAX 40       ;# whole-loop updates of the agreement run at most (archi
 set CELLS {rx coarse_line tapdec fine_line outbuf spine detector dac8 tspc_dff tspc_dffr tspc_dff_pl tspc_dff_tl clkinv clkinv_buf clkinv_en clkinv_pulse clkinv_tl clkinv_drv div8}
 
 # ---- arguments and environment ----
-array set opt {-corner "" -fref "" -updates "" -behav "" -reuse 0 -mode lock -start ramp}
+array set opt {-corner "" -fref "" -updates "" -behav "" -reuse 0 -mode lock -start ramp -aim 31.5}
 array set opt $argv
 if {[info exists env(SIGNOFF_DIR)]} {
     set mode signoff
@@ -462,7 +462,10 @@ if {$opt(-mode) eq "3132"} {
     # offset in trim codes (units of 4 in the wrapper: rtl/harnix_cosim.v)
     # z: the settle point's delay change, fine flock -> 31.5 (a later spine
     # end, a higher held voltage, when z > 0)
-    set z [expr {(31.5 - $flock) * $lsb}]
+    # (-aim A, design time only: the offset aims the probe's placement at fine
+    # A instead, where a run has shown the loop settling away from the probe's
+    # placement; the run's own across_31_32 says whether it landed)
+    set z [expr {($opt(-aim) - $flock) * $lsb}]
     set voff [expr {[vofs [expr {$s0 + $z * 1e12}]] - $vtrim}]
     set TOFS [expr {int(round($voff / $dlsb / 4.0))}]
     puts "trim_offset_mv = [format %.2f [expr {$voff * 1e3}]]"
@@ -530,7 +533,11 @@ if {$opt(-mode) eq "agree"} {
     append xcore [agree::step $cells $tstep_at [expr {$STEP_PS * 1e-12}]]
 }
 set lk [coredeck "Vcore vddc 0 $vdd\n" $k $fpre $C $ofsbits $xcore]
-set vecs "v(ref_in) v(spine_end) v(clk_lgc) v(sign_q) v(fcode) v(tapc) v(tcode) v(trim) v(lock) i(vcore) v(rstn)"
+# the code register's fine outputs (the code at the fine line's pins, as
+# fcode is the logic's) and the fine line's output: the lock window's edges
+# are those whose code at the pins belongs to the window (below)
+append lk "Bfr freg 0 V = [join [lmap i {0 1 2 3 4 5} {format "(v(xcore.xpath.f%d)>%g?%d:0)" $i [expr {$vdd/2}] [expr {1 << $i}]}] +]\n"
+set vecs "v(ref_in) v(spine_end) v(clk_lgc) v(sign_q) v(fcode) v(tapc) v(tcode) v(trim) v(lock) i(vcore) v(rstn) v(freg) v(xcore.xpath.fout)"
 # agreement: the detector's fb input too
 if {$opt(-mode) eq "agree"} { set vecs "v(fbd) $vecs" }
 append lk [runtail $tstep $tstop [expr {$BYPASS_AFTER * $T}] $vecs]
@@ -668,8 +675,40 @@ puts "periods_in_line = $N"
 puts "trim_code_before = $trim_before"
 puts "trim_code_after = $trim_after"
 if {$locked} {
-    # every spine-end edge of the window, from the edge of update wa to that of wb
-    set ta [lindex $log $wa 1]; set tb [lindex $log $wb 1]
+    # every spine-end edge of the window: those that passed the fine line with
+    # a code of the window's updates at its pins, from the register's load of
+    # update wa's code to its load of update wb + 1's. A load comes 2-3 periods
+    # after the logic's edge (the strobe's retiming on the line's output) and
+    # in the quiet window between an edge's exit from the fine line and the
+    # next one's entry, so the fine line's output edge tells which code an edge
+    # saw. (The window's edges were timed from the logic's edges: the first
+    # three edges carried the code before the window's first, which the
+    # window's +-2 band does not hold; benches notes, "The lock window's
+    # edges".) Load times: where a code changed, the first change of the
+    # register's code after the logic's edge; elsewhere that edge plus the
+    # median of those delays.
+    set lds {}; set lat {}
+    for {set u 1} {$u < $nl} {incr u} {
+        set e [lindex $log $u 1]
+        if {[lindex $log $u 5] == [lindex $log [expr {$u - 1}] 5]} { lappend lds ""; continue }
+        set lv [expr {0.5 * ([lindex $log $u 5] + [lindex $log [expr {$u - 1}] 5])}]
+        set dir [expr {[lindex $log $u 5] > [lindex $log [expr {$u - 1}] 5] ? "rise" : "fall"}]
+        set x ""
+        foreach c [wave::crossings $t [dict get $w v(freg)] $lv $dir] { if {$c > $e} { set x $c; break } }
+        if {$x eq "" || $x - $e > $tlgc} { fail "update $u: the register did not load fine [lindex $log $u 5] within an update" }
+        lappend lds $x; lappend lat [expr {$x - $e}]
+    }
+    if {[llength $lat] == 0} { fail "no code change among the tracking updates: no load time" }
+    set lat [lsort -real $lat]; set lam [lindex $lat [expr {[llength $lat] / 2}]]
+    proc loadat {u} {
+        upvar log log lds lds lam lam nl nl tlgc tlgc
+        if {$u >= $nl} { return [expr {[lindex $log end 1] + ($u - $nl + 1) * $tlgc + $lam}] }
+        if {$u > 0 && [lindex $lds [expr {$u - 1}]] ne ""} { return [lindex $lds [expr {$u - 1}]] }
+        return [expr {[lindex $log $u 1] + $lam}]
+    }
+    set ta [loadat $wa]; set tb [expr {min([loadat [expr {$wb + 1}]], [lindex $t end])}]
+    puts "load_latency_periods = [format %.2f [expr {$lam / $T}]]"
+    set tfo [wave::crossings $t [dict get $w v(xcore.xpath.fout)] $half rise]
     # the largest time step over the window: at most T/STEPS (ngspice's maximum
     # step; a run that broke it would not time its edges as the row dj asks)
     set hmax 0.0; set tp ""
@@ -678,7 +717,13 @@ if {$locked} {
     set tres [expr {2 * pow(10, floor(log10($tstop)) - ($NUMDGT - 1))}]
     if {$hmax <= 0 || $hmax > $T / $STEPS + $tres} { fail "largest time step over the window [expr {$hmax*1e12}] ps, above T/$STEPS" }
     set sks {}
-    foreach p $skews { if {[lindex $p 0] > $ta && [lindex $p 0] <= $tb} { lappend sks [expr {[lindex $p 1]*1e12}] } }
+    foreach p $skews {
+        # the fine line's output edge of this spine-end edge: the last before it
+        set fo ""
+        foreach x $tfo { if {$x < [lindex $p 0]} { set fo $x } else { break } }
+        if {$fo ne "" && $fo > $ta && $fo <= $tb} { lappend sks [expr {[lindex $p 1]*1e12}] }
+    }
+    if {[llength $sks] == 0} { fail "no spine-end edge in the lock window" }
     set mean [expr {[tcl::mathop::+ {*}$sks] / double([llength $sks])}]
     set mx [tcl::mathfunc::max {*}$sks]; set mn [tcl::mathfunc::min {*}$sks]
     set p [expr {-$vdd * [wave::mean $t [dict get $w i(vcore)] $ta $tb] * 1e3}]
