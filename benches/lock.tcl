@@ -692,9 +692,9 @@ if {$locked} {
         set e [lindex $log $u 1]
         if {[lindex $log $u 5] == [lindex $log [expr {$u - 1}] 5]} { lappend lds ""; continue }
         set lv [expr {0.5 * ([lindex $log $u 5] + [lindex $log [expr {$u - 1}] 5])}]
-        set dir [expr {[lindex $log $u 5] > [lindex $log [expr {$u - 1}] 5] ? "rise" : "fall"}]
+        set sense [expr {[lindex $log $u 5] > [lindex $log [expr {$u - 1}] 5] ? "rise" : "fall"}]
         set x ""
-        foreach c [wave::crossings $t [dict get $w v(freg)] $lv $dir] { if {$c > $e} { set x $c; break } }
+        foreach c [wave::crossings $t [dict get $w v(freg)] $lv $sense] { if {$c > $e} { set x $c; break } }
         if {$x eq "" || $x - $e > $tlgc} { fail "update $u: the register did not load fine [lindex $log $u 5] within an update" }
         lappend lds $x; lappend lat [expr {$x - $e}]
     }
