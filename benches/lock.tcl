@@ -112,25 +112,44 @@ if {$opt(-mode) ni {lock 3132 agree startup}} { fail "unknown -mode $opt(-mode) 
 proc bus {name hi lo} { linepath::bus $name $hi $lo }
 # The simulator's cost of the lock run (benches notes, "Cost") and the
 # bench's wall time (reported in the README, judged by no row); then the
-# bench ends.
+# bench ends. The budget (architecture, "Budgets") is in seconds of one
+# core: cpu_seconds_per_update, ngspice's user and system time. The wall
+# seconds (sim_seconds, seconds_per_update) depend on what else the machine
+# runs: the same tt, 800 MHz deck took 69.2 s an update of wall time beside
+# some twenty other simulations and 21.4 s beside seven (benches notes,
+# "Cost profile of the whole loop"); ngspice's own "analysis time" in the
+# log is wall time too.
 proc cost_figures {} {
-    global dir sim_seconds total t_start
+    global dir sim_seconds sim_cpu total t_start
     set fh [open $dir/lock.log]; set lg [read $fh]; close $fh
     foreach {key name} {{Accepted timepoints} points_accepted {Rejected timepoints} points_rejected {Transient iterations} iterations} {
         if {[regexp "$key\\s*=\\s*(\\d+)" $lg -> v]} { puts "$name = $v" }
     }
     puts "sim_seconds = $sim_seconds"
     puts "seconds_per_update = [format %.1f [expr {$sim_seconds / double($total)}]]"
+    if {[info exists sim_cpu] && $sim_cpu ne ""} {
+        puts "cpu_seconds = [format %.1f $sim_cpu]"
+        puts "cpu_seconds_per_update = [format %.1f [expr {$sim_cpu / double($total)}]]"
+    }
     puts "bench_seconds = [expr {[clock seconds] - $t_start}]"
     exit 0
 }
 
 # Runs deck NAME.sp in the run folder (unless re-analysing) and fails on a
-# failed run (benches/lib/ngrun.tcl).
+# failed run (benches/lib/ngrun.tcl). Sets sim_cpu: ngspice's user and
+# system seconds (bash's `times`, its children's line), "" when not run.
 proc simulate {name {stops 0}} {
-    global dir opt
+    global dir opt sim_cpu
     set here [pwd]; cd $dir
-    if {!$opt(-reuse)} { catch {exec ngspice -b $name.sp -o $name.log 2>@1} }
+    set sim_cpu ""
+    if {!$opt(-reuse)} {
+        catch {exec bash -c "ngspice -b $name.sp -o $name.log; times" 2>@1} out
+        set cpu 0.0
+        foreach {- m s} [regexp -all -inline {(\d+)m([\d.]+)s} [lindex [split [string trim $out] \n] end]] {
+            set cpu [expr {$cpu + 60 * $m + $s}]
+        }
+        set sim_cpu $cpu
+    }
     cd $here
     set p [ngrun::problem $dir $name $stops]
     if {$p ne ""} { fail "$name: $p" }
@@ -206,7 +225,8 @@ proc runtail {tstep tstop tbypass vecs} {
     return $lk
 }
 # Writes the whole-loop deck TEXT as lock.sp, runs it (the one stop of the
-# bypass switch), sets sim_seconds and returns its waveform.
+# bypass switch), sets sim_seconds (wall; simulate sets sim_cpu) and returns
+# its waveform.
 proc lockrun {text} {
     global dir sim_seconds
     set fh [open $dir/lock.sp w]; puts $fh $text; close $fh
