@@ -320,3 +320,181 @@ them. Lock runs (wall s, s an update): ss 500 3540 (80.3), ss 800 3258
 the start (about 31 minutes), the model bench then runs beside the lock
 runs, and the ff 500 MHz lock run (85 minutes) and the faults (12 minutes)
 set CI's time: about 97 minutes, against the 90-minute target (RV2).
+
+## Cost profile of the whole loop (2026-12-22)
+
+Pending RV2: an update of the whole loop at 800 MHz read 68-80 s against
+the 25 s budget, and the line path alone cost about a quarter as much a
+nanosecond as the whole loop. Profile of the whole loop block by block,
+design-time runs 2026-12-21 23:10 to 2026-12-22 00:20 in the rv2 clone
+(commit ebd05d9 plus the change below), signoff's start-up lines
+(`spice/init/.spiceinit`: hsa, nomodcheck, one thread), one thread a run,
+never more than two of these runs at once, with 1 to 12 simulations on
+the machine in all (a count every 10 s).
+
+### Decks
+
+All decks are the lock bench's own tt, 800 MHz deck (`build/lock/tt_800/lock.sp`,
+written 23:11 by `tclsh benches/lock.tcl -corner tt -fref 800 -updates 2`,
+that run then stopped by its process id; the full run's deck differs only
+in its stop time; probe: lock tap 3, preset fine 41, C 36) cut at 30.3
+periods (37.875 ns: the bench's reset, 4 periods and 3 updates, so reset
+and the first configuration writes; the codes stay at the preset tap 1,
+fine 32), with the bench's own run lines (`runtail`: maximum step T/200,
+trap, trtol=1, KLU, device bypass from the second period on). The variants
+change one block each, by text substitution in bench-local copies of
+`harnix_core.sp` and `harnix_path.sp`. `benches/blocks/loop_cost.tcl`
+writes every deck below from the lock deck, and with `-report` prints the
+counts table of the next section from the runs' logs and waveforms:
+
+| deck | what changes | kit devices | equations |
+|---|---|---|---|
+| base | nothing | 1534 | 8326 |
+| line | the probe's deck (`linepath::deck` with the core's loads: rx, coarse and fine lines, the fine register's pulse generator and latches, outbuf, spine, the detector in lock mode, the alive divider), tap 1, fine 32 from sources | 850 | 4692 |
+| noxs | d_cosim and its bridges replaced by sources: strobe as the logic makes it (10 ns period, 15 ps edges), codes at their reset values | 1534 | 8326 |
+| noxs0 | the same with strobe held at 0 (every logic output constant) | 1534 | 8326 |
+| nodet | detector removed: 17 fF on ref_rx, 20 fF on the spine end, sign and mon_sign from sources | 1384 | 7538 |
+| idac | both dac8 replaced by ideal B sources of their codes | 1418 | 7840 |
+| notapdec | tapdec removed, the selects from sources (tap 1) | 1342 | 7334 |
+| nodiv | div8 and the sign retiming removed: clk_lgc from a pulse source on div8's edges, sign_q and mon_sign_q from sources | 1449 | 7866 |
+| noalive | the alive divider (div8, toggle, inverter) removed, alive from a source | 1470 | 7976 |
+| nobyp | base without device bypass | 1534 | 8326 |
+| vrefb | the reference as a B source of the same trapezoid (no breakpoints at its corners) | 1534 | 8326 |
+| vntol4, abstol9 | base with `vntol=1e-4`, or `abstol=1e-9`, set with the bypass after the first period | 1534 | 8326 |
+
+### What forces the time points
+
+ngspice's `rusage all` (the counts are the same on every run of a deck; a
+second run of base, 23:35, gave the same points, iterations and edges to the
+last digit):
+
+| deck | accepted | rejected | iterations | a point | points a period (periods 6-29) | spine-end edges against base: largest, mean (ps) |
+|---|---|---|---|---|---|---|
+| base | 6530 | 74 | 24047 | 3.64 | 215.5 | |
+| line | 6434 | 29 | 23346 | 3.61 | 212.0 | (another deck) |
+| noxs | 6543 | 66 | 24055 | 3.64 | 216.0 | 0.226, -0.038 |
+| noxs0 | 6519 | 72 | 23885 | 3.62 | 215.1 | 0.205, +0.012 |
+| nodet | 6468 | 5 | 22401 | 3.46 | 213.0 | (loads changed) |
+| idac | 6550 | 85 | 24173 | 3.64 | 215.5 | 0.200, -0.016 |
+| notapdec | 6530 | 73 | 24084 | 3.65 | 215.5 | 0.200, +0.014 |
+| nodiv | 6573 | 91 | 23993 | 3.60 | 216.8 | (loads changed) |
+| noalive | 6518 | 114 | 24073 | 3.63 | 214.7 | (loads changed) |
+| nobyp | 6535 | 71 | 24144 | 3.65 | 215.7 | 0.240, +0.041 |
+| vrefb | 6199 | 154 | 23255 | 3.66 | 203.3 | 0.265, +0.163 |
+| vntol4 | 6504 | 70 | 22644 | 3.44 | 214.4 | 0.180, -0.048 |
+| abstol9 | 6510 | 72 | 23695 | 3.60 | 214.7 | 0.163, -0.045 |
+
+- The maximum step sets the time points, no block does: the cap alone
+  gives 200 points a period, 85 % of all steps after the fifth period are
+  at the cap, the line path alone takes 212.0 points a period, and removing
+  any block moves the count by at most 1.3. Between edges the step would
+  grow past T/200: the circuit is quiet most of the period.
+- Breakpoints a period: the reference's four corners (625, 700, 1250 and
+  1325 ps of each period; ngspice lands on all 120 of the deck's), each
+  followed by a step cut to a tenth; together with the receiver's edges they
+  are the 12 points a period above the cap (the 25 ps bins holding the
+  corners take 6-8 points against 4.0-4.2 elsewhere), and the same in the
+  line path. The logic adds one breakpoint for each change of a dac_bridge
+  output (its ramp start, followed by steps of 0.625, 1.25, 2.5 and 5 ps):
+  the strobe twice an update and each code bit that changes, 0.25 to about
+  1 a period; the adc_bridge inputs and d_cosim post events only and force no
+  analog point. The PWL resets add three at the start.
+- The Newton iterations a point (3.6) are the same in every deck; the
+  detector gives 69 of the 74 rejected points and 7 % of the iterations.
+- The logic in d_cosim costs nothing measurable: noxs and noxs0 take the
+  same points and iterations as base, and ran in 82.5 s (23:21) and 79.0 s
+  (23:32) of CPU against 79.0 s (23:12) and 78.3 s (23:35) for base.
+
+### What costs per iteration
+
+The per-iteration cost follows the devices evaluated: every kit device is
+evaluated in full at the first Newton iteration of every time point (BSIM4
+never bypasses an iteration in predictor mode) and again whenever its
+terminals move; the kit's model (rbodymod = 1, drain and source resistance
+nodes from nrd and nrs) gives 5.4 equations a device. Without bypass the
+load time is 2.3 us a device and iteration (nobyp: 85.7 s of load time for
+24144 iterations of 1534 devices, 23:30); with it, 1.3 us on average.
+CPU seconds of ngspice (user and system, `/usr/bin/time`) of a variant and
+base started together (pairs, 2026-12-22 00:07 to 00:19, 10 to 12
+simulations on the machine in all):
+
+| variant | devices removed | base CPU s | variant CPU s | variant / base |
+|---|---|---|---|---|
+| nodet | 150 (detector) | 113.3 | 82.4 | 0.73 |
+| notapdec | 192 (tapdec, static) | 116.2 | 104.3 | 0.90 |
+| idac | 116 (two dac8, static) | 110.1 | 90.6 | 0.82 |
+| nodiv | 85 (div8, sign retiming) | 105.7 | 102.6 | 0.97 |
+| nobyp | none (bypass off) | 111.3 | 145.7 | 1.31 |
+| line | 684 (all but the line path's) | 96.2 | 41.6 | 0.43 |
+
+A pair's ratio holds to a few per cent (the variant ends first and base
+then runs with less beside it); the counts above are exact. Every base run
+of the profile gave the same edges to the last digit.
+
+The line path alone against the whole loop: 36.1 s against 79.0 s of CPU
+(started together, 23:12), 41.6 s against 96.2 s in the pair: 2.2 to 2.3
+times for 1.8 times the devices and the equations, not four times. The
+earlier figures (1.6 s a ns for the probe's deck, 6.4 s a ns for the loop)
+came from runs with different steps, bypass and load (the loop's 6.4 s a
+ns: T/50 without bypass, release-2 first cut, 2026-12-21 00:39). The detector is the dearest block a device (its ramp,
+hold and comparator nodes move every period, so its devices are seldom
+bypassed). The static tapdec still costs, since each of its devices is
+evaluated once a time point; the DACs cost more than their count, since
+the comparators' kickback moves their outputs every period.
+
+### An update's cost is the machine's load, not the deck
+
+The whole tt, 800 MHz lock bench in this clone (probe and 45 updates;
+figures identical to the design-time run of commit 523ae82 in the README:
+start 36.516 ps, static -0.319 ps, dj 10.618 ps, power 4.4940 mW):
+
+| run | simulations on the machine, this one included | lock run wall s | s an update |
+|---|---|---|---|
+| commit 523ae82, README (2026-12-21 20:20) | six lock runs beside the CI test's model and fault runs | about 3110 | 69.2 |
+| rv2 clone, 2026-12-21 23:22-23:38 | 4 to 8 | 965 | 21.4 |
+| rv2 clone with the change below, 23:48-00:07 | 1 to 8 | 1080 (CPU 1078.5) | 24.0 (CPU 24.0) |
+
+The deck is the same (79061 points, 971 rejected, 295455 iterations in both
+runs here), so the 68-80 s an update of the CI runs and the README are the
+machine's load, not the deck's cost: with at most eight simulations on the
+eight cores an update costs 21-24 s of CPU, within the 25 s budget. Two
+further facts:
+- ngspice's own "Total analysis time" is wall time, not CPU: two copies of
+  base pinned to one core (`taskset`, 23:39-23:43) read 213.0 and 213.4 s
+  there, 221 s of wall and 109.2 and 109.6 s of user time.
+- The CPU time of the same deck is not fixed either: base took 78.3-79.0 s
+  of CPU at 23:12 and 23:35, 96-116 s in eight runs from 23:45 to 00:19
+  (its wall time no longer than its CPU time, so not for want of a core),
+  and 110.9 s sharing a core with its copy. The spread does not follow the
+  count of simulations here (100.1 s at 00:02 with three, 79.0 s at 23:12
+  with eight); a run holds 1.22 GB (0.70 GB the line path) and its load of
+  1534 BSIM4 instances is bound by memory, so whatever else loads the
+  machine's memory slows it. A cost in seconds of one core is a figure for
+  a stated load; when the simulations outnumber the cores the wall time
+  grows on top of it.
+
+### The fix and its effect
+
+Candidates measured on the short deck (figures above): `vntol=1e-4` after
+the operating point saves 5.8 % of the iterations (edges within 0.180 ps,
+mean -0.048), `abstol=1e-9` 1.5 % (0.163 ps), the reference without
+breakpoints 5.7 % of the points and 3.3 % of the iterations but twice the
+rejected points (0.265 ps, mean +0.163): each moves edges by more than the
+0.1 ps allowed for a loosened setting and saves at most a few per cent; none
+is taken. No bench-side change moves the time points, which the 200 steps a
+period set; a real cut needs fewer devices evaluated a point (the
+detector's, then the code register's clocked flops and the static decoder
+and DACs), which is a cell matter.
+
+Taken (benches/lock.tcl): the bench prints `cpu_seconds` and
+`cpu_seconds_per_update` (ngspice's user and system time, from bash's
+`times`) beside the wall seconds, so that the budget is judged in seconds
+of one core as the architecture states it, and the ratio of wall to CPU
+shows an oversubscribed machine. The deck and every figure are unchanged
+(the second run above: same counts and figures; 24.0 s of CPU an update).
+For CI's time the profile says: six lock runs of 45 updates at about 22-25
+s of CPU an update are 17-19 minutes each with a core each and no more
+simulations than cores (the 500 MHz runs' cost an update was not measured
+here); the same tt, 800 MHz deck took 69.2 s an update beside the CI
+test's model and fault runs, and the lock runs of the CI tests took 55-85
+minutes.
