@@ -33,6 +33,8 @@
 #   nobyp      base without device bypass
 #   vrefb      the reference as a B source of the same trapezoid (no
 #              breakpoints at its corners)
+#   nomon      the idle monitor's comparator (SA2), its retiming flop and
+#              its DAC removed (vmon 0.9 V, mon_sign and mon_sign_q from sources)
 #   vntol4     base with vntol=1e-4 set with the bypass
 #   abstol9    base with abstol=1e-9 set with the bypass
 set root [pwd]
@@ -194,6 +196,21 @@ foreach v $names {
             set ph "(time-1.25e-9*floor(time/1.25e-9))"
             loopvar vrefb {} {} [list "Vref ref_in 0 pulse(0 1.80 6.25e-10 75p 75p 5.5e-10 1.25e-9)" \
                 "Bref ref_in 0 V = 1.8*max(min(1,max(0,($ph-6.25e-10)/7.5e-11)), max(0,1-$ph/7.5e-11)*u(time-1.25e-9))"]
+        }
+        nomon {
+            # the monitor's comparator SA2 (in the detector's netlist), its
+            # retiming flop and its DAC removed: what the idle monitor costs
+            set fh [open $root/build/sch/detector.spice]; set det [read $fh]; close $fh
+            set sa2 "XSA2 hold vmon saclk mon_sign vdd vss detector_sa"
+            if {[string first $sa2 $det] < 0} { error "nomon: no SA2 in the detector's netlist" }
+            file mkdir $opt(-dir)/nomon
+            set fh [open $opt(-dir)/nomon/detector.spice w]
+            puts -nonewline $fh [string map [list $sa2 "* SA2 removed\nVmsg mon_sign vss 0"] $det]; close $fh
+            set lk [string map [list ".include $root/build/sch/detector.spice" ".include detector.spice"] $lock]
+            set keep $lock; set lock $lk
+            loopvar nomon [list "Xmq mon_sign ref_rxb rst mon_sign_q vdd vss tspc_dffr" "* monitor retiming removed\nVmq mon_sign_q vss 0" \
+                "Xdm mc7 mc6 mc5 mc4 mc3 mc2 mc1 mc0 vmon vdd vss dac8" "* monitor DAC removed\nVvmon vmon vss 0.9"] {} {}
+            set lock $keep
         }
         vntol4 { write vntol4 [string map [list "option bypass=1\n" "option bypass=1\noption vntol=1e-4\n"] "[head $lock][tail $VECS]"] }
         abstol9 { write abstol9 [string map [list "option bypass=1\n" "option bypass=1\noption abstol=1e-9\n"] "[head $lock][tail $VECS]"] }

@@ -358,6 +358,7 @@ counts table of the next section from the runs' logs and waveforms:
 | notapdec | tapdec removed, the selects from sources (tap 1) | 1342 | 7334 |
 | nodiv | div8 and the sign retiming removed: clk_lgc from a pulse source on div8's edges, sign_q and mon_sign_q from sources | 1449 | 7866 |
 | noalive | the alive divider (div8, toggle, inverter) removed, alive from a source | 1470 | 7976 |
+| nomon | the monitor's comparator SA2 (in a copy of the detector's netlist), its retiming flop and its dac8 removed; vmon 0.9 V, mon_sign and mon_sign_q from sources (pair at 00:21) | 1434 | 7858 |
 | nobyp | base without device bypass | 1534 | 8326 |
 | vrefb | the reference as a B source of the same trapezoid (no breakpoints at its corners) | 1534 | 8326 |
 | vntol4, abstol9 | base with `vntol=1e-4`, or `abstol=1e-9`, set with the bypass after the first period | 1534 | 8326 |
@@ -383,6 +384,7 @@ last digit):
 | vrefb | 6199 | 154 | 23255 | 3.66 | 203.3 | 0.265, +0.163 |
 | vntol4 | 6504 | 70 | 22644 | 3.44 | 214.4 | 0.180, -0.048 |
 | abstol9 | 6510 | 72 | 23695 | 3.60 | 214.7 | 0.163, -0.045 |
+| nomon | 6524 | 75 | 24059 | 3.65 | 215.2 | 0.165, +0.003 |
 
 - The maximum step sets the time points, no block does: the cap alone
   gives 200 points a period, 85 % of all steps after the fifth period are
@@ -424,6 +426,7 @@ simulations on the machine in all):
 | notapdec | 192 (tapdec, static) | 116.2 | 104.3 | 0.90 |
 | idac | 116 (two dac8, static) | 110.1 | 90.6 | 0.82 |
 | nodiv | 85 (div8, sign retiming) | 105.7 | 102.6 | 0.97 |
+| nomon | 100 (the idle monitor: SA2, its retiming flop, its dac8) | 112.9 | 104.0 | 0.92 |
 | nobyp | none (bypass off) | 111.3 | 145.7 | 1.31 |
 | line | 684 (all but the line path's) | 96.2 | 41.6 | 0.43 |
 
@@ -484,7 +487,13 @@ rejected points (0.265 ps, mean +0.163): each moves edges by more than the
 is taken. No bench-side change moves the time points, which the 200 steps a
 period set; a real cut needs fewer devices evaluated a point (the
 detector's, then the code register's clocked flops and the static decoder
-and DACs), which is a cell matter.
+and DACs), which is a cell matter. One such: the monitor's comparator SA2
+fires every period while the monitor is idle, which is every update of the
+lock runs, and kicks its DAC's output; the idle monitor (SA2, its
+retiming flop and its DAC) is 8 % of an update (nomon, edges within 0.165
+ps, mean +0.003). Holding SA2's clock while no monitor sequence runs would
+save part of that and SA2's power; it needs an enable from the logic and a
+detector port, and every whole-loop figure moves with it (not done here).
 
 Taken (benches/lock.tcl): the bench prints `cpu_seconds` and
 `cpu_seconds_per_update` (ngspice's user and system time, from bash's
