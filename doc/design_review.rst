@@ -123,8 +123,15 @@ Design review of the plan
        ``periods_in_line`` of every lock run: CI run. The agreement bench at
        ss with the +40 ps step (design-time run 2026-12-21 11:41, tau0 1.017
        ns with the core's loads): N = 1, tap 1, the loop resettled in 8
-       updates stepping down fine 19 -> 9 without a carry or a rail; the
-       model's figure is +25 % off (pending ``model_agreement``).
+       updates stepping down fine 19 -> 9 without a carry or a rail. On the
+       cells of commit ebd05d9 (tau0 1.035 ns at ss with the pulse
+       generator's cell on the fine line's output; design-time agreement
+       runs 2026-12-21 23:09): N = 1, the loop resettled in 9 updates at
+       ss; model less transistors +11.1 % ss, 0.0 % tt, +7.1 % ff with the
+       model's line path on the core's own loads (attempt 3; model notes,
+       failure 12), met at design time, not in CI (pending
+       ``model_agreement``). tau0 at ss is above the 1.0 ns target
+       (pending DR8).
 
 Cases from the second reading of the plan
 =========================================
@@ -222,9 +229,15 @@ Review of release 1
        an update at tt 800 (design-time, 2026-12-21 05:53), 74-104 s under
        CI load (CI test run of commit 74bc937); 73.7-100.8 s in the CI test
        run of commit 36b24b4 (2026-12-21 13:30: ``make test`` 6013 s, with a
-       design-time run beside it for 52 minutes; benches notes). The 25 s
-       budget is not met (pending); the carry bench, the 31/32 runs and the
-       agreement bench stay out of CI for it.
+       design-time run beside it for 52 minutes; benches notes). Those were
+       wall seconds on an oversubscribed machine: the same tt, 800 MHz deck
+       costs 24.0 s of CPU an update (lock bench's ``cpu_seconds``,
+       design-time run 2026-12-21 23:48; profile in the benches notes,
+       "Cost profile of the whole loop": the T/200 step sets the points,
+       the devices evaluated set the cost a point). The per-update budget
+       is met there; the whole sign-off run with the carry, 31/32 and
+       agreement benches is not (CI's run of commit ebd05d9 took 87
+       minutes without them; pending RV2).
    * - RV3 the fine line remembers its last code
      - Fine line load bench (first edge after a load, drift over an update).
      - Drift at most 0.07 ps at every corner; first edge within 1 ps where
@@ -330,8 +343,17 @@ Review of release 1
        tt and 7.35 ps ff (met). On the register and tapdec of commit 9f01211
        (ss, 2026-12-21 13:27-14:22): 16.72 ps, not met; the 32 -> 31 load's
        first edge 12.6 ps late (was 25.6): bit 5 falls one inverter after
-       bits 0-4 rise (pending ``dj_31_32``). ``make pydeps`` installs
-       NumPy, SciPy and Matplotlib when missing.
+       bits 0-4 rise. On the register's part 5 (cells of commit ebd05d9,
+       2026-12-21 23:34-2026-12-22 00:30, the window's edges of commit
+       3d62723, the offset aimed by hand): DJ 12.31 ps ss (codes 31-34),
+       6.30 tt, 4.97 ff (30-32), each across 31/32, the first edge after
+       every load within 0.2 ps of its code's settled skew: met at every
+       corner at design time; not in CI (pending ``dj_31_32``; integration
+       notes, section 22). The lock window's edges were timed from the
+       logic's edge, three edges before the register loads: the 31/32 run
+       at ss read 17.18 ps from three edges of a code outside the window;
+       fixed (benches notes, "The lock window's edges"). ``make pydeps``
+       installs NumPy, SciPy and Matplotlib when missing.
    * - RV17 a slower reference edge moves the lock
      - Detector trim bench with ``ref_in`` edges 30-200 ps.
      - As DR5: the static error holds 8 ps for edges of about 25-90 ps.

@@ -507,3 +507,34 @@ simulations than cores (the 500 MHz runs' cost an update was not measured
 here); the same tt, 800 MHz deck took 69.2 s an update beside the CI
 test's model and fault runs, and the lock runs of the CI tests took 55-85
 minutes.
+
+## The lock window's edges (design failure, measurement; fixed in commit 3d62723)
+
+The lock bench read the window's skews (rows static_error and dj, and the
+window's power) from the spine-end edges between the logic's clk_lgc edge
+of the window's first update and that of its last. The code register loads
+the logic's code 2.9-3.1 periods after that edge (the strobe's retiming on
+the line's output; `load_latency_periods` in the bench's output: 2.86 ss,
+2.98 tt, 3.08 ff, 800 MHz), so the window's first three edges carried the
+code before the window's first, and its last code's edges after its own
+load were left out. The 31/32 run at ss, 800 MHz of 2026-12-21 23:09 (cells
+of commit ebd05d9) showed it: the window opened at update 6 (fine 36, within
++-2 of the window's mean 34.1), and its first three edges were fine 37's at
+88.1 ps, outside the band, so `dj_pp_ps` read 17.18 ps where the window's
+own codes (36 down to the 33-35 limit cycle) span 84.5 to 71.0 ps; every
+code's edges were within 0.3 ps of each other. Fix: the deck writes the
+register's fine code at the fine line's pins (`freg`) and the fine line's
+output; each spine-end edge belongs to the code that the fine line held
+when its output edge left (a load falls in the quiet window between one
+edge's exit and the next one's entry); the window's edges run from the
+register's load of the window's first code to its load of the code after
+the window's last (where a code did not change, the logic's edge plus the
+median load delay). The window itself (the rows' +-2 codes over 16
+updates or more) is chosen as before.
+
+Effect at tt, 800 MHz (design-time run of commit 3d62723, 2026-12-21
+23:34, 20 minutes beside eight other runs): DJ 7.33 ps, static error
+-0.47 ps, power 4.496 mW, start error 36.5 ps, window 23 updates from
+update 9, 177 edges; the run of commit 523ae82 (2026-12-21
+20:20, same cells and probe) read DJ 10.62 ps and static error -0.32 ps
+with the old edges.

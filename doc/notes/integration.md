@@ -362,3 +362,40 @@ at 90 %, inside the 3 clk_lgc of DR3, and a supply ramp of microseconds
 would settle the chain during the ramp (not run). In operation the chain is always at rest
 above the entry (every e = 1), so a watchdog preset does not meet it. No
 change.
+
+## 22. DJ across fine 31/32 on the part-5 register: met at every corner (design time); the offset's placement is set by hand
+
+`benches/lock.tcl -mode 3132 -corner C -fref 800 [-aim A]`, design-time
+runs on the cells of commit ebd05d9 (the register's part 5, the probe with
+the pulse generator's cell), with the lock window's edges of commit
+3d62723 (benches notes, "The lock window's edges"):
+
+| run | ss | tt | ff |
+|---|---|---|---|
+| aimed at 31.5 (23:09, edges of before): codes, DJ (ps) | 33-35 (window from 36), 17.18 | 33-35, 11.12 | 34-37, 10.62 |
+| aim (fine code the probe's placement aims at) | 29.0 | 29.0 | 27.5 / 28.6 |
+| trim offset (codes of the DAC), trim code after | 96, 211 | 4, 100 | 8 / 20, 56 / 68 |
+| codes in the window | 31-34 | 30-32 | 29-31 / **30-32** |
+| across 31/32 | 1 | 1 | 0 / 1 |
+| **DJ (ps), limit 15** | **12.31** | **6.30** | 5.96 / **4.97** |
+| run (start-end; the 23:34 runs stopped at their cost lines, fixed in commit 19d7c9d) | 23:34-23:51 | 23:34-23:53 | 23:34-23:56 / 23:58-00:30 (1938 s) |
+
+Edge by edge (ss and tt, the register's code at the fine line's pins for
+each edge): the first edge after every load is within 0.04 ps (ss) and
+0.17 ps (tt) of its code's settled skew, the 32 -> 31 and 31 -> 32 loads
+included (12.6 ps late before part 5, section 20); settled skews at ss
+63.92 ps at fine 31, 67.55 at 32, 71.02 at 33, 76.13 at 34. The DJ at ss
+is the limit cycle's span over 3-4 codes of 3.6-5.1 ps, not a load's
+error. So part 5 closed section 20.
+
+Placement: the offset is worked out from the probe's lock point and the
+detector deck's held voltage against skew, V(s), with ideal 75 ps fb
+edges. Aimed at 31.5 the loop settled 2.5 (ss, tt) to 4 (ff) codes above:
+at tt a 46 mV change of offset moved the settle point by 3 codes (4.6 mV a
+ps against the deck's 6.46), and with no offset the loop would sit about
+2 codes above the probe's point (the lock runs settle 1-2 codes above it
+too, probe notes, failure 3). So the runs above aim lower by hand, from
+the first runs' codes (`-aim`, design time only); each run's own
+`across_31_32` says whether it landed. Not fixed: a placement the bench
+could make alone (a second offset from the first window's mean code, a
+configuration write mid-run) is what the row would need in CI.

@@ -421,4 +421,40 @@ Reading them:
    kick of the devices they drive; the lock bench drives them from the
    logic's bridges, a gate in the chip. Fix: 1 k in series with both (about
    5 ps with their gate load; DC inputs, so K and the flip point read the
-   same); the line path's and the noise decks' detector inputs unchanged.
+   same). The line path's deck kept ideal sources until the agreement run
+   at tt, 800 MHz of 2026-12-21 23:09 stopped there the same way (at 149
+   ns, trouble with node `vvmon#branch`: the monitor threshold's source).
+   Since commit 0f9d83a one function, `det_inputs`, gives every deck's
+   detector its static inputs: trim and pol through 1 k, vth and vmon
+   through 100 k (a dac8 output).
+12. **Attempt 3 on the agreement row: the model's line path with the core's
+   own loads on the fine line's output** (commit 0f9d83a: `path_text`
+   carries the fine register's pulse generator and its six latches, and the
+   alive divider on clk_out, as the lock bench's probe does since its
+   failures 2 and 3; it had a lumped 14 fF there, a gate-area estimate that
+   reads the path slow). Transistor runs on the cells of commit ebd05d9
+   (`python3 benches/model.py -corner C -fref 800 -agreement`, 2026-12-21
+   23:09-23:34, ss and ff with the model of attempt 2, then the model
+   measured again with `-reuse-loop` under attempt 3 at 23:45; tt run
+   whole under attempt 3, 23:15-23:38), beside five to eight other runs:
+
+   | figure | ss 800 | tt 800 | ff 800 |
+   |---|---|---|---|
+   | tau0, ns: probe / model, attempt 3 (attempt 2) | 1.035 / 1.036 (1.043) | 0.804 / 0.805 | 0.627 / 0.627 (0.631) |
+   | lock point: loop tap/fine / model's, attempt 3 (attempt 2) | 1/14 / 1/15 (1/13) | 3/28 / 3/28 | 6/27 / 6/27 (6/25) |
+   | settle, updates: transistors / model | 9 / 10 | 11 / 11 | 14 / 15 |
+   | **`settle_error_pct`**, attempt 3 (attempt 2 on these cells) | **+11.1** (+11.1) | **0.0** | **+7.1** (+7.1) |
+   | diagnostic, model from the loop's codes, % | 0.0 | +9.1 | 0.0 |
+   | transistor run: s an update | 24.5 | 25.0 | 26.1 |
+   | wall s of the whole script | 1192 | 1402 | 1510 |
+
+   The row is met at every corner on the current cells: the model's fixed
+   delay now agrees with the probe's within 1 ps and its lock point within
+   one code. On these cells attempt 2's model gave the same figures at ss
+   and ff (the part-5 register and the probe's cell moved the transistor
+   loop's lock point, to fine 14 at ss, where both meet the step alike);
+   attempt 3 is what brings the model's absolute delay onto the loop's.
+   The row stays on the pending list: its bench is not in the sign-off run
+   (cost, RV2). The model's rows at 500 MHz move with the line path's
+   loads; the CI run names their figures.
+
