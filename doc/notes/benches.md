@@ -538,3 +538,22 @@ Effect at tt, 800 MHz (design-time run of commit 3d62723, 2026-12-21
 update 9, 177 edges; the run of commit 523ae82 (2026-12-21
 20:20, same cells and probe) read DJ 10.62 ps and static error -0.32 ps
 with the old edges.
+
+The six lock runs with the new edges (design-time runs of commit 19d7c9d in
+a fresh clone, 2026-12-21 23:34 (tt 800) and 2026-12-22 00:08 (the other
+five at once, beside four model runs and two helpers' runs: 9 to 12
+simulations on the eight cores)), against the runs of commit 523ae82 (same
+cells, probe and decks but for the two saved vectors; README):
+
+| run | DJ (ps), new / old edges | static error (ps), new / old | window (updates, from) | load latency (periods) | wall s, s an update |
+|---|---|---|---|---|---|
+| ss 500 | 13.88 / 17.55 | -1.66 / -1.46 | 23, 7 | 3.07 | 1718, 36.6 |
+| ss 800 | 8.02 / 12.98 | -1.01 / -0.80 | 23, 7 | 2.81 | 1629, 35.0 |
+| tt 500 | 7.33 / 11.02 | -0.03 / +0.14 | 23, 9 | 3.17 | 1913, 39.5 |
+| tt 800 | 7.33 / 10.62 | -0.47 / -0.32 | 23, 9 | 2.97 | about 1200 |
+| ff 500 | 5.12 / - | +1.78 / - | 24, 12 | 3.23 | 2518, 47.6 |
+| ff 800 | 5.84 / 7.83 | +0.96 / +1.09 | 23, 13 | 3.08 | 2014, 37.9 |
+
+Every run locked with N = 1; start errors 36.5-40.3 ps. The old edges
+added the code before the window's first (the approach's last code before
+the band) to the window: 3.5-5 ps of DJ at every run.
