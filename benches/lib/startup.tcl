@@ -2,7 +2,7 @@
 # benches/lock.tcl with -mode startup; uses its procs (coredeck, runtail,
 # lockrun, fail, cost_figures) and settings, and ends the bench.
 #
-#   tclsh benches/lock.tcl -mode startup -corner C -fref F -start ramp|zeros|ones
+#   tclsh benches/lock.tcl -mode startup -corner C -fref F -start ramp|zeros|ones|dead|stuck
 #
 # The whole core (spice/harnix_core.sp) with the logic in d_cosim, as the lock
 # run builds it; no probe (no lock point is sought). The logic's configuration
@@ -20,6 +20,25 @@
 #         The forcing is `.ic` on the latch nodes and the fine nodes, held
 #         in the operating point and released at time 0, with the resets
 #         and the preset from time 0 as in the lock run.
+#  dead   a dead line after the boot preset has ended, where only the
+#         logic's watchdog can act (DR3's capture mid tap change): the run
+#         starts normally (the boot preset, tap 1 / fine 32, the line runs,
+#         the logic leaves reset and leaves IDLE at its fourth clk_lgc edge,
+#         which arms the watchdog); KILL_AT reference periods after that edge,
+#         in the middle of the reference's low phase (where the tap latches
+#         are written), bench-only ideal switches (`sw` to an ideal source at
+#         vdd) force the five tap latches to q = qb = 1 for KILL_PER periods,
+#         as in start zeros (every sel 0: no entry, no line edge, no alive
+#         toggle), then open. The logic is in its start-up trim there (its
+#         first update; trim = 1 is read back at the kill), where a watchdog
+#         fire presets the codes and the register and the trim goes on.
+#  stuck  the same kill, but the switches stay closed until the watchdog's
+#         wd_pre rises (a hysteresis switch: set by the kill pulse, reset by
+#         wd_pre): a dead state that nothing but the watchdog's preset
+#         clears. The tap latches do not keep q = qb by themselves (they are
+#         rewritten at every low phase of the reference, from td or from q),
+#         so this is the dead state DR3 fears, held by the bench, and the run
+#         shows the watchdog's own recovery path: detection, wd_pre, preset.
 # The run: the lock run's timing with SU_UPDATES clk_lgc periods after div8
 # starts (5 updates, 6 with the ramp), at most T/SU_STEPS a step.
 # Figures, counted from t_ref (vdd at 90 % for ramp, time 0 for zeros and
@@ -32,13 +51,40 @@
 # codes against the logic's at the end; pass = both within SU_WITHIN edges
 # and SU_WITHIN clk_lgc periods of t_ref, alive seen to change, one sel high
 # at the end.
+# dead, stuck: the same figures counted from t_ref = the switches' release
+# (dead) or the kill (stuck: the switches open at the preset), with the
+# watchdog's presets after t_ref and the clk_lgc edges from t_ref to the
+# first of them; the kill's own checks (the logic in trim at the kill, no
+# sel high and no line edge while it holds); pass = the line toggling and the
+# register at tap 1 / fine 32 within WD_WITHIN clk_lgc edges of t_ref, alive
+# changing at the logic's samples after that, one sel high at the end, the
+# register at the logic's codes, and the kill effective (for stuck also
+# exactly one watchdog preset: nothing else can open its switches).
 
 set RAMP 8            ;# supply ramp, reference periods
 set SU_UPDATES 4      ;# clk_lgc periods from div8's start to the end (lock run's timing)
 set SU_STEPS 50       ;# time steps a period at most: edges and codes, no jitter read here
 set SU_WITHIN 3       ;# clk_lgc edges to the loaded codes and the running line (DR3)
+# dead and stuck only
+set KILL_AT 9         ;# reference periods from the arming edge (the logic's 4th clk_lgc edge
+                      ;# after rst_n, state out of IDLE) to the kill, counted from the period
+                      ;# the edge falls in, the kill at 0.35 of a period (the middle of
+                      ;# ref_rx's low phase): 9.45 periods after the arming edge, 1.45 after
+                      ;# the next edge, in the first update of the start-up trim
+set KILL_PER 4        ;# periods the switches hold the latches (dead; stuck's setting pulse)
+set WD_WITHIN 5       ;# clk_lgc edges from the update in which the line dies to the preset
+                      ;# (rtl/harnix_ctrl.sv, watchdog): alive's last toggle in that update
+                      ;# reaches a_sync[1] at its 2nd edge and a_prev at its 3rd (the last
+                      ;# change seen), the 4th and 5th are the two quiet edges (a_quiet 1,
+                      ;# then wd_fire); the asynchronous preset restarts the line about a
+                      ;# line delay later, before the 6th. A second fire comes 4 edges
+                      ;# later (a_hold 3): outside the count.
+set WD_TAIL 2         ;# clk_lgc edges run after that, where alive must change at the samples
+set KILL_RON 1        ;# ohm: the switches against the latches' pull-downs (about 1 mA): mV
+set KILL_ROFF 1e10    ;# ohm: 0.2 nA into a latch node once open
 set start $opt(-start)
-if {$start ni {ramp zeros ones}} { fail "unknown -start $start (ramp, zeros or ones)" }
+if {$start ni {ramp zeros ones dead stuck}} { fail "unknown -start $start (ramp, zeros, ones, dead or stuck)" }
+set killed [expr {$start in {dead stuck}}]
 set tlgc [expr {8 * $T}]
 set t0 [expr {$start eq "ramp" ? $RAMP * $T : 0.0}]
 set RESET 1
@@ -46,6 +92,19 @@ set RESET 1
 set trst [expr {$t0 + 2 * $T + 0.3 * $T}]
 set trel [expr {$trst + 4 * $T + ($RESET - 0.5) * $tlgc}]
 set tstop [expr {$trst + 4 * $T + $SU_UPDATES * $tlgc + 2 * $T}]
+if {$killed} {
+    # div8's edges (benches/lock.tcl, section 2): the first 0.6 period after
+    # the core's reset, one a clk_lgc period; the logic's first edge after
+    # rst_n is edge 1 and it leaves IDLE at edge 4
+    set e0 [expr {$trst + 0.6 * $T}]
+    set tarm [expr {$e0 + 4 * $tlgc}]
+    set tkill [expr {(int(floor($tarm / $T + 1e-6)) + 1 + $KILL_AT + 0.35) * $T}]
+    set trelk [expr {$tkill + $KILL_PER * $T}]
+    # the last edge before the line dies (the kill), and the run to the
+    # watchdog's bound and the tail after it
+    set rk [expr {int(floor(($tkill - $e0) / $tlgc))}]
+    set tstop [expr {$e0 + ($rk + $WD_WITHIN + $WD_TAIL) * $tlgc + 2 * $T}]
+}
 set total [expr {$tstop / $tlgc}]
 set cosim [file join $root build cosim harnix_cosim.so]
 if {![file exists $cosim]} { fail "no logic model $cosim (make logic-model)" }
@@ -58,7 +117,7 @@ if {$start eq "ramp"} {
 set su [coredeck $supply 1 32 0 0 ""]
 set P xcore.xpath
 set R $P.xreg
-if {$start ne "ramp"} {
+if {$start in {zeros ones}} {
     set lat [expr {$start eq "zeros" ? $vdd : 0}]
     set fin [expr {$start eq "zeros" ? 0 : $vdd}]
     append su "* forced code register (DR3's dead state, start $start): tap latches q = qb = $lat, fine staging and fine = $fin\n"
@@ -67,11 +126,30 @@ if {$start ne "ramp"} {
     for {set i 0} {$i < 6} {incr i} { lappend ic "v($R.s$i)=$fin" "v($P.f$i)=$fin" }
     append su ".ic [join $ic]\n"
 }
+if {$killed} {
+    append su "* the dead line after the boot preset (DR3, start $start): ideal switches force the five tap\n"
+    append su "* latches to q = qb = vdd (every sel 0) from [format %.4f [expr {$tkill*1e9}]] ns, [format %.2f [expr {($tkill - $tarm) / $T}]] periods after the arming edge,\n"
+    if {$start eq "dead"} {
+        append su "* for $KILL_PER periods, then open (bench only)\n"
+        append su ".model swkill sw(vt=[expr {$vdd/2}] vh=0 ron=$KILL_RON roff=$KILL_ROFF)\n"
+    } else {
+        append su "* until the watchdog's wd_pre rises: set by the kill pulse, reset by wd_pre (hysteresis) (bench only)\n"
+        append su ".model swkill sw(vt=0 vh=[expr {$vdd/2}] ron=$KILL_RON roff=$KILL_ROFF)\n"
+    }
+    append su "Vkq kq 0 $vdd\n"
+    append su "Vkp kp 0 pwl(0 0 $tkill 0 [expr {$tkill + 20e-12}] $vdd $trelk $vdd [expr {$trelk + 20e-12}] 0)\n"
+    set kc kp
+    if {$start eq "stuck"} { append su "Bkc kc 0 V = v(kp) - 2 * v(wdpre)\n"; set kc kc }
+    for {set i 0} {$i < 5} {incr i} {
+        foreach n [list tq$i tqb$i] { append su "Sk$n $R.$n kq $kc 0 swkill\n" }
+    }
+}
 set regv {}
 for {set i 0} {$i < 5} {incr i} { lappend regv "v($P.t$i)" "v($P.tn$i)" }
 for {set i 0} {$i < 6} {incr i} { lappend regv "v($P.f$i)" }
 for {set i 0} {$i < 32} {incr i} { lappend regv "v($P.sel$i)" }
 set vecs "v(vddc) v(ref_in) v(clk_out) v(clk_lgc) v(rstn) v(pre) v(wdpre) v(alive) v(tapc) v(fcode) i(vcore) [join $regv]"
+if {$killed} { append vecs " v(kp) v(trim)" }
 append su [runtail [expr {$T / $SU_STEPS}] $tstop [expr {$t0 + $BYPASS_AFTER * $T}] $vecs]
 set w [lockrun $su]
 
@@ -81,6 +159,8 @@ set np [llength $t]
 set half [expr {$vdd / 2}]
 set vc [dict get $w v(vddc)]
 set tref [expr {$start eq "ramp" ? [lindex [wave::crossings $t $vc [expr {0.9 * $vdd}] rise] 0] : 0.0}]
+if {$start eq "dead"} { set tref $trelk }
+if {$start eq "stuck"} { set tref $tkill }
 if {$tref eq ""} { fail "vdd never reached 90 %" }
 # the register's state at time point j (bits at half the supply of the moment)
 # columns by name (a dict: the names hold parentheses)
@@ -165,15 +245,80 @@ set lfine [expr {int(round([lindex [dict get $w v(fcode)] end]))}]
 set ok [expr {$nload >= 0 && $nload <= $SU_WITHIN && $ntog >= 0 && $ntog <= $SU_WITHIN
                && $tload - $tref <= $SU_WITHIN * $tlgc && $ttog - $tref <= $SU_WITHIN * $tlgc
                && $seen >= 1 && $nselE == 1}]
+if {$killed} {
+    # the kill: the arming edge (the logic's 4th edge after rst_n) from the
+    # waveform, the logic's trim flag at the kill, sel high while the
+    # switches hold (from half a period in) and the line's edges there (from
+    # 1.5 periods in: an edge already in the line leaves it)
+    set el {}
+    foreach e $tl { if {$e > $trel} { lappend el $e } }
+    set tarmw [lindex $el 3]
+    set trimk [expr {[wave::at $t [dict get $w v(trim)] $tkill] > $half}]
+    # the watchdog: its presets after t_ref and the edges to the first
+    set wdr [lmap x [wave::crossings $t [dict get $w v(wdpre)] $half rise] {expr {$x > $tref ? $x : [continue]}}]
+    set twd [lindex $wdr 0]
+    set nwd [su_edges $tl $tref $twd]
+    # the switches open at the end of the pulse (dead) or at the preset (stuck)
+    set kend [expr {$start eq "dead" ? $trelk : ($twd eq "" ? $tstop : $twd)}]
+    set kmax 0; set kpts 0
+    for {set j 0} {$j < $np} {incr j} {
+        set tj [lindex $t $j]
+        if {$tj < $tkill + 0.5 * $T || $tj >= $kend} { continue }
+        set kmax [expr {max($kmax, [lindex [su_state $j] 3])}]; incr kpts
+    }
+    set kedges 0
+    foreach x [wave::crossings $t [dict get $w v(clk_out)] $half rise] {
+        if {$x > $tkill + 1.5 * $T && $x < $kend} { incr kedges }
+    }
+    set keff [expr {$kpts > 0 && $kmax == 0 && $kedges == 0}]
+    # the register's state half a period after the release (dead: what the
+    # latches resolve to by themselves)
+    set jr 0
+    while {$jr < $np - 1 && [lindex $t $jr] < $trelk + 0.5 * $T} { incr jr }
+    lassign [su_state $jr] tapR compR fineR nselR
+    # alive at the logic's samples after the line runs again
+    set seen2 0; set prev ""; set nsamp2 0
+    foreach e $tl {
+        if {$ttog eq "" || $e <= $ttog} { continue }
+        set a [expr {[wave::at $t $av [expr {$e - 10e-12}]] > $half}]
+        if {$prev ne "" && $a != $prev} { incr seen2 }
+        set prev $a; incr nsamp2
+    }
+    set ok [expr {$keff && $trimk && $nload >= 0 && $nload <= $WD_WITHIN && $ntog >= 0 && $ntog <= $WD_WITHIN
+                  && $seen2 >= 1 && $nselE == 1 && $tapE == $ltap && $fineE == $lfine && $compE}]
+    if {$start eq "stuck" && [llength $wdr] != 1} { set ok 0 }
+}
 set fh [open $dir/startup.txt w]
 puts $fh "corner $corner fref $fref start $start t_ref_ns [format %.3f [expr {$tref*1e9}]] load_ns [expr {$tload eq "" ? "none" : [format %.3f [expr {$tload*1e9}]]}] toggle_ns [expr {$ttog eq "" ? "none" : [format %.3f [expr {$ttog*1e9}]]}]"
 puts $fh "clk_lgc_edges_ns [join [lmap e $tl {format %.3f [expr {$e*1e9}]}]]"
 close $fh
-if {$start ne "ramp"} {
+if {$start in {zeros ones}} {
     puts "op_tap = $tap0"
     puts "op_tap_complementary = $comp0"
     puts "op_fine = $fine0"
     puts "op_sel_high = $nsel0"
+}
+if {$killed} {
+    puts "arm_edge_ns = [format %.3f [expr {$tarmw*1e9}]]"
+    puts "kill_ns = [format %.3f [expr {$tkill*1e9}]]"
+    puts "kill_after_arm_periods = [format %.2f [expr {($tkill - $tarmw) / $T}]]"
+    puts "release_ns = [format %.3f [expr {($start eq "dead" ? $trelk : ($twd eq "" ? -1e-9 : $twd))*1e9}]]"
+    puts "logic_in_trim_at_kill = $trimk"
+    puts "kill_sel_high_max = $kmax"
+    puts "kill_line_edges = $kedges"
+    puts "kill_effective = $keff"
+    if {$start eq "dead"} {
+        puts "tap_after_release = $tapR"
+        puts "tap_complementary_after_release = $compR"
+        puts "fine_after_release = $fineR"
+        puts "sel_high_after_release = $nselR"
+    }
+    puts "wd_presets_after_ref = [llength $wdr]"
+    puts "wd_preset_after_ref_ns = [expr {$twd eq "" ? -1 : [format %.3f [expr {($twd - $tref)*1e9}]]}]"
+    puts "lgc_edges_to_wd_preset = $nwd"
+    puts "lgc_edges_limit = $WD_WITHIN"
+    puts "alive_samples_after_toggle = $nsamp2"
+    puts "alive_toggles_seen_after_toggle = $seen2"
 }
 puts "t_ref_ns = [format %.3f [expr {$tref*1e9}]]"
 puts "core_reset_release_ns = [format %.3f [expr {$trst*1e9}]]"

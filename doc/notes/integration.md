@@ -283,7 +283,7 @@ ss are the same window. Fix planned (row carry): a fine latch whose rising
 and falling bits leave on one clock phase, and bit drivers inside the fine
 line that settle within about 100 ps of its pins at ss.
 
-## 21. Start-up bench (DR3): the code register loads before the first clk_lgc edge; the coarse chain stalls 2.9 ns after a fast ramp (observed, no fix needed)
+## 21. Start-up bench (DR3): the code register loads before the first clk_lgc edge; the coarse chain stalls 2.9 ns after a fast ramp (observed, no fix needed); the watchdog's case: alive changes on a stopped line at ss (open)
 
 The bench: `tclsh benches/lock.tcl -mode startup -corner C -fref F -start
 ramp|zeros|ones` (benches/lib/startup.tcl, sourced by the lock bench; the
@@ -343,8 +343,8 @@ the bench does not show: a dead state that arises after the boot preset
 has ended (a capture mid tap change), where only the watchdog acts; the
 logic arms it after its configuration (state out of IDLE at the fourth
 clk_lgc edge after rst_n) and fires after two quiet edges, so such a run
-needs about 10 clk_lgc by that count, past this bench's 6 updates (not
-run).
+needs about 10 clk_lgc by that count, past this bench's 6 updates (run
+since with the starts dead and stuck, below).
 
 Observed in the ramp (not a failure against DR3): at ss the line's output
 stayed high from 6.7 ns to 12.1 ns (vdd at 90 % at 9.0 ns) while ref_rx and
@@ -362,3 +362,108 @@ at 90 %, inside the 3 clk_lgc of DR3, and a supply ramp of microseconds
 would settle the chain during the ramp (not run). In operation the chain is always at rest
 above the entry (every e = 1), so a watchdog preset does not meet it. No
 change.
+
+### The watchdog's case: starts dead and stuck
+
+`tclsh benches/lock.tcl -mode startup -corner C -fref F -start dead|stuck`
+(benches/lib/startup.tcl). The run starts as the lock run does (boot
+preset, tap 1 / fine 32, the line running, the logic's reset released);
+the logic leaves IDLE at its fourth clk_lgc edge after rst_n, which arms
+the watchdog (rtl/harnix_ctrl.sv: `wd_fire` needs `st != S_IDLE`; the
+wrapper's first CTRL write stops the sequencer at edge 1, `run` rises at
+edge 2, the write of start = 1 lands at edge 3, SETTLE at edge 4; with
+CTRL.fast the trim runs from edge 5 to 13). The kill: KILL_AT = 9 whole
+reference periods after the period of the arming edge, at 0.35 of a period
+(the middle of ref_rx's low phase, where the tap latches are written):
+9.33-9.51 periods after the measured arming edge, 1.45 periods after the
+next edge, so the logic is **trimming** (its first trim update; `trim` = 1
+read back at the kill), where a watchdog fire presets the codes and the
+register and the trim goes on (a fire while tracking would also restart
+the search: not run). Ten bench-only ideal switches (`sw`, 1 ohm / 10 Gohm)
+tie the five tap latches' q and qb to an ideal source at vdd, so t = tn = 0
+and tapdec puts every sel at 0 (DR3's dead line, as start zeros):
+- `dead`: closed for KILL_PER = 4 periods, then open, as the brief asked
+  (a capture mid tap change). t_ref = the release.
+- `stuck`: closed by the same pulse and opened only when wd_pre rises (a
+  switch with hysteresis on v(kp) - 2 v(wdpre)): a dead state that nothing
+  but the watchdog's preset clears. t_ref = the kill.
+
+The bound, from the logic's watchdog (written beside WD_WITHIN): alive's
+last change in the update where the line dies reaches a_sync[1] at the 2nd
+edge and a_prev at the 3rd, the 4th and 5th are the two quiet edges
+(a_quiet 1, then wd_fire, wd_pre 0.5 ns later); the asynchronous preset
+restarts the line a line delay after that, before the 6th edge. Pass: the
+register at tap 1 / fine 32 and clk_out toggling within **5 clk_lgc edges**
+of t_ref, alive changing at the logic's samples after that, one sel high
+and the register at the logic's codes at the end, the kill effective (no
+sel high from half a period into it, no line edge from 1.5 periods in)
+and, for stuck, exactly one watchdog preset. A second fire would come 4
+edges after the first (a_hold): outside the bound. Length: to the 5th edge
+after the kill's update and 2 edges more (12.6 clk_lgc), at most T/50 a
+step, bypass after the first period.
+
+Design-time runs at 800 MHz, 2026-12-22 (at most two at a time, nice 5;
+t_ref as above):
+
+| corner, start | ss dead | ff dead | tt dead | ss stuck | ff stuck | tt stuck |
+|---|---|---|---|---|---|---|
+| run (UTC) | 00:30-00:35 | 00:30-00:37 | 00:54-00:58 | 00:40-00:46 | 00:40-00:47 | 00:49-00:53 |
+| logic in trim at the kill; sel high, line edges while killed | yes; 0, 0 | yes; 0, 0 | yes; 0, 0 | yes; 0, 0 | yes; 0, 0 | yes; 0, 0 |
+| watchdog presets after t_ref (clk_lgc edges to it) | 0 | 0 | 0 | 1 (**6**) | 1 (5) | 1 (5) |
+| register at tap 1 / fine 32 after t_ref (ns; edges) | 0.31; 0 | 0.19; 0 | 0.25; 0 | 59.21; **6** | 48.83; 5 | 48.98; 5 |
+| clk_out toggling after t_ref (ns; edges) | 1.20; 0 | 0.83; 0 | 0.99; 0 | 59.96; **6** | 49.58; 5 | 49.74; 5 |
+| alive changes at the samples after that | 6 of 6 | 6 of 6 | 6 of 6 | none (one sample left) | 1 of 1 | 1 of 1 |
+| sel high at the end; register = logic's codes | 1; yes | 1; yes | 1; yes | 1; yes | 1; yes | 1; yes |
+| pass | 1 | 1 | 1 | **0** | 1 | 1 |
+| ngspice seconds (clk_lgc) | 300 (12.6) | 429 (12.6) | 266 (12.6) | 314 (12.6) | 407 (12.6) | 257 (12.6) |
+
+What the runs show:
+- **The dead state of DR3 does not outlive its cause in this register.**
+  Released, the tap latches hold tap 1 again 0.19-0.31 ns later and the
+  line toggles again 0.83-1.20 ns after the release, with no watchdog: the latches are written at every
+  low phase of ref_rx, from td while the retimed strobe `en` is high (it
+  was, at the release) and from their own q otherwise, which resolves q =
+  qb within that low phase; they are clocked from the receiver, never from
+  the line. The 4-period outage moved alive's next change past one logic
+  sample (one quiet edge, 63.78 ns at ss, 63.54 at ff, 63.64 at tt), not
+  two: the watchdog stays quiet, as it should. Of DR3's self-clocked register only
+  the fine register (pulsed latches on the fine line's output) is clocked
+  by the line, and every fine code leaves the line running.
+- **The watchdog recovers a dead line that stays dead** (stuck): one
+  preset, the register at tap 1 / fine 32 0.20-0.34 ns after wd_pre and
+  the line toggling 0.95-1.10 ns after it, alive changing at the next
+  samples, no second preset. At ff and tt it fires at the 5th edge after
+  the kill, as the logic's timing gives (alive's last change fell in the
+  kill's update); at ss at the 6th, past the bound, where the logic's
+  timing gives the 4th (alive's last change fell 0.24 ns before the
+  kill's update began): two edges late (below).
+- Not shown: a fire while tracking (its new search), and at 500 MHz.
+
+**Design failure (open): alive changes on a stopped line at ss, so the
+watchdog fires two edges late.** Stuck, ss (110 C): the line's last edges
+are clk_out rising at 55.392 ns and falling at 56.045 ns, and alive,
+falling at 53.533 ns (0.24 ns before the edge at 53.775), should hold to
+the preset; it rose at 68.114 ns, with no line edge, and reset the
+watchdog's quiet count, so wd_pre came at the 6th edge after the kill
+(114.30 ns), not at the 4th (94.28 ns: the edge at 93.78 ns and the
+logic's 0.5 ns). Cause, from a debug rerun of the same deck
+with the alive divider's nodes saved (design-time run 2026-12-22
+00:49-00:53): the alive divider (harnix_path: `Xad` a div8 on clk_out,
+then the tspc_dffr toggle) is made of div8_t2 stages with no keepers. With
+clk_out stopped low, the second stage's output o2 (low, its clock o1 high)
+floats and leaks up: 0.01 V at 60 ns, 0.52 at 66, past vdd/2 at 66.55 ns,
+1.39 V from 70 ns on. That slow edge clocks the third stage, whose output
+o3 falls at 66.73 and rises again at 67.85 ns (a slow clock through
+mid-rail), so a8 falls at 66.90 and rises at 68.02 ns, and the toggle
+flop's rising clock gives alive's change at 68.11 ns, 12.7 ns after the
+line's last rising edge. o3 then drifts down (1.60 V at 100 ns, 1.35 V at
+113 ns), so a longer outage can give further changes. At tt (27 C) and
+ff (-40 C) alive held for the whole 49 ns. The recovery still comes (the
+quiet count restarts, the next two quiet edges fire it), but the
+watchdog's timing is no longer the logic's: each leak-driven alive change
+can put it back by up to two edges. Fix (not made: div8, div8_t2 and
+harnix_path are not this bench's files; reported for the pending list): an alive
+divider that holds its state when its clock stops (keepers on the
+dynamic nodes, as tspc_dffr has, or static flops), then the ss stuck run
+again against the bound of 5 edges. The clk_lgc divider is the same
+cell, on ref_rx: it does not stop while the reference runs.
