@@ -38,11 +38,13 @@
 #    step_log.csv (update, time, sign, tap, fine, port skew, the skew the
 #    detector sees, post-step flag) and prints the applied step measured
 #    from the edges.
-# -mode startup -start ramp|zeros|ones (design review DR3): the start-up
+# -mode startup -start ramp|zeros|ones|dead|stuck (design review DR3): the start-up
 #    bench, benches/lib/startup.tcl: no probe; the same core and logic
 #    (coredeck below) from a supply ramp or from an operating point with
 #    the code register forced to all-0 or all-1 selects, about 5 clk_lgc;
-#    prints the clk_lgc edges to the loaded codes and the running line.
+#    dead and stuck kill the running line after the logic has armed its
+#    watchdog (stuck holds it dead until the watchdog's preset); prints the
+#    clk_lgc edges to the loaded codes and the running line.
 set root [pwd]
 set t_start [clock seconds]
 source [file join $root benches lib corners.tcl]

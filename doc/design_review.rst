@@ -65,8 +65,17 @@ Design review of the plan
        section 21): in all six runs the register holds tap 1 / fine 32 and
        the line runs 0.16-0.32 clk_lgc after the supply reaches 90 % (or
        after the forced operating point), before the first clk_lgc edge;
-       one select high at the end. A dead state arising after the boot
-       preset, where only the watchdog acts, is not run (pending DR3).
+       one select high at the end. A dead state after the boot preset
+       (starts ``dead`` and ``stuck``: the tap latches forced to q = qb,
+       every select 0, once the logic has armed its watchdog; design-time
+       runs 2026-12-22 00:30-00:58, ss, tt, ff, 800 MHz, integration notes,
+       section 21): a short kill recovers alone (the tap latches are
+       rewritten every ref_rx low phase); held dead, the watchdog presets
+       the register and the line runs again 5 clk_lgc edges after the kill
+       at tt and ff, 6 at ss, where the alive divider's dynamic nodes leak
+       on the stopped line (110 °C) and fake one alive change. Recovery
+       met at every corner; the alive divider that holds its state when
+       the line stops is not built (pending DR3).
    * - DR4 a ±100 mV 6-bit trim DAC cannot cover the offset
      - Detector trim bench (``detector_trim.tcl``): 8-step trim with
        ±45 mV forced comparator offset and +20 ps path skew.
