@@ -283,7 +283,7 @@ ss are the same window. Fix planned (row carry): a fine latch whose rising
 and falling bits leave on one clock phase, and bit drivers inside the fine
 line that settle within about 100 ps of its pins at ss.
 
-## 21. Start-up bench (DR3): the code register loads before the first clk_lgc edge; the coarse chain stalls 2.9 ns after a fast ramp (observed, no fix needed); the watchdog's case: alive changes on a stopped line at ss (open)
+## 21. Start-up bench (DR3): the code register loads before the first clk_lgc edge; the coarse chain stalls 2.9 ns after a fast ramp (observed, no fix needed); the watchdog's case: alive changes on a stopped line at ss (fixed: div8_t2 static)
 
 The bench: `tclsh benches/lock.tcl -mode startup -corner C -fref F -start
 ramp|zeros|ones` (benches/lib/startup.tcl, sourced by the lock bench; the
@@ -439,7 +439,7 @@ What the runs show:
   kill's update began): two edges late (below).
 - Not shown: a fire while tracking (its new search), and at 500 MHz.
 
-**Design failure (open): alive changes on a stopped line at ss, so the
+**Design failure (fixed 2026-12-22, below): alive changes on a stopped line at ss, so the
 watchdog fires two edges late.** Stuck, ss (110 C): the line's last edges
 are clk_out rising at 55.392 ns and falling at 56.045 ns, and alive,
 falling at 53.533 ns (0.24 ns before the edge at 53.775), should hold to
@@ -467,6 +467,52 @@ divider that holds its state when its clock stops (keepers on the
 dynamic nodes, as tspc_dffr has, or static flops), then the ss stuck run
 again against the bound of 5 edges. The clk_lgc divider is the same
 cell, on ref_rx: it does not stop while the reference runs.
+
+**Fix (2026-12-22): div8_t2 holds its state with its clock stopped.** The
+stage (xschem/div8_t2.sch; div8 notes, topology and failures 2-4) now has
+tspc_dffr's keeper scheme: while clk = 1, x/y are a latch (MN1B keeps x at
+the old !o so y = 0 stays driven after o rises; MPKX, MPK, and MNKX gated
+by a local xb hold x and y), while clk = 0 MPK2 (from p1) and MNK2 hold o
+through a local ob; all minimum devices, no keeper fights a transition;
+MP4 1.0 -> 1.5 wins back their load. Both div8 in the core change (clk_lgc
+on ref_rx, alive on clk_out); harnix_path is unchanged. Block figures
+(div8 notes, "Measured"): division and reset as before at ss, tt, ff, 800
+and 500 MHz; the first-edge delay (the clk_lgc divider's ref_rx -> clk_lgc)
+610.0 ps at ss (608.0 dynamic, +2.0), 465.1 at tt (-3.5), 368.6 at ff
+(-11.3); input capacitance unchanged (3.4-3.6 fF, the load on clk_out);
+power +65 % (69 against 42 uW at ss); stopped low then high for 100 ns
+(div8_hold.sp) every node of the three stages drifts 0.71 mV at most at ss
+(110 C), 0.24 at ff, out not at all. Kit devices: div8 67 (37), harnix_core
+1594 (1534; `python3 tools/device_count.py harnix_core spice/*.sp
+build/sch/*.spice`).
+
+The start stuck again, design-time runs 2026-12-22 (two at a time, nice 5,
+800 MHz; t_ref = the kill at 55.438 ns):
+
+| corner | ss | tt | ff |
+|---|---|---|---|
+| run (UTC) | 01:10:43-01:16:01 | 01:10:43-01:16:38 | 01:16:43-01:23:41 |
+| logic in trim at the kill; sel high, line edges while killed | yes; 0, 0 | yes; 0, 0 | yes; 0, 0 |
+| alive's edges around the outage (ns) | falls 53.550, rises 102.293 | falls 54.416, rises 113.168 | falls 54.141, rises 112.899 |
+| alive changes while the line is dead | **none** (68.114 before) | none | none |
+| watchdog presets after t_ref (clk_lgc edges to it); wd_pre (ns) | 1 (**4**); 94.315 | 1 (5); 104.167 | 1 (5); 104.064 |
+| register at tap 1 / fine 32 after t_ref (ns; edges) | 39.22; 4 | 48.99; 5 | 48.83; 5 |
+| clk_out toggling after t_ref (ns; edges) | 39.97; 4 | 49.74; 5 | 49.58; 5 |
+| alive changes between the samples after that (samples) | 2 (3): every one | 1 (2): every one | 1 (2): every one |
+| sel high at the end; register = logic's codes | 1; yes | 1; yes | 1; yes |
+| pass (bound 5 edges) | **1** | 1 | 1 |
+| ngspice seconds (CPU seconds an update) | 317 (25.1) | 354 (28.0) | 417 (33.0) |
+
+At ss the preset now comes at the 4th edge after the kill (94.315 ns; the
+edge at 93.794 ns and the logic's 0.5 ns), which is what the logic's
+timing gives there (alive's last change, 53.550 ns, fell before the kill's
+update began, section above); at tt and ff at the 5th, as before. The
+alive changes after the restart are those the logic samples as the line
+runs again (the quiet count then holds). ngspice seconds against the
+runs before (ss / tt / ff): 317 / 354 / 417 against 314 / 257 / 407 (the
+sign-off run shared the machine; the 60 added kit devices are 4 % of the
+core). Pending elsewhere: doc/design_review.rst (DR3) and signoff/pending
+still call this divider not built.
 
 ## 22. DJ across fine 31/32 on the part-5 register: met at every corner (design time); the offset's placement is set by hand
 
