@@ -72,10 +72,12 @@ Design review of the plan
        section 21): a short kill recovers alone (the tap latches are
        rewritten every ref_rx low phase); held dead, the watchdog presets
        the register and the line runs again 5 clk_lgc edges after the kill
-       at tt and ff, 6 at ss, where the alive divider's dynamic nodes leak
-       on the stopped line (110 °C) and fake one alive change. Recovery
-       met at every corner; the alive divider that holds its state when
-       the line stops is not built (pending DR3).
+       at tt and ff, 6 at ss, where the alive divider's dynamic nodes leaked
+       on the stopped line (110 °C) and faked one alive change. Fixed by
+       keepers in div8's toggle stages (commit 2c794c9; div8 notes): 4 / 5
+       / 5 edges at ss / tt / ff, no alive change while the line is dead
+       (runs 2026-12-22 01:10-01:23). A watchdog fire while tracking and
+       500 MHz are not run (pending DR3).
    * - DR4 a ±100 mV 6-bit trim DAC cannot cover the offset
      - Detector trim bench (``detector_trim.tcl``): 8-step trim with
        ±45 mV forced comparator offset and +20 ps path skew.

@@ -181,9 +181,10 @@ The ff 500 MHz lock run (the long pole, about 100 s an update) had not ended whe
     design time, not in CI);
   - the start-up bench (DR3): boot preset from a supply ramp and from dead
     operating points at ss and ff; the watchdog's case at ss, tt and ff
-    (2026-12-22 00:30-00:58): the line runs again 5 clk_lgc edges after it
-    is held dead at tt and ff, 6 at ss, where the alive divider's dynamic
-    nodes leak on the stopped line;
+    (2026-12-22 00:30-01:23): held dead, the line runs again 4-5 clk_lgc
+    edges after the kill at every corner, with keepers in the alive
+    divider's toggle stages (without them its nodes leaked on the stopped
+    line at ss and faked an alive change: 6 edges);
   - the six lock runs with the lock window's edges of commit 3d62723
     (2026-12-21 23:34 and 2026-12-22 00:08): DJ 5.1-13.9 ps, static error
     -1.66 to +1.78 ps, start error 36.5-40.3 ps, N = 1 (benches notes, "The
@@ -197,7 +198,7 @@ The ff 500 MHz lock run (the long pole, about 100 s an update) had not ended whe
 - Not met, with their reasons in `signoff/pending`: the carry, 31/32 and
   agreement rows are met at design time but not in the sign-off run (about
   250 core-minutes more than CI's 87 minutes hold; RV2); the falling trim
-  (RV7); the alive divider that holds on a stopped line (DR3); block
+  (RV7); DR3's watchdog fire while tracking (not run); block
   budgets (detector power, the receiver's load, tau0 at ss with the core's
   loads (DR8), tapdec's settling, the coarse steps' spread under mismatch,
   the fine bits' spread at the banks); the benches of releases 3 and 4.
