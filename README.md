@@ -51,30 +51,30 @@ tests are in the review record, `doc/design_review.rst`.
 ## Results
 
 <!-- results table: written by tools/results_table.py (make table) from a sign-off run's spec/table.md -->
-Figures from `CI test run of commit 58a3730` (`signoff run signoff/harnix.toml`, every bench at every corner on the schematic netlists; worst over corners). Rows that are not met are in `signoff/pending` with their reason.
+Figures from `CI test run of commit 61b3dd5` (`signoff run signoff/harnix.toml`, every bench at every corner on the schematic netlists; worst over corners). Rows that are not met are in `signoff/pending` with their reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Run | View |
 |---|---|---|---|---|---|---|---|---|---|
-| coarse line range, tap 31 less tap 0, fast corner | at least 2 | 2.8799 | ns | ff | 2.8799 | 2.8799 | met on the schematic | CI test run of commit 58a3730 | schematic |
-| fine line span over the largest coarse step | at least 1.25 | 1.6252 | coarse steps | ss | 1.6252 | 1.744 | met on the schematic | CI test run of commit 58a3730 | schematic |
-| largest fine step, slow corner | at most 6 | 5.224 | ps | ss | 5.224 | 5.224 | met on the schematic | CI test run of commit 58a3730 | schematic |
-| smallest fine step (monotonic line) | at least 0 | 1.9 | ps | ff | 1.9 | 2.954 | met on the schematic | CI test run of commit 58a3730 | schematic |
-| initial error of the preset codes | at least 30 |  | ps |  |  |  | not measured | — | — |
-| loop locks and holds at the typical corner (release 1) | at least 1 |  |  |  |  |  | not measured | — | — |
-| loop locks and holds | at least 1 |  |  |  |  |  | not measured | — | — |
-| static phase error after trim, transistor loop | at least -8, at most 8 |  | ps |  |  |  | not measured | — | — |
-| static phase error after trim (stretch; the goal static_phase_error_total_ps adds the detector's 3 sigma) | at least -4, at most 4 |  | ps |  |  |  | not measured (stretch) | — | — |
-| deterministic jitter at lock, noiseless, 800 MHz | at most 15 |  | ps pk-pk |  |  |  | not measured | — | — |
-| supply power of the transistor blocks at lock, 800 MHz, typical | at most 8 | 4.4935 | mW | tt fref_mhz=800 | 4.4935 | 4.4935 | met on the schematic | CI test run of commit 58a3730 | schematic |
+| coarse line range, tap 31 less tap 0, fast corner | at least 2 | 2.8799 | ns | ff | 2.8799 | 2.8799 | met on the schematic | CI test run of commit 61b3dd5 | schematic |
+| fine line span over the largest coarse step | at least 1.25 | 1.6252 | coarse steps | ss | 1.6252 | 1.744 | met on the schematic | CI test run of commit 61b3dd5 | schematic |
+| largest fine step, slow corner | at most 6 | 5.224 | ps | ss | 5.224 | 5.224 | met on the schematic | CI test run of commit 61b3dd5 | schematic |
+| smallest fine step (monotonic line) | at least 0 | 1.9 | ps | ff | 1.9 | 2.954 | met on the schematic | CI test run of commit 61b3dd5 | schematic |
+| initial error of the preset codes | at least 30 | 36.571 | ps | tt fref_mhz=800 | 36.571 | 40.389 | met on the schematic | CI test run of commit 61b3dd5 | schematic |
+| loop locks and holds at the typical corner (release 1) | at least 1 | 1 |  | tt fref_mhz=500 | 1 | 1 | met on the schematic | CI test run of commit 61b3dd5 | schematic |
+| loop locks and holds | at least 1 | 1 |  | tt fref_mhz=500 | 1 | 1 | met on the schematic | CI test run of commit 61b3dd5 | schematic |
+| static phase error after trim, transistor loop | at least -8, at most 8 | -2.809 | ps | ss fref_mhz=800 | -2.809 | 1.778 | met on the schematic | CI test run of commit 61b3dd5 | schematic |
+| static phase error after trim (stretch; the goal static_phase_error_total_ps adds the detector's 3 sigma) | at least -4, at most 4 | -2.809 | ps | ss fref_mhz=800 | -2.809 | 1.778 | met on the schematic (stretch) | CI test run of commit 61b3dd5 | schematic |
+| deterministic jitter at lock, noiseless, 800 MHz | at most 15 | 11.417 | ps pk-pk | ss fref_mhz=800 | 5.648 | 11.417 | met on the schematic | CI test run of commit 61b3dd5 | schematic |
+| supply power of the transistor blocks at lock, 800 MHz, typical | at most 8 | 4.5569 | mW | tt fref_mhz=800 | 4.5569 | 4.5569 | met on the schematic | CI test run of commit 61b3dd5 | schematic |
 | detector residual after trim, sigma over mismatch samples | at most 2.666 |  | ps |  |  |  | not measured | — | — |
 | output duty cycle at 800 MHz for a 50 % input, mean +- 3 sigma of line and buffer mismatch | at least 46, at most 54 |  | % |  |  |  | not measured | — | — |
 | output duty cycle at 800 MHz for a 50 % input, nominal | at least 46, at most 54 |  | % |  |  |  | not measured | — | — |
-| random jitter added relative to the reference, 10 kHz to 100 MHz, less bang-bang dither | at most 2 |  | ps rms |  |  |  | not measured | — | — |
-| lock from reset with trim and coarse search, 500 MHz | at most 5 |  | us |  |  |  | not measured | — | — |
+| random jitter added relative to the reference, 10 kHz to 100 MHz, less bang-bang dither | at most 2 | 0.60933 | ps rms | ss fref_mhz=800 | 0.37418 | 0.60933 | met on the schematic | CI test run of commit 61b3dd5 | schematic |
+| lock from reset with trim and coarse search, 500 MHz | at most 5 | 1.392 | us | tt fref_mhz=500 | 1.12 | 1.392 | met on the schematic | CI test run of commit 61b3dd5 | schematic |
 | model less transistors, settling time after a 40 ps step in spine delay | at least -20, at most 20 |  | % |  |  |  | not measured | — | — |
 | monitor report less an applied 20 ps skew | at least -4, at most 4 |  | ps |  |  |  | not measured | — | — |
 | edge shift for 20 mV pk-pk supply ripple at 10 MHz (stretch) | at most 20 |  | ps pk-pk |  |  |  | not measured (stretch) | — | — |
-| failed checks of the logic bench, RTL and synthesised netlist | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | CI test run of commit 58a3730 | schematic |
+| failed checks of the logic bench, RTL and synthesised netlist | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | CI test run of commit 61b3dd5 | schematic |
 | worst setup slack of the placed and routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured | — | — |
 | worst hold slack of the placed and routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured | — | — |
 | routing and DRC violations of the logic's layout | at most 0 |  |  |  |  |  | not measured | — | — |
@@ -85,16 +85,16 @@ Time of each bench run in that run (wall seconds, runs in parallel on 8 cores; �
 
 | bench | run | seconds |
 |---|---|---|
-| line | ff | 3267 |
-| line | ss | 3025 |
-| line | tt | 3198 |
-| lock | ff_fref_mhz_500 | — |
-| lock | ff_fref_mhz_800 | — |
-| lock | ss_fref_mhz_500 | 3553 |
-| lock | ss_fref_mhz_800 | 3164 |
-| lock | tt_fref_mhz_500 | — |
-| lock | tt_fref_mhz_800 | 3438 |
-| logic | tt | 60 |
+| line | ff | 1148 |
+| line | ss | 1030 |
+| line | tt | 1086 |
+| lock | ff_fref_mhz_500 | 2316 |
+| lock | ff_fref_mhz_800 | 1870 |
+| lock | ss_fref_mhz_500 | 1573 |
+| lock | ss_fref_mhz_800 | 1423 |
+| lock | tt_fref_mhz_500 | 1785 |
+| lock | tt_fref_mhz_800 | 1580 |
+| logic | tt | 24 |
 | model | ff_fref_mhz_500 | — |
 | model | ss_fref_mhz_500 | — |
 | model | ss_fref_mhz_800 | — |
@@ -104,49 +104,25 @@ Lock bench, run by run (— where the run printed no figure, e.g. ended by its t
 
 | run | start_error_ps | locked | static_error_ps | dj_pp_ps | power_mw | periods_in_line | trim_code_before | trim_code_after | code_min | code_max | sign_run_max | seconds_per_update |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| lock ff_fref_mhz_500 | — | — | — | — | — | — | — | — | — | — | — | — |
-| lock ff_fref_mhz_800 | — | — | — | — | — | — | — | — | — | — | — | — |
-| lock ss_fref_mhz_500 | 18.662 | 1 | -1.655 | 17.547 | 2.8010 | 1 | 128 | 115 | 43 | 46 | 4 | 80.2 |
-| lock ss_fref_mhz_800 | 18.766 | 1 | -1.358 | 16.205 | 4.2720 | 1 | 128 | 115 | 52 | 55 | 4 | 72.6 |
-| lock tt_fref_mhz_500 | — | — | — | — | — | — | — | — | — | — | — | — |
-| lock tt_fref_mhz_800 | 20.548 | 1 | -0.388 | 10.633 | 4.4935 | 1 | 128 | 96 | 29 | 31 | 3 | 73.5 |
+| lock ff_fref_mhz_500 | 37.891 | 1 | 1.778 | 4.967 | 3.4552 | 1 | 128 | 51 | 31 | 33 | 3 | 44.6 |
+| lock ff_fref_mhz_800 | 40.389 | 1 | 0.969 | 5.648 | 4.9342 | 1 | 128 | 48 | 28 | 30 | 3 | 35.9 |
+| lock ss_fref_mhz_500 | 40.176 | 1 | -2.073 | 13.945 | 2.8376 | 1 | 128 | 115 | 43 | 46 | 4 | 34.3 |
+| lock ss_fref_mhz_800 | 38.120 | 1 | -2.809 | 11.417 | 4.1231 | 1 | 128 | 115 | 14 | 17 | 4 | 31.1 |
+| lock tt_fref_mhz_500 | 37.241 | 1 | -0.031 | 7.270 | 3.0891 | 1 | 128 | 96 | 41 | 43 | 3 | 37.4 |
+| lock tt_fref_mhz_800 | 36.571 | 1 | -0.481 | 7.203 | 4.5569 | 1 | 128 | 96 | 29 | 31 | 3 | 33.0 |
 <!-- end of results table -->
 
-The run in this table is the CI test run of commit 58a3730 (`.ci/run` on a
-fresh clone with an empty HOME, started 2026-12-21 19:10, SIGNOFF FAIL,
-`make test` exit 2; both planted faults caught, 2722 s). Two of its benches
-did not give the submitted commit's figures, and the commits after it fix
-them:
-- the lock bench: its probe stood in for the fine register's pulse
-  generator with a lumped 14 fF, which put the preset 19-21 ps from the
-  settle point (start errors 18.7-20.5 ps against 30); three runs were
-  ended by hand once that was seen. Fixed by the cell itself in the probe
-  and a 42 ps preset (commits d5eb2bb, 523ae82; probe notes, failure 3);
-- the model bench at ss and tt, 500 MHz: its detector deck stopped with
-  "timestep too small" on the ideal source of `pol` (model notes, failure
-  11). Fixed by 1 k in series (commit 9ff10ea).
-The line, logic and fault figures above stand for the submitted commit (the
-line bench's and the logic's decks are the same there). The lock bench on
-commit 523ae82 (the submitted lock bench; design-time runs in a fresh clone,
-2026-12-21 20:20 onward, six at once beside the CI test's model and fault
-runs), and the model bench at ss and tt, 500 MHz on commit 9ff10ea
-(design-time runs 20:21-21:02):
-
-| lock run (design-time, commit 523ae82) | start_error_ps | locked | static_error_ps | dj_pp_ps | power_mw | periods_in_line | trim_code_after | seconds_per_update | bench_seconds |
-|---|---|---|---|---|---|---|---|---|---|
-| ss 500 MHz | 40.218 | 1 | -1.461 | 17.551 | 2.8013 | 1 | 115 | 75.1 | 3444 |
-| ss 800 MHz | 38.078 | 1 | -0.804 | 12.979 | 4.0956 | 1 | 115 | 68.1 | 3148 |
-| tt 500 MHz | 37.231 | 1 | 0.136 | 11.017 | 3.0505 | 1 | 96 | 80.6 | 3867 |
-| tt 800 MHz | 36.516 | 1 | -0.319 | 10.618 | 4.4940 | 1 | 96 | 69.2 | 3343 |
-| ff 500 MHz | — | — | — | — | — | — | — | — | — |
-| ff 800 MHz | 40.179 | 1 | 1.086 | 7.828 | 4.8677 | 1 | 48 | 74.6 | 3929 |
-
-The ff 500 MHz lock run (the long pole, about 100 s an update) had not ended when the session closed: its row is empty, and it was stopped.
-
-| model run (design-time, commit 9ff10ea) | rj_ps | lock_time_us |
-|---|---|---|
-| ss 500 MHz | 0.37216 | 1.28 |
-| tt 500 MHz | 0.317456 | 1.424 |
+The run in this table is the CI test run of commit 61b3dd5 (`.ci/run` on a
+fresh clone with an empty HOME, started 2026-12-22 01:24, SIGNOFF OPEN, exit
+0: every measured row met at every corner, every row not met on the pending
+list; both planted faults caught, 234 s; `make test` 2561 s, about 43
+minutes, on eight cores with nothing else running). Its lock runs cost
+30.2-43.5 s of CPU an update (`cpu_seconds_per_update`; the table's
+`seconds_per_update` is wall time). The carry, 31/32 and agreement benches
+are not in it: their design-time figures are under "State of release 2"
+and in `signoff/pending`. An earlier CI test run of commit 2577776 (without
+the alive divider's keepers) was stopped by hand after 23 minutes, when the
+keepers came in; it gave no figures.
 
 ## State of release 2
 

@@ -557,3 +557,19 @@ cells, probe and decks but for the two saved vectors; README):
 Every run locked with N = 1; start errors 36.5-40.3 ps. The old edges
 added the code before the window's first (the approach's last code before
 the band) to the window: 3.5-5 ps of DJ at every run.
+
+## CI test run of commit 61b3dd5 (2026-12-22 01:24)
+
+`.ci/run` on a fresh clone with an empty HOME, nothing else on the
+machine: SIGNOFF OPEN, exit 0, `make test` 2561 s (43 minutes); every
+measured row met at every corner; the planted faults 234 s, both caught.
+Lock runs (wall s; CPU s an update): ss 500 1573 (32.9), ss 800 1423
+(30.2), tt 500 1785 (36.1), tt 800 1580 (31.7), ff 800 1870 (34.8), ff 500
+2316 (43.5); the line bench 1030-1148 s a corner, the logic bench 24 s. So
+on this machine the long pole is the ff 500 MHz lock run at 39 minutes and
+the faults; CI's own run of commit ebd05d9 (same benches, the CI machine)
+took 87 minutes. The lock runs' CPU an update here, 30-44 s, is above the
+24 s of the tt, 800 MHz run with fewer simulations beside it (memory load,
+"Cost profile of the whole loop") and includes 60 more devices (the alive
+and clk_lgc dividers' keepers, DR3). An earlier CI test run of commit
+2577776 was stopped by hand after 23 minutes when the keepers came in.

@@ -457,4 +457,14 @@ Reading them:
    The row stays on the pending list: its bench is not in the sign-off run
    (cost, RV2). The model's rows at 500 MHz move with the line path's
    loads; the CI run names their figures.
+   Rows at 500 MHz and rj at ss, 800 MHz in the CI test run of commit
+   61b3dd5 (2026-12-22 01:24, attempt 3's line path, the dividers' keepers):
+   rj 0.374 ps ss 500, 0.609 ss 800, 0.330 tt 500, 0.390 ff 500; lock time
+   1.248 / 1.392 / 1.12 us (ss / tt / ff, 500 MHz); tau0 1.036 / 0.805 /
+   0.627 ns. The ss, 800 MHz rj read 0.237 ps in the design-time run of
+   2026-12-22 00:08 (commit 19d7c9d, before the keepers): the blocks' noise
+   terms of the two runs agree within 10 % (coarse 0.146 / 0.147 ps, fine
+   0.190 / 0.177), and the bang-bang gain is 2.12 against 2.14 /ps, so the
+   difference is in the model's loop run, not in the measured blocks; not
+   analysed further (limit 2 ps).
 
