@@ -140,9 +140,10 @@ Design review of the plan
        runs 2026-12-21 23:09): N = 1, the loop resettled in 9 updates at
        ss; model less transistors +11.1 % ss, 0.0 % tt, +7.1 % ff with the
        model's line path on the core's own loads (attempt 3; model notes,
-       failure 12), met at design time, not in CI (pending
-       ``model_agreement``). tau0 at ss is above the 1.0 ns target
-       (pending DR8).
+       failure 12); on the final cells (commit 7a56a74, 2026-12-22 02:14)
+       the loop resettled in 8 at ss and the row read +25.0 / +9.1 / +7.1
+       %: not met at ss, not in CI (pending ``model_agreement``). tau0 at
+       ss is above the 1.0 ns target (pending DR8).
 
 Cases from the second reading of the plan
 =========================================
@@ -358,9 +359,10 @@ Review of release 1
        2026-12-21 23:34-2026-12-22 00:30, the window's edges of commit
        3d62723, the offset aimed by hand): DJ 12.31 ps ss (codes 31-34),
        6.30 tt, 4.97 ff (30-32), each across 31/32, the first edge after
-       every load within 0.2 ps of its code's settled skew: met at every
-       corner at design time; not in CI (pending ``dj_31_32``; integration
-       notes, section 22). The lock window's edges were timed from the
+       every load within 0.2 ps of its code's settled skew; on the final
+       cells (commit 7a56a74, 2026-12-22 02:14): 12.26, 8.74, 4.83 ps. Met
+       at every corner at design time; not in CI (pending ``dj_31_32``;
+       integration notes, section 22). The lock window's edges were timed from the
        logic's edge, three edges before the register loads: the 31/32 run
        at ss read 17.18 ps from three edges of a code outside the window;
        fixed (benches notes, "The lock window's edges"). ``make pydeps``

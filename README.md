@@ -143,14 +143,16 @@ keepers came in; it gave no figures.
   start-up lines (`spice/init/.spiceinit`).
 - Measured outside CI (design-time runs; their figures and runs are in
   `signoff/pending`, the review record and the notes):
-  - the 31/32 lock runs (row dj_31_32, limit 15 ps) on the current cells,
-    2026-12-21 23:34 to 2026-12-22 00:30: DJ 12.31 ps ss, 6.30 tt, 4.97 ff,
-    each limit cycle across 31/32 (the offset aimed by hand: integration
+  - the 31/32 lock runs (row dj_31_32, limit 15 ps) on the final cells
+    (commit 7a56a74), 2026-12-22 02:14-02:49: DJ 12.26 ps ss, 8.74 tt, 4.83
+    ff, each limit cycle across 31/32 (the offset aimed by hand: integration
     notes, section 22); met at every corner, not in CI;
-  - the agreement runs (row model_agreement, +-20 %) on the current cells,
-    2026-12-21 23:09 to 23:56: model less transistors +11.1 % ss, 0.0 %
-    tt, +7.1 % ff with the model's line path on the core's own loads
-    (attempt 3); met at every corner, not in CI;
+  - the agreement runs (row model_agreement, +-20 %) on the final cells,
+    2026-12-22 02:14-03:00: model less transistors +25.0 % ss, +9.1 % tt,
+    +7.1 % ff with the model's line path on the core's own loads (attempt
+    3; on the cells before the dividers' keepers +11.1 / 0.0 / +7.1 %):
+    not met at ss, where the loop's limit-cycle phase at the step moves its
+    count by one update (model notes, failure 12); not in CI;
   - the carry bench at 500-800 MHz at ss, tt and ff on the fine-bit path
     of commit 2667c62 (2026-12-21 18:05-19:00): 0 failures in all fifteen
     runs, high time 50.40-53.19 %, worst edge 0.971 LSB (row carry met at
@@ -171,8 +173,9 @@ keepers came in; it gave no figures.
     loop");
   - the detector's falling trim -3.02 / -1.87 / +2.93 ps (tt / ss / ff)
     against 2; DR4's trim off both rails at every corner.
-- Not met, with their reasons in `signoff/pending`: the carry, 31/32 and
-  agreement rows are met at design time but not in the sign-off run (about
+- Not met, with their reasons in `signoff/pending`: the agreement at ss
+  (three attempts); the carry and 31/32 rows are met at design time, and
+  these three benches are not in the sign-off run (about
   250 core-minutes more than CI's 87 minutes hold; RV2); the falling trim
   (RV7); DR3's watchdog fire while tracking (not run); block
   budgets (detector power, the receiver's load, tau0 at ss with the core's

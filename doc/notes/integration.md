@@ -550,3 +550,10 @@ the first runs' codes (`-aim`, design time only); each run's own
 `across_31_32` says whether it landed. Not fixed: a placement the bench
 could make alone (a second offset from the first window's mean code, a
 configuration write mid-run) is what the row would need in CI.
+
+On the final cells (commit 7a56a74, with the dividers' keepers of DR3),
+design-time runs 2026-12-22 02:14-02:49 with the same aims (29.0, 29.0,
+28.6): ss **12.26 ps** (codes 31-34), tt **8.74 ps** (30-33), ff **4.83
+ps** (30-32), each across 31/32; 1570, 1750 and 2040 s (34.3, 36.6 and
+39.4 s of CPU an update, six whole-loop runs at once).
+

@@ -467,4 +467,14 @@ Reading them:
    0.190 / 0.177), and the bang-bang gain is 2.12 against 2.14 /ps, so the
    difference is in the model's loop run, not in the measured blocks; not
    analysed further (limit 2 ps).
+   On the final cells (commit 7a56a74: the dividers' keepers move clk_lgc
+   by 2 ps at ss; design-time runs 2026-12-22 02:14-03:00, the machine
+   otherwise idle but for three 31/32 runs): ss **+25.0 %** (model 10
+   updates, transistors 8; the loop's limit cycle 7.9 ps pk-pk before the
+   step, first skew after it 36.3 ps), tt +9.1 % (12, 11), ff +7.1 % (15,
+   14); from the loop's own codes and phase the model gives 0.0 / +9.1 /
+   0.0 %. So at ss the row turns on the limit cycle's phase at the step:
+   the same loop settled in 9 updates on the cells of ebd05d9 and in 8 on
+   these. Attempts recorded: three (failures 9, 10 and this one); the row
+   stays on the pending list as not met at ss.
 
