@@ -135,7 +135,9 @@ keepers came in; it gave no figures.
   the fine line, their pulse's p from its own NAND); the detector's phase
   splitters and its input buffers (the static error's cause: detector
   notes, failure 14), the falling trim's extra pull-up an lvt device; the
-  spine end's edge at 60 ± 15 ps at every corner; the complete logic with
+  spine end's edge at 60 ± 15 ps at every corner; dividers (clk_lgc and
+  the line watchdog's alive) whose TSPC stages hold their state when their
+  clock stops (DR3); the complete logic with
   its Yosys netlist in the logic bench; the lock bench with the logic's
   trim on the transistors, at T/200 over the whole run; the carry bench;
   the model bench and its agreement run; the lock bench's 31/32 and
