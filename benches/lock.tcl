@@ -739,11 +739,14 @@ if {$locked} {
     set tres [expr {2 * pow(10, floor(log10($tstop)) - ($NUMDGT - 1))}]
     if {$hmax <= 0 || $hmax > $T / $STEPS + $tres} { fail "largest time step over the window [expr {$hmax*1e12}] ps, above T/$STEPS" }
     set sks {}
+    # the fine line's output edge of each spine-end edge: the last before it
+    # (both lists ascend, so one index walks them together)
+    set j -1; set nfo [llength $tfo]
     foreach p $skews {
-        # the fine line's output edge of this spine-end edge: the last before it
-        set fo ""
-        foreach x $tfo { if {$x < [lindex $p 0]} { set fo $x } else { break } }
-        if {$fo ne "" && $fo > $ta && $fo <= $tb} { lappend sks [expr {[lindex $p 1]*1e12}] }
+        while {$j + 1 < $nfo && [lindex $tfo [expr {$j + 1}]] < [lindex $p 0]} { incr j }
+        if {$j < 0} { continue }
+        set fo [lindex $tfo $j]
+        if {$fo > $ta && $fo <= $tb} { lappend sks [expr {[lindex $p 1]*1e12}] }
     }
     if {[llength $sks] == 0} { fail "no spine-end edge in the lock window" }
     set mean [expr {[tcl::mathop::+ {*}$sks] / double([llength $sks])}]

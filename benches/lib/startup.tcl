@@ -232,13 +232,18 @@ set ntog [su_edges $tl $tref $ttog]
 set av [dict get $w v(alive)]
 set aedges 0
 foreach dirn {rise fall} { foreach x [wave::crossings $t $av $half $dirn] { if {$x > $tref} { incr aedges } } }
-set seen 0; set prev ""; set nsamp 0
-foreach e $tl {
-    if {$e <= $trel} { continue }
-    set a [expr {[wave::at $t $av [expr {$e - 10e-12}]] > $half}]
-    if {$prev ne "" && $a != $prev} { incr seen }
-    set prev $a; incr nsamp
+# changes of alive at the logic's samples after time FROM, and the samples
+proc su_alive {tl t av half from} {
+    set seen 0; set prev ""; set nsamp 0
+    foreach e $tl {
+        if {$e <= $from} { continue }
+        set a [expr {[wave::at $t $av [expr {$e - 10e-12}]] > $half}]
+        if {$prev ne "" && $a != $prev} { incr seen }
+        set prev $a; incr nsamp
+    }
+    return [list $seen $nsamp]
 }
+lassign [su_alive $tl $t $av $half $trel] seen nsamp
 set wd [llength [wave::crossings $t [dict get $w v(wdpre)] $half rise]]
 set ltap [expr {int(round([lindex [dict get $w v(tapc)] end]))}]
 set lfine [expr {int(round([lindex [dict get $w v(fcode)] end]))}]
@@ -277,13 +282,7 @@ if {$killed} {
     while {$jr < $np - 1 && [lindex $t $jr] < $trelk + 0.5 * $T} { incr jr }
     lassign [su_state $jr] tapR compR fineR nselR
     # alive at the logic's samples after the line runs again
-    set seen2 0; set prev ""; set nsamp2 0
-    foreach e $tl {
-        if {$ttog eq "" || $e <= $ttog} { continue }
-        set a [expr {[wave::at $t $av [expr {$e - 10e-12}]] > $half}]
-        if {$prev ne "" && $a != $prev} { incr seen2 }
-        set prev $a; incr nsamp2
-    }
+    if {$ttog eq ""} { set seen2 0; set nsamp2 0 } else { lassign [su_alive $tl $t $av $half $ttog] seen2 nsamp2 }
     set ok [expr {$keff && $trimk && $nload >= 0 && $nload <= $WD_WITHIN && $ntog >= 0 && $ntog <= $WD_WITHIN
                   && $seen2 >= 1 && $nselE == 1 && $tapE == $ltap && $fineE == $lfine && $compE}]
     if {$start eq "stuck" && [llength $wdr] != 1} { set ok 0 }
