@@ -374,3 +374,81 @@ Review of release 1
      - ``spice/init/.spiceinit`` (signoff's lines) for every design-time run
        (``benches/lib/corners.tcl`` sets it).
      - Every design-time figure of release 2 comes from runs with it.
+
+Review of release 2
+===================
+
+The review of release 2 read the landed logic, netlists, benches and the CI
+run of commit 26dd176. Nothing below has a run of release 3 yet: each row
+names the test or run planned for it, and what stays open is in
+``signoff/pending`` under the finding's name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 36 46
+
+   * - Finding
+     - Test or run
+     - Result so far
+   * - RV19 the monitor's gain points clamp silently
+     - Gain points sized from V - V0, carried into the next tap, a search
+       that ends on 0 or 255 flagged; logic-bench plants locked at fine 10
+       and 60 with an 8-bit rail; the monitor bench at ss and ff.
+     - Not built (pending ``RV19``).
+   * - RV20 one C scales every crossed step, from the skewed code
+     - The scale from every measurable step, the distance from the rising
+       zero, calibrated at start-up; the monitor bench at every corner and a
+       logic-bench plant with the skew applied and Gaussian steps.
+     - Not built (pending ``RV20``, ``review2_case3``).
+   * - RV21 C is not measured where its zeros leave the fine range
+     - C for any zero position and any C up to 50, a failed measurement
+       flagged with the last good C kept; logic-bench plants with C 28-50,
+       every zero position, trim codes near both rails; a start-up from
+       reset on transistors at ff 500 MHz and ss 800 MHz.
+     - Not built: the logic still shifts the threshold by a fixed 64 codes
+       (pending ``RV21``).
+   * - RV22 a carry uses the C of another step
+     - Each step beside the lock tap measured, corrected after a carry;
+       logic-bench plant with Gaussian 2.68 % steps, first edge after every
+       carry within 2 LSB.
+     - Not built (pending ``RV22``).
+   * - RV23 every bench drives ``ref_in`` from an ideal source
+     - A real-edged driver through a source impedance, 60 ps 10-90 % at the
+       port, in every bench.
+     - Not built: the benches still drive ``ref_in`` from a pulse source
+       (pending ``RV23``).
+   * - RV24 the pending list omits parts of the specification
+     - The crossings runs, the circuit fault that moves a model row and the
+       layout fault listed until built.
+     - Listed in ``signoff/pending`` (``crossings``, ``model_row_fault``,
+       ``layout_fault``).
+   * - RV25 the model's start-up is not the logic's
+     - ``lock_time`` from the RTL's own sequence around the model; the model
+       bench prints updates by state; ``rj`` with its dither split shown.
+     - Not built (pending ``RV25``).
+   * - RV26 agreement, carry and 31/32 outside CI
+     - The agreement bench started from the loop's own codes and sign
+       history; carry at 500 and 800 MHz and ``dj_31_32`` at ss in CI.
+     - Not built: the three benches run at design time only (pending
+       ``model_agreement``, ``carry``, ``dj_31_32``).
+   * - RV27 the limit cycle spans 3 codes and no run shows ``lock`` at ss
+     - A detector block run with the skew stepped both ways to find the
+       memory; each lock run until the logic's ``lock`` rises, with the
+       project's row on it.
+     - Not run (pending ``RV27``).
+   * - RV28 a 120 ps reference edge breaks the static error at ss
+     - Halve the receiver's slew sensitivity, or state the edge range in
+       the datasheet with the run.
+     - Open (pending ``DR5``, ``RV28``).
+   * - RV29 no case where calibration cannot succeed
+     - A STATUS flag for a railed trim; logic-bench cases for a railed
+       trim, an unmeasurable C and a search with no rising edge.
+     - Not built (pending ``RV29``).
+   * - RV30 the benches' measurements have no tests
+     - Short tests of every measurement in ``tests/``, inputs in
+       ``tests/cases/``, run by ``make test``.
+     - Not built (pending ``RV30``).
+   * - RV31 the duty row has little room left
+     - Centre the duty (fine line and buffer spans); the duty bench,
+       nominal and 30 samples.
+     - Not built (pending ``duty``, ``duty_mismatch``, ``RV8``).
