@@ -55,13 +55,10 @@ def main():
     # every level reached from below and from above
     print("\nlevel_ps from_below: margin_mV sign  from_above: margin_mV sign  difference_mV")
     table = np.array(table)
-    for i in range(1, len(table)):
-        d = table[i, 1] - table[i - 1, 1]
-        table[i - 1]
     levels = {}
     for i in range(1, len(table)):
         d = table[i, 1] - table[i - 1, 1]
-        if abs(d) < 1.0:
+        if abs(d) < 0.5:
             continue
         key = round(table[i, 1] * 2) / 2
         levels.setdefault(key, {})["below" if d > 0 else "above"] = table[i]

@@ -572,7 +572,56 @@ residue is the same in trim and in normal mode, so trim removes it.
     variant (-0.06 to -0.17 with the regular pfet): the slower fbq and riq
     edges enlarge the legs' residual (failure 9); not fixed (see Measured).
 
+18. **SA1 remembers its last decision: the 2-LSB limit cycle (RV27; found, not
+    fixed).** The ss, 800 MHz lock run (`tclsh benches/lock.tcl -corner ss
+    -fref 800`, design-time run 2026-12-22 14:22-14:38, commit 26dd176, 924 s
+    CPU, `build/lock/ss_800`) cycles 14, 15, 16, 15 with signs in pairs
+    (code_pp 3, DJ 11.42 ps, static error -2.81 ps, lock_flag 0). Fine 15
+    puts the spine end at -3.63 ps after 14 and -3.62 ps after 16, yet every
+    decision of its update reads early after 14 and late after 16. The
+    update's timing is not the cause: the new code's first spine edge comes
+    3.5 T after the clk_lgc edge (load latency 2.79 T, one period in the
+    line), sign_q follows a changed decision 5.36 T after it, and the logic
+    reads the edge of 6.5 T, the third with the new code. The first edge
+    after a load is off its settled delay by at most 0.8 ps, but it is never
+    the one read. The block deck `detector_memory.sp` has rx, detector and
+    dac8 at ss, the loop's trim on dac8 (code 119) and 33 fF on ref_rx. Its
+    spine end is a CMOS copy of ref_in stepped 1 ps an update from -5 to
+    +7 ps and back (`tclsh benches/blk.tcl benches/blocks/detector_memory.sp
+    ss lsb=1p lev=6 centre=1p`, table by `tools/detector_memory.py`;
+    design-time run 2026-12-22, ended 15:07, deck of commit 530cd0b, 154 s
+    CPU). There the decision
+    flips to late between +1.0 and +2.0 ps on the way up and back to early
+    between 0.0 and -1.0 ps on the way down. That is a band of 1 to 3 ps
+    (about half the fine LSB of 4.1 ps), and every decision of an update
+    agrees with the previous one. V_hold at the same skew agrees within
+    0.03 mV both ways, and the hold node resets to -17.1 mV every period, so
+    neither the ramp nor its reset holds memory. vth at the decision sits
+    up to 2.1 mV higher after late decisions, which works against the band.
+    In V_hold less vth the comparator flips at 16.9-18.3 mV going up and at
+    11.5-9.1 mV going down. SA1 itself holds 5 to 9 mV of hysteresis,
+    on top of its 13 mV offset (trim removes the offset but not the band).
+    A code that falls inside the band reads as its neighbour did, so the
+    loop cycles over 3 codes. With a 4.1 ps LSB that happens about as
+    often as not, which fits the 3-code cycles at every corner and the
+    1-LSB cycle that the ff start-up found.
+    Widening the four precharge PMOS to 1.5 um (netlist variant, same deck, ended 16:23,
+    not kept) made it worse: still early-to-late at +1 to +2 ps, but still
+    late at -5 ps going down, a band of more than 6 ps. Incomplete
+    precharge is not the cause. Cause not yet isolated inside the SA. The
+    first suspect is the NAND SR latch on on / op: its input capacitance
+    depends on the state it holds, so the regeneration starts biased toward
+    the last decision. Proposed (not built): put an equal
+    buffer (minimum inverter each side) between on / op and the latch, so
+    that the regeneration nodes see a load that does not depend on the
+    held state. Check it with this deck (band below 0.5 ps) and
+    `detector_sa_offset.sp`. Then run the ss, 800 MHz lock run again
+    (expected: 2 codes, alternating signs).
+
 ## Open
+
+- **SA1 hysteresis of 1-3 ps at ss (failure 18, RV27)**: the cause of the
+  2-LSB limit cycle; not fixed.
 
 - **Static error after trim, the sampler input's slew term (failure 14)**:
   trim less lock is now +1.1 / -2.0 / +1.6 ps (tt / ss / ff, core_zero, 500
