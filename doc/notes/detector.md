@@ -413,6 +413,43 @@ Kickback: at ss the vth node dips 40 mV after the decision and recovers to
 within 1.5 mV of the DAC value by the next decision (100 kohm x 54 fF); the
 residue is the same in trim and in normal mode, so trim removes it.
 
+## Mismatch bench
+
+`benches/detector.tcl` is the bench of row detector_residual: the sigma of
+`detector.residual_ps` over 30 mismatch samples at tt, limit 2.666 ps. Each
+sample is one ngspice run of rx + detector + dac8 at 800 MHz. ref_in and fb
+are each driven by an inverter of kit devices (pfet 8 / nfet 4 on ref_in,
+5.5 / 2.75 on fb) from an ideal pulse with a 60 ps edge, so the ports see
+61.3 / 59.6 ps edges at tt. ref_rx carries the core's other 43 fF as in the
+lock bench, and SA2's vmon is held at vdd/2 through 100 kohm.
+
+| step | mode | procedure | periods |
+|---|---|---|---|
+| trim | trim = 1 | 8 steps of successive approximation on dac8's code, MSB first, each a fresh transient from the operating point at the trial code (failure 12); a bit is kept when sign = 1 | 8 a step |
+| offset | trim = 0, code held | bisection on the skew over +-32 ps, 8 decisions (0.25 ps), in one transient that stops after each decision; fb's pulse is moved while fb is low and the run resumes, so vth keeps its settled kickback | 8, then 3 a step |
+
+The residual is the midpoint of the final bracket plus the drivers' own
+skew, which is read at the ports (VDD/2, last rising edges). Mismatch comes
+from signoff's header (section tt_mm, `.option seed`). It is kept across
+`reset`: dac8's vth read the same before and after a reset, and differed
+between seeds. The sample of seed 1 gave the same code and residual (69,
+0.766 ps) with a 2 ps maximum step instead of 5 ps and with 8 lock periods a
+bisection step instead of 3.
+
+Cost: one ngspice run of about 102 periods (16 transients), 32-34 s of one
+core a sample at tt, about 17 core-minutes for the 30 samples.
+
+Results at tt (`signoff sim signoff/harnix.toml detector --corner tt`,
+design-time runs 2026-12-22 on commit 41e4aaf, machine clock):
+
+| run | samples | residual (ps) | sigma (ps) |
+|---|---|---|---|
+| no mismatch (`-seed 0`, 14:34) | 0 | +1.62 (code 63) | |
+| seeds 1-3 (14:25-14:28) | 3 | +0.77, +2.30, +6.38 (codes 69, 70, 84) | 2.90 |
+
+Three samples put the sigma 0.24 ps over the limit. The 30-sample figure is
+what the row judges.
+
 ## Design failures (cause, fix)
 
 1. **Transmission-gate sampler at mid-rail.** The brief's topology (switch from
