@@ -447,8 +447,26 @@ design-time runs 2026-12-22 on commit 41e4aaf, machine clock):
 | no mismatch (`-seed 0`, 14:34) | 0 | +1.62 (code 63) | |
 | seeds 1-3 (14:25-14:28) | 3 | +0.77, +2.30, +6.38 (codes 69, 70, 84) | 2.90 |
 
-Three samples put the sigma 0.24 ps over the limit. The 30-sample figure is
-what the row judges.
+| seeds 1-30 (`-j 2`, 15:09-15:19) | 18 of 30 | +-7.9 at most, the 18 listed in the report | 4.73 (mean +1.25) |
+
+The row is not met: the 18 samples that ran through give a sigma of 4.73 ps
+against 2.666, 1.8 times the limit, and four of the others are worse still.
+Samples 8, 15 and 27 trimmed to low codes (16, 22, 8) and then flipped below
+-32 ps of drive skew, about -40 ps at the ports, so their residuals lie
+outside the bisection. Sample 22 trimmed to code 0: its held voltage in trim
+mode lies below dac8's range. Eight samples (5, 12, 13, 17, 18, 21, 26, 28)
+gave no value because of a bench fault (failure 18).
+
+18. **Bench: a resumed run that started again from time 0.** In 8 of 30
+    samples ngspice did not stop at the seventh `stop when time = ...` of the
+    lock run. The transient ran on to its end, and the next `resume` started
+    a fresh transient from the operating point with fb already moved, so
+    bisection steps 7 and 8 read a run of the wrong length. The bench counts
+    the stops in the log and fails such a sample, so no wrong figure was
+    printed. The cause inside ngspice was not isolated. Fix, not made: run
+    each bisection step as its own transient from the operating point (8
+    periods a step, as the trim does, about 50 s a sample), or check after
+    every stop that the run stopped where it was asked to.
 
 ## Design failures (cause, fix)
 
