@@ -3,9 +3,9 @@
 #
 # Sign-off runs it once a mismatch sample ($SIGNOFF_HEADER carries the
 # seed). At design time:
-#   tclsh benches/detector.tcl -corner tt -seed 1 [-tmax 5e-12] [-nstep 3]
+#   tclsh benches/detector.tcl -corner tt -seed 1 [-tmax 5e-12] [-nsettle 8]
 # (-seed 0: no mismatch.)
-# (-tmax and -nstep check the bench's own time step and lock-mode periods.)
+# (-tmax and -nsettle check the bench's own time step and lock-mode periods.)
 source [file join [file dirname [info script]] lib corners.tcl]
 source [file join [file dirname [info script]] lib wave.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -18,17 +18,16 @@ set CELLS {rx detector dac8}
 set FREF 800e6
 set EDGE 60e-12        ;# 10-90 % edge of the ideal drives into the port inverters
 set NPER 8             ;# periods a trim step: one update of the logic
-set NSETTLE 8          ;# lock-mode periods before the first skew is read
-set NSTEP 3            ;# lock-mode periods a bisection step
+set NSETTLE 8          ;# lock-mode periods a bisection step, the decision read after the last
 set SPAN 32e-12        ;# bisection over -SPAN .. +SPAN of skew
 set BISECT 8           ;# bisection steps (0.25 ps)
 set TMAX 5e-12         ;# maximum time step
 
 # Arguments and environment
-array set opt [list -corner tt -seed 1 -tmax $TMAX -nstep $NSTEP]
+array set opt [list -corner tt -seed 1 -tmax $TMAX -nsettle $NSETTLE]
 array set opt $argv
 set TMAX $opt(-tmax)
-set NSTEP $opt(-nstep)
+set NSETTLE $opt(-nsettle)
 if {[info exists env(SIGNOFF_DIR)]} {
     set corner $env(SIGNOFF_CORNER)
     set dir $env(SIGNOFF_DIR)
@@ -37,7 +36,7 @@ if {[info exists env(SIGNOFF_DIR)]} {
     set vdd $env(SIGNOFF_VDD)
 } else {
     set corner $opt(-corner)
-    set dir [file join $root build detector ${corner}_$opt(-seed)_${TMAX}_$NSTEP]
+    set dir [file join $root build detector ${corner}_$opt(-seed)_${TMAX}_$NSETTLE]
     # Turn the kit's mismatch on (the design-time header has it off); seed 0 leaves it off.
     set header [corners::header $corner [expr {max(1, $opt(-seed))}]]
     if {$opt(-seed) > 0} { set header [string map {MC_MM_SWITCH=0 MC_MM_SWITCH=1} $header] }
@@ -95,30 +94,20 @@ append d "  if sg > $half\n    set code = \"\$trial\"\n  end\n"
 append d "  echo trim step \$w code \$trial sign \$&sg\n  destroy all\nend\n"
 append d "let trim_code = \$code\nprint trim_code\n"
 
-# Offset: lock mode with the trimmed code, bisection on the skew. The skew
-# moves during one run (the run stops, fb's pulse is altered while fb is
-# low, and the run resumes) so that vth keeps its settled kickback and a
-# step costs NSTEP periods, not a fresh start.
-append d "alterparam code = \$code\nalterparam trimv = 0\nalterparam skew = 0\nreset\n"
-set stops {}
-for {set n 0} {$n < $BISECT} {incr n} {
-    # decision read 0.95 period after the step's last ref_in edge, while fb is low
-    lappend stops [expr {($NSETTLE + $n * $NSTEP + 0.95) * $T}]
-}
-foreach t [lrange $stops 0 end-1] { append d "stop when time = $t\n" }
-set tdelay [expr {$T - $tr / 2}]
+# Offset: lock mode with the trimmed code, bisection on the skew, a fresh
+# run of NSETTLE periods a step from the operating point at the trial skew
+# (one run with stops and resumes skipped a stop now and then and restarted
+# from time 0: detector notes, failure 18).
+set tlock [expr {($NSETTLE + 0.95) * $T}]
+append d "alterparam code = \$code\nalterparam trimv = 0\n"
 append d "set lo = [expr {-$SPAN}]\nset hi = $SPAN\nset mid = 0\n"
-append d "tran 1p [lindex $stops end] 0 $TMAX\n"
-for {set n 1} {$n <= $BISECT} {incr n} {
-    set ta [expr {[lindex $stops [expr {$n - 1}]] - 5e-12}]
-    append d "meas tran sg find v(sign) at=$ta\n"
-    append d "if sg > $half\n  set hi = \"\$mid\"\nelse\n  set lo = \"\$mid\"\nend\n"
-    append d "echo bisect step $n skew \$mid sign \$&sg\n"
-    if {$n == $BISECT} { break }
-    append d "let x0 = (\$lo + \$hi) / 2\nset mid = \"\$&x0\"\nlet x0 = $tdelay + x0\nset td = \"\$&x0\"\n"
-    append d "alter @vfbs\[pulse\] = \[ $vdd 0 \$td $tr $tr [expr {$T / 2 - $tr}] $T \]\n"
-    append d "resume\n"
-}
+append d "foreach n 1 2 3 4 5 6 7 8\n"
+append d "  alterparam skew = \$mid\n  reset\n  tran 1p $tlock 0 $TMAX\n"
+append d "  meas tran sg find v(sign) at=[expr {$tlock - 5e-12}]\n"
+append d "  if sg > $half\n    set hi = \"\$mid\"\n  else\n    set lo = \"\$mid\"\n  end\n"
+append d "  echo bisect step \$n skew \$mid sign \$&sg\n"
+append d "  set last = \"\$mid\"\n  let x0 = (\$lo + \$hi) / 2\n  set mid = \"\$&x0\"\n"
+append d "  if \$n < $BISECT\n    destroy all\n  end\nend\n"
 append d "echo bracket \$lo \$hi\nrusage all\n"
 append d "set wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
 append d "wrdata detector.dat v(ref_in) v(fb) v(sign) v(vth)\n.endc\n.end\n"
@@ -138,15 +127,9 @@ foreach {- m s} [regexp -all -inline {(\d+)m([\d.]+)s} [lindex [split [string tr
 }
 
 # Check the log
-# Each deliberate stop prints "condition met", "pause requested" and
-# "simulation interrupted"; those are taken once a stop, anything else fails.
 set fh [open $dir/detector.log]; set log [read $fh]; close $fh
-set stopsmet [regexp -all -line {condition met: stop} $log]
-set paused [regexp -all -line {^doAnalyses: pause requested} $log]
-set interrupted [regexp -all -line {^\S*\s*simulation interrupted$} $log]
-if {$stopsmet != $BISECT - 1 || $paused != $stopsmet || $interrupted != $stopsmet} {
-    fail "$stopsmet stops, $paused pauses, $interrupted interruptions where the deck asks for [expr {$BISECT - 1}] (see $dir/detector.log)"
-}
+set nsteps [regexp -all -line {^bisect step } $log]
+if {$nsteps != $BISECT} { fail "$nsteps bisection steps where the deck asks for $BISECT (see $dir/detector.log)" }
 foreach line [split $log \n] {
     if {[regexp -nocase {error|timestep too small|cannot open shared library} $line] && ![regexp -nocase {warning} $line]} {
         fail "$line (see $dir/detector.log)"
@@ -169,7 +152,7 @@ set w [wave::read $dir/detector.dat]
 set t [dict get $w time]
 set rr [wave::crossings $t [dict get $w v(ref_in)] [expr {$vdd / 2}] rise]
 set rf [wave::crossings $t [dict get $w v(fb)] [expr {$vdd / 2}] rise]
-set nedge [expr {$NSETTLE + ($BISECT - 1) * $NSTEP}]
+set nedge $NSETTLE
 if {[llength $rr] != $nedge || [llength $rf] != $nedge} { fail "[llength $rr] ref_in and [llength $rf] fb edges where $nedge were driven" }
 regexp -line "^bisect step $BISECT skew (\\S+)" $log -> last
 set port [expr {[lindex $rf end] - [lindex $rr end]}]

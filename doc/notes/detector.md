@@ -426,7 +426,7 @@ lock bench, and SA2's vmon is held at vdd/2 through 100 kohm.
 | step | mode | procedure | periods |
 |---|---|---|---|
 | trim | trim = 1 | 8 steps of successive approximation on dac8's code, MSB first, each a fresh transient from the operating point at the trial code (failure 12); a bit is kept when sign = 1 | 8 a step |
-| offset | trim = 0, code held | bisection on the skew over +-32 ps, 8 decisions (0.25 ps), in one transient that stops after each decision; fb's pulse is moved while fb is low and the run resumes, so vth keeps its settled kickback | 8, then 3 a step |
+| offset | trim = 0, code held | bisection on the skew over +-32 ps, 8 decisions (0.25 ps), each a fresh transient from the operating point at the trial skew (failure 19) | 8 a step |
 
 The residual is the midpoint of the final bracket plus the drivers' own
 skew, which is read at the ports (VDD/2, last rising edges). Mismatch comes
@@ -436,8 +436,8 @@ between seeds. The sample of seed 1 gave the same code and residual (69,
 0.766 ps) with a 2 ps maximum step instead of 5 ps and with 8 lock periods a
 bisection step instead of 3.
 
-Cost: one ngspice run of about 102 periods (16 transients), 32-34 s of one
-core a sample at tt, about 17 core-minutes for the 30 samples.
+Cost: one ngspice run of 16 transients of about 9 periods, 45 s of one core
+a sample at tt, about 23 core-minutes for the 30 samples.
 
 Results at tt (`signoff sim signoff/harnix.toml detector --corner tt`,
 design-time runs 2026-12-22 on commit 41e4aaf, machine clock):
@@ -455,18 +455,19 @@ Samples 8, 15 and 27 trimmed to low codes (16, 22, 8) and then flipped below
 -32 ps of drive skew, about -40 ps at the ports, so their residuals lie
 outside the bisection. Sample 22 trimmed to code 0: its held voltage in trim
 mode lies below dac8's range. Eight samples (5, 12, 13, 17, 18, 21, 26, 28)
-gave no value because of a bench fault (failure 18).
+gave no value because of a bench fault (failure 19).
 
-18. **Bench: a resumed run that started again from time 0.** In 8 of 30
+19. **Bench: a resumed run that started again from time 0.** In 8 of 30
     samples ngspice did not stop at the seventh `stop when time = ...` of the
     lock run. The transient ran on to its end, and the next `resume` started
     a fresh transient from the operating point with fb already moved, so
     bisection steps 7 and 8 read a run of the wrong length. The bench counts
     the stops in the log and fails such a sample, so no wrong figure was
-    printed. The cause inside ngspice was not isolated. Fix, not made: run
-    each bisection step as its own transient from the operating point (8
-    periods a step, as the trim does, about 50 s a sample), or check after
-    every stop that the run stopped where it was asked to.
+    printed. The cause inside ngspice was not isolated. Fix: each bisection
+    step is its own transient from the operating point (8 periods a step,
+    as the trim does). Seed 1 then reads +0.262 ps at code 69 (+0.766 ps
+    with the resumed run, whose vth kept its kickback from step to step),
+    44.7 s of one core (design-time run 2026-12-22 17:05).
 
 ## Design failures (cause, fix)
 
