@@ -413,6 +413,62 @@ Kickback: at ss the vth node dips 40 mV after the decision and recovers to
 within 1.5 mV of the DAC value by the next decision (100 kohm x 54 fF); the
 residue is the same in trim and in normal mode, so trim removes it.
 
+## Mismatch bench
+
+`benches/detector.tcl` is the bench of row detector_residual: the sigma of
+`detector.residual_ps` over 30 mismatch samples at tt, limit 2.666 ps. Each
+sample is one ngspice run of rx + detector + dac8 at 800 MHz. ref_in and fb
+are each driven by an inverter of kit devices (pfet 8 / nfet 4 on ref_in,
+5.5 / 2.75 on fb) from an ideal pulse with a 60 ps edge, so the ports see
+61.3 / 59.6 ps edges at tt. ref_rx carries the core's other 43 fF as in the
+lock bench, and SA2's vmon is held at vdd/2 through 100 kohm.
+
+| step | mode | procedure | periods |
+|---|---|---|---|
+| trim | trim = 1 | 8 steps of successive approximation on dac8's code, MSB first, each a fresh transient from the operating point at the trial code (failure 12); a bit is kept when sign = 1 | 8 a step |
+| offset | trim = 0, code held | bisection on the skew over +-32 ps, 8 decisions (0.25 ps), each a fresh transient from the operating point at the trial skew (failure 19) | 8 a step |
+
+The residual is the midpoint of the final bracket plus the drivers' own
+skew, which is read at the ports (VDD/2, last rising edges). Mismatch comes
+from signoff's header (section tt_mm, `.option seed`). It is kept across
+`reset`: dac8's vth read the same before and after a reset, and differed
+between seeds. The sample of seed 1 gave the same code and residual (69,
+0.766 ps) with a 2 ps maximum step instead of 5 ps and with 8 lock periods a
+bisection step instead of 3.
+
+Cost: one ngspice run of 16 transients of about 9 periods, 45 s of one core
+a sample at tt, about 23 core-minutes for the 30 samples.
+
+Results at tt (`signoff sim signoff/harnix.toml detector --corner tt`,
+design-time runs 2026-12-22 on commit 41e4aaf, machine clock):
+
+| run | samples | residual (ps) | sigma (ps) |
+|---|---|---|---|
+| no mismatch (`-seed 0`, 14:34) | 0 | +1.62 (code 63) | |
+| seeds 1-3 (14:25-14:28) | 3 | +0.77, +2.30, +6.38 (codes 69, 70, 84) | 2.90 |
+
+| seeds 1-30 (`-j 2`, 15:09-15:19) | 18 of 30 | +-7.9 at most, the 18 listed in the report | 4.73 (mean +1.25) |
+
+The row is not met: the 18 samples that ran through give a sigma of 4.73 ps
+against 2.666, 1.8 times the limit, and four of the others are worse still.
+Samples 8, 15 and 27 trimmed to low codes (16, 22, 8) and then flipped below
+-32 ps of drive skew, about -40 ps at the ports, so their residuals lie
+outside the bisection. Sample 22 trimmed to code 0: its held voltage in trim
+mode lies below dac8's range. Eight samples (5, 12, 13, 17, 18, 21, 26, 28)
+gave no value because of a bench fault (failure 19).
+
+19. **Bench: a resumed run that started again from time 0.** In 8 of 30
+    samples ngspice did not stop at the seventh `stop when time = ...` of the
+    lock run. The transient ran on to its end, and the next `resume` started
+    a fresh transient from the operating point with fb already moved, so
+    bisection steps 7 and 8 read a run of the wrong length. The bench counts
+    the stops in the log and fails such a sample, so no wrong figure was
+    printed. The cause inside ngspice was not isolated. Fix: each bisection
+    step is its own transient from the operating point (8 periods a step,
+    as the trim does). Seed 1 then reads +0.262 ps at code 69 (+0.766 ps
+    with the resumed run, whose vth kept its kickback from step to step),
+    44.7 s of one core (design-time run 2026-12-22 17:05).
+
 ## Design failures (cause, fix)
 
 1. **Transmission-gate sampler at mid-rail.** The brief's topology (switch from
