@@ -435,7 +435,13 @@ names the test or run planned for it, and what stays open is in
      - A detector block run with the skew stepped both ways to find the
        memory; each lock run until the logic's ``lock`` rises, with the
        project's row on it.
-     - Not run (pending ``RV27``).
+     - The detector_memory block deck at ss (design-time run 2026-12-22
+       15:07, skew stepped 1 ps an update up and down) shows SA1 holding
+       1-3 ps of hysteresis, the cause of the 3-code cycle; the sign's age,
+       the fine line's first edge, the hold node's reset and the
+       threshold's kickback are ruled out (detector notes, failure 18). Not
+       fixed; the lock runs do not yet print the logic's lock (pending
+       ``RV27``).
    * - RV28 a 120 ps reference edge breaks the static error at ss
      - Halve the receiver's slew sensitivity, or state the edge range in
        the datasheet with the run.
