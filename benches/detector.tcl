@@ -10,10 +10,9 @@ source [file join [file dirname [info script]] lib corners.tcl]
 source [file join [file dirname [info script]] lib wave.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
 
-# SPICE levels above the leaf cells, from the project's root (a split
-# detector adds its spice/detector.sp here)
-set LEVELS {}
-set CELLS {rx detector dac8}
+# SPICE levels above the leaf cells, from the project's root
+set LEVELS {spice/detector.sp}
+set CELLS {rx detector_front detector_core dac8}
 
 set FREF 800e6
 set EDGE 60e-12        ;# 10-90 % edge of the ideal drives into the port inverters

@@ -84,7 +84,7 @@ set STEP_LATENCY 1     ;# updates beyond one a fine code to resettle (the logic'
 set STEP_TAIL 3        ;# updates after that, to show the skew stays settled
 set AGREE_MAX 40       ;# whole-loop updates of the agreement run at most (architecture, "Budgets")
 # the leaf cells of the core (signoff/harnix.toml lists the same for this bench)
-set CELLS {rx coarse_line tapdec fine_line outbuf spine detector dac8 tspc_dff tspc_dffr tspc_dff_pl tspc_dff_tl clkinv clkinv_buf clkinv_en clkinv_pulse clkinv_tl clkinv_drv div8}
+set CELLS {rx coarse_line tapdec fine_line outbuf spine detector_front detector_core dac8 tspc_dff tspc_dffr tspc_dff_pl tspc_dff_tl clkinv clkinv_buf clkinv_en clkinv_pulse clkinv_tl clkinv_drv div8}
 
 # ---- arguments and environment ----
 array set opt {-corner "" -fref "" -updates "" -behav "" -reuse 0 -mode lock -start ramp -aim 31.5}
@@ -104,6 +104,7 @@ if {[info exists env(SIGNOFF_DIR)]} {
     set header [corners::header $corner]
     set cells [linepath::cells $root $CELLS $opt(-behav)]
 }
+append cells ".include $root/spice/detector.sp\n"
 file mkdir $dir
 set T [expr {1e-6 / $fref}]
 set vdd [corners::get $corner vdd]
@@ -322,7 +323,7 @@ if {$opt(-mode) eq "3132"} {
         append d "Vtrim trim 0 [expr {$trim ? $vdd : 0}]\nVpol pol 0 0\nVth vth 0 [expr {$vdd/2}]\nVmon vmon 0 [expr {$vdd/2}]\n"
         append d "Xdet ref_rx ref_in fb trim pol vth vmon sign msign vdd 0 detector\n"
         append d ".option method=trap klu\n.tran [expr {$T/200}] [expr {($KPER + 0.5) * $T}] 0 [expr {$T/200}]\n"
-        append d ".control\nrun\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\nwrdata kg.dat v(xdet.hold) v(xdet.saclk)\n.endc\n.end\n"
+        append d ".control\nrun\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\nwrdata kg.dat v(xdet.xcore.hold) v(xdet.saclk)\n.endc\n.end\n"
         return $d
     }
     proc vhold {s trim} {
@@ -333,7 +334,7 @@ if {$opt(-mode) eq "3132"} {
         set t [dict get $w time]
         set tc [wave::crossings $t [dict get $w v(xdet.saclk)] [expr {$vdd/2}] rise]
         if {[llength $tc] < 2} { fail "detector gain: the comparators' clock rose [llength $tc] times at skew $s, trim $trim" }
-        return [wave::at $t [dict get $w v(xdet.hold)] [expr {[lindex $tc end] - 5e-12}]]
+        return [wave::at $t [dict get $w v(xdet.xcore.hold)] [expr {[lindex $tc end] - 5e-12}]]
     }
     # V(s) in ps -> V by linear interpolation in the table; fails outside it
     proc vofs {sps} {
@@ -424,7 +425,7 @@ namespace eval agree {
         # joined lines of the detector subcircuit
         set lines {}; set in 0
         foreach l [split [string map {"\n+" " "} $text] \n] {
-            if {[regexp -nocase {^\.subckt\s+detector\s} $l]} { set in 1; continue }
+            if {[regexp -nocase {^\.subckt\s+detector_front\s} $l]} { set in 1; continue }
             if {$in && [regexp -nocase {^\.ends} $l]} { break }
             if {$in && [regexp {^[XxMmCcRr]} $l]} { lappend lines $l }
         }

@@ -62,8 +62,8 @@ CORNERS = {  # specification, section "Corners" (benches/lib/corners.tcl)
     "ss": dict(process="ss", vdd=1.71, temp=110, rescap="res_high__cap_high", res="high", cap="high", wire=1.11),
     "ff": dict(process="ff", vdd=1.89, temp=-40, rescap="res_low__cap_low", res="low", cap="low", wire=0.89),
 }
-CELLS = ["rx", "coarse_line", "fine_line", "outbuf", "spine", "detector", "clkinv_pulse", "tspc_dff_pl", "div8",
-         "tspc_dffr", "clkinv"]
+CELLS = ["rx", "coarse_line", "fine_line", "outbuf", "spine", "detector_front", "detector_core", "clkinv_pulse",
+         "tspc_dff_pl", "div8", "tspc_dffr", "clkinv"]
 # The blocks of the clock path, their output node in the line path deck, and
 # the node that drives them.
 PATH = [("rx", "ref_rx", "ref_in"), ("coarse", "cout", "ref_rx"), ("fine", "fout", "cout"),
@@ -134,6 +134,7 @@ def setup(argv, agreement=False):
         env.setdefault("SPICE_USERINIT_DIR", os.path.join(ROOT, "spice/init"))
     os.makedirs(d, exist_ok=True)
     cells = "".join(".include %s\n" % os.path.abspath(f) for f in netfiles)
+    cells += ".include %s\n" % os.path.join(ROOT, "spice/detector.sp")
     return dict(corner=corner, fref=fref, T=1.0 / fref, dir=d, header=header, cells=cells, netfiles=netfiles,
                 vdd=vdd, temp=temp, plots=plots, signoff=bool(env.get("SIGNOFF_DIR")))
 
@@ -516,7 +517,7 @@ def noise_run(cfg, net, line, only=None):
         d += "Vfb fb 0 0 ac 1\nVtr trim 0 0\nVpo pol 0 0\nVvt vth 0 %g\nVvm vmon 0 %g\n" % (vdd / 2, vdd / 2)
         d += "Xd ref_rx ref_in fb trim pol vth vmon sign mon_sign vdd 0 detector\n"
         tag = "hold%d" % (refv > 0)
-        d += (".control\nset filetype=ascii\nop\nnoise v(xd.hold) vfb dec 10 1e3 1e11\nsetplot previous\n"
+        d += (".control\nset filetype=ascii\nop\nnoise v(xd.xcore.hold) vfb dec 10 1e3 1e11\nsetplot previous\n"
               "write noise_%s.raw frequency onoise_spectrum\n.endc\n.end\n" % tag)
         ngspice(cfg, "noise_" + tag, d)
         raw = spicenet.read_raw(os.path.join(cfg["dir"], "noise_%s.raw" % tag))

@@ -1,5 +1,5 @@
 * core_delay: ref_in -> spine_end delay of the real harnix_core with the codes held
-* cells: rx coarse_line tapdec fine_line outbuf spine detector dac8 tspc_dff tspc_dffr tspc_dff_pl tspc_dff_tl clkinv clkinv_buf clkinv_en clkinv_pulse clkinv_tl clkinv_drv div8
+* cells: rx coarse_line tapdec fine_line outbuf spine detector_front detector_core dac8 tspc_dff tspc_dffr tspc_dff_pl tspc_dff_tl clkinv clkinv_buf clkinv_en clkinv_pulse clkinv_tl clkinv_drv div8
 * The whole core as the lock bench instantiates it, the logic replaced by
 * sources: td/fd held at tap {tap}, fine {fine} (default 10, 5: the tt 500 MHz
 * preset of the CI test run of 7cd6485), loaded by the code register (preset
@@ -12,6 +12,7 @@
 .include ../../../../spice/harnix_codereg.sp
 .include ../../../../spice/harnix_path.sp
 .include ../../../../spice/harnix_core.sp
+.include ../../../../spice/detector.sp
 .param fref=500e6 tap=10 fine=5 per=16
 .param T='1/fref'
 * tap and fine bits (0 or vdd)

@@ -49,10 +49,10 @@ file mkdir $o(-dir)
 proc bus {n hi lo} { set s {}; for {set i $hi} {$i >= $lo} {incr i -1} { lappend s $n$i }; join $s }
 proc lv {b} { global vdd; expr {$b ? $vdd : 0} }
 
-set cells {rx coarse_line tapdec fine_line outbuf spine detector dac8 tspc_dff tspc_dffr tspc_dff_pl tspc_dff_tl clkinv clkinv_buf clkinv_en clkinv_pulse clkinv_tl clkinv_drv div8}
+set cells {rx coarse_line tapdec fine_line outbuf spine detector_front detector_core dac8 tspc_dff tspc_dffr tspc_dff_pl tspc_dff_tl clkinv clkinv_buf clkinv_en clkinv_pulse clkinv_tl clkinv_drv div8}
 set d "* core delay ($name)\n[corners::header $corner]"
 foreach c $cells { append d ".include $root/build/sch/$c.spice\n" }
-foreach f {harnix_codereg harnix_path harnix_core} { append d ".include $root/spice/$f.sp\n" }
+foreach f {harnix_codereg harnix_path harnix_core detector} { append d ".include $root/spice/$f.sp\n" }
 append d ".option num_threads=1\nVdd vdd 0 $vdd\n"
 append d "Vref ref_in 0 pulse(0 $vdd [expr {$T/2}] 75p 75p [expr {$T/2 - 75e-12}] $T)\n"
 set trst [expr {2.3 * $T}]

@@ -1,5 +1,5 @@
 core_zero: the detector's zero in trim mode and in lock mode, inside the real harnix_core
-* cells: rx coarse_line tapdec fine_line outbuf spine detector dac8 tspc_dff tspc_dffr tspc_dff_pl tspc_dff_tl clkinv clkinv_buf clkinv_en clkinv_pulse clkinv_tl clkinv_drv div8
+* cells: rx coarse_line tapdec fine_line outbuf spine detector_front detector_core dac8 tspc_dff tspc_dffr tspc_dff_pl tspc_dff_tl clkinv clkinv_buf clkinv_en clkinv_pulse clkinv_tl clkinv_drv div8
 * The core of the lock bench (spice/harnix_core.sp with its register and path) with the logic replaced by
 * sources: tap and fine codes held (loaded once by a strobe after the preset), trim code tc and monitor
 * code mc held, pol = 0. trim = 1 from the start to 9 + ntr periods (the held codes reach the spine
@@ -49,12 +49,13 @@ vm0 mc0 0 {vdd*(mc-2*floor(mc/2))}
 .include ../../../../spice/harnix_codereg.sp
 .include ../../../../spice/harnix_path.sp
 .include ../../../../spice/harnix_core.sp
+.include ../../../../spice/detector.sp
 xcore ref_in clk_out spine_end clk_lgc sign_q mon_sign_q alive td4 td3 td2 td1 td0 fd5 fd4 fd3 fd2 fd1 fd0
 + strobe pre trim pol tc7 tc6 tc5 tc4 tc3 tc2 tc1 tc0 mc7 mc6 mc5 mc4 mc3 mc2 mc1 mc0 rst vddc 0 harnix_core
 .save v(fq) v(nq) v(tmq) v(ref_in) v(spine_end) v(trim) v(sign_q) v(xcore.ref_rx) v(xcore.vth) v(xcore.sign)
-+ v(xcore.xdet.hold) v(xcore.xdet.gn) v(xcore.xdet.gp) v(xcore.xdet.saclk) v(xcore.xdet.rx4) v(xcore.xdet.rst)
-+ v(xcore.xdet.sx) v(xcore.xdet.sx1) v(xcore.xdet.sx2) v(xcore.xdet.sclk) v(xcore.xdet.qdrv) v(xcore.xdet.qramp)
-+ v(xcore.xdet.fbs) v(xcore.xdet.ref_ins) v(xcore.xdet.chg_b) v(xcore.xdet.ra) v(xcore.xdet.ref_rxs) v(xcore.xdet.fbq) v(xcore.xdet.riq)
++ v(xcore.xdet.xcore.hold) v(xcore.xdet.xfront.gn) v(xcore.xdet.xfront.gp) v(xcore.xdet.saclk) v(xcore.xdet.xfront.rx4) v(xcore.xdet.rst)
++ v(xcore.xdet.xfront.sx) v(xcore.xdet.xfront.sx1) v(xcore.xdet.xfront.sx2) v(xcore.xdet.xfront.sclk) v(xcore.xdet.qdrv) v(xcore.xdet.qramp)
++ v(xcore.xdet.xfront.fbs) v(xcore.xdet.xfront.ref_ins) v(xcore.xdet.chg_b) v(xcore.xdet.xfront.ra) v(xcore.xdet.xfront.ref_rxs) v(xcore.xdet.xfront.fbq) v(xcore.xdet.xfront.riq)
 vfq fq 0 {f}
 vnq nq 0 {9+ntr+nlk}
 vtq tmq 0 {tmax}
@@ -71,6 +72,6 @@ rusage all
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata core_zero.dat v(ref_in) v(spine_end) v(trim) v(sign_q) v(xcore.ref_rx) v(xcore.vth) v(xcore.sign) v(xcore.xdet.hold) v(xcore.xdet.gn) v(xcore.xdet.gp) v(xcore.xdet.saclk) v(xcore.xdet.rx4) v(xcore.xdet.rst) v(xcore.xdet.sx) v(xcore.xdet.sx1) v(xcore.xdet.sx2) v(xcore.xdet.sclk) v(xcore.xdet.qdrv) v(xcore.xdet.qramp) v(xcore.xdet.fbs) v(xcore.xdet.ref_ins) v(xcore.xdet.chg_b) v(xcore.xdet.ra) v(xcore.xdet.ref_rxs) v(xcore.xdet.fbq) v(xcore.xdet.riq)
+wrdata core_zero.dat v(ref_in) v(spine_end) v(trim) v(sign_q) v(xcore.ref_rx) v(xcore.vth) v(xcore.sign) v(xcore.xdet.xcore.hold) v(xcore.xdet.xfront.gn) v(xcore.xdet.xfront.gp) v(xcore.xdet.saclk) v(xcore.xdet.xfront.rx4) v(xcore.xdet.rst) v(xcore.xdet.xfront.sx) v(xcore.xdet.xfront.sx1) v(xcore.xdet.xfront.sx2) v(xcore.xdet.xfront.sclk) v(xcore.xdet.qdrv) v(xcore.xdet.qramp) v(xcore.xdet.xfront.fbs) v(xcore.xdet.xfront.ref_ins) v(xcore.xdet.chg_b) v(xcore.xdet.xfront.ra) v(xcore.xdet.xfront.ref_rxs) v(xcore.xdet.xfront.fbq) v(xcore.xdet.xfront.riq)
 .endc
 .end

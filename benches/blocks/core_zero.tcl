@@ -38,8 +38,8 @@ proc X {n dir} { global w t h; return [wave::crossings $t [dict get $w $n] $h $d
 proc after1 {lst x} { foreach e $lst { if {$e > $x} { return $e } }; return "" }
 set rin [X v(ref_in) rise]
 set sp [X v(spine_end) rise]
-set gn [X v(xcore.xdet.gn) fall]
-set sx [X v(xcore.xdet.sx) rise]
+set gn [X v(xcore.xdet.xfront.gn) fall]
+set sx [X v(xcore.xdet.xfront.sx) rise]
 set sa [X v(xcore.xdet.saclk) rise]
 set tsw [expr {(9 + $p(ntr)) * $T}]
 set trimk {}; set lockk {}
@@ -62,7 +62,7 @@ foreach mode {trim lock} {
         lappend d [expr {($g - $tin) * 1e12}]
         lappend dsx [expr {([after1 $sx [expr {$tin - 30e-12}]] - $tin) * 1e12}]
         set a [expr {[after1 $sa $g] - 5e-12}]
-        lappend vh [wave::at $t [dict get $w v(xcore.xdet.hold)] $a]
+        lappend vh [wave::at $t [dict get $w v(xcore.xdet.xcore.hold)] $a]
         lappend vt [wave::at $t [dict get $w v(xcore.vth)] $a]
         set sg [expr {[wave::at $t [dict get $w v(xcore.sign)] [expr {$a + 0.3e-9}]] > $h}]
         set t10 [after1 [X v(spine_end) rise] [expr {$s - 0.3 * $T}]]

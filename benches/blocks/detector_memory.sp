@@ -1,5 +1,6 @@
 detector: memory of the decision, skew stepped one LSB an update up and down
-* cells: rx dac8 detector
+* cells: rx dac8 detector_front detector_core
+.include ../../../../spice/detector.sp
 * rx + detector + dac8 on vth, as in the core: ref_rx carries cload, set so that the trim code
 * lands near the one of the ss lock runs (about 120). The spine end is a second rx fed by a behavioural copy of ref_in delayed by one
 * period plus skew(m), so that the detector sees a CMOS edge. skew(m) steps by lsb every update m
@@ -98,6 +99,6 @@ let x0 = (8 * (4 * $lv + 2) + 1.95) * $per0
 set tlong = "$&x0"
 reset
 tran 2p $tlong 0 2p
-wrdata mem.txt v(ref_in) v(fbi) v(fb) v(xd.hold) v(vth) v(xd.saclk) v(xd.gn) v(sign)
+wrdata mem.txt v(ref_in) v(fbi) v(fb) v(xd.xcore.hold) v(vth) v(xd.saclk) v(xd.xfront.gn) v(sign)
 .endc
 .end

@@ -1,5 +1,6 @@
 detector: sign over the whole period (the loop must lock to rising edges only)
-* cells: rx detector
+* cells: rx detector_front detector_core
+.include ../../../../spice/detector.sp
 * fb rising edge placed at 16 points over one period after the ref_in rising edge (skew = n T/16);
 * expected sign: 1 for fb in the ref high phase (late), 0 in the ref low phase (early); steps 0 and 8
 * are the transitions and are not judged. Also the peak-to-peak of sign over the last period: the latch holds it, no glitch.

@@ -1,5 +1,6 @@
 detector: V_hold and sign against fb skew; K at the threshold, path offset, power
-* cells: rx detector
+* cells: rx detector_front detector_core
+.include ../../../../spice/detector.sp
 * fb is ref_in delayed by skew (fb rising edge = next ref_in rising edge + skew at the ports);
 * ref_in goes through an rx instance as in the chip. vth and vmon are DAC-like: 100 kohm source.
 * Runs at 800 MHz and at 500 MHz (alterparam f). Sweep: skew -60..60 ps, 10 ps steps near 0.
@@ -44,7 +45,7 @@ foreach fr 800e6 500e6
     tran 2p $tstop 0 2p
     meas tran tsa when v(xd.saclk)=0.9 rise=last
     let tx = tsa - 5e-12
-    meas tran vhx find v(xd.hold) at=$&tx
+    meas tran vhx find v(xd.xcore.hold) at=$&tx
     meas tran sgx find v(sign) at=$tsg
     echo skew $s vhold $&vhx sign $&sgx f $fr
     set vlist = ( $vlist "$&vhx" )

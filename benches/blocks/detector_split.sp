@@ -1,7 +1,8 @@
 detector: falling trim against falling lock, rising trim against rising lock (the phase splitters, RV7)
-* cells: rx detector
+* cells: rx detector_front detector_core
+.include ../../../../spice/detector.sp
 * pol = 0: fb rising edge = ref_in rising edge + skew; pol = 1: fb rising edge = ref_in falling edge + skew.
-* For each polarity: the hold edge (gn falling, xd.gn) and V_hold in normal mode at skew 0 and +10 ps
+* For each polarity: the hold edge (gn falling, xd.xfront.gn) and V_hold in normal mode at skew 0 and +10 ps
 * (K), and in trim mode. trim_err_ps is the hold edge in trim mode less the one in normal mode at skew 0:
 * the path difference that trim cannot see; trim_err_v_ps is the same read from V_hold / K.
 * p_mw: the detector's supply power in normal mode at skew 0 (last 2 periods).
@@ -50,10 +51,10 @@ foreach pv 0 1
     end
     reset
     tran 1p $tstop 0 1p
-    meas tran tg when v(xd.gn)=$vhalf fall=last
+    meas tran tg when v(xd.xfront.gn)=$vhalf fall=last
     meas tran tsa when v(xd.saclk)=$vhalf rise=last
     let tx = tsa - 5e-12
-    meas tran vh find v(xd.hold) at=$&tx
+    meas tran vh find v(xd.xcore.hold) at=$&tx
     set tg_$md = "$&tg"
     * supply power of the detector in normal mode at skew 0: mean over the last 2 periods
     if $md = 0

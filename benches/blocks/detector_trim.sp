@@ -1,5 +1,6 @@
 detector: successive-approximation trim on dac8, then the static offset after trim (DR4, case 5, RV17)
-* cells: rx dac8 detector
+* cells: rx dac8 detector_front detector_core
+.include ../../../../spice/detector.sp
 * rx (the chip's receiver) + detector + dac8 driving vth (SA1's threshold). ref_in and the spine end (fb)
 * are ideal sources with their own 10-90 % edges (eref, efb; 0-100 % is edge / 0.8), timed at vdd/2.
 * 1. Trim (trim = 1, pol = polv) at temperature ttr: 8 steps of successive approximation on dac8's code,

@@ -156,7 +156,8 @@ proc logicsrc {strobe} {
 }
 proc lineonly {name coreloads} {
     global root T vdd
-    set cells [linepath::cells $root {rx coarse_line tapdec fine_line outbuf spine detector dac8 tspc_dff tspc_dffr tspc_dff_pl tspc_dff_tl clkinv clkinv_buf clkinv_en clkinv_pulse clkinv_tl clkinv_drv div8} ""]
+    set cells [linepath::cells $root {rx coarse_line tapdec fine_line outbuf spine detector_front detector_core dac8 tspc_dff tspc_dffr tspc_dff_pl tspc_dff_tl clkinv clkinv_buf clkinv_en clkinv_pulse clkinv_tl clkinv_drv div8} ""]
+    append cells ".include $root/spice/detector.sp\n"
     set d [linepath::deck prof [corners::header tt] $cells $T $vdd {{1 32}} 2 200 "trtol=1 klu" $coreloads]
     write $name "[string range $d 0 [expr {[string first ".option method=trap" $d] - 1}]][tail {v(ref_in) v(spine_end) v(cout)}]"
 }
@@ -198,15 +199,15 @@ foreach v $names {
                 "Bref ref_in 0 V = 1.8*max(min(1,max(0,($ph-6.25e-10)/7.5e-11)), max(0,1-$ph/7.5e-11)*u(time-1.25e-9))"]
         }
         nomon {
-            # the monitor's comparator SA2 (in the detector's netlist), its
+            # the monitor's comparator SA2 (in the detector core's netlist), its
             # retiming flop and its DAC removed: what the idle monitor costs
-            set fh [open $root/build/sch/detector.spice]; set det [read $fh]; close $fh
+            set fh [open $root/build/sch/detector_core.spice]; set det [read $fh]; close $fh
             set sa2 "XSA2 hold vmon saclk mon_sign vdd vss detector_sa"
             if {[string first $sa2 $det] < 0} { error "nomon: no SA2 in the detector's netlist" }
             file mkdir $opt(-dir)/nomon
-            set fh [open $opt(-dir)/nomon/detector.spice w]
+            set fh [open $opt(-dir)/nomon/detector_core.spice w]
             puts -nonewline $fh [string map [list $sa2 "* SA2 removed\nVmsg mon_sign vss 0"] $det]; close $fh
-            set lk [string map [list ".include $root/build/sch/detector.spice" ".include detector.spice"] $lock]
+            set lk [string map [list ".include $root/build/sch/detector_core.spice" ".include detector_core.spice"] $lock]
             set keep $lock; set lock $lk
             loopvar nomon [list "Xmq mon_sign ref_rxb rst mon_sign_q vdd vss tspc_dffr" "* monitor retiming removed\nVmq mon_sign_q vss 0" \
                 "Xdm mc7 mc6 mc5 mc4 mc3 mc2 mc1 mc0 vmon vdd vss dac8" "* monitor DAC removed\nVvmon vmon vss 0.9"] {} {}

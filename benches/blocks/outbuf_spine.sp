@@ -1,5 +1,6 @@
 * outbuf + spine: delays, edges, duty share, power at 800 MHz
-* cells: outbuf spine detector
+* cells: outbuf spine detector_front detector_core
+.include ../../../../spice/detector.sp
 * Stimulus: a 0..vdd square, T = 1.25 ns (800 MHz), 50 % duty, whose 10-90 %
 * edges (tfb, 100 ps) stand for the fine line's loaded node b at mid code, into
 * a stand-in for the fine line's output inverter (1.8/3.6 um as in its

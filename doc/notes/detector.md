@@ -1,8 +1,9 @@
 # detector — notes
 
-Sampling phase detector of the Harnix DLL: `xschem/detector.sch` (top),
-`xschem/detector_sa.sch/.sym` (StrongARM with NAND latch, used twice), the
-`rx` cell as the sampler-clock replica. Benches: `benches/blocks/detector_skew.sp`
+Sampling phase detector of the Harnix DLL: `spice/detector.sp` (top, two
+leaf cells), `xschem/detector_front.sch` and `xschem/detector_core.sch`,
+`xschem/detector_sa.sch/.sym` (StrongARM with NAND latch, used twice in the
+core), the `rx` cell as the sampler-clock replica in the front. Benches: `benches/blocks/detector_skew.sp`
 (V_hold against skew, K, path offset, power), `detector_period.sp` (sign over the
 whole period), `detector_split.sp` (release 2: trim mode against normal mode,
 both polarities, by the hold edge and by V_hold; K and path offset at the lock
@@ -67,6 +68,48 @@ gn -> IG2 = gp -> IC1 IC2 = saclk -> SA1 (hold vs vth -> sign), SA2 (hold vs vmo
   inverter hold `sign` through the precharge. sign = 1 when V_hold > vth.
 - vth and vmon each get a 54 fF MIM against kickback (C_hold, shared by two
   SAs, is about 1.5 times that).
+
+## Front and core
+
+The detector is two leaf cells under a hand-written level, `spice/detector.sp`:
+
+| cell | devices | ports, in order |
+|---|---|---|
+| `detector_core` | MP, MN, RR, CH, the replica ramp (MQP, RQ, MQN, CQ), SA1, SA2, CVT, CVM; wire estimates Cw2 (hold) and Cw4 (saclk) | chg_b rst qdrv qramp saclk vth vmon sign mon_sign vdd vss |
+| `detector_front` | input buffers, phase splitters, trim and polarity muxes, rx replica XRX, IR1..IR6, CHG, RST, IQ, IG1, IG2, IC1, IC2, their wire estimates | ref_rx ref_in fb trim pol qramp chg_b rst qdrv saclk vdd vss |
+| `detector` (`spice/detector.sp`) | Xfront, Xcore | ref_rx ref_in fb trim pol vth vmon sign mon_sign vdd vss |
+
+The core is the part whose parasitics set K, the path offset and the
+residual: the hold node's plate and wiring, the ramp resistor's routing, the
+comparators' input pairs and their kickback into vth and vmon. It is drawn in
+Magic, and signoff simulates the extracted netlist of a listed leaf only, so
+the core has to be a leaf of its own for its layout to reach the benches. The
+front is plain CMOS gates whose systematic delay the trim sees, and it stays
+a schematic with estimated wires. The hold node stays inside the core. Cw2
+and Cw4 stay in the core's schematic until the extracted core is simulated,
+and are then removed.
+
+Every deck that instantiates `detector` includes `spice/detector.sp` after
+the cells (block decks as `../../../../spice/detector.sp`, the Tcl and Python
+benches from the project's root). Nodes inside the detector are now one
+level deeper: the hold node is `xd.xcore.hold`, the front's nodes are
+`xd.xfront.gn` and so on, and the nets between the cells (chg_b, rst, qdrv,
+qramp, saclk) are `xd.saclk` as before.
+
+The split changes no device. The flattened netlist of `detector` has the same
+169 lines (150 kit devices and 19 wire capacitors) with the same sizes and
+connections as the single cell of commit 3754b9b once the `xfront.` and
+`xcore.` prefixes are removed, and the nets internal to the front and the core
+do not share a name. The `detector_skew` deck at tt printed the same
+figures to every digit on both: K 5.2323 mV/ps and path offset -28.1205 ps at
+800 MHz, 5.2494 mV/ps and -28.2710 ps at 500 MHz, power 0.9659 and 0.6050 mW,
+and the same V_hold and sign at each of the nine skews (design-time runs
+2026-12-22 18:12-18:16 on commit 3754b9b, 218 s of CPU, and 18:16-18:20 on
+the split, 194 s). The mismatch bench without mismatch (`signoff sim
+signoff/harnix.toml detector --corner tt --samples 0`) found `spice/detector.sp`
+and read the same on both: trim code 63, residual +0.863 ps (2026-12-22
+18:20-18:22 on the split, 106.8 s of CPU; 18:23-18:25 on commit 3754b9b,
+96.8 s).
 
 ## Key sizes (reason beside each device in the schematic)
 
