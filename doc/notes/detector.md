@@ -111,6 +111,47 @@ and read the same on both: trim code 63, residual +0.863 ps (2026-12-22
 18:20-18:22 on the split, 106.8 s of CPU; 18:23-18:25 on commit 3754b9b,
 96.8 s).
 
+### The core alone (`benches/detector_core.tcl`, `signoff/detector_core.toml`)
+
+The core has its own configuration of kind analog, with one row: K, the
+slope of the held ramp at SA1's decision, at least 3 mV/ps at every corner.
+Its bench drives chg_b, rst, qdrv and saclk through kit inverters sized like
+the front's gates that drive them (CHG 6 / 1.5, RST 1 / 1, IQ and IC2 2 / 1)
+from ideal 40 ps edges, loads qramp with IG1's gate, and feeds vth and vmon
+at VDD/2 through dac8's 13.3 kohm. Each period at 800 MHz has its own ramp
+time (chg_b low to chg_b high). saclk rises 50 ps after the hold edge, and
+qdrv falls 120 ps before it, as the replica ramp and IG1 do in the front.
+V_hold and vth are read 5 ps before saclk rises, and SA1's sign a third of a
+period after. A coarse sweep (40 to 420 ps) finds where V_hold crosses vth.
+A fine sweep in 1 ps steps, up and then down over +-10 ps about that point,
+finds SA1's flip in each direction. K is the least-squares slope of V_hold
+within 2.5 ps of the mean flip, on the rising sweep.
+
+Note that vth is read at the decision, not taken from its source. SA1's
+kickback at each precharge leaves vth about 25 mV above its source at tt, and
+dac8's resistance does not restore it within a period.
+
+Results on the schematic (`signoff run -j 1 signoff/detector_core.toml`,
+2026-12-22 18:35-18:37, commit 8e2701a with the bench added):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| K at SA1's flip (mV/ps), limit >= 3 | 4.663 | 3.327 | 6.651 |
+| ramp time at SA1's flip (ps) | 150.5 | 201.5 | 111.5 |
+| ramp time where V_hold = vth (ps) | 148.4 | 198.7 | 110.2 |
+| SA1's offset at the flip, V_hold less vth (mV) | +9.6 | +9.2 | +8.7 |
+| SA1's hysteresis, up less down flip (ps) | 2.0 | 4.0 | 2.0 |
+| ngspice CPU (s) | 20.0 | 23.8 | 18.9 |
+
+K sits above the 4.19 / 2.97 / 6.38 mV/ps that `detector_split` reads for
+the whole detector at its lock point (tt / ss / ff), because here the hold
+edge comes from a 6 um inverter with a sharp input instead of CHG driven by
+IG1's slow edge, and vth is VDD/2. The row stays open until the layout
+exists (`layout = ""` is only noted). The hysteresis at ss agrees with the
+1-3 ps that the `detector_memory` deck found in the whole detector (failure
+18). The bench reads the hold node as `xc.hold`, so the drawn core must
+label its `hold` net in its top cell.
+
 ## Key sizes (reason beside each device in the schematic)
 
 | device | size | why |
