@@ -31,7 +31,8 @@ Xrx ref_in ref_rx vdd vss rx
 Xpath ref_rx clk_out spine_end alive td4 td3 td2 td1 td0 fd5 fd4 fd3 fd2 fd1 fd0
 + strobe pre rst vdd vss harnix_path
 
-* --- detector and its threshold DACs ---
+* --- detector (spice/detector.sp, which a deck includes after the cells)
+* and its threshold DACs ---
 Xdet ref_rx ref_in spine_end trim pol vth vmon sign mon_sign vdd vss detector
 Xdt tc7 tc6 tc5 tc4 tc3 tc2 tc1 tc0 vth vdd vss dac8
 Xdm mc7 mc6 mc5 mc4 mc3 mc2 mc1 mc0 vmon vdd vss dac8

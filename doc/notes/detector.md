@@ -93,8 +93,8 @@ Every deck that instantiates `detector` includes `spice/detector.sp` after
 the cells (block decks as `../../../../spice/detector.sp`, the Tcl and Python
 benches from the project's root). Nodes inside the detector are now one
 level deeper: the hold node is `xd.xcore.hold`, the front's nodes are
-`xd.xfront.gn` and so on, and the nets between the cells (chg_b, rst, qdrv,
-qramp, saclk) are `xd.saclk` as before.
+`xd.xfront.gn` and so on. The nets between the cells (chg_b, rst, qdrv,
+qramp, saclk) stay at the detector's level, so `xd.saclk` is unchanged.
 
 The split changes no device. The flattened netlist of `detector` has the same
 169 lines (150 kit devices and 19 wire capacitors) with the same sizes and
@@ -109,7 +109,13 @@ the split, 194 s). The mismatch bench without mismatch (`signoff sim
 signoff/harnix.toml detector --corner tt --samples 0`) found `spice/detector.sp`
 and read the same on both: trim code 63, residual +0.863 ps (2026-12-22
 18:20-18:22 on the split, 106.8 s of CPU; 18:23-18:25 on commit 3754b9b,
-96.8 s).
+96.8 s). The model bench's detector runs (`det_run` and the hold node's
+`.noise`, tt, 800 MHz, called alone) read the same on both: K 4.364 mV/ps,
+zero -17.5 ps, hold noise 0.2158 mV rms (2026-12-22 18:41-18:44, 67.0 and
+67.3 s of CPU). The lock bench with the split (`tclsh benches/lock.tcl
+-corner tt -fref 800 -updates 1`, 2026-12-22 18:45-19:04, 1106 s of CPU) ran
+its probe and the whole loop without an ngspice error (tau0 804.3 ps, as
+before) and then stopped, as it must, on too few tracking updates to judge.
 
 ### The core alone (`benches/detector_core.tcl`, `signoff/detector_core.toml`)
 
@@ -176,6 +182,8 @@ Device count (netlist `build/sch/detector.spice`, release 2 with the input
 buffers): 104 kit devices in the top (incl. 4 MIM, 2 res_high_po; before the
 buffers 88; release 1: 78), 21 per SA (x2), rx replica 4: 150 kit devices,
 plus 19 wire capacitors (11 in the top, 3 per SA, 2 in the rx replica).
+Since the split the front holds 98 kit devices and the core 52
+(`tools/device_count.py detector`).
 
 ## Measured, release 2, falling trim with the lvt pull-up (failure 15)
 
