@@ -116,6 +116,19 @@ zero -17.5 ps, hold noise 0.2158 mV rms (2026-12-22 18:41-18:44, 67.0 and
 -corner tt -fref 800 -updates 1`, 2026-12-22 18:45-19:04, 1106 s of CPU) ran
 its probe and the whole loop without an ngspice error (tau0 804.3 ps, as
 before) and then stopped, as it must, on too few tracking updates to judge.
+The `detector_split` deck at tt, with its probes moved to `xd.xfront.gn` and
+`xd.xcore.hold`, repeats the figures of failure 15's table: K 4.194 / 4.208
+mV/ps, path offset -31.89 ps, rising trim -0.12 ps, falling trim -3.02 ps,
+0.966 / 0.997 mW (2026-12-22 19:09-19:10, 65 s of CPU).
+
+The `core_zero` deck (the whole core at 500 MHz, T/50 maximum step, trtol 1)
+is not repeatable to the digit under a change of device order, so it cannot
+prove the split alone. At tt (tap 10, fine 4, tc 80, ntr 3, nlk 3) it read a
+zero error of +0.87 ps on the split, +0.68 ps on commit 3754b9b, and +0.71 ps
+on that commit with the detector's device lines in reverse order; V_hold in
+trim mode 0.8617, 0.8591 and 0.8634 V (2026-12-22 19:18-19:40; 174, 142 and
+138 s of CPU). The split moves its figures by no more than reordering does,
+within 0.26 ps and 2.6 mV.
 
 ### The core alone (`benches/detector_core.tcl`, `signoff/detector_core.toml`)
 
