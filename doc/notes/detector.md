@@ -127,8 +127,8 @@ prove the split alone. At tt (tap 10, fine 4, tc 80, ntr 3, nlk 3) it read a
 zero error of +0.87 ps on the split, +0.68 ps on commit 3754b9b, and +0.71 ps
 on that commit with the detector's device lines in reverse order; V_hold in
 trim mode 0.8617, 0.8591 and 0.8634 V (2026-12-22 19:18-19:40; 174, 142 and
-138 s of CPU). The split moves its figures by no more than reordering does,
-within 0.26 ps and 2.6 mV.
+138 s of CPU). The split moves the hold edge's delay by up to 0.26 ps and
+V_hold by 2.6 mV, and reordering by 0.08 ps and 4.3 mV: the same order.
 
 ### The core alone (`benches/detector_core.tcl`, `signoff/detector_core.toml`)
 
