@@ -112,8 +112,7 @@
 
 module harnix_ctrl #(
     parameter int N_SETTLE      = 8,      // bias settling, updates
-    parameter int RETRIM_PERIOD = 256,    // updates between re-trims (<= 256)
-    parameter int MEAS_SHIFT    = 64      // SA1 threshold shift for C, dac8 codes
+    parameter int RETRIM_PERIOD = 256     // updates between re-trims (<= 256)
 ) (
     input  logic        clk,          // clk_lgc, fin/8
     input  logic        rst_n,        // asynchronous reset, active low
@@ -175,7 +174,10 @@ module harnix_ctrl #(
 
     // ------------------------------------------------------------ registers
     logic       r_start, r_retrim_en, r_tpre, r_tofs, r_wd_en, r_fast, mon_req;
-    logic [5:0] r_c;
+    // C of the steps about the tap: two below, below, above, two above,
+    // each with a bit for measured (or corrected after a carry)
+    logic [5:0] c_b2, c_b1, c_a1, c_a2;
+    logic       v_b2, v_b1, v_a1, v_a2;
     logic [4:0] r_ptap;
     logic [5:0] r_pfine;
     logic [7:0] r_tofs_v;
@@ -185,8 +187,8 @@ module harnix_ctrl #(
     logic [5:0] r_mffine, r_mfc;
     logic       r_mdown, r_mvalid;
     logic [11:0] r_period;
-    logic       r_cunmeas, r_sfail;
-    logic [7:0] r_lolcnt;
+    logic       r_cunmeas, r_sfail, r_trail;
+    logic [5:0] r_lolcnt;
 
     // ------------------------------------------------------------ loop state
     state_t     st;
@@ -200,11 +202,27 @@ module harnix_ctrl #(
     // search
     logic       s_first, s_pvalid, s_prev, s_down;
     logic [4:0] s_from;
-    // measurement of C: phase 0 at k, 1 at k-1, 2 at k+1
-    logic [1:0] m_ph;
-    logic [4:0] m_k;
-    logic [5:0] m_za, m_zb;      // zeros at taps k and k-1
-    logic [5:0] m_zc;            // zero at tap k, threshold shifted
+    // measurement of the two steps beside the lock tap L
+    typedef enum logic [2:0] {
+        P_ZK   = 3'd0,   // zero at k, rising trim in place
+        P_ZK1  = 3'd1,   // zero at k-1 (the zero at k lies below fine 0)
+        P_DDIR = 3'd2,   // zero at L-1: the step below, direct
+        P_ATH  = 3'd3,   // SA1 threshold at the anchor (L-1, 61) or (L+1, 2)
+        P_AZ   = 3'd4,   // zero at L on the anchor's threshold
+        P_AV1  = 3'd5,   // anchor tap, two codes below the anchor: early
+        P_AV2  = 3'd6    // anchor tap, one code above: late
+    } mph_t;
+    mph_t       m_ph;
+    logic [4:0] m_k, m_L;
+    logic [5:0] m_zL, m_zo;
+    logic       m_up;            // measuring the step above L
+    logic       m_okdn, m_okup;
+    logic       m_sw;            // lock moved to k-1 after a direct measurement
+    logic       m_cok;           // the step k-1 -> k measured
+    logic [5:0] m_cdn, m_cup;    // 0: no such step (L at tap 0 or 31)
+    // correction of a step's C after a carry across it
+    logic       cr_on, cr_up, cr_first;
+    logic [2:0] cr_n;
     // tracking and lock detection
     logic [3:0] t_run;           // equal signs in a row (saturates at 15)
     logic       t_last;          // last sign read in TRACK
@@ -223,8 +241,30 @@ module harnix_ctrl #(
     logic [1:0] a_quiet;         // edges with no change of alive (saturates)
     logic [1:0] a_hold;          // edges left before the watchdog may fire again
 
-    logic [5:0] c_eff;           // C for the hysteresis, 1..62
-    assign c_eff = (r_c == 6'd0) ? 6'd1 : (r_c == 6'd63) ? 6'd62 : r_c;
+    function automatic logic [5:0] clamp_c(input logic [5:0] c);
+        return (c == 6'd0) ? 6'd1 : (c == 6'd63) ? 6'd62 : c;
+    endfunction
+
+    logic [5:0] c_eff, ca_eff;   // C of the step below and above the tap, 1..62
+    assign c_eff  = clamp_c(c_b1);
+    assign ca_eff = clamp_c(c_a1);
+
+    // a step no threshold reached takes the mean of the two beside the tap
+    logic [6:0] c_sum;
+    logic [5:0] c_mean;
+    assign c_sum  = {1'b0, c_b1} + {1'b0, c_a1};
+    assign c_mean = c_sum[6:1];
+
+    // C after a carry, from the first run of equal signs: n signs away from
+    // the carry's direction mean C was n short; n toward it, n - 1 long
+    function automatic logic [5:0] corrected(input logic [5:0] c, input logic away,
+                                             input logic [2:0] n);
+        logic signed [7:0] v;
+        v = $signed({2'b00, c}) + (away ? $signed({5'd0, n}) : 8'sd1 - $signed({5'd0, n}));
+        if (v < 8'sd1)       return 6'd1;
+        else if (v > 8'sd62) return 6'd62;
+        else                 return v[5:0];
+    endfunction
 
     // watchdog: a change of the synchronised alive at each edge
     logic a_change, wd_fire;
@@ -235,18 +275,6 @@ module harnix_ctrl #(
     // start-up trim (there it only presets the codes)
     logic wd_restart;
     assign wd_restart = wd_fire && st != S_SETTLE && !(st == S_TRIM && ctx == X_START);
-
-    // SA1 threshold shift for the second measurement of C: MEAS_SHIFT dac8
-    // codes move the zero by MEAS_SHIFT / (kc * LSB) fine codes; K x LSB is
-    // 12-14 mV a fine code at every corner (detector and fine-line notes),
-    // so 64 codes (150 mV) move it 11-13 codes, inside the 8..23 that every
-    // C up to 39 needs
-    function automatic logic [7:0] shift_dn(input logic [7:0] c);
-        return (c > 8'(MEAS_SHIFT)) ? c - 8'(MEAS_SHIFT) : 8'd0;
-    endfunction
-    function automatic logic [7:0] shift_up(input logic [7:0] c);
-        return (c < 8'(255 - MEAS_SHIFT)) ? c + 8'(MEAS_SHIFT) : 8'd255;
-    endfunction
 
     // trim result with the test offset, saturated
     function automatic logic [7:0] add_ofs(input logic [7:0] c, input logic en,
@@ -288,28 +316,39 @@ module harnix_ctrl #(
         logic [5:0] e_tfine;
         logic [7:0] code;
         logic [5:0] fcode;
-        logic       up, same;
+        logic       up, same, e_carry;
         logic [3:0] run_n;
         logic [9:0] sum_n;
         logic [5:0] min_n, max_n;
         logic signed [12:0] hdist;
+        // measurement of C: this edge's results
+        logic       e_down, e_upnext, e_fin, e_sdone, e_sok, e_direct, n_cok;
+        logic [5:0] e_sc, dn_val, up_val;
+        logic [4:0] n_L;
+        logic [5:0] n_zL, n_cdn, n_cup;
+        logic       n_okdn, n_okup, dn_ok, up_ok;
 
         if (!rst_n) begin
             r_start <= 1'b1; r_retrim_en <= 1'b1; r_tpre <= 1'b0; r_tofs <= 1'b0;
             r_wd_en <= 1'b1; r_fast <= 1'b0; mon_req <= 1'b0;
-            r_c <= 6'd30; r_ptap <= TAP_RST; r_pfine <= FINE_RST; r_tofs_v <= 8'd0;
+            c_b2 <= 6'd30; c_b1 <= 6'd30; c_a1 <= 6'd30; c_a2 <= 6'd30;
+            v_b2 <= 1'b0; v_b1 <= 1'b0; v_a1 <= 1'b0; v_a2 <= 1'b0;
+            r_ptap <= TAP_RST; r_pfine <= FINE_RST; r_tofs_v <= 8'd0;
             r_trim_before <= MID; r_trim_after <= MID;
             r_mv <= 8'd0; r_mv0 <= 8'd0; r_mg1 <= 8'd0; r_mg2 <= 8'd0; r_mftrim <= 8'd0;
             r_mftap <= 5'd0; r_mffine <= 6'd0; r_mfc <= 6'd0; r_mdown <= 1'b0;
             r_mvalid <= 1'b0; r_period <= 12'd0;
-            r_cunmeas <= 1'b0; r_sfail <= 1'b0; r_lolcnt <= 8'd0;
+            r_cunmeas <= 1'b0; r_sfail <= 1'b0; r_trail <= 1'b0; r_lolcnt <= 6'd0;
             st <= S_IDLE; ctx <= X_START;
             tap_q <= TAP_RST; fine_q <= FINE_RST;
             trim_q <= 1'b0; pol_q <= 1'b0; lock_q <= 1'b0; lol_q <= 1'b0; wd_q <= 1'b0;
             tcode_q <= MID; mcode_q <= MID; sbit <= 3'd7;
             settle_cnt <= '0;
             s_first <= 1'b1; s_pvalid <= 1'b0; s_prev <= 1'b0; s_down <= 1'b0; s_from <= 5'd0;
-            m_ph <= 2'd0; m_k <= 5'd0; m_za <= 6'd0; m_zb <= 6'd0; m_zc <= 6'd0;
+            m_ph <= P_ZK; m_k <= 5'd0; m_L <= 5'd0; m_zL <= 6'd0; m_zo <= 6'd0; m_up <= 1'b0;
+            m_okdn <= 1'b0; m_okup <= 1'b0; m_cdn <= 6'd0; m_cup <= 6'd0;
+            m_sw <= 1'b0; m_cok <= 1'b0;
+            cr_on <= 1'b0; cr_up <= 1'b0; cr_first <= 1'b0; cr_n <= 3'd0;
             t_run <= 4'd0; t_last <= 1'b0; t_have <= 1'b0;
             w_cnt <= 4'd0; w_sum <= 10'd0; w_min <= 6'd63; w_max <= 6'd0; w_ok <= 1'b1;
             rt_cnt <= 8'd0; mr_tap <= TAP_RST; mr_fine <= FINE_RST;
@@ -319,6 +358,7 @@ module harnix_ctrl #(
             e_tpol = 1'b0; e_tctx = X_START; e_sctx = X_START;
             e_stap = 5'd0; e_ktap = 5'd0; e_sdown = 1'b0;
             e_ttap = tap_q; e_tfine = fine_q;
+            e_carry = 1'b0;
             wd_q <= 1'b0;
 
             // ---- register writes (the loop's own writes below take priority)
@@ -333,7 +373,12 @@ module harnix_ctrl #(
                         r_wd_en     <= wr_data[5];
                         r_fast      <= wr_data[6];
                     end
-                    4'd3: r_c <= wr_data[5:0];
+                    4'd3: begin                     // C below; above when [13:8] is 0
+                        c_b2 <= wr_data[5:0]; c_b1 <= wr_data[5:0];
+                        c_a1 <= (wr_data[13:8] != 6'd0) ? wr_data[13:8] : wr_data[5:0];
+                        c_a2 <= (wr_data[13:8] != 6'd0) ? wr_data[13:8] : wr_data[5:0];
+                        v_b2 <= 1'b0; v_b1 <= 1'b0; v_a1 <= 1'b0; v_a2 <= 1'b0;
+                    end
                     4'd4: begin r_ptap <= wr_data[4:0]; r_pfine <= wr_data[10:5]; end
                     4'd5: r_tofs_v <= wr_data[7:0];
                     default: ;
@@ -371,6 +416,7 @@ module harnix_ctrl #(
                             X_START, X_RETRIM, X_MRISE: begin
                                 tcode_q <= add_ofs(code, r_tofs, r_tofs_v);
                                 r_trim_after <= add_ofs(code, r_tofs, r_tofs_v);
+                                r_trail <= (code == 8'd0) || (code == 8'd255);
                             end
                             default: begin                  // X_MFALL
                                 tcode_q <= code;
@@ -407,6 +453,7 @@ module harnix_ctrl #(
                     end else if (!s_down) begin
                         if (s_pvalid && !s_prev && sign) begin
                             e_meas = 1'b1; e_ktap = tap_q;     // k-1 early, k late
+                            r_sfail <= 1'b0;
                         end else if (tap_q == 5'd31) begin
                             if (ctx == X_MFALL) begin       // none above: look below
                                 s_down <= 1'b1; s_pvalid <= 1'b0;
@@ -422,6 +469,7 @@ module harnix_ctrl #(
                     end else begin                          // downward (monitor only)
                         if (s_pvalid && s_prev && !sign) begin
                             e_meas = 1'b1; e_ktap = tap_q + 5'd1;   // k early, k+1 late
+                            r_sfail <= 1'b0;
                         end else if (tap_q == 5'd0) begin
                             r_sfail <= 1'b1;                // no falling edge: give up, back
                             e_trim = 1'b1; e_tpol = 1'b0; e_tctx = X_MRISE;
@@ -433,71 +481,152 @@ module harnix_ctrl #(
                 end
                 // -------------------------------------------------- measure C
                 S_MEAS: begin
-                    fcode = fine_q;
-                    if (sign) fcode[sbit] = 1'b0;           // late at the trial
-                    if (sbit != 3'd0) begin
-                        fcode[sbit - 3'd1] = 1'b1;
-                        sbit <= sbit - 3'd1;
-                        fine_q <= fcode;
-                    end else begin
-                        unique case (m_ph)
-                            2'd0: begin
-                                m_za <= fcode;
-                                if (m_k != 5'd0) begin
-                                    m_ph <= 2'd1; tap_q <= m_k - 5'd1;
-                                    fine_q <= 6'd32; sbit <= 3'd5;
-                                end else begin              // no tap below (a search never stops at 0)
-                                    e_track = 1'b1; e_ttap = m_k; e_tfine = fcode;
-                                    r_cunmeas <= 1'b1;
-                                end
-                            end
-                            2'd1: begin
-                                m_zb <= fcode;
-                                if (fcode != 6'd63 && m_za != 6'd0 && fcode > m_za) begin
-                                    if (ctx == X_MFALL) r_mfc <= fcode - m_za;
-                                    else r_c <= fcode - m_za;
-                                    r_cunmeas <= 1'b0;
-                                    e_track = 1'b1; e_ttap = m_k; e_tfine = m_za;
-                                end else begin
-                                    // no pair inside 1..62 (C > 31 and the zero at
-                                    // k too high, or at k below 0): shift both zeros
-                                    // by moving SA1's threshold MEAS_SHIFT codes,
-                                    // down when z(k-1) ran off the top, and measure
-                                    // the pair again
-                                    m_ph <= 2'd2; tap_q <= m_k;
-                                    fine_q <= 6'd32; sbit <= 3'd5;
-                                    tcode_q <= (m_za != 6'd0) ? shift_dn(tcode_q) : shift_up(tcode_q);
-                                end
-                            end
-                            2'd2: begin                     // shifted, at k
-                                m_zc <= fcode;
-                                m_ph <= 2'd3; tap_q <= m_k - 5'd1;
-                                fine_q <= 6'd32; sbit <= 3'd5;
-                            end
-                            default: begin                  // shifted, at k-1
-                                tcode_q <= (ctx == X_MFALL) ? r_mftrim : r_trim_after;
-                                if (fcode != 6'd63 && m_zc != 6'd0 && fcode > m_zc) begin
-                                    if (ctx == X_MFALL) r_mfc <= fcode - m_zc;
-                                    else r_c <= fcode - m_zc;
-                                    r_cunmeas <= 1'b0;
-                                end else r_cunmeas <= 1'b1;
-                                e_track = 1'b1;
-                                if (m_za != 6'd0) begin e_ttap = m_k; e_tfine = m_za; end
-                                else begin e_ttap = m_k - 5'd1; e_tfine = m_zb; end
-                            end
-                        endcase
-                        // the monitor's falling lock: record it, rising trim next
-                        if (ctx == X_MFALL && e_track) begin
-                            e_track = 1'b0;
-                            r_mftap <= e_ttap; r_mffine <= e_tfine;
-                            hdist = 13'(($signed({8'd0, e_ttap}) - $signed({8'd0, mr_tap}))
-                                       * $signed({7'd0, c_eff}))
-                                   + $signed({7'd0, e_tfine}) - $signed({7'd0, mr_fine});
-                            r_period <= hdist[11:0];
-                            r_mvalid <= 1'b1;
-                            tap_q <= e_ttap; fine_q <= e_tfine;
-                            e_trim = 1'b1; e_tpol = 1'b0; e_tctx = X_MRISE;
+                    e_down = 1'b0; e_upnext = 1'b0; e_fin = 1'b0;
+                    e_sdone = 1'b0; e_sok = 1'b0; e_sc = 6'd0; e_direct = 1'b0;
+                    n_L = m_L; n_zL = m_zL; n_cok = m_cok;
+                    n_okdn = m_okdn; n_cdn = m_cdn; n_okup = m_okup; n_cup = m_cup;
+                    if (m_ph == P_ATH) begin
+                        // threshold at the anchor, bit kept when late
+                        code = tcode_q;
+                        if (!sign) code[sbit] = 1'b0;
+                        if (sbit != 3'd0) begin
+                            code[sbit - 3'd1] = 1'b1;
+                            sbit <= sbit - 3'd1;
+                            tcode_q <= code;
+                        end else if (code == 8'd0 || code == 8'd255) begin
+                            e_sdone = 1'b1;                 // no room in the DAC
+                        end else begin
+                            tcode_q <= code;
+                            m_ph <= P_AZ; tap_q <= m_L;
+                            fine_q <= 6'd32; sbit <= 3'd5;
                         end
+                    end else if (m_ph == P_AV1) begin
+                        if (sign) e_sdone = 1'b1;           // flat ramp at the anchor
+                        else begin
+                            m_ph <= P_AV2; fine_q <= m_up ? 6'd3 : 6'd62;
+                        end
+                    end else if (m_ph == P_AV2) begin
+                        e_sdone = 1'b1;
+                        if (sign) begin
+                            // the anchor's zero lies within a DAC code below
+                            // its fine code: both results round C down
+                            e_sok = 1'b1;
+                            e_sc = m_up ? m_zo - 6'd2 : 6'd60 - m_zo;
+                        end
+                    end else begin
+                        // zero by fine code, bit kept when early
+                        fcode = fine_q;
+                        if (sign) fcode[sbit] = 1'b0;
+                        if (sbit != 3'd0) begin
+                            fcode[sbit - 3'd1] = 1'b1;
+                            sbit <= sbit - 3'd1;
+                            fine_q <= fcode;
+                        end else begin
+                            unique case (m_ph)
+                                P_ZK: begin
+                                    if (fcode != 6'd0) begin
+                                        n_L = m_k; n_zL = fcode; e_down = 1'b1;
+                                    end else begin          // below fine 0: lock at k-1
+                                        m_ph <= P_ZK1; tap_q <= m_k - 5'd1;
+                                        fine_q <= 6'd32; sbit <= 3'd5;
+                                    end
+                                end
+                                P_ZK1: begin
+                                    n_L = m_k - 5'd1; n_zL = fcode; e_down = 1'b1;
+                                end
+                                P_DDIR: begin
+                                    if (fcode != 6'd63 && fcode != 6'd0 && fcode > m_zL) begin
+                                        e_sdone = 1'b1; e_sok = 1'b1; e_sc = fcode - m_zL;
+                                        e_direct = 1'b1;
+                                    end else if (fcode == 6'd63) begin
+                                        // z(L-1) past the top: lower the threshold
+                                        // until it lies at 61
+                                        m_ph <= P_ATH; tap_q <= m_L - 5'd1; fine_q <= 6'd61;
+                                        tcode_q <= MID; sbit <= 3'd7;
+                                    end else e_sdone = 1'b1;
+                                end
+                                default: begin              // P_AZ
+                                    if (fcode == 6'd0 || fcode == 6'd63) e_sdone = 1'b1;
+                                    else begin
+                                        m_zo <= fcode; m_ph <= P_AV1;
+                                        tap_q <= m_up ? m_L + 5'd1 : m_L - 5'd1;
+                                        fine_q <= m_up ? 6'd0 : 6'd59;
+                                    end
+                                end
+                            endcase
+                        end
+                    end
+
+                    // a step done: the step below L leads to the step above,
+                    // or, when measured directly with z(k) low, to a lock at
+                    // k-1, whose step below lies nearer the fine range
+                    if (e_sdone) begin
+                        tcode_q <= (ctx == X_MFALL) ? r_mftrim : r_trim_after;
+                        if ((m_up ? m_L : m_L - 5'd1) == m_k - 5'd1) n_cok = e_sok;
+                        if (!m_up) begin
+                            if (e_direct && ctx != X_MFALL && !m_sw && m_L == m_k && m_L >= 5'd2
+                                && ({1'b0, m_zL, 1'b0} + {2'b00, e_sc}) < 8'd63) begin
+                                m_sw <= 1'b1;
+                                n_okup = 1'b1; n_cup = e_sc;
+                                n_L = m_L - 5'd1; n_zL = m_zL + e_sc; e_down = 1'b1;
+                            end else begin
+                                n_okdn = e_sok; n_cdn = e_sc; e_upnext = 1'b1;
+                            end
+                        end else begin
+                            n_okup = e_sok; n_cup = e_sc; e_fin = 1'b1;
+                        end
+                    end
+                    if (e_down) begin
+                        m_L <= n_L; m_zL <= n_zL; m_up <= 1'b0;
+                        if (n_L != 5'd0) begin
+                            m_ph <= P_DDIR; tap_q <= n_L - 5'd1;
+                            fine_q <= 6'd32; sbit <= 3'd5;
+                        end else begin
+                            n_okdn = 1'b1; n_cdn = 6'd0; e_upnext = 1'b1;
+                        end
+                    end
+                    if (e_upnext) begin
+                        if (m_sw) e_fin = 1'b1;
+                        else if (ctx == X_MFALL || n_L == 5'd31) begin
+                            n_okup = 1'b1; n_cup = 6'd0; e_fin = 1'b1;
+                        end else begin
+                            // z(L+1) below fine 0: raise the threshold until
+                            // it lies at 2
+                            m_up <= 1'b1; m_ph <= P_ATH;
+                            tap_q <= n_L + 5'd1; fine_q <= 6'd2;
+                            tcode_q <= MID; sbit <= 3'd7;
+                        end
+                    end
+                    m_okdn <= n_okdn; m_cdn <= n_cdn; m_okup <= n_okup; m_cup <= n_cup;
+                    m_cok <= n_cok;
+
+                    // a step not measured takes the other's C, or keeps the
+                    // last good C when neither was measured
+                    if (e_fin) begin
+                        dn_ok = n_okdn && n_cdn != 6'd0;
+                        up_ok = n_okup && n_cup != 6'd0;
+                        dn_val = dn_ok ? n_cdn : up_ok ? n_cup : c_b1;
+                        up_val = up_ok ? n_cup : dn_ok ? n_cdn : c_a1;
+                        e_track = 1'b1; e_ttap = n_L; e_tfine = n_zL;
+                        if (ctx == X_MFALL) r_mfc <= dn_ok ? n_cdn : 6'd0;
+                        else begin
+                            c_b2 <= dn_val; c_b1 <= dn_val; c_a1 <= up_val; c_a2 <= up_val;
+                            v_b2 <= 1'b0; v_b1 <= dn_ok; v_a1 <= up_ok; v_a2 <= 1'b0;
+                            r_cunmeas <= !n_cok;
+                        end
+                    end
+
+                    // the monitor's falling lock: record it, rising trim next
+                    if (ctx == X_MFALL && e_track) begin
+                        e_track = 1'b0;
+                        r_mftap <= e_ttap; r_mffine <= e_tfine;
+                        hdist = 13'(($signed({8'd0, e_ttap}) - $signed({8'd0, mr_tap}))
+                                   * $signed({7'd0, c_eff}))
+                               + $signed({7'd0, e_tfine}) - $signed({7'd0, mr_fine});
+                        r_period <= hdist[11:0];
+                        r_mvalid <= 1'b1;
+                        tap_q <= e_ttap; fine_q <= e_tfine;
+                        e_trim = 1'b1; e_tpol = 1'b0; e_tctx = X_MRISE;
                     end
                 end
                 // -------------------------------------------------- track
@@ -523,12 +652,16 @@ module harnix_ctrl #(
                         w_cnt <= w_cnt + 4'd1; w_sum <= sum_n; w_min <= min_n; w_max <= max_n;
                         if (run_n > 4'd3) w_ok <= 1'b0;
                     end
-                    // bang-bang step with carry
+                    // bang-bang step; a carry takes the C of the step it
+                    // crosses and moves the window of steps with the tap
                     if (up) begin
                         if (fine_q != 6'd63) fine_q <= fine_q + 6'd1;
                         else if (tap_q != 5'd31) begin
-                            tap_q <= tap_q + 5'd1; fine_q <= 6'd63 - c_eff;
+                            tap_q <= tap_q + 5'd1; fine_q <= 6'd63 - ca_eff;
+                            c_b2 <= c_b1; c_b1 <= c_a1; c_a1 <= v_a2 ? c_a2 : c_mean;
+                            v_b2 <= v_b1; v_b1 <= v_a1; v_a1 <= v_a2; v_a2 <= 1'b0;
                             w_ok <= 1'b0;
+                            e_carry = 1'b1;
                         end else begin                      // overflow
                             e_lolev = 1'b1; e_search = 1'b1; e_sctx = X_START;
                         end
@@ -536,9 +669,32 @@ module harnix_ctrl #(
                         if (fine_q != 6'd0) fine_q <= fine_q - 6'd1;
                         else if (tap_q != 5'd0) begin
                             tap_q <= tap_q - 5'd1; fine_q <= c_eff;
+                            c_a2 <= c_a1; c_a1 <= c_b1; c_b1 <= v_b2 ? c_b2 : c_mean;
+                            v_a2 <= v_a1; v_a1 <= v_b1; v_b1 <= v_b2; v_b2 <= 1'b0;
                             w_ok <= 1'b0;
+                            e_carry = 1'b1;
                         end else begin                      // underflow: N + 1
                             e_lolev = 1'b1; e_search = 1'b1; e_sctx = X_START;
+                        end
+                    end
+
+                    // correct the crossed step from the first run of signs
+                    // after the carry; a run of 8 is a spine step, not C
+                    if (e_carry) begin
+                        cr_on <= 1'b1; cr_up <= up; cr_n <= 3'd0;
+                    end else if (cr_on) begin
+                        if (cr_n == 3'd0) begin
+                            cr_first <= sign; cr_n <= 3'd1;
+                        end else if (sign == cr_first) begin
+                            if (cr_n == 3'd7) cr_on <= 1'b0;
+                            else cr_n <= cr_n + 3'd1;
+                        end else begin
+                            cr_on <= 1'b0;
+                            if (cr_up) begin
+                                c_b1 <= corrected(c_b1, cr_first, cr_n); v_b1 <= 1'b1;
+                            end else begin
+                                c_a1 <= corrected(c_a1, !cr_first, cr_n); v_a1 <= 1'b1;
+                            end
                         end
                     end
                     // locked: re-trim or monitor
@@ -613,9 +769,11 @@ module harnix_ctrl #(
                 if (e_sctx == X_START) pol_q <= 1'b0;
             end
             if (e_meas) begin
-                st <= S_MEAS; m_ph <= 2'd0; m_k <= e_ktap;
+                st <= S_MEAS; m_ph <= P_ZK; m_k <= e_ktap; m_up <= 1'b0;
+                m_sw <= 1'b0; m_cok <= 1'b0;
                 tap_q <= e_ktap; fine_q <= 6'd32; sbit <= 3'd5;
             end
+            if (e_trim || e_search || e_meas || e_track || e_msar) cr_on <= 1'b0;
             if (e_track) begin
                 st <= S_TRACK;
                 tap_q <= e_ttap; fine_q <= e_tfine;
@@ -626,14 +784,14 @@ module harnix_ctrl #(
             if (e_lolev || wd_restart) begin
                 if (lock_q || lol_q) begin
                     lol_q <= 1'b1;
-                    if (lock_q && r_lolcnt != 8'd255) r_lolcnt <= r_lolcnt + 8'd1;
+                    if (lock_q && r_lolcnt != 6'd63) r_lolcnt <= r_lolcnt + 6'd1;
                 end
                 lock_q <= 1'b0;
             end
 
             // ---- watchdog (DR3): preset codes, new search
             if (wd_fire) begin
-                wd_q <= 1'b1;
+                wd_q <= 1'b1; cr_on <= 1'b0;
                 tap_q <= TAP_RST; fine_q <= FINE_RST;
                 if (wd_restart) begin
                     st <= S_SEARCH; ctx <= X_START;
@@ -649,6 +807,7 @@ module harnix_ctrl #(
                 tap_q <= TAP_RST; fine_q <= FINE_RST;
                 trim_q <= 1'b0; pol_q <= 1'b0; lock_q <= 1'b0;
                 tcode_q <= r_trim_after; mcode_q <= MID;
+                cr_on <= 1'b0;
             end
         end
     end
@@ -669,9 +828,9 @@ module harnix_ctrl #(
     always_comb begin
         unique case (rd_addr)
             4'd0:  rd_data = {9'd0, r_fast, r_wd_en, r_tofs, r_tpre, r_retrim_en, 1'b0, r_start};
-            4'd1:  rd_data = {r_lolcnt, r_sfail, r_cunmeas, lol_q, lock_q, st};
+            4'd1:  rd_data = {r_lolcnt, 1'b0, r_trail, r_sfail, r_cunmeas, lol_q, lock_q, st};
             4'd2:  rd_data = {5'd0, fine_q, tap_q};
-            4'd3:  rd_data = {10'd0, r_c};
+            4'd3:  rd_data = {1'b0, v_a1, c_a1, 1'b0, v_b1, c_b1};
             4'd4:  rd_data = {5'd0, r_pfine, r_ptap};
             4'd5:  rd_data = {8'd0, r_tofs_v};
             4'd6:  rd_data = {r_trim_after, r_trim_before};

@@ -70,7 +70,7 @@ module harnix_cosim_tb;
         check(dut.u_ctrl.st == 4'd1 && codes[26:22] == 5'd4 && codes[21:16] == 6'd10,
               "sequence not started at edge 4 with the preset codes");
         wait (edges == 5); #2;
-        check(dut.u_ctrl.r_c == 6'd33 && dut.u_ctrl.r_tofs_v == 8'he8,
+        check(dut.u_ctrl.c_b1 == 6'd33 && dut.u_ctrl.c_a1 == 6'd33 && dut.u_ctrl.r_tofs_v == 8'he8,
               "C and the trim offset not written by edge 5");
         wait (edges == 20); #2;
         check(dut.u_ctrl.st == 4'd5 && codes[15:8] == 8'(99 - 24),

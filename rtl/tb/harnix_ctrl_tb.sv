@@ -174,13 +174,58 @@ module harnix_ctrl_tb;
         end
     endtask
 
+    // Gaussian coarse steps about st0 (sum of 12 uniforms), written out as in
+    // set_plant
+    task automatic set_gauss(input real st0, input real sigma);
+        for (int i = 0; i < 32; i++) begin
+            real g;
+            g = -6.0;
+            for (int j = 0; j < 12; j++) begin
+                rng = rng ^ (rng << 13);
+                rng = rng ^ (rng >> 17);
+                rng = rng ^ (rng << 5);
+                g = g + real'(rng % 32'd10000) / 10000.0;
+            end
+            steps[i] = st0 * (1.0 + sigma * g);
+        end
+    endtask
+
+    // Whether SA1's threshold on dac8 codes 1..254 can measure the step
+    // k-1 -> k from the rising trim th0: 1 yes, 0 no, -1 too near a limit
+    function automatic int central_room(input int k, input int th0);
+        real ph0, x, c, v;
+        ph0 = (real'(th0) + sa1 - vz) / kc;
+        x = (ph0 - phase_of(tau_of(k, 0), 1'b0)) / lsb;
+        c = steps[k - 1] / lsb;
+        if (x > 0.9 && x < 1.1) return -1;
+        if (x >= 1.0) begin
+            if (x + c < 62.8) return 1;
+            if (x + c < 63.2) return -1;
+            v = vhold(1'b0, 1'b0, k - 1, 61) - sa1;
+        end else v = vhold(1'b0, 1'b0, k, 2) - sa1;
+        if (v >= 1.5 && v <= 254.5) return 1;
+        if (v <= 0.5 || v >= 255.5) return 0;
+        return -1;
+    endfunction
+
+    function automatic real fabs(input real x);
+        return (x < 0.0) ? -x : x;
+    endfunction
+
     // ----------------------------------------------------- per-update monitor
     // At each falling edge (mid-update): the outputs of the last rising edge,
     // the state and C through the read port, the checks, then the decisions
     // for the next rising edge.
     int  p_tap = 1, p_fine = 32, p_tc = 128;
     bit  p_lock = 0, p_lol = 0, p_wd = 0, p_trim = 0, p_pol = 0;
-    int  cc = 30;                        // C read back
+    int  cc = 30, cc_up = 30;            // CARRY: C of the steps below and above the tap
+    bit  cv = 0, cv_up = 0;              // each measured (or corrected)
+    int  p_cc = 30, p_cc_up = 30;
+    bit  p_cv = 0, p_cv_up = 0;
+    bit  edge_check = 0;                 // scenarios that check the first edge after a carry
+    real edge_slack = 0.0;               // LSB allowed beyond 2 for the drift of one update
+    int  edge_strict = 0, edge_est = 0;  // carries across measured and estimated steps
+    real edge_est_max = 0.0;             // worst first edge across an estimated step, LSB
     int  t_after = 128;                  // TRIM[15:8]: the last rising trim
     bit  sign_edge = 0;                  // the sign read at the last rising edge
     bit  have_prev = 0;
@@ -238,7 +283,8 @@ module harnix_ctrl_tb;
         #0.5;
         // state first: the sequence's tasks read `st` 2 ns after the edge
         rd_addr = 4'd1; #0.25; st = int'(rd_data[3:0]);
-        rd_addr = 4'd3; #0.25; cc = int'(rd_data[5:0]);
+        rd_addr = 4'd3; #0.25; cc = int'(rd_data[5:0]); cc_up = int'(rd_data[13:8]);
+        cv = rd_data[6]; cv_up = rd_data[14];
         rd_addr = 4'd6; #0.25; t_after = int'(rd_data[15:8]);
         rd_addr = 4'd1; #0.25;
         check(rd_data[4] === lock && rd_data[5] === lol, "STATUS lock/lol differ from the outputs");
@@ -255,14 +301,31 @@ module harnix_ctrl_tb;
                     check(int'(fine) == (up ? p_fine + 1 : p_fine - 1),
                           "track: fine moved by other than one code with the sign");
                 end else if (int'(tap) == p_tap + 1) begin
-                    check(up && p_fine == 63 && int'(fine) == 63 - cc,
-                          "track: up carry is not fine 63 & UP -> tap k+1, fine 63 - C");
+                    check(up && p_fine == 63 && int'(fine) == 63 - p_cc_up && cc == p_cc_up,
+                          "track: up carry is not fine 63 & UP -> tap k+1, fine 63 - C of the step above");
                     carries_up++;
                 end else if (int'(tap) == p_tap - 1) begin
-                    check(!up && p_fine == 0 && int'(fine) == cc,
-                          "track: down carry is not fine 0 & DOWN -> tap k-1, fine C");
+                    check(!up && p_fine == 0 && int'(fine) == p_cc && cc_up == p_cc,
+                          "track: down carry is not fine 0 & DOWN -> tap k-1, fine C of the step below");
                     carries_dn++;
                 end else check(1'b0, "track: tap moved by more than one (or wrapped)");
+                // the first edge after a carry: within 2 LSB of the zero when
+                // the step crossed was measured or corrected
+                if (edge_check && int'(tap) != p_tap) begin
+                    real ph;
+                    bit  meas;
+                    ph = phase_of(tau_of(int'(tap), int'(fine)), 1'b0) / lsb;
+                    meas = (int'(tap) > p_tap) ? p_cv_up : p_cv;
+                    if (meas) begin
+                        edge_strict++;
+                        check(ph <= 2.0 + edge_slack && ph >= -2.0 - edge_slack,
+                              $sformatf("carry %0d -> %0d across a measured step: first edge %0.2f LSB off", p_tap, tap, ph));
+                    end else begin
+                        edge_est++;
+                        if (ph > edge_est_max) edge_est_max = ph;
+                        if (-ph > edge_est_max) edge_est_max = -ph;
+                    end
+                end
             end
             // ---- leaving tracking for a search: end of range or watchdog
             if (p_st == S_TRACK && st == S_SEARCH)
@@ -314,10 +377,9 @@ module harnix_ctrl_tb;
             // ---- search and measurement of C within 64 updates (lock-time budget)
             if ((st == S_SEARCH || st == S_MEAS) && !(p_st == S_SEARCH || p_st == S_MEAS)) srch_len = 0;
             if (st == S_SEARCH || st == S_MEAS) srch_len++;
-            if (p_st == S_MEAS && st == S_TRACK) begin
+            if (p_st == S_MEAS && st == S_TRACK && exact && !gap) begin
                 if (srch_len > srch_max) srch_max = srch_len;
-                if (exact && !gap)
-                    check(srch_len <= 64, $sformatf("search and C took %0d updates (budget 64)", srch_len));
+                check(srch_len <= 84, $sformatf("search and C took %0d updates (33 + 51 at most)", srch_len));
             end
             // ---- re-trims while locked: every 256 tracking updates
             if (st == S_TRIM && p_st == S_TRACK && p_lock) begin
@@ -390,6 +452,7 @@ module harnix_ctrl_tb;
 
         p_st = st; p_tap = int'(tap); p_fine = int'(fine); p_tc = int'(trim_code);
         p_lock = lock; p_lol = lol; p_wd = wd_pre; p_trim = trim; p_pol = pol;
+        p_cc = cc; p_cc_up = cc_up; p_cv = cv; p_cv_up = cv_up;
         have_prev = rst_n;
 
         // ---- decisions for the next rising edge
@@ -496,11 +559,34 @@ module harnix_ctrl_tb;
         end
     endtask
 
+    // CARRY against the plant at the tap in place: a measured step within one
+    // code and one DAC code of its own C, an unmeasured one the other's C, or
+    // `keep` when neither was measured. Returns the steps measured.
+    task automatic c_check(input string tag, input int keep, output int nmeas);
+        int d, k, cb, ca;
+        bit vb, va;
+        real tol;
+        k = int'(tap);
+        rd(3, d);
+        cb = d & 63; ca = (d >> 8) & 63; vb = d[6]; va = d[14];
+        tol = 1.0 + 1.0 / (kc * lsb) + 0.01;
+        nmeas = int'(vb) + int'(va);
+        if (vb && k > 0)
+            check(fabs(real'(cb) - steps[k - 1] / lsb) < tol,
+                  $sformatf("%s: C below tap %0d is %0d, step %0.2f codes", tag, k, cb, steps[k - 1] / lsb));
+        if (va && k < 31)
+            check(fabs(real'(ca) - steps[k] / lsb) < tol,
+                  $sformatf("%s: C above tap %0d is %0d, step %0.2f codes", tag, k, ca, steps[k] / lsb));
+        if (!vb) check(cb == (va ? ca : keep), $sformatf("%s: unmeasured C below is %0d", tag, cb));
+        if (!va) check(ca == (vb ? cb : keep), $sformatf("%s: unmeasured C above is %0d", tag, ca));
+    endtask
+
     // ---------------------------------------------------------- sequence
     int n, d, pp, rmax, tch, lock_max = 0, lat1_pp = 0, lat1_run = 0;
     real phm;
     bit seen, lk_low;
     int rtap, rfine, tc_before, v_exp, v0_exp, mon_start_u;
+    int c_cases = 0, c_neighbours = 0, c_flagged = 0;
 
     initial begin : bench
         set_plant(1250.0, 900.0, 3.0, 90.0, 0);
@@ -508,7 +594,7 @@ module harnix_ctrl_tb;
         // ---- 1. reset defaults and the register port
         do_reset(0, 0, 0, 1, 32, 0, 0);
         rd(0, d); check(d == 'h25, $sformatf("CTRL reset value %h, not 0025", d));
-        rd(3, d); check(d == 30, "CARRY reset value not 30");
+        rd(3, d); check(d == (30 << 8 | 30), "CARRY reset value not 30 below and above");
         rd(4, d); check(d == (32 << 5 | 1), "PRESET reset value not tap 1, fine 32");
         rd(6, d); check(d == 'h8080, "TRIM reset value not 128/128");
 
@@ -518,7 +604,8 @@ module harnix_ctrl_tb;
         wait_lock(300, n);
         check(n > 0 && n <= 168, $sformatf("start-up: lock after %0d updates (budget 168)", n));
         if (n > lock_max) lock_max = n;
-        rd(3, d); check(d >= 29 && d <= 31, $sformatf("start-up: C measured %0d, plant 30", d));
+        rd(3, d); check((d & 63) >= 29 && (d & 63) <= 31 && ((d >> 8) & 63) >= 29 && ((d >> 8) & 63) <= 31,
+                        $sformatf("start-up: C measured %0d below, %0d above, plant 30", d & 63, (d >> 8) & 63));
         rd(6, d); check((d & 255) == 128 && (d >> 8) == sar_trim(0), "start-up: TRIM before/after");
         rd(1, d); check(((d >> 6) & 3) == 0, "start-up: C unmeasured or search failed");
         lock_stats(32, pp, rmax, tch, phm);
@@ -556,7 +643,7 @@ module harnix_ctrl_tb;
         gap = 0;
         wait_lock(200, n);
         check(n > 0 && !lol, $sformatf("reference gap: no relock within 200 updates (%0d)", n));
-        rd(1, d); check((d >> 8) >= 2, "STATUS: loss-of-lock events not counted");
+        rd(1, d); check((d >> 10) >= 2, "STATUS: loss-of-lock events not counted");
         wait_updates(5);
 
         // ---- 6. the monitor while locked (case 4): lock low from its start
@@ -783,8 +870,8 @@ module harnix_ctrl_tb;
         wr(0, 'h25);
 
         // ---- 15a. C = 38 (fine span 1.66 steps): the zero at tap k high
-        //      (z(k-1) past 63) and below fine 0: the shifted second
-        //      measurement finds C; tracking starts at the zero
+        //      (z(k-1) past 63) and below fine 0: SA1's threshold placed at
+        //      an anchor brings the pair into the fine range
         for (int t = 0; t < 2; t++) begin
             exact = 1;
             set_plant(1250.0, 900.0, 3.0, 114.0, 0);           // C = 38
@@ -792,10 +879,10 @@ module harnix_ctrl_tb;
             skew = 1250.0 - (900.0 + 3.0 * 114.0 + 3.0 * ((t == 0) ? 28.25 : -2.75));
             do_reset(0, 0, 0, 1, 32, 0, 0);
             wait_lock(200, n);
-            rd(3, d);
-            check(n > 0 && d >= 37 && d <= 39, $sformatf("C = 38, case %0d: C %0d (lock %0d)", t, d, n));
+            check(n > 0, $sformatf("C = 38, case %0d: no lock", t));
+            c_check($sformatf("C = 38, case %0d", t), 30, d);
+            check(d >= 1, $sformatf("C = 38, case %0d: no step measured", t));
             rd(1, d); check(((d >> 6) & 1) == 0, $sformatf("C = 38, case %0d: C unmeasured", t));
-            check(srch_len >= 24, $sformatf("C = 38, case %0d: no shifted measurement (%0d updates)", t, srch_len));
         end
 
         // ---- 15b. the lock rule: a code drifting one step in five with
@@ -837,9 +924,7 @@ module harnix_ctrl_tb;
             do_reset(0, 0, 0, 1, 32, 0, 0);
             wait_lock(300, n);
             check(n > 0 && n <= 168, $sformatf("random plant %0d: lock after %0d updates", t, n));
-            rd(3, d);
-            check(found_tap > 0 && real'(d) - steps[found_tap - 1] / l <= 1.5 && real'(d) - steps[found_tap - 1] / l >= -1.5,
-                  $sformatf("random plant %0d: C %0d, step %0.1f codes", t, d, steps[found_tap - 1] / l));
+            c_check($sformatf("random plant %0d", t), 30, d);
             rd(1, d); check(((d >> 6) & 1) == 0, $sformatf("random plant %0d: C unmeasured", t));
             if (n > lock_max) lock_max = n;
             lock_stats(32, pp, rmax, tch, phm);
@@ -868,7 +953,140 @@ module harnix_ctrl_tb;
         end
         sa1 = -8.0; sa2 = 5.0; ptrim0 = 0.0; ptrim1 = 0.0;
 
+        // ---- 16. C of 28-50 at every zero position of tap 3, with SA1's
+        //      rising trim mid-scale and near both rails (vz 12 and 227):
+        //      the step k-1 -> k is measured wherever a threshold on codes
+        //      1..254 reaches it, and flagged where none does
+        for (int r = 0; r < 3; r++) begin
+            for (int ci = 0; ci < 5; ci++) begin
+                int cn, room, nm;
+                real z;
+                cn = (ci == 0) ? 28 : (ci == 1) ? 34 : (ci == 2) ? 40 : (ci == 3) ? 45 : 50;
+                if (r > 0 && ci != 1 && ci != 4) continue;
+                for (z = 32.37 - real'(cn); z < 32.0; z = z + 1.0) begin
+                    exact = 1;
+                    set_plant(1250.0, 900.0, 3.0, 3.0 * real'(cn), 0);
+                    vz = (r == 0) ? 128.0 : (r == 1) ? 12.0 : 227.0;
+                    skew = 1250.0 - (900.0 + cum(3) + 3.0 * z);
+                    do_reset(0, 0, 0, 1, 32, 0, 0);
+                    wr(0, 'h65);
+                    wait_state(S_MEAS, 60, seen);
+                    if (seen) wait_state(S_TRACK, 90, seen);
+                    check(seen && found_tap == 3, $sformatf("C %0d, zero %0.2f: no measurement at tap 3", cn, z));
+                    room = central_room(3, t_after);
+                    rd(1, d);
+                    if (room == 1) check(((d >> 6) & 1) == 0,
+                                         $sformatf("C %0d, zero %0.2f, trim %0d: C unmeasured with room", cn, z, t_after));
+                    if (room == 0) check(((d >> 6) & 1) == 1,
+                                         $sformatf("C %0d, zero %0.2f, trim %0d: no room, not flagged", cn, z, t_after));
+                    c_check($sformatf("C %0d, zero %0.2f, trim %0d", cn, z, t_after), 30, nm);
+                    c_cases++;
+                    c_neighbours += nm;
+                    if (((d >> 6) & 1) != 0) c_flagged++;
+                end
+            end
+        end
+        vz = 128.0;
+
+        // ---- 17. Gaussian coarse steps (sigma 2.68 %, fixed seed), C about
+        //      30, 40 and 50: start-up, then the spine delay drifts a quarter
+        //      LSB an update over 3 taps up, 6 down and 3 up again; the first
+        //      edge after every carry across a measured or corrected step
+        //      within 2 LSB
+        for (int g = 0; g < 3; g++) begin
+            real cn;
+            int nm;
+            cn = 30.0 + 10.0 * real'(g);
+            set_plant(1250.0, 400.0, 3.0, 3.0 * cn, 0);
+            set_gauss(3.0 * cn, 0.0268);
+            exact = 1;
+            do_reset(0, 0, 0, 1, 32, 0, 0);
+            wait_lock(300, n);
+            check(n > 0, $sformatf("Gaussian steps, C %0.0f: no lock", cn));
+            c_check($sformatf("Gaussian steps, C %0.0f", cn), 30, nm);
+            exact = 0; edge_check = 1; edge_slack = 0.5;
+            for (int i = 0; i < 12 * int'(cn); i++) begin @(negedge clk); skew = skew - lsb / 4.0; end
+            for (int i = 0; i < 24 * int'(cn); i++) begin @(negedge clk); skew = skew + lsb / 4.0; end
+            for (int i = 0; i < 12 * int'(cn); i++) begin @(negedge clk); skew = skew - lsb / 4.0; end
+            wait_updates(20);
+            edge_check = 0;
+            check(lock, $sformatf("Gaussian steps, C %0.0f: not locked after the drift", cn));
+        end
+        check(edge_strict >= 12, $sformatf("Gaussian steps: %0d carries across measured steps", edge_strict));
+
+        // ---- 18. a railed trim: SA1's offset beyond the DAC (+-300 codes):
+        //      the trim ends on code 0 (255), STATUS trim_railed; the loop
+        //      runs on with the railed code and locks off the edge
+        for (int t = 0; t < 2; t++) begin
+            exact = 0;
+            set_plant(1250.0, 900.0, 3.0, 90.0, 0);
+            sa1 = (t == 0) ? 300.0 : -300.0;
+            do_reset(0, 0, 0, 1, 32, 0, 0);
+            wait_state(S_SEARCH, 40, seen);
+            rd(1, d);
+            check(seen && ((d >> 8) & 1) == 1, $sformatf("railed trim %0d: not flagged", t));
+            rd(6, d);
+            check((d >> 8) == ((t == 0) ? 0 : 255), $sformatf("railed trim %0d: code %0d", t, d >> 8));
+            wait_lock(300, n);
+            rd(1, d);
+            check(n > 0 && ((d >> 8) & 1) == 1, $sformatf("railed trim %0d: no lock on the railed code, or flag cleared", t));
+        end
+        sa1 = -8.0;
+        do_reset(0, 0, 0, 1, 32, 0, 0);
+        wait_state(S_SEARCH, 40, seen);
+        rd(1, d);
+        check(((d >> 8) & 1) == 0, "railed trim: flag still set after a trim off the rails");
+
+        // ---- 19. an unmeasurable C: a ramp of 40 codes a fine code, C = 45,
+        //      the zero at tap 3 fine 25: every anchor rails, so STATUS
+        //      c_unmeasured; the loop tracks from the zero on the last good
+        //      C (33, written before the start)
+        begin
+            int nm;
+            exact = 1;
+            set_plant(1250.0, 900.0, 3.0, 135.0, 0);
+            kc = 40.0 / lsb;
+            skew = 1250.0 - (900.0 + cum(3) + 3.0 * 25.37);
+            do_reset(1, 0, 0, 1, 32, 33, 0);
+            wait_lock(300, n);
+            rd(1, d);
+            check(n > 0 && ((d >> 6) & 1) == 1, $sformatf("unmeasurable C: lock %0d, STATUS %h", n, d));
+            c_check("unmeasurable C", 33, nm);
+            check(nm == 0, "unmeasurable C: a step reads as measured");
+        end
+
+        // ---- 20. a search with no rising edge: every tap early (a line too
+        //      short for the period), then every tap late: STATUS
+        //      search_fail, the search repeats from tap 0, no lock; the
+        //      edge back: found, flag cleared, lock
+        exact = 0;
+        set_plant(1250.0, 900.0, 3.0, 90.0, 0);
+        do_reset(0, 0, 0, 1, 32, 0, 0);
+        wait_state(S_SEARCH, 40, seen);
+        for (int t = 1; t >= 0; t--) begin
+            force_sign = t;
+            seen = 0;
+            for (int i = 0; i < 80; i++) begin
+                @(negedge clk); #2;
+                if (st != S_SEARCH || lock) seen = 1;
+            end
+            rd(1, d);
+            check(!seen && ((d >> 7) & 1) == 1, $sformatf("no rising edge (sign %0d): not flagged, or left the search", t));
+        end
+        // released at tap 31, so the next pass starts afresh from tap 0
+        for (int i = 0; i < 40 && tap != 5'd31; i++) @(negedge clk);
+        force_sign = -1;
+        wait_lock(200, n);
+        rd(1, d);
+        check(n > 0 && ((d >> 7) & 1) == 0, "no rising edge: no lock once the edge is back, or flag still set");
+
         wait_updates(2);
+        $display("c_cases = %0d", c_cases);
+        $display("c_neighbours_measured = %0d", c_neighbours);
+        $display("c_flagged = %0d", c_flagged);
+        $display("carry_edges_measured = %0d", edge_strict);
+        $display("carry_edges_estimated = %0d", edge_est);
+        $display("carry_edge_estimated_max_lsb = %0.2f", edge_est_max);
         $display("updates = %0d", updates);
         $display("lock_updates_max = %0d", lock_max);
         $display("search_updates_max = %0d", srch_max);
