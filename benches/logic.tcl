@@ -203,7 +203,8 @@ puts "failures = [expr {$rtl_failures + $net_failures + $iface_failures}]"
 if {[dict exists $drtl checks]} { puts "checks = [dict get $drtl checks]" }
 if {[dict exists $drtl updates]} { puts "updates = [dict get $drtl updates]" }
 foreach k {lock_updates_max search_updates_max monitor_updates c_cases c_neighbours_measured
-           c_flagged carry_edges_measured carry_edges_estimated carry_edge_estimated_max_lsb} {
+           c_flagged carry_edges_measured carry_edges_estimated carry_edge_estimated_max_lsb
+           carry_edges_corrected} {
     if {[dict exists $drtl $k]} { puts "$k = [dict get $drtl $k]" }
 }
 if {[dict exists $drtl lat1_pp_codes]} { puts "lat1_pp_codes = [dict get $drtl lat1_pp_codes]" }

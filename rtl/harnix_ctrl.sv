@@ -46,26 +46,44 @@
 //         update, trim = 1: 8 updates. Bit kept when sign = 1 (V0 above the
 //         trial threshold). pol = 0 rising trim, 1 falling trim (monitor).
 //         Rising trims: the code before goes to TRIM[7:0], the result (plus
-//         the test offset, mode b, saturated to 0..255) to TRIM[15:8].
+//         the test offset, mode b, saturated to 0..255) to TRIM[15:8]; a
+//         result of 0 or 255 (an offset beyond the DAC) sets STATUS
+//         trim_railed until a rising trim ends off the rails, and the loop
+//         runs on with it.
 // SEARCH  fine 32, tap from 0 upward one an update; stops only at a low->high
 //         sign change (tap k-1 early, tap k late: the rising edge); a
 //         high->low change is the falling edge and is passed over. No edge by
-//         tap 31: again from tap 0 (STATUS search_fail). <= 33 updates.
+//         tap 31: again from tap 0 (STATUS search_fail, cleared by a search
+//         that finds its edge). <= 33 updates.
 // MEAS    the zero at tap k by a 6-bit successive approximation on fine (bit
-//         kept when early), then at tap k-1: C = z(k-1) - z(k). With C > 31
-//         the pair can lie off the fine range (z(k-1) past 63, or z(k) below
-//         0); then SA1's threshold is shifted by MEAS_SHIFT codes (down or
-//         up), which moves both zeros by the same 11-13 codes, and the pair
-//         is measured again, the threshold restored after it. STATUS
-//         c_unmeasured when no pair was found (C keeps its register value).
-//         12 or 24 updates. Tracking starts at (k, z(k)), or (k-1, z(k-1))
-//         when the zero at k lies below fine 0.
+//         kept when early); the lock tap L is k, or k-1 when the zero at k
+//         lies below fine 0. Then the step below L and the step above L.
+//         A step whose two zeros lie in the fine range is measured directly
+//         (C = z(L-1) - z(L)). Otherwise SA1's threshold is found by
+//         successive approximation at an anchor, (L-1, 61) for the step
+//         below or (L+1, 2) for the step above, which puts that zero at the
+//         anchor whatever the ramp's slope there, and the zero at L is
+//         measured on it; two single trials at the anchor tap (two codes
+//         below: early, one above: late) reject a flat ramp. A threshold
+//         ending on code 0 or 255 has no room in the DAC: the step is not
+//         measured and takes the other step's C, or keeps the last good C
+//         when neither was measured (STATUS c_unmeasured: the step k-1 -> k
+//         itself was not measured). When the step k-1 -> k was measured
+//         directly and z(k) lies in the lower half of what remains, the lock
+//         moves to k-1, whose step below lies nearer the fine range. At most
+//         50 updates. Tracking starts at (L, z(L)).
 // TRACK   one bang-bang fine step an update; carry with hysteresis in one
-//         load: fine 63 & UP -> tap k+1, fine 63 - C; fine 0 & DOWN -> tap
-//         k-1, fine C. Past tap 31 / fine 63 (overflow) or tap 0 / fine 0
-//         (underflow, still late): loss of lock and a new SEARCH (which,
-//         from tap 0, passes a late tap 0 and finds the next rising edge,
-//         N + 1).
+//         load, with the C of the step crossed: fine 63 & UP -> tap k+1,
+//         fine 63 - C(k -> k+1); fine 0 & DOWN -> tap k-1, fine C(k-1 -> k).
+//         The logic keeps C for the two steps each side of the tap and
+//         shifts them with the tap; a step no threshold reached takes the
+//         mean of the two beside the tap. After a carry the first run of n
+//         equal signs corrects the crossed step: n away from the carry's
+//         direction, C + n; n toward it, C + 1 - n (a run of 8 is left to
+//         the loss-of-lock rule). Past tap 31 / fine 63 (overflow) or tap 0
+//         / fine 0 (underflow, still late): loss of lock and a new SEARCH
+//         (which, from tap 0, passes a late tap 0 and finds the next rising
+//         edge, N + 1).
 // Lock: a block of 16 updates in TRACK with every fine code within +-2 of
 //   the block's mean (16 max - sum <= 32 and sum - 16 min <= 32), no run of
 //   more than 3 equal signs, no tap change, on the rising edge (pol = 0) with
@@ -96,9 +114,11 @@
 //             [2] retrim_en (1)    [3] test a: preset codes  [4] test b: trim offset
 //             [5] wd_en (1)      [6] fast: settle of 1 update (0)
 //  1 STATUS R [3:0] state [4] lock [5] lol [6] c_unmeasured [7] search_fail
-//             [15:8] loss-of-lock events (saturating)
+//             [8] trim_railed [9] reserved [15:10] loss-of-lock events (saturating)
 //  2 CODES  R [4:0] tap [10:5] fine
-//  3 CARRY    [5:0] C, fine codes a coarse step (reset 30; MEAS writes it)
+//  3 CARRY    [5:0] C of the step below the tap [6] measured (R)
+//             [13:8] C of the step above [14] measured (R); reset 30, 30; a
+//             write of [13:8] = 0 sets both to [5:0]
 //  4 PRESET   [4:0] tap [10:5] fine (test a; reset tap 1, fine 32)
 //  5 TRIMOFS  [7:0] signed trim-code offset (test b)
 //  6 TRIM   R [7:0] rising trim code before the last rising trim [15:8] after

@@ -586,7 +586,8 @@ module harnix_ctrl_tb;
     real phm;
     bit seen, lk_low;
     int rtap, rfine, tc_before, v_exp, v0_exp, mon_start_u;
-    int c_cases = 0, c_neighbours = 0, c_flagged = 0;
+    int c_cases = 0, c_neighbours = 0, c_flagged = 0, gauss_strict = 0, gauss_est = 0;
+    real gauss_est_max = 0.0;
 
     initial begin : bench
         set_plant(1250.0, 900.0, 3.0, 90.0, 0);
@@ -1013,6 +1014,33 @@ module harnix_ctrl_tb;
             check(lock, $sformatf("Gaussian steps, C %0.0f: not locked after the drift", cn));
         end
         check(edge_strict >= 12, $sformatf("Gaussian steps: %0d carries across measured steps", edge_strict));
+        gauss_strict = edge_strict; gauss_est = edge_est; gauss_est_max = edge_est_max;
+
+        // ---- 17b. the correction after a carry: steps of C = 40 with the
+        //      two beyond the measured ones 4 codes long (above) and short
+        //      (below); their first crossings land about 4 LSB off, every
+        //      later crossing within 2 LSB
+        begin
+            int lt, nm, strict0;
+            set_plant(1250.0, 400.0, 3.0, 120.0, 0);
+            exact = 1;
+            do_reset(0, 0, 0, 1, 32, 0, 0);
+            wait_lock(300, n);
+            check(n > 0, "correction: no lock");
+            lt = int'(tap);
+            steps[lt + 1] = 132.0;
+            steps[lt - 2] = 108.0;
+            strict0 = edge_strict;
+            exact = 0; edge_check = 1; edge_slack = 0.5;
+            for (int r = 0; r < 2; r++) begin
+                for (int i = 0; i < 480; i++) begin @(negedge clk); skew = skew - lsb / 4.0; end
+                for (int i = 0; i < 960; i++) begin @(negedge clk); skew = skew + lsb / 4.0; end
+                for (int i = 0; i < 480; i++) begin @(negedge clk); skew = skew - lsb / 4.0; end
+            end
+            wait_updates(20);
+            edge_check = 0;
+            check(edge_strict - strict0 >= 6, $sformatf("correction: %0d carries across corrected steps", edge_strict - strict0));
+        end
 
         // ---- 18. a railed trim: SA1's offset beyond the DAC (+-300 codes):
         //      the trim ends on code 0 (255), STATUS trim_railed; the loop
@@ -1084,9 +1112,10 @@ module harnix_ctrl_tb;
         $display("c_cases = %0d", c_cases);
         $display("c_neighbours_measured = %0d", c_neighbours);
         $display("c_flagged = %0d", c_flagged);
-        $display("carry_edges_measured = %0d", edge_strict);
-        $display("carry_edges_estimated = %0d", edge_est);
-        $display("carry_edge_estimated_max_lsb = %0.2f", edge_est_max);
+        $display("carry_edges_measured = %0d", gauss_strict);
+        $display("carry_edges_estimated = %0d", gauss_est);
+        $display("carry_edge_estimated_max_lsb = %0.2f", gauss_est_max);
+        $display("carry_edges_corrected = %0d", edge_strict - gauss_strict);
         $display("updates = %0d", updates);
         $display("lock_updates_max = %0d", lock_max);
         $display("search_updates_max = %0d", srch_max);
