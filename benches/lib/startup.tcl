@@ -83,7 +83,72 @@ set WD_TAIL 2         ;# clk_lgc edges run after that, where alive must change a
 set KILL_RON 1        ;# ohm: the switches against the latches' pull-downs (about 1 mA): mV
 set KILL_ROFF 1e10    ;# ohm: 0.2 nA into a latch node once open
 set start $opt(-start)
-if {$start ni {ramp zeros ones dead stuck}} { fail "unknown -start $start (ramp, zeros, ones, dead or stuck)" }
+if {$start ni {ramp zeros ones dead stuck logic}} { fail "unknown -start $start (ramp, zeros, ones, dead, stuck or logic)" }
+
+# start logic: the logic's own start-up from reset with no preset codes and
+# no preset C (test mode a off, C at its reset 30): trim, search, the
+# measurement of C, tracking and lock, over -updates clk_lgc periods
+# (SU_LOGIC unless given). The trace (the decision and alive read at each
+# clk_lgc edge, and the codes, trim code, trim and lock that edge set) goes
+# to startup_logic.txt; the logic is deterministic in these inputs, so the
+# same decisions through the RTL give its registers (C, STATUS).
+set SU_LOGIC 90
+if {$start eq "logic"} {
+    set n_lgc [expr {$opt(-updates) ne "" ? $opt(-updates) : $SU_LOGIC}]
+    set tlgc [expr {8 * $T}]
+    set RESET 1
+    set trst [expr {2 * $T + 0.3 * $T}]
+    set trel [expr {$trst + 4 * $T + ($RESET - 0.5) * $tlgc}]
+    set tstop [expr {$trst + 4 * $T + $n_lgc * $tlgc + 2 * $T}]
+    set total [expr {$tstop / $tlgc}]
+    set cosim [file join $root build cosim harnix_cosim.so]
+    if {![file exists $cosim]} { fail "no logic model $cosim (make logic-model)" }
+    set su [coredeck "Vcore vddc 0 $vdd\n" 1 32 0 0 ""]
+    # test mode a off: the logic searches and measures C itself
+    if {![regsub {\nVtpre tpre 0 [^\n]*\n} $su "\nVtpre tpre 0 0\n" su]} { fail "no tpre source in the deck" }
+    set vecs "v(clk_lgc) v(rstn) v(sign_q) v(alive) v(tapc) v(fcode) v(tcode) v(trim) v(lock) i(vcore)"
+    append su [runtail [expr {$T / $SU_STEPS}] $tstop [expr {$BYPASS_AFTER * $T}] $vecs]
+    set w [lockrun $su]
+    set t [dict get $w time]
+    set half [expr {$vdd / 2}]
+    set tl [wave::crossings $t [dict get $w v(clk_lgc)] $half rise]
+    # each edge: the decision and alive just before it, the codes set by it
+    # (clock-to-output 500 ps) just before the next
+    proc at {w t name x} {
+        set v [dict get $w $name]
+        set j [lsearch -sorted -real -bisect $t $x]
+        if {$j < 0} { set j 0 }
+        return [lindex $v $j]
+    }
+    set fh [open $dir/startup_logic.txt w]
+    puts $fh "# edge time_ns rst_n sign alive tap fine trim_code trim lock"
+    set n 0; set lock_at -1; set nrel -1
+    for {set i 0} {$i < [llength $tl] - 1} {incr i} {
+        set e [lindex $tl $i]
+        set e2 [lindex $tl [expr {$i + 1}]]
+        set r [expr {[at $w $t v(rstn) [expr {$e - 20e-12}]] > $half}]
+        set sg [expr {[at $w $t v(sign_q) [expr {$e - 20e-12}]] > $half}]
+        set al [expr {[at $w $t v(alive) [expr {$e - 20e-12}]] > $half}]
+        set tp [expr {int(round([at $w $t v(tapc) [expr {$e2 - 50e-12}]]))}]
+        set fn [expr {int(round([at $w $t v(fcode) [expr {$e2 - 50e-12}]]))}]
+        set tc [expr {int(round([at $w $t v(tcode) [expr {$e2 - 50e-12}]]))}]
+        set tr [expr {[at $w $t v(trim) [expr {$e2 - 50e-12}]] > $half}]
+        set lk [expr {[at $w $t v(lock) [expr {$e2 - 50e-12}]] > $half}]
+        if {$r && $nrel < 0} { set nrel $i }
+        if {$lk && $lock_at < 0 && $nrel >= 0} { set lock_at [expr {$i - $nrel + 1}] }
+        puts $fh "$i [format %.4f [expr {$e*1e9}]] $r $sg $al $tp $fn $tc $tr $lk"
+        incr n
+    }
+    close $fh
+    puts "lgc_edges = $n"
+    puts "lock_edge_after_release = $lock_at"
+    puts "tap_end = $tp"
+    puts "fine_end = $fn"
+    puts "trim_code_end = $tc"
+    puts "lock_end = $lk"
+    cost_figures
+    exit 0
+}
 set killed [expr {$start in {dead stuck}}]
 set tlgc [expr {8 * $T}]
 set t0 [expr {$start eq "ramp" ? $RAMP * $T : 0.0}]
