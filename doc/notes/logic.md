@@ -2,7 +2,9 @@
 
 Files: `rtl/harnix_ctrl.sv` (controller), `rtl/harnix_cosim.v` (d_cosim
 wrapper), `rtl/tb/harnix_ctrl_tb.sv` (logic bench),
-`rtl/tb/harnix_cosim_tb.sv` (the wrapper's bench), `benches/logic.tcl`
+`rtl/tb/harnix_cosim_tb.sv` (the wrapper's bench),
+`rtl/tb/harnix_replay_tb.sv` (a transistor start-up trace through the RTL),
+`benches/logic.tcl`
 (their command script), `benches/blocks/logic_cosim_smoke.sp` (d_cosim
 smoke deck), `rtl/logic.mk` (targets `logic-model`, `logic-bench`),
 `tests/faults/logic_search_falling.patch` (planted fault).
@@ -45,8 +47,8 @@ aliases at the clk samples and would fire the watchdog on a live line.
 | 1 SETTLE | 8 (1 with CTRL.fast) | bias settling; test mode a loads the preset codes here |
 | 2 TRIM | 8 | successive approximation on trim_code, MSB first, trial 128 first, bit kept on sign = 1; trim = 1 |
 | 3 SEARCH | ≤ 33 | fine 32, tap 0 upward; stops only at tap k−1 early, tap k late (low→high); high→low passed over; no edge by tap 31: again from 0 (STATUS search_fail) |
-| 4 MEAS | 12 or 24 | 6-bit successive approximation of the zero at k and k−1 (bit kept on sign = 0): C = z(k−1) − z(k); when the pair is off the fine range (C > 31), SA1's threshold is shifted by 64 codes and the pair measured again |
-| 5 TRACK | | one step an update; carry in one load: 63 & UP → k+1, 63 − C; 0 & DOWN → k−1, C; past tap 31/fine 63 or tap 0/fine 0: loss of lock and a new search (N + 1 after an underflow) |
+| 4 MEAS | 12 to 50 | the zero at k, the lock tap L (k, or k − 1 when the zero at k lies below fine 0), then the C of the step below L and of the step above L (see "Measuring C") |
+| 5 TRACK | | one step an update; carry in one load with the C of the step crossed: 63 & UP → k+1, 63 − C(k → k+1); 0 & DOWN → k−1, C(k−1 → k); past tap 31/fine 63 or tap 0/fine 0: loss of lock and a new search (N + 1 after an underflow) |
 | 6-9 MV, MV0, MG1, MG2 | 8 each | monitor: V, V0 (trim mode), G at c ∓ 8 and c ∓ 16 toward V0, successive approximation on mon_code |
 
 - Lock: a block of 16 tracking updates with every code within ±2 of the
@@ -73,18 +75,74 @@ aliases at the clk samples and would fire the watchdog on a live line.
   period in fine codes (whole taps at C) to PERIOD,
   the rising trim, back to the frozen rising codes, TRACK. 85 updates in the
   bench's plant at 800 MHz (budget 160).
+- Carry correction: after a carry, the first run of n equal signs corrects
+  the C of the step crossed. A run away from the carry's direction means C
+  was n codes short (C + n), a run toward it n − 1 codes long (C + 1 − n).
+  A run of 8 is left to the loss-of-lock rule and corrects nothing.
+- Flags: a rising trim that ends on code 0 or 255 (an offset beyond dac8's
+  ±300 mV) sets STATUS trim_railed until a rising trim ends off the rails;
+  the loop runs on with the railed code and locks off the edge by the offset
+  the DAC could not take. A search pass that reaches tap 31 with no rising
+  edge sets search_fail; the search starts again from tap 0 (no lock) and
+  the flag clears when a search finds its edge. A step k − 1 → k that could
+  not be measured sets c_unmeasured (see below).
 - Trim results: rising trims write TRIM (before, after); the after value is
   the successive approximation plus the test offset (mode b), saturated to
   0..255. The falling trim goes to MON_T only.
+
+## Measuring C
+
+C is the coarse step in fine codes. The search stops at tap k with tap k − 1
+early and tap k late at fine 32, so the zero at k lies in (32 − C, 32) and
+the zero at k − 1 lies C codes above it. With C up to 50 (a fine span of 1.25
+steps) the two zeros of a step often do not both lie in 1..62, and the
+threshold of SA1 must move them. How far a threshold code moves a zero is
+not one number: on transistors a fixed shift of 64 codes moved the zeros
+more than 28 codes at ff, 800 MHz and 4 codes at ff, 500 MHz (design review
+RV21). So the logic does not shift by a guessed amount. It places the
+threshold at an anchor by successive approximation on dac8 (bit kept when
+late), which puts one zero exactly at the anchor's fine code whatever the
+ramp's slope there, and then measures the other zero on that threshold.
+
+| step | direct, when | anchor (tap, fine) | other zero | C |
+|---|---|---|---|---|
+| below L (L − 1 → L) | z(L − 1) ≤ 62 at the rising trim | (L − 1, 61) | z(L) | 60 − z(L) |
+| above L (L → L + 1) | never (z(L + 1) lies below 0) | (L + 1, 2) | z(L) | z(L) − 2 |
+
+Both anchor results round C down by less than one code, which keeps the
+first edge after a carry on the side of the zero the hysteresis expects.
+Two single trials at the anchor tap follow, two codes below the anchor
+(must read early) and one above (must read late), so a threshold on a flat
+part of the ramp (its foot, or below the DAC's reach) is rejected. A
+threshold search that ends on code 0 or 255 has no room in the DAC. A step
+that cannot be measured takes the C of the other step; when neither was
+measured, both keep the last good C (the register's value: reset 30, or
+what was written). STATUS c_unmeasured is set when the step k − 1 → k
+itself was not measured. This step can always be reached from a mid-scale
+trim: its lower zero must move by at most z(k) + C − 61 ≤ 20 codes.
+
+The step on the other side of L often cannot be reached. With K × LSB of
+about 6 dac8 codes a fine code, dac8's ±128 codes move a zero about ±21
+fine codes, so the step above tap k is reachable only when z(k) ≥ C − 20.
+For that reason, when the step k − 1 → k was measured directly and 2 z(k)
++ C < 63, the lock moves to k − 1 (its zero z(k − 1) = z(k) + C), whose step
+below lies nearer the fine range, and that step is measured next. In the
+logic bench's sweep the two steps beside the lock tap were both measured in
+495 of 730 cases (table below).
+
+The logic keeps C for two steps each side of the tap and shifts them with
+every carry. A step that enters the window unmeasured takes the mean of
+the two steps beside the tap, and is corrected after the first carry across
+it.
 
 ## Register map (16-bit; R = read only)
 
 | addr | name | bits |
 |---|---|---|
 | 0 | CTRL | [0] start (reset 1) [1] mon_start (write 1, reads 0) [2] retrim_en (1) [3] test a: preset codes [4] test b: trim offset [5] wd_en (1) [6] fast: settle of 1 update (0) |
-| 1 | STATUS R | [3:0] state [4] lock [5] lol [6] c_unmeasured [7] search_fail [15:8] loss-of-lock events |
+| 1 | STATUS R | [3:0] state [4] lock [5] lol [6] c_unmeasured [7] search_fail [8] trim_railed [9] reserved (0) [15:10] loss-of-lock events, saturating at 63 |
 | 2 | CODES R | [4:0] tap [10:5] fine |
-| 3 | CARRY | [5:0] C (reset 30; written by MEAS) |
+| 3 | CARRY | [5:0] C of the step below the tap [6] measured (R) [13:8] C of the step above [14] measured (R); reset 30 and 30; a write with [13:8] = 0 sets both to [5:0] |
 | 4 | PRESET | [4:0] tap [10:5] fine (reset 1, 32) |
 | 5 | TRIMOFS | [7:0] signed trim-code offset |
 | 6 | TRIM R | [7:0] code before the last rising trim [15:8] after |
@@ -132,7 +190,8 @@ lock, lol 0; strobe high/low in the two half-updates: `smoke_failures = 0`.
 The bits it does not move (pol, lock, lol) sit between bits it checks in
 the same vector. (Design-time run of
 benches/blocks/logic_cosim_smoke.sp at tt, 2026-12-21 05:58, with the
-wrapper's present order of writes.)
+wrapper's present order of writes; again 2026-12-22 19:06 on the RTL with
+the anchored measurement of C, `smoke_failures = 0`.)
 
 ## Logic bench
 
@@ -154,12 +213,13 @@ sa1, mon_sign = V_hold > mon_code + sa2. Latency 0 or 1.
 
 Checks every update: strobe in both halves; outputs still between edges;
 one fine step with the sign while tracking; each carry one load with the
-right fine jump; no tap wrap; codes held through trims; SA1's threshold is
+fine jump of the step it crosses (63 − C above, or C below, as CARRY read
+the update before) and the window shifted with the tap; no tap wrap; codes held through trims; SA1's threshold is
 the last rising trim whenever the loop tracks or searches the rising edge;
 trims start at 128,
 last 8 updates and give the plant's code (+ offset); a search stops only at
 a low→high change near the rising (or, pol 1, falling) edge; search + C
-≤ 64 updates; tracking starts within an LSB of the zero; lock only while
+≤ 84 updates (33 + 51); tracking starts within an LSB of the zero; lock only while
 tracking or re-trimming with pol 0 and only after a block that meets the
 rule; lock falls only with lol or the monitor's start; lol at the eighth
 equal sign while locked; wd_pre one update, with the preset codes, after
@@ -176,10 +236,21 @@ line's output stopped for 6 updates (watchdog); underflow to N + 1;
 overflow from preset tap 31; a plant starting just below the falling edge;
 latency 1 (printed) and 0 from the presets; test modes a and b (limit cycle
 placed on 31/32 by an offset of −3, offset saturation); stop and start (with `fast`: one update of settle);
-C = 38 with the zero high and low at tap k (shifted second measurement);
+C = 38 with the zero high and low at tap k (anchored measurement);
 the lock rule on a forced drifting code and on runs of 4; 10 random plants
 (500-800 MHz, LSB 2-4.5 ps, C 28-39, ±3 % step spread, SA offsets ±15 codes,
-trim-blind ±2 ps), the monitor on the first four of them.
+trim-blind ±2 ps), the monitor on the first four of them. Then the cases
+of C where the zero and the DAC make it hard:
+
+| case | plant | checked |
+|---|---|---|
+| every zero position | C 28, 34, 40, 45, 50; the zero at tap 3 on every fine code of (32 − C, 32), 0.37 into the code; rising trim at code 136 | the step k − 1 → k measured wherever a threshold on codes 1..254 reaches it (the bench works this out from the plant, with half a code of margin), flagged where none does; each measured C within one code and one DAC code of the plant's step; an unmeasured step holds the other's C or the last good; tracking starts at the zero |
+| trim near the rails | the same for C 34 and 50 with the rising trim at codes 20 and 235 | the same |
+| Gaussian steps | C about 30, 40, 50, steps with σ 2.68 % (fixed seed, 12 uniforms); the spine delay drifts a quarter LSB an update, 3 taps up, 6 down, 3 up | the first edge after every carry across a measured or corrected step within 2 LSB (0.5 LSB allowed for the drift of one update); the first crossings of estimated steps printed |
+| correction | C = 40, the two steps beyond the measured ones 4 codes long and short; the same drift twice | every carry after the first crossing of a step within 2 LSB |
+| railed trim | SA1 offset +300 and −300 codes | trim_railed, TRIM after = 0 or 255, the loop locks on the railed code, the flag clears after a trim off the rails |
+| unmeasurable C | 40 codes a fine code, C = 45, zero at fine 25.37, C = 33 written before the start | c_unmeasured, both steps unmeasured at 33, lock from the zero |
+| no rising edge | every tap late, then every tap early, released at tap 31 | search_fail, the search repeating with no lock, then the edge found, the flag cleared, lock |
 
 Exploration runs (bench copies in /tmp, RTL only, 2026-12-20 23:19-23:21,
 not part of the row): 200 random plants, 0 failures, lock at most 76
@@ -187,18 +258,27 @@ updates, search + C at most 41; the monitor on 40 random plants, 0
 failures, PERIOD within −4 %…+3 % of T/2 (whole taps counted at the one
 measured C against steps spread ±3 %: case 3's per-step measurement).
 
-| figure (design-time run of `tclsh benches/logic.tcl`, 2026-12-20 23:20, final RTL) | value | limit |
+| figure (design-time run of `tclsh benches/logic.tcl`, 2026-12-22 18:44, commit 4159ee3) | value | limit |
 |---|---|---|
 | failures (RTL + wrapper + netlist + interface) | 0 (0 + 0 + 0 + 0) | 0 |
-| checks (RTL run; the netlist run the same, same trace hash) | 40322 over 4024 updates | |
-| lock from reset release, worst plant | 66 updates (1.06 µs at 500 MHz) | budget 168 (lock time 5 µs) |
-| search + C, worst | 34 updates | 64 |
+| checks (RTL run; the netlist run the same, same trace hash) | 317308 over 35182 updates | |
+| lock from reset release, worst plant | 86 updates (1.38 µs at 500 MHz) | budget 168 (lock time 5 µs) |
+| search + C, worst in the exact cases | 55 updates | 84 |
+| C cases (zero positions × C × trim) | 365 | |
+| steps beside the lock tap measured | 495 of 730 | |
+| step k − 1 → k flagged unmeasured | 38, every one where no code 1..254 reaches it | |
+| carries across measured steps (Gaussian), first edge | 14, each within 2.5 LSB | 2 LSB + drift |
+| carries across corrected steps (correction case) | 7, each within 2.5 LSB | 2 LSB + drift |
+| first crossings of estimated steps (Gaussian) | 18, worst 3.56 LSB | 2 LSB, not met |
 | lock, latency 0: fine pk-pk / sign runs | 1 code / 1 | DR1 |
 | latency 1 (printed) | 3 codes, runs of 3 | DR1's failing case |
 | monitor sequence, 800 MHz plant | 85 updates | 160 |
-| cells (sky130_fd_sc_hd, tt liberty) | 2017 (270 flops) | |
-| area | 17253 µm² | |
-| bench time | 45 s | 5 min |
+| cells (sky130_fd_sc_hd, tt liberty) | 2729 (318 flops); 1964 before this change | |
+| area | 22418 µm² (17153 before) | |
+| bench time | 70 s | 5 min |
+
+Release 2's figures (2026-12-20 23:20): 40322 checks over 4024 updates,
+lock at most 66 updates, search + C at most 34, 2017 cells.
 
 The bench was checked against deliberate bugs (design time, 22:50-23:02,
 RTL only, on the RTL of that time, not kept): lock not cleared at the
@@ -210,13 +290,18 @@ not restored after the shifted measurement, and a C off by 4 each gave
 failures; lol at 9 equal signs, a ±3-code lock rule and an abort that kept
 the falling or shifted threshold gave none until the bench was fixed (design
 failures 9, 12 and 13), then failures; so did carries to 62 − C and to C + 1
-(23:08). The planted fault
+(23:08). Since the anchored measurement (2026-12-22): the bench without
+the carry correction (the crossed step marked measured, its C unchanged)
+gave 3 failures, first edges 3.58 and 4.58 LSB off after carries across
+corrected steps. The planted fault
 `tests/faults/logic_search_falling.patch` (the search stops at any sign
 change), applied with `patch -p1` to a copy in /tmp (2026-12-20 23:21, the
 final RTL and bench):
 `failures = 40` (rtl 20, netlist 20: searches stopped at the falling change
 in the underflow, overflow and falling-edge-start scenarios and a random
-plant, and no lock after them), exit status 1.
+plant, and no lock after them), exit status 1. Regenerated for the moved
+context (2026-12-22 18:30, commit c7ba879): `failures = 56` (rtl 28,
+netlist 28), exit status 0 (failed checks are the row's figure).
 
 ## Design failures, cause and fix
 
@@ -239,7 +324,8 @@ plant, and no lock after them), exit status 1.
    for every lock point (the interval has length 61 − C < C). The first cut
    tried tap k+1, which can never succeed (z(k) < 32 < C). Fix: shift SA1's
    threshold by 64 dac8 codes (11-13 fine codes at K × LSB = 12-14 mV a
-   code), which moves both zeros alike, and measure the pair again.
+   code), which moves both zeros alike, and measure the pair again
+   (replaced after failure 14).
 7. **The smoke deck read every code one update late.** Cause: samples taken
    2 ns before edge n, not n + 1. Fix: the sample time; the RTL was right.
 8. **The bench compiler stopped with an internal fault** (Verilator 5.046)
@@ -270,7 +356,48 @@ plant, and no lock after them), exit status 1.
    the watchdog during the monitor's falling trim, and a check every update
    that trim_code is the last rising trim while tracking or searching.
 
+14. **C stayed at its reset value on transistors** (design review RV21,
+   the landed lock bench from reset with test mode a off). Cause: the fixed
+   64-code shift of failure 6 assumed 11-13 fine codes a shift. At ff,
+   800 MHz the trim code was 48, the shift clamped at 0 and every trial read
+   late (the threshold below the ramp's reach); at ff, 500 MHz the zeros
+   moved 4 codes. Either way the second pair was still off the range. Fix:
+   the threshold is found at an anchor by successive approximation, so the
+   zero lands on the anchor whatever the slope, with two trials that reject
+   a flat ramp and a flag when the search rails ("Measuring C").
+15. **The step above the lock tap could not be measured for most zero
+   positions** (logic bench, first cut of the anchored measurement: 4 of the
+   10 random plants). Cause: the lower zero z(k) − C must be raised to fine
+   2, and dac8's ±128 codes reach only about ±21 fine codes at 6 codes a
+   fine code. Fix, in part: when z(k) is low the lock moves to k − 1, whose
+   step below needs the smaller move; an unreached step takes the mean of
+   the two beside the tap and is corrected after the first carry across it.
+   The first crossing of a step never measured stays off by its mismatch
+   (Open).
+16. **The no-rising-edge case found an edge** (logic bench). Cause: the
+   bench forced every tap early and then every tap late in one search pass,
+   which is a low→high change. Fix: late first, then early, and the plant
+   released at tap 31, so the next pass starts afresh from tap 0.
+17. **The replay bench read no rows** (Verilator 5.046). Cause: a `continue`
+   in a loop with delays skipped the rest of the loop for good. Fix: the row
+   in an `if`, no `continue`.
+
 ## Open
+
+- RV22, not met for steps never measured: the first carry across a step
+  that no threshold could reach uses the mean of the two steps beside the
+  tap, and its first edge lands up to its mismatch away (18 such crossings
+  in the Gaussian case, worst 3.56 LSB against 2). The step is corrected
+  after that crossing (every later crossing within 2 LSB in the bench). A
+  step can only be measured when its two zeros can be brought inside the
+  fine range by dac8, which the DAC's range (about ±21 fine codes) and the
+  fine span (63 codes against C up to 50) allow for the step k − 1 → k and
+  for one neighbour in 495 of 730 of the bench's cases. Measuring more steps
+  needs a wider threshold range (a second DAC range for the measurement)
+  or a longer fine span.
+- The carry correction reads the first run of signs after a carry: on a
+  loop whose limit cycle spans 2 LSB (RV27) it is off by a code, and under
+  a drift of r codes an update it is off by about r × n.
 
 - Monitor (release 3 with its bench): each coarse step crossed between the
   rising and falling locks is not measured one by one (case 3: PERIOD came
@@ -283,10 +410,11 @@ plant, and no lock after them), exit status 1.
   use release 1's ports (sel[31:0], presets as inputs): the new port order
   above, tapdec between tap[4:0] and sel[31:0], and `alive` from the core.
 - Logic power, a risk for the 0.6 mW budget (row flow.power_mw, release 4):
-  the netlist has 270 flops (release 1: 17); the tt liberty gives 41 fJ of
+  the netlist has 318 flops (270 before the anchored measurement of C,
+  release 1: 17); the tt liberty gives 41 fJ of
   internal energy on CLK a cycle for sky130_fd_sc_hd__dfrtp_1, plus 1.8 fF
-  of pin, so the flops' clock pins alone take about 270 × 47 fJ × 100 MHz
-  = 1.3 mW, before the clock tree and the data. About 150 of them (the
+  of pin, so the flops' clock pins alone take about 318 × 47 fJ × 100 MHz
+  = 1.5 mW, before the clock tree and the data. About 150 of them (the
   configuration, trim and monitor registers, the rising lock codes, the
   counters of events) change a few times a run: clock gating of those (the
   kit's sky130_fd_sc_hd__dlclkp) saves about 0.7 mW; the rest needs gating
