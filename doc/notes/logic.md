@@ -300,8 +300,9 @@ final RTL and bench):
 `failures = 40` (rtl 20, netlist 20: searches stopped at the falling change
 in the underflow, overflow and falling-edge-start scenarios and a random
 plant, and no lock after them), exit status 1. Regenerated for the moved
-context (2026-12-22 18:30, commit c7ba879): `failures = 56` (rtl 28,
-netlist 28), exit status 0 (failed checks are the row's figure).
+context (2026-12-22 19:12, on commit 2116d61, the final RTL
+and bench): `failures = 62` (rtl 31, netlist 31), exit status 0 (failed
+checks are the row's figure).
 
 ## Design failures, cause and fix
 
