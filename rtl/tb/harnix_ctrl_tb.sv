@@ -955,10 +955,11 @@ module harnix_ctrl_tb;
         sa1 = -8.0; sa2 = 5.0; ptrim0 = 0.0; ptrim1 = 0.0;
 
         // ---- 16. C of 28-50 at every zero position of tap 3, with SA1's
-        //      rising trim mid-scale and near both rails (vz 12 and 227):
-        //      the step k-1 -> k is measured wherever a threshold on codes
-        //      1..254 reaches it, and flagged where none does
-        for (int r = 0; r < 3; r++) begin
+        //      rising trim mid-scale and near both rails (vz 12 and 227),
+        //      and ramps of 3 and 12 codes a fine code: the step k-1 -> k is
+        //      measured wherever a threshold on codes 1..254 reaches it, and
+        //      flagged where none does
+        for (int r = 0; r < 5; r++) begin
             for (int ci = 0; ci < 5; ci++) begin
                 int cn, room, nm;
                 real z;
@@ -967,7 +968,8 @@ module harnix_ctrl_tb;
                 for (z = 32.37 - real'(cn); z < 32.0; z = z + 1.0) begin
                     exact = 1;
                     set_plant(1250.0, 900.0, 3.0, 3.0 * real'(cn), 0);
-                    vz = (r == 0) ? 128.0 : (r == 1) ? 12.0 : 227.0;
+                    vz = (r == 1) ? 12.0 : (r == 2) ? 227.0 : 128.0;
+                    if (r >= 3) kc = ((r == 3) ? 3.0 : 12.0) / lsb;
                     skew = 1250.0 - (900.0 + cum(3) + 3.0 * z);
                     do_reset(0, 0, 0, 1, 32, 0, 0);
                     wr(0, 'h65);

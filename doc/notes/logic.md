@@ -127,8 +127,8 @@ fine codes, so the step above tap k is reachable only when z(k) ≥ C − 20.
 For that reason, when the step k − 1 → k was measured directly and 2 z(k)
 + C < 63, the lock moves to k − 1 (its zero z(k − 1) = z(k) + C), whose step
 below lies nearer the fine range, and that step is measured next. In the
-logic bench's sweep the two steps beside the lock tap were both measured in
-495 of 730 cases (table below).
+logic bench's sweep 733 of the 1066 steps beside the lock tap were measured
+(table below).
 
 The logic keeps C for two steps each side of the tap and shifts them with
 every carry. A step that enters the window unmeasured takes the mean of
@@ -246,6 +246,7 @@ of C where the zero and the DAC make it hard:
 |---|---|---|
 | every zero position | C 28, 34, 40, 45, 50; the zero at tap 3 on every fine code of (32 − C, 32), 0.37 into the code; rising trim at code 136 | the step k − 1 → k measured wherever a threshold on codes 1..254 reaches it (the bench works this out from the plant, with half a code of margin), flagged where none does; each measured C within one code and one DAC code of the plant's step; an unmeasured step holds the other's C or the last good; tracking starts at the zero |
 | trim near the rails | the same for C 34 and 50 with the rising trim at codes 20 and 235 | the same |
+| ramp slope | the same for C 34 and 50 with 3 and 12 dac8 codes a fine code (6 elsewhere) | the same |
 | Gaussian steps | C about 30, 40, 50, steps with σ 2.68 % (fixed seed, 12 uniforms); the spine delay drifts a quarter LSB an update, 3 taps up, 6 down, 3 up | the first edge after every carry across a measured or corrected step within 2 LSB (0.5 LSB allowed for the drift of one update); the first crossings of estimated steps printed |
 | correction | C = 40, the two steps beyond the measured ones 4 codes long and short; the same drift twice | every carry after the first crossing of a step within 2 LSB |
 | railed trim | SA1 offset +300 and −300 codes | trim_railed, TRIM after = 0 or 255, the loop locks on the railed code, the flag clears after a trim off the rails |
@@ -258,15 +259,15 @@ updates, search + C at most 41; the monitor on 40 random plants, 0
 failures, PERIOD within −4 %…+3 % of T/2 (whole taps counted at the one
 measured C against steps spread ±3 %: case 3's per-step measurement).
 
-| figure (design-time run of `tclsh benches/logic.tcl`, 2026-12-22 18:44, commit 4159ee3) | value | limit |
+| figure (design-time run of `tclsh benches/logic.tcl`, 2026-12-22 19:21, the bench of the commit that adds the ramp-slope cases) | value | limit |
 |---|---|---|
 | failures (RTL + wrapper + netlist + interface) | 0 (0 + 0 + 0 + 0) | 0 |
-| checks (RTL run; the netlist run the same, same trace hash) | 317308 over 35182 updates | |
+| checks (RTL run; the netlist run the same, same trace hash) | 389544 over 44710 updates | |
 | lock from reset release, worst plant | 86 updates (1.38 µs at 500 MHz) | budget 168 (lock time 5 µs) |
 | search + C, worst in the exact cases | 55 updates | 84 |
-| C cases (zero positions × C × trim) | 365 | |
-| steps beside the lock tap measured | 495 of 730 | |
-| step k − 1 → k flagged unmeasured | 38, every one where no code 1..254 reaches it | |
+| C cases (zero positions × C × trim and slope) | 533 | |
+| steps beside the lock tap measured | 733 of 1066 | |
+| step k − 1 → k flagged unmeasured | 58, every one where no code 1..254 reaches it | |
 | carries across measured steps (Gaussian), first edge | 14, each within 2.5 LSB | 2 LSB + drift |
 | carries across corrected steps (correction case) | 7, each within 2.5 LSB | 2 LSB + drift |
 | first crossings of estimated steps (Gaussian) | 18, worst 3.56 LSB | 2 LSB, not met |
@@ -275,7 +276,7 @@ measured C against steps spread ±3 %: case 3's per-step measurement).
 | monitor sequence, 800 MHz plant | 85 updates | 160 |
 | cells (sky130_fd_sc_hd, tt liberty) | 2729 (318 flops); 1964 before this change | |
 | area | 22418 µm² (17153 before) | |
-| bench time | 70 s | 5 min |
+| bench time | 89 s | 5 min |
 
 Release 2's figures (2026-12-20 23:20): 40322 checks over 4024 updates,
 lock at most 66 updates, search + C at most 34, 2017 cells.
@@ -393,7 +394,7 @@ checks are the row's figure).
   step can only be measured when its two zeros can be brought inside the
   fine range by dac8, which the DAC's range (about ±21 fine codes) and the
   fine span (63 codes against C up to 50) allow for the step k − 1 → k and
-  for one neighbour in 495 of 730 of the bench's cases. Measuring more steps
+  for one neighbour in 733 of 1066 of the bench's step places. Measuring more steps
   needs a wider threshold range (a second DAC range for the measurement)
   or a longer fine span.
 - The carry correction reads the first run of signs after a carry: on a
