@@ -259,7 +259,7 @@ updates, search + C at most 41; the monitor on 40 random plants, 0
 failures, PERIOD within −4 %…+3 % of T/2 (whole taps counted at the one
 measured C against steps spread ±3 %: case 3's per-step measurement).
 
-| figure (design-time run of `tclsh benches/logic.tcl`, 2026-12-22 19:21, the bench of the commit that adds the ramp-slope cases) | value | limit |
+| figure (design-time run of `tclsh benches/logic.tcl`, 2026-12-22 19:21, commit a294b36) | value | limit |
 |---|---|---|
 | failures (RTL + wrapper + netlist + interface) | 0 (0 + 0 + 0 + 0) | 0 |
 | checks (RTL run; the netlist run the same, same trace hash) | 389544 over 44710 updates | |
