@@ -305,6 +305,41 @@ context (2026-12-22 19:12, on commit 2116d61, the final RTL
 and bench): `failures = 62` (rtl 31, netlist 31), exit status 0 (failed
 checks are the row's figure).
 
+## Start-up on transistors
+
+`tclsh benches/lock.tcl -mode startup -start logic -corner C -fref F
+-updates N` runs the whole core with the logic in d_cosim from reset, with
+test mode a off and C at its reset value: trim, search, C, tracking and
+lock, with the settle of one update (`fast`). The trace of every clk_lgc
+edge goes to startup_logic.txt, and `make logic-replay
+TRACE=build/lock/startup_logic_C_F/startup_logic.txt` drives the same
+decisions through the RTL, checks that its codes match the trace at every
+edge, and prints its registers.
+
+Run at ss, 800 MHz (design-time run 2026-12-22 18:54-19:48, commit 6816872,
+80 updates, 3161 s of CPU, 39.0 s an update; replay: 80 rows, 0
+mismatches):
+
+| step | edges | result |
+|---|---|---|
+| rising trim | 5-12 | code 115, not railed |
+| search | 13-16 | tap 0 early, tap 1 late: k = 1 |
+| z(1) at the trim | 17-22 | 15 |
+| step 0 → 1, direct | 22-27 | z(0) = 52: C = 37 |
+| step 1 → 2, anchor (2, 2) | 28-43 | threshold code 249 (134 codes for 13 fine codes), z(1) = 39, both trials as expected: C = 37 |
+| tracking | 44- | from tap 1, fine 15; cycle 14-16 (RV27's 2 LSB) |
+| lock | 60 | lock high to the end (edge 79); edges counted from the first with rst_n high |
+
+STATUS: c_unmeasured 0, search_fail 0, trim_railed 0. The lock bench's
+probe at ss, 800 MHz (its line path with the core's loads, run
+2026-12-22 20:02, stopped after the probe) reads an LSB of 4.143 ps and
+taps 0, 1, 2 at 1167.06, 1322.94 and 1480.36 ps: steps of 37.62 and 38.00
+codes (the probe's C 38) and the lock at tap 1, fine 14.4. The logic's 37
+and 37 lie within one code of them, rounded down as designed. The run at ff,
+500 MHz (RV21's failing case) was not made: 92 s of CPU an update in a
+2-update check of the mode (2026-12-22 18:50), about two hours for the
+start-up.
+
 ## Design failures, cause and fix
 
 1. **A 40-bit output vector came out wrong in ngspice** (release 1). Cause:
