@@ -301,7 +301,7 @@ final RTL and bench):
 `failures = 40` (rtl 20, netlist 20: searches stopped at the falling change
 in the underflow, overflow and falling-edge-start scenarios and a random
 plant, and no lock after them), exit status 1. Regenerated for the moved
-context (2026-12-22 19:12, on commit 2116d61, the final RTL
+context (2026-12-22 19:12 on commit 2116d61, and 20:11 on commit 8b189fa, the final RTL
 and bench): `failures = 62` (rtl 31, netlist 31), exit status 0 (failed
 checks are the row's figure).
 
