@@ -1,0 +1,275 @@
+# Detector core layout
+
+# Run from the project's root under Magic with the kit's sky130A.magicrc.
+set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+file mkdir $out
+cd $out
+drc off
+snap internal
+
+# Drawing helpers, coordinates in um on the 5 nm grid
+proc q {v} {
+    return [format %.3f [expr {round($v / 0.005) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box values [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+    paint $layer
+}
+
+# Vertical wire of width w centred on x
+proc vwire {layer x y1 y2 {w 0.26}} {
+    rect $layer [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2
+}
+
+# Horizontal wire of width w centred on y
+proc hwire {layer y x1 x2 {w 0.33}} {
+    rect $layer $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}]
+}
+
+# Via1 with its metal1 extension along dir (ns or ew), metal2 along ns
+proc via1 {x y {dir ns}} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    if {$dir eq "ns"} {
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    } else {
+        rect m1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    }
+}
+
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
+    rect m3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
+}
+
+proc via3 {x y} {
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m3 [expr {$x - 0.21}] [expr {$y - 0.165}] [expr {$x + 0.21}] [expr {$y + 0.165}]
+    rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+}
+
+# Metal1 down to metal3 at one point
+proc stack12 {x y} {via1 $x $y ns; via2 $x $y}
+
+# Substrate tap strip under a metal1 rail
+proc ptap {x1 x2 y} {
+    rect m1 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    set x1 [expr {$x1 + 0.3}]
+    set x2 [expr {$x2 - 0.3}]
+    rect psubdiff $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+    rect psubdiffcont [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    rect locali [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    rect viali [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+}
+
+# Well tap strip under a metal1 rail
+proc ntap {x1 x2 y} {
+    rect m1 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    set x1 [expr {$x1 + 0.3}]
+    set x2 [expr {$x2 - 0.3}]
+    rect nsubdiff $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+    rect nsubdiffcont [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    rect locali [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    rect viali [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+}
+
+# Place a generated device with its origin at (x, y)
+proc place {name device orient x y args} {
+    set cell [magic::gencell_makecell sky130::$device {*}$args]
+    getcell $cell $orient child 0 0 parent [q $x]um [q $y]um
+    identify $name
+}
+
+# MOS in a row, one finger. An n device has its gate contact below and
+# its diffusion top at edge; a p device has its gate contact above and its
+# diffusion bottom at edge. Returns the terminal points: left strip (s),
+# right strip (d), gate via (g), diffusion span and gate pad height.
+proc mos {name device w l x edge} {
+    set sd [expr {$l / 2.0 + 0.145}]
+    if {[string match *nfet* $device]} {
+        set top $edge
+        set bottom [expr {$edge - $w}]
+        set pad [expr {$bottom - 0.275}]
+        place $name $device 0 $x [expr {$edge - $w / 2.0 - 0.155}] \
+            w $w l $l nf 1 guard 0 topc 0 botc 1
+    } else {
+        set bottom $edge
+        set top [expr {$edge + $w}]
+        set pad [expr {$top + 0.32}]
+        place $name $device 0 $x [expr {$edge + $w / 2.0 + 0.18}] \
+            w $w l $l nf 1 guard 0 topc 1 botc 0
+    }
+    set gx [expr {$x + $sd + 0.46}]
+    set cy [expr {($top + $bottom) / 2.0}]
+    return [dict create s [list [expr {$x - $sd}] $cy] d [list [expr {$x + $sd}] $cy] \
+        g [list $gx $pad] x $x top $top bottom $bottom pad $pad]
+}
+
+# Gate contact out to the via column beside the drain
+proc gate_jog {t} {
+    lassign [dict get $t g] gx py
+    rect m1 [expr {[dict get $t x] - 0.1}] [expr {$py - 0.115}] [expr {$gx + 0.18}] [expr {$py + 0.115}]
+    via1 $gx $py ew
+}
+
+# Diffusion strip into a supply rail at y
+proc to_rail {t term y} {
+    lassign [dict get $t $term] sx sy
+    if {$y > $sy} {
+        vwire m1 $sx [dict get $t top] $y 0.23
+    } else {
+        vwire m1 $sx $y [dict get $t bottom] 0.23
+    }
+}
+
+# Terminal down or up to its channel track at y (metal2 stub, via2)
+proc to_track {t term y} {
+    lassign [dict get $t $term] tx ty
+    if {$term eq "g"} {
+        gate_jog $t
+    } else {
+        via1 $tx $ty ns
+    }
+    vwire m2 $tx $ty $y
+    via2 $tx $y
+    return $tx
+}
+
+# ---------------------------------------------------------------------
+# Comparator: StrongARM, its NAND SR latch and output inverter
+# ---------------------------------------------------------------------
+# Rows, left to right (the hold side is on the right): name, device, W, L,
+# drain gate source. Sources on vss or vdd go to the rail; every other
+# terminal goes to its net's track. Adding a device is one line here.
+set sa_nrow {
+    ION   nfet_01v8     0.42 0.15  out   qb    vss
+    NL1N2 nfet_01v8     0.42 0.15  nl1_1 qb    vss
+    NL1N1 nfet_01v8     0.42 0.15  q     on    nl1_1
+    NL2N1 nfet_01v8     0.42 0.15  qb    op    nl2_1
+    NL2N2 nfet_01v8     0.42 0.15  nl2_1 q     vss
+    M4    nfet_01v8     1    0.15  op    on    y
+    M2    nfet_01v8_lvt 3    0.35  y     inn   tail
+    MT    nfet_01v8     2    0.15  tail  clk   vss
+    M1    nfet_01v8_lvt 3    0.35  x     inp   tail
+    M3    nfet_01v8     1    0.15  on    op    x
+}
+set sa_prow {
+    IOP   pfet_01v8     0.84 0.15  out   qb    vdd
+    NL1P2 pfet_01v8     0.42 0.15  q     qb    vdd
+    NL1P1 pfet_01v8     0.42 0.15  q     on    vdd
+    NL2P1 pfet_01v8     0.42 0.15  qb    op    vdd
+    NL2P2 pfet_01v8     0.42 0.15  qb    q     vdd
+    M6    pfet_01v8     1    0.15  op    on    vdd
+    MR4   pfet_01v8     0.42 0.15  y     clk   vdd
+    MR2   pfet_01v8     0.42 0.15  op    clk   vdd
+    MR1   pfet_01v8     0.42 0.15  on    clk   vdd
+    MR3   pfet_01v8     0.42 0.15  x     clk   vdd
+    M5    pfet_01v8     1    0.15  on    op    vdd
+}
+# Tracks from the row outwards; a net in both channels is linked on the left
+set sa_ntracks {tail x y on op inp inn clk nl1_1 nl2_1 q qb out}
+set sa_ptracks {clk x y on op q qb out}
+# Nets that leave the cell: left edge or right (hold) edge, and channel
+set sa_ports {inp {right n} inn {left n} clk {right p} out {left p}}
+
+proc draw_sa {} {
+    global sa_nrow sa_prow sa_ntracks sa_ptracks sa_ports sa_geom
+    cellname create detector_sa
+    load detector_sa
+
+    # Vertical plan: n channel, n row, vss rail, vdd rail, p row, p channel
+    set vss_y 0.0
+    set vdd_y 1.2
+    set nedge -0.6
+    set pedge 1.8
+    set pitch 0.66
+    set nfirst -4.6
+    set pfirst 4.0
+    set ny {}
+    set py {}
+    foreach net $sa_ntracks {dict set ny $net [expr {$nfirst - $pitch * [llength [dict keys $ny]]}]}
+    foreach net $sa_ptracks {dict set py $net [expr {$pfirst + $pitch * [llength [dict keys $py]]}]}
+
+    # Link columns on the left for nets in both channels
+    set links {}
+    array set span {n {} p {}}
+    foreach net $sa_ptracks {
+        if {[dict exists $ny $net]} {lappend links $net}
+    }
+    set x 0.6
+    foreach net $links {
+        dict set linkx $net $x
+        set x [expr {$x + 0.5}]
+    }
+    set rowx [expr {$x + 0.4}]
+
+    # Place the rows and wire each terminal
+    set right 0
+    foreach {row rowtab edge ty rail} [list n $sa_nrow $nedge $ny $vss_y p $sa_prow $pedge $py $vdd_y] {
+        set x $rowx
+        set prevsd 0
+        foreach {name device w l d g s} $rowtab {
+            set sd [expr {$l / 2.0 + 0.145}]
+            if {$prevsd > 0} {
+                set x [expr {$x + $prevsd + $sd + 0.91}]
+            } else {
+                set x [expr {$x + $sd + 0.2}]
+            }
+            set prevsd $sd
+            set t [mos $name sky130_fd_pr__$device $w $l $x $edge]
+            foreach term {d g s} net [list $d $g $s] {
+                if {$net in {vss vdd}} {
+                    to_rail $t $term $rail
+                } else {
+                    set tx [to_track $t $term [dict get $ty $net]]
+                    dict lappend span($row) $net $tx
+                }
+            }
+        }
+        set right [expr {max($right, $x + $sd + 0.64)}]
+    }
+    set width [expr {$right + 1.0}]
+
+    # Links between the two channels
+    foreach net $links {
+        set lx [dict get $linkx $net]
+        via2 $lx [dict get $ny $net]
+        via2 $lx [dict get $py $net]
+        vwire m2 $lx [dict get $ny $net] [dict get $py $net]
+        dict lappend span(n) $net $lx
+        dict lappend span(p) $net $lx
+    }
+
+    # Ports reach the cell edge on their channel
+    foreach {net where} $sa_ports {
+        lassign $where side row
+        dict lappend span($row) $net [expr {$side eq "left" ? 0.0 : $width}]
+    }
+
+    # Tracks
+    foreach row {n p} ty [list $ny $py] {
+        dict for {net xs} $span($row) {
+            set x1 [expr {min([tcl::mathfunc::min {*}$xs] - 0.19, $width)}]
+            set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.19}]
+            set x1 [expr {max($x1, 0.0)}]
+            set x2 [expr {min($x2, $width)}]
+            hwire m3 [dict get $ty $net] $x1 $x2
+        }
+    }
+
+    # Rails, taps and the n-well over the p row
+    ptap 0 $width $vss_y
+    ntap 0 $width $vdd_y
+    rect nwell 0 0.6 $width [expr {$pedge + 1.0 + 0.8}]
+
+    set sa_geom [dict create width $width ny $ny py $py vss $vss_y vdd $vdd_y \
+        bottom [expr {[lindex [dict values $ny] end] - 0.4}] \
+        top [expr {[lindex [dict values $py] end] + 0.4}]]
+    save detector_sa
+}
+
+draw_sa
