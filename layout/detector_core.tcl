@@ -273,3 +273,208 @@ proc draw_sa {} {
 }
 
 draw_sa
+
+# ---------------------------------------------------------------------
+# Top cell
+# ---------------------------------------------------------------------
+
+# Metal1 up to metal4 at one point
+proc stack14 {x y} {
+    via1 $x $y ns
+    via2 $x $y
+    via3 $x $y
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+
+# MIM capacitor with its plate centred on (x, y). The bottom plate's
+# contact column is on the right, or on the left when flipped. Returns the
+# plate edges and the point where vss drops from the bottom plate.
+proc cap {name w x y flip} {
+    set h [expr {$w / 2.0}]
+    if {$flip} {
+        place $name sky130_fd_pr__cap_mim_m3_1 h [expr {$x - 0.73}] $y w $w l $w
+        set tab [expr {$x - $h - 0.45}]
+    } else {
+        place $name sky130_fd_pr__cap_mim_m3_1 0 [expr {$x + 0.73}] $y w $w l $w
+        set tab [expr {$x + $h + 0.45}]
+    }
+    set tab_y [expr {$y + $h - 0.3}]
+    via2 $tab $tab_y
+    via1 $tab $tab_y ns
+    return [dict create left [expr {$x - $h}] right [expr {$x + $h}] \
+        top [expr {$y + $h}] bottom [expr {$y - $h}] tab [list $tab $tab_y]]
+}
+
+# Vertical res_high_po_0p69 centred on (x, y): its two contact pads
+proc res {name l x y} {
+    place $name sky130_fd_pr__res_high_po_0p69 0 $x $y l $l
+    set e [expr {$l / 2.0 + 1.0}]
+    return [dict create top [list $x [expr {$y + $e}]] bottom [list $x [expr {$y - $e}]]]
+}
+
+proc label_at {name layer x y {index 0}} {
+    box values [q $x]um [q $y]um [q $x]um [q $y]um
+    label $name c $layer
+    if {$index > 0} {
+        port make $index
+    }
+}
+
+proc draw_core {} {
+    global sa_geom
+    cellname create detector_core
+    load detector_core
+    set w [dict get $sa_geom width]
+    set ny [dict get $sa_geom ny]
+    set py [dict get $sa_geom py]
+    set g 1.5
+    set outer [expr {$g + $w}]
+
+    # Comparators mirrored about the hold node
+    getcell detector_sa 0 child 0 0 parent [q [expr {-$outer}]]um 0um
+    identify XSA1
+    getcell detector_sa h child 0 0 parent [q $outer]um 0um
+    identify XSA2
+
+    # Rails, clock and the hold input across the gap
+    hwire m1 0 [expr {-$g}] $g 0.5
+    hwire m1 1.2 [expr {-$g}] $g 0.5
+    set clk_y [dict get $py clk]
+    hwire m3 $clk_y [expr {-$g}] $g
+    set inp_y [dict get $ny inp]
+    hwire m3 $inp_y [expr {-$g}] $g
+
+    # Hold capacitor on the axis, its top plate straight up to both inputs
+    set hold_bar -13.6
+    set ch [cap XCH 6.1 0 -18.05 1]
+    vwire m4 0 [expr {[dict get $ch top] - 0.5}] $inp_y 0.6
+    via3 0 $inp_y
+
+    # Hold reset on the left, ramp resistor on the right, both onto one bar
+    set vss_low -14.2
+    set mn [mos XMN sky130_fd_pr__nfet_01v8 4 0.15 -6.0 -14.8]
+    to_rail $mn s $vss_low
+    lassign [dict get $mn d] hx hy
+    stack14 $hx $hy
+    vwire m4 $hx $hy $hold_bar 0.33
+    gate_jog $mn
+    set rr [res XRR 2.9 5.5 -17.5]
+    lassign [dict get $rr top] rx ry
+    stack14 $rx $ry
+    vwire m4 $rx $ry $hold_bar 0.33
+    hwire m4 $hold_bar [expr {$hx - 0.165}] [expr {$rx + 0.165}] 0.33
+
+    # Ramp switch on the bottom vdd rail; rtop from the resistor's lower pad
+    set vdd_low -33.0
+    set mp [mos XMP sky130_fd_pr__pfet_01v8 12 0.15 9.0 -32.4]
+    to_rail $mp d $vdd_low
+    gate_jog $mp
+    lassign [dict get $rr bottom] bx by
+    lassign [dict get $mp s] sx sy
+    via1 $bx $by ns
+    via1 $sx -26.4 ns
+    vwire m2 $bx $by -26.4
+    hwire m2 -26.4 [expr {$bx - 0.13}] [expr {$sx + 0.13}] 0.26
+    rect nwell [expr {$sx - 0.5}] [expr {$vdd_low - 0.5}] [expr {[lindex [dict get $mp g] 0] + 0.6}] [expr {[dict get $mp pad] + 0.5}]
+
+    # Replica ramp: switch pair, resistor and capacitor
+    set mqn [mos XMQN sky130_fd_pr__nfet_01v8 2 0.15 -9.0 -14.8]
+    set mqp [mos XMQP sky130_fd_pr__pfet_01v8 3 0.15 -9.0 -32.4]
+    to_rail $mqn s $vss_low
+    to_rail $mqp s $vdd_low
+    gate_jog $mqn
+    gate_jog $mqp
+    lassign [dict get $mqn g] qx qy1
+    lassign [dict get $mqp g] qx qy2
+    vwire m2 $qx $qy1 $qy2
+    rect nwell [expr {-9.0 - 0.9}] [expr {$vdd_low - 0.5}] [expr {$qx + 0.6}] [expr {[dict get $mqp pad] + 0.5}]
+    set rq [res XRQ 9 -12.0 -22.0]
+    lassign [dict get $rq top] tx ty
+    lassign [dict get $mqn d] dx dy
+    via1 $dx $dy ns
+    via1 $tx $ty ns
+    hwire m2 $dy $tx $dx 0.26
+    vwire m2 $tx $dy $ty
+    lassign [dict get $rq bottom] bx by
+    lassign [dict get $mqp d] dx dy
+    via1 $dx $dy ns
+    via1 $bx $by ns
+    vwire m2 $dx $dy $by
+    hwire m2 $by $bx $dx 0.26
+    set cq [cap XCQ 2.6 -16.5 -16.5 1]
+    stack14 $tx $ty
+    hwire m4 $ty [expr {[dict get $cq right] - 0.5}] $tx 0.6
+    set qramp_x [expr {$tx - 1.0}]
+    set qramp_y $ty
+
+    # Threshold capacitors outside each comparator, on its inn column
+    set inn_y [dict get $ny inn]
+    set cvt [cap XCVT 5 [expr {-$outer - 5.0}] $inn_y 1]
+    set cvm [cap XCVM 5 [expr {$outer + 5.0}] $inn_y 0]
+    foreach side {-1 1} c [list $cvt $cvm] {
+        set edge [expr {$side * $outer}]
+        set vx [expr {$edge + $side * 0.6}]
+        hwire m3 $inn_y $edge [expr {$vx + $side * 0.21}]
+        via3 $vx $inn_y
+        hwire m4 $inn_y $vx [expr {$side < 0 ? [dict get $c right] - 0.5 : [dict get $c left] + 0.5}] 0.6
+    }
+
+    # Ground: low rail on the left, strap up to the comparators' rail,
+    # and each bottom plate down to metal1
+    set left [expr {-$outer - 1.5}]
+    ptap $left -3.3 $vss_low
+    hwire m1 0 [expr {-$outer}] $left 0.5
+    vwire m1 [expr {$left + 0.5}] $vss_low 0 1.0
+    foreach c [list $ch $cq] {
+        lassign [dict get $c tab] tx ty
+        vwire m1 $tx $ty $vss_low 0.26
+    }
+    set far [expr {$outer + 5.0 + 2.5 + 0.45 + 0.3}]
+    hwire m1 0 $outer $far 0.5
+    hwire m1 0 [expr {-$outer}] [expr {-$far}] 0.5
+    foreach c [list $cvt $cvm] {
+        lassign [dict get $c tab] tx ty
+        vwire m1 $tx $ty 0 0.26
+    }
+
+    # Supply: low rail across the bottom, strap up the right side on metal2
+    ntap [expr {-$outer}] [expr {$outer + 1.5}] $vdd_low
+    rect nwell [expr {-$outer - 0.2}] [expr {$vdd_low - 0.5}] [expr {$outer + 1.7}] [expr {$vdd_low + 0.6}]
+    set sx [expr {$outer + 1.0}]
+    hwire m1 1.2 $outer [expr {$sx + 0.5}] 0.5
+    vwire m2 $sx $vdd_low 1.2 0.8
+    foreach y [list $vdd_low 1.2] {
+        via1 $sx $y ew
+    }
+
+    # Ports, in the cell's order; labels sit on the top cell's own metal
+    set out_y [dict get $py out]
+    hwire m3 $out_y [expr {-$outer}] [expr {-$outer + 0.8}]
+    hwire m3 $out_y $outer [expr {$outer - 0.8}]
+    lassign [dict get $mp g] cx cy
+    vwire m2 $cx $cy [expr {$cy + 0.8}]
+    lassign [dict get $mn g] rx ry
+    vwire m2 $rx $ry [expr {$ry - 0.8}]
+    set i 0
+    foreach {name layer x y} [list \
+        chg_b metal2 $cx [expr {$cy + 0.6}] \
+        rst metal2 $rx [expr {$ry - 0.6}] \
+        qdrv metal2 $qx [expr {($qy1 + $qy2) / 2}] \
+        qramp metal4 $qramp_x $qramp_y \
+        saclk metal3 0 $clk_y \
+        vth metal4 [expr {-$outer - 1.0}] $inn_y \
+        vmon metal4 [expr {$outer + 1.0}] $inn_y \
+        sign metal3 [expr {-$outer + 0.4}] $out_y \
+        mon_sign metal3 [expr {$outer - 0.4}] $out_y \
+        vdd metal1 0 [expr {$vdd_low - 0.2}] \
+        vss metal1 [expr {$left + 0.5}] [expr {$vss_low / 2}]] {
+        label_at $name $layer $x $y [incr i]
+    }
+    label_at hold metal4 0 [expr {$hold_bar + 0.5}]
+    save detector_core
+}
+
+draw_core
+writeall force
+load detector_core
+gds write detector_core.gds
