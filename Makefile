@@ -34,6 +34,15 @@ build/sch/%.spice: xschem/%.sch $(SCH) $(wildcard xschem/*.sym) xschem/xschemrc
 clean:
 	rm -rf build
 
+# The drawn detector core (Magic, the kit's device generators).
+.PHONY: layout
+layout: build/layout/detector_core.gds
+build/layout/detector_core.gds: layout/detector_core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	    layout/detector_core.tcl < /dev/null > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
+	@test -s $@ || { cat build/layout/magic.log; exit 1; }
+
 include rtl/logic.mk
 
 # ---- benches while designing: one bench at one corner (CORNER=tt|ss|ff) ----

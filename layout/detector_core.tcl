@@ -142,42 +142,36 @@ proc to_track {t term y} {
 # ---------------------------------------------------------------------
 # Comparator: StrongARM, its NAND SR latch and output inverter
 # ---------------------------------------------------------------------
-# Rows, left to right (the hold side is on the right): name, device, W, L,
-# drain gate source. Sources on vss or vdd go to the rail; every other
-# terminal goes to its net's track. Adding a device is one line here.
-set sa_nrow {
-    ION   nfet_01v8     0.42 0.15  out   qb    vss
-    NL1N2 nfet_01v8     0.42 0.15  nl1_1 qb    vss
-    NL1N1 nfet_01v8     0.42 0.15  q     on    nl1_1
-    NL2N1 nfet_01v8     0.42 0.15  qb    op    nl2_1
-    NL2N2 nfet_01v8     0.42 0.15  nl2_1 q     vss
-    M4    nfet_01v8     1    0.15  op    on    y
-    M2    nfet_01v8_lvt 3    0.35  y     inn   tail
-    MT    nfet_01v8     2    0.15  tail  clk   vss
-    M1    nfet_01v8_lvt 3    0.35  x     inp   tail
-    M3    nfet_01v8     1    0.15  on    op    x
+# Columns, left to right with the hold side on the right: an n device below
+# the rails and a p device above, each as name, device, W, L, drain, gate,
+# source; or a link column that joins a net's two channels. Sources on vss
+# or vdd go to the rail, every other terminal to its net's track.
+set sa_cols {
+    {link out}
+    {{ION   nfet_01v8     0.42 0.15 out   qb    vss}   {IOP   pfet_01v8 0.84 0.15 out qb vdd}}
+    {{NL1N2 nfet_01v8     0.42 0.15 nl1_1 qb    vss}   {NL1P2 pfet_01v8 0.42 0.15 q   qb vdd}}
+    {{NL2N2 nfet_01v8     0.42 0.15 nl2_1 q     vss}   {NL2P2 pfet_01v8 0.42 0.15 qb  q  vdd}}
+    {link q qb}
+    {{NL1N1 nfet_01v8     0.42 0.15 q     on    nl1_1} {NL1P1 pfet_01v8 0.42 0.15 q   on vdd}}
+    {{NL2N1 nfet_01v8     0.42 0.15 qb    op    nl2_1} {NL2P1 pfet_01v8 0.42 0.15 qb  op vdd}}
+    {{M4    nfet_01v8     1    0.15 op    on    y}     {M6    pfet_01v8 1    0.15 op  on vdd}}
+    {link y}
+    {{M2    nfet_01v8_lvt 3    0.35 y     inn   tail}  {MR4   pfet_01v8 0.42 0.15 y   clk vdd}}
+    {link on clk op}
+    {{MT    nfet_01v8     2    0.15 tail  clk   vss}   {MR2   pfet_01v8 0.42 0.15 op  clk vdd}}
+    {{}                                                {MR1   pfet_01v8 0.42 0.15 on  clk vdd}}
+    {{M1    nfet_01v8_lvt 3    0.35 x     inp   tail}  {MR3   pfet_01v8 0.42 0.15 x   clk vdd}}
+    {link x}
+    {{M3    nfet_01v8     1    0.15 on    op    x}     {M5    pfet_01v8 1    0.15 on  op vdd}}
 }
-set sa_prow {
-    IOP   pfet_01v8     0.84 0.15  out   qb    vdd
-    NL1P2 pfet_01v8     0.42 0.15  q     qb    vdd
-    NL1P1 pfet_01v8     0.42 0.15  q     on    vdd
-    NL2P1 pfet_01v8     0.42 0.15  qb    op    vdd
-    NL2P2 pfet_01v8     0.42 0.15  qb    q     vdd
-    M6    pfet_01v8     1    0.15  op    on    vdd
-    MR4   pfet_01v8     0.42 0.15  y     clk   vdd
-    MR2   pfet_01v8     0.42 0.15  op    clk   vdd
-    MR1   pfet_01v8     0.42 0.15  on    clk   vdd
-    MR3   pfet_01v8     0.42 0.15  x     clk   vdd
-    M5    pfet_01v8     1    0.15  on    op    vdd
-}
-# Tracks from the row outwards; a net in both channels is linked on the left
-set sa_ntracks {tail x y on op inp inn clk nl1_1 nl2_1 q qb out}
-set sa_ptracks {clk x y on op q qb out}
+# Tracks from the rows outwards; on and op never run side by side
+set sa_ntracks {on tail op x y inp clk q nl1_1 qb nl2_1 inn out}
+set sa_ptracks {on clk op x y q out qb}
 # Nets that leave the cell: left edge or right (hold) edge, and channel
 set sa_ports {inp {right n} inn {left n} clk {right p} out {left p}}
 
 proc draw_sa {} {
-    global sa_nrow sa_prow sa_ntracks sa_ptracks sa_ports sa_geom
+    global sa_cols sa_ntracks sa_ptracks sa_ports sa_geom
     cellname create detector_sa
     load detector_sa
 
@@ -187,62 +181,49 @@ proc draw_sa {} {
     set nedge -0.6
     set pedge 1.8
     set pitch 0.66
-    set nfirst -4.6
-    set pfirst 4.0
-    set ny {}
-    set py {}
-    foreach net $sa_ntracks {dict set ny $net [expr {$nfirst - $pitch * [llength [dict keys $ny]]}]}
-    foreach net $sa_ptracks {dict set py $net [expr {$pfirst + $pitch * [llength [dict keys $py]]}]}
-
-    # Link columns on the left for nets in both channels
-    set links {}
+    set ty(n) {}
+    set ty(p) {}
+    foreach net $sa_ntracks {dict set ty(n) $net [expr {-4.6 - $pitch * [dict size $ty(n)]}]}
+    foreach net $sa_ptracks {dict set ty(p) $net [expr {4.0 + $pitch * [dict size $ty(p)]}]}
+    array set rail [list n $vss_y p $vdd_y]
+    array set edge [list n $nedge p $pedge]
     array set span {n {} p {}}
-    foreach net $sa_ptracks {
-        if {[dict exists $ny $net]} {lappend links $net}
-    }
-    set x 0.6
-    foreach net $links {
-        dict set linkx $net $x
-        set x [expr {$x + 0.5}]
-    }
-    set rowx [expr {$x + 0.4}]
 
-    # Place the rows and wire each terminal
-    set right 0
-    foreach {row rowtab edge ty rail} [list n $sa_nrow $nedge $ny $vss_y p $sa_prow $pedge $py $vdd_y] {
-        set x $rowx
-        set prevsd 0
-        foreach {name device w l d g s} $rowtab {
-            set sd [expr {$l / 2.0 + 0.145}]
-            if {$prevsd > 0} {
-                set x [expr {$x + $prevsd + $sd + 0.91}]
-            } else {
-                set x [expr {$x + $sd + 0.2}]
+    # Columns: a device pair shares one x, a link takes 0.46 each
+    set x 0.3
+    foreach column $sa_cols {
+        if {[lindex $column 0] eq "link"} {
+            foreach net [lrange $column 1 end] {
+                set x [expr {$x + 0.23}]
+                via2 $x [dict get $ty(n) $net]
+                via2 $x [dict get $ty(p) $net]
+                vwire m2 $x [dict get $ty(n) $net] [dict get $ty(p) $net]
+                dict lappend span(n) $net $x
+                dict lappend span(p) $net $x
+                set x [expr {$x + 0.23}]
             }
-            set prevsd $sd
-            set t [mos $name sky130_fd_pr__$device $w $l $x $edge]
+            continue
+        }
+        set sd 0
+        foreach spec $column {
+            if {[llength $spec]} {set sd [expr {max($sd, [lindex $spec 3] / 2.0 + 0.145)}]}
+        }
+        set x [expr {$x + $sd + 0.2}]
+        foreach row {n p} spec $column {
+            if {![llength $spec]} continue
+            lassign $spec name device w l d g s
+            set t [mos $name sky130_fd_pr__$device $w $l $x $edge($row)]
             foreach term {d g s} net [list $d $g $s] {
                 if {$net in {vss vdd}} {
-                    to_rail $t $term $rail
+                    to_rail $t $term $rail($row)
                 } else {
-                    set tx [to_track $t $term [dict get $ty $net]]
-                    dict lappend span($row) $net $tx
+                    dict lappend span($row) $net [to_track $t $term [dict get $ty($row) $net]]
                 }
             }
         }
-        set right [expr {max($right, $x + $sd + 0.64)}]
+        set x [expr {$x + $sd + 0.71}]
     }
-    set width [expr {$right + 1.0}]
-
-    # Links between the two channels
-    foreach net $links {
-        set lx [dict get $linkx $net]
-        via2 $lx [dict get $ny $net]
-        via2 $lx [dict get $py $net]
-        vwire m2 $lx [dict get $ny $net] [dict get $py $net]
-        dict lappend span(n) $net $lx
-        dict lappend span(p) $net $lx
-    }
+    set width [expr {$x + 0.6}]
 
     # Ports reach the cell edge on their channel
     foreach {net where} $sa_ports {
@@ -251,13 +232,11 @@ proc draw_sa {} {
     }
 
     # Tracks
-    foreach row {n p} ty [list $ny $py] {
+    foreach row {n p} {
         dict for {net xs} $span($row) {
-            set x1 [expr {min([tcl::mathfunc::min {*}$xs] - 0.19, $width)}]
-            set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.19}]
-            set x1 [expr {max($x1, 0.0)}]
-            set x2 [expr {min($x2, $width)}]
-            hwire m3 [dict get $ty $net] $x1 $x2
+            set x1 [expr {max([tcl::mathfunc::min {*}$xs] - 0.19, 0.0)}]
+            set x2 [expr {min([tcl::mathfunc::max {*}$xs] + 0.19, $width)}]
+            hwire m3 [dict get $ty($row) $net] $x1 $x2
         }
     }
 
@@ -266,9 +245,7 @@ proc draw_sa {} {
     ntap 0 $width $vdd_y
     rect nwell 0 0.6 $width [expr {$pedge + 1.0 + 0.8}]
 
-    set sa_geom [dict create width $width ny $ny py $py vss $vss_y vdd $vdd_y \
-        bottom [expr {[lindex [dict values $ny] end] - 0.4}] \
-        top [expr {[lindex [dict values $py] end] + 0.4}]]
+    set sa_geom [dict create width $width ny $ty(n) py $ty(p) vss $vss_y vdd $vdd_y]
     save detector_sa
 }
 
@@ -478,3 +455,4 @@ draw_core
 writeall force
 load detector_core
 gds write detector_core.gds
+quit -noprompt
