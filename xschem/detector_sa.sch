@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {detector_sa: StrongARM comparator (precharged while clk low, decides on clk rising), NAND SR latch holds the decision through the precharge; out = 1 when inp > inn} -400 -400 0 0 0.2 0.2 {}
+T {detector_sa: StrongARM comparator (precharged while clk low, decides on clk rising), buffered NOR SR latch holds the decision through the precharge; out = 1 when inp > inn} -400 -400 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -800 -400 0 0 {name=p_inp lab=inp}
 C {devices/ipin.sym} -800 -360 0 0 {name=p_inn lab=inn}
 C {devices/ipin.sym} -800 -320 0 0 {name=p_clk lab=clk}
@@ -82,7 +82,7 @@ C {devices/lab_pin.sym} 420 230 0 0 {name=l29 lab=on}
 C {devices/lab_pin.sym} 420 170 0 0 {name=l30 lab=vdd}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l31 lab=clk}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l32 lab=vdd}
-T {MR1 W=0.42 L=0.15 m=1: precharge of out node: full reset in the track half period} 440 140 0 0 0.2 0.2 {}
+T {MR1 W=0.42 L=0.15 m=1: precharge of on, within a few mV of VDD in the track half period at ss (ME1 takes out the difference)} 440 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=MR2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -100,7 +100,7 @@ C {devices/lab_pin.sym} 1220 230 0 0 {name=l37 lab=x}
 C {devices/lab_pin.sym} 1220 170 0 0 {name=l38 lab=vdd}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l39 lab=clk}
 C {devices/lab_pin.sym} 1220 200 0 0 {name=l40 lab=vdd}
-T {MR3 W=0.42 L=0.15 m=1: precharge of internal node: no memory of the last decision} 1240 140 0 0 0.2 0.2 {}
+T {MR3 W=0.42 L=0.15 m=1: precharge of internal node} 1240 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 200 0 0 {name=MR4 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -110,78 +110,114 @@ C {devices/lab_pin.sym} 1620 170 0 0 {name=l42 lab=vdd}
 C {devices/lab_pin.sym} 1580 200 0 0 {name=l43 lab=clk}
 C {devices/lab_pin.sym} 1620 200 0 0 {name=l44 lab=vdd}
 T {MR4 W=0.42 L=0.15 m=1: precharge, equal to MR3} 1640 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 200 0 0 {name=NL1N1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2000 200 0 0 {name=IBN1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2020 170 0 0 {name=l45 lab=q}
-C {devices/lab_pin.sym} 2020 230 0 0 {name=l46 lab=nl1_1}
-C {devices/lab_pin.sym} 1980 200 0 0 {name=l47 lab=on}
-C {devices/lab_pin.sym} 2020 200 0 0 {name=l48 lab=vss}
-T {NL1N1 W=0.42 L=0.15 m=1: SR latch NAND, minimum: drives one gate} 2040 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=NL1N2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 2020 170 0 0 {name=l91 lab=latch_set}
+C {devices/lab_pin.sym} 2020 230 0 0 {name=l92 lab=vss}
+C {devices/lab_pin.sym} 1980 200 0 0 {name=l93 lab=on}
+C {devices/lab_pin.sym} 2020 200 0 0 {name=l94 lab=vss}
+T {IBN1 W=0.42 L=0.15 m=1: minimum inverter between on and the latch: the latch's input load depends on its state and gave 9 mV of hysteresis at ss when on drove it} 2040 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=IBP1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 370 0 0 {name=l49 lab=nl1_1}
-C {devices/lab_pin.sym} 20 430 0 0 {name=l50 lab=vss}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l51 lab=qb}
-C {devices/lab_pin.sym} 20 400 0 0 {name=l52 lab=vss}
-T {NL1N2 W=0.42 L=0.15 m=1: stack, equal to NL1N1} 40 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=NL1P1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 20 370 0 0 {name=l95 lab=vdd}
+C {devices/lab_pin.sym} 20 430 0 0 {name=l96 lab=latch_set}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l97 lab=on}
+C {devices/lab_pin.sym} 20 400 0 0 {name=l98 lab=vdd}
+T {IBP1 W=0.42 L=0.15 m=1: minimum, keeps on's load small} 40 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=IBN2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 430 0 0 {name=l53 lab=q}
-C {devices/lab_pin.sym} 420 370 0 0 {name=l54 lab=vdd}
-C {devices/lab_pin.sym} 380 400 0 0 {name=l55 lab=on}
-C {devices/lab_pin.sym} 420 400 0 0 {name=l56 lab=vdd}
-T {NL1P1 W=0.42 L=0.15 m=1: parallel pull-up} 440 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=NL1P2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 420 370 0 0 {name=l99 lab=latch_reset}
+C {devices/lab_pin.sym} 420 430 0 0 {name=l100 lab=vss}
+C {devices/lab_pin.sym} 380 400 0 0 {name=l101 lab=op}
+C {devices/lab_pin.sym} 420 400 0 0 {name=l102 lab=vss}
+T {IBN2 W=0.42 L=0.15 m=1: buffer on op, equal to IBN1} 440 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=IBP2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 430 0 0 {name=l57 lab=q}
-C {devices/lab_pin.sym} 820 370 0 0 {name=l58 lab=vdd}
-C {devices/lab_pin.sym} 780 400 0 0 {name=l59 lab=qb}
-C {devices/lab_pin.sym} 820 400 0 0 {name=l60 lab=vdd}
-T {NL1P2 W=0.42 L=0.15 m=1: parallel pull-up} 840 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=NL2N1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 820 370 0 0 {name=l103 lab=vdd}
+C {devices/lab_pin.sym} 820 430 0 0 {name=l104 lab=latch_reset}
+C {devices/lab_pin.sym} 780 400 0 0 {name=l105 lab=op}
+C {devices/lab_pin.sym} 820 400 0 0 {name=l106 lab=vdd}
+T {IBP2 W=0.42 L=0.15 m=1: equal to IBP1} 840 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=NL1N1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 370 0 0 {name=l61 lab=qb}
-C {devices/lab_pin.sym} 1220 430 0 0 {name=l62 lab=nl2_1}
-C {devices/lab_pin.sym} 1180 400 0 0 {name=l63 lab=op}
-C {devices/lab_pin.sym} 1220 400 0 0 {name=l64 lab=vss}
-T {NL2N1 W=0.42 L=0.15 m=1: SR latch NAND, minimum} 1240 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=NL2N2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1220 370 0 0 {name=l107 lab=qb}
+C {devices/lab_pin.sym} 1220 430 0 0 {name=l108 lab=vss}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=l109 lab=latch_set}
+C {devices/lab_pin.sym} 1220 400 0 0 {name=l110 lab=vss}
+T {NL1N1 W=0.42 L=0.15 m=1: NOR SR latch, minimum} 1240 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=NL1N2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1620 370 0 0 {name=l65 lab=nl2_1}
-C {devices/lab_pin.sym} 1620 430 0 0 {name=l66 lab=vss}
-C {devices/lab_pin.sym} 1580 400 0 0 {name=l67 lab=q}
-C {devices/lab_pin.sym} 1620 400 0 0 {name=l68 lab=vss}
-T {NL2N2 W=0.42 L=0.15 m=1: stack, equal to NL2N1} 1640 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 400 0 0 {name=NL2P1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1620 370 0 0 {name=l111 lab=qb}
+C {devices/lab_pin.sym} 1620 430 0 0 {name=l112 lab=vss}
+C {devices/lab_pin.sym} 1580 400 0 0 {name=l113 lab=q}
+C {devices/lab_pin.sym} 1620 400 0 0 {name=l114 lab=vss}
+T {NL1N2 W=0.42 L=0.15 m=1: feedback, equal to NL1N1} 1640 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 400 0 0 {name=NL1P1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2020 430 0 0 {name=l69 lab=qb}
-C {devices/lab_pin.sym} 2020 370 0 0 {name=l70 lab=vdd}
-C {devices/lab_pin.sym} 1980 400 0 0 {name=l71 lab=op}
-C {devices/lab_pin.sym} 2020 400 0 0 {name=l72 lab=vdd}
-T {NL2P1 W=0.42 L=0.15 m=1: parallel pull-up} 2040 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=NL2P2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 2020 370 0 0 {name=l115 lab=vdd}
+C {devices/lab_pin.sym} 2020 430 0 0 {name=l116 lab=nl1_1}
+C {devices/lab_pin.sym} 1980 400 0 0 {name=l117 lab=latch_set}
+C {devices/lab_pin.sym} 2020 400 0 0 {name=l118 lab=vdd}
+T {NL1P1 W=0.84 L=0.15 m=1: series pull-up, twice the NMOS: qb must be high before latch_reset falls at the precharge} 2040 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=NL1P2 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 630 0 0 {name=l73 lab=qb}
-C {devices/lab_pin.sym} 20 570 0 0 {name=l74 lab=vdd}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l75 lab=q}
-C {devices/lab_pin.sym} 20 600 0 0 {name=l76 lab=vdd}
-T {NL2P2 W=0.42 L=0.15 m=1: parallel pull-up} 40 540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 570 0 0 {name=l119 lab=nl1_1}
+C {devices/lab_pin.sym} 20 630 0 0 {name=l120 lab=qb}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l121 lab=q}
+C {devices/lab_pin.sym} 20 600 0 0 {name=l122 lab=vdd}
+T {NL1P2 W=0.84 L=0.15 m=1: series pull-up} 40 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=NL2N1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 770 0 0 {name=l123 lab=q}
+C {devices/lab_pin.sym} 20 830 0 0 {name=l124 lab=vss}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l125 lab=latch_reset}
+C {devices/lab_pin.sym} 20 800 0 0 {name=l126 lab=vss}
+T {NL2N1 W=0.42 L=0.15 m=1: NOR SR latch, minimum} 40 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=NL2N2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 420 770 0 0 {name=l127 lab=q}
+C {devices/lab_pin.sym} 420 830 0 0 {name=l128 lab=vss}
+C {devices/lab_pin.sym} 380 800 0 0 {name=l129 lab=qb}
+C {devices/lab_pin.sym} 420 800 0 0 {name=l130 lab=vss}
+T {NL2N2 W=0.42 L=0.15 m=1: feedback, equal to NL2N1} 440 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 800 0 0 {name=NL2P1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 820 770 0 0 {name=l131 lab=vdd}
+C {devices/lab_pin.sym} 820 830 0 0 {name=l132 lab=nl2_1}
+C {devices/lab_pin.sym} 780 800 0 0 {name=l133 lab=latch_reset}
+C {devices/lab_pin.sym} 820 800 0 0 {name=l134 lab=vdd}
+T {NL2P1 W=0.84 L=0.15 m=1: series pull-up} 840 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=NL2P2 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 770 0 0 {name=l135 lab=nl2_1}
+C {devices/lab_pin.sym} 1220 830 0 0 {name=l136 lab=q}
+C {devices/lab_pin.sym} 1180 800 0 0 {name=l137 lab=qb}
+C {devices/lab_pin.sym} 1220 800 0 0 {name=l138 lab=vdd}
+T {NL2P2 W=0.84 L=0.15 m=1: series pull-up} 1240 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=ION W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -212,3 +248,12 @@ C {devices/capa.sym} 2000 600 0 0 {name=Cw3 value="'2e-15*wire'" m=1}
 C {devices/lab_pin.sym} 2000 570 0 0 {name=l89 lab=out}
 C {devices/lab_pin.sym} 2000 630 0 0 {name=l90 lab=vss}
 T {Cw3 2 fF x wire: output wire to the retimer} 2040 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 800 0 0 {name=ME1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1620 770 0 0 {name=l201 lab=on}
+C {devices/lab_pin.sym} 1620 830 0 0 {name=l202 lab=op}
+C {devices/lab_pin.sym} 1580 800 0 0 {name=l203 lab=clk}
+C {devices/lab_pin.sym} 1620 800 0 0 {name=l204 lab=vdd}
+T {ME1 W=0.42 L=0.15 m=1: shorts on and op while precharging: at ss the precharge leaves a few mV between them that favour the last decision} 1640 740 0 0 0.2 0.2 {}
