@@ -148,25 +148,29 @@ proc to_track {t term y} {
 # or vdd go to the rail, every other terminal to its net's track.
 set sa_cols {
     {link out}
-    {{ION   nfet_01v8     0.42 0.15 out   qb    vss}   {IOP   pfet_01v8 0.84 0.15 out qb vdd}}
-    {{NL1N2 nfet_01v8     0.42 0.15 nl1_1 qb    vss}   {NL1P2 pfet_01v8 0.42 0.15 q   qb vdd}}
-    {{NL2N2 nfet_01v8     0.42 0.15 nl2_1 q     vss}   {NL2P2 pfet_01v8 0.42 0.15 qb  q  vdd}}
+    {{ION   nfet_01v8     0.42 0.15 out         qb          vss}   {IOP   pfet_01v8 0.84 0.15 out         qb          vdd}}
+    {{NL1N2 nfet_01v8     0.42 0.15 qb          q           vss}   {NL1P2 pfet_01v8 0.84 0.15 qb          q           nl1_1}}
+    {{NL1N1 nfet_01v8     0.42 0.15 qb          latch_set   vss}   {NL1P1 pfet_01v8 0.84 0.15 nl1_1       latch_set   vdd}}
     {link q qb}
-    {{NL1N1 nfet_01v8     0.42 0.15 q     on    nl1_1} {NL1P1 pfet_01v8 0.42 0.15 q   on vdd}}
-    {{NL2N1 nfet_01v8     0.42 0.15 qb    op    nl2_1} {NL2P1 pfet_01v8 0.42 0.15 qb  op vdd}}
-    {{M4    nfet_01v8     1    0.15 op    on    y}     {M6    pfet_01v8 1    0.15 op  on vdd}}
+    {{NL2N2 nfet_01v8     0.42 0.15 q           qb          vss}   {NL2P2 pfet_01v8 0.84 0.15 q           qb          nl2_1}}
+    {{NL2N1 nfet_01v8     0.42 0.15 q           latch_reset vss}   {NL2P1 pfet_01v8 0.84 0.15 nl2_1       latch_reset vdd}}
+    {link latch_set latch_reset}
+    {{IBN1  nfet_01v8     0.42 0.15 latch_set   on          vss}   {IBP1  pfet_01v8 0.42 0.15 latch_set   on          vdd}}
+    {{IBN2  nfet_01v8     0.42 0.15 latch_reset op          vss}   {IBP2  pfet_01v8 0.42 0.15 latch_reset op          vdd}}
+    {{M4    nfet_01v8     1    0.15 op          on          y}     {M6    pfet_01v8 1    0.15 op          on          vdd}}
     {link y}
-    {{M2    nfet_01v8_lvt 3    0.35 y     inn   tail}  {MR4   pfet_01v8 0.42 0.15 y   clk vdd}}
+    {{M2    nfet_01v8_lvt 3    0.35 y           inn         tail}  {MR4   pfet_01v8 0.42 0.15 y           clk         vdd}}
     {link on clk op}
-    {{MT    nfet_01v8     2    0.15 tail  clk   vss}   {MR2   pfet_01v8 0.42 0.15 op  clk vdd}}
-    {{}                                                {MR1   pfet_01v8 0.42 0.15 on  clk vdd}}
-    {{M1    nfet_01v8_lvt 3    0.35 x     inp   tail}  {MR3   pfet_01v8 0.42 0.15 x   clk vdd}}
+    {{MT    nfet_01v8     2    0.15 tail        clk         vss}   {MR2   pfet_01v8 0.42 0.15 op          clk         vdd}}
+    {{}                                                            {ME1   pfet_01v8 0.42 0.15 op          clk         on}}
+    {{}                                                            {MR1   pfet_01v8 0.42 0.15 on          clk         vdd}}
+    {{M1    nfet_01v8_lvt 3    0.35 x           inp         tail}  {MR3   pfet_01v8 0.42 0.15 x           clk         vdd}}
     {link x}
-    {{M3    nfet_01v8     1    0.15 on    op    x}     {M5    pfet_01v8 1    0.15 on  op vdd}}
+    {{M3    nfet_01v8     1    0.15 on          op          x}     {M5    pfet_01v8 1    0.15 on          op          vdd}}
 }
 # Tracks from the rows outwards; on and op never run side by side
-set sa_ntracks {on tail op x y inp clk q nl1_1 qb nl2_1 inn out}
-set sa_ptracks {on clk op x y q out qb}
+set sa_ntracks {on tail op x y inp clk latch_set q latch_reset qb inn out}
+set sa_ptracks {on clk op x y latch_set q latch_reset qb nl1_1 nl2_1 out}
 # Nets that leave the cell: left edge or right (hold) edge, and channel
 set sa_ports {inp {right n} inn {left n} clk {right p} out {left p}}
 
