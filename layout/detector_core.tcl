@@ -158,15 +158,15 @@ set sa_cols {
     {{IBN1  nfet_01v8     0.42 0.15 latch_set   on          vss}   {IBP1  pfet_01v8 0.42 0.15 latch_set   on          vdd}}
     {{IBN2  nfet_01v8     0.42 0.15 latch_reset op          vss}   {IBP2  pfet_01v8 0.42 0.15 latch_reset op          vdd}}
     {{M4    nfet_01v8     1    0.15 op          on          y}     {M6    pfet_01v8 1    0.15 op          on          vdd}}
-    {link y}
-    {{M2    nfet_01v8_lvt 3    0.35 y           inn         tail}  {MR4   pfet_01v8 0.42 0.15 y           clk         vdd}}
     {link on clk op}
-    {{MT    nfet_01v8     2    0.15 tail        clk         vss}   {MR2   pfet_01v8 0.42 0.15 op          clk         vdd}}
+    {{M3    nfet_01v8     1    0.15 on          op          x}     {M5    pfet_01v8 1    0.15 on          op          vdd}}
     {{}                                                            {ME1   pfet_01v8 0.42 0.15 op          clk         on}}
     {{}                                                            {MR1   pfet_01v8 0.42 0.15 on          clk         vdd}}
-    {{M1    nfet_01v8_lvt 3    0.35 x           inp         tail}  {MR3   pfet_01v8 0.42 0.15 x           clk         vdd}}
-    {link x}
-    {{M3    nfet_01v8     1    0.15 on          op          x}     {M5    pfet_01v8 1    0.15 on          op          vdd}}
+    {{}                                                            {MR2   pfet_01v8 0.42 0.15 op          clk         vdd}}
+    {{M2    nfet_01v8_lvt 3    0.35 y           inn         tail}  {MR4   pfet_01v8 0.42 0.15 y           clk         vdd}}
+    {link y x}
+    {{MT    nfet_01v8     2    0.15 tail        clk         vss}   {MR3   pfet_01v8 0.42 0.15 x           clk         vdd}}
+    {{M1    nfet_01v8_lvt 3    0.35 x           inp         tail}  {}}
 }
 # Tracks from the rows outwards; on and op never run side by side
 set sa_ntracks {on tail op x y inp clk latch_set q latch_reset qb inn out}
