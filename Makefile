@@ -51,16 +51,16 @@ line: netlist
 	tclsh benches/line.tcl -corner $(CORNER)
 
 # The typical lock transient at 800 MHz and its plot.
-lock: netlist logic-model pydeps
+lock: netlist layout logic-model pydeps
 	tclsh benches/lock.tcl -corner $(CORNER) -fref 800
 	python3 tools/plot_lock.py build/lock/$(CORNER)_800 doc/plots/lock_$(CORNER)_800.png
 
-lock500: netlist logic-model
+lock500: netlist layout logic-model
 	tclsh benches/lock.tcl -corner $(CORNER) -fref 500
 
 # ---- sign-off: every bench at every corner; only a last line of
 # SIGNOFF PASS is signed off. The pending list is printed after it.
-signoff: netlist logic-model
+signoff: netlist layout logic-model
 	signoff run signoff/harnix.toml
 
 # README's results table, from the last sign-off run's table (generated; the
@@ -74,7 +74,7 @@ table:
 # three first; with nine places the six lock runs, the longest (50 to 80
 # minutes each), start at once instead of the sixth waiting for a line run
 # to end (benches notes, "Wall time in CI").
-test: netlist logic-model pydeps
+test: netlist layout logic-model pydeps
 	signoff run -j 9 signoff/harnix.toml
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending

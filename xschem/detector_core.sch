@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {detector_core: ramp, hold capacitor and comparators} -400 -440 0 0 0.25 0.25 {}
-T {The ramp is C_hold itself (CH), charged through RR by the PMOS switch MP while chg_b is low and reset by MN while rst is high. MP sits at the supply end, so the hold edge (chg_b rising) opens it with full overdrive whatever V_hold is, and V_hold is the ramp value at the hold edge. The replica ramp (MQP, RQ, MQN, CQ) is charged from qdrv; the front turns qramp into the hold edge. SA1 and SA2 (StrongARM with NAND latch) compare V_hold with vth and vmon on saclk. The cell is drawn in Magic, and its extracted netlist replaces this schematic in the benches once it passes LVS. Cw2 and Cw4 are the schematic's estimates of its wires and are removed then.} -400 -400 0 0 0.2 0.2 {}
+T {The ramp is C_hold itself (CH), charged through RR by the PMOS switch MP while chg_b is low and reset by MN while rst is high. MP sits at the supply end, so the hold edge (chg_b rising) opens it with full overdrive whatever V_hold is, and V_hold is the ramp value at the hold edge. The replica ramp (MQP, RQ, MQN, CQ) is charged from qdrv; the front turns qramp into the hold edge. SA1 and SA2 (StrongARM with its SR latch) compare V_hold with vth and vmon on saclk. The cell is drawn in Magic (layout/detector_core.tcl), and the benches simulate its extracted netlist, so this schematic carries no wire estimates.} -400 -400 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -800 -400 0 0 {name=p_chg_b lab=chg_b}
 C {devices/ipin.sym} -800 -360 0 0 {name=p_rst lab=rst}
 C {devices/ipin.sym} -800 -320 0 0 {name=p_qdrv lab=qdrv}
@@ -95,12 +95,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 400 0 0 {name=CVM model=cap_mim_m3_1 W=5 
 C {devices/lab_pin.sym} 1200 370 0 0 {name=l313 lab=vmon}
 C {devices/lab_pin.sym} 1200 430 0 0 {name=l314 lab=vss}
 T {CVM cap_mim_m3_1 5x5: 54 fF: the same for vmon} 1240 340 0 0 0.2 0.2 {}
-T {Wire estimates of the undrawn cell: removed when the extracted core is simulated} -40 580 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 700 0 0 {name=Cw2 value="'2e-15*wire'" m=1}
-C {devices/lab_pin.sym} 0 670 0 0 {name=l192 lab=hold}
-C {devices/lab_pin.sym} 0 730 0 0 {name=l193 lab=vss}
-T {Cw2 2 fF x wire: hold node to both SAs} 40 640 0 0 0.2 0.2 {}
-C {devices/capa.sym} 400 700 0 0 {name=Cw4 value="'3e-15*wire'" m=1}
-C {devices/lab_pin.sym} 400 670 0 0 {name=l309 lab=saclk}
-C {devices/lab_pin.sym} 400 730 0 0 {name=l310 lab=vss}
-T {Cw4 3 fF x wire: SA clock to both SAs} 440 640 0 0 0.2 0.2 {}

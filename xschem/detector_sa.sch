@@ -236,18 +236,6 @@ C {devices/lab_pin.sym} 820 570 0 0 {name=l82 lab=vdd}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l83 lab=qb}
 C {devices/lab_pin.sym} 820 600 0 0 {name=l84 lab=vdd}
 T {IOP W=0.84 L=0.15 m=1: 2x NMOS width, equal edges} 840 540 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 600 0 0 {name=Cw1 value="'1e-15*wire'" m=1}
-C {devices/lab_pin.sym} 1200 570 0 0 {name=l85 lab=on}
-C {devices/lab_pin.sym} 1200 630 0 0 {name=l86 lab=vss}
-T {Cw1 1 fF x wire: latch node wire} 1240 540 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1600 600 0 0 {name=Cw2 value="'1e-15*wire'" m=1}
-C {devices/lab_pin.sym} 1600 570 0 0 {name=l87 lab=op}
-C {devices/lab_pin.sym} 1600 630 0 0 {name=l88 lab=vss}
-T {Cw2 1 fF x wire: latch node wire} 1640 540 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2000 600 0 0 {name=Cw3 value="'2e-15*wire'" m=1}
-C {devices/lab_pin.sym} 2000 570 0 0 {name=l89 lab=out}
-C {devices/lab_pin.sym} 2000 630 0 0 {name=l90 lab=vss}
-T {Cw3 2 fF x wire: output wire to the retimer} 2040 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 800 0 0 {name=ME1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
