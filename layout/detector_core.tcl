@@ -156,21 +156,24 @@ set sa_cols {
     {{NL2N1 nfet_01v8     0.42 0.15 q           latch_reset vss}   {NL2P1 pfet_01v8 0.84 0.15 nl2_1       latch_reset vdd}}
     {link latch_set latch_reset}
     {{IBN1  nfet_01v8     0.42 0.15 latch_set   on          vss}   {IBP1  pfet_01v8 0.42 0.15 latch_set   on          vdd}}
+    {link on}
     {{IBN2  nfet_01v8     0.42 0.15 latch_reset op          vss}   {IBP2  pfet_01v8 0.42 0.15 latch_reset op          vdd}}
     {{M4    nfet_01v8     1    0.15 op          on          y}     {M6    pfet_01v8 1    0.15 op          on          vdd}}
-    {link on clk op}
+    {link op}
     {{M3    nfet_01v8     1    0.15 on          op          x}     {M5    pfet_01v8 1    0.15 on          op          vdd}}
     {{}                                                            {ME1   pfet_01v8 0.42 0.15 op          clk         on}}
     {{}                                                            {MR1   pfet_01v8 0.42 0.15 on          clk         vdd}}
     {{}                                                            {MR2   pfet_01v8 0.42 0.15 op          clk         vdd}}
+    {link clk}
     {{M2    nfet_01v8_lvt 3    0.35 y           inn         tail}  {MR4   pfet_01v8 0.42 0.15 y           clk         vdd}}
-    {link y x}
+    {link y}
     {{MT    nfet_01v8     2    0.15 tail        clk         vss}   {MR3   pfet_01v8 0.42 0.15 x           clk         vdd}}
+    {link x}
     {{M1    nfet_01v8_lvt 3    0.35 x           inp         tail}  {}}
 }
 # Tracks from the rows outwards; on and op never run side by side
-set sa_ntracks {on tail op x y inp clk latch_set q latch_reset qb inn out}
-set sa_ptracks {on clk op x y latch_set q latch_reset qb nl1_1 nl2_1 out}
+set sa_ntracks {on tail op x y inp latch_set clk q latch_reset qb inn out}
+set sa_ptracks {on x op y latch_set clk q latch_reset qb nl1_1 nl2_1 out}
 # Nets that leave the cell: left edge or right (hold) edge, and channel
 set sa_ports {inp {right n} inn {left n} clk {right p} out {left p}}
 
