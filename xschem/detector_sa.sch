@@ -11,7 +11,7 @@ C {devices/ipin.sym} -800 -320 0 0 {name=p_clk lab=clk}
 C {devices/opin.sym} -800 -280 0 0 {name=p_out lab=out}
 C {devices/iopin.sym} -800 -240 0 0 {name=p_vdd lab=vdd}
 C {devices/iopin.sym} -800 -200 0 0 {name=p_vss lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MT W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MT W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -19,8 +19,8 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=tail}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l2 lab=vss}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=clk}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {MT W=2 L=0.15 m=1: tail switch: pulls tail to ground in < 20 ps, decision speed set by the pair} 40 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=M1 W=3 L=0.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {MT W=4 L=0.15 m=1: tail switch; 2 left decisions of 1 mV unresolved when the 450 ps evaluation at ss ended, so the latch kept its last state} 40 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=M1 W=4 L=0.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -28,8 +28,8 @@ C {devices/lab_pin.sym} 420 -30 0 0 {name=l5 lab=x}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l6 lab=tail}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l7 lab=inp}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l8 lab=vss}
-T {M1 W=3 L=0.35 m=1: input pair, lvt: at ss the regular pair did not resolve 0.65 V against 0.83 V within 340 ps; WL = 1.05 um2, kit A_VT 5.46 mV.um per device gives 7.5 mV sigma of the pair} 440 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=M2 W=3 L=0.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {M1 W=4 L=0.35 m=1: input pair, lvt: at ss the regular pair did not resolve 0.65 V against 0.83 V within 340 ps; W 4 rather than 3 for speed at ss, as MT; WL = 1.4 um2, kit A_VT 5.46 mV.um per device gives 6.5 mV sigma of the pair} 440 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=M2 W=4 L=0.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
