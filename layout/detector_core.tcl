@@ -165,11 +165,11 @@ set sa_cols {
     {{}                                                            {MR1   pfet_01v8 0.42 0.15 on          clk         vdd}}
     {{}                                                            {MR2   pfet_01v8 0.42 0.15 op          clk         vdd}}
     {link clk}
-    {{M2    nfet_01v8_lvt 3    0.35 y           inn         tail}  {MR4   pfet_01v8 0.42 0.15 y           clk         vdd}}
+    {{M2    nfet_01v8_lvt 4    0.35 y           inn         tail}  {MR4   pfet_01v8 0.42 0.15 y           clk         vdd}}
     {link y}
-    {{MT    nfet_01v8     2    0.15 tail        clk         vss}   {MR3   pfet_01v8 0.42 0.15 x           clk         vdd}}
+    {{MT    nfet_01v8     4    0.15 tail        clk         vss}   {MR3   pfet_01v8 0.42 0.15 x           clk         vdd}}
     {link x}
-    {{M1    nfet_01v8_lvt 3    0.35 x           inp         tail}  {}}
+    {{M1    nfet_01v8_lvt 4    0.35 x           inp         tail}  {}}
 }
 # Tracks from the rows outwards; on and op never run side by side
 set sa_ntracks {on tail op x y inp latch_set clk q latch_reset qb inn out}
