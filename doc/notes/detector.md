@@ -62,9 +62,11 @@ gn -> IG2 = gp -> IC1 IC2 = saclk -> SA1 (hold vs vth -> sign), SA2 (hold vs vmo
   inverter. The replica makes the sampler delay follow the ramp's time to
   VDD/2 over corners; IR1..IR6 in the ramp path stand for the sampler path's
   gates. The ramp's polarity mux uses the same TG legs.
-- SA1/SA2: StrongARM (lvt input pair W=3 L=0.35, tail W=2, latch 1/1, four
-  precharge PMOS), clocked two inverters after gp; NAND SR latch and an output
-  inverter hold `sign` through the precharge. sign = 1 when V_hold > vth.
+- SA1/SA2: StrongARM (lvt input pair W=4 L=0.35, tail W=4, latch 1/1, four
+  precharge PMOS and ME1 shorting on and op while precharging), clocked two
+  inverters after gp; a minimum inverter on each of on and op drives a NOR SR
+  latch, which with an output inverter holds `sign` through the precharge.
+  sign = 1 when V_hold > vth (failure 18).
 - vth and vmon each get a 54 fF MIM against kickback (C_hold, shared by two
   SAs, is about 1.5 times that).
 
@@ -84,13 +86,14 @@ gn -> IG2 = gp -> IC1 IC2 = saclk -> SA1 (hold vs vth -> sign), SA2 (hold vs vmo
 | NRF | NAND, pull-up pfet_01v8_lvt 4.6 / L 0.35 (timed; regular 4.6 / 0.15 before failure 15, regular 8 before the input buffers) / 0.42 (gated), pull-down 1 + 1 | falling trim's path (ref_in buffer falling, NRF rising) equal to the falling lock's (fb buffer rising, SF). NRF is the one stage more that the falling trim has, PMOS-timed; the regular pfet's delay barely scales from ss to ff (hot, 1.71 V against cold, 1.89 V, high threshold) while the NMOS-timed stages and the TG do, so its spread over corners was 11 ps (failure 15). The lvt device scales more like the NMOS stages. With the buffers, regular 8 left the falling trim 10.7 ps early at tt, 4 +3.2 ps, 2.5 +17.2 ps (detector_split) |
 | NRX | NAND, pull-up 3.8 / 0.42, pull-down 1 + 1 | pol = 1 ramp path within 3 ps of pol = 0 at tt, ss, ff (difference of the two polarities' path offsets: +0.6, +2.8, +0.5 ps); not 8, to keep the load on rx's output small |
 | NFB | NAND 0.42 (second input tied high) | fb leg's PMOS gate held like the ref_in legs' (failure 9) |
-| SA M1/M2 | nfet_01v8_lvt W=3 L=0.35 | speed at ss (see failures); offset |
+| SA M1/M2, MT | nfet_01v8_lvt W=4 L=0.35; tail nfet W=4 | a decision of 1 mV resolved and latched within the 450 ps evaluation at ss (failures 4, 18); offset |
+| SA IBN/IBP, NOR latch, ME1 | inverters 0.42 / 0.42; NOR 0.42 / 0.84 series; ME1 pfet 0.42 | the latch's state-dependent load kept off on and op; precharge residue between on and op removed (failure 18) |
 | TG legs | 0.42 / 0.84 | equal legs, minimum |
 | TNN (~ref_in leg, NMOS) | 0.53 (others 0.42) | centres the falling trim's spread over corners once NRF is lvt (with 0.42: -0.03 tt, +2.9 ss, +5.2 ff; 0.55: -3.4, -2.4, +2.2); only the falling trim passes this leg, and its extra drain on sx is the same in every mode |
 
 Device count (netlist `build/sch/detector.spice`, release 2 with the input
 buffers): 104 kit devices in the top (incl. 4 MIM, 2 res_high_po; before the
-buffers 88; release 1: 78), 21 per SA (x2), rx replica 4: 150 kit devices,
+buffers 88; release 1: 78), 26 per SA (x2; 21 before failure 18's fix), rx replica 4: 160 kit devices,
 plus 19 wire capacitors (11 in the top, 3 per SA, 2 in the rx replica).
 
 ## Measured, release 2, falling trim with the lvt pull-up (failure 15)
@@ -628,8 +631,7 @@ gave no value because of a bench fault (failure 19).
     variant (-0.06 to -0.17 with the regular pfet): the slower fbq and riq
     edges enlarge the legs' residual (failure 9); not fixed (see Measured).
 
-18. **SA1 remembers its last decision: the 2-LSB limit cycle (RV27; found, not
-    fixed).** The ss, 800 MHz lock run (`tclsh benches/lock.tcl -corner ss
+18. **SA1 remembers its last decision: the 2-LSB limit cycle (RV27).** The ss, 800 MHz lock run (`tclsh benches/lock.tcl -corner ss
     -fref 800`, design-time run 2026-12-22 14:22-14:38, commit 26dd176, 924 s
     CPU, `build/lock/ss_800`) cycles 14, 15, 16, 15 with signs in pairs
     (code_pp 3, DJ 11.42 ps, static error -2.81 ps, lock_flag 0). Fine 15
@@ -663,21 +665,78 @@ gave no value because of a bench fault (failure 19).
     1-LSB cycle that the ff start-up found.
     Widening the four precharge PMOS to 1.5 um (netlist variant, same deck, ended 16:23,
     not kept) made it worse: still early-to-late at +1 to +2 ps, but still
-    late at -5 ps going down, a band of more than 6 ps. Incomplete
-    precharge is not the cause. Cause not yet isolated inside the SA. The
-    first suspect is the NAND SR latch on on / op: its input capacitance
-    depends on the state it holds, so the regeneration starts biased toward
-    the last decision. Proposed (not built): put an equal
-    buffer (minimum inverter each side) between on / op and the latch, so
-    that the regeneration nodes see a load that does not depend on the
-    held state. Check it with this deck (band below 0.5 ps) and
-    `detector_sa_offset.sp`. Then run the ss, 800 MHz lock run again
-    (expected: 2 codes, alternating signs).
+    late at -5 ps going down, a band of more than 6 ps.
+
+    Cause, found with the SA alone at ss (scratch deck, not kept: ideal
+    inputs at 0.857 V stepped 0.2 or 0.4 mV a cycle up and down, a 50 ps
+    clock) and with SA1's own nodes in `detector_memory.sp`. Three things
+    held the last decision, the third only at ss.
+    - The NAND latch on on and op loads them by its state (the gate of the
+      NAND device whose channel is on, and the Miller charge of the output
+      that moves). The SA alone held 8.2 mV of hysteresis in on / op and 9.0
+      mV at `out`; a minimum inverter on each side between on / op and a NOR
+      latch took it to 1.3 / 1.7 mV.
+    - The precharge leaves on and op a few mV apart at ss (the node that
+      fell reaches 1.707 V, the other overshoots to 1.712 V through the
+      cross-coupled gates and decays slowly), the lower one on the side of
+      the last decision. ME1, a PMOS between on and op with its gate on
+      clk, takes out the difference: 0.1 mV in on / op, 0.5 mV at `out`.
+    - In the detector the SA's clock is high for only 449 ps at ss (124 ps
+      rise), and near the threshold on and op fall together to about 0.95 V
+      for 300 ps before they part. With the first fix built (commit 1dfa137,
+      `detector_memory.sp` at ss, 2026-12-22 18:33, 606 s CPU) the flip moved
+      to between +0.77 and +1.02 ps going up and -0.24 and -0.49 ps going
+      down, a band of 0.75 to 1.5 ps. The run with SA1's on and op (18:43,
+      373 s CPU) showed SA1's own decision flipping at the same skew both
+      ways (between 0.02 and 0.27 ps). The winner crossed the inverter's
+      threshold too late to set the latch before the precharge, so the
+      latch kept its old state for two or three more levels. With this
+      clock the SA alone still gave 1.7 mV at `out`.
+
+    Fix: the inverters, the NOR latch and ME1 as above, then the tail MT
+    2 -> 4 um and the input pair 3 -> 4 um so that a small decision ends
+    sooner (SA alone with the 449 ps clock at ss: 1.7 mV -> 0.5 mV at
+    `out`; tail alone 0.9 mV, a latch of twice the width 1.3 mV, latch
+    NMOS and PMOS 1 -> 2 um 4.5 mV). The latch devices were left at 1 um.
+    Measured by `detector_memory.sp` (lsb=0.25p lev=6 centre=-0.5p, so from
+    -2 to +1 ps and back) on commit 07ceb59:
+
+    | corner | trim code | flip going up, ps | flip going down, ps | ones of 8 per update, up / down, at the same level | run |
+    |---|---|---|---|---|---|
+    | ss | 106 (118 before the larger pair) | -0.74 to -0.49 | -0.74 to -0.98 | -0.98: 1 / 0; -0.74: 4 / 3; -0.49: 8 / 7 | 2026-12-22 19:22, 490 s CPU |
+    | tt | TT_CODE | TT_UP | TT_DN | TT_ONES | TT_RUN |
+    | ff | FF_CODE | FF_UP | FF_DN | FF_ONES | FF_RUN |
+
+    Near the threshold the decisions now alternate within an update (1010...)
+    over about 0.5 ps, and SA1's own decision does the same, with the same
+    count of ones both ways. That band is the detector's resolution, not a
+    memory: vth's kickback (larger with the wider pair; the trim code moved
+    12 codes, about 28 mV) follows the last decision and pushes the next one
+    the other way. The larger pair couples a third more kickback into
+    C_hold and vth. The trim takes the shift out, but it uses trim range,
+    which DR4 at ff already lacks (Open).
+
+    Cost: SA alone at tt with the 449 ps clock, ideal inputs: ORIG_POWER uW
+    before, 56.6 uW with the inverters, NOR latch and ME1, 65.9 uW with the
+    larger tail and pair (two SAs in the detector: about +POWER_DIFF uW).
+    Offset (`detector_sa_offset.sp`, 30 instances, tt, MC_MM_SWITCH=1, seed
+    1): OFFSET_TEXT. Whole-loop check: the ss, 800 MHz
+    lock run on commit 07ceb59 (`tclsh benches/lock.tcl -corner ss -fref
+    800`, design-time run 2026-12-22 19:13-19:50, 2187 s CPU under a loaded
+    machine, `build/lock/ss_800`) settles into a 1-LSB cycle: fine 15 and 16
+    from update 9 to the end (update 29), the sign alternating every update,
+    the spine end at +0.86 and -3.59 ps. The bench reads static error -0.98
+    ps (was -2.81), dj_pp 7.98 ps (was 11.42) and code_pp 2 (was 3), power
+    4.193 mW, lock_flag 0; its window starts at update 7 and so still holds
+    the approach's last two codes (17, 16 at +4.35 ps), which set its DJ and
+    code_pp. The cycle alone spans 4.45 ps.
 
 ## Open
 
-- **SA1 hysteresis of 1-3 ps at ss (failure 18, RV27)**: the cause of the
-  2-LSB limit cycle; not fixed.
+- **SA1 after failure 18's fix**: the ss, 800 MHz lock run ends at update 29,
+  too soon for the logic's `lock` and for a window clear of the approach;
+  tt and ff lock runs not made with the new comparator. The wider pair and
+  tail add power (see failure 18) and move the trim code by about 12.
 
 - **Static error after trim, the sampler input's slew term (failure 14)**:
   trim less lock is now +1.1 / -2.0 / +1.6 ps (tt / ss / ff, core_zero, 500
