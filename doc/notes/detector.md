@@ -705,7 +705,7 @@ gave no value because of a bench fault (failure 19).
     |---|---|---|---|---|---|
     | ss | 106 (118 before the larger pair) | -1.23 | -0.24 | -0.98: 1 / 0, -0.74: 4 / 3, -0.49: 8 / 7 | 2026-12-22 19:22, 490 s CPU |
     | tt | 86 | +1.01 | +1.75 | +1.25: 3 / 2, +1.49: 6 / 6 | centre=2p, 20:08, 462 s CPU |
-    | ff | FF_CODE | FF_LO | FF_HI | FF_MID | FF_RUN |
+    | ff | 40 | +1.47 | +1.99 | +1.73: 8 / 7 | centre=2p, 20:15, 465 s CPU |
 
     Every level reads the same both ways within one decision of eight, so
     the band is below the 0.25 ps step at every corner. Near the threshold
