@@ -696,10 +696,14 @@ gave no value because of a bench fault (failure 19).
     Fix: the inverters, the NOR latch and ME1 as above, then the tail MT
     2 -> 4 um and the input pair 3 -> 4 um so that a small decision ends
     sooner (SA alone with the 449 ps clock at ss: 1.7 mV -> 0.5 mV at
-    `out`; tail alone 0.9 mV, a latch of twice the width 1.3 mV, latch
-    NMOS and PMOS 1 -> 2 um 4.5 mV). The latch devices were left at 1 um.
-    Measured by `detector_memory.sp` (lsb=0.25p lev=6 centre=-0.5p, so from
-    -2 to +1 ps and back) on commit 07ceb59:
+    `out`; the tail alone 0.9 mV, inverters and NOR latch of twice the
+    width 1.3 mV, the SA's latch NMOS and PMOS 1 -> 2 um 4.5 mV, so these
+    stayed at 1 um). Measured by `detector_memory.sp` on commit 07ceb59
+    (lsb=0.25p lev=6, centre=-0.5p at ss and 2p at tt and ff, so 3 ps up
+    and back in steps of 0.25 ps). The comparator before the fix, rerun at
+    ss with the deck as first run (3754b9b, 18:09, 364 s CPU), flipped
+    between +1.02 and +2.01 ps going up and +0.02 and -0.98 ps going down,
+    as before; it was not rerun at tt and ff.
 
     | corner | trim code | last level all 0, ps | first level all 1, ps | levels between: ones of 8, going up / going down | run |
     |---|---|---|---|---|---|
@@ -710,10 +714,10 @@ gave no value because of a bench fault (failure 19).
     Every level reads the same both ways within one decision of eight, so
     the band is below the 0.25 ps step at every corner. Near the threshold
     the decisions alternate within an update (1010...) over about 0.5 ps,
-    and SA1's own decision does the same. That band is the detector's resolution, not a
-    memory: vth's kickback (larger with the wider pair; the trim code moved
-    12 codes, about 28 mV) follows the last decision and pushes the next one
-    the other way. The larger pair couples a third more kickback into
+    and SA1's own decision does the same. That is no memory of the kind
+    above but most likely vth's kickback, which follows the last decision
+    and pushes the next one the other way (larger with the wider pair; the
+    trim code moved 12 codes, about 28 mV). The larger pair couples a third more kickback into
     C_hold and vth. The trim takes the shift out, but it uses trim range,
     which DR4 at ff already lacks (Open).
 
