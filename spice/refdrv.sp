@@ -1,0 +1,27 @@
+* refdrv: the reference clock's board driver
+* An ideal square into a two-stage kit CMOS buffer on its own supply, then a
+* series source resistor and the package and pad capacitance at ref_in.
+* cross is the time of the port's first rising mid-supply crossing at tt;
+* vsup is the driver's supply (the corner's vdd).
+.subckt refdrv ref_in params: period=1.25n vsup=1.8 cross=0.6625n
+
+* driver supply, apart from the core's
+Vsup vsup 0 {vsup}
+
+* ideal square, advanced by the buffer's delay at tt (102 ps to the port)
+Vsrc src 0 pulse(0 {vsup} {cross - 103p} 50p 50p {period/2 - 50p} {period})
+
+* pre-driver
+* P/N 4:1 so that the port's high time is 50.0 % at tt
+XP1 pre src vsup vsup sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=1 m=20
+XN1 pre src 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 m=5
+
+* output stage
+* 230 / 55 um: 60 ps 10-90 % both ways at the port at tt, with Rs and Cpad
+XP2 drv pre vsup vsup sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=1 m=46
+XN2 drv pre 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 m=11
+
+* series source resistor, package and pad
+Rs drv ref_in 25
+Cpad ref_in 0 0.5p
+.ends refdrv
