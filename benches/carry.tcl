@@ -168,7 +168,7 @@ foreach F $FREQS {
     set d "* carry bench, $F MHz, corner $corner\n$header$cells"
     if {$standin} { append d [tapdec_standin $vdd] }
     append d ".option num_threads=1\nVdd vdd 0 $vdd\n"
-    append d "Vref ref_in 0 pulse(0 $vdd [expr {$T/2}] 75p 75p [expr {$T/2 - 75e-12}] $T)\n"
+    append d [linepath::refsrc $T $vdd]
     append d "* preset until T/4 (before the first edge), reset until 2.25 T\n"
     append d "Vpre pre 0 pwl(0 $vdd [expr {$T/4}] $vdd [expr {$T/4 + 20e-12}] 0)\n"
     append d "Vrst rst 0 pwl(0 $vdd [expr {2.25*$T}] $vdd [expr {2.25*$T + 20e-12}] 0)\n"

@@ -16,7 +16,8 @@ set LEVELS {}
 set CELLS {rx detector dac8}
 
 set FREF 800e6
-set EDGE 60e-12        ;# 10-90 % edge of the ideal drives into the port inverters
+set EDGE 60e-12        ;# 10-90 % edge of the ideal drive into fb's inverter
+set REF_LAG 47e-12     ;# ref_in's crossing after T: the drive skew of its former inverter, -8 ps at tt
 set NPER 8             ;# periods a trim step: one update of the logic
 set NSETTLE 8          ;# lock-mode periods a bisection step, the decision read after the last
 set SPAN 32e-12        ;# bisection over -SPAN .. +SPAN of skew
@@ -55,16 +56,17 @@ set T [expr {1.0 / $FREF}]
 set tr [expr {$EDGE / 0.8}]
 
 # Write the deck
-# ref_in and fb are each driven by a kit inverter from an ideal pulse, so
-# the ports see real edges under the detector's load. fb's pulse is ref's
-# delayed by the parameter skew, and the skew is read back at the ports.
+# ref_in is driven by the board's reference driver (spice/refdrv.sp) and fb
+# by a kit inverter from an ideal pulse, so the ports see real edges under
+# the detector's load. fb's pulse is ref's delayed by the parameter skew,
+# and the skew is read back at the ports.
 set d "* detector residual after trim, one mismatch sample\n$header$cells"
 append d ".param skew=0 trimv=1 code=128\n"
 append d "Vdd vdd 0 $vdd\nVdut vddd 0 $vdd\n"
-append d "Vrefs refs 0 pulse($vdd 0 [expr {$T - $tr / 2}] $tr $tr [expr {$T / 2 - $tr}] $T)\n"
+append d ".include $root/spice/refdrv.sp\nXref ref_in refdrv period=$T vsup=$vdd cross=[expr {$T + $REF_LAG}]\n"
 append d "Vfbs fbs 0 pulse($vdd 0 {[expr {$T - $tr / 2}] + skew} $tr $tr [expr {$T / 2 - $tr}] $T)\n"
-# pfet / nfet widths set both ports' 10-90 % edges near 60 ps at tt
-foreach {name in out wp wn} {r refs ref_in 8 4 f fbs fb 5.5 2.75} {
+# pfet / nfet widths set the port's 10-90 % edge near 60 ps at tt
+foreach {name in out wp wn} {f fbs fb 5.5 2.75} {
     append d "XP$name $out $in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=$wp nf=2\n"
     append d "XN$name $out $in 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=$wn nf=2\n"
 }

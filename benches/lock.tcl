@@ -174,7 +174,7 @@ proc coredeck {supply k fpre C ofsbits xcore} {
     }
     append lk ".option num_threads=1\n"
     append lk $supply
-    append lk "Vref ref_in 0 pulse(0 $vdd [expr {$T/2}] 75p 75p [expr {$T/2 - 75e-12}] $T)\n"
+    append lk [linepath::refsrc $T $vdd]
     append lk "Vrst rst 0 pwl(0 $vdd $trst $vdd [expr {$trst + 50e-12}] 0)\n"
     append lk "* code register preset (DR3) from the start for two periods after reset, or by the logic's watchdog\n"
     append lk "Vpreb preb 0 pwl(0 $vdd [expr {$trst + 2*$T}] $vdd [expr {$trst + 2*$T + 50e-12}] 0)\n"
@@ -314,7 +314,7 @@ if {$opt(-mode) eq "3132"} {
         global header cells T vdd KPER
         set d "* detector: held voltage at skew [format %.1f [expr {$s*1e12}]] ps, trim $trim\n$header$cells"
         append d ".option num_threads=1\nVdd vdd 0 $vdd\n"
-        append d "Vref ref_in 0 pulse(0 $vdd [expr {$T/2}] 75p 75p [expr {$T/2 - 75e-12}] $T)\n"
+        append d [linepath::refsrc $T $vdd]
         append d "Vfb fb 0 pulse(0 $vdd [expr {$T/2 + $s}] 75p 75p [expr {$T/2 - 75e-12}] $T)\n"
         # the receiver with the core's other loads on ref_rx (about 60 fF with
         # the detector's own, which is in the deck: signoff/pending, rx_budget)

@@ -52,6 +52,7 @@ import time
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 sys.path.insert(0, ROOT)
+REFDRV = os.path.join(ROOT, "spice", "refdrv.sp")
 
 import numpy as np  # noqa: E402
 
@@ -270,7 +271,7 @@ def line_run(cfg):
     lens = seg_lengths(segs, T)
     d = "* model bench: line path with stepped codes\n" + cfg["header"] + cfg["cells"]
     d += ".option num_threads=1\nVdd vdd 0 %g\n" % vdd
-    d += "Vref ref_in 0 pulse(0 %g %g 75p 75p %g %g)\n" % (vdd, T / 2, T / 2 - 75e-12, T)
+    d += ".include %s\nXref ref_in refdrv period=%g vsup=%g cross=%g\n" % (REFDRV, T, vdd, T / 2 + 37.5e-12)
     for i in range(32):
         d += "Vs%d sel%d 0 %s\n" % (i, i, code_pwl(segs, T, vdd, lambda s, i=i: s[0] == i, lens))
     for i in range(6):
@@ -362,7 +363,7 @@ def isf_run(cfg, line):
     nper = p + 2                           # two clean periods after
     d = "* model bench: impulse sensitivity of the line path by charge kicks\n" + cfg["header"] + cfg["cells"]
     d += ".option num_threads=1\nVdd vdd 0 %g\n" % vdd
-    d += "Vref ref_in 0 pulse(0 %g %g 75p 75p %g %g)\n" % (vdd, T / 2, T / 2 - 75e-12, T)
+    d += ".include %s\nXref ref_in refdrv period=%g vsup=%g cross=%g\n" % (REFDRV, T, vdd, T / 2 + 37.5e-12)
     for i in range(32):
         d += "Vs%d sel%d 0 %g\n" % (i, i, vdd if i == 0 else 0)
     for i in range(6):
@@ -421,7 +422,7 @@ def det_run(cfg):
         pts += [t0, 0.0, t0 + 75e-12, vdd, t0 + T / 2, vdd, t0 + T / 2 + 75e-12, 0.0]
     d = "* model bench: detector K and flip point\n" + cfg["header"] + cfg["cells"]
     d += ".option num_threads=1\nVdd vdd 0 %g\n" % vdd
-    d += "Vref ref_in 0 pulse(0 %g %g 75p 75p %g %g)\n" % (vdd, T / 2, T / 2 - 75e-12, T)
+    d += ".include %s\nXref ref_in refdrv period=%g vsup=%g cross=%g\n" % (REFDRV, T, vdd, T / 2 + 37.5e-12)
     d += "Vfb fb 0 pwl(%s)\n" % " ".join("%.6e" % x for x in pts)
     d += "Xrx ref_in ref_rx vdd 0 rx\n* the coarse line's and div8's load on ref_rx\nCref ref_rx 0 10f\n"
     d += det_inputs(vdd / 2 - dv, vdd / 2 + dv)
@@ -511,8 +512,9 @@ def noise_run(cfg, net, line, only=None):
     det = []
     for refv in (0.0, vdd):
         d = "* model bench: .noise of the detector's hold node\n" + cfg["header"] + cfg["cells"]
-        d += ".option num_threads=1\nVdd vdd 0 %g\nVref ref_in 0 %g\nXrx ref_in ref_rx vdd 0 rx\nCref ref_rx 0 10f\n" % (
-            vdd, refv)
+        d += ".option num_threads=1\nVdd vdd 0 %g\nVref ref_src 0 %g\n" % (vdd, refv)
+        d += "* the reference driver's series resistor and pad (spice/refdrv.sp)\nRref ref_src ref_in 25\nCpad ref_in 0 0.5p\n"
+        d += "Xrx ref_in ref_rx vdd 0 rx\nCref ref_rx 0 10f\n"
         d += "Vfb fb 0 0 ac 1\nVtr trim 0 0\nVpo pol 0 0\nVvt vth 0 %g\nVvm vmon 0 %g\n" % (vdd / 2, vdd / 2)
         d += "Xd ref_rx ref_in fb trim pol vth vmon sign mon_sign vdd 0 detector\n"
         tag = "hold%d" % (refv > 0)

@@ -7,6 +7,13 @@
 # a period plus the tree and downstream delay; a fine change within the fine
 # line, buffer and spine delay).
 namespace eval linepath {
+    variable refdrv [file normalize [file join [file dirname [info script]] .. .. spice refdrv.sp]]
+    # The reference as a board drives it (spice/refdrv.sp): its port crosses
+    # mid-supply at T/2 + 37.5 ps at tt, where the 75 ps ideal pulse did.
+    proc refsrc {T vdd} {
+        variable refdrv
+        return ".include $refdrv\nXref ref_in refdrv period=$T vsup=$vdd cross=[expr {$T/2 + 37.5e-12}]\n"
+    }
     # Include lines for design-time runs: each named cell from build/sch, or
     # its behavioural stand-in from spice/behav when listed in behav.
     proc cells {root names behav} {
@@ -64,7 +71,7 @@ namespace eval linepath {
         set segs [linsert $segs 0 [lindex $segs 0]]
         set d "* line path with stepped codes ($name)\n$header$cells"
         append d ".option num_threads=1\nVdd vdd 0 $vdd\n"
-        append d "Vref ref_in 0 pulse(0 $vdd [expr {$T/2}] 75p 75p [expr {$T/2 - 75e-12}] $T)\n"
+        append d [refsrc $T $vdd]
         for {set i 0} {$i < 32} {incr i} {
             append d "Vs$i sel$i 0 [pwl $segs $per $T $vdd [list seg "expr {\[lindex \$seg 0\] == $i}"]]\n"
         }
