@@ -15,11 +15,14 @@
 # 2. Lock: the core with the logic (d_cosim), reset for RESET updates; the
 #    logic's configuration writes (test mode a: preset codes, with C), its
 #    bias settle and its rising trim on the transistors (8 updates), then
-#    tracking from the preset codes PRESET_PS from the probed lock point, for
-#    as many updates as the approach (one a fine code) and the lock window
-#    need, the whole run at 200 time steps a period or finer.
+#    tracking from the preset codes PRESET_PS from the probed lock point
+#    until the logic's lock rises (one update more), or to the update limit:
+#    the approach (one a fine code) to the first of the logic's aligned
+#    blocks of LOCK_WIN after it, and LOCK_SPARE blocks more. The whole run
+#    at 200 time steps a period or finer.
 # 3. Figures (specification, "How the figures are measured"): start_error_ps,
-#    locked, static_error_ps, dj_pp_ps, power_mw; the trim codes before and
+#    locked, static_error_ps, dj_pp_ps, power_mw, lock_flag (the logic's lock
+#    rose) and lock_update; the trim codes before and
 #    after; plus the per-update log lock_log.csv (update, time, state, sign,
 #    tap, fine, skew) in the run folder.
 # -mode 3132 (the project's row dj_31_32): test mode b adds a trim-code
@@ -74,8 +77,8 @@ set PRESET_PS 42.0     ;# preset distance from the probed lock point: the row lo
                        ;# 800 MHz (probe notes, failure 3), which left 36 ps about 31 ps from it
 set LOCK_WIN 16        ;# lock window length (updates), specification
 set LOCK_WITHIN 64     ;# the window must start within this many updates
-set WIN_SLACK 3        ;# tracking updates beyond the approach (one a fine code) and the window
-                       ;# (the probe's and the static error's few codes)
+set LOCK_SPARE 1       ;# the logic's lock blocks the run allows beyond the first one that starts
+                       ;# after the approach, before it ends with lock_flag = 0
 # -mode agree only
 set STEP_PS 40.0       ;# the step in the spine delay the loop sees (specification, model_agreement)
 set HOLD 8             ;# updates held at the lock point before the step (fewer when the count needs it)
@@ -140,6 +143,8 @@ proc cost_figures {} {
 # Runs deck NAME.sp in the run folder (unless re-analysing) and fails on a
 # failed run (benches/lib/ngrun.tcl). Sets sim_cpu: ngspice's user and
 # system seconds (bash's `times`, its children's line), "" when not run.
+# STOPS "marked": the stops the deck met, each echoed as a line
+# "lock_bench_stop" by its control block (runtail).
 proc simulate {name {stops 0}} {
     global dir opt sim_cpu
     set here [pwd]; cd $dir
@@ -153,6 +158,12 @@ proc simulate {name {stops 0}} {
         set sim_cpu $cpu
     }
     cd $here
+    if {$stops eq "marked"} {
+        set stops 0
+        if {[file exists $dir/$name.log]} {
+            set fh [open $dir/$name.log]; set stops [regexp -all -line {^lock_bench_stop } [read $fh]]; close $fh
+        }
+    }
     set p [ngrun::problem $dir $name $stops]
     if {$p ne ""} { fail "$name: $p" }
 }
@@ -217,11 +228,22 @@ proc coredeck {supply k fpre C ofsbits xcore} {
 # Edges against a run without bypass: within 0.84 ps, mean 0.00 ps, at 0.8
 # of its time (benches notes, "The 200-step grid and device bypass after
 # the operating point").
-proc runtail {tstep tstop tbypass vecs} {
-    global SOLVER NUMDGT
+# LOCKTAIL (lock runs): the run also stops when the logic's lock rises and
+# then goes on for LOCKTAIL seconds only, unless that passes TSTOP.
+proc runtail {tstep tstop tbypass vecs {locktail ""}} {
+    global SOLVER NUMDGT vdd
     set lk ".save $vecs\n"
     append lk ".option method=trap trtol=1 $SOLVER\n.tran $tstep $tstop 0 $tstep\n"
-    append lk ".control\nstop when time > $tbypass\nrun\noption bypass=1\ndelete all\nresume\n"
+    append lk ".control\nstop when time > $tbypass\nrun\necho lock_bench_stop bypass\noption bypass=1\ndelete all\n"
+    if {$locktail ne ""} {
+        append lk "stop when v(lock) > [expr {$vdd / 2}]\nresume\nlet tlock = time\[length(time) - 1\]\n"
+        append lk "if tlock < [expr {$tstop - $tstep}]\n  echo lock_bench_stop lock \$&tlock\n"
+        append lk "  let tend = tlock + $locktail\n  if tend < [expr {$tstop - $tstep}]\n"
+        append lk "    delete all\n    stop when time > \$&tend\n    resume\n    echo lock_bench_stop end\n"
+        append lk "  else\n    resume\n  end\nend\n"
+    } else {
+        append lk "resume\n"
+    }
     append lk "rusage all\nset wr_singlescale\nset wr_vecnames\noption numdgt=$NUMDGT\n"
     append lk "wrdata lock.dat $vecs\n.endc\n.end\n"
     return $lk
@@ -233,7 +255,7 @@ proc lockrun {text} {
     global dir sim_seconds
     set fh [open $dir/lock.sp w]; puts $fh $text; close $fh
     set t_sim [clock seconds]
-    simulate lock 1
+    simulate lock marked
     set sim_seconds [expr {[clock seconds] - $t_sim}]
     return [wave::read $dir/lock.dat]
 }
@@ -521,9 +543,13 @@ set fh [open $dir/probe.txt a]
 puts $fh "lock tap $k fine_lock $flock settle_fine $fset preset_fine $fpre C $C trim_offset_units $TOFS"
 close $fh
 
-# tracking updates: the approach from the preset (one fine code an update),
-# the window, and a little slack; -updates N sets them by hand
-set UPDATES [expr {$dcode + $LOCK_WIN + $WIN_SLACK}]
+# tracking updates at most: the approach from the preset (one fine code an
+# update) to the start of the logic's next aligned block of LOCK_WIN (it
+# counts its blocks from the first tracking update), that block and
+# LOCK_SPARE more; the run ends one update after the logic's lock rises.
+# -updates N sets the limit by hand.
+set first_block [expr {$LOCK_WIN * int(ceil($dcode / double($LOCK_WIN)))}]
+set UPDATES [expr {$first_block + $LOCK_WIN * (1 + $LOCK_SPARE)}]
 if {$opt(-mode) eq "agree"} {
     # hold, then one update a fine code for the step, the latency and a tail;
     # the hold gives way (down to HOLD_MIN) to keep the run within AGREE_MAX
@@ -562,7 +588,7 @@ append lk "Bfr freg 0 V = [join [lmap i {0 1 2 3 4 5} {format "(v(xcore.xpath.f%
 set vecs "v(ref_in) v(spine_end) v(clk_lgc) v(sign_q) v(fcode) v(tapc) v(tcode) v(trim) v(lock) i(vcore) v(rstn) v(freg) v(xcore.xpath.fout)"
 # agreement: the detector's fb input too
 if {$opt(-mode) eq "agree"} { set vecs "v(fbd) $vecs" }
-append lk [runtail $tstep $tstop [expr {$BYPASS_AFTER * $T}] $vecs]
+append lk [runtail $tstep $tstop [expr {$BYPASS_AFTER * $T}] $vecs [expr {$opt(-mode) eq "agree" ? "" : $tlgc + 2 * $T}]]
 set w [lockrun $lk]
 
 # ================= 3. figures =================
@@ -576,7 +602,8 @@ set skews [wave::skews $tr $ts]
 # (the detector in trim mode) or not; tracking starts at the first edge
 # after the trim (test mode a: the codes are the presets there)
 set all {}
-foreach e $tl { if {$e > $trel} { lappend all $e } }
+set tend [lindex $t end]
+foreach e $tl { if {$e > $trel && $e + $tlgc / 2 < $tend} { lappend all $e } }
 set seen_trim 0; set ups {}; set trim_before ""; set trim_after ""
 foreach e $all {
     set tm [expr {[wave::at $t [dict get $w v(trim)] [expr {$e - 50e-12}]] > $half}]
@@ -773,13 +800,26 @@ if {$locked} {
     puts "code_min = [tcl::mathfunc::min {*}$codes]"
     puts "code_max = [tcl::mathfunc::max {*}$codes]"
     puts "code_pp = [expr {[tcl::mathfunc::max {*}$codes] - [tcl::mathfunc::min {*}$codes]}]"
-    # the logic's own lock flag over the window's last update
-    puts "lock_flag = [lindex $log $wb 4]"
     if {$opt(-mode) eq "3132"} {
         # the limit cycle crosses 31/32 when the window holds both codes
         puts "across_31_32 = [expr {31 in $codes && 32 in $codes}]"
     }
 } else {
     puts "start_error_ps = [format %.3f [expr {abs($sk0)}]]"
+}
+# the logic's lock: the first update after which it is high, and how much of
+# the window lies in the block the logic judged (its LOCK_WIN updates up to
+# that one)
+set lock_update ""
+foreach r $log { if {[lindex $r 4]} { set lock_update [lindex $r 0]; break } }
+puts "lock_flag = [expr {$lock_update ne ""}]"
+puts "updates_limit = $UPDATES"
+puts "tracking_updates = $nl"
+if {$lock_update ne ""} {
+    puts "lock_update = $lock_update"
+    if {$locked} {
+        set lo [expr {max($wa, $lock_update - $LOCK_WIN + 1)}]; set hi [expr {min($wb, $lock_update)}]
+        puts "window_in_lock_block = [expr {max(0, $hi - $lo + 1)}]"
+    }
 }
 cost_figures

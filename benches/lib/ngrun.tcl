@@ -9,7 +9,8 @@ namespace eval ngrun {
     # operating point): ngspice prints each as three lines, "condition met:
     # stop ...", "doAnalyses: Too many iterations without convergence" and
     # "run simulation interrupted"; the last two are taken as the stop's own
-    # once each after a "condition met" line, and only STOPS times. Any other
+    # once each after a "condition met" line, and only STOPS times (a stop
+    # met after `resume` prints "simulation interrupted"). Any other
     # such line, or a count of stops other than STOPS, fails the run.
     proc problem {dir name {stops 0}} {
         if {![file exists $dir/$name.log]} { return "no log $dir/$name.log" }
@@ -22,7 +23,7 @@ namespace eval ngrun {
                 set own 2
                 continue
             }
-            if {$own > 0 && [regexp -nocase {^doAnalyses: Too many iterations without convergence$|^run simulation interrupted$} [string trim $line]]} {
+            if {$own > 0 && [regexp -nocase {^doAnalyses: Too many iterations without convergence$|^(run )?simulation interrupted$} [string trim $line]]} {
                 incr own -1
                 continue
             }
