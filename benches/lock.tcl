@@ -593,6 +593,8 @@ set w [lockrun $lk]
 
 # ================= 3. figures =================
 set t [dict get $w time]
+# updates simulated (a lock run ends one update after the logic's lock rose)
+if {$opt(-mode) ne "agree"} { set total [format %.2f [expr {([lindex $t end] - $trst - 6 * $T) / $tlgc}]] }
 set half [expr {$vdd / 2}]
 set tr [wave::crossings $t [dict get $w v(ref_in)] $half rise]
 set ts [wave::crossings $t [dict get $w v(spine_end)] $half rise]

@@ -573,3 +573,127 @@ took 87 minutes. The lock runs' CPU an update here, 30-44 s, is above the
 "Cost profile of the whole loop") and includes 60 more devices (the alive
 and clk_lgc dividers' keepers, DR3). An earlier CI test run of commit
 2577776 was stopped by hand after 23 minutes when the keepers came in.
+
+## The reference driver (design review RV23)
+
+Every bench used to drive `ref_in` from an ideal pulse source with 75 ps
+ramps, a source with no impedance. The benches now drive it as a board
+does, through `spice/refdrv.sp`: an ideal square into a two-stage kit CMOS
+buffer on its own supply, a 25 ohm series resistor and 0.5 pF of package
+and pad capacitance at the port. The driver's supply is the corner's vdd and
+is not the core's, so the lock bench's power figure does not include it.
+The output stage (230 um pfet, 55 um nfet) sets the port's 10-90 % edge,
+and the pre-driver's 4:1 ratio sets the port's high time to 50 %. The
+ideal square starts 103 ps ahead, so that the port crosses mid-supply at
+`cross` at tt. The benches pass T/2 + 37.5 ps, where the old pulse crossed.
+
+Measured by the `refdrv_edge` block deck (`tclsh benches/blk.tcl
+benches/blocks/refdrv_edge.sp CORNER`, 800 MHz, the receiver with 43 fF on
+its output and the detector in lock mode on the port, design-time runs of
+commit c76d173, 2026-12-22 18:20, 18-20 s of CPU each):
+
+| corner | 10-90 % rise (ps) | 10-90 % fall (ps) | high time (%) | port crossing from `cross` (ps) |
+|---|---|---|---|---|
+| tt | 60.1 | 59.1 | 49.99 | 0.0 |
+| ss | 68.7 | 71.8 | 49.94 | +16.1 |
+| ff | 53.1 | 49.2 | 50.10 | -16.7 |
+
+Every bench with a `ref_in` uses it: the line path and the lock bench's
+probe (`linepath::refsrc`), the lock and start-up decks (`coredeck`), the
+31/32 run's detector-gain deck, the carry bench, the model bench's line,
+ISF and detector decks, and the detector bench. The model bench's `.noise`
+decks hold `ref_in` at a DC level through the same 25 ohm and 0.5 pF. Every
+skew and delay is read at the `ref_in` port, so the driver's corner shift
+of about 16 ps moves no figure that is read from edges. The detector bench
+starts its driver 47 ps after T, where its former inverter put the port, so
+its bisection keeps its range. With seed 0 at tt it reads a drive skew of
+-7.95 ps, trim code 63 and a residual of +1.680 ps, against +1.62 ps before
+(design-time run of commit 7db9fcb, 2026-12-22 18:37, 83.1 s of CPU).
+
+The probe at tt, 800 MHz moved by half a picosecond. The 75 ps ideal ramp
+was already 60 ps from 10 % to 90 %, so only the source impedance is new.
+The driver's run is the lock bench's probe of commit af854ba (2026-12-22
+18:43); the ideal run is the same two decks with the old pulse (18:43 and
+19:44, 57-60 s of CPU each):
+
+| probe figure, tt, 800 MHz | ideal pulse | driver |
+|---|---|---|
+| tau0, tap 0 fine 0 (ps) | 804.35 | 804.91 |
+| fine LSB (ps) | 3.295 | 3.294 |
+| tap 0, 2, 3, 4 at fine 32 (ps) | 909.22, 1144.11, 1262.40, 1380.67 | 909.89, 1144.66, 1262.89, 1381.19 |
+| ref_in 10-90 % rise (ps) | 60.0 | 60.4 |
+
+## Lock runs end on the logic's lock (design review RV27)
+
+A lock run used to stop after a fixed number of tracking updates (the
+approach, one a fine code, the 16-update window and 3 more), so the logic's
+`lock` rose in some runs and not in others. Now the deck stops when `lock`
+(d_cosim's aux output) rises, simulates one more update and two periods,
+and ends. The update at which `lock` rose is logged as `lock_update`, and
+`lock_flag = 1` is printed. The logic judges aligned blocks of 16 tracking
+updates, counted from the first one, so the earliest lock is at update 15,
+31 or 47. The update limit is the approach from the preset rounded up to
+the next block start, plus that block and `LOCK_SPARE` (1) more: 48 updates
+when the preset lies 16 codes or fewer from the probe's point. A run that
+reaches the limit prints `lock_flag = 0`. The project's row `lock_flag`
+requires 1 in every lock run.
+
+The DJ and static-error window is chosen as before. `window_in_lock_block`
+counts the window's updates that lie inside the logic's own block.
+
+Note that every stop after the first is met during `resume`, and ngspice
+then prints "simulation interrupted" without "run". `ngrun::problem` now
+accepts both forms after a "condition met" line. The deck echoes one
+`lock_bench_stop` line for each stop it meets, and the bench checks the
+count of stops against these lines.
+
+### Run at tt, 800 MHz
+
+Design-time run of commit af854ba (`tclsh benches/lock.tcl -corner tt
+-fref 800`, 2026-12-22 18:43-19:36), with two other lock runs and two to
+four other simulations beside it:
+
+| figure | this run | CI test run of commit 61b3dd5 |
+|---|---|---|
+| lock_flag, lock_update | 1, 31 | not printed |
+| locked, window | 1, 23 updates from update 9 (16 inside the logic's block) | 1 |
+| static_error_ps | -0.089 | -0.481 |
+| dj_pp_ps | 7.071 | 7.203 |
+| start_error_ps | 37.263 | 36.571 |
+| power_mw | 4.5535 | 4.5569 |
+| codes, sign_run_max | 29-31, 3 | 29-31, 3 |
+| trim codes before and after | 128, 96 | 128, 96 |
+| tracking updates | 32 (the limit 48) | 32 |
+| CPU | 2915 s for 45.6 updates, 64 s an update | 31.7 s an update |
+
+The run took 220 time points a period (82276 accepted, 3613 rejected),
+as the runs before did. The cost of a point doubled with the machine's
+load, not with the driver's four devices.
+
+The bench printed 47.8 s an update for this run, because it divided the
+run's CPU by the update limit. It now divides by the updates simulated.
+
+### Cost of running to the logic's lock
+
+The tracking updates of a run were d + 19 before, where d is the preset's
+distance in fine codes (42 ps over the LSB). They are now the update at
+which `lock` rises plus one, or the limit. Here d is 13 at tt (LSB 3.29 ps,
+measured by the run above) and about 11 at ss and 17 at ff (LSB about 4.0
+and 2.5 ps, scaled from tt by the fine line's own LSBs). The loop's
+approach ends 2 to 4 updates before d, because the window band takes the
+approach's last codes (windows from update 7 at ss, 9 at tt, 12-13 at ff
+in the runs of commit 19d7c9d). Lock at update 31 is then possible at
+every corner. The cost of an update is each run's CPU an update in the CI
+test run of commit 61b3dd5 (30-44 s, nothing else on the machine):
+
+| run | updates before | lock at 31 | at the limit | CPU added at the limit |
+|---|---|---|---|---|
+| ss 500, ss 800 | 30 | 32 (+2) | 48 (+18) | 592 s, 544 s |
+| tt 500, tt 800 | 32 | 32 (0) | 48 (+16) | 578 s, 507 s |
+| ff 500, ff 800 | 36 | 32 (-4) | 64 (+28) | 1218 s, 974 s |
+
+If every run locks at update 31, the six runs together cost about 190 s of
+CPU less than before. If every run reaches its limit, they cost about 73
+core-minutes more. The ff 500 MHz run, the long pole in CI, would then grow
+from 39 to about 59 minutes. The sign-off limit of 110 minutes for the lock
+bench still holds.
