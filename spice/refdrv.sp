@@ -1,14 +1,13 @@
-* refdrv: the reference clock's board driver
-* An ideal square into a two-stage kit CMOS buffer on its own supply, then a
-* series source resistor and the package and pad capacitance at ref_in.
-* cross is the time of the port's first rising mid-supply crossing at tt;
-* vsup is the driver's supply (the corner's vdd).
+* refdrv: reference clock board driver
 .subckt refdrv ref_in params: period=1.25n vsup=1.8 cross=0.6625n
 
-* driver supply, apart from the core's
+* driver supply
+* Kept apart from the core's supply, so that a bench's core power leaves
+* the driver out.
 Vsup vsup 0 {vsup}
 
-* ideal square, advanced by the buffer's delay at tt (102 ps to the port)
+* ideal square
+* It starts 103 ps early, so that the port crosses mid-supply at cross at tt.
 Vsrc src 0 pulse(0 {vsup} {cross - 103p} 50p 50p {period/2 - 50p} {period})
 
 * pre-driver
