@@ -9,11 +9,16 @@
 #   fine_step_ps      largest step between adjacent fine codes
 #   fine_min_step_ps  smallest such step
 # and tau0_ns (receiver to spine end at tap 0, fine 0; design review DR8),
-# coarse step statistics and the fine LSB. The table of delays goes to
+# coarse step statistics, the fine LSB and cpu_seconds (ngspice's user and
+# system time over the bench's four runs). The table of delays goes to
 # line_delays.csv in the run folder.
 #
 # Sign-off: a command bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR).
-# Design time: tclsh benches/line.tcl -corner tt
+# Design time: tclsh benches/line.tcl -corner tt [-jobs 2] [-reuse 1]
+#   [-bypass N] [-dir build/line/x]
+# (-jobs caps the fine runs that run at once; -reuse 1 analyses the
+# waveforms of the last run again without simulating; -bypass N runs
+# with device bypass after N periods.)
 set root [pwd]
 set t_start [clock seconds]
 source [file join $root benches lib corners.tcl]
@@ -22,14 +27,16 @@ source [file join $root benches lib linepath.tcl]
 source [file join $root benches lib ngrun.tcl]
 
 set FREF 800          ;# MHz: the edges in flight are the loop's
-set TAP_PER 3         ;# periods a tap segment
+set TAP_PER 1         ;# periods a tap segment
 set FINE_PER 2        ;# periods a fine segment
-set STEPS 200         ;# fine sweeps: time points a period (at most T/200: edges timed to a fraction of a ps)
-set TAP_STEPS 50      ;# tap sweep: T/50 with trtol=1 (steps of 70-120 ps, timed within +-0.7 ps; doc/notes/benches.md)
-set SOLVER klu        ;# KLU, no device bypass: doc/notes/benches.md, "Solver"
+set STEPS 200         ;# time points a period at least: edges timed to a fraction of a ps
+set SOLVER klu        ;# doc/notes/benches.md, "Solver"
+set BYPASS ""         ;# periods before device bypass goes on, "" for none (benches notes, "Cost of the line bench")
+set FINE_TAIL 2       ;# periods after the last fine code: its edge reaches the spine end within one
 
-array set opt {-corner tt -behav ""}
+array set opt [list -corner tt -behav "" -jobs 3 -reuse 0 -dir "" -bypass $BYPASS]
 array set opt $argv
+set BYPASS $opt(-bypass)
 if {[info exists env(SIGNOFF_DIR)]} {
     set corner $env(SIGNOFF_CORNER)
     set dir $env(SIGNOFF_DIR)
@@ -38,7 +45,7 @@ if {[info exists env(SIGNOFF_DIR)]} {
     set vdd $env(SIGNOFF_VDD)
 } else {
     set corner $opt(-corner)
-    set dir [file join $root build line $corner]
+    set dir [expr {$opt(-dir) ne "" ? [file normalize $opt(-dir)] : [file join $root build line $corner]}]
     set header [corners::header $corner]
     set cells [linepath::cells $root {rx coarse_line fine_line outbuf spine} $opt(-behav)]
     set vdd [corners::get $corner vdd]
@@ -46,6 +53,7 @@ if {[info exists env(SIGNOFF_DIR)]} {
 file mkdir $dir
 set T [expr {1e-6 / $FREF}]
 set started {}
+set cpu 0.0
 # On a failure, the runs this bench started are ended (by the ids of their
 # shells) before it exits.
 proc fail {msg} {
@@ -54,42 +62,46 @@ proc fail {msg} {
     puts stderr "line bench: $msg"; exit 1
 }
 
-set tapsegs {}
-for {set k 0} {$k < 32} {incr k} { lappend tapsegs [list $k 0] }
-
-# The four runs (the tap sweep and the fine sweep at each of three taps) are
-# independent ngspice runs, one thread each, started together in their own
-# files of the run folder: the bench's wall time is its longest run's.
-proc start {name segs per steps opts} {
-    global dir header cells T vdd
+# Each run is an ngspice run of its own, one thread, in its own files of the
+# run folder.
+proc start {name segs per timing} {
+    global dir header cells T vdd STEPS SOLVER BYPASS opt started
+    if {$opt(-reuse)} { return }
     set fh [open $dir/$name.sp w]
-    puts $fh [linepath::deck $name $header $cells $T $vdd $segs $per $steps $opts]
+    puts $fh [linepath::deck $name $header $cells $T $vdd $segs $per $STEPS $SOLVER 0 [dict merge [list bypass $BYPASS] $timing]]
     close $fh
-    file delete -force $dir/$name.dat $dir/$name.log $dir/$name.done
-    # the shell writes NAME.done when ngspice has ended, whatever its status
-    global started
-    # at nice 10: the six lock runs, the sign-off run's long pole, each keep a
-    # whole core while the line bench's twelve runs share the other two (in
-    # release 1, with one slot fewer than runs, the niced runs held the slot
-    # that the sixth lock run waited for; `make test` now gives signoff nine
-    # places, so every lock run starts at once: benches notes, "Wall time in
-    # CI"). The priority changes no figure, only who waits.
-    lappend started [exec sh -c "cd '$dir' && nice -n 10 ngspice -b $name.sp -o $name.log > /dev/null 2>&1; touch $name.done" &]
+    file delete -force $dir/$name.dat $dir/$name.log $dir/$name.cpu $dir/$name.done
+    puts "line bench: $name started"
+    # the shell writes NAME.cpu (bash's `times`) and NAME.done when ngspice
+    # has ended, whatever its status. At nice 10: the six lock runs, the
+    # sign-off run's long pole, each keep a whole core while the line runs
+    # share what is left (benches notes, "Wall time in CI"). The priority
+    # changes no figure, only who waits.
+    lappend started [exec bash -c "cd '$dir' && nice -n 10 ngspice -b $name.sp -o $name.log > /dev/null 2>&1; times > $name.cpu; touch $name.done" &]
 }
 proc finish {name} {
-    global dir
-    while {![file exists $dir/$name.done]} { after 2000 }
-    set p [ngrun::problem $dir $name]
+    global dir cpu opt BYPASS
+    if {!$opt(-reuse)} {
+        while {![file exists $dir/$name.done]} { after 1000 }
+        set fh [open $dir/$name.cpu]; set times [split [string trim [read $fh]] \n]; close $fh
+        set run 0.0
+        foreach {- m s} [regexp -all -inline {(\d+)m([\d.]+)s} [lindex $times end]] { set run [expr {$run + 60 * $m + $s}] }
+        set cpu [expr {$cpu + $run}]
+        set fh [open $dir/$name.log]; set log [read $fh]; close $fh
+        set points ?; set iterations ?
+        regexp {Accepted timepoints = (\d+)} $log - points
+        regexp {Transient iterations = (\d+)} $log - iterations
+        puts "line bench: $name ended, [format %.1f $run] s of CPU, $points time points, $iterations iterations"
+    }
+    set p [ngrun::problem $dir $name [expr {$BYPASS eq "" ? 0 : 1}]]
     if {$p ne ""} { fail "$name: $p" }
     return [wave::read $dir/$name.dat]
 }
 
-start taps $tapsegs $TAP_PER $TAP_STEPS "trtol=1 $SOLVER"
-foreach k {0 15 31} {
-    set fs($k) {}
-    for {set f 0} {$f < 64} {incr f} { lappend fs($k) [list $k $f] }
-    start fine$k $fs($k) $FINE_PER $STEPS $SOLVER
-}
+# Sweep the taps
+set tapsegs {}
+for {set k 0} {$k < 32} {incr k} { lappend tapsegs [list $k 0] }
+start taps $tapsegs $TAP_PER {}
 set w [finish taps]
 if {[catch {linepath::delays $w $tapsegs $TAP_PER $T $vdd} dtap]} { fail "taps: $dtap" }
 set steps {}
@@ -98,14 +110,31 @@ set smax [tcl::mathfunc::max {*}$steps]
 set smin [tcl::mathfunc::min {*}$steps]
 set smean [expr {([lindex $dtap 31] - [lindex $dtap 0]) / 31.0}]
 
-# Each fine run starts from rest at (k, 0); the tap run's mean step seeds
-# the unwrapping.
+# Sweep the fine codes, at most -jobs runs at once
+set queue {0 15 31}
+set running {}
 set dfine {}
 foreach k {0 15 31} {
+    set fs($k) {}
+    for {set f 0} {$f < 64} {incr f} { lappend fs($k) [list $k $f] }
+}
+while {[llength $queue] > 0 && [llength $running] < $opt(-jobs)} {
+    set queue [lassign $queue k]
+    start fine$k $fs($k) $FINE_PER [list tail $FINE_TAIL]
+    lappend running $k
+}
+foreach k {0 15 31} {
     set w [finish fine$k]
+    if {[llength $queue] > 0} {
+        set queue [lassign $queue next]
+        start fine$next $fs($next) $FINE_PER [list tail $FINE_TAIL]
+    }
+    # the tap run's mean step seeds the unwrapping
     if {[catch {linepath::delays $w $fs($k) $FINE_PER $T $vdd $smean 3e-12} d]} { fail "fine at tap $k: $d" }
     lappend dfine {*}$d
 }
+
+# Tabulate and reduce
 set spans {}; set fsteps {}
 set fh [open $dir/line_delays.csv w]
 puts $fh "tap,fine,delay_ps"
@@ -131,6 +160,7 @@ puts "coarse_step_max_ps = [format %.2f [expr {$smax * 1e12}]]"
 puts "coarse_step_min_ps = [format %.2f [expr {$smin * 1e12}]]"
 puts "coarse_step_mean_ps = [format %.2f [expr {$smean * 1e12}]]"
 puts "fine_lsb_ps = [format %.3f [expr {[tcl::mathfunc::min {*}$spans] / 63.0 * 1e12}]]"
-# wall time of this run (reported in the README, judged by no row)
+# cost and wall time of this run (judged by no row)
+if {!$opt(-reuse)} { puts "cpu_seconds = [format %.1f $cpu]" }
 puts "bench_seconds = [expr {[clock seconds] - $t_start}]"
 exit 0
