@@ -16,7 +16,7 @@
 # Sign-off: a command bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR).
 # Design time: tclsh benches/line.tcl -corner tt [-jobs 2] [-reuse 1]
 #   [-bypass N] [-dir build/line/x]
-# (-jobs caps the fine runs that run at once; -reuse 1 analyses the
+# (-jobs caps the runs that run at once; -reuse 1 analyses the
 # waveforms of the last run again without simulating; -bypass N runs
 # with device bypass after N periods.)
 set root [pwd]
@@ -34,7 +34,7 @@ set SOLVER klu        ;# doc/notes/benches.md, "Solver"
 set BYPASS ""         ;# periods before device bypass goes on, "" for none (benches notes, "Cost of the line bench")
 set FINE_TAIL 2       ;# periods after the last fine code: its edge reaches the spine end within one
 
-array set opt [list -corner tt -behav "" -jobs 3 -reuse 0 -dir "" -bypass $BYPASS]
+array set opt [list -corner tt -behav "" -jobs 4 -reuse 0 -dir "" -bypass $BYPASS]
 array set opt $argv
 set BYPASS $opt(-bypass)
 if {[info exists env(SIGNOFF_DIR)]} {
@@ -98,11 +98,31 @@ proc finish {name} {
     return [wave::read $dir/$name.dat]
 }
 
-# Sweep the taps
+# Start the runs, at most -jobs at once: the tap sweep and the fine sweep at
+# each of three taps, which need nothing from each other
 set tapsegs {}
 for {set k 0} {$k < 32} {incr k} { lappend tapsegs [list $k 0] }
-start taps $tapsegs $TAP_PER {}
+foreach k {0 15 31} {
+    set fs($k) {}
+    for {set f 0} {$f < 64} {incr f} { lappend fs($k) [list $k $f] }
+}
+set queue {taps fine0 fine15 fine31}
+proc next {} {
+    global queue tapsegs fs TAP_PER FINE_PER FINE_TAIL
+    if {[llength $queue] == 0} { return }
+    set queue [lassign $queue name]
+    if {$name eq "taps"} {
+        start taps $tapsegs $TAP_PER {}
+    } else {
+        set k [string range $name 4 end]
+        start $name $fs($k) $FINE_PER [list tail $FINE_TAIL]
+    }
+}
+for {set i 0} {$i < $opt(-jobs)} {incr i} { next }
+
+# Read the tap sweep
 set w [finish taps]
+next
 if {[catch {linepath::delays $w $tapsegs $TAP_PER $T $vdd} dtap]} { fail "taps: $dtap" }
 set steps {}
 for {set k 1} {$k < 32} {incr k} { lappend steps [expr {[lindex $dtap $k] - [lindex $dtap [expr {$k-1}]]}] }
@@ -110,26 +130,11 @@ set smax [tcl::mathfunc::max {*}$steps]
 set smin [tcl::mathfunc::min {*}$steps]
 set smean [expr {([lindex $dtap 31] - [lindex $dtap 0]) / 31.0}]
 
-# Sweep the fine codes, at most -jobs runs at once
-set queue {0 15 31}
-set running {}
+# Read the fine sweeps; the tap run's mean step seeds the unwrapping
 set dfine {}
 foreach k {0 15 31} {
-    set fs($k) {}
-    for {set f 0} {$f < 64} {incr f} { lappend fs($k) [list $k $f] }
-}
-while {[llength $queue] > 0 && [llength $running] < $opt(-jobs)} {
-    set queue [lassign $queue k]
-    start fine$k $fs($k) $FINE_PER [list tail $FINE_TAIL]
-    lappend running $k
-}
-foreach k {0 15 31} {
     set w [finish fine$k]
-    if {[llength $queue] > 0} {
-        set queue [lassign $queue next]
-        start fine$next $fs($next) $FINE_PER [list tail $FINE_TAIL]
-    }
-    # the tap run's mean step seeds the unwrapping
+    next
     if {[catch {linepath::delays $w $fs($k) $FINE_PER $T $vdd $smean 3e-12} d]} { fail "fine at tap $k: $d" }
     lappend dfine {*}$d
 }

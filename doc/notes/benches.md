@@ -14,12 +14,10 @@ between adjacent codes, whose true value is 2.3 to 2.9 ps.
 | max step T/200 | 10316 | 125 s | 2.29 to 2.89, alternating as the binary bits do (±0.1 ps) |
 
 - The line bench's fine sweeps use T/200: their rows judge single steps of 2
-  to 6 ps and the sign of the smallest one. Its tap sweep uses T/50 with
-  trtol=1: coarse steps are 70 to 120 ps, and the range and span rows are
-  differences of tap delays, in which most of the T/50 run's common offset
-  (2 to 3 ps on the line path, below) cancels: at tt the range read 2.870 ns
-  against 2.857 ns with T/200 (+0.4 %; design-time runs 2026-12-20 17:07 and
-  14:39), against a limit of 2.0 ns at ff, where it reads 2.210.
+  to 6 ps and the sign of the smallest one. Its tap sweep used T/50 with
+  trtol=1 until 2026-12-22 and now uses T/200 too: the T/50 run read the
+  coarse steps up to 9 ps off and the range 12 ps long at tt, and cost more
+  than the T/200 run ("Cost of the line bench").
 - The lock bench uses T/50 with trtol=1: its figures are means and pk-pk
   values of many edges against limits of 8 and 15 ps, and a lock run is
   about 280 periods of the whole loop.
@@ -573,3 +571,113 @@ took 87 minutes. The lock runs' CPU an update here, 30-44 s, is above the
 "Cost profile of the whole loop") and includes 60 more devices (the alive
 and clk_lgc dividers' keepers, DR3). An earlier CI test run of commit
 2577776 was stopped by hand after 23 minutes when the keepers came in.
+
+## Cost of the line bench (2026-12-22)
+
+The line bench makes four ngspice runs a corner on the line path alone
+(548 kit devices: coarse line 446, fine line 86, spine 10, rx 4, outbuf 2,
+with the detector, the register and the converter as lumped loads): a tap
+sweep (taps 0 to 31 at fine 0) and a fine sweep (codes 0 to 63) at each of
+taps 0, 15 and 31. Every device in the deck is on the measured path, so the
+cost is set by the periods simulated and the time points a period.
+
+Design-time runs of the bench's own decks (commit 3754b9b's settings, the
+project's `.spiceinit`), two at a time, with 4 to 12 other simulations on
+the machine, 2026-12-22 18:09-19:26. Iterations are ngspice's `rusage`
+counts, which repeat exactly from run to run; CPU seconds are bash's
+`times` for ngspice and follow the machine's load (the same tt fine deck
+took 152 s at 18:20 and 199 s at 18:43).
+
+| run | periods | time points (rejected) | iterations tt / ss / ff | CPU s tt / ss / ff |
+|---|---|---|---|---|
+| taps, 3 periods a tap, T/50, trtol=1 | 108 | 13554 (4870) tt | 69043 / 58496 / 83490 | 238.8 / 178.5 / 242.2 |
+| fine at tap 0, 2 periods a code, T/200 | 140 | 30060 (0) | 102003 / 97322 / 104548 | 228.0 / 313.3 / 355.7 |
+| fine at tap 15 | 140 | 30060 (0) | 111173 / 101907 / 115845 | 369.6 / 319.9 / 302.6 |
+| fine at tap 31 | 140 | 30060 (0) | 114754 / 105391 / 118256 | 257.7 / 346.9 / 378.0 |
+| a corner | 528 | | 397k / 363k / 422k | 1094 / 1159 / 1279 |
+
+Where the time goes: 215 time points a period at T/200 (the cap sets
+almost every step), 3.4 to 3.8 Newton iterations a point, three quarters of
+the time in the devices' load. The tap sweep at T/50 with trtol=1 rejects a
+quarter of its points and costs as much a period as the T/200 runs.
+
+Changes (`benches/line.tcl`, `benches/lib/linepath.tcl`):
+- The tap sweep runs at one period a tap and T/200: 44 periods, 34279
+  iterations at tt. A tap change reaches only the edges launched after it
+  (entry-selected line), so one period a tap reads the same delays as three:
+  per tap within 0.07 ps of a three-period T/200 run at tt (range 3.66449 ns
+  in both). The T/50 run it replaces read the range 12.1 ps long and single
+  coarse steps 3 to 9 ps off.
+- The fine sweeps end two periods after their last code instead of seven
+  (the last code's edge reaches the spine end within one): 135 periods.
+- Each run prints its CPU seconds, time points and iterations, and the bench
+  prints `cpu_seconds` for the corner.
+
+Tried and not taken:
+- One period a fine code. Codes that change at a fixed place in the period
+  need two, so the change was placed where the code register loads it, from
+  the coarse output's edges of the tap run. Placed 0.40 ns after the coarse
+  output's rising edge, odd codes 51 to 61 at ss read up to 1.14 ps slow
+  (the change came while the previous code's edge was still in the fine
+  line). Placed 0.15 ns ahead of its falling edge, steps at ss were off by up
+  to 0.55 ps at codes 32, 48 and 56 (a load of many units had not settled
+  0.78 ns later) and `fine_min_step_ps` read 2.794 against 2.954; at tt
+  2.431 against 2.354; at ff no coarse-output edge fell in the read window.
+  It would have halved the fine runs; the fine sweeps stay at two periods.
+- Device bypass after the first period: 17 % less CPU in a pair started
+  together (tt fine sweep at tap 0, 164.6 s against 199.4 s, same 15432
+  points), and steps within 0.066 ps of the run without it at tt. Not checked
+  at ss and ff, so it is off; `-bypass 1` turns it on.
+- KLU is already in use; the deck holds no device off the measured path.
+
+Figures before and after (design-time runs 2026-12-22; before: the bench of
+commit 3754b9b, runs of 18:09 tt, 18:52 ss, 19:14 ff; after: commit f5d5360 with the
+fine runs at two periods a code, run of 20:05 tt):
+
+| figure | tt before | tt after |
+|---|---|---|
+| coarse_range_ns | 3.6766 | 3.6645 |
+| fine_span_steps | 1.7301 | 1.7759 |
+| fine_step_ps | 4.397 | 4.397 |
+| fine_min_step_ps | 2.354 | 2.354 |
+| tau0_ns | 0.7863 | 0.7858 |
+| coarse_step_max_ps | 121.55 | 118.42 |
+
+The fine figures come from the same decks as before but for the shorter
+tail; the coarse figures and the span move with the tap run's T/200 steps.
+Before, at ss and ff: range 4.8916 / 2.8799 ns, span 1.6252 / 1.7440, fine
+step 5.224 / 3.662 ps, smallest step 2.954 / 1.900 ps, tau0 1.0137 /
+0.6116 ns (the figures of the CI test run of commit 61b3dd5); the tap run at
+T/200 read ss range 4.8786 ns and largest coarse step 157.47 ps (run of
+19:07).
+
+Cost after: 899.5 s of CPU at tt (taps 73.5, fine 254.9, 263.1 and 308.0 s; 29000 time points a fine run) for 350654 iterations against 397k before, 0.88. By the iteration counts of the runs above the ratio is about 0.90 at ss and 0.86 at ff, which were not run in this form. The planted fault was run on the one-period version at tt (`fine_min_step_ps` = -13.717, caught); the fine runs now are the decks in which it read -31.4 ("The planted fault went uncaught"). The bench and its planted fault cost about 0.88 of
+what they did, not the 0.4 that was sought: the fine sweeps, 80 % of the
+work, need two periods a code at T/200.
+
+## CI budget
+
+Each bench of `signoff/harnix.toml` with its runs and the CPU seconds of
+its last measured run. A run's CPU time grows with the machine's memory
+load ("An update's cost is the machine's load, not the deck"), so the
+figures hold for about eight simulations on the eight cores.
+
+| bench | runs | work a run | CPU s a run | source | core-minutes |
+|---|---|---|---|---|---|
+| lock | 6 (ss, tt, ff at 500 and 800 MHz) | probe and about 46 to 52 updates | 1382 (ss 800) to 2259 (ff 500), 10204 in all | CI test run of commit 61b3dd5: `cpu_seconds_per_update` times the updates | 170 |
+| line | 3 corners, 4 ngspice runs each | 44 + 3 x 135 periods | 900 a corner at tt (measured), about 1040 at ss and 1100 at ff (before, times the iteration ratio) | design-time runs of this section | 51 |
+| model | 4 (ss 800, ss 500, tt 500, ff 500) | four line-path and block runs, then the model | 579 to 660 (wall, one simulation at a time) | model notes, design-time runs 2026-12-20 | 41 |
+| detector | 30 samples at tt | 16 transients of about 9 periods | 45 | detector notes | 23 |
+| logic | 1 | RTL and netlist benches | 24 (wall) | CI test run of commit 61b3dd5 | 0.4 |
+| fault fine_msb_load_dropped | the line bench at 3 corners | as line | as line | as line | 51 |
+| fault logic_search_falling | the logic bench | as logic | 24 (wall) | as logic | 0.4 |
+| all | | | | | 337 of 800 (8 cores x 100 minutes) |
+
+Before the changes above the line bench and its fault were 59 core-minutes
+each by the runs of this section (1094 + 1159 + 1279 s a corner). The core
+budget has room; CI's time is set by the longest lock run (ff 500 MHz, 2316
+s of wall in the run of commit 61b3dd5) and the planted faults, which
+signoff runs after every row's runs: the line bench's fault takes a tap run
+and then a fine run of wall time, about 6 minutes on free cores. The figures
+of this session's CI run (with the lock runs that go on until the logic's
+lock) are to be added.
