@@ -27,8 +27,7 @@ namespace eval linepath {
         return [join $s]
     }
     # PWL text for one code bit over the segments (list of {tap fine}).
-    # Changes land PHASE periods after a segment's start (a quarter period
-    # unless the caller places them).
+    # Changes land a quarter period after a segment's start.
     # Start of segment s, in periods: the warm-up segment 0 lasts WARM
     # periods (long enough for the first edge to cross tap 31 at ss), the
     # others per periods.
@@ -37,23 +36,18 @@ namespace eval linepath {
         variable WARM
         return [expr {$s == 0 ? 0 : $WARM + ($s - 1) * $per}]
     }
-    # Timing of a run: where the codes change in a period, how long the run
-    # goes on after its last segment, and the windows of the fine rule
-    # (delays). TAIL "" gives the time for an edge launched at tap 31 to
-    # reach the spine end at ss (about 6 ns: coarse line notes).
-    # BYPASS, when not "", is the number of periods simulated before device
-    # bypass goes on: the run stops there, turns it on and resumes (one stop
-    # for benches/lib/ngrun.tcl), so the operating point is taken without it.
-    variable TIMING {phase 0.25 tail "" settle 0.6e-9 clear 0.5e-9 bypass ""}
-    proc timing {over} {
-        variable TIMING
-        return [dict merge $TIMING $over]
-    }
-    proc pwl {segs per T vdd bitof {phase 0.25}} {
+    # Options of a run: TAIL, the periods after the last segment ("" gives the
+    # time for an edge launched at tap 31 to reach the spine end at ss, about
+    # 6 ns: coarse line notes); BYPASS, when not "", the periods simulated
+    # before device bypass goes on (the run stops there, turns it on and
+    # resumes, one stop for benches/lib/ngrun.tcl, so the operating point is
+    # taken without it).
+    variable OPTIONS {tail "" bypass ""}
+    proc pwl {segs per T vdd bitof} {
         set pts {}; set s 0; set prev ""
         foreach seg $segs {
             set v [expr {[apply $bitof $seg] ? $vdd : 0}]
-            set t0 [expr {([start $s $per] + $phase) * $T}]
+            set t0 [expr {([start $s $per] + 0.25) * $T}]
             if {$prev eq ""} {
                 lappend pts 0 $v
             } elseif {$v != $prev} {
@@ -74,17 +68,17 @@ namespace eval linepath {
     # acts as about 17 fF and moved the path by +25 ps at tt, which the lumped
     # deck missed (probe notes). The line bench keeps the lumped loads.
     proc deck {name header cells T vdd segs per steps {opts ""} {coreloads 0} {over {}}} {
-        set tm [timing $over]
-        set ph [dict get $tm phase]
+        variable OPTIONS
+        set run [dict merge $OPTIONS $over]
         set segs [linsert $segs 0 [lindex $segs 0]]
         set d "* line path with stepped codes ($name)\n$header$cells"
         append d ".option num_threads=1\nVdd vdd 0 $vdd\n"
         append d "Vref ref_in 0 pulse(0 $vdd [expr {$T/2}] 75p 75p [expr {$T/2 - 75e-12}] $T)\n"
         for {set i 0} {$i < 32} {incr i} {
-            append d "Vs$i sel$i 0 [pwl $segs $per $T $vdd [list seg "expr {\[lindex \$seg 0\] == $i}"] $ph]\n"
+            append d "Vs$i sel$i 0 [pwl $segs $per $T $vdd [list seg "expr {\[lindex \$seg 0\] == $i}"]]\n"
         }
         for {set i 0} {$i < 6} {incr i} {
-            append d "Vf$i f$i 0 [pwl $segs $per $T $vdd [list seg "expr {(\[lindex \$seg 1\] >> $i) & 1}"] $ph]\n"
+            append d "Vf$i f$i 0 [pwl $segs $per $T $vdd [list seg "expr {(\[lindex \$seg 1\] >> $i) & 1}"]]\n"
         }
         append d "Xrx ref_in ref_rx vdd 0 rx\n"
         append d "* the core's other loads on the receiver: div8, the sign retiming's clock\n"
@@ -121,12 +115,12 @@ namespace eval linepath {
             append d "* the detector's fb input (17-23 fF: spine notes)\nCfb spine_end 0 20f\n"
         }
         set tstep [expr {$T / $steps}]
-        set tail [dict get $tm tail]
+        set tail [dict get $run tail]
         if {$tail eq ""} { set tail [expr {int(ceil(6.5e-9 / $T)) + 1}] }
         append d ".option method=trap $opts\n.tran $tstep [expr {([start [llength $segs] $per] + $tail) * $T}] 0 $tstep\n"
         # only the written vectors are kept (memory: lock bench notes)
         append d ".save v(ref_in) v(spine_end) v(cout) i(vdd)\n"
-        set bypass [dict get $tm bypass]
+        set bypass [dict get $run bypass]
         if {$bypass eq ""} {
             append d ".control\nrun\n"
         } else {
@@ -145,19 +139,19 @@ namespace eval linepath {
     #   reference rising edge after the change, wherever its spine edge falls
     #   (later tap changes do not touch an edge already in the chain);
     # - the fine code (tap unchanged): the spine edge made by the last rising
-    #   edge at the coarse output that entered the fine line at least `settle`
-    #   after the change and `clear` before the next one (a fine code that
+    #   edge at the coarse output that entered the fine line at least SETTLE
+    #   after the change and CLEAR before the next one (a fine code that
     #   changes shortly before an edge moves that edge; fine line notes).
     # The first spine edge of the run is launched by the first ref edge (the
     # run starts from rest), which fixes the first delay; later ones are
     # known modulo T and unwrapped to the nearest prediction from codes
     # already measured (taps about step_est apart, fine codes about lsb_est
     # apart).
-    proc delays {w segs per T vdd {step_est 100e-12} {lsb_est 3e-12} {over {}}} {
-        set tm [timing $over]
-        set ph [dict get $tm phase]
-        set settle [dict get $tm settle]
-        set clear [dict get $tm clear]
+    variable SETTLE 0.6e-9
+    variable CLEAR 0.5e-9
+    proc delays {w segs per T vdd {step_est 100e-12} {lsb_est 3e-12}} {
+        variable SETTLE
+        variable CLEAR
         set segs [linsert $segs 0 [lindex $segs 0]]
         set t [dict get $w time]
         set tr [wave::crossings $t [dict get $w v(ref_in)] [expr {$vdd/2}] rise]
@@ -192,7 +186,7 @@ namespace eval linepath {
                     }
                 }
             }
-            set tcs [expr {([start $s $per] + $ph) * $T}]
+            set tcs [expr {([start $s $per] + 0.25) * $T}]
             if {$s == 0 || $k != $prevk} {
                 # launch rule: the first ref rising edge after the change
                 set r1 ""
@@ -204,8 +198,8 @@ namespace eval linepath {
                 set d [expr {$e - $r1}]
             } else {
                 # fine rule: the last coarse-output edge inside the segment
-                set ta [expr {$tcs + $settle}]
-                set tb [expr {([start [expr {$s + 1}] $per] + $ph) * $T - $clear}]
+                set ta [expr {$tcs + $SETTLE}]
+                set tb [expr {([start [expr {$s + 1}] $per] + 0.25) * $T - $CLEAR}]
                 set c ""
                 foreach e $tc { if {$e >= $ta && $e < $tb} { set c $e } }
                 if {$c eq ""} { error "no settled coarse-output edge in segment $s ($k, $f)" }
