@@ -611,7 +611,8 @@ Changes (`benches/line.tcl`, `benches/lib/linepath.tcl`):
 - The fine sweeps end two periods after their last code instead of seven
   (the last code's edge reaches the spine end within one): 135 periods.
 - Each run prints its CPU seconds, time points and iterations, and the bench
-  prints `cpu_seconds` for the corner.
+  prints `cpu_seconds` for the corner. The four runs still start at once
+  (`-jobs` caps them at design time).
 
 Tried and not taken:
 - One period a fine code. Codes that change at a fixed place in the period
