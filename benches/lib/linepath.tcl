@@ -43,6 +43,13 @@ namespace eval linepath {
         variable WARM
         return [expr {$s == 0 ? 0 : $WARM + ($s - 1) * $per}]
     }
+    # Options of a run: TAIL, the periods after the last segment ("" gives the
+    # time for an edge launched at tap 31 to reach the spine end at ss, about
+    # 6 ns: coarse line notes); BYPASS, when not "", the periods simulated
+    # before device bypass goes on (the run stops there, turns it on and
+    # resumes, one stop for benches/lib/ngrun.tcl, so the operating point is
+    # taken without it).
+    variable OPTIONS {tail "" bypass ""}
     proc pwl {segs per T vdd bitof} {
         set pts {}; set s 0; set prev ""
         foreach seg $segs {
@@ -67,7 +74,9 @@ namespace eval linepath {
     # instead of their lumped stand-ins: the detector's splitter leg on ref_rx
     # acts as about 17 fF and moved the path by +25 ps at tt, which the lumped
     # deck missed (probe notes). The line bench keeps the lumped loads.
-    proc deck {name header cells T vdd segs per steps {opts ""} {coreloads 0}} {
+    proc deck {name header cells T vdd segs per steps {opts ""} {coreloads 0} {over {}}} {
+        variable OPTIONS
+        set run [dict merge $OPTIONS $over]
         set segs [linsert $segs 0 [lindex $segs 0]]
         set d "* line path with stepped codes ($name)\n$header$cells"
         append d ".option num_threads=1\nVdd vdd 0 $vdd\n"
@@ -113,13 +122,18 @@ namespace eval linepath {
             append d "* the detector's fb input (17-23 fF: spine notes)\nCfb spine_end 0 20f\n"
         }
         set tstep [expr {$T / $steps}]
-        # after the last segment, time for its launched edge to reach the spine
-        # end through tap 31 at ss (about 6 ns: coarse line notes)
-        set tail [expr {int(ceil(6.5e-9 / $T)) + 1}]
+        set tail [dict get $run tail]
+        if {$tail eq ""} { set tail [expr {int(ceil(6.5e-9 / $T)) + 1}] }
         append d ".option method=trap $opts\n.tran $tstep [expr {([start [llength $segs] $per] + $tail) * $T}] 0 $tstep\n"
         # only the written vectors are kept (memory: lock bench notes)
         append d ".save v(ref_in) v(spine_end) v(cout) i(vdd)\n"
-        append d ".control\nrun\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
+        set bypass [dict get $run bypass]
+        if {$bypass eq ""} {
+            append d ".control\nrun\n"
+        } else {
+            append d ".control\nstop when time > [expr {$bypass * $T}]\nrun\noption bypass=1\ndelete all\nresume\n"
+        }
+        append d "rusage all\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
         append d "wrdata $name.dat v(ref_in) v(spine_end) v(cout) i(vdd)\n.endc\n.end\n"
         return $d
     }
