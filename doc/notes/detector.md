@@ -175,8 +175,8 @@ label its `hold` net in its top cell.
 | NRX | NAND, pull-up 3.8 / 0.42, pull-down 1 + 1 | pol = 1 ramp path within 3 ps of pol = 0 at tt, ss, ff (difference of the two polarities' path offsets: +0.6, +2.8, +0.5 ps); not 8, to keep the load on rx's output small |
 | NFB | NAND 0.42 (second input tied high) | fb leg's PMOS gate held like the ref_in legs' (failure 9) |
 | SA M1/M2 | nfet_01v8_lvt W=3 L=0.35 | speed at ss (see failures); offset |
-| TG legs | 0.42 / 0.84 | equal legs, minimum |
-| TNN (~ref_in leg, NMOS) | 0.53 (others 0.42) | centres the falling trim's spread over corners once NRF is lvt (with 0.42: -0.03 tt, +2.9 ss, +5.2 ff; 0.55: -3.4, -2.4, +2.2); only the falling trim passes this leg, and its extra drain on sx is the same in every mode |
+| TG legs TF, TP | 2 / 4 (0.42 / 0.84 before failure 20) | equal legs; the kit's Vt sigma of a 0.42 um nfet (52 mV) made these two NMOS 3.0 ps of the residual's 3.2 ps sigma |
+| TNN (~ref_in leg, NMOS) | 2.5 (0.53 with the others at 0.42) | centres the falling trim's spread over corners once NRF is lvt (with 0.42: -0.03 tt, +2.9 ss, +5.2 ff; 0.55: -3.4, -2.4, +2.2); only the falling trim passes this leg, and its extra drain on sx is the same in every mode |
 
 Device count (netlist `build/sch/detector.spice`, release 2 with the input
 buffers): 104 kit devices in the top (incl. 4 MIM, 2 res_high_po; before the
@@ -531,23 +531,79 @@ bisection step instead of 3.
 Cost: one ngspice run of 16 transients of about 9 periods, 45 s of one core
 a sample at tt, about 23 core-minutes for the 30 samples.
 
-Results at tt (`signoff sim signoff/harnix.toml detector --corner tt`,
+Results at tt, first runs (`signoff sim signoff/harnix.toml detector --corner tt`,
 design-time runs 2026-12-22 on commit 41e4aaf, machine clock):
 
 | run | samples | residual (ps) | sigma (ps) |
 |---|---|---|---|
 | no mismatch (`-seed 0`, 14:34) | 0 | +1.62 (code 63) | |
 | seeds 1-3 (14:25-14:28) | 3 | +0.77, +2.30, +6.38 (codes 69, 70, 84) | 2.90 |
+| seeds 1-30 (`-j 2`, 15:09-15:19, bench before failure 19's fix) | 18 of 30 | +-7.9 at most | 4.73 (mean +1.25) |
 
-| seeds 1-30 (`-j 2`, 15:09-15:19) | 18 of 30 | +-7.9 at most, the 18 listed in the report | 4.73 (mean +1.25) |
+### The residual after failure 19's fix, and what sets it
 
-The row is not met: the 18 samples that ran through give a sigma of 4.73 ps
-against 2.666, 1.8 times the limit, and four of the others are worse still.
-Samples 8, 15 and 27 trimmed to low codes (16, 22, 8) and then flipped below
--32 ps of drive skew, about -40 ps at the ports, so their residuals lie
-outside the bisection. Sample 22 trimmed to code 0: its held voltage in trim
-mode lies below dac8's range. Eight samples (5, 12, 13, 17, 18, 21, 26, 28)
-gave no value because of a bench fault (failure 19).
+The bench of commit d17d25d on the unsplit detector (`signoff sim ... -j 1`,
+2026-12-22 18:30-19:28, 2739 s of ngspice CPU for the 26 samples that gave a
+figure, 77-146 s a sample on the shared machine) gives 26 residuals of 30,
+sigma 4.73 ps, mean +1.24 ps. Samples 8, 15 and 27 flip outside +-32 ps and
+sample 22 trims to code 0, as before. The 18 samples whose trim code is 56 or
+more read a sigma of 2.99 ps. The 8 with a code below 56 (vth under 0.73 V)
+read 7.59 ps.
+
+Two causes add up (failures 20 and 21). The timing part was separated from
+the comparator with a scratch deck that runs the bench's circuit once in
+trim mode and once in lock mode. It reads, for each mode, the hold edge (gn
+falling) and the ramp's start (rx4 rising) against the ports' crossings, so
+the residual (hold edge less ramp start in trim mode, less the same in lock
+mode, plus the drivers' skew) needs no comparator. On seeds 1 and 28 it
+agrees with the bench within 0.15 ps (+0.38 / +0.26, -0.69 / -0.71 ps). On
+seed 4 it reads -3.46 ps where the bench reads -10.2 ps, with trim code 51.
+A sensitivity run of the same deck without mismatch moved each device's
+gate by its own Vt sigma (measured over 100 kit instances of its size at tt:
+52.5 mV for a 0.42 um nfet, 19.3 at 1 um, 12.1 at 2, 4.3 at 7; 12.3 mV for a
+0.84 um pfet, 7.3 at 4), one device at a time. It gives the residual's sigma
+by device:
+
+| device | Vt sigma (mV) | residual at 1 sigma (ps) |
+|---|---|---|
+| TFN, TPN (mux legs, NMOS 0.42) | 52.5 | -2.12, +2.14 |
+| TFP, TPP (mux legs, PMOS 0.84) | 12.3 | +0.60, -0.62 |
+| IBFP, IBRP (input buffers' inverters, PMOS 6) | 4.8 | +0.31, -0.32 |
+| NBFN1, NBRN1 (input NANDs, NMOS 7) | 4.3 | -0.14, +0.19 |
+| SFN, SFP, SPN, SPP (splitter TGs) | 12.1, 7.3 | 0.12-0.14 each |
+| NDF, NRF, the second inputs of NBF and NBR | | below 0.06 each |
+| IS1 (common to both modes) | 19.3 | 0.02 (1.9 ps in each mode) |
+
+Root-sum-square: 3.19 ps, of which the two NMOS legs are 3.02 ps. Every
+other device of the two paths gives 1.0 ps together. Design-time runs of
+2026-12-22: sensitivity 18:19-18:24 (290 s CPU); the 30 seeds of the
+timing deck, each its own ngspice run, 19:29-19:33 (239 s) before and
+19:49-19:53 (229 s) after the fix below.
+
+Fix (failure 20): TFN and TPN 0.42 -> 2 um, TFP and TPP 0.84 -> 4 um, equal
+to the splitter TGs, and the falling trim's leg alike (TNN 2.5, TNP 4).
+Timing residual over seeds 1-30 of the split detector, same draws:
+
+| | sigma (ps) | mean (ps) | V_hold in trim mode, mean / sigma / lowest (V) |
+|---|---|---|---|
+| legs 0.42 / 0.84 | 3.88 | +1.00 | 0.772 / 0.051 / 0.639 |
+| legs 2 / 4 | 1.38 | +0.66 | 0.825 / 0.043 / 0.709 |
+
+No mismatch: +0.76 -> +0.54 ps. The larger legs load the mux node sx, so
+the sampler comes about 8 ps later and the trimmed V_hold rises about 50 mV.
+The nominal trim code moves from 63 to about 83, nearer dac8's centre.
+Power was not measured again. The legs add about 10 fF of switched drain
+capacitance (sx and fbs), about 0.03 mW by C V^2 f, on the 0.966 mW of
+`detector_split`.
+
+Note that the split detector draws another mismatch sample for a given seed
+than the unsplit one (the instances are expanded in another order), so the
+before and after runs of the bench are two sets of 30 samples, and only the
+timing deck compares the same draws.
+
+The bench's own 30-sample run with the new legs is in progress (design-time
+runs of `tclsh benches/detector.tcl -corner tt -seed N`, N = 1-30, from
+19:53): samples 1-10 read -1.62 to +1.77 ps, every one valid.
 
 19. **Bench: a resumed run that started again from time 0.** In 8 of 30
     samples ngspice did not stop at the seventh `stop when time = ...` of the
@@ -560,6 +616,41 @@ gave no value because of a bench fault (failure 19).
     as the trim does). Seed 1 then reads +0.262 ps at code 69 (+0.766 ps
     with the resumed run, whose vth kept its kickback from step to step),
     44.7 s of one core (design-time run 2026-12-22 17:05).
+20. **The mux legs at minimum width set the residual.** The kit gives
+    nfet_01v8 a Vt mismatch that grows faster than 1/sqrt(W L) below about
+    1 um (52.5 mV sigma at 0.42 / 0.15 against 12.1 mV at 2 / 0.15). TFN and
+    TPN, the legs that only lock mode and only trim mode use, were 0.42 um,
+    so they were 3.0 ps of the residual's 3.2 ps sigma (sensitivity table
+    above); the trim cannot see a leg that its own mode does not use. Fix:
+    legs 2 / 4 like the splitter TGs; timing residual sigma 3.88 -> 1.38 ps
+    over the same 30 draws.
+21. **SA1 does not resolve at a low threshold, so the trim and the
+    bisection read stale decisions (found, not fixed; SA1 is not this
+    section's cell).** Sample 8 (unsplit detector) trimmed to code 17 and
+    then read sign 1 at every skew down to -32 ps. Its deck, rerun with the
+    waveforms kept, shows V_hold 0.70 V in trim mode against vth 0.65 V at
+    code 17 and sign 0, and V_hold 0.61 V in lock mode against 0.65 V and
+    sign 1: SA1's output did not follow its inputs in either mode. In the
+    evaluation phase x falls to 0.8 V, but on falls from 1.86 V to only
+    1.0 V in 400 ps and op stays near 1.7 V, so the latch never flips and
+    holds the operating point's state. SA2 on the same hold node, with vmon
+    at 0.92 V, resolves in about 150 ps. At an input level of 0.65-0.7 V
+    the lvt input pair (3 / 0.35) carries too little current to
+    discharge on or op in the half period. The bench is not at fault: the
+    mismatch is the same in every step (an `alter`-only copy of the deck,
+    with no `alterparam` or `reset`, printed the same trim and bisection
+    signs to every digit for sample 8), and a part whose comparator holds
+    its last decision cannot be trimmed either. Samples whose trimmed vth
+    falls under about 0.73 V are the ones spoiled (codes under 56, sigma
+    7.59 ps; sample 4: timing deck -3.46 ps, bench -10.2 ps). The legs' fix
+    lifts the trimmed V_hold by about 50 mV (lowest of 30: 0.64 -> 0.71 V),
+    which takes most samples out of that region but not all. Proposed for
+    the comparator: a decision within the evaluation phase for 10 mV of
+    input at a threshold of 0.6 V (dac8's lowest) at tt and ss, for example
+    a wider input pair or a larger tail, checked with
+    `detector_sa_offset.sp` at a low common mode; or the detector's operating
+    point moved up the ramp (the core's RQ longer), checking K >= 3 at ss.
+
 
 ## Design failures (cause, fix)
 
