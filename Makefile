@@ -68,13 +68,15 @@ signoff: netlist layout logic-model
 table:
 	python3 tools/results_table.py build/signoff/harnix/spec/table.md README.md
 
-# The project's test command (CI): netlists, the logic model, sign-off, and
-# the list of what is not met.
+# The project's test command (CI): netlists, the drawn detector core, the
+# logic model, sign-off of the core alone and of the whole DLL, and the list
+# of what is not met.
 # -j 9: signoff starts its runs in the order of the rows, the line bench's
 # three first; with nine places the six lock runs, the longest (50 to 80
 # minutes each), start at once instead of the sixth waiting for a line run
 # to end (benches notes, "Wall time in CI").
 test: netlist layout logic-model pydeps
+	signoff run signoff/detector_core.toml
 	signoff run -j 9 signoff/harnix.toml
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
