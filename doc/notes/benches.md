@@ -697,3 +697,28 @@ CPU less than before. If every run reaches its limit, they cost about 73
 core-minutes more. The ff 500 MHz run, the long pole in CI, would then grow
 from 39 to about 59 minutes. The sign-off limit of 110 minutes for the lock
 bench still holds.
+
+### Run at ss, 800 MHz
+
+Design-time run of commit f97d91e (`tclsh benches/lock.tcl -corner ss
+-fref 800`, 2026-12-22 19:46-20:30, three to five other simulations beside
+it). The logic's lock rose at update 31, so the ss loop now shows lock
+detection on transistors. The probe read tau0 1038.56 ps and an LSB of
+4.141 ps (d = 11, preset fine 25).
+
+| figure | this run | CI test run of commit 61b3dd5 |
+|---|---|---|
+| lock_flag, lock_update | 1, 31 | not printed (the run ended at update 29) |
+| locked, window | 1, 24 updates from update 8 (16 inside the logic's block) | 1 |
+| static_error_ps | -1.486 | -2.809 |
+| dj_pp_ps | 7.975 | 11.417 |
+| start_error_ps | 41.789 | 38.120 |
+| power_mw | 4.0819 | 4.1231 |
+| codes, sign_run_max | 14-16, 3 | 14-17, 4 |
+| trim codes before and after | 128, 112 | 128, 115 |
+| CPU | 2330.5 s for 45.6 updates, 51.1 s an update | 30.2 s an update |
+
+This run's window holds 14-16 with runs of at most 3 equal signs, where the
+CI run's held 14-17 with a run of 4. The logic accepts a block only with
+runs of 3 or fewer, so a run at ss can still reach its limit with
+`lock_flag = 0` when its limit cycle takes the longer form (RV27).
