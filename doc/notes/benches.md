@@ -632,27 +632,25 @@ Tried and not taken:
 - KLU is already in use; the deck holds no device off the measured path.
 
 Figures before and after (design-time runs 2026-12-22; before: the bench of
-commit 3754b9b, runs of 18:09 tt, 18:52 ss, 19:14 ff; after: commit f5d5360 with the
-fine runs at two periods a code, run of 20:05 tt):
+commit 3754b9b, runs of 18:09 tt and 18:52 ss; after: commit 5edb175, runs of
+20:05 tt and 20:17 ss):
 
-| figure | tt before | tt after |
-|---|---|---|
-| coarse_range_ns | 3.6766 | 3.6645 |
-| fine_span_steps | 1.7301 | 1.7759 |
-| fine_step_ps | 4.397 | 4.397 |
-| fine_min_step_ps | 2.354 | 2.354 |
-| tau0_ns | 0.7863 | 0.7858 |
-| coarse_step_max_ps | 121.55 | 118.42 |
+| figure | tt before | tt after | ss before | ss after |
+|---|---|---|---|---|
+| coarse_range_ns | 3.6766 | 3.6645 | 4.8916 | 4.8794 |
+| fine_span_steps | 1.7301 | 1.7759 | 1.6252 | 1.6577 |
+| fine_step_ps | 4.397 | 4.397 | 5.224 | 5.224 |
+| fine_min_step_ps | 2.354 | 2.354 | 2.954 | 2.954 |
+| tau0_ns | 0.7863 | 0.7858 | 1.0137 | 1.0124 |
+| coarse_step_max_ps | 121.55 | 118.42 | 160.62 | 157.47 |
 
 The fine figures come from the same decks as before but for the shorter
 tail; the coarse figures and the span move with the tap run's T/200 steps.
-Before, at ss and ff: range 4.8916 / 2.8799 ns, span 1.6252 / 1.7440, fine
-step 5.224 / 3.662 ps, smallest step 2.954 / 1.900 ps, tau0 1.0137 /
-0.6116 ns (the figures of the CI test run of commit 61b3dd5); the tap run at
-T/200 read ss range 4.8786 ns and largest coarse step 157.47 ps (run of
-19:07).
+At ff (before, run of 19:14): range 2.8799 ns, span 1.7440, fine step
+3.662 ps, smallest step 1.900 ps, tau0 0.6116 ns, the figures of the CI
+test run of commit 61b3dd5; ff was not run after the change.
 
-Cost after: 899.5 s of CPU at tt (taps 73.5, fine 254.9, 263.1 and 308.0 s; 29000 time points a fine run) for 350654 iterations against 397k before, 0.88. By the iteration counts of the runs above the ratio is about 0.90 at ss and 0.86 at ff, which were not run in this form. The planted fault was run on the one-period version at tt (`fine_min_step_ps` = -13.717, caught); the fine runs now are the decks in which it read -31.4 ("The planted fault went uncaught"). The bench and its planted fault cost about 0.88 of
+Cost after: 899.5 s of CPU at tt (taps 73.5, fine 254.9, 263.1 and 308.0 s; 29000 time points a fine run) for 350654 iterations against 397k before, 0.88. At ss 939.0 s of CPU for 325644 iterations against 363k, 0.90; at ff, not run in this form, the iteration counts give about 0.86. The planted fault was run on the one-period version at tt (`fine_min_step_ps` = -13.717, caught); the fine runs now are the decks in which it read -31.4 ("The planted fault went uncaught"). The bench and its planted fault cost about 0.88 of
 what they did, not the 0.4 that was sought: the fine sweeps, 80 % of the
 work, need two periods a code at T/200.
 
@@ -666,13 +664,13 @@ figures hold for about eight simulations on the eight cores.
 | bench | runs | work a run | CPU s a run | source | core-minutes |
 |---|---|---|---|---|---|
 | lock | 6 (ss, tt, ff at 500 and 800 MHz) | probe and about 46 to 52 updates | 1382 (ss 800) to 2259 (ff 500), 10204 in all | CI test run of commit 61b3dd5: `cpu_seconds_per_update` times the updates | 170 |
-| line | 3 corners, 4 ngspice runs each | 44 + 3 x 135 periods | 900 a corner at tt (measured), about 1040 at ss and 1100 at ff (before, times the iteration ratio) | design-time runs of this section | 51 |
+| line | 3 corners, 4 ngspice runs each | 44 + 3 x 135 periods | 900 tt, 939 ss (measured), about 1100 ff (before, times the iteration ratio) | design-time runs of this section | 49 |
 | model | 4 (ss 800, ss 500, tt 500, ff 500) | four line-path and block runs, then the model | 579 to 660 (wall, one simulation at a time) | model notes, design-time runs 2026-12-20 | 41 |
 | detector | 30 samples at tt | 16 transients of about 9 periods | 45 | detector notes | 23 |
 | logic | 1 | RTL and netlist benches | 24 (wall) | CI test run of commit 61b3dd5 | 0.4 |
-| fault fine_msb_load_dropped | the line bench at 3 corners | as line | as line | as line | 51 |
+| fault fine_msb_load_dropped | the line bench at 3 corners | as line | as line | as line | 49 |
 | fault logic_search_falling | the logic bench | as logic | 24 (wall) | as logic | 0.4 |
-| all | | | | | 337 of 800 (8 cores x 100 minutes) |
+| all | | | | | 333 of 800 (8 cores x 100 minutes) |
 
 Before the changes above the line bench and its fault were 59 core-minutes
 each by the runs of this section (1094 + 1159 + 1279 s a corner). The core
