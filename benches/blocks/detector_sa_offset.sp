@@ -49,13 +49,16 @@ let x0 = 120 * p0
 set tstop = "$&x0"
 let x0 = v(vdd) / 2
 set vh = "$&x0"
+* skip the first decisions: the latch can leave the operating point on either side
+let x0 = 4 * p0
+set tskip = "$&x0"
 tran 5p $tstop 0 10p
 let offs = vector(30)
 let i = 0
 foreach o o0 o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 o11 o12 o13 o14 o15 o16 o17 o18 o19 o20 o21 o22 o23 o24 o25 o26 o27 o28 o29
   * preset tr: a failed measure keeps its old value
   let tr = -1
-  meas tran tr when v($o)=$vh rise=1
+  meas tran tr when v($o)=$vh rise=1 td=$tskip
   if tr < 0
     echo error: $o never decided 1
   end

@@ -726,7 +726,13 @@ gave no value because of a bench fault (failure 19).
     larger tail and pair, so the two SAs add about 37 uW to the detector
     (not a few uW, see Open).
     Offset (`detector_sa_offset.sp`, 30 instances, tt, MC_MM_SWITCH=1, seed
-    1): OFFSET_TEXT. Whole-loop check: the ss, 800 MHz
+    1, 2026-12-22 20:32, 234 s CPU): mean -0.1 mV, sigma 9.8 mV (budget 15).
+    The same deck on the comparator before the fix (3754b9b, 20:25, 249 s
+    CPU) read sigma 8.4 mV over 29 instances; the mismatch draws differ
+    between the two netlists, and 30 samples leave sigma about 13 %
+    uncertain. The NOR latch can leave the operating point on either side,
+    so four of the first run's instances rose at the first decision and read
+    -60 mV; the deck now skips the first four decisions. Whole-loop check: the ss, 800 MHz
     lock run on commit 07ceb59 (`tclsh benches/lock.tcl -corner ss -fref
     800`, design-time run 2026-12-22 19:13-19:50, 2187 s CPU under a loaded
     machine, `build/lock/ss_800`) settles into a 1-LSB cycle: fine 15 and 16
