@@ -813,10 +813,8 @@ gave no value because of a bench fault (failure 19).
   about 14.9) would put ff at about +9 ps and leave DR4 about 7 ps of room at
   ff; not run.
 - K spread over corners (below, release 1 text; now 3.30 / 4.88 / 7.63).
-- SA offset sigma from 10 instances only (10.3 mV, release 1 run, not
-  repeated under the project's `.spiceinit`; the SA's devices are single
-  finger, so the compatibility mode does not change their model bin); 30
-  samples would firm it up.
+- SA offset sigma now from 30 instances (9.8 mV at tt, failure 18); ss and
+  ff not run.
 - The receiver's and the sampler input's slew sensitivity (RV17): see the
   trim table; a lower-sensitivity first stage after the mux is not built.
 - The rx replica follows `xschem/rx.sch` as it is now (two inverters); the
