@@ -922,7 +922,13 @@ runs of `tclsh benches/detector.tcl -corner tt -seed N`, N = 1-30, from
     larger tail and pair, so the two SAs add about 37 uW to the detector
     (not a few uW, see Open).
     Offset (`detector_sa_offset.sp`, 30 instances, tt, MC_MM_SWITCH=1, seed
-    1): OFFSET_TEXT. Whole-loop check: the ss, 800 MHz
+    1, 2026-12-22 20:32, 234 s CPU): mean -0.1 mV, sigma 9.8 mV (budget 15).
+    The same deck on the comparator before the fix (3754b9b, 20:25, 249 s
+    CPU) read sigma 8.4 mV over 29 instances; the mismatch draws differ
+    between the two netlists, and 30 samples leave sigma about 13 %
+    uncertain. The NOR latch can leave the operating point on either side,
+    so four of the first run's instances rose at the first decision and read
+    -60 mV; the deck now skips the first four decisions. Whole-loop check: the ss, 800 MHz
     lock run on commit 07ceb59 (`tclsh benches/lock.tcl -corner ss -fref
     800`, design-time run 2026-12-22 19:13-19:50, 2187 s CPU under a loaded
     machine, `build/lock/ss_800`) settles into a 1-LSB cycle: fine 15 and 16
@@ -1003,10 +1009,8 @@ runs of `tclsh benches/detector.tcl -corner tt -seed N`, N = 1-30, from
   about 14.9) would put ff at about +9 ps and leave DR4 about 7 ps of room at
   ff; not run.
 - K spread over corners (below, release 1 text; now 3.30 / 4.88 / 7.63).
-- SA offset sigma from 10 instances only (10.3 mV, release 1 run, not
-  repeated under the project's `.spiceinit`; the SA's devices are single
-  finger, so the compatibility mode does not change their model bin); 30
-  samples would firm it up.
+- SA offset sigma now from 30 instances (9.8 mV at tt, failure 18); ss and
+  ff not run.
 - The receiver's and the sampler input's slew sensitivity (RV17): see the
   trim table; a lower-sensitivity first stage after the mux is not built.
 - The rx replica follows `xschem/rx.sch` as it is now (two inverters); the
