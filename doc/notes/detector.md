@@ -601,9 +601,13 @@ than the unsplit one (the instances are expanded in another order), so the
 before and after runs of the bench are two sets of 30 samples, and only the
 timing deck compares the same draws.
 
-The bench's own 30-sample run with the new legs is in progress (design-time
-runs of `tclsh benches/detector.tcl -corner tt -seed N`, N = 1-30, from
-19:53): samples 1-10 read -1.62 to +1.77 ps, every one valid.
+The bench's own run with the new legs (design-time runs of `tclsh
+benches/detector.tcl -corner tt -seed N`, one after another, 2026-12-22
+19:53-20:37, commit f1186bc's netlist) gave 28 residuals of 30 samples, sigma
+1.20 ps, mean +0.69 ps, from -1.62 to +3.50 ps, trim codes
+55 to 122, 2423 s of ngspice CPU for the valid samples (74-107 s each). Samples 15 (trim code 0 is on dac8's rail), 17 (the flip lies outside the bisection's +-32.0 ps) gave no figure; their timing deck shows the two lowest trimmed V_hold of the 30
+(0.709 and 0.737 V), so they are failure 21's comparator, not the legs.
+The row is met in sigma by the samples that give a figure, and not met as a row while any sample fails.
 
 19. **Bench: a resumed run that started again from time 0.** In 8 of 30
     samples ngspice did not stop at the seventh `stop when time = ...` of the
@@ -858,6 +862,12 @@ runs of `tclsh benches/detector.tcl -corner tt -seed N`, N = 1-30, from
     (expected: 2 codes, alternating signs).
 
 ## Open
+
+- **SA1 unresolved at a low threshold (failure 21)**: a sample whose trimmed
+  vth falls under about 0.73 V at tt reads stale decisions in the trim and
+  the bisection. The wider legs (failure 20) lift the trimmed V_hold by about
+  50 mV; the comparator itself is not changed. The falling trim, K, the path
+  offset and the power were not measured again with the 2 / 4 legs.
 
 - **SA1 hysteresis of 1-3 ps at ss (failure 18, RV27)**: the cause of the
   2-LSB limit cycle; not fixed.
