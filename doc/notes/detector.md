@@ -603,11 +603,14 @@ timing deck compares the same draws.
 
 The bench's own run with the new legs (design-time runs of `tclsh
 benches/detector.tcl -corner tt -seed N`, one after another, 2026-12-22
-19:53-20:37, commit f1186bc's netlist) gave 28 residuals of 30 samples, sigma
-1.20 ps, mean +0.69 ps, from -1.62 to +3.50 ps, trim codes
-55 to 122, 2423 s of ngspice CPU for the valid samples (74-107 s each). Samples 15 (trim code 0 is on dac8's rail), 17 (the flip lies outside the bisection's +-32.0 ps) gave no figure; their timing deck shows the two lowest trimmed V_hold of the 30
-(0.709 and 0.737 V), so they are failure 21's comparator, not the legs.
-The row is met in sigma by the samples that give a figure, and not met as a row while any sample fails.
+19:53-20:37, commit f1186bc's netlist) gave 28 residuals of 30 samples,
+sigma 1.20 ps, mean +0.69 ps, from -1.62 to +3.50 ps, trim codes 55 to 122,
+2423 s of ngspice CPU for the valid samples (74-107 s each). Samples 15
+(trim code 0, on dac8's rail) and 17 (flip outside +-32 ps) gave no figure;
+their timing deck shows the two lowest trimmed V_hold of the 30 (0.709 and
+0.737 V), so they are failure 21's comparator, not the legs. The sigma of
+the samples that give a figure is under the 2.666 ps limit, but the row is
+not met while any sample fails.
 
 19. **Bench: a resumed run that started again from time 0.** In 8 of 30
     samples ngspice did not stop at the seventh `stop when time = ...` of the
