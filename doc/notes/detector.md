@@ -617,9 +617,16 @@ than the unsplit one (the instances are expanded in another order), so the
 before and after runs of the bench are two sets of 30 samples, and only the
 timing deck compares the same draws.
 
-The bench's own 30-sample run with the new legs is in progress (design-time
-runs of `tclsh benches/detector.tcl -corner tt -seed N`, N = 1-30, from
-19:53): samples 1-10 read -1.62 to +1.77 ps, every one valid.
+The bench's own run with the new legs (design-time runs of `tclsh
+benches/detector.tcl -corner tt -seed N`, one after another, 2026-12-22
+19:53-20:37, commit f1186bc's netlist) gave 28 residuals of 30 samples,
+sigma 1.20 ps, mean +0.69 ps, from -1.62 to +3.50 ps, trim codes 55 to 122,
+2423 s of ngspice CPU for the valid samples (74-107 s each). Samples 15
+(trim code 0, on dac8's rail) and 17 (flip outside +-32 ps) gave no figure;
+their timing deck shows the two lowest trimmed V_hold of the 30 (0.709 and
+0.737 V), so they are failure 21's comparator, not the legs. The sigma of
+the samples that give a figure is under the 2.666 ps limit, but the row is
+not met while any sample fails.
 
 19. **Bench: a resumed run that started again from time 0.** In 8 of 30
     samples ngspice did not stop at the seventh `stop when time = ...` of the
@@ -949,6 +956,12 @@ runs of `tclsh benches/detector.tcl -corner tt -seed N`, N = 1-30, from
   4.5 uW less a SA at ss but left 0.9 mV in the SA alone against 0.5 mV;
   it was not run in the deck. The wider pair moves the trim code by about
   12.
+
+- **SA1 unresolved at a low threshold (failure 21)**: a sample whose trimmed
+  vth falls under about 0.73 V at tt reads stale decisions in the trim and
+  the bisection. The wider legs (failure 20) lift the trimmed V_hold by about
+  50 mV; the comparator itself is not changed. The falling trim, K, the path
+  offset and the power were not measured again with the 2 / 4 legs.
 
 - **Static error after trim, the sampler input's slew term (failure 14)**:
   trim less lock is now +1.1 / -2.0 / +1.6 ps (tt / ss / ff, core_zero, 500
