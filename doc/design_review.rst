@@ -379,9 +379,9 @@ Review of release 2
 ===================
 
 The review of release 2 read the landed logic, netlists, benches and the CI
-run of commit 26dd176. Nothing below has a run of release 3 yet: each row
-names the test or run planned for it, and what stays open is in
-``signoff/pending`` under the finding's name.
+run of commit 26dd176. Each row names its test or run and what release 3
+has shown so far; what stays open is in ``signoff/pending`` under the
+finding's name.
 
 .. list-table::
    :header-rows: 1
@@ -405,23 +405,34 @@ names the test or run planned for it, and what stays open is in
        flagged with the last good C kept; logic-bench plants with C 28-50,
        every zero position, trim codes near both rails; a start-up from
        reset on transistors at ff 500 MHz and ss 800 MHz.
-     - Not built: the logic still shifts the threshold by a fixed 64 codes
-       (pending ``RV21``).
+     - Built: C is taken at an anchor on SA1's threshold for both steps
+       beside the lock tap; the logic bench (commit a294b36, 2026-12-22
+       19:21) runs 533 C cases, 58 flagged exactly where no dac8 code
+       reaches the step. The start-up from reset with no preset codes or C
+       at ss, 800 MHz measured C 37 and 37 against the probe's 37.62 and
+       38.00 and locked (18:54-19:48, 3161 s of CPU). The ff, 500 MHz
+       start-up was not run (pending ``RV21``).
    * - RV22 a carry uses the C of another step
      - Each step beside the lock tap measured, corrected after a carry;
        logic-bench plant with Gaussian 2.68 % steps, first edge after every
        carry within 2 LSB.
-     - Not built (pending ``RV22``).
+     - Part met: measured and corrected steps land within 2 LSB on the
+       logic bench (commit a294b36); the first crossing of a step that
+       dac8 cannot reach lands up to 3.56 LSB off (pending ``RV22``).
    * - RV23 every bench drives ``ref_in`` from an ideal source
      - A real-edged driver through a source impedance, 60 ps 10-90 % at the
        port, in every bench.
-     - Not built: the benches still drive ``ref_in`` from a pulse source
-       (pending ``RV23``).
+     - Built: ``spice/refdrv.sp`` in every bench, 60.1/59.1 ps at tt,
+       68.7/71.8 ss, 53.1/49.2 ff (refdrv_edge deck, 2026-12-22 18:20); the
+       probe at tt moved by 0.5 ps. The model bench's ISF kicks and its
+       detector deck's skew axis are not yet read at the port (pending
+       ``RV23``).
    * - RV24 the pending list omits parts of the specification
      - The crossings runs, the circuit fault that moves a model row and the
        layout fault listed until built.
-     - Listed in ``signoff/pending`` (``crossings``, ``model_row_fault``,
-       ``layout_fault``).
+     - Listed in ``signoff/pending`` (``crossings``, ``model_row_fault``).
+       The layout fault is built: ``layout_hold_open`` is caught by LVS in
+       the detector core's configuration.
    * - RV25 the model's start-up is not the logic's
      - ``lock_time`` from the RTL's own sequence around the model; the model
        bench prints updates by state; ``rj`` with its dither split shown.
@@ -439,9 +450,13 @@ names the test or run planned for it, and what stays open is in
        15:07, skew stepped 1 ps an update up and down) shows SA1 holding
        1-3 ps of hysteresis, the cause of the 3-code cycle; the sign's age,
        the fine line's first edge, the hold node's reset and the
-       threshold's kickback are ruled out (detector notes, failure 18). Not
-       fixed; the lock runs do not yet print the logic's lock (pending
-       ``RV27``).
+       threshold's kickback are ruled out (detector notes, failure 18).
+       Fixed in the comparator (inverters before a NOR latch, a precharge
+       equaliser, a wider tail and pair): band below 0.25 ps at every
+       corner (19:22-20:15), and the ss, 800 MHz lock run cycles 15/16
+       with alternating signs, dj 7.98 ps (19:13-19:50). Every lock run now
+       ends on the logic's ``lock`` with the row ``lock_flag``; the CI run
+       of this release has the figures at every corner.
    * - RV28 a 120 ps reference edge breaks the static error at ss
      - Halve the receiver's slew sensitivity, or state the edge range in
        the datasheet with the run.
@@ -449,7 +464,9 @@ names the test or run planned for it, and what stays open is in
    * - RV29 no case where calibration cannot succeed
      - A STATUS flag for a railed trim; logic-bench cases for a railed
        trim, an unmeasurable C and a search with no rising edge.
-     - Not built (pending ``RV29``).
+     - Built: STATUS bit 8 ``trim_railed`` beside ``c_unmeasured`` and
+       ``search_fail``, each with its logic-bench case on RTL and netlist
+       (commit a294b36).
    * - RV30 the benches' measurements have no tests
      - Short tests of every measurement in ``tests/``, inputs in
        ``tests/cases/``, run by ``make test``.

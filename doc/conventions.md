@@ -31,7 +31,9 @@ symbol's pins.
 | `fine_line` | in f[5:0] out vdd vss |
 | `outbuf` | in out vdd vss |
 | `spine` | in out vdd vss |
-| `detector` | ref_rx ref_in fb trim pol vth vmon sign mon_sign vdd vss |
+| `detector` (SPICE level, `spice/detector.sp`) | ref_rx ref_in fb trim pol vth vmon sign mon_sign vdd vss |
+| `detector_front` | ref_rx ref_in fb trim pol qramp chg_b rst qdrv saclk vdd vss |
+| `detector_core` (drawn, `layout/detector_core.tcl`) | chg_b rst qdrv qramp saclk vth vmon sign mon_sign vdd vss |
 | `dac8` | code[7:0] vout vdd vss |
 | `tspc_dff` | d clk pre q vdd vss (pre = 1 forces q = 1) |
 | `tspc_dffr` | d clk clr q vdd vss (clr = 1 forces q = 0) |
