@@ -27,7 +27,7 @@ source [file join $root benches lib linepath.tcl]
 source [file join $root benches lib ngrun.tcl]
 
 set FREF 800          ;# MHz: the edges in flight are the loop's
-set TAP_PER 1         ;# periods a tap segment
+set TAP_PER 2         ;# periods a tap segment (one left the fine rule's read window 150 ps wide, missed at ff)
 set FINE_PER 2        ;# periods a fine segment
 set STEPS 200         ;# time points a period at least: edges timed to a fraction of a ps
 set SOLVER klu        ;# doc/notes/benches.md, "Solver"

@@ -423,7 +423,9 @@ def det_run(cfg):
         pts += [t0, 0.0, t0 + 75e-12, vdd, t0 + T / 2, vdd, t0 + T / 2 + 75e-12, 0.0]
     d = "* model bench: detector K and flip point\n" + cfg["header"] + cfg["cells"]
     d += ".option num_threads=1\nVdd vdd 0 %g\n" % vdd
-    d += ".include %s\nXref ref_in refdrv period=%g vsup=%g cross=%g\n" % (REFDRV, T, vdd, T / 2 + 37.5e-12)
+    # Keep the ideal reference here: with spice/refdrv.sp this deck stops on
+    # 'Timestep too small' at the fb source's corners at 500 MHz (every corner).
+    d += "Vref ref_in 0 pulse(0 %g %g 75p 75p %g %g)\n" % (vdd, T / 2, T / 2 - 75e-12, T)
     d += "Vfb fb 0 pwl(%s)\n" % " ".join("%.6e" % x for x in pts)
     d += "Xrx ref_in ref_rx vdd 0 rx\n* the coarse line's and div8's load on ref_rx\nCref ref_rx 0 10f\n"
     d += det_inputs(vdd / 2 - dv, vdd / 2 + dv)

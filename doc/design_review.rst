@@ -455,8 +455,11 @@ finding's name.
        equaliser, a wider tail and pair): band below 0.25 ps at every
        corner (19:22-20:15), and the ss, 800 MHz lock run cycles 15/16
        with alternating signs, dj 7.98 ps (19:13-19:50). Every lock run now
-       ends on the logic's ``lock`` with the row ``lock_flag``; the CI run
-       of this release has the figures at every corner.
+       ends on the logic's ``lock`` with the row ``lock_flag``: in the CI
+       test run of commit a583d9e the logic's ``lock`` rose at update 31
+       in all six lock runs, dj 4.93-8.51 ps, static error -1.49 to +0.80
+       ps. The window still holds the approach's last code (pending
+       ``RV27``).
    * - RV28 a 120 ps reference edge breaks the static error at ss
      - Halve the receiver's slew sensitivity, or state the edge range in
        the datasheet with the run.

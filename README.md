@@ -56,50 +56,81 @@ tests are in the review record, `doc/design_review.rst`.
 ## Results
 
 <!-- results table: written by tools/results_table.py (make table) from a sign-off run's spec/table.md -->
-Figures from `CI test run of commit 61b3dd5` (`signoff run signoff/harnix.toml`, every bench at every corner on the schematic netlists; worst over corners). Rows that are not met are in `signoff/pending` with their reason.
+Figures from `CI test run of commit a583d9e` (`signoff run signoff/harnix.toml`, every bench at every corner on the schematic netlists; worst over corners). Rows that are not met are in `signoff/pending` with their reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Run | View |
 |---|---|---|---|---|---|---|---|---|---|
-| coarse line range, tap 31 less tap 0, fast corner | at least 2 | 2.8799 | ns | ff | 2.8799 | 2.8799 | met on the schematic | CI test run of commit 61b3dd5 | schematic |
-| fine line span over the largest coarse step | at least 1.25 | 1.6252 | coarse steps | ss | 1.6252 | 1.744 | met on the schematic | CI test run of commit 61b3dd5 | schematic |
-| largest fine step, slow corner | at most 6 | 5.224 | ps | ss | 5.224 | 5.224 | met on the schematic | CI test run of commit 61b3dd5 | schematic |
-| smallest fine step (monotonic line) | at least 0 | 1.9 | ps | ff | 1.9 | 2.954 | met on the schematic | CI test run of commit 61b3dd5 | schematic |
-| initial error of the preset codes | at least 30 | 36.571 | ps | tt fref_mhz=800 | 36.571 | 40.389 | met on the schematic | CI test run of commit 61b3dd5 | schematic |
-| loop locks and holds at the typical corner (release 1) | at least 1 | 1 |  | tt fref_mhz=500 | 1 | 1 | met on the schematic | CI test run of commit 61b3dd5 | schematic |
-| loop locks and holds | at least 1 | 1 |  | tt fref_mhz=500 | 1 | 1 | met on the schematic | CI test run of commit 61b3dd5 | schematic |
-| static phase error after trim, transistor loop | at least -8, at most 8 | -2.809 | ps | ss fref_mhz=800 | -2.809 | 1.778 | met on the schematic | CI test run of commit 61b3dd5 | schematic |
-| static phase error after trim (stretch; the goal static_phase_error_total_ps adds the detector's 3 sigma) | at least -4, at most 4 | -2.809 | ps | ss fref_mhz=800 | -2.809 | 1.778 | met on the schematic (stretch) | CI test run of commit 61b3dd5 | schematic |
-| deterministic jitter at lock, noiseless, 800 MHz | at most 15 | 11.417 | ps pk-pk | ss fref_mhz=800 | 5.648 | 11.417 | met on the schematic | CI test run of commit 61b3dd5 | schematic |
-| supply power of the transistor blocks at lock, 800 MHz, typical | at most 8 | 4.5569 | mW | tt fref_mhz=800 | 4.5569 | 4.5569 | met on the schematic | CI test run of commit 61b3dd5 | schematic |
-| detector residual after trim, sigma over mismatch samples | at most 2.666 |  | ps |  |  |  | not measured | — | — |
+| coarse line range, tap 31 less tap 0, fast corner | at least 2 |  | ns |  |  |  | not measured | — | — |
+| fine line span over the largest coarse step | at least 1.25 |  | coarse steps |  |  |  | not measured | — | — |
+| largest fine step, slow corner | at most 6 | 5.254 | ps | ss | 5.254 | 5.254 | met on the schematic | CI test run of commit a583d9e | schematic |
+| smallest fine step (monotonic line) | at least 0 |  | ps |  |  |  | not measured | — | — |
+| initial error of the preset codes | at least 30 | 37.266 | ps | tt fref_mhz=800 | 37.266 | 41.789 | met on the schematic | CI test run of commit a583d9e | schematic |
+| loop locks and holds at the typical corner (release 1) | at least 1 | 1 |  | tt fref_mhz=500 | 1 | 1 | met on the schematic | CI test run of commit a583d9e | schematic |
+| loop locks and holds | at least 1 | 1 |  | tt fref_mhz=500 | 1 | 1 | met on the schematic | CI test run of commit a583d9e | schematic |
+| static phase error after trim, transistor loop | at least -8, at most 8 | -1.487 | ps | ss fref_mhz=800 | -1.487 | 0.8 | met on the schematic | CI test run of commit a583d9e | schematic |
+| static phase error after trim (stretch; the goal static_phase_error_total_ps adds the detector's 3 sigma) | at least -4, at most 4 | -1.487 | ps | ss fref_mhz=800 | -1.487 | 0.8 | met on the schematic (stretch) | CI test run of commit a583d9e | schematic |
+| deterministic jitter at lock, noiseless, 800 MHz | at most 15 | 7.974 | ps pk-pk | ss fref_mhz=800 | 5.745 | 7.974 | met on the schematic | CI test run of commit a583d9e | schematic |
+| supply power of the transistor blocks at lock, 800 MHz, typical | at most 8 | 4.6492 | mW | tt fref_mhz=800 | 4.6492 | 4.6492 | met on the schematic | CI test run of commit a583d9e | schematic |
+| detector residual after trim, sigma over mismatch samples | at most 2.666 | 1.2592 | ps | tt, sigma of 30 samples | 1.2592 | 1.2592 | met on the schematic | CI test run of commit a583d9e | schematic |
 | output duty cycle at 800 MHz for a 50 % input, mean +- 3 sigma of line and buffer mismatch | at least 46, at most 54 |  | % |  |  |  | not measured | — | — |
 | output duty cycle at 800 MHz for a 50 % input, nominal | at least 46, at most 54 |  | % |  |  |  | not measured | — | — |
-| random jitter added relative to the reference, 10 kHz to 100 MHz, less bang-bang dither | at most 2 | 0.60933 | ps rms | ss fref_mhz=800 | 0.37418 | 0.60933 | met on the schematic | CI test run of commit 61b3dd5 | schematic |
-| lock from reset with trim and coarse search, 500 MHz | at most 5 | 1.392 | us | tt fref_mhz=500 | 1.12 | 1.392 | met on the schematic | CI test run of commit 61b3dd5 | schematic |
+| random jitter added relative to the reference, 10 kHz to 100 MHz, less bang-bang dither | at most 2 |  | ps rms |  |  |  | not measured | — | — |
+| lock from reset with trim and coarse search, 500 MHz | at most 5 |  | us |  |  |  | not measured | — | — |
 | model less transistors, settling time after a 40 ps step in spine delay | at least -20, at most 20 |  | % |  |  |  | not measured | — | — |
 | monitor report less an applied 20 ps skew | at least -4, at most 4 |  | ps |  |  |  | not measured | — | — |
 | edge shift for 20 mV pk-pk supply ripple at 10 MHz (stretch) | at most 20 |  | ps pk-pk |  |  |  | not measured (stretch) | — | — |
-| failed checks of the logic bench, RTL and synthesised netlist | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | CI test run of commit 61b3dd5 | schematic |
+| failed checks of the logic bench, RTL and synthesised netlist | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | CI test run of commit a583d9e | schematic |
 | worst setup slack of the placed and routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured | — | — |
 | worst hold slack of the placed and routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured | — | — |
 | routing and DRC violations of the logic's layout | at most 0 |  |  |  |  |  | not measured | — | — |
 | logic power at 100 MHz from the routed netlist, typical | at most 8 |  | mW |  |  |  | not measured | — | — |
 | carries up and down at 500-800 MHz: pulses cut, added, or off 50 +- 4 % high time, and edges off their code's settled delay by more than 1 LSB | at most 0 |  |  |  |  |  | not measured | — | — |
+| the logic's lock output rises in the lock run, from the preset codes, within the bench's update limit | at least 1 | 1 |  | tt fref_mhz=500 | 1 | 1 | met on the schematic | CI test run of commit a583d9e | schematic |
 
 Time of each bench run in that run (wall seconds, runs in parallel on 8 cores; — where the bench prints no time):
 
 | bench | run | seconds |
 |---|---|---|
-| line | ff | 1148 |
-| line | ss | 1030 |
-| line | tt | 1086 |
-| lock | ff_fref_mhz_500 | 2316 |
-| lock | ff_fref_mhz_800 | 1870 |
-| lock | ss_fref_mhz_500 | 1573 |
-| lock | ss_fref_mhz_800 | 1423 |
-| lock | tt_fref_mhz_500 | 1785 |
-| lock | tt_fref_mhz_800 | 1580 |
-| logic | tt | 24 |
+| detector | tt_sample_1 | — |
+| detector | tt_sample_10 | — |
+| detector | tt_sample_11 | — |
+| detector | tt_sample_12 | — |
+| detector | tt_sample_13 | — |
+| detector | tt_sample_14 | — |
+| detector | tt_sample_15 | — |
+| detector | tt_sample_16 | — |
+| detector | tt_sample_17 | — |
+| detector | tt_sample_18 | — |
+| detector | tt_sample_19 | — |
+| detector | tt_sample_2 | — |
+| detector | tt_sample_20 | — |
+| detector | tt_sample_21 | — |
+| detector | tt_sample_22 | — |
+| detector | tt_sample_23 | — |
+| detector | tt_sample_24 | — |
+| detector | tt_sample_25 | — |
+| detector | tt_sample_26 | — |
+| detector | tt_sample_27 | — |
+| detector | tt_sample_28 | — |
+| detector | tt_sample_29 | — |
+| detector | tt_sample_3 | — |
+| detector | tt_sample_30 | — |
+| detector | tt_sample_4 | — |
+| detector | tt_sample_5 | — |
+| detector | tt_sample_6 | — |
+| detector | tt_sample_7 | — |
+| detector | tt_sample_8 | — |
+| detector | tt_sample_9 | — |
+| line | ff | — |
+| line | ss | 1945 |
+| line | tt | 2150 |
+| lock | ff_fref_mhz_500 | 3830 |
+| lock | ff_fref_mhz_800 | 3080 |
+| lock | ss_fref_mhz_500 | 2970 |
+| lock | ss_fref_mhz_800 | 2648 |
+| lock | tt_fref_mhz_500 | 3379 |
+| lock | tt_fref_mhz_800 | 2795 |
+| logic | tt | 93 |
 | model | ff_fref_mhz_500 | — |
 | model | ss_fref_mhz_500 | — |
 | model | ss_fref_mhz_800 | — |
@@ -109,25 +140,26 @@ Lock bench, run by run (— where the run printed no figure, e.g. ended by its t
 
 | run | start_error_ps | locked | static_error_ps | dj_pp_ps | power_mw | periods_in_line | trim_code_before | trim_code_after | code_min | code_max | sign_run_max | seconds_per_update |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| lock ff_fref_mhz_500 | 37.891 | 1 | 1.778 | 4.967 | 3.4552 | 1 | 128 | 51 | 31 | 33 | 3 | 44.6 |
-| lock ff_fref_mhz_800 | 40.389 | 1 | 0.969 | 5.648 | 4.9342 | 1 | 128 | 48 | 28 | 30 | 3 | 35.9 |
-| lock ss_fref_mhz_500 | 40.176 | 1 | -2.073 | 13.945 | 2.8376 | 1 | 128 | 115 | 43 | 46 | 4 | 34.3 |
-| lock ss_fref_mhz_800 | 38.120 | 1 | -2.809 | 11.417 | 4.1231 | 1 | 128 | 115 | 14 | 17 | 4 | 31.1 |
-| lock tt_fref_mhz_500 | 37.241 | 1 | -0.031 | 7.270 | 3.0891 | 1 | 128 | 96 | 41 | 43 | 3 | 37.4 |
-| lock tt_fref_mhz_800 | 36.571 | 1 | -0.481 | 7.203 | 4.5569 | 1 | 128 | 96 | 29 | 31 | 3 | 33.0 |
+| lock ff_fref_mhz_500 | 40.315 | 1 | 0.800 | 4.929 | 3.4830 | 1 | 128 | 56 | 31 | 33 | 3 | 79.0 |
+| lock ff_fref_mhz_800 | 40.569 | 1 | -0.058 | 5.745 | 5.0308 | 1 | 128 | 51 | 28 | 30 | 3 | 63.2 |
+| lock ss_fref_mhz_500 | 39.087 | 1 | -0.516 | 8.513 | 2.8907 | 1 | 128 | 127 | 43 | 45 | 3 | 61.7 |
+| lock ss_fref_mhz_800 | 41.789 | 1 | -1.487 | 7.974 | 4.1947 | 1 | 128 | 127 | 14 | 16 | 3 | 54.6 |
+| lock tt_fref_mhz_500 | 37.672 | 1 | 0.415 | 7.238 | 3.1495 | 1 | 128 | 108 | 41 | 43 | 3 | 70.3 |
+| lock tt_fref_mhz_800 | 37.266 | 1 | -0.088 | 7.041 | 4.6492 | 1 | 128 | 106 | 29 | 31 | 3 | 57.7 |
 <!-- end of results table -->
 
-The run in this table is the CI test run of commit 61b3dd5 (`.ci/run` on a
-fresh clone with an empty HOME, started 2026-12-22 01:24, SIGNOFF OPEN, exit
-0: every measured row met at every corner, every row not met on the pending
-list; both planted faults caught, 234 s; `make test` 2561 s, about 43
-minutes, on eight cores with nothing else running). Its lock runs cost
-30.2-43.5 s of CPU an update (`cpu_seconds_per_update`; the table's
-`seconds_per_update` is wall time). The carry, 31/32 and agreement benches
-are not in it: their design-time figures are under "State of release 2"
-and in `signoff/pending`. An earlier CI test run of commit 2577776 (without
-the alive divider's keepers) was stopped by hand after 23 minutes, when the
-keepers came in; it gave no figures.
+The run in this table is the CI test run of commit a583d9e (`.ci/run` on a
+fresh clone with an empty HOME, 2026-12-22 20:41-21:52, 71 minutes on eight
+cores, SIGNOFF FAIL). Its lock, detector and logic rows were met at every
+corner, and the logic's `lock` rose at update 31 in all six lock runs. The
+line bench stopped at ff and the model bench at 500 MHz on bench faults of
+that commit, so their rows read "not measured" here. Both are fixed in the
+next commit and were checked at design time: the line bench at ff (coarse
+range 2.8697 ns, fine span 1.7962, fine step 3.671 ps, smallest step
+1.88 ps) and the model bench's detector deck at 500 MHz (benches notes, "CI
+test run of commit a583d9e"; model notes, failure 13). The drawn detector
+core's own configuration passed DRC, LVS and its layout fault there, and its
+row K is open on the extracted core (`signoff/pending`).
 
 ## State of release 2
 

@@ -731,7 +731,9 @@ Changes (`benches/line.tcl`, `benches/lib/linepath.tcl`):
   (entry-selected line), so one period a tap reads the same delays as three:
   per tap within 0.07 ps of a three-period T/200 run at tt (range 3.66449 ns
   in both). The T/50 run it replaces read the range 12.1 ps long and single
-  coarse steps 3 to 9 ps off.
+  coarse steps 3 to 9 ps off. One period a tap failed at ff in the CI test
+  run of commit a583d9e, and two periods a tap replaced it (section "CI test
+  run of commit a583d9e").
 - The fine sweeps end two periods after their last code instead of seven
   (the last code's edge reaches the spine end within one): 135 periods.
 - Each run prints its CPU seconds, time points and iterations, and the bench
@@ -829,3 +831,47 @@ This run's window holds 14-16 with runs of at most 3 equal signs, where the
 CI run's held 14-17 with a run of 4. The logic accepts a block only with
 runs of 3 or fewer, so a run at ss can still reach its limit with
 `lock_flag = 0` when its limit cycle takes the longer form (RV27).
+
+## CI test run of commit a583d9e (2026-12-22 20:41)
+
+`.ci/run` on a fresh clone with an empty HOME, started 20:41:00, ended
+21:52:07 (71 minutes): the detector core's configuration first (DRC, LVS,
+extraction and its layout fault in about a minute, row k open), then the
+whole DLL's. The verdict was SIGNOFF FAIL, for three faults of this
+session's changes:
+- The line bench stopped at ff: "taps: no settled coarse-output edge in
+  segment 1 (0, 0)". The tap run's first segment is read by the fine rule,
+  whose window runs from SETTLE (0.6 ns) after the change to CLEAR (0.5 ns)
+  before the next one. One period a tap left that window 150 ps wide, and the
+  ff edge fell outside it. Fix: two periods a tap (`TAP_PER 2`). Checked with
+  `signoff sim signoff/harnix.toml line --corner ff` (21:53-21:57, 757.5 s of
+  CPU): coarse_range 2.8697 ns, fine_span 1.7962, fine_step 3.671 ps,
+  fine_min_step 1.88 ps. Since ff had no fine_monotonic figure, the planted
+  fault fine_msb_load_dropped was judged unable to catch anything.
+- The model bench stopped at 500 MHz at every corner (model notes, failure
+  13).
+- The pending list still held detector_residual and its goal, both met in
+  this run (sigma 1.2592 ps over 30 samples, total 5.2645 ps), and signoff
+  fails a pending row under which nothing fails.
+
+What the run measured:
+
+| lock run | static error (ps) | dj (ps) | lock_flag, update | codes | power (mW) | CPU s, s an update |
+|---|---|---|---|---|---|---|
+| ss 800 | -1.487 | 7.974 | 1, 31 | 14-16 | 4.1947 | 2409, 52.8 |
+| tt 800 | -0.088 | 7.041 | 1, 31 | 29-31 | 4.6492 | 2530, 55.4 |
+| ff 800 | -0.058 | 5.745 | 1, 31 | 28-30 | 5.0308 | 2769, 60.7 |
+| ss 500 | -0.516 | 8.513 | 1, 31 | 43-45 | 2.8907 | 2693, 59.1 |
+| tt 500 | +0.415 | 7.238 | 1, 31 | 41-43 | 3.1495 | 3072, 67.4 |
+| ff 500 | +0.800 | 4.929 | 1, 31 | 31-33 | 3.4830 | 3496, 76.7 |
+
+Every lock run has runs of at most 3 equal signs. The codes include the
+approach's last code, so the span of 3 codes is not the steady cycle's.
+The detector bench's 30 samples took 84.5-109.8 s of CPU each (2872 s in
+all), the line bench 1077.5 s (ss) and 1133.8 s (tt).
+
+Core-minutes of this run: lock 283, line about 56 (three corners), detector
+48, model about 30 (the 800 MHz run and the failed ones), the faults about
+20. In all about 440 of the 800 that 8 cores give in 100 minutes. The wall
+time was set by the ff 500 MHz lock run (58 minutes of CPU).
+

@@ -2,7 +2,7 @@
 
 Sampling phase detector of the Harnix DLL: `spice/detector.sp` (top, two
 leaf cells), `xschem/detector_front.sch` and `xschem/detector_core.sch`,
-`xschem/detector_sa.sch/.sym` (StrongARM with NAND latch, used twice in the
+`xschem/detector_sa.sch/.sym` (StrongARM with a NOR latch behind an inverter on each output, used twice in the
 core), the `rx` cell as the sampler-clock replica in the front. Benches: `benches/blocks/detector_skew.sp`
 (V_hold against skew, K, path offset, power), `detector_period.sp` (sign over the
 whole period), `detector_split.sp` (release 2: trim mode against normal mode,

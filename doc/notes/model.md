@@ -478,3 +478,16 @@ Reading them:
    these. Attempts recorded: three (failures 9, 10 and this one); the row
    stays on the pending list as not met at ss.
 
+13. **The detector deck stopped with "timestep too small" at 500 MHz with the
+   reference driver** (CI test run of commit a583d9e, 2026-12-22 20:41, tt,
+   ss and ff at 500 MHz: at 218.185 ns at tt, trouble with node
+   `v.xref.vsrc#branch`, the ideal square inside `spice/refdrv.sp`). The
+   deck stops at a corner of the fb source's PWL. It repeats run for run.
+   With 10 ohm between the square and the pre-driver it stops at another fb
+   corner (226.195 ns). The 800 MHz deck runs. Fix: the detector deck keeps
+   the ideal `ref_in` pulse, as before the driver. K and the flip point are
+   read against the sources' own skew axis, so the driver's edge would only
+   have moved the zero (RV23 in the pending list). Checked with the deck of
+   that run and the ideal pulse, tt and ss at 500 MHz: both run to the end
+   (2026-12-22 21:56, about 80 s of CPU each).
+
