@@ -156,8 +156,9 @@ line bench stopped at ff and the model bench at 500 MHz on bench faults of
 that commit, so their rows read "not measured" here. Both are fixed in the
 next commit and were checked at design time: the line bench at ff (coarse
 range 2.8697 ns, fine span 1.7962, fine step 3.671 ps, smallest step
-1.88 ps) and the model bench's detector deck at 500 MHz (benches notes, "CI
-test run of commit a583d9e"; model notes, failure 13). The drawn detector
+1.88 ps) and the model bench at ss and tt (rj 0.375 ps at ss 500 MHz,
+lock time 1.264 us at ss and 1.392 us at tt; benches notes, "CI test run of
+commit a583d9e"; model notes, failure 13). The drawn detector
 core's own configuration passed DRC, LVS and its layout fault there, and its
 row K is open on the extracted core (`signoff/pending`).
 

@@ -489,5 +489,8 @@ Reading them:
    read against the sources' own skew axis, so the driver's edge would only
    have moved the zero (RV23 in the pending list). Checked with the deck of
    that run and the ideal pulse, tt and ss at 500 MHz: both run to the end
-   (2026-12-22 21:56, about 80 s of CPU each).
+   (2026-12-22 21:56, about 80 s of CPU each).   The whole model bench after the fix (`signoff sim signoff/harnix.toml model
+   --corner ss` and `--corner tt`, 2026-12-22 21:58-22:21, the two at once):
+   rj 0.375 ps (ss 500), 0.249 (ss 800), 0.313 (tt 500), 0.193 (tt 800);
+   lock_time 1.264 us (ss 500), 1.392 us (tt 500).
 
