@@ -43,6 +43,13 @@ build/layout/detector_core.gds: layout/detector_core.tcl
 	    layout/detector_core.tcl < /dev/null > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
 	@test -s $@ || { cat build/layout/magic.log; exit 1; }
 
+# Its extracted netlist (capacitance only), for design-time runs; sign-off
+# extracts its own.
+.PHONY: extract
+extract: build/extracted/detector_core.spice
+build/extracted/detector_core.spice: build/layout/detector_core.gds build/sch/detector_core.spice
+	signoff extract signoff/detector_core.toml detector_core
+
 include rtl/logic.mk
 
 # ---- benches while designing: one bench at one corner (CORNER=tt|ss|ff) ----
@@ -51,11 +58,11 @@ line: netlist
 	tclsh benches/line.tcl -corner $(CORNER)
 
 # The typical lock transient at 800 MHz and its plot.
-lock: netlist layout logic-model pydeps
+lock: netlist extract logic-model pydeps
 	tclsh benches/lock.tcl -corner $(CORNER) -fref 800
 	python3 tools/plot_lock.py build/lock/$(CORNER)_800 doc/plots/lock_$(CORNER)_800.png
 
-lock500: netlist layout logic-model
+lock500: netlist extract logic-model
 	tclsh benches/lock.tcl -corner $(CORNER) -fref 500
 
 # ---- sign-off: every bench at every corner; only a last line of

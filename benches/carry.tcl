@@ -36,10 +36,7 @@
 # a behavioural stand-in decoder at design time only, and says so).
 set root [pwd]
 set t_start [clock seconds]
-source [file join $root benches lib corners.tcl]
-source [file join $root benches lib wave.tcl]
-source [file join $root benches lib linepath.tcl]
-source [file join $root benches lib ngrun.tcl]
+source [file join $root benches lib all.tcl]
 
 set FREQS {500 560 640 720 800}   ;# MHz (case 2)
 set UPD 8                 ;# periods an update (clk_lgc = ref / 8)
@@ -55,12 +52,7 @@ if {$opt(-freqs) ne ""} { set FREQS $opt(-freqs) }
 set JOBS $opt(-jobs)
 if {[info exists env(SIGNOFF_CARRY_JOBS)]} { set JOBS $env(SIGNOFF_CARRY_JOBS) }
 set CELLS {rx coarse_line fine_line outbuf spine tspc_dff tspc_dffr tspc_dff_pl tspc_dff_tl clkinv clkinv_buf clkinv_drv clkinv_en clkinv_pulse clkinv_tl div8 tapdec}
-if {[info exists env(SIGNOFF_DIR)]} {
-    set corner $env(SIGNOFF_CORNER)
-    set dir $env(SIGNOFF_DIR)
-    set header ".include $env(SIGNOFF_HEADER)\n"
-    set cells ".include $env(SIGNOFF_NETLIST)\n"
-    set vdd $env(SIGNOFF_VDD)
+if {[corners::from_signoff]} {
     set fh [open $env(SIGNOFF_NETLIST)]; set net [read $fh]; close $fh
     if {![regexp -line {^\.subckt tapdec } $net]} {
         puts stderr "carry bench: no tapdec in $env(SIGNOFF_NETLIST)"; exit 1

@@ -28,13 +28,7 @@ array set opt [list -corner tt -seed 1 -tmax $TMAX -nsettle $NSETTLE]
 array set opt $argv
 set TMAX $opt(-tmax)
 set NSETTLE $opt(-nsettle)
-if {[info exists env(SIGNOFF_DIR)]} {
-    set corner $env(SIGNOFF_CORNER)
-    set dir $env(SIGNOFF_DIR)
-    set header ".include $env(SIGNOFF_HEADER)\n"
-    set cells ".include $env(SIGNOFF_NETLIST)\n"
-    set vdd $env(SIGNOFF_VDD)
-} else {
+if {![corners::from_signoff]} {
     set corner $opt(-corner)
     set dir [file join $root build detector ${corner}_$opt(-seed)_${TMAX}_$NSETTLE]
     # Turn the kit's mismatch on (the design-time header has it off); seed 0 leaves it off.
@@ -42,8 +36,8 @@ if {[info exists env(SIGNOFF_DIR)]} {
     if {$opt(-seed) > 0} { set header [string map {MC_MM_SWITCH=0 MC_MM_SWITCH=1} $header] }
     set cells ""
     foreach c $CELLS {
-        if {![file exists $root/build/sch/$c.spice]} { puts stderr "detector bench: missing build/sch/$c.spice (make netlist)"; exit 1 }
-        append cells ".include $root/build/sch/$c.spice\n"
+        if {[catch {corners::netlist $root $c} f]} { puts stderr "detector bench: $f"; exit 1 }
+        append cells ".include $f\n"
     }
     set vdd [corners::get $corner vdd]
 }

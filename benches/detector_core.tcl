@@ -2,7 +2,8 @@
 # Detector core bench
 #
 # Sign-off runs it once a corner (signoff/detector_core.toml). At design time:
-#   tclsh benches/detector_core.tcl -corner tt
+#   tclsh benches/detector_core.tcl -corner tt [-sch 1]
+# (the extracted core, or its schematic with -sch 1)
 source [file join [file dirname [info script]] lib corners.tcl]
 source [file join [file dirname [info script]] lib wave.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -21,25 +22,20 @@ set TMAX 2e-12         ;# maximum time step
 set DAC_R 13.3e3       ;# dac8's output resistance, into vth and vmon
 
 # Arguments and environment
-array set opt {-corner tt}
+proc fail {msg} { puts stderr "detector core bench: $msg"; exit 1 }
+array set opt {-corner tt -sch 0}
 array set opt $argv
-if {[info exists env(SIGNOFF_DIR)]} {
-    set corner $env(SIGNOFF_CORNER)
-    set dir $env(SIGNOFF_DIR)
-    set header ".include $env(SIGNOFF_HEADER)\n"
-    set cells ".include $env(SIGNOFF_NETLIST)\n"
-    set vdd $env(SIGNOFF_VDD)
-} else {
+if {![corners::from_signoff]} {
     set corner $opt(-corner)
     set dir [file join $root build detector_core $corner]
     set header [corners::header $corner]
     set net $root/build/sch/detector_core.spice
-    if {![file exists $net]} { puts stderr "detector core bench: missing build/sch/detector_core.spice (make netlist)"; exit 1 }
+    if {!$opt(-sch) && [catch {corners::netlist $root detector_core} net]} { fail $net }
+    if {![file exists $net]} { fail "missing $net (make netlist)" }
     set cells ".include $net\n"
     set vdd [corners::get $corner vdd]
 }
 file mkdir $dir
-proc fail {msg} { puts stderr "detector core bench: $msg"; exit 1 }
 
 set T [expr {1.0 / $FREF}]
 set half [expr {$vdd / 2}]

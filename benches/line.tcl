@@ -21,10 +21,7 @@
 # with device bypass after N periods.)
 set root [pwd]
 set t_start [clock seconds]
-source [file join $root benches lib corners.tcl]
-source [file join $root benches lib wave.tcl]
-source [file join $root benches lib linepath.tcl]
-source [file join $root benches lib ngrun.tcl]
+source [file join $root benches lib all.tcl]
 
 set FREF 800          ;# MHz: the edges in flight are the loop's
 set TAP_PER 2         ;# periods a tap segment (one left the fine rule's read window 150 ps wide, missed at ff)
@@ -37,13 +34,7 @@ set FINE_TAIL 2       ;# periods after the last fine code: its edge reaches the 
 array set opt [list -corner tt -behav "" -jobs 4 -reuse 0 -dir "" -bypass $BYPASS]
 array set opt $argv
 set BYPASS $opt(-bypass)
-if {[info exists env(SIGNOFF_DIR)]} {
-    set corner $env(SIGNOFF_CORNER)
-    set dir $env(SIGNOFF_DIR)
-    set header ".include $env(SIGNOFF_HEADER)\n"
-    set cells ".include $env(SIGNOFF_NETLIST)\n"
-    set vdd $env(SIGNOFF_VDD)
-} else {
+if {![corners::from_signoff]} {
     set corner $opt(-corner)
     set dir [expr {$opt(-dir) ne "" ? [file normalize $opt(-dir)] : [file join $root build line $corner]}]
     set header [corners::header $corner]

@@ -50,10 +50,7 @@
 #    clk_lgc edges to the loaded codes and the running line.
 set root [pwd]
 set t_start [clock seconds]
-source [file join $root benches lib corners.tcl]
-source [file join $root benches lib wave.tcl]
-source [file join $root benches lib linepath.tcl]
-source [file join $root benches lib ngrun.tcl]
+source [file join $root benches lib all.tcl]
 
 # ---- settings (counts, not times) ----
 set PROBE_PER 2        ;# periods per probe segment (the line bench reads fine codes at 2)
@@ -92,13 +89,9 @@ set CELLS {rx coarse_line tapdec fine_line outbuf spine detector_front detector_
 # ---- arguments and environment ----
 array set opt {-corner "" -fref "" -updates "" -behav "" -reuse 0 -mode lock -start ramp -aim 31.5}
 array set opt $argv
-if {[info exists env(SIGNOFF_DIR)]} {
+if {[corners::from_signoff]} {
     set mode signoff
-    set corner $env(SIGNOFF_CORNER)
     set fref $env(SIGNOFF_FREF_MHZ)
-    set dir $env(SIGNOFF_DIR)
-    set header ".include $env(SIGNOFF_HEADER)\n"
-    set cells ".include $env(SIGNOFF_NETLIST)\n"
 } else {
     set mode design
     set corner [expr {$opt(-corner) eq "" ? "tt" : $opt(-corner)}]

@@ -9,7 +9,8 @@ Under signoff it reads $SIGNOFF_HEADER (models, corner, seed),
 $SIGNOFF_NETLIST (the leaf cells), works in $SIGNOFF_DIR and gets
 SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_FREF_MHZ, SIGNOFF_WIRE. At
 design time it writes the header as benches/lib/corners.tcl does, includes
-build/sch/*.spice and runs in build/model/CORNER_FREF.
+build/sch/*.spice (a drawn cell's extraction from build/extracted) and runs
+in build/model/CORNER_FREF.
 
 Four ngspice runs (one thread each, one at a time), then the model:
   line  the line path (rx, coarse, fine, outbuf, spine, with the core's loads)
@@ -65,6 +66,7 @@ CORNERS = {  # specification, section "Corners" (benches/lib/corners.tcl)
 }
 CELLS = ["rx", "coarse_line", "fine_line", "outbuf", "spine", "detector_front", "detector_core", "clkinv_pulse",
          "tspc_dff_pl", "div8", "tspc_dffr", "clkinv"]
+DRAWN = ["detector_core"]  # extracted netlists at design time, as in sign-off
 # The blocks of the clock path, their output node in the line path deck, and
 # the node that drives them.
 PATH = [("rx", "ref_rx", "ref_in"), ("coarse", "cout", "ref_rx"), ("fine", "fout", "cout"),
@@ -126,7 +128,8 @@ def setup(argv, agreement=False):
         fref = fmhz * 1e6
         d = os.path.join(ROOT, "build/model/%s%s_%d" % ("agree_" if agreement else "", corner, round(fmhz)))
         header = design_header(corner)
-        netfiles = [os.path.join(ROOT, "build/sch/%s.spice" % c) for c in CELLS]
+        netfiles = [os.path.join(ROOT, "build/%s/%s.spice" % ("extracted" if c in DRAWN else "sch", c))
+                    for c in CELLS]
         for f in netfiles:
             if not os.path.exists(f):
                 raise BenchError("missing %s: make %s" % (f, os.path.relpath(f, ROOT)))

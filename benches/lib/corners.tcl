@@ -37,4 +37,29 @@ namespace eval corners {
         append h ".param vdd=[get $corner vdd]\n.param wire=[get $corner wire]\n"
         return $h
     }
+
+    # Drawn cells: design-time runs take their extracted netlists, as sign-off does
+    variable drawn {detector_core}
+
+    # Netlist file of a cell for a design-time run
+    proc netlist {root cell} {
+        variable drawn
+        set f [expr {$cell in $drawn ? "$root/build/extracted/$cell.spice" : "$root/build/sch/$cell.spice"}]
+        if {![file exists $f]} { error "missing $f (make netlist extract)" }
+        return $f
+    }
+
+    # Sign-off's environment: sets corner, dir, header, cells and vdd in the
+    # caller and returns 1 when a sign-off run started the bench, else 0
+    proc from_signoff {} {
+        if {![info exists ::env(SIGNOFF_DIR)]} { return 0 }
+        uplevel 1 {
+            set corner $::env(SIGNOFF_CORNER)
+            set dir $::env(SIGNOFF_DIR)
+            set header ".include $::env(SIGNOFF_HEADER)\n"
+            set cells ".include $::env(SIGNOFF_NETLIST)\n"
+            set vdd $::env(SIGNOFF_VDD)
+        }
+        return 1
+    }
 }

@@ -14,15 +14,16 @@ namespace eval linepath {
         variable refdrv
         return ".include $refdrv\nXref ref_in refdrv period=$T vsup=$vdd cross=[expr {$T/2 + 37.5e-12}]\n"
     }
-    # Include lines for design-time runs: each named cell from build/sch, or
-    # its behavioural stand-in from spice/behav when listed in behav.
+    # Include lines for design-time runs: each named cell's netlist (a drawn
+    # cell's extraction), or its behavioural stand-in from spice/behav when
+    # listed in behav.
     proc cells {root names behav} {
         set out ""
         foreach c $names {
             if {$c in $behav || ($c eq "tspc_dffr" && "tspc_dff" in $behav)} {
                 if {$c ne "tspc_dffr"} { append out ".include $root/spice/behav/${c}_beh.sp\n" }
             } else {
-                append out ".include $root/build/sch/$c.spice\n"
+                append out ".include [corners::netlist $root $c]\n"
             }
         }
         if {$behav ne ""} { append out ".include $root/spice/behav/bdel.sp\n" }
