@@ -42,6 +42,9 @@ Xdm mc7 mc6 mc5 mc4 mc3 mc2 mc1 mc0 vmon vdd vss dac8
 Xrxi ref_rx ref_rxb vdd vss clkinv
 Xsq sign ref_rxb rst sign_q vdd vss tspc_dffr
 Xmq mon_sign ref_rxb rst mon_sign_q vdd vss tspc_dffr
+* wire from the drawn core to each retiming flop (estimate)
+Cws sign vss '2e-15*wire'
+Cwm mon_sign vss '2e-15*wire'
 
 * --- logic clock: ref/8 from the receiver, never from the line (DR3) ---
 Xd8 ref_rx rst clk_lgc vdd vss div8
