@@ -2,7 +2,8 @@
 # Runs one block bench deck at one corner, for design work:
 #   tclsh benches/blk.tcl benches/blocks/NAME.sp [tt|ss|ff] [key=value ...]
 # The deck names the leaf cells it needs on a line "* cells: a b c"; their
-# schematic netlists come from build/sch (make netlist). key=value pairs
+# netlists come from build/sch (make netlist), a drawn cell's from
+# build/extracted (make extract; BLK_SCH=1 takes its schematic). key=value pairs
 # become .param lines placed after the deck's own (they override them).
 # Runs in build/blk/NAME/CORNER, one thread, and prints the lines
 # "name = number" of the log. Exits non-zero on an ngspice error or a
@@ -18,8 +19,13 @@ set cells {}
 regexp -line {^\*[ \t]*cells:[ \t]*(.*)$} $body -> cells
 set out "* $name at $corner\n[corners::header $corner]"
 foreach c $cells {
-    if {![file exists build/sch/$c.spice]} { puts stderr "missing build/sch/$c.spice: run make netlist"; exit 2 }
-    append out ".include [file normalize build/sch/$c.spice]\n"
+    if {[info exists env(BLK_SCH)] && $env(BLK_SCH)} {
+        set f build/sch/$c.spice
+        if {![file exists $f]} { puts stderr "missing $f: run make netlist"; exit 2 }
+    } elseif {[catch {corners::netlist [pwd] $c} f]} {
+        puts stderr $f; exit 2
+    }
+    append out ".include [file normalize $f]\n"
 }
 append out ".option num_threads=1\n"
 set body [regsub {^[^\n]*\n} $body ""]
