@@ -24,7 +24,9 @@
 #    locked, static_error_ps, dj_pp_ps, power_mw, lock_flag (the logic's lock
 #    rose) and lock_update; the trim codes before and
 #    after; plus the per-update log lock_log.csv (update, time, state, sign,
-#    tap, fine, skew) in the run folder.
+#    tap, fine, skew) in the run folder. The static error, DJ and power are
+#    read over the logic's own lock block (the 16 updates up to lock_update),
+#    or over the first window of the specification's rule when lock never rose.
 # -mode 3132 (the project's row dj_31_32): test mode b adds a trim-code
 #    offset, from the detector's gain K measured by a short detector deck, so
 #    that the limit cycle sits across fine 31/32; the figures are the same
@@ -717,6 +719,27 @@ for {set s 0} {$s < min($LOCK_WITHIN, $nl)} {incr s} {
         set locked 1; set wa $s; set wb $e; break
     }
 }
+
+# the logic's lock: the first update after which it is high
+set lock_update ""
+foreach r $log { if {[lindex $r 4]} { set lock_update [lindex $r 0]; break } }
+
+# Place the figures' window on the block the logic judged when its lock
+# rose, not on the first window above. The first window opens inside the
+# approach (its last code or two lie within the band of the cycle's mean),
+# so it read 3 codes and runs of 3 equal signs where the cycle is 2 codes
+# with alternating signs (design review RV27). In its update u the logic
+# takes the code of update u - 1 and the sign decided on it, so the block
+# of updates L-15..L holds the codes of updates L-16..L-1.
+set on_block 0
+if {$lock_update ne ""} {
+    set la [expr {$lock_update - $LOCK_WIN}]; set lb [expr {$lock_update - 1}]
+    if {$la < 0} { fail "the logic's lock rose at update $lock_update, before a whole block of $LOCK_WIN" }
+    if {$la >= $LOCK_WITHIN || ![holds $log $la $lb]} {
+        fail "the logic's lock block (codes of updates $la to $lb) breaks the +-2 band or starts too late; the logic and the bench disagree"
+    }
+    set wa $la; set wb $lb; set on_block 1
+}
 # start error: the skew at the first update after release, or its distance
 # from the static error where that is smaller (specification)
 set sk0 [expr {[lindex $log 0 6] * 1e12}]
@@ -782,10 +805,15 @@ if {$locked} {
     set mean [expr {[tcl::mathop::+ {*}$sks] / double([llength $sks])}]
     set mx [tcl::mathfunc::max {*}$sks]; set mn [tcl::mathfunc::min {*}$sks]
     set p [expr {-$vdd * [wave::mean $t [dict get $w i(vcore)] $ta $tb] * 1e3}]
-    # DR1: longest run of equal signs and the code's pk-pk inside the window
-    set run 1; set best 1; set prev ""; set codes {}
+    # DR1: the window's codes and the signs decided on them (update i's sign
+    # was sampled with the code of update i - 1)
+    set codes {}; set signs {}
     for {set i $wa} {$i <= $wb} {incr i} {
-        set s [lindex $log $i 2]; lappend codes [lindex $log $i 5]
+        lappend codes [lindex $log $i 5]
+        if {$i + 1 < $nl} { lappend signs [lindex $log [expr {$i + 1}] 2] }
+    }
+    set run 1; set best 1; set prev ""
+    foreach s $signs {
         if {$s eq $prev} { incr run } else { set run 1 }
         if {$run > $best} { set best $run }
         set prev $s
@@ -798,7 +826,12 @@ if {$locked} {
     puts "power_mw = [format %.4f $p]"
     puts "window_updates = [expr {$wb - $wa + 1}]"
     puts "window_start = $wa"
+    puts "window_on_lock_block = $on_block"
     puts "window_edges = [llength $sks]"
+    puts "window codes: [join $codes]"
+    puts "window signs: [join $signs {}]"
+    puts "window_codes = [llength [lsort -unique -integer $codes]]"
+    puts "window_max_equal_signs = $best"
     puts "sign_run_max = $best"
     puts "code_min = [tcl::mathfunc::min {*}$codes]"
     puts "code_max = [tcl::mathfunc::max {*}$codes]"
@@ -810,19 +843,8 @@ if {$locked} {
 } else {
     puts "start_error_ps = [format %.3f [expr {abs($sk0)}]]"
 }
-# the logic's lock: the first update after which it is high, and how much of
-# the window lies in the block the logic judged (its LOCK_WIN updates up to
-# that one)
-set lock_update ""
-foreach r $log { if {[lindex $r 4]} { set lock_update [lindex $r 0]; break } }
 puts "lock_flag = [expr {$lock_update ne ""}]"
 puts "updates_limit = $UPDATES"
 puts "tracking_updates = $nl"
-if {$lock_update ne ""} {
-    puts "lock_update = $lock_update"
-    if {$locked} {
-        set lo [expr {max($wa, $lock_update - $LOCK_WIN + 1)}]; set hi [expr {min($wb, $lock_update)}]
-        puts "window_in_lock_block = [expr {max(0, $hi - $lo + 1)}]"
-    }
-}
+if {$lock_update ne ""} { puts "lock_update = $lock_update" }
 cost_figures
