@@ -636,8 +636,9 @@ when the preset lies 16 codes or fewer from the probe's point. A run that
 reaches the limit prints `lock_flag = 0`. The project's row `lock_flag`
 requires 1 in every lock run.
 
-The DJ and static-error window is chosen as before. `window_in_lock_block`
-counts the window's updates that lie inside the logic's own block.
+The DJ and static-error window was at first chosen as before, with
+`window_in_lock_block` counting its updates inside the logic's own block.
+It now lies on that block ("The lock window on the logic's lock block").
 
 Note that every stop after the first is met during `resume`, and ngspice
 then prints "simulation interrupted" without "run". `ngrun::problem` now
@@ -874,4 +875,59 @@ Core-minutes of this run: lock 283, line about 56 (three corners), detector
 48, model about 30 (the 800 MHz run and the failed ones), the faults about
 20. In all about 440 of the 800 that 8 cores give in 100 minutes. The wall
 time was set by the ff 500 MHz lock run (58 minutes of CPU).
+
+## The lock window on the logic's lock block (design failure, measurement; design review RV27)
+
+The lock bench reads `static_error_ps`, `dj_pp_ps` and `power_mw` over the
+16 updates that the logic judged when its `lock` rose. In its update u the
+logic takes the code of update u - 1 and the sign decided on that code, so
+for `lock_update` L the window holds the codes of updates L-16 to L-1 (as
+`lock_log.csv` numbers them) and the signs of updates L-15 to L. The edges
+are taken as before, from the register's load of the window's first code
+to its load of the code after its last, so every spine-end edge of the
+window is read. The specification's rule for `locked` (16 or more updates
+within ±2 codes of their mean, no coarse change, starting within 64 updates
+of release) is still tested on its own. It names no particular window, and
+the logic's block is one that meets it, which the bench checks. A block
+that breaks the rule stops the bench, because the logic and the bench then
+disagree. When `lock` never rises (a design-time run with a short
+`-updates`), the figures fall back to the first window of the rule and
+`window_on_lock_block = 0` is printed.
+
+Cause. The bench took the first window of the rule and extended it to the
+end of the run. In every run that window opened 2 updates before the
+code first reached the cycle, because the approach's last codes already
+lie within ±2 of the cycle's mean. Every run therefore read 3 codes and
+runs of 3 equal signs, and the approach's extra code added 1.8 to 4.4 ps
+to DJ, where the steady cycle is 2 codes with alternating signs. Fix: the window above. The bench now also
+prints the window's codes and signs as plain lines (`window codes:`,
+`window signs:`, 1 for a late spine end) and the figures `window_codes`
+(distinct codes) and `window_max_equal_signs` (the longest run of equal
+signs decided on the window's codes). `sign_run_max` and `code_pp` are
+read over the same window.
+
+You can re-analyse a kept run with `-reuse 1` and the run folder as
+`SIGNOFF_DIR`, with the corner's `SIGNOFF_CORNER`, `SIGNOFF_FREF_MHZ`,
+`SIGNOFF_VDD`, `SIGNOFF_HEADER` and `SIGNOFF_NETLIST` set and only the
+first two lines of `probe.txt` kept. The six lock runs of the CI test run
+of commit a583d9e were re-analysed so by the lock bench of commit bf61f1b
+(2026-12-23 00:01, 3.3 to 5.0 s of CPU each). The figures before are those
+that run printed.
+
+| run | static error (ps), before / after | DJ (ps), before / after | codes, before / after | longest run of equal signs, before / after | lock_update | edges, before / after |
+|---|---|---|---|---|---|---|
+| ss 800 | -1.487 / -1.780 | 7.974 / 3.534 | 14-16 / 14-15 | 3 / 1 | 31 | 190 / 128 |
+| tt 800 | -0.088 / -0.286 | 7.041 / 4.420 | 29-31 / 29-30 | 3 / 1 | 31 | 182 / 128 |
+| ff 800 | -0.058 / -0.274 | 5.745 / 2.323 | 28-30 / 28-29 | 3 / 1 | 31 | 150 / 128 |
+| ss 500 | -0.516 / -0.742 | 8.513 / 4.880 | 43-45 / 43-44 | 3 / 1 | 31 | 198 / 128 |
+| tt 500 | +0.415 / +0.211 | 7.238 / 4.330 | 41-43 / 41-42 | 3 / 1 | 31 | 182 / 128 |
+| ff 500 | +0.800 / +0.633 | 4.929 / 3.096 | 31-33 / 31-32 | 3 / 1 | 31 | 150 / 128 |
+
+Every run holds the rows `locked`, `static_error` (8 ps) and `dj` (15 ps)
+with the new window. In every run the window is a 1-LSB cycle with the
+sign alternating on every update. DJ now exceeds the skew step between
+the cycle's two codes (one skew an update in `lock_log.csv`) by 0.15 to
+0.36 ps. Power
+moved by less than 0.01 mW. The start error moved by up to 0.2 ps at 500
+MHz, since its second term is the distance from the new static error.
 
