@@ -926,7 +926,7 @@ that run printed.
 Every run holds the rows `locked`, `static_error` (8 ps) and `dj` (15 ps)
 with the new window. In every run the window is a 1-LSB cycle with the
 sign alternating on every update. DJ now exceeds the skew step between
-the cycle's two codes (one skew an update in `lock_log.csv`) by 0.15 to
+the cycle's two codes (one skew an update in `lock_log.csv`) by 0.14 to
 0.36 ps. Power
 moved by less than 0.01 mW. The start error moved by up to 0.2 ps at 500
 MHz, since its second term is the distance from the new static error.
