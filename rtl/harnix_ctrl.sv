@@ -286,6 +286,14 @@ module harnix_ctrl #(
         else                 return v[5:0];
     endfunction
 
+    // successive approximation: settle the bit on trial, raise the next
+    function automatic logic [7:0] sar_step(input logic [7:0] code, input logic [2:0] bit_on_trial,
+                                            input logic keep);
+        logic [7:0] trial;
+        trial = 8'd1 << bit_on_trial;
+        return (keep ? code : code & ~trial) | (trial >> 1);
+    endfunction
+
     // watchdog: a change of the synchronised alive at each edge
     logic a_change, wd_fire;
     assign a_change = a_sync[1] ^ a_prev;
@@ -424,10 +432,8 @@ module harnix_ctrl #(
                 end
                 // -------------------------------------------------- trim
                 S_TRIM: begin
-                    code = tcode_q;
-                    if (!sign) code[sbit] = 1'b0;          // V0 below the trial
+                    code = sar_step(tcode_q, sbit, sign);  // kept when V0 is above the trial
                     if (sbit != 3'd0) begin
-                        code[sbit - 3'd1] = 1'b1;
                         sbit <= sbit - 3'd1;
                         tcode_q <= code;
                     end else begin
@@ -507,10 +513,8 @@ module harnix_ctrl #(
                     n_okdn = m_okdn; n_cdn = m_cdn; n_okup = m_okup; n_cup = m_cup;
                     if (m_ph == P_ATH) begin
                         // threshold at the anchor, bit kept when late
-                        code = tcode_q;
-                        if (!sign) code[sbit] = 1'b0;
+                        code = sar_step(tcode_q, sbit, sign);
                         if (sbit != 3'd0) begin
-                            code[sbit - 3'd1] = 1'b1;
                             sbit <= sbit - 3'd1;
                             tcode_q <= code;
                         end else if (code == 8'd0 || code == 8'd255) begin
@@ -535,10 +539,8 @@ module harnix_ctrl #(
                         end
                     end else begin
                         // zero by fine code, bit kept when early
-                        fcode = fine_q;
-                        if (sign) fcode[sbit] = 1'b0;
+                        fcode = 6'(sar_step({2'b00, fine_q}, sbit, !sign));
                         if (sbit != 3'd0) begin
-                            fcode[sbit - 3'd1] = 1'b1;
                             sbit <= sbit - 3'd1;
                             fine_q <= fcode;
                         end else begin
@@ -737,10 +739,8 @@ module harnix_ctrl #(
                 end
                 // -------------------------------------------------- monitor
                 S_MV, S_MV0, S_MG1, S_MG2: begin
-                    code = mcode_q;
-                    if (!mon_sign) code[sbit] = 1'b0;
+                    code = sar_step(mcode_q, sbit, mon_sign);
                     if (sbit != 3'd0) begin
-                        code[sbit - 3'd1] = 1'b1;
                         sbit <= sbit - 3'd1;
                         mcode_q <= code;
                     end else begin
