@@ -77,7 +77,7 @@
 //         fine 63 - C(k -> k+1); fine 0 & DOWN -> tap k-1, fine C(k-1 -> k).
 //         The logic keeps C for the two steps each side of the tap and
 //         shifts them with the tap; a step no threshold reached takes the
-//         running mean of the steps measured or corrected. After a carry the first run of n
+//         mean of the two beside the tap. After a carry the first run of n
 //         equal signs corrects the crossed step: n away from the carry's
 //         direction, C + n; n toward it, C + 1 - n (a run of 8 is left to
 //         the loss-of-lock rule). Past tap 31 / fine 63 (overflow) or tap 0
@@ -269,13 +269,11 @@ module harnix_ctrl #(
     assign c_eff  = clamp_c(c_b1);
     assign ca_eff = clamp_c(c_a1);
 
-    // a step no threshold reached takes the running mean of the steps
-    // measured or corrected, kept with two fraction bits
-    logic [7:0] c_avg;
+    // a step no threshold reached takes the mean of the two beside the tap
+    logic [6:0] c_sum;
     logic [5:0] c_mean;
-    logic [8:0] c_round;
-    assign c_round = {1'b0, c_avg} + 9'd2;
-    assign c_mean  = c_round[7:2];
+    assign c_sum  = {1'b0, c_b1} + {1'b0, c_a1};
+    assign c_mean = c_sum[6:1];
 
     // C after a carry, from the first run of equal signs: n signs away from
     // the carry's direction mean C was n short; n toward it, n - 1 long
@@ -357,13 +355,11 @@ module harnix_ctrl #(
         logic [4:0] n_L;
         logic [5:0] n_zL, n_cdn, n_cup;
         logic       n_okdn, n_okup, dn_ok, up_ok;
-        logic [5:0] c_fix;
-        logic signed [8:0] c_diff;
 
         if (!rst_n) begin
             r_start <= 1'b1; r_retrim_en <= 1'b1; r_tpre <= 1'b0; r_tofs <= 1'b0;
             r_wd_en <= 1'b1; r_fast <= 1'b0; mon_req <= 1'b0;
-            c_b2 <= 6'd30; c_b1 <= 6'd30; c_a1 <= 6'd30; c_a2 <= 6'd30; c_avg <= 8'd120;
+            c_b2 <= 6'd30; c_b1 <= 6'd30; c_a1 <= 6'd30; c_a2 <= 6'd30;
             v_b2 <= 1'b0; v_b1 <= 1'b0; v_a1 <= 1'b0; v_a2 <= 1'b0;
             r_ptap <= TAP_RST; r_pfine <= FINE_RST; r_tofs_v <= 8'd0;
             r_trim_before <= MID; r_trim_after <= MID;
@@ -407,9 +403,6 @@ module harnix_ctrl #(
                     end
                     4'd3: begin                     // C below; above when [13:8] is 0
                         c_b2 <= wr_data[5:0]; c_b1 <= wr_data[5:0];
-                        c_avg <= (wr_data[13:8] != 6'd0)
-                                 ? {7'({1'b0, wr_data[5:0]} + {1'b0, wr_data[13:8]}), 1'b0}
-                                 : {wr_data[5:0], 2'b00};
                         c_a1 <= (wr_data[13:8] != 6'd0) ? wr_data[13:8] : wr_data[5:0];
                         c_a2 <= (wr_data[13:8] != 6'd0) ? wr_data[13:8] : wr_data[5:0];
                         v_b2 <= 1'b0; v_b1 <= 1'b0; v_a1 <= 1'b0; v_a2 <= 1'b0;
@@ -642,8 +635,6 @@ module harnix_ctrl #(
                             c_b2 <= dn_val; c_b1 <= dn_val; c_a1 <= up_val; c_a2 <= up_val;
                             v_b2 <= 1'b0; v_b1 <= dn_ok; v_a1 <= up_ok; v_a2 <= 1'b0;
                             r_cunmeas <= !n_cok;
-                            if (dn_ok && up_ok) c_avg <= {7'({1'b0, n_cdn} + {1'b0, n_cup}), 1'b0};
-                            else if (dn_ok || up_ok) c_avg <= {dn_val, 2'b00};
                         end
                     end
 
@@ -721,15 +712,11 @@ module harnix_ctrl #(
                             else cr_n <= cr_n + 3'd1;
                         end else begin
                             cr_on <= 1'b0;
-                            c_fix = cr_up ? corrected(c_b1, cr_first, cr_n) : corrected(c_a1, !cr_first, cr_n);
                             if (cr_up) begin
-                                c_b1 <= c_fix; v_b1 <= 1'b1;
+                                c_b1 <= corrected(c_b1, cr_first, cr_n); v_b1 <= 1'b1;
                             end else begin
-                                c_a1 <= c_fix; v_a1 <= 1'b1;
+                                c_a1 <= corrected(c_a1, !cr_first, cr_n); v_a1 <= 1'b1;
                             end
-                            // move the mean a quarter of the way to the corrected step
-                            c_diff = $signed({1'b0, c_fix, 2'b00}) - $signed({1'b0, c_avg});
-                            c_avg <= 8'($signed({1'b0, c_avg}) + (c_diff >>> 2));
                         end
                     end
                     // locked: re-trim or monitor
