@@ -196,10 +196,8 @@ module harnix_ctrl #(
     logic       r_start, r_retrim_en, r_tpre, r_tofs, r_wd_en, r_fast, mon_req;
     // C of the steps about the tap: two below, below, above, two above,
     // each with a bit for measured (or corrected after a carry)
-    logic [5:0] c_b1, c_a1;
-    logic       v_b1, v_a1;
-    logic [5:0] c_mem [0:30];    // C of step j (tap j -> j+1) once it leaves the pair
-    logic [30:0] v_mem;
+    logic [5:0] c_b2, c_b1, c_a1, c_a2;
+    logic       v_b2, v_b1, v_a1, v_a2;
     logic [4:0] r_ptap;
     logic [5:0] r_pfine;
     logic [7:0] r_tofs_v;
@@ -361,9 +359,8 @@ module harnix_ctrl #(
         if (!rst_n) begin
             r_start <= 1'b1; r_retrim_en <= 1'b1; r_tpre <= 1'b0; r_tofs <= 1'b0;
             r_wd_en <= 1'b1; r_fast <= 1'b0; mon_req <= 1'b0;
-            c_b1 <= 6'd30; c_a1 <= 6'd30;
-            v_b1 <= 1'b0; v_a1 <= 1'b0; v_mem <= '0;
-            for (int j = 0; j < 31; j++) c_mem[j] <= 6'd30;
+            c_b2 <= 6'd30; c_b1 <= 6'd30; c_a1 <= 6'd30; c_a2 <= 6'd30;
+            v_b2 <= 1'b0; v_b1 <= 1'b0; v_a1 <= 1'b0; v_a2 <= 1'b0;
             r_ptap <= TAP_RST; r_pfine <= FINE_RST; r_tofs_v <= 8'd0;
             r_trim_before <= MID; r_trim_after <= MID;
             r_mv <= 8'd0; r_mv0 <= 8'd0; r_mg1 <= 8'd0; r_mg2 <= 8'd0; r_mftrim <= 8'd0;
@@ -405,9 +402,10 @@ module harnix_ctrl #(
                         r_fast      <= wr_data[6];
                     end
                     4'd3: begin                     // C below; above when [13:8] is 0
-                        c_b1 <= wr_data[5:0];
+                        c_b2 <= wr_data[5:0]; c_b1 <= wr_data[5:0];
                         c_a1 <= (wr_data[13:8] != 6'd0) ? wr_data[13:8] : wr_data[5:0];
-                        v_b1 <= 1'b0; v_a1 <= 1'b0; v_mem <= '0;
+                        c_a2 <= (wr_data[13:8] != 6'd0) ? wr_data[13:8] : wr_data[5:0];
+                        v_b2 <= 1'b0; v_b1 <= 1'b0; v_a1 <= 1'b0; v_a2 <= 1'b0;
                     end
                     4'd4: begin r_ptap <= wr_data[4:0]; r_pfine <= wr_data[10:5]; end
                     4'd5: r_tofs_v <= wr_data[7:0];
@@ -634,8 +632,8 @@ module harnix_ctrl #(
                         e_track = 1'b1; e_ttap = n_L; e_tfine = n_zL;
                         if (ctx == X_MFALL) r_mfc <= dn_ok ? n_cdn : 6'd0;
                         else begin
-                            c_b1 <= dn_val; c_a1 <= up_val;
-                            v_b1 <= dn_ok; v_a1 <= up_ok; v_mem <= '0;
+                            c_b2 <= dn_val; c_b1 <= dn_val; c_a1 <= up_val; c_a2 <= up_val;
+                            v_b2 <= 1'b0; v_b1 <= dn_ok; v_a1 <= up_ok; v_a2 <= 1'b0;
                             r_cunmeas <= !n_cok;
                         end
                     end
@@ -682,15 +680,8 @@ module harnix_ctrl #(
                         if (fine_q != 6'd63) fine_q <= fine_q + 6'd1;
                         else if (tap_q != 5'd31) begin
                             tap_q <= tap_q + 5'd1; fine_q <= 6'd63 - ca_eff;
-                            if (tap_q != 5'd0) begin
-                                c_mem[tap_q - 5'd1] <= c_b1; v_mem[tap_q - 5'd1] <= v_b1;
-                            end
-                            c_b1 <= c_a1; v_b1 <= v_a1;
-                            if (tap_q <= 5'd29 && v_mem[tap_q + 5'd1]) begin
-                                c_a1 <= c_mem[tap_q + 5'd1]; v_a1 <= 1'b1;
-                            end else begin
-                                c_a1 <= c_mean; v_a1 <= 1'b0;
-                            end
+                            c_b2 <= c_b1; c_b1 <= c_a1; c_a1 <= v_a2 ? c_a2 : c_mean;
+                            v_b2 <= v_b1; v_b1 <= v_a1; v_a1 <= v_a2; v_a2 <= 1'b0;
                             w_ok <= 1'b0;
                             e_carry = 1'b1;
                         end else begin                      // overflow
@@ -700,15 +691,8 @@ module harnix_ctrl #(
                         if (fine_q != 6'd0) fine_q <= fine_q - 6'd1;
                         else if (tap_q != 5'd0) begin
                             tap_q <= tap_q - 5'd1; fine_q <= c_eff;
-                            if (tap_q != 5'd31) begin
-                                c_mem[tap_q] <= c_a1; v_mem[tap_q] <= v_a1;
-                            end
-                            c_a1 <= c_b1; v_a1 <= v_b1;
-                            if (tap_q >= 5'd2 && v_mem[tap_q - 5'd2]) begin
-                                c_b1 <= c_mem[tap_q - 5'd2]; v_b1 <= 1'b1;
-                            end else begin
-                                c_b1 <= c_mean; v_b1 <= 1'b0;
-                            end
+                            c_a2 <= c_a1; c_a1 <= c_b1; c_b1 <= v_b2 ? c_b2 : c_mean;
+                            v_a2 <= v_a1; v_a1 <= v_b1; v_b1 <= v_b2; v_b2 <= 1'b0;
                             w_ok <= 1'b0;
                             e_carry = 1'b1;
                         end else begin                      // underflow: N + 1
