@@ -278,6 +278,15 @@ measured C against steps spread ±3 %: case 3's per-step measurement).
 | area | 22418 µm² (17153 before) | |
 | bench time | 89 s | 5 min |
 
+The four successive approximations (the trim, the anchor's threshold, the
+zero by fine code and the monitor's SA2 code) share one bit step, the
+function `sar_step`. After that change (commit 1748173) the bench gave the
+same checks, figures and trace hash (2180398733) on the RTL and the netlist,
+with failures 0 (`tclsh benches/logic.tcl`, 2026-12-23 00:05, 58 s wall,
+90 s CPU). Yosys maps the new form onto 2777 cells (22595 µm²) against 2729
+(22418 µm²) before, a difference of the mapping alone: the flops are the
+same 318.
+
 Release 2's figures (2026-12-20 23:20): 40322 checks over 4024 updates,
 lock at most 66 updates, search + C at most 34, 2017 cells.
 
@@ -301,9 +310,10 @@ final RTL and bench):
 `failures = 40` (rtl 20, netlist 20: searches stopped at the falling change
 in the underflow, overflow and falling-edge-start scenarios and a random
 plant, and no lock after them), exit status 1. Regenerated for the moved
-context (2026-12-22 19:12 on commit 2116d61, and 20:11 on commit 8b189fa, the final RTL
-and bench): `failures = 62` (rtl 31, netlist 31), exit status 0 (failed
-checks are the row's figure).
+context (2026-12-22 19:12 on commit 2116d61, 20:11 on commit 8b189fa, and
+2026-12-23 00:06 on commit 1748173, the shared bit step):
+`failures = 62` (rtl 31, netlist 31), exit status 0 (failed checks are the
+row's figure).
 
 ## Start-up on transistors
 
@@ -339,6 +349,66 @@ and 37 lie within one code of them, rounded down as designed. The run at ff,
 500 MHz (RV21's failing case) was not made: 92 s of CPU an update in a
 2-update check of the mode (2026-12-22 18:50), about two hours for the
 start-up.
+
+## The first crossing of an unmeasured step (RV22)
+
+A carry across a step whose C was never measured uses an estimate, so its
+first edge lands as far off as that step's own mismatch. The logic bench
+prints the worst of these first edges in the Gaussian case as
+`carry_edge_estimated_max_lsb`. Three attempts were made to bring it within
+2 LSB. None did, and the RTL is as before them: each code attempt is a
+commit followed by its revert, so you can apply it again with
+`git cherry-pick`.
+
+| attempt | estimate of an unmeasured step | commit | crossings of measured or corrected steps | first crossings of estimated steps, worst | cells |
+|---|---|---|---|---|---|
+| none | mean of the two steps beside the tap | 1748173 | 14 | 18, 3.56 LSB | 2777 |
+| 1 | measured before its first crossing | analysis only | | | |
+| 2 | running mean of every step measured or corrected | 0f3c957 | 14 | 18, 3.12 LSB | 2963 |
+| 3 | the mean of the two, and each step's own C kept in a memory of 31 steps | 66664c8 | 20 | 12, 3.12 LSB | 4128 |
+
+Runs: `tclsh benches/logic.tcl` on each commit (2026-12-23 00:05, 00:11
+and 00:14), failures 0 on the RTL and the netlist each time.
+
+Attempt 1 looked for a measurement of each step before the loop crosses it.
+There is none in this hardware, for three reasons:
+
+- A step j → j + 1 can be measured only on a threshold on which the zeros
+  of both taps lie in the fine range. From the rising trim, dac8 moves a
+  zero by about ±21 fine codes in the bench's plant (6 dac8 codes a fine
+  code) and about ±12 at ss, 800 MHz on transistors (134 codes for 13 fine
+  codes in the start-up run). The steps two or three taps from the lock tap
+  need a move of 2C to 3C codes (60 to 150), beyond the DAC and beyond the
+  ramp's linear window. The falling edge (pol = 1) puts its zeros T/2 away,
+  5 to 7 taps at 800 MHz, where other steps lie.
+- The line has one output. While the loop is locked, tap k + 1 can only be
+  seen by sending the clock through it, and that first visit is the
+  crossing itself, with the error of the estimate. A measuring excursion
+  such as the monitor's puts edges tens of LSB off, which is not acceptable
+  with `lock` high.
+- An estimate cannot reach 2 LSB. With σ = 2.68 % a step of C codes lies
+  2.68 % × C × √(1 + 1/n) from the mean of n others at 1σ. At 3σ that is
+  4.0 codes for C = 50 and 2.4 for C = 30, before the loop's own place in
+  its limit cycle (up to a code) is added.
+
+Attempt 2 narrows the estimate's spread from about 1.22σ to 1.07σ of one
+step. The 3.12 LSB left in attempts 2 and 3 is one step of the C ≈ 30 plant
+(32.31 codes where the steps average 30, +7.7 % or 2.9σ) crossed from tap 7
+to tap 6. Its cause is that step's own mismatch.
+
+Attempt 3 shows that 6 of the 18 estimated crossings of the present RTL
+cross steps that the loop had measured or corrected earlier and dropped when
+they left the window of two steps each side. One of them (step 5 → 6 of the
+C ≈ 50 plant, crossed again after its correction had left the window) lands
+2.09 LSB off. With the memory these six use their own C, and all 20
+crossings of measured or corrected steps land within 1.09 LSB. The memory
+costs 217 flops (31 steps of 7 bits) and 1351 cells, which the logic's
+power budget cannot take as it stands. A memory of the steps within ±4 taps
+of the lock tap, or a latch file written only at a carry, would cost less.
+
+Meeting RV22 for every step needs a measurement range of 2C to 3C fine codes
+about the lock, so that each step within the drift range is measured at
+start-up, or a fine span that holds two steps. Both are outside the logic.
 
 ## Design failures, cause and fix
 
@@ -424,8 +494,11 @@ start-up.
 - RV22, not met for steps never measured: the first carry across a step
   that no threshold could reach uses the mean of the two steps beside the
   tap, and its first edge lands up to its mismatch away (18 such crossings
-  in the Gaussian case, worst 3.56 LSB against 2). The step is corrected
-  after that crossing (every later crossing within 2 LSB in the bench). A
+  in the Gaussian case, worst 3.56 LSB against 2; the attempts are in "The
+  first crossing of an unmeasured step"). The step is corrected
+  after that crossing, and every later crossing lands within 2 LSB while
+  the step stays within two steps of the tap. A step that has left that
+  window is estimated again (one such crossing lands 2.09 LSB off). A
   step can only be measured when its two zeros can be brought inside the
   fine range by dac8, which the DAC's range (about ±21 fine codes) and the
   fine span (63 codes against C up to 50) allow for the step k − 1 → k and
