@@ -75,7 +75,7 @@
 // TRACK   one bang-bang fine step an update; carry with hysteresis in one
 //         load, with the C of the step crossed: fine 63 & UP -> tap k+1,
 //         fine 63 - C(k -> k+1); fine 0 & DOWN -> tap k-1, fine C(k-1 -> k).
-//         The logic keeps C for the two steps each side of the tap and
+//         The logic keeps C for the four steps each side of the tap and
 //         shifts them with the tap; a step no threshold reached takes the
 //         mean of the two beside the tap. After a carry the first run of n
 //         equal signs corrects the crossed step: n away from the carry's
@@ -161,6 +161,7 @@ module harnix_ctrl #(
     localparam logic [5:0] FINE_RST = 6'd32;
     localparam logic [7:0] MID      = 8'd128;
     localparam int         SW       = (N_SETTLE > 1) ? $clog2(N_SETTLE) : 1;
+    localparam int         C_FAR    = 3;
 
     typedef enum logic [3:0] {
         S_IDLE   = 4'd0,
@@ -194,10 +195,14 @@ module harnix_ctrl #(
 
     // ------------------------------------------------------------ registers
     logic       r_start, r_retrim_en, r_tpre, r_tofs, r_wd_en, r_fast, mon_req;
-    // C of the steps about the tap: two below, below, above, two above,
-    // each with a bit for measured (or corrected after a carry)
-    logic [5:0] c_b2, c_b1, c_a1, c_a2;
-    logic       v_b2, v_b1, v_a1, v_a2;
+    // C of the steps about the tap: the one below and the one above, then
+    // C_FAR more each side, nearest first; each with a bit for measured (or
+    // corrected after a carry)
+    logic [5:0] c_b1, c_a1;
+    logic       v_b1, v_a1;
+    logic [5:0] c_bf [C_FAR];
+    logic [5:0] c_af [C_FAR];
+    logic [C_FAR-1:0] v_bf, v_af;
     logic [4:0] r_ptap;
     logic [5:0] r_pfine;
     logic [7:0] r_tofs_v;
@@ -359,8 +364,9 @@ module harnix_ctrl #(
         if (!rst_n) begin
             r_start <= 1'b1; r_retrim_en <= 1'b1; r_tpre <= 1'b0; r_tofs <= 1'b0;
             r_wd_en <= 1'b1; r_fast <= 1'b0; mon_req <= 1'b0;
-            c_b2 <= 6'd30; c_b1 <= 6'd30; c_a1 <= 6'd30; c_a2 <= 6'd30;
-            v_b2 <= 1'b0; v_b1 <= 1'b0; v_a1 <= 1'b0; v_a2 <= 1'b0;
+            c_b1 <= 6'd30; c_a1 <= 6'd30; v_b1 <= 1'b0; v_a1 <= 1'b0;
+            for (int i = 0; i < C_FAR; i++) begin c_bf[i] <= 6'd30; c_af[i] <= 6'd30; end
+            v_bf <= '0; v_af <= '0;
             r_ptap <= TAP_RST; r_pfine <= FINE_RST; r_tofs_v <= 8'd0;
             r_trim_before <= MID; r_trim_after <= MID;
             r_mv <= 8'd0; r_mv0 <= 8'd0; r_mg1 <= 8'd0; r_mg2 <= 8'd0; r_mftrim <= 8'd0;
@@ -402,10 +408,13 @@ module harnix_ctrl #(
                         r_fast      <= wr_data[6];
                     end
                     4'd3: begin                     // C below; above when [13:8] is 0
-                        c_b2 <= wr_data[5:0]; c_b1 <= wr_data[5:0];
+                        c_b1 <= wr_data[5:0];
                         c_a1 <= (wr_data[13:8] != 6'd0) ? wr_data[13:8] : wr_data[5:0];
-                        c_a2 <= (wr_data[13:8] != 6'd0) ? wr_data[13:8] : wr_data[5:0];
-                        v_b2 <= 1'b0; v_b1 <= 1'b0; v_a1 <= 1'b0; v_a2 <= 1'b0;
+                        for (int i = 0; i < C_FAR; i++) begin
+                            c_bf[i] <= wr_data[5:0];
+                            c_af[i] <= (wr_data[13:8] != 6'd0) ? wr_data[13:8] : wr_data[5:0];
+                        end
+                        v_b1 <= 1'b0; v_a1 <= 1'b0; v_bf <= '0; v_af <= '0;
                     end
                     4'd4: begin r_ptap <= wr_data[4:0]; r_pfine <= wr_data[10:5]; end
                     4'd5: r_tofs_v <= wr_data[7:0];
@@ -632,8 +641,9 @@ module harnix_ctrl #(
                         e_track = 1'b1; e_ttap = n_L; e_tfine = n_zL;
                         if (ctx == X_MFALL) r_mfc <= dn_ok ? n_cdn : 6'd0;
                         else begin
-                            c_b2 <= dn_val; c_b1 <= dn_val; c_a1 <= up_val; c_a2 <= up_val;
-                            v_b2 <= 1'b0; v_b1 <= dn_ok; v_a1 <= up_ok; v_a2 <= 1'b0;
+                            c_b1 <= dn_val; c_a1 <= up_val;
+                            for (int i = 0; i < C_FAR; i++) begin c_bf[i] <= dn_val; c_af[i] <= up_val; end
+                            v_b1 <= dn_ok; v_a1 <= up_ok; v_bf <= '0; v_af <= '0;
                             r_cunmeas <= !n_cok;
                         end
                     end
@@ -680,8 +690,11 @@ module harnix_ctrl #(
                         if (fine_q != 6'd63) fine_q <= fine_q + 6'd1;
                         else if (tap_q != 5'd31) begin
                             tap_q <= tap_q + 5'd1; fine_q <= 6'd63 - ca_eff;
-                            c_b2 <= c_b1; c_b1 <= c_a1; c_a1 <= v_a2 ? c_a2 : c_mean;
-                            v_b2 <= v_b1; v_b1 <= v_a1; v_a1 <= v_a2; v_a2 <= 1'b0;
+                            for (int i = C_FAR - 1; i > 0; i--) c_bf[i] <= c_bf[i - 1];
+                            for (int i = 0; i < C_FAR - 1; i++) c_af[i] <= c_af[i + 1];
+                            c_bf[0] <= c_b1; c_b1 <= c_a1; c_a1 <= v_af[0] ? c_af[0] : c_mean;
+                            v_bf <= C_FAR'({v_bf, v_b1}); v_b1 <= v_a1; v_a1 <= v_af[0];
+                            v_af <= v_af >> 1;
                             w_ok <= 1'b0;
                             e_carry = 1'b1;
                         end else begin                      // overflow
@@ -691,8 +704,11 @@ module harnix_ctrl #(
                         if (fine_q != 6'd0) fine_q <= fine_q - 6'd1;
                         else if (tap_q != 5'd0) begin
                             tap_q <= tap_q - 5'd1; fine_q <= c_eff;
-                            c_a2 <= c_a1; c_a1 <= c_b1; c_b1 <= v_b2 ? c_b2 : c_mean;
-                            v_a2 <= v_a1; v_a1 <= v_b1; v_b1 <= v_b2; v_b2 <= 1'b0;
+                            for (int i = C_FAR - 1; i > 0; i--) c_af[i] <= c_af[i - 1];
+                            for (int i = 0; i < C_FAR - 1; i++) c_bf[i] <= c_bf[i + 1];
+                            c_af[0] <= c_a1; c_a1 <= c_b1; c_b1 <= v_bf[0] ? c_bf[0] : c_mean;
+                            v_af <= C_FAR'({v_af, v_a1}); v_a1 <= v_b1; v_b1 <= v_bf[0];
+                            v_bf <= v_bf >> 1;
                             w_ok <= 1'b0;
                             e_carry = 1'b1;
                         end else begin                      // underflow: N + 1

@@ -1015,7 +1015,9 @@ module harnix_ctrl_tb;
             edge_check = 0;
             check(lock, $sformatf("Gaussian steps, C %0.0f: not locked after the drift", cn));
         end
-        check(edge_strict >= 12, $sformatf("Gaussian steps: %0d carries across measured steps", edge_strict));
+        // a step measured or corrected once keeps its C while it lies
+        // within four steps of the tap, so its later crossings count here
+        check(edge_strict >= 18, $sformatf("Gaussian steps: %0d carries across measured steps", edge_strict));
         gauss_strict = edge_strict; gauss_est = edge_est; gauss_est_max = edge_est_max;
 
         // ---- 17b. the correction after a carry: steps of C = 40 with the
