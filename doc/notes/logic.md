@@ -130,10 +130,11 @@ below lies nearer the fine range, and that step is measured next. In the
 logic bench's sweep 733 of the 1066 steps beside the lock tap were measured
 (table below).
 
-The logic keeps C for two steps each side of the tap and shifts them with
-every carry. A step that enters the window unmeasured takes the mean of
-the two steps beside the tap, and is corrected after the first carry across
-it.
+The logic keeps C for four steps each side of the tap and shifts them with
+every carry, so a step measured or corrected once keeps its C while the
+loop stays within four taps of it. A step that enters the window unmeasured
+takes the mean of the two steps beside the tap, and is corrected after the
+first carry across it.
 
 ## Register map (16-bit; R = read only)
 
@@ -247,7 +248,7 @@ of C where the zero and the DAC make it hard:
 | every zero position | C 28, 34, 40, 45, 50; the zero at tap 3 on every fine code of (32 − C, 32), 0.37 into the code; rising trim at code 136 | the step k − 1 → k measured wherever a threshold on codes 1..254 reaches it (the bench works this out from the plant, with half a code of margin), flagged where none does; each measured C within one code and one DAC code of the plant's step; an unmeasured step holds the other's C or the last good; tracking starts at the zero |
 | trim near the rails | the same for C 34 and 50 with the rising trim at codes 20 and 235 | the same |
 | ramp slope | the same for C 34 and 50 with 3 and 12 dac8 codes a fine code (6 elsewhere) | the same |
-| Gaussian steps | C about 30, 40, 50, steps with σ 2.68 % (fixed seed, 12 uniforms); the spine delay drifts a quarter LSB an update, 3 taps up, 6 down, 3 up | the first edge after every carry across a measured or corrected step within 2 LSB (0.5 LSB allowed for the drift of one update); the first crossings of estimated steps printed |
+| Gaussian steps | C about 30, 40, 50, steps with σ 2.68 % (fixed seed, 12 uniforms); the spine delay drifts a quarter LSB an update, 3 taps up, 6 down, 3 up | the first edge after every carry across a measured or corrected step within 2 LSB (0.5 LSB allowed for the drift of one update), at least 18 such carries; the first crossings of estimated steps printed |
 | correction | C = 40, the two steps beyond the measured ones 4 codes long and short; the same drift twice | every carry after the first crossing of a step within 2 LSB |
 | railed trim | SA1 offset +300 and −300 codes | trim_railed, TRIM after = 0 or 255, the loop locks on the railed code, the flag clears after a trim off the rails |
 | unmeasurable C | 40 codes a fine code, C = 45, zero at fine 25.37, C = 33 written before the start | c_unmeasured, both steps unmeasured at 33, lock from the zero |
@@ -287,6 +288,15 @@ with failures 0 (`tclsh benches/logic.tcl`, 2026-12-23 00:05, 58 s wall,
 (22418 µm²) before, a difference of the mapping alone: the flops are the
 same 318.
 
+With C kept for four steps each side of the tap (commit 3bdc2e9, run
+2026-12-23 00:23, 82 s wall, 126 s CPU) the bench gives failures 0 on the
+RTL and the netlist over 388863 checks. In the Gaussian case 20 carries
+cross measured or corrected steps (14 before), the worst first edge 1.09
+LSB, and 12 are first crossings of estimated steps (18 before), the worst
+3.12 LSB. In the correction case 14 carries cross corrected steps, the
+worst 0.83 LSB. Yosys maps the controller onto 2891 cells (346 flops),
+23874 µm². The other figures are those of the table above.
+
 Release 2's figures (2026-12-20 23:20): 40322 checks over 4024 updates,
 lock at most 66 updates, search + C at most 34, 2017 cells.
 
@@ -313,7 +323,8 @@ plant, and no lock after them), exit status 1. Regenerated for the moved
 context (2026-12-22 19:12 on commit 2116d61, 20:11 on commit 8b189fa, and
 2026-12-23 00:06 on commit 1748173, the shared bit step):
 `failures = 62` (rtl 31, netlist 31), exit status 0 (failed checks are the
-row's figure).
+row's figure). On commit 3bdc2e9 (four steps each side, 00:25):
+`failures = 64` (rtl 32, netlist 32).
 
 ## Start-up on transistors
 
@@ -355,10 +366,9 @@ start-up.
 A carry across a step whose C was never measured uses an estimate, so its
 first edge lands as far off as that step's own mismatch. The logic bench
 prints the worst of these first edges in the Gaussian case as
-`carry_edge_estimated_max_lsb`. Three attempts were made to bring it within
-2 LSB. None did, and the RTL is as before them: each code attempt is a
-commit followed by its revert, so you can apply it again with
-`git cherry-pick`.
+`carry_edge_estimated_max_lsb`. Four attempts were made to bring it within
+2 LSB. None did. Attempts 2 and 3 are each a commit followed by its revert,
+so you can apply them again with `git cherry-pick`. Attempt 4 is kept.
 
 | attempt | estimate of an unmeasured step | commit | crossings of measured or corrected steps | first crossings of estimated steps, worst | cells |
 |---|---|---|---|---|---|
@@ -366,9 +376,10 @@ commit followed by its revert, so you can apply it again with
 | 1 | measured before its first crossing | analysis only | | | |
 | 2 | running mean of every step measured or corrected | 0f3c957 | 14 | 18, 3.12 LSB | 2963 |
 | 3 | the mean of the two, and each step's own C kept in a memory of 31 steps | 66664c8 | 20 | 12, 3.12 LSB | 4128 |
+| 4 | the mean of the two, and C kept for four steps each side of the tap | 3bdc2e9 | 20 | 12, 3.12 LSB | 2891 |
 
-Runs: `tclsh benches/logic.tcl` on each commit (2026-12-23 00:05, 00:11
-and 00:14), failures 0 on the RTL and the netlist each time.
+Runs: `tclsh benches/logic.tcl` on each commit (2026-12-23 00:05, 00:11,
+00:14 and 00:23), failures 0 on the RTL and the netlist each time.
 
 Attempt 1 looked for a measurement of each step before the loop crosses it.
 There is none in this hardware, for three reasons:
@@ -392,19 +403,24 @@ There is none in this hardware, for three reasons:
   its limit cycle (up to a code) is added.
 
 Attempt 2 narrows the estimate's spread from about 1.22σ to 1.07σ of one
-step. The 3.12 LSB left in attempts 2 and 3 is one step of the C ≈ 30 plant
+step. The 3.12 LSB left in attempts 2 to 4 is one step of the C ≈ 30 plant
 (32.31 codes where the steps average 30, +7.7 % or 2.9σ) crossed from tap 7
 to tap 6. Its cause is that step's own mismatch.
 
-Attempt 3 shows that 6 of the 18 estimated crossings of the present RTL
+Attempt 3 shows that 6 of the 18 estimated crossings of the RTL before it
 cross steps that the loop had measured or corrected earlier and dropped when
 they left the window of two steps each side. One of them (step 5 → 6 of the
 C ≈ 50 plant, crossed again after its correction had left the window) lands
 2.09 LSB off. With the memory these six use their own C, and all 20
 crossings of measured or corrected steps land within 1.09 LSB. The memory
 costs 217 flops (31 steps of 7 bits) and 1351 cells, which the logic's
-power budget cannot take as it stands. A memory of the steps within ±4 taps
-of the lock tap, or a latch file written only at a carry, would cost less.
+power budget cannot take as it stands.
+
+Attempt 4 keeps the same gain at a fraction of the cost: C for four steps
+each side of the tap instead of two, 28 flops and 114 cells more. The
+bench's drift spans three taps each side of the lock tap, so it gives the
+same crossings as the memory. A step left more than four taps behind is
+estimated again. Its first crossings are unchanged, so RV22 stays part met.
 
 Meeting RV22 for every step needs a measurement range of 2C to 3C fine codes
 about the lock, so that each step within the drift range is measured at
@@ -497,8 +513,9 @@ start-up, or a fine span that holds two steps. Both are outside the logic.
   in the Gaussian case, worst 3.56 LSB against 2; the attempts are in "The
   first crossing of an unmeasured step"). The step is corrected
   after that crossing, and every later crossing lands within 2 LSB while
-  the step stays within two steps of the tap. A step that has left that
-  window is estimated again (one such crossing lands 2.09 LSB off). A
+  the step stays within four steps of the tap (before commit 3bdc2e9 two,
+  and one crossing of a step that had left that window landed 2.09 LSB
+  off). A
   step can only be measured when its two zeros can be brought inside the
   fine range by dac8, which the DAC's range (about ±21 fine codes) and the
   fine span (63 codes against C up to 50) allow for the step k − 1 → k and
@@ -520,11 +537,13 @@ start-up, or a fine span that holds two steps. Both are outside the logic.
   use release 1's ports (sel[31:0], presets as inputs): the new port order
   above, tapdec between tap[4:0] and sel[31:0], and `alive` from the core.
 - Logic power, a risk for the 0.6 mW budget (row flow.power_mw, release 4):
-  the netlist has 318 flops (270 before the anchored measurement of C,
-  release 1: 17); the tt liberty gives 41 fJ of
+  the netlist has 346 flops (318 before C was kept for four steps each
+  side, 270 before the anchored measurement of C, release 1: 17); the tt
+  liberty gives 41 fJ of
   internal energy on CLK a cycle for sky130_fd_sc_hd__dfrtp_1, plus 1.8 fF
-  of pin, so the flops' clock pins alone take about 318 × 47 fJ × 100 MHz
-  = 1.5 mW, before the clock tree and the data. About 150 of them (the
+  of pin, so the flops' clock pins alone take about 346 × 47 fJ × 100 MHz
+  = 1.6 mW, before the clock tree and the data. About 180 of them (the
+  window of steps, which changes only at a carry, the
   configuration, trim and monitor registers, the rising lock codes, the
   counters of events) change a few times a run: clock gating of those (the
   kit's sky130_fd_sc_hd__dlclkp) saves about 0.7 mW; the rest needs gating
