@@ -509,9 +509,10 @@ start-up, or a fine span that holds two steps. Both are outside the logic.
 
 - RV22, not met for steps never measured: the first carry across a step
   that no threshold could reach uses the mean of the two steps beside the
-  tap, and its first edge lands up to its mismatch away (18 such crossings
-  in the Gaussian case, worst 3.56 LSB against 2; the attempts are in "The
-  first crossing of an unmeasured step"). The step is corrected
+  tap, and its first edge lands up to its mismatch away (12 such crossings
+  in the Gaussian case, worst 3.12 LSB against 2, run 2026-12-23 00:23 on
+  commit 3bdc2e9; the attempts are in "The first crossing of an unmeasured
+  step"). The step is corrected
   after that crossing, and every later crossing lands within 2 LSB while
   the step stays within four steps of the tap (before commit 3bdc2e9 two,
   and one crossing of a step that had left that window landed 2.09 LSB
