@@ -86,9 +86,10 @@ proc place {name device orient x y args} {
 
 # MOS in a row, one finger. An n device has its gate contact below and
 # its diffusion top at edge; a p device has its gate contact above and its
-# diffusion bottom at edge. Returns the terminal points: left strip (s),
-# right strip (d), gate via (g), diffusion span and gate pad height.
-proc mos {name device w l x edge} {
+# diffusion bottom at edge. The gate's via column is beside the drain, or
+# beside the source with side left. Returns the terminal points: left strip
+# (s), right strip (d), gate via (g), diffusion span and gate pad height.
+proc mos {name device w l x edge {side right}} {
     set sd [expr {$l / 2.0 + 0.145}]
     if {[string match *nfet* $device]} {
         set top $edge
@@ -103,16 +104,21 @@ proc mos {name device w l x edge} {
         place $name $device 0 $x [expr {$edge + $w / 2.0 + 0.18}] \
             w $w l $l nf 1 guard 0 topc 1 botc 0
     }
-    set gx [expr {$x + $sd + 0.46}]
+    set gx [expr {$side eq "left" ? $x - $sd - 0.46 : $x + $sd + 0.46}]
     set cy [expr {($top + $bottom) / 2.0}]
     return [dict create s [list [expr {$x - $sd}] $cy] d [list [expr {$x + $sd}] $cy] \
         g [list $gx $pad] x $x top $top bottom $bottom pad $pad]
 }
 
-# Gate contact out to the via column beside the drain
+# Gate contact out to its via column
 proc gate_jog {t} {
     lassign [dict get $t g] gx py
-    rect m1 [expr {[dict get $t x] - 0.1}] [expr {$py - 0.115}] [expr {$gx + 0.18}] [expr {$py + 0.115}]
+    set x [dict get $t x]
+    if {$gx > $x} {
+        rect m1 [expr {$x - 0.1}] [expr {$py - 0.115}] [expr {$gx + 0.18}] [expr {$py + 0.115}]
+    } else {
+        rect m1 [expr {$gx - 0.18}] [expr {$py - 0.115}] [expr {$x + 0.1}] [expr {$py + 0.115}]
+    }
     via1 $gx $py ew
 }
 
@@ -126,54 +132,56 @@ proc to_rail {t term y} {
     }
 }
 
-# Terminal down or up to its channel track at y (metal2 stub, via2)
-proc to_track {t term y} {
+# Terminal's via to metal2 (the gate through its jog); returns its point
+proc terminal {t term} {
     lassign [dict get $t $term] tx ty
     if {$term eq "g"} {
         gate_jog $t
     } else {
         via1 $tx $ty ns
     }
-    vwire m2 $tx $ty $y
-    via2 $tx $y
-    return $tx
+    return [list $tx $ty]
+}
+
+# Metal2 from a point to its track at y, and the via onto the track
+proc drop {x y1 y} {
+    vwire m2 $x $y1 $y
+    via2 $x $y
 }
 
 # ---------------------------------------------------------------------
-# Comparator: StrongARM, its NAND SR latch and output inverter
+# Comparator: StrongARM, its buffered NOR SR latch and output inverter
 # ---------------------------------------------------------------------
 # Columns, left to right with the hold side on the right: an n device below
 # the rails and a p device above, each as name, device, W, L, drain, gate,
-# source; or a link column that joins a net's two channels. Sources on vss
-# or vdd go to the rail, every other terminal to its net's track.
+# source. Every gate has its via column on its source side. A net on the
+# same terminal of both devices of a column is joined across the rails on
+# metal2; every other terminal but a supply drops to its net's track.
 set sa_cols {
-    {link out}
     {{ION   nfet_01v8     0.42 0.15 out         qb          vss}   {IOP   pfet_01v8 0.84 0.15 out         qb          vdd}}
     {{NL1N2 nfet_01v8     0.42 0.15 qb          q           vss}   {NL1P2 pfet_01v8 0.84 0.15 qb          q           nl1_1}}
     {{NL1N1 nfet_01v8     0.42 0.15 qb          latch_set   vss}   {NL1P1 pfet_01v8 0.84 0.15 nl1_1       latch_set   vdd}}
-    {link q qb}
     {{NL2N2 nfet_01v8     0.42 0.15 q           qb          vss}   {NL2P2 pfet_01v8 0.84 0.15 q           qb          nl2_1}}
     {{NL2N1 nfet_01v8     0.42 0.15 q           latch_reset vss}   {NL2P1 pfet_01v8 0.84 0.15 nl2_1       latch_reset vdd}}
-    {link latch_set latch_reset}
     {{IBN1  nfet_01v8     0.42 0.15 latch_set   on          vss}   {IBP1  pfet_01v8 0.42 0.15 latch_set   on          vdd}}
-    {link on}
     {{IBN2  nfet_01v8     0.42 0.15 latch_reset op          vss}   {IBP2  pfet_01v8 0.42 0.15 latch_reset op          vdd}}
-    {{M4    nfet_01v8     1    0.15 op          on          y}     {M6    pfet_01v8 1    0.15 op          on          vdd}}
-    {link op}
     {{M3    nfet_01v8     1    0.15 on          op          x}     {M5    pfet_01v8 1    0.15 on          op          vdd}}
+    {{M4    nfet_01v8     1    0.15 op          on          y}     {M6    pfet_01v8 1    0.15 op          on          vdd}}
     {{}                                                            {ME1   pfet_01v8 0.42 0.15 op          clk         on}}
     {{}                                                            {MR1   pfet_01v8 0.42 0.15 on          clk         vdd}}
     {{}                                                            {MR2   pfet_01v8 0.42 0.15 op          clk         vdd}}
-    {link clk}
     {{M2    nfet_01v8_lvt 4    0.35 y           inn         tail}  {MR4   pfet_01v8 0.42 0.15 y           clk         vdd}}
-    {link y}
-    {{MT    nfet_01v8     4    0.15 tail        clk         vss}   {MR3   pfet_01v8 0.42 0.15 x           clk         vdd}}
-    {link x}
-    {{M1    nfet_01v8_lvt 4    0.35 x           inp         tail}  {}}
+    {{MT    nfet_01v8     4    0.15 tail        clk         vss}   {}}
+    {{M1    nfet_01v8_lvt 4    0.35 x           inp         tail}  {MR3   pfet_01v8 0.42 0.15 x           clk         vdd}}
 }
-# Tracks from the rows outwards; on and op never run side by side
-set sa_ntracks {on tail op x y inp latch_set clk q latch_reset qb inn out}
-set sa_ptracks {on x op y latch_set clk q latch_reset qb nl1_1 nl2_1 out}
+
+# Track heights (um) below the n row and above the p row. Tracks on one
+# height never share columns. Keep q and qb, latch_set and latch_reset, on
+# and op off neighbouring heights where their columns overlap: 7 fF from q
+# to qb in the first drawing kept the NOR latch from flipping.
+set sa_ntracks {q -2.3 x -2.96 qb -3.62 y -5.3 tail -5.96 inn -6.62 inp -7.28}
+set sa_ptracks {out 3.8 nl1_1 3.8 nl2_1 3.8 latch_set 4.46 on 5.12 clk 5.78 op 6.44 latch_reset 7.1}
+
 # Nets that leave the cell: left edge or right (hold) edge, and channel
 set sa_ports {inp {right n} inn {left n} clk {right p} out {left p}}
 
@@ -185,50 +193,72 @@ proc draw_sa {} {
     # Vertical plan: n channel, n row, vss rail, vdd rail, p row, p channel
     set vss_y 0.0
     set vdd_y 1.2
-    set nedge -0.6
+    set mid_y 0.6
     set pedge 1.8
-    set pitch 0.66
-    set ty(n) {}
-    set ty(p) {}
-    foreach net $sa_ntracks {dict set ty(n) $net [expr {-4.6 - $pitch * [dict size $ty(n)]}]}
-    foreach net $sa_ptracks {dict set ty(p) $net [expr {4.0 + $pitch * [dict size $ty(p)]}]}
+    array set ty [list n $sa_ntracks p $sa_ptracks]
     array set rail [list n $vss_y p $vdd_y]
-    array set edge [list n $nedge p $pedge]
+    array set edge [list n -0.6 p $pedge]
     array set span {n {} p {}}
+    array set other {n p p n}
 
-    # Columns: a device pair shares one x, a link takes 0.46 each
+    # Columns: both devices share one x, the wider pitch of the two
     set x 0.3
     foreach column $sa_cols {
-        if {[lindex $column 0] eq "link"} {
-            foreach net [lrange $column 1 end] {
-                set x [expr {$x + 0.23}]
-                via2 $x [dict get $ty(n) $net]
-                via2 $x [dict get $ty(p) $net]
-                vwire m2 $x [dict get $ty(n) $net] [dict get $ty(p) $net]
-                dict lappend span(n) $net $x
-                dict lappend span(p) $net $x
-                set x [expr {$x + 0.23}]
-            }
-            continue
-        }
         set sd 0
         foreach spec $column {
             if {[llength $spec]} {set sd [expr {max($sd, [lindex $spec 3] / 2.0 + 0.145)}]}
         }
-        set x [expr {$x + $sd + 0.2}]
+        set x [expr {$x + $sd + 0.71}]
+        set dev {}
         foreach row {n p} spec $column {
             if {![llength $spec]} continue
             lassign $spec name device w l d g s
-            set t [mos $name sky130_fd_pr__$device $w $l $x $edge($row)]
-            foreach term {d g s} net [list $d $g $s] {
-                if {$net in {vss vdd}} {
-                    to_rail $t $term $rail($row)
-                } else {
-                    dict lappend span($row) $net [to_track $t $term [dict get $ty($row) $net]]
+            set t [mos $name sky130_fd_pr__$device $w $l $x $edge($row) left]
+            dict set dev $row [dict create t $t d $d g $g s $s]
+        }
+
+        foreach term {d g s} {
+            # Join a net that both devices have on this terminal
+            if {[dict size $dev] == 2} {
+                set net [dict get $dev n $term]
+                if {$net eq [dict get $dev p $term] && $net ni {vss vdd}} {
+                    lassign [terminal [dict get $dev n t] $term] xn yn
+                    lassign [terminal [dict get $dev p t] $term] xp yp
+                    vwire m2 $xn $yn $mid_y
+                    vwire m2 $xp $mid_y $yp
+                    if {$xn != $xp} {
+                        hwire m2 $mid_y [expr {min($xn, $xp) - 0.13}] [expr {max($xn, $xp) + 0.13}] 0.26
+                    }
+                    foreach row {n p} tx [list $xn $xp] tyy [list $yn $yp] {
+                        if {[dict exists $ty($row) $net]} {
+                            drop $tx $tyy [dict get $ty($row) $net]
+                            dict lappend span($row) $net $tx
+                        }
+                    }
+                    continue
                 }
             }
+
+            # Otherwise each terminal to its rail or track; a net with no
+            # track on this side crosses to the other through an empty row
+            dict for {row spec} $dev {
+                set net [dict get $spec $term]
+                set t [dict get $spec t]
+                if {$net in {vss vdd}} {
+                    to_rail $t $term $rail($row)
+                    continue
+                }
+                set side $row
+                if {![dict exists $ty($row) $net]} {
+                    set side $other($row)
+                    if {[dict exists $dev $side]} {error "$net: no track on the $row side"}
+                }
+                lassign [terminal $t $term] tx tyy
+                drop $tx $tyy [dict get $ty($side) $net]
+                dict lappend span($side) $net $tx
+            }
         }
-        set x [expr {$x + $sd + 0.71}]
+        set x [expr {$x + $sd + 0.2}]
     }
     set width [expr {$x + 0.6}]
 
