@@ -175,18 +175,20 @@ set sa_cols {
     {{M1    nfet_01v8_lvt 4    0.35 x           inp         tail}  {MR3   pfet_01v8 0.42 0.15 x           clk         vdd}}
 }
 
-# Track heights (um) below the n row and above the p row. Tracks on one
+# Track heights (um) below the n row, between the rows and above the p
+# row; a track between the rows is reached from either row. Tracks on one
 # height never share columns. Keep q and qb, latch_set and latch_reset, on
 # and op off neighbouring heights where their columns overlap: 7 fF from q
 # to qb in the first drawing kept the NOR latch from flipping.
-set sa_ntracks {q -2.3 x -2.96 qb -3.62 y -5.3 tail -5.96 inn -6.62 inp -7.28}
-set sa_ptracks {out 3.8 nl1_1 3.8 nl2_1 3.8 latch_set 4.46 on 5.12 clk 5.78 op 6.44 latch_reset 7.1}
+set sa_ntracks {q -2.3 x -2.3 qb -3.62 y -2.96 tail -3.62 inn -5.4 inp -7.28}
+set sa_mtracks {latch_set -0.45 on 0.2 latch_reset 0.85 clk 0.85 op 1.5}
+set sa_ptracks {out 3.8 nl1_1 3.8 nl2_1 3.8}
 
 # Nets that leave the cell: left edge or right (hold) edge, and channel
-set sa_ports {inp {right n} inn {left n} clk {right p} out {left p}}
+set sa_ports {inp {right n} inn {left n} clk {right m} out {left p}}
 
 proc draw_sa {} {
-    global sa_cols sa_ntracks sa_ptracks sa_ports sa_geom
+    global sa_cols sa_ntracks sa_mtracks sa_ptracks sa_ports sa_geom
     cellname create detector_sa
     load detector_sa
 
@@ -195,10 +197,10 @@ proc draw_sa {} {
     set vdd_y 1.2
     set mid_y 0.6
     set pedge 1.8
-    array set ty [list n $sa_ntracks p $sa_ptracks]
+    array set ty [list n $sa_ntracks m $sa_mtracks p $sa_ptracks]
     array set rail [list n $vss_y p $vdd_y]
     array set edge [list n -0.6 p $pedge]
-    array set span {n {} p {}}
+    array set span {n {} m {} p {}}
     array set other {n p p n}
 
     # Columns: both devices share one x, the wider pitch of the two
@@ -230,7 +232,13 @@ proc draw_sa {} {
                         hwire m2 $mid_y [expr {min($xn, $xp) - 0.13}] [expr {max($xn, $xp) + 0.13}] 0.26
                     }
                     foreach row {n p} tx [list $xn $xp] tyy [list $yn $yp] {
-                        if {[dict exists $ty($row) $net]} {
+                        if {[dict exists $ty(m) $net]} {
+                            set h [dict get $ty(m) $net]
+                            if {($row eq "n") == ($h <= $mid_y)} {
+                                via2 $tx $h
+                                dict lappend span(m) $net $tx
+                            }
+                        } elseif {[dict exists $ty($row) $net]} {
                             drop $tx $tyy [dict get $ty($row) $net]
                             dict lappend span($row) $net $tx
                         }
@@ -249,7 +257,9 @@ proc draw_sa {} {
                     continue
                 }
                 set side $row
-                if {![dict exists $ty($row) $net]} {
+                if {[dict exists $ty(m) $net]} {
+                    set side m
+                } elseif {![dict exists $ty($row) $net]} {
                     set side $other($row)
                     if {[dict exists $dev $side]} {error "$net: no track on the $row side"}
                 }
@@ -269,7 +279,7 @@ proc draw_sa {} {
     }
 
     # Tracks
-    foreach row {n p} {
+    foreach row {n m p} {
         dict for {net xs} $span($row) {
             set x1 [expr {max([tcl::mathfunc::min {*}$xs] - 0.19, 0.0)}]
             set x2 [expr {min([tcl::mathfunc::max {*}$xs] + 0.19, $width)}]
@@ -282,7 +292,7 @@ proc draw_sa {} {
     ntap 0 $width $vdd_y
     rect nwell 0 0.6 $width [expr {$pedge + 1.0 + 0.8}]
 
-    set sa_geom [dict create width $width ny $ty(n) py $ty(p) vss $vss_y vdd $vdd_y]
+    set sa_geom [dict create width $width ty [dict merge $ty(n) $ty(m) $ty(p)] vss $vss_y vdd $vdd_y]
     save detector_sa
 }
 
@@ -339,8 +349,7 @@ proc draw_core {} {
     cellname create detector_core
     load detector_core
     set w [dict get $sa_geom width]
-    set ny [dict get $sa_geom ny]
-    set py [dict get $sa_geom py]
+    set tracks [dict get $sa_geom ty]
     set g 1.5
     set outer [expr {$g + $w}]
 
@@ -353,9 +362,9 @@ proc draw_core {} {
     # Rails, clock and the hold input across the gap
     hwire m1 0 [expr {-$g}] $g 0.5
     hwire m1 1.2 [expr {-$g}] $g 0.5
-    set clk_y [dict get $py clk]
+    set clk_y [dict get $tracks clk]
     hwire m3 $clk_y [expr {-$g}] $g
-    set inp_y [dict get $ny inp]
+    set inp_y [dict get $tracks inp]
     hwire m3 $inp_y [expr {-$g}] $g
 
     # Hold capacitor on the axis, its top plate straight up to both inputs
@@ -422,7 +431,7 @@ proc draw_core {} {
     set qramp_y $ty
 
     # Threshold capacitors outside each comparator, on its inn column
-    set inn_y [dict get $ny inn]
+    set inn_y [dict get $tracks inn]
     set cvt [cap XCVT 5 [expr {-$outer - 5.0}] $inn_y 1]
     set cvm [cap XCVM 5 [expr {$outer + 5.0}] $inn_y 0]
     foreach side {-1 1} c [list $cvt $cvm] {
@@ -462,7 +471,7 @@ proc draw_core {} {
     }
 
     # Ports, in the cell's order; labels sit on the top cell's own metal
-    set out_y [dict get $py out]
+    set out_y [dict get $tracks out]
     hwire m3 $out_y [expr {-$outer}] [expr {-$outer + 0.8}]
     hwire m3 $out_y $outer [expr {$outer - 0.8}]
     lassign [dict get $mp g] cx cy
