@@ -160,18 +160,18 @@ proc drop {x y1 y} {
 set sa_cols {
     {{ION   nfet_01v8     0.42 0.15 out         qb          vss}   {IOP   pfet_01v8 0.84 0.15 out         qb          vdd}}
     {{NL1N2 nfet_01v8     0.42 0.15 qb          q           vss}   {NL1P2 pfet_01v8 0.84 0.15 qb          q           nl1_1}}
-    {{NL1N1 nfet_01v8     0.42 0.15 qb          latch_set   vss}   {NL1P1 pfet_01v8 0.84 0.15 nl1_1       latch_set   vdd}}
+    {{NL1N1 nfet_01v8     0.84 0.15 qb          latch_set   vss}   {NL1P1 pfet_01v8 0.84 0.15 nl1_1       latch_set   vdd}}
     {{NL2N2 nfet_01v8     0.42 0.15 q           qb          vss}   {NL2P2 pfet_01v8 0.84 0.15 q           qb          nl2_1}}
-    {{NL2N1 nfet_01v8     0.42 0.15 q           latch_reset vss}   {NL2P1 pfet_01v8 0.84 0.15 nl2_1       latch_reset vdd}}
-    {{IBN1  nfet_01v8     0.42 0.15 latch_set   on          vss}   {IBP1  pfet_01v8 0.42 0.15 latch_set   on          vdd}}
-    {{IBN2  nfet_01v8     0.42 0.15 latch_reset op          vss}   {IBP2  pfet_01v8 0.42 0.15 latch_reset op          vdd}}
+    {{NL2N1 nfet_01v8     0.84 0.15 q           latch_reset vss}   {NL2P1 pfet_01v8 0.84 0.15 nl2_1       latch_reset vdd}}
+    {{IBN1  nfet_01v8     0.42 0.15 latch_set   on          vss}   {IBP1  pfet_01v8 0.84 0.15 latch_set   on          vdd}}
+    {{IBN2  nfet_01v8     0.42 0.15 latch_reset op          vss}   {IBP2  pfet_01v8 0.84 0.15 latch_reset op          vdd}}
     {{M3    nfet_01v8     1    0.15 on          op          x}     {M5    pfet_01v8 1    0.15 on          op          vdd}}
     {{M4    nfet_01v8     1    0.15 op          on          y}     {M6    pfet_01v8 1    0.15 op          on          vdd}}
     {{}                                                            {ME1   pfet_01v8 0.42 0.15 op          clk         on}}
     {{}                                                            {MR1   pfet_01v8 0.42 0.15 on          clk         vdd}}
     {{}                                                            {MR2   pfet_01v8 0.42 0.15 op          clk         vdd}}
     {{M2    nfet_01v8_lvt 4    0.35 y           inn         tail}  {MR4   pfet_01v8 0.42 0.15 y           clk         vdd}}
-    {{MT    nfet_01v8     4    0.15 tail        clk         vss}   {}}
+    {{MT    nfet_01v8     8    0.15 tail        clk         vss}   {}}
     {{M1    nfet_01v8_lvt 4    0.35 x           inp         tail}  {MR3   pfet_01v8 0.42 0.15 x           clk         vdd}}
 }
 

@@ -11,7 +11,7 @@ C {devices/ipin.sym} -800 -320 0 0 {name=p_clk lab=clk}
 C {devices/opin.sym} -800 -280 0 0 {name=p_out lab=out}
 C {devices/iopin.sym} -800 -240 0 0 {name=p_vdd lab=vdd}
 C {devices/iopin.sym} -800 -200 0 0 {name=p_vss lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MT W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MT W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -19,7 +19,7 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=tail}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l2 lab=vss}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=clk}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {MT W=4 L=0.15 m=1: tail switch; 2 left decisions of 1 mV unresolved when the 450 ps evaluation at ss ended, so the latch kept its last state} 40 -60 0 0 0.2 0.2 {}
+T {MT W=8 L=0.15 m=1: tail switch; the drawn core puts about 7 fF of wire on on and op, which lengthens the evaluation by about 100 ps, and at 4 um a 10 mV decision at ss ended after the sign was read (W 2 to 4 before for the 450 ps evaluation at ss)} 40 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=M1 W=4 L=0.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -37,7 +37,7 @@ C {devices/lab_pin.sym} 820 -30 0 0 {name=l9 lab=y}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l10 lab=tail}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l11 lab=inn}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l12 lab=vss}
-T {M2 W=3 L=0.35 m=1: input pair, equal to M1} 840 -60 0 0 0.2 0.2 {}
+T {M2 W=4 L=0.35 m=1: input pair, equal to M1} 840 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M3 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -119,7 +119,7 @@ C {devices/lab_pin.sym} 2020 230 0 0 {name=l92 lab=vss}
 C {devices/lab_pin.sym} 1980 200 0 0 {name=l93 lab=on}
 C {devices/lab_pin.sym} 2020 200 0 0 {name=l94 lab=vss}
 T {IBN1 W=0.42 L=0.15 m=1: minimum inverter between on and the latch: the latch's input load depends on its state and gave 9 mV of hysteresis at ss when on drove it} 2040 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=IBP1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=IBP1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -127,7 +127,7 @@ C {devices/lab_pin.sym} 20 370 0 0 {name=l95 lab=vdd}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l96 lab=latch_set}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l97 lab=on}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l98 lab=vdd}
-T {IBP1 W=0.42 L=0.15 m=1: minimum, keeps on's load small} 40 340 0 0 0.2 0.2 {}
+T {IBP1 W=0.84 L=0.15 m=1: raises latch_set through its wire and the NOR inputs before saclk falls at ss; 0.42 left a late decision unwritten} 40 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=IBN2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -137,7 +137,7 @@ C {devices/lab_pin.sym} 420 430 0 0 {name=l100 lab=vss}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l101 lab=op}
 C {devices/lab_pin.sym} 420 400 0 0 {name=l102 lab=vss}
 T {IBN2 W=0.42 L=0.15 m=1: buffer on op, equal to IBN1} 440 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=IBP2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=IBP2 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -146,7 +146,7 @@ C {devices/lab_pin.sym} 820 430 0 0 {name=l104 lab=latch_reset}
 C {devices/lab_pin.sym} 780 400 0 0 {name=l105 lab=op}
 C {devices/lab_pin.sym} 820 400 0 0 {name=l106 lab=vdd}
 T {IBP2 W=0.42 L=0.15 m=1: equal to IBP1} 840 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=NL1N1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=NL1N1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -154,7 +154,7 @@ C {devices/lab_pin.sym} 1220 370 0 0 {name=l107 lab=qb}
 C {devices/lab_pin.sym} 1220 430 0 0 {name=l108 lab=vss}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l109 lab=latch_set}
 C {devices/lab_pin.sym} 1220 400 0 0 {name=l110 lab=vss}
-T {NL1N1 W=0.42 L=0.15 m=1: NOR SR latch, minimum} 1240 340 0 0 0.2 0.2 {}
+T {NL1N1 W=0.84 L=0.15 m=1: NOR SR latch set device, twice NL1N2 so that a late latch_set still pulls qb down before the precharge} 1240 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=NL1N2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -182,7 +182,7 @@ C {devices/lab_pin.sym} 20 630 0 0 {name=l120 lab=qb}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l121 lab=q}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l122 lab=vdd}
 T {NL1P2 W=0.84 L=0.15 m=1: series pull-up} 40 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=NL2N1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=NL2N1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -190,7 +190,7 @@ C {devices/lab_pin.sym} 20 770 0 0 {name=l123 lab=q}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l124 lab=vss}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l125 lab=latch_reset}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l126 lab=vss}
-T {NL2N1 W=0.42 L=0.15 m=1: NOR SR latch, minimum} 40 740 0 0 0.2 0.2 {}
+T {NL2N1 W=0.84 L=0.15 m=1: reset device, equal to NL1N1} 40 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=NL2N2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
