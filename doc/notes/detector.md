@@ -946,6 +946,45 @@ not met while any sample fails.
     the approach's last two codes (17, 16 at +4.35 ps), which set its DJ and
     code_pp. The cycle alone spans 4.45 ps.
 
+22. **SA1 too slow on the drawn core (release 3, the extracted netlist).**
+    After the layout's fix (detector layout notes, failure 1) SA1 decides on
+    the extracted core, but the wiring leaves about 7 fF on each of on and
+    op, 4 fF on x and y and 5 fF on the tail. The evaluation's first phase,
+    in which the tail current pulls on and op down by a PMOS threshold,
+    takes about 100 ps longer than on the schematic (tt: a decision with
+    10 mV of input ends about 300 ps after saclk rises, 190 ps in a copy of
+    the netlist without the on/op wiring). The bench reads `sign` T/3
+    (417 ps) after saclk rises, so decisions near the threshold were read
+    stale: 4 ps of hysteresis at tt and 16 ps at ss. At ss a decision that
+    ended 420 ps after saclk rose was not written into the NOR latch either
+    (latch_set reached only 1.3 V before the precharge, q did not move).
+    Copies of the extracted netlist at tt and ss, each run with the bench's
+    fine deck (2026-12-23 00:08-00:17, 25 s of CPU a run), separated the
+    causes. The latch devices M3 to M6 at 2 um decide no sooner (their own
+    capacitance adds to the first phase). The saclk wiring changes nothing.
+    MT at 8 um ends a 10 mV decision about 50 ps sooner at both corners.
+    IBP1 / IBP2 and NL1N1 / NL2N1 at 0.84 um write a decision that ends as
+    late as 500 ps at ss. Fix: MT 4 -> 8 um, IBP1 and IBP2 0.42 -> 0.84 um,
+    NL1N1 and NL2N1 0.42 -> 0.84 um, the input pair and the precharge as
+    before. The tail is changed because the drawn load, not the pair, sets
+    the first phase, and the wiring is near what this row-of-columns layout
+    allows. The inverters' input is 1.26 um of gate where it was 0.84, the
+    same on both sides, so it adds no state-dependent load. Measured by the
+    detector_core bench (commit 13843b0 and after, 2026-12-23 00:18-00:30):
+
+    | Corner | Hysteresis extracted, before / after (ps) | K extracted, after (mV/ps) | Schematic after: K, hysteresis |
+    |---|---|---|---|
+    | ss | 16.0 / 2.0 | 2.578 | 3.218, 0.0 |
+    | tt | 4.0 / 0.0 | 4.034 | 4.498, -1.0 |
+    | ff | 2.0 / 1.0 | 5.566 | 6.207, -1.0 |
+
+    Before the fix the schematic read K 3.227 at ss with 1.0 ps of
+    hysteresis (00:12). K at ss on the extracted core is still short of 3
+    (detector layout notes, Open). MT at 8 um adds about 8 fF of gate to
+    saclk for the two comparators. The comparators' power, offset sigma
+    (`detector_sa_offset.sp`), the `detector_memory.sp` band and the trim's
+    room (DR4) were not measured again with these sizes.
+
 ## Open
 
 - **SA1 after failure 18's fix**: the ss, 800 MHz lock run ends at update 29,

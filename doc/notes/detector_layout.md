@@ -37,10 +37,20 @@ track.
 
 Each comparator is one cell, drawn by the proc `draw_sa` from the table
 `sa_cols`. A column holds an n device below the rails and a p device above
-them, or a link that joins a net's two routing channels on metal2. Every
-terminal but a supply drops on metal2 to its net's metal3 track in the
-channel below the n row or above the p row. Adding a device is one line in
-the table, and a new net needs a track in `sa_ntracks` or `sa_ptracks`.
+them. Every gate has its via column on its source side, so no gate wire
+runs beside the drain of its own device (in the cross-coupled NOR and
+StrongARM columns that drain is the complementary net). A net that both
+devices of a column carry on the same terminal is joined across the rails
+on metal2 in that column, so the comparator needs no separate link
+columns. Every other terminal drops on metal2 to its net's metal3 track:
+below the n row, between the rows, or above the p row. A track between the
+rows can be reached from either row, and on, op, latch_set, latch_reset and
+clk run there, so their joins are also their whole vertical wiring. The
+heights are set by net in `sa_ntracks`, `sa_mtracks` and `sa_ptracks`.
+Tracks that share a height never share columns, and q and qb, latch_set and
+latch_reset, on and op are kept off neighbouring heights where their
+columns overlap. Adding a device is one line in the table, and a new net
+needs a height.
 
 Wells and substrate are tied inside the cell: a substrate tap strip under
 each vss rail and a well tap strip under each vdd rail, with the res_high_po
@@ -52,7 +62,7 @@ guard rings from the generator.
 | rst | metal2 | below MN's gate |
 | qdrv | metal2 | the gate column of MQN and MQP |
 | qramp | metal4 | the wire from RQ to CQ |
-| saclk | metal3 | between the comparators, at the p channel |
+| saclk | metal3 | between the comparators, between the rows |
 | vth, vmon | metal4 | the wire to CVT, CVM |
 | sign, mon_sign | metal3 | outer edge of SA1, SA2 |
 | vdd | metal1 | bottom rail |
@@ -60,30 +70,54 @@ guard rings from the generator.
 
 ## Figures
 
-Measured by `signoff run signoff/detector_core.toml` on commit 089e31e,
-2026-12-22 20:00 (42 s wall, 117 s CPU over its processes, the three
-detector_core bench runs included):
+Measured by `signoff run signoff/detector_core.toml` on commit 654aeae
+(2026-12-23 00:28, 56 s wall, 155 s CPU over its processes, the three
+detector_core bench runs included, 25.7 to 45.4 s of ngspice CPU a corner):
 
 | Figure | Value |
 |---|---|
-| area | 3309.2 um² (73.6 × 45.0 um) |
-| wiring capacitance, whole cell | 223.7 fF |
+| area | 2415.1 um² (64.4 × 37.5 um) |
+| wiring capacitance, whole cell | 155.2 fF |
 | Magic DRC (full rules) and the kit's KLayout deck | no violation |
 | LVS | 62 devices and 11 ports match |
 | planted fault `layout_hold_open` | caught by lvs:detector_core |
 
+The detector_core bench on the extracted netlist and on the schematic
+(`tclsh benches/detector_core.tcl -corner C`, same sizes, 2026-12-23
+00:24-00:30, 31 to 44 s of ngspice CPU a corner):
+
+| Corner | K extracted (mV/ps) | K schematic (mV/ps) | SA1 hysteresis extracted (ps) | schematic (ps) | SA1 offset extracted / schematic (mV) |
+|---|---|---|---|---|---|
+| ss | 2.578 | 3.218 | 2.0 | 0.0 | -4.0 / +9.7 |
+| tt | 4.034 | 4.498 | 0.0 | -1.0 | -6.7 / +11.2 |
+| ff | 5.566 | 6.207 | 1.0 | -1.0 | -10.8 / +12.4 |
+
+The bench steps the ramp by 1 ps, so a hysteresis of 0 or -1 ps means that
+the flip up and the flip down fall in the same step or in neighbouring
+ones. Row K is met at tt and ff and not at ss (Open).
+
 Wiring capacitance of the main nets in `build/extracted/detector_core.spice`
 (same run; SA1's nets, SA2's are equal):
 
-| Net | Extracted (fF) | Estimate in the schematic before (fF) |
+| Net | Extracted (fF) | First drawing (fF) | Estimate in the schematic before (fF) |
+|---|---|---|---|
+| hold | 10.6 | 10.5 | 2 |
+| saclk | 14.5 | 18.4 | 3 |
+| on, op | 7.2, 7.1 | 8.7, 10.9 | 1, 1 |
+| x, y | 4.1, 4.2 | 7.5, 8.0 | none |
+| tail | 4.8 | | none |
+| latch_set, latch_reset | 4.0, 4.0 | 10.3, 10.1 | none |
+| q, qb | 4.7, 5.9 | 13.4, 17.4 | none |
+| vth, vmon | 5.7, 5.7 | 7.7, 7.7 | none |
+
+Coupling between the complementary nets, same run:
+
+| Pair | Now (fF) | First drawing (fF) |
 |---|---|---|
-| hold | 10.5 | 2 |
-| saclk | 18.4 | 3 |
-| on, op | 8.7, 10.9 | 1, 1 |
-| x, y | 7.5, 8.0 | none |
-| latch_set, latch_reset | 10.3, 10.1 | none |
-| q, qb | 13.4, 17.4 | none |
-| vth, vmon | 7.7, 7.7 | none |
+| q, qb | 1.06 | 7.27 |
+| latch_set, latch_reset | 0.18 | 3.95 |
+| on, op | 1.39 | 3.26 |
+| op, latch_reset and on, latch_set | 0.80, 0.44 | 1.46, 0.55 |
 
 Of the hold node's 10.5 fF, about 4.4 fF belong to the MIM generator's own
 plate edges (Magic extracts 3.8 fF from plate to plate and 0.6 fF to the
@@ -96,9 +130,28 @@ flop, which is outside the core and now has no estimate.
 
 ## Open
 
-The layout key is set in `signoff/detector_core.toml` only. It is not set in
-`signoff/harnix.toml`, because SA1 does not decide on the extracted core
-(failure 1): the loop benches would not lock.
+- **Row K at ss, 2.58 against 3.** The held ramp's slope at ss is about
+  3.1 mV/ps on the extracted core away from SA1's flip (coarse sweep,
+  3.2 on the schematic), so the extra hold wiring alone leaves about 3 % of
+  margin. Within about 3 ps of the flip the held voltage steps by 0.6 to
+  4.8 mV a picosecond instead of 3.1, depending on the decision of the
+  period before, and the bench's five-point fit there reads 2.58. A run of
+  the same deck with a 0.5 ps maximum step shows the same steps, so they
+  are not numerical. vth follows the decisions by 2 to 5 mV (SA1's
+  kickback through dac8's 13.3 kohm, which recovers in about 0.8 ns), and
+  the held voltage moves the other way, most likely through the input pair
+  and the tail node, which follows the higher of hold and vth during the
+  ramp. Copies of the extracted netlist without the tail's wiring read
+  2.71, and without hold's and vth's coupling to the comparators 2.67, so
+  neither alone is the cause. With MT at 4 um the bench reads 2.72 and 6 ps
+  of hysteresis. Left to try: a smaller kickback into vth, or C_hold and RR
+  (not part of this layout) sized for the extracted hold node.
+- The layout key is set in `signoff/detector_core.toml` only. It is not set
+  in `signoff/harnix.toml` yet, so the loop benches still simulate the
+  schematic.
+- MT at 8 um puts about 8 fF more gate on saclk (both comparators). The
+  front's IC2 (1 / 2 um) and the bench's saclk inverter, sized like it,
+  were not changed, and the loop's timing was not run again.
 
 ## Design failures
 
@@ -106,19 +159,31 @@ The layout key is set in `signoff/detector_core.toml` only. It is not set in
    extracted netlist (signoff sim, tt, 2026-12-22 18:55 and again on every
    commit since, last at 20:00) ends with "SA1 does not decide 0 within
    +-10 ps of the crossing": `sign` stays 1 with V_hold 45 mV below vth. On
-   the schematic the same bench reads K = 4.78 mV/ps (tt, 18:58). Cause: the
-   comparator's wiring. During the 450 ps that saclk is high, `op` falls only
-   to 0.76 V against 0.02 V on the schematic, so the latch inverter never
-   reaches its threshold. saclk's edge is slowed by 18 to 22 fF of wiring
-   where the schematic had 3 fF, and on/op carry 9 to 14 fF where it had 1.
-   A copy of the extracted netlist with either saclk's or on/op's wiring
-   capacitors deleted decides correctly, so both matter. Reordering the
-   columns and tracks (commits 2aed0a3 to 8041c51) took on from 12.9 to
-   8.7 fF and saclk from 20.9 to 18.4 fF, which is not enough. Fix not
-   made: the comparator needs a compact layout with shared diffusion and
-   direct n-to-p connections in each column, so that on, op and clk never
-   enter the channels, and the front's saclk driver must be sized for the
-   extracted load.
+   the schematic the same bench reads K = 4.78 mV/ps (tt, 18:58). The
+   comparator itself resolved, but the NOR latch never flipped. Cause: the
+   wiring. The link columns of q and qb stood side by side from the n
+   channel to the p channel, and in each NOR column the gate of one ran
+   beside the drain of the other, which put 7.27 fF between q and qb (3.95
+   between latch_set and latch_reset, 3.26 between on and op). When q began
+   to fall, the coupling pulled qb down with it. A copy of the extracted
+   netlist without only that capacitor flipped. The long channel tracks
+   also put 8.7 to 10.9 fF on on and op and 18.4 fF on saclk.
+   Fix: the comparator is drawn again (floorplan above). Every gate's via
+   column is on its source side, the two devices of a column are joined
+   across the rails where they share a net, and on, op, latch_set,
+   latch_reset and clk run between the rows. q to qb is now 1.06 fF and
+   latch_set to latch_reset 0.18 fF, and SA1 decides at every corner
+   (commit 5c704ce, signoff sim at tt, 2026-12-23 00:06: K 4.12 mV/ps,
+   hysteresis 4.0 ps). The cell shrank from 3309 to 2415 um².
+   On and op first came out 7.8 and 9.7 fF, because op's track ran next to
+   latch_reset and further from the row, and SA1 read a systematic offset
+   of -33 mV at tt. With both on tracks between the rows they are 7.2 and
+   7.1 fF and the offset is -7 mV. The remaining on/op wiring still makes
+   the evaluation about 100 ps longer than on the schematic (a copy of the
+   netlist without it decides a 10 mV input at tt in about 190 ps against
+   300), so decisions near the threshold ended after the bench read the
+   sign and left 4 ps of hysteresis at tt and 16 ps at ss. The comparator
+   was then sized for the drawn load (detector notes, failure 22).
 2. First top cell: RQ's wire to CQ stopped at the edge of the mimcap layer,
    short of the top plate's metal4, and LVS found qramp split in two. Fix:
    the wire ends 0.5 um inside the plate.
