@@ -981,9 +981,15 @@ not met while any sample fails.
     Before the fix the schematic read K 3.227 at ss with 1.0 ps of
     hysteresis (00:12). K at ss on the extracted core is still short of 3
     (detector layout notes, Open). MT at 8 um adds about 8 fF of gate to
-    saclk for the two comparators. The comparators' power, offset sigma
-    (`detector_sa_offset.sp`), the `detector_memory.sp` band and the trim's
-    room (DR4) were not measured again with these sizes.
+    saclk for the two comparators.
+    On the schematic with these sizes, `detector_memory.sp` at ss
+    (lsb=0.25p lev=6 centre=-0.5p, 2026-12-23 00:34-00:41, about 420 s of
+    one core) trims to code 129 (106 before) and reads every level the same
+    both ways within one decision of eight, so the band stays below the
+    0.25 ps step. `detector_sa_offset.sp` at tt (MC_MM_SWITCH=1, 30
+    instances, 00:44-00:51, 377 s CPU) reads mean -0.3 mV and sigma
+    10.1 mV (9.8 before). The comparators' power, the memory band at tt and
+    ff and the trim's room (DR4) were not measured again.
 
 ## Open
 
