@@ -39,6 +39,9 @@ clean:
 layout: build/layout/detector_core.gds
 build/layout/detector_core.gds: layout/detector_core.tcl
 	@mkdir -p build/layout
+	@# Magic exits 0 on a Tcl error in the script: a GDS left from before
+	@# would pass for the new one
+	@rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	    layout/detector_core.tcl < /dev/null > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
 	@test -s $@ || { cat build/layout/magic.log; exit 1; }
