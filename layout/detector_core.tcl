@@ -170,9 +170,9 @@ set sa_cols {
     {{}                                                            {ME1   pfet_01v8 0.42 0.15 op          clk         on}}
     {{}                                                            {MR1   pfet_01v8 0.42 0.15 on          clk         vdd}}
     {{}                                                            {MR2   pfet_01v8 0.42 0.15 op          clk         vdd}}
-    {{M2    nfet_01v8_lvt 4    0.35 y           inn         tail}  {MR4   pfet_01v8 0.42 0.15 y           clk         vdd}}
+    {{M2    nfet_01v8_lvt 4    0.35 y           inn         tail}  {MR4   pfet_01v8 1    0.15 y           clk         vdd}}
     {{MT    nfet_01v8     8    0.15 tail        clk         vss}   {}}
-    {{M1    nfet_01v8_lvt 4    0.35 x           inp         tail}  {MR3   pfet_01v8 0.42 0.15 x           clk         vdd}}
+    {{M1    nfet_01v8_lvt 4    0.35 x           inp         tail}  {MR3   pfet_01v8 1    0.15 x           clk         vdd}}
 }
 
 # Track heights (um) below the n row, between the rows and above the p
@@ -369,7 +369,7 @@ proc draw_core {} {
 
     # Hold capacitor on the axis, its top plate straight up to both inputs
     set hold_bar -13.6
-    set ch [cap XCH 6.1 0 -18.05 1]
+    set ch [cap XCH 5.7 0 -18.05 1]
     vwire m4 0 [expr {[dict get $ch top] - 0.5}] $inp_y 0.6
     via3 0 $inp_y
 

@@ -40,10 +40,10 @@ C {devices/lab_pin.sym} 820 30 0 0 {name=l187 lab=vss}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l188 lab=rst}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l189 lab=vss}
 T {MN W=4 L=0.15 m=1: reset: C_hold to 0 within 60 ps time constant, no memory of the last sample} 840 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=CH model=cap_mim_m3_1 W=6.1 L=6.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=CH model=cap_mim_m3_1 W=5.7 L=5.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l190 lab=hold}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l191 lab=vss}
-T {CH cap_mim_m3_1 6.1x6.1: C_hold MIM 78 fF (was 89): K >= 3 at ss with the lock point where the splitters put it (6.5x6.5 gave 2.96 at ss); with SA gates, MN drain and wire the hold node is about 95 fF: kT/C 0.2 mV} 1240 -60 0 0 0.2 0.2 {}
+T {CH cap_mim_m3_1 5.7x5.7: C_hold MIM about 68 fF (6.1x6.1 before the layout): the drawn hold node carries 10.6 fF of wiring where the schematic estimated 2, so the plate is smaller by that much and the hold node stays near the 95 fF that K and the replica ramp were set for; kT/C 0.2 mV} 1240 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MQP W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -92,7 +92,7 @@ C {devices/lab_pin.sym} 820 170 0 0 {name=l34 lab=vdd}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l35 lab=clk}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l36 lab=vdd}
 T {MR2 W=0.42 L=0.15 m=1: precharge, equal to MR1} 840 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=MR3 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=MR3 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -100,8 +100,8 @@ C {devices/lab_pin.sym} 1220 230 0 0 {name=l37 lab=x}
 C {devices/lab_pin.sym} 1220 170 0 0 {name=l38 lab=vdd}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l39 lab=clk}
 C {devices/lab_pin.sym} 1220 200 0 0 {name=l40 lab=vdd}
-T {MR3 W=0.42 L=0.15 m=1: precharge of internal node} 1240 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 200 0 0 {name=MR4 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {MR3 W=1 L=0.15 m=1: precharge of x: x must reach VDD before the next ramp, because M1 couples its last volts into the hold node (at 0.42 um x was still 0.1-0.2 V low at ss and V_hold followed the last decision)} 1240 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 200 0 0 {name=MR4 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} 1620 230 0 0 {name=l41 lab=y}
 C {devices/lab_pin.sym} 1620 170 0 0 {name=l42 lab=vdd}
 C {devices/lab_pin.sym} 1580 200 0 0 {name=l43 lab=clk}
 C {devices/lab_pin.sym} 1620 200 0 0 {name=l44 lab=vdd}
-T {MR4 W=0.42 L=0.15 m=1: precharge, equal to MR3} 1640 140 0 0 0.2 0.2 {}
+T {MR4 W=1 L=0.15 m=1: precharge of y, equal to MR3} 1640 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 200 0 0 {name=IBN1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
