@@ -78,14 +78,21 @@ signoff: netlist layout logic-model
 table:
 	python3 tools/results_table.py build/signoff/harnix/spec/table.md README.md
 
-# The project's test command (CI): netlists, the drawn detector core, the
-# logic model, sign-off of the core alone and of the whole DLL, and the list
-# of what is not met.
+# The benches' own measurements on synthetic runs and known waveforms, in
+# seconds, no simulator and no build (doc/notes/benches.md, "Bench tests").
+.PHONY: benchtests
+benchtests: pydeps
+	tclsh tests/run.tcl
+
+# The project's test command (CI): the bench tests, netlists, the drawn
+# detector core, the logic model, sign-off of the core alone and of the whole
+# DLL, and the list of what is not met. The bench tests come first, so a
+# broken measurement stops the run before an hour of sign-off.
 # -j 9: signoff starts its runs in the order of the rows, the line bench's
 # three first; with nine places the six lock runs, the longest (50 to 80
 # minutes each), start at once instead of the sixth waiting for a line run
 # to end (benches notes, "Wall time in CI").
-test: netlist layout logic-model pydeps
+test: benchtests netlist layout logic-model pydeps
 	signoff run signoff/detector_core.toml
 	signoff run -j 9 signoff/harnix.toml
 	@echo "---- signoff/pending ----"

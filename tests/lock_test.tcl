@@ -109,16 +109,7 @@ foreach {run spec} [dict get $lock_case runs] {
     lassign [synth::bench $root benches/lock.tcl -corner tt -fref $fref -reuse 1] status out
     set name "lock $run"
 
-    # A run that must fail: exit status and its reason
-    if {[dict exists $spec fails]} {
-        set why [dict get $spec fails]
-        check_true "$name: fails" [expr {$status != 0 && [string first $why $out] >= 0}] \
-            "status $status, want a failure with '$why'; output: [string range $out 0 300]"
-        continue
-    }
-    check_true "$name: exit status" [expr {$status == 0}] $out
-    set figs [synth::figures $out]
-    dict for {key want} [dict get $spec expect] { check_figure $name $figs $key $want }
+    if {![check_bench $name $spec $status $out figs]} { continue }
     if {[dict exists $spec absent]} {
         foreach key [dict get $spec absent] {
             check_true "$name: no $key" [expr {![dict exists $figs $key]}] "printed $key"

@@ -236,9 +236,10 @@ row K is open on the extracted core (`signoff/pending`).
   beside a sign-off run). It takes 20 to 30 minutes of one
   core (about 24 s of CPU an update of the whole loop, 45 updates and the
   probe), longer when the machine has more simulations than cores.
-- `make test` — the project's test command, as CI runs it: netlists from the
-  schematics, the drawn detector core (`make layout`, Magic), the logic's
-  Verilator model, `signoff run signoff/detector_core.toml` (the core's DRC,
+- `make test` — the project's test command, as CI runs it: the bench tests
+  (`make benchtests`, the benches' own measurements on synthetic runs, a few
+  seconds), netlists from the schematics, the drawn detector core (`make
+  layout`, Magic), the logic's Verilator model, `signoff run signoff/detector_core.toml` (the core's DRC,
   LVS, extraction, its row K and its layout fault), `signoff run
   signoff/harnix.toml` (every bench at every corner), then the pending list
   `signoff/pending`.

@@ -25,6 +25,32 @@ between adjacent codes, whose true value is 2.3 to 2.9 ps.
   steady ones: the line path runs a warm-up segment before the first measured
   code.
 
+## Bench tests
+
+The benches' own measurements are tested without a simulator. You run them
+with `make benchtests` (or `tclsh tests/run.tcl`), and `make test` runs them
+before anything else. They take about 7 s and need no build, only NumPy and
+SciPy. Each check prints `ok` or `FAIL` as it runs, and the last line gives
+the counts and the seconds. The exit status is 1 when any check fails. A case
+file that is missing or cannot be read, and a Python run that does not reach
+its last line, count as failures.
+
+The line and lock groups write a synthetic run folder under `build/tests`
+(waveforms in `wrdata` form, the ngspice log, `probe.txt`) and run the bench
+on it with `-reuse 1`. The edge times follow from a delay table in the case
+file, so every figure has an answer worked out by hand in the case file's
+comments.
+
+| group | source | what it checks |
+|---|---|---|
+| wave | `tests/wave_test.tcl`, `tests/cases/wave_table.dat` | `benches/lib/wave.tcl`: reading a `wrdata` table with a short line and a repeated time point, interpolated crossings in each direction, values at a time, trapezoid means, and the pairing of edges with the nearest reference edge (later edges positive, a tie to the later reference) |
+| line | `tests/line_test.tcl`, `tests/cases/line_tt.txt` | `benches/line.tcl` on a tap sweep and three fine sweeps at 800 MHz: coarse range and steps, tau0, fine span over the largest step, fine LSB, largest and smallest fine step, rows of `line_delays.csv`. A missing log, a spine end that never switches and a run cut short must stop the bench. |
+| lock | `tests/lock_test.tcl`, `tests/cases/lock_tt_800.txt` | `benches/lock.tcl` at tt, 800 MHz: static error, DJ and power over the logic's lock block, the start error, the window's codes and signs, the probe's tap choice, preset and C, rows of `lock_log.csv`, and the fallback window when `lock` never rises. A coarse time grid, a block that breaks the lock rule, a logic library that did not load and a missing probe log must stop the bench. |
+| model | `tests/model_test.py` | `benches/model.py` and the parts of `model/dll.py` it prints: crossings, `read_wrdata`, segment lengths, the line table (LSB, C), the settling count, the settling time of an ideal line after a 40 ps step (130 ns), and rj of tones (only the in-band tone outside the limit cycle's lines counts) and of white noise (a quarter of its power lies in 10 kHz to 100 MHz) |
+
+The model group imports `benches/model.py` under another name, because the
+package `model/` has the same name. The import runs no simulation.
+
 ## Cost
 
 Every kit device costs about 35 us of ngspice time per time point (a chain of
