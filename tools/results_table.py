@@ -5,8 +5,9 @@ Usage: results_table.py TABLE_MD README_MD [RUN_NAME]
 
 TABLE_MD is signoff's spec/table.md of a run (build/signoff/harnix/spec/
 table.md after `make test`). Each row keeps signoff's columns and gains the
-run that made it and the view it was simulated on (schematic: no block is
-drawn yet, releases 1 and 2). The run is named by RUN_NAME, or by the date of the
+run that made it and the view it was simulated on (since release 3 the
+detector core is drawn and every bench simulates its extraction; the other
+cells are schematics). The run is named by RUN_NAME, or by the date of the
 table file. The table replaces the text between the README's markers.
 """
 import datetime
@@ -17,6 +18,7 @@ import sys
 
 BEGIN = "<!-- results table:"
 END = "<!-- end of results table -->"
+VIEW = "detector core extracted, other cells schematic"
 
 
 def main(table_md, readme, run=None):
@@ -32,7 +34,7 @@ def main(table_md, readme, run=None):
     for r in rows[2:]:
         cells = [c.strip() for c in r.strip("|").split("|")]
         measured = "not measured" not in cells[-1]
-        body.append(r.rstrip("|") + f"| {run if measured else '—'} | {'schematic' if measured else '—'} |")
+        body.append(r.rstrip("|") + f"| {run if measured else '—'} | {VIEW if measured else '—'} |")
     table = "\n".join([head, rule] + body)
     # Each bench run's printed figures ("name = number"), read once: the wall
     # time of every run (bench_seconds) and the lock bench's figures run by
@@ -49,7 +51,7 @@ def main(table_md, readme, run=None):
                   "parallel on 8 cores; — where the bench prints no time):\n\n"
                   "| bench | run | seconds |\n|---|---|---|\n" + "\n".join(times))
     keys = ["start_error_ps", "locked", "static_error_ps", "dj_pp_ps", "power_mw", "periods_in_line",
-            "trim_code_before", "trim_code_after", "code_min", "code_max", "sign_run_max", "seconds_per_update"]
+            "trim_code_before", "trim_code_after", "code_min", "code_max", "sign_run_max", "window_codes", "seconds_per_update"]
     runs = [f"| {b} {w} | " + " | ".join(v.get(k, "—") for k in keys) + " |"
             for (b, w), v in printed.items() if b in ("lock", "lock3132")]
     if runs:
@@ -61,7 +63,8 @@ def main(table_md, readme, run=None):
     a = text.index("\n", a) + 1
     b = text.index(END)
     note = (f"Figures from `{run}` (`signoff run signoff/harnix.toml`, every bench "
-            "at every corner on the schematic netlists; worst over corners). "
+            "at every corner on the detector core's extracted netlist and the other cells' "
+            "schematics; worst over corners). "
             "Rows that are not met are in `signoff/pending` with their reason.\n\n")
     open(readme, "w").write(text[:a] + note + table + "\n" + text[b:])
 

@@ -70,31 +70,35 @@ guard rings from the generator.
 
 ## Figures
 
-Measured by `signoff run signoff/detector_core.toml` on commit 654aeae
-(2026-12-23 00:28, 56 s wall, 155 s CPU over its processes, the three
-detector_core bench runs included, 25.7 to 45.4 s of ngspice CPU a corner):
+Measured by `signoff run signoff/detector_core.toml` on commit 176ba97
+(2026-12-23 01:47, 21 s wall, 57 s CPU over its processes, the three
+detector_core bench runs included, about 17.5 s of ngspice CPU a corner):
 
 | Figure | Value |
 |---|---|
 | area | 2415.1 um² (64.4 × 37.5 um) |
-| wiring capacitance, whole cell | 155.2 fF |
+| wiring capacitance, whole cell | 155.6 fF |
 | Magic DRC (full rules) and the kit's KLayout deck | no violation |
 | LVS | 62 devices and 11 ports match |
 | planted fault `layout_hold_open` | caught by lvs:detector_core |
 
-The detector_core bench on the extracted netlist and on the schematic
-(`tclsh benches/detector_core.tcl -corner C`, same sizes, 2026-12-23
-00:24-00:30, 31 to 44 s of ngspice CPU a corner):
+The detector_core bench on the extracted netlist (`signoff sim
+signoff/detector_core.toml detector_core --corner C`, commit 176ba97,
+2026-12-23 01:40-01:43), with the figures of the drawing before (commit
+654aeae, extracted and schematic, 00:24-00:30):
 
-| Corner | K extracted (mV/ps) | K schematic (mV/ps) | SA1 hysteresis extracted (ps) | schematic (ps) | SA1 offset extracted / schematic (mV) |
+| Corner | K (mV/ps) | K before, extracted / schematic | SA1 hysteresis (ps) | before, extracted / schematic | SA1 offset (mV) |
 |---|---|---|---|---|---|
-| ss | 2.578 | 3.218 | 2.0 | 0.0 | -4.0 / +9.7 |
-| tt | 4.034 | 4.498 | 0.0 | -1.0 | -6.7 / +11.2 |
-| ff | 5.566 | 6.207 | 1.0 | -1.0 | -10.8 / +12.4 |
+| ss | 3.303 | 2.578 / 3.218 | 3 | 2.0 / 0.0 | -1.2 |
+| tt | 4.610 | 4.034 / 4.498 | 2 | 0.0 / -1.0 | -2.0 |
+| ff | 6.194 | 5.566 / 6.207 | 1 | 1.0 / -1.0 | -9.9 |
 
 The bench steps the ramp by 1 ps, so a hysteresis of 0 or -1 ps means that
 the flip up and the flip down fall in the same step or in neighbouring
-ones. Row K is met at tt and ff and not at ss (Open).
+ones. Row K is met at every corner. The hysteresis of this bench is read
+at one ramp per period with the threshold held by an ideal source through
+100 kohm; the loop's own memory is read by the lock runs' window (row
+limit_cycle).
 
 Wiring capacitance of the main nets in `build/extracted/detector_core.spice`
 (same run; SA1's nets, SA2's are equal):
@@ -130,25 +134,6 @@ flop, which is outside the core and now has no estimate.
 
 ## Open
 
-- **Row K at ss, 2.58 against 3.** The held ramp's slope at ss is about
-  3.1 mV/ps on the extracted core away from SA1's flip (coarse sweep,
-  3.2 on the schematic), so the extra hold wiring alone leaves about 3 % of
-  margin. Within about 3 ps of the flip the held voltage steps by 0.6 to
-  4.8 mV a picosecond instead of 3.1, depending on the decision of the
-  period before, and the bench's five-point fit there reads 2.58. A run of
-  the same deck with a 0.5 ps maximum step shows the same steps, so they
-  are not numerical. vth follows the decisions by 2 to 5 mV (SA1's
-  kickback through dac8's 13.3 kohm, which recovers in about 0.8 ns), and
-  the held voltage moves the other way, most likely through the input pair
-  and the tail node, which follows the higher of hold and vth during the
-  ramp. Copies of the extracted netlist without the tail's wiring read
-  2.71, and without hold's and vth's coupling to the comparators 2.67, so
-  neither alone is the cause. With MT at 4 um the bench reads 2.72 and 6 ps
-  of hysteresis. Left to try: a smaller kickback into vth, or C_hold and RR
-  (not part of this layout) sized for the extracted hold node.
-- The layout key is set in `signoff/detector_core.toml` only. It is not set
-  in `signoff/harnix.toml` yet, so the loop benches still simulate the
-  schematic.
 - MT at 8 um puts about 8 fF more gate on saclk (both comparators). The
   front's IC2 (1 / 2 um) and the bench's saclk inverter, sized like it,
   were not changed, and the loop's timing was not run again.
@@ -196,3 +181,18 @@ flop, which is outside the core and now has no estimate.
    by 7 fF. Fix: the tracks are ordered so that a common-mode net (tail,
    clk or a link) runs between them, and each net's link sits beside its
    devices (on/op coupling 2 fF).
+6. Row K short at ss on the extracted core (2.58 against 3). Within about
+   3 ps of SA1's flip the held voltage stepped by 0.6 to 4.8 mV a
+   picosecond instead of 3.1, depending on the decision of the period
+   before. Cause: the comparator's internal nodes x and y were not back at
+   VDD when the next ramp began. Their 0.42 um precharge devices left the
+   side that had discharged 0.1 to 0.2 V low at ss, and M1's gate
+   capacitance carried that into the hold node, so V_hold followed the last
+   decision. The hold node also carries 10.6 fF of wiring where the
+   schematic estimated 2 fF. Fix: MR3 and MR4 at 1 um, so x and y recover
+   within the reset, and C_hold at 5.7 × 5.7 um (6.1 before), so the hold
+   node stays near the 95 fF that K and the replica ramp were set for.
+   K reads 3.303 / 4.610 / 6.194 mV/ps at ss / tt / ff on the extracted
+   core (table above). Two attempts before this one: the tracks reordered
+   (failure 5) and the comparator redrawn and resized (failure 1, detector
+   notes failure 22).
