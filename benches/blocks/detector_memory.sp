@@ -9,7 +9,8 @@ detector: memory of the decision, skew stepped one LSB an update up and down
 * in the loop (successive approximation on dac8, 8 periods a step), so the zero sits near skew 0.
 * The copy's own delay (two rx stages) is measured first and taken out of skew; centre moves
 * the staircase.
-* A warm-up update at the first level precedes the staircase. The waveforms (with SA1's on and op) go to mem.txt for
+* A warm-up update at the first level precedes the staircase. SA1's on and op carry the extracted core's flat
+* names (xsa1_on); with BLK_SCH=1 they are xsa1.on. The waveforms (with SA1's on and op) go to mem.txt for
 * tools/detector_memory.py.
 .param f=800e6 per='1/f' trimv=0 code=128 eref=60p lsb=4.5p lev=4 dirv=1 centre=0 s0=0 cal=0 cload=33f
 .param tref='eref/0.8'
@@ -99,6 +100,6 @@ let x0 = (8 * (4 * $lv + 2) + 1.95) * $per0
 set tlong = "$&x0"
 reset
 tran 2p $tlong 0 2p
-wrdata mem.txt v(ref_in) v(fbi) v(fb) v(xd.xcore.hold) v(vth) v(xd.saclk) v(xd.xfront.gn) v(sign) v(xd.xcore.xsa1.on) v(xd.xcore.xsa1.op)
+wrdata mem.txt v(ref_in) v(fbi) v(fb) v(xd.xcore.hold) v(vth) v(xd.saclk) v(xd.xfront.gn) v(sign) v(xd.xcore.xsa1_on) v(xd.xcore.xsa1_op)
 .endc
 .end

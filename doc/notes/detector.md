@@ -991,6 +991,37 @@ not met while any sample fails.
     10.1 mV (9.8 before). The comparators' power, the memory band at tt and
     ff and the trim's room (DR4) were not measured again.
 
+23. **V_hold followed the last decision on the extracted core at ss.** Row K
+    of the core read 2.58 mV/ps at ss on the extracted netlist, because x and
+    y were not back at VDD when the next ramp began and M1 carried the
+    difference into the hold node. Fix: MR3 and MR4 at 1 um and C_hold at
+    5.7 x 5.7 um (detector layout notes, failure 6). K reads 3.303 / 4.610 /
+    6.194 mV/ps at ss / tt / ff on the extracted core.
+
+## The extracted core against the schematic
+
+Since commit 41a7617 every bench simulates the core's extraction
+(`build/extracted/detector_core.spice`, capacitance only). The
+detector_split deck on the sizes of commit 176ba97, extracted and with
+`BLK_SCH=1` (2026-12-23 01:26-01:41, 34 to 37 s of CPU a corner), rising
+polarity (pol = 0):
+
+| Figure | ss extracted / schematic | tt extracted / schematic | ff extracted / schematic |
+|---|---|---|---|
+| K at the lock point, vth at VDD/2 (mV/ps) | 2.491 / 2.914 | 3.437 / 4.077 | 5.008 / 5.981 |
+| path offset (ps) | -116.8 / -87.0 | -80.6 / -58.6 | -37.3 / -23.3 |
+| rising trim less rising lock (ps) | -0.95 / -0.94 | -0.48 / -0.49 | -0.20 / -0.21 |
+| falling trim less falling lock (ps) | -7.11 / -7.14 | -9.86 / -9.93 | -2.87 / -2.86 |
+| detector power at 800 MHz (mW) | 1.197 / 1.037 | 1.275 / 1.084 | 1.338 / 1.122 |
+
+The deck reads K from two skews at the hold voltage where the ramp is
+flatter than at the core bench's flip, so its K is below row K's. The
+extracted path is 14 to 30 ps slower, because the hold node carries 10.6 fF
+of wiring and the comparators' clock 14.5 fF. The trim takes the path
+offset out, and the trim errors do not move. The wiring adds 0.16 to 0.22 mW
+to the detector's power. The core's 155.6 fF of wiring would draw 0.40 mW
+at tt, 800 MHz if every net swung the full supply once a period.
+
 ## Open
 
 - **SA1 after failure 18's fix**: the ss, 800 MHz lock run ends at update 29,
