@@ -410,15 +410,23 @@ finding's name.
        19:21) runs 533 C cases, 58 flagged exactly where no dac8 code
        reaches the step. The start-up from reset with no preset codes or C
        at ss, 800 MHz measured C 37 and 37 against the probe's 37.62 and
-       38.00 and locked (18:54-19:48, 3161 s of CPU). The ff, 500 MHz
-       start-up was not run (pending ``RV21``).
+       38.00 and locked (18:54-19:48, 3161 s of CPU). At ff, 500 MHz
+       (2026-12-23 01:26-02:19, commit 176ba97, extracted core, 3168 s of
+       CPU) it measured C 35 and 35 against the probe's 35.57 and 35.50,
+       tracked 30/31 with alternating signs and raised ``lock`` at edge
+       89 (logic notes, "Start-up on transistors").
    * - RV22 a carry uses the C of another step
      - Each step beside the lock tap measured, corrected after a carry;
        logic-bench plant with Gaussian 2.68 % steps, first edge after every
        carry within 2 LSB.
-     - Part met: measured and corrected steps land within 2 LSB on the
-       logic bench (commit a294b36); the first crossing of a step that
-       dac8 cannot reach lands up to 3.56 LSB off (pending ``RV22``).
+     - Part met: a window of four measured steps each side of the tap
+       that shifts with every carry (commit 3bdc2e9); on the logic bench
+       (2026-12-23 00:23) the 20 crossings of measured or corrected steps
+       land within 1.09 LSB, and the first crossing of a step that dac8
+       cannot reach lands up to 3.12 LSB off in 12 cases. Four attempts
+       are recorded in the logic notes; out of reach on this hardware,
+       because the line gives no look at a new tap before the crossing
+       (pending ``RV22``).
    * - RV23 every bench drives ``ref_in`` from an ideal source
      - A real-edged driver through a source impedance, 60 ps 10-90 % at the
        port, in every bench.
@@ -473,7 +481,11 @@ finding's name.
    * - RV30 the benches' measurements have no tests
      - Short tests of every measurement in ``tests/``, inputs in
        ``tests/cases/``, run by ``make test``.
-     - Not built (pending ``RV30``).
+     - Built: ``make benchtests``, first in ``make test``, checks the wave
+       library, the line bench, the lock bench's analysis and the model
+       bench's own functions on synthetic runs with answers worked out by
+       hand, runs that must fail among them (117 checks, 6 s, commit
+       9788674). Its finds are in ``signoff/pending`` (``RV30``).
    * - RV31 the duty row has little room left
      - Centre the duty (fine line and buffer spans); the duty bench,
        nominal and 30 samples.

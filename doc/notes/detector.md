@@ -998,6 +998,31 @@ not met while any sample fails.
     5.7 x 5.7 um (detector layout notes, failure 6). K reads 3.303 / 4.610 /
     6.194 mV/ps at ss / tt / ff on the extracted core.
 
+24. **The 2-LSB cycle came back at ss on the extracted core.** The ss,
+    800 MHz lock run on commit 176ba97 (design-time run 2026-12-23
+    01:26-01:48, 1256 s of CPU, 27.5 s an update) cycled 13, 14, 15, 14
+    with signs in pairs (window_codes 3), static error -3.89 ps, DJ 8.54 ps,
+    `lock` at update 31. The detector_memory deck at ss on the extracted
+    core (lsb=0.5p lev=8 centre=1p, 01:56-02:01, 271 s CPU) showed where:
+    SA1's own decision (its on and op) flipped at +0.5 to +1.0 ps in both
+    directions, but `sign` followed only from +3.5 to +4.0 ps going up and
+    -1.0 to -1.5 ps going down. Decisions within about 6 mV of the
+    threshold were not written into the NOR latch, which kept the last
+    sign: a dead band of about 5 ps against the 4.14 ps LSB. Cause: IC2
+    (1 / 2 um) drove both comparators' 8 um tails and 14.5 fF of drawn
+    wiring, and its slow rise shortened the evaluation window (the fix
+    below narrows the band, which supports this). Fix: IC2 at
+    2 / 4 um and IC1 at 0.84 / 1.68 um. The same deck reads the band at
+    +1.5 to +2.0 ps up and -1.0 to -1.5 ps down (about 3 ps, 4 mV either
+    side), and the ss, 800 MHz lock run (commit 44892ea, 02:15-02:33,
+    21.0 s of CPU an update) cycles 14/15 with the sign alternating every
+    update: static error -1.78 ps, DJ 3.53 ps, trim code 195, `lock` 1.
+    The detector_core bench, whose saclk inverter is sized like IC2, reads
+    K 3.407 / 4.707 / 6.541 mV/ps and a hysteresis of 4 / 2 / 1 ps at
+    ss / tt / ff. It times the sampler clock from ideal edges and reads
+    `sign` a third of a period after saclk rises, so its hysteresis is not
+    the loop's dead band.
+
 ## The extracted core against the schematic
 
 Since commit 41a7617 every bench simulates the core's extraction
@@ -1021,6 +1046,11 @@ of wiring and the comparators' clock 14.5 fF. The trim takes the path
 offset out, and the trim errors do not move. The wiring adds 0.16 to 0.22 mW
 to the detector's power. The core's 155.6 fF of wiring would draw 0.40 mW
 at tt, 800 MHz if every net swung the full supply once a period.
+
+With failure 24's sampler-clock driver (commit 5f0f09e, extracted,
+02:36-02:38) the deck reads power 1.243 / 1.312 / 1.368 mW and path offset
+-120.1 / -84.2 / -44.2 ps at ss / tt / ff, K 2.503 / 3.493 / 5.159 mV/ps,
+and the same trim errors to 0.04 ps.
 
 ## Open
 

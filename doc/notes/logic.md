@@ -356,10 +356,28 @@ probe at ss, 800 MHz (its line path with the core's loads, run
 2026-12-22 20:02, stopped after the probe) reads an LSB of 4.143 ps and
 taps 0, 1, 2 at 1167.06, 1322.94 and 1480.36 ps: steps of 37.62 and 38.00
 codes (the probe's C 38) and the lock at tap 1, fine 14.4. The logic's 37
-and 37 lie within one code of them, rounded down as designed. The run at ff,
-500 MHz (RV21's failing case) was not made: 92 s of CPU an update in a
-2-update check of the mode (2026-12-22 18:50), about two hours for the
-start-up.
+and 37 lie within one code of them, rounded down as designed.
+
+Run at ff, 500 MHz, the case that failed in release 2 (design-time run
+2026-12-23 01:26-02:19, commit 176ba97 with the extracted core, 90
+updates, 3168 s of CPU, 34.8 s an update; replay: 90 rows, 0 mismatches):
+
+| step | edges | result |
+|---|---|---|
+| rising trim | 5-12 | code 134, not railed |
+| search | 13-28 | early up to tap 13, late at tap 14 |
+| C of step 13 → 14 | 29-48 | fine approach at tap 14 and tap 13, threshold code 93 |
+| C of step 14 → 15 | 49-72 | threshold code 183 at tap 15, fine 2 |
+| tracking | 73- | from tap 14, fine 30; cycle 30/31, the sign alternating every update |
+| lock | 89 | lock high at the last edge of the run |
+
+STATUS: c_unmeasured 0, search_fail 0, trim_railed 0; C 35 and 35 (both
+measured). The lock run's probe at ff, 500 MHz on the same commit
+(`build/lock/ff_500/probe.txt`, 01:26) reads an LSB of 2.613 ps and taps
+13, 14, 15 at 1913.09, 2006.03 and 2098.81 ps: steps of 35.57 and 35.50
+codes, and the lock at tap 14, fine 29.7. The logic's C lie within one
+code of them, rounded down. In release 2 the same case kept C at its reset
+30 against the line's 35.
 
 ## The first crossing of an unmeasured step (RV22)
 
