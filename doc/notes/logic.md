@@ -365,7 +365,7 @@ updates, 3168 s of CPU, 34.8 s an update; replay: 90 rows, 0 mismatches):
 | step | edges | result |
 |---|---|---|
 | rising trim | 5-12 | code 134, not railed |
-| search | 13-28 | early up to tap 13, late at tap 14 |
+| search | 13-28 | taps 0 to 14, one an edge; tap 14 kept |
 | C of step 13 → 14 | 29-48 | fine approach at tap 14 and tap 13, threshold code 93 |
 | C of step 14 → 15 | 49-72 | threshold code 183 at tap 15, fine 2 |
 | tracking | 73- | from tap 14, fine 30; cycle 30/31, the sign alternating every update |
