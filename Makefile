@@ -88,12 +88,11 @@ benchtests: pydeps
 # detector core, the logic model, sign-off of the core alone and of the whole
 # DLL, and the list of what is not met. The bench tests come first, so a
 # broken measurement stops the run before an hour of sign-off.
-# -j 9: signoff starts its runs in the order of the rows, the line bench's
-# three first; with nine places the six lock runs, the longest (50 to 80
-# minutes each), start at once instead of the sixth waiting for a line run
-# to end (benches notes, "Wall time in CI").
+# -j 8: one simulation a core. signoff starts its runs in the order of the
+# rows, the line bench's three first (each one ngspice run at a time), so the
+# sixth lock run starts when the first line run ends.
 test: benchtests netlist layout logic-model pydeps
 	signoff run signoff/detector_core.toml
-	signoff run -j 9 signoff/harnix.toml
+	signoff run -j 8 signoff/harnix.toml
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending

@@ -302,7 +302,7 @@ failed checks are its figure. On a faulted copy (design-time run
 Design failure (CI time): the line bench's twelve simulations ran beside
 the six lock runs at the same priority for the first 16 minutes (18
 simulations on 8 cores), which slowed the lock runs, the sign-off run's
-long pole. Since every lock run has its own slot (`-j 9`), the line bench's
+long pole. Since every lock run had its own slot (`-j 9` until release 3), the line bench's
 simulations now run at nice 10: the lock runs keep a core each and the line
 runs share the other two (the priority changes no figure).
 
@@ -901,6 +901,33 @@ Core-minutes of this run: lock 283, line about 56 (three corners), detector
 48, model about 30 (the 800 MHz run and the failed ones), the faults about
 20. In all about 440 of the 800 that 8 cores give in 100 minutes. The wall
 time was set by the ff 500 MHz lock run (58 minutes of CPU).
+
+## CI test run of commit 5f0f09e (2026-12-23 02:35)
+
+`.ci/run` on a fresh clone with an empty HOME, started 02:35:36, ended after
+2435 s (41 minutes). The detector core's configuration passed (DRC, LVS, row
+K at every corner, its layout fault). The whole DLL's ended SIGNOFF FAIL on
+one row, the project's limit_cycle at ff 500 MHz (3 codes; its reason is in
+`signoff/pending`). Every bench ran on the detector core's extraction, with
+`-j 9` and the line bench's four runs at once a corner.
+
+| lock run | static error (ps) | dj (ps) | lock_flag, update | window codes | trim code | power (mW) | CPU s, s an update |
+|---|---|---|---|---|---|---|---|
+| ss 800 | -1.779 | 3.534 | 1, 31 | 14, 15 | 195 | 4.4405 | 1195, 26.2 |
+| tt 800 | -0.290 | 4.348 | 1, 31 | 29, 30 | 178 | 4.9614 | 1258, 27.6 |
+| ff 800 | -0.284 | 2.201 | 1, 31 | 28, 29 | 132 | 5.3857 | 1295, 28.4 |
+| ss 500 | -0.742 | 4.837 | 1, 31 | 43, 44 | 196 | 3.0590 | 1343, 29.5 |
+| tt 500 | +0.276 | 4.348 | 1, 31 | 41, 42 | 178 | 3.3519 | 1459, 32.0 |
+| ff 500 | -1.012 | 5.475 | 1, 47 | 30, 31, 32 | 133 | 3.7151 | 2040, 33.1 |
+
+Core-minutes of this run: lock 143, line 29.5 (555-619 s a corner), its
+planted fault 22.6, detector 25.9 (30 samples, 50.4-57.4 s each), logic
+about 1; the model bench prints no CPU time (its four runs ended 03:06-03:10).
+An update cost 26.2-33.1 s of CPU against 52.8-76.7 s in the run of commit
+a583d9e; what loaded that run's machine was not recorded.
+The next commit gives signoff eight places and runs the line bench's
+ngspice runs one at a time (`-jobs 1`), so that no more simulations run than
+there are cores.
 
 ## The lock window on the logic's lock block (design failure, measurement; design review RV27)
 
