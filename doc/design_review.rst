@@ -10,10 +10,10 @@ or a bench run by hand, with the project's simulator start-up file, dated) or
 the sign-off run of CI, whose figures are in the README's results table. What
 is not met, or not built, stands in ``signoff/pending`` with its reason.
 
-Release 2 state at this record's date (2026-12-21): the blocks of the
-review's repairs are built and measured at block level; the whole loop runs
-on them (lock bench with the logic's trim on transistors); the carry bench
-and the model bench are built; several targets are short (below).
+Release 3 state at this record's date (2026-12-23): the detector core is
+drawn and every bench simulates its extraction; the CI test run of commit
+5f0f09e (2026-12-23 02:35-03:16) met every built row of the specification at
+every corner, and the project's limit_cycle row at five of its six points.
 
 Design review of the plan
 =========================
@@ -440,7 +440,7 @@ finding's name.
        layout fault listed until built.
      - Listed in ``signoff/pending`` (``crossings``, ``model_row_fault``).
        The layout fault is built: ``layout_hold_open`` is caught by LVS in
-       the detector core's configuration.
+       the detector core's configuration (CI test run of commit 5f0f09e).
    * - RV25 the model's start-up is not the logic's
      - ``lock_time`` from the RTL's own sequence around the model; the model
        bench prints updates by state; ``rj`` with its dither split shown.
@@ -453,21 +453,20 @@ finding's name.
    * - RV27 the limit cycle spans 3 codes and no run shows ``lock`` at ss
      - A detector block run with the skew stepped both ways to find the
        memory; each lock run until the logic's ``lock`` rises, with the
-       project's row on it.
-     - The detector_memory block deck at ss (design-time run 2026-12-22
-       15:07, skew stepped 1 ps an update up and down) shows SA1 holding
-       1-3 ps of hysteresis, the cause of the 3-code cycle; the sign's age,
-       the fine line's first edge, the hold node's reset and the
-       threshold's kickback are ruled out (detector notes, failure 18).
-       Fixed in the comparator (inverters before a NOR latch, a precharge
-       equaliser, a wider tail and pair): band below 0.25 ps at every
-       corner (19:22-20:15), and the ss, 800 MHz lock run cycles 15/16
-       with alternating signs, dj 7.98 ps (19:13-19:50). Every lock run now
-       ends on the logic's ``lock`` with the row ``lock_flag``: in the CI
-       test run of commit a583d9e the logic's ``lock`` rose at update 31
-       in all six lock runs, dj 4.93-8.51 ps, static error -1.49 to +0.80
-       ps. The window still holds the approach's last code (pending
-       ``RV27``).
+       project's rows ``lock_flag`` and ``limit_cycle`` on it.
+     - The detector_memory block deck found SA1 holding its last decision,
+       first on the schematic (detector notes, failure 18: a NOR latch
+       behind inverters, a precharge equaliser, a wider tail and pair),
+       then on the extracted core at ss (failure 23: x and y not back at
+       VDD; failure 24: decisions within about 6 mV of the threshold not
+       latched, a dead band of 5 ps at ss, 800 MHz, brought to about 3 ps
+       by a wider sampler-clock driver, design-time runs 2026-12-23
+       01:56-02:33). In the CI test run of commit 5f0f09e the logic's
+       ``lock`` rose in all six lock runs (``lock_flag``), and five show
+       2 codes with the sign alternating every update, dj 2.201-4.837 ps.
+       At ff, 500 MHz the cycle takes 3 codes (dj 5.475 ps, ``lock`` at
+       update 47): code 31 sits within about 0.1 ps of the flip and reads
+       either way (pending ``harnix:spec:limit_cycle``, ``RV27``).
    * - RV28 a 120 ps reference edge breaks the static error at ss
      - Halve the receiver's slew sensitivity, or state the edge range in
        the datasheet with the run.

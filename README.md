@@ -12,15 +12,16 @@ and a StrongARM comparator gives its sign; the logic, clocked at the reference
 divided by 8, trims the detector's offset, searches the coarse tap, steps the
 fine code once per update and carries into the coarse line with hysteresis.
 
-This is release 3, in progress. Release 2 (the complete logic, trim in
-every lock run, every corner, the model) stands. Release 3 adds the repairs
-of the release-2 review: a comparator without memory, so the loop's limit
-cycle is one code; lock runs that go on until the logic's own `lock` rises;
-C measured for every step beside the lock tap, with failed calibrations
+This is release 3. Release 2 (the complete logic, trim in every lock run,
+every corner, the model) stands. Release 3 adds the repairs of the
+release-2 review: a comparator whose memory of the last decision is cut, so
+the loop's limit cycle is one code at five of the six lock points; lock runs that go on until the logic's own `lock` rises; C
+measured for every step beside the lock tap, with failed calibrations
 flagged; the reference driven through a real driver's source impedance; the
 detector split into `detector_front` and `detector_core`, with the core
-drawn in one Magic Tcl script. What is met and what is not is in the
-results table and in `signoff/pending`.
+drawn in one Magic Tcl script and its extraction simulated in every bench.
+What is met and what is not is in the results table and in
+`signoff/pending`.
 
 ## Block diagram
 
@@ -149,19 +150,52 @@ Lock bench, run by run (— where the run printed no figure, e.g. ended by its t
 | lock tt_fref_mhz_800 | 37.270 | 1 | -0.290 | 4.348 | 4.9614 | 1 | 128 | 178 | 29 | 30 | 1 | 2 | 28.9 |
 <!-- end of results table -->
 
-The run in this table is the CI test run of commit a583d9e (`.ci/run` on a
-fresh clone with an empty HOME, 2026-12-22 20:41-21:52, 71 minutes on eight
-cores, SIGNOFF FAIL). Its lock, detector and logic rows were met at every
-corner, and the logic's `lock` rose at update 31 in all six lock runs. The
-line bench stopped at ff and the model bench at 500 MHz on bench faults of
-that commit, so their rows read "not measured" here. Both are fixed in the
-next commit and were checked at design time: the line bench at ff (coarse
-range 2.8697 ns, fine span 1.7962, fine step 3.671 ps, smallest step
-1.88 ps) and the model bench at ss and tt (rj 0.375 ps at ss 500 MHz,
-lock time 1.264 us at ss and 1.392 us at tt; benches notes, "CI test run of
-commit a583d9e"; model notes, failure 13). The drawn detector
-core's own configuration passed DRC, LVS and its layout fault there, and its
-row K is open on the extracted core (`signoff/pending`).
+The run in this table is the CI test run of commit 5f0f09e (`.ci/run` on a
+fresh clone with an empty HOME, 2026-12-23 02:35-03:16, 2435 s on eight
+cores, SIGNOFF FAIL on the one row below). Every row of the specification
+measured in that run was met at every corner, with the detector core's
+extraction in every bench, and the logic's `lock` rose in all six lock
+runs. The project's row limit_cycle was met at five of its six points and
+not at ff, 500 MHz (3 codes, DJ 5.475 ps); its reason is in
+`signoff/pending`, which lists it since. The detector core's own
+configuration passed DRC, LVS, row K at every corner and its layout fault.
+
+## State of release 3
+
+- Built: the detector split into `detector_front` (schematic) and
+  `detector_core`, drawn in one Magic Tcl script (`layout/detector_core.tcl`,
+  2415 um², DRC clean in Magic and KLayout, LVS clean, its planted fault
+  `layout_hold_open` caught by LVS); every bench of `signoff/harnix.toml`
+  simulates the core's extraction (capacitance only). The comparator was
+  redrawn and resized for its drawn load, its precharge widened so that the
+  hold node carries no memory of the last decision, and the sampler clock's
+  driver widened so that a decision near the threshold is latched (detector
+  notes, failures 22 to 24; detector layout notes).
+- Every lock run goes on until the logic's `lock` rises (row `lock_flag`)
+  and reads its window on the logic's own lock block (row `limit_cycle`,
+  at most 2 codes). In the CI test run of commit 5f0f09e the cycle is one
+  code at five of the six points and
+  spans 3 codes at ff, 500 MHz, where the 2.6 ps LSB puts a code within
+  about 0.1 ps of the detector's flip (`signoff/pending`).
+- C is measured for the steps on both sides of the lock tap, for any zero
+  position, and a failed calibration is flagged in STATUS (`c_unmeasured`,
+  `search_fail`, `trim_railed`), each with its logic-bench case. Start-up
+  from reset on transistors with no preset codes and no preset C: at ss,
+  800 MHz C 37 and 37 against the probe's 37.62 and 38.00; at ff, 500 MHz
+  C 35 and 35 against 35.57 and 35.50, `lock` at edge 89 (design-time runs
+  of 2026-12-22 18:54 and 2026-12-23 01:26; logic notes, "Start-up on
+  transistors").
+- A carry uses the C of the step it crosses. The first crossing of a step
+  that dac8 cannot reach lands up to 3.12 LSB off against 2 (four attempts,
+  out of reach on this hardware; logic bench, 2026-12-23 00:23;
+  `signoff/pending`, RV22).
+- Every bench drives `ref_in` through `spice/refdrv.sp` (60 ps 10-90 % at
+  the port). `make benchtests` checks the benches' own measurements on
+  synthetic runs.
+- Not met, with their reasons in `signoff/pending`: the falling trim
+  (RV7), the detector's power against its budget, the monitor's bench
+  (the next issue), the duty bench and the logic's flow (release 4), and
+  the other block budgets listed there.
 
 ## State of release 2
 

@@ -1054,14 +1054,15 @@ and the same trim errors to 0.04 ps.
 
 ## Open
 
-- **SA1 after failure 18's fix**: the ss, 800 MHz lock run ends at update 29,
-  too soon for the logic's `lock` and for a window clear of the approach;
-  tt and ff lock runs not made with the new comparator. The two SAs now
-  draw about 37 uW more at tt (SA alone, failure 18), so the detector is
-  near 1.0 mW against 0.8 budgeted. MT back at 2 with the pair at 4 draws
-  4.5 uW less a SA at ss but left 0.9 mV in the SA alone against 0.5 mV;
-  it was not run in the deck. The wider pair moves the trim code by about
-  12.
+- **The decision band at ss (failure 24)**: about 3 ps at ss, 800 MHz
+  after the sampler clock's driver was widened, under the 4.14 ps LSB, so
+  the ss lock runs cycle over 2 codes. The band at tt and ff and at 500 MHz
+  was not measured with the memory deck (its `cload` is set for the ss trim
+  code; at ff, 500 MHz the deck's trim railed at code 0). At ff, 500 MHz,
+  where the LSB is 2.6 ps, the CI test run of commit 5f0f09e shows 3 codes
+  (`signoff/pending`, limit_cycle).
+- **Power**: 1.312 mW at tt, 800 MHz on the extracted core against 0.8
+  budgeted (`signoff/pending`, detector_budget).
 
 - **SA1 unresolved at a low threshold (failure 21)**: a sample whose trimmed
   vth falls under about 0.73 V at tt reads stale decisions in the trim and

@@ -70,9 +70,8 @@ guard rings from the generator.
 
 ## Figures
 
-Measured by `signoff run signoff/detector_core.toml` on commit 176ba97
-(2026-12-23 01:47, 21 s wall, 57 s CPU over its processes, the three
-detector_core bench runs included, about 17.5 s of ngspice CPU a corner):
+Measured by `signoff run signoff/detector_core.toml` in the CI test run of
+commit 5f0f09e (2026-12-23 02:35, about 20 s of ngspice CPU a corner):
 
 | Figure | Value |
 |---|---|
@@ -82,16 +81,16 @@ detector_core bench runs included, about 17.5 s of ngspice CPU a corner):
 | LVS | 62 devices and 11 ports match |
 | planted fault `layout_hold_open` | caught by lvs:detector_core |
 
-The detector_core bench on the extracted netlist (`signoff sim
-signoff/detector_core.toml detector_core --corner C`, commit 176ba97,
-2026-12-23 01:40-01:43), with the figures of the drawing before (commit
-654aeae, extracted and schematic, 00:24-00:30):
+The detector_core bench on the extracted netlist in that run, with the
+figures of commit 176ba97 (design-time `signoff sim`, 01:40-01:43, the
+bench's saclk inverter at 2 / 1 um) and of the drawing before the precharge
+fix (commit 654aeae, extracted and schematic, 00:24-00:30):
 
-| Corner | K (mV/ps) | K before, extracted / schematic | SA1 hysteresis (ps) | before, extracted / schematic | SA1 offset (mV) |
-|---|---|---|---|---|---|
-| ss | 3.303 | 2.578 / 3.218 | 3 | 2.0 / 0.0 | -1.2 |
-| tt | 4.610 | 4.034 / 4.498 | 2 | 0.0 / -1.0 | -2.0 |
-| ff | 6.194 | 5.566 / 6.207 | 1 | 1.0 / -1.0 | -9.9 |
+| Corner | K (mV/ps) | K at 176ba97 | K before, extracted / schematic | SA1 hysteresis (ps) | at 176ba97 | before, extracted / schematic | SA1 offset (mV) |
+|---|---|---|---|---|---|---|---|
+| ss | 3.407 | 3.303 | 2.578 / 3.218 | 4 | 3 | 2.0 / 0.0 | -3.3 |
+| tt | 4.707 | 4.610 | 4.034 / 4.498 | 2 | 2 | 0.0 / -1.0 | -1.0 |
+| ff | 6.541 | 6.194 | 5.566 / 6.207 | 1 | 1 | 1.0 / -1.0 | -5.0 |
 
 The bench steps the ramp by 1 ps, so a hysteresis of 0 or -1 ps means that
 the flip up and the flip down fall in the same step or in neighbouring
@@ -101,7 +100,8 @@ at one ramp per period with the threshold held by an ideal source through
 limit_cycle).
 
 Wiring capacitance of the main nets in `build/extracted/detector_core.spice`
-(same run; SA1's nets, SA2's are equal):
+(the run of commit 654aeae, before MR3, MR4 and C_hold were resized; SA1's
+nets, SA2's are equal):
 
 | Net | Extracted (fF) | First drawing (fF) | Estimate in the schematic before (fF) |
 |---|---|---|---|
@@ -114,7 +114,7 @@ Wiring capacitance of the main nets in `build/extracted/detector_core.spice`
 | q, qb | 4.7, 5.9 | 13.4, 17.4 | none |
 | vth, vmon | 5.7, 5.7 | 7.7, 7.7 | none |
 
-Coupling between the complementary nets, same run:
+Coupling between the complementary nets, the same run:
 
 | Pair | Now (fF) | First drawing (fF) |
 |---|---|---|
@@ -130,13 +130,13 @@ substrate for a lone 6.1 × 6.1 um cell).
 The wire estimates of the undrawn cell (Cw2 and Cw4 in the core, Cw1 to Cw3
 in the comparator) are removed from the schematics, since the signoff LVS
 refuses ideal elements. Cw3 stood for the wire from `sign` to its retiming
-flop, which is outside the core and now has no estimate.
+flop, which is outside the core. It is now 2 fF on `sign` and on `mon_sign`
+in `spice/harnix_core.sp` (Cws, Cwm).
 
 ## Open
 
-- MT at 8 um puts about 8 fF more gate on saclk (both comparators). The
-  front's IC2 (1 / 2 um) and the bench's saclk inverter, sized like it,
-  were not changed, and the loop's timing was not run again.
+- SA2, the monitor's comparator, is drawn and extracted, but no bench reads
+  it yet. The monitor's bench comes with the next issue.
 
 ## Design failures
 
