@@ -11,9 +11,10 @@ the sign-off run of CI, whose figures are in the README's results table. What
 is not met, or not built, stands in ``signoff/pending`` with its reason.
 
 Release 3 state at this record's date (2026-12-23): the detector core is
-drawn and every bench simulates its extraction; the CI test run of commit
-5f0f09e (2026-12-23 02:35-03:16) met every built row of the specification at
-every corner, and the project's limit_cycle row at five of its six points.
+drawn and every bench simulates its extraction; the CI test runs of commits
+5f0f09e (2026-12-23 02:35-03:16) and e4e2e49 (03:25-04:19, SIGNOFF OPEN)
+met every row of the specification that they measured at every corner, and
+the project's limit_cycle row at five of its six points.
 
 Design review of the plan
 =========================

@@ -57,37 +57,37 @@ tests are in the review record, `doc/design_review.rst`.
 ## Results
 
 <!-- results table: written by tools/results_table.py (make table) from a sign-off run's spec/table.md -->
-Figures from `CI test run of commit 5f0f09e` (`signoff run signoff/harnix.toml`, every bench at every corner on the detector core's extracted netlist and the other cells' schematics; worst over corners). Rows that are not met are in `signoff/pending` with their reason.
+Figures from `CI test run of commit e4e2e49` (`signoff run signoff/harnix.toml`, every bench at every corner on the detector core's extracted netlist and the other cells' schematics; worst over corners). Rows that are not met are in `signoff/pending` with their reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Run | View |
 |---|---|---|---|---|---|---|---|---|---|
-| coarse line range, tap 31 less tap 0, fast corner | at least 2 | 2.8697 | ns | ff | 2.8697 | 2.8697 | met on the schematic | CI test run of commit 5f0f09e | detector core extracted, other cells schematic |
-| fine line span over the largest coarse step | at least 1.25 | 1.6579 | coarse steps | ss | 1.6579 | 1.7962 | met on the schematic | CI test run of commit 5f0f09e | detector core extracted, other cells schematic |
-| largest fine step, slow corner | at most 6 | 5.254 | ps | ss | 5.254 | 5.254 | met on the schematic | CI test run of commit 5f0f09e | detector core extracted, other cells schematic |
-| smallest fine step (monotonic line) | at least 0 | 1.88 | ps | ff | 1.88 | 3.023 | met on the schematic | CI test run of commit 5f0f09e | detector core extracted, other cells schematic |
-| initial error of the preset codes | at least 30 | 37.27 | ps | tt fref_mhz=800 | 37.27 | 41.79 | met on the schematic | CI test run of commit 5f0f09e | detector core extracted, other cells schematic |
-| loop locks and holds at the typical corner (release 1) | at least 1 | 1 |  | tt fref_mhz=500 | 1 | 1 | met on the schematic | CI test run of commit 5f0f09e | detector core extracted, other cells schematic |
-| loop locks and holds | at least 1 | 1 |  | tt fref_mhz=500 | 1 | 1 | met on the schematic | CI test run of commit 5f0f09e | detector core extracted, other cells schematic |
-| static phase error after trim, transistor loop | at least -8, at most 8 | -1.779 | ps | ss fref_mhz=800 | -1.779 | 0.276 | met on the schematic | CI test run of commit 5f0f09e | detector core extracted, other cells schematic |
-| static phase error after trim (stretch; the goal static_phase_error_total_ps adds the detector's 3 sigma) | at least -4, at most 4 | -1.779 | ps | ss fref_mhz=800 | -1.779 | 0.276 | met on the schematic (stretch) | CI test run of commit 5f0f09e | detector core extracted, other cells schematic |
-| deterministic jitter at lock, noiseless, 800 MHz | at most 15 | 4.348 | ps pk-pk | tt fref_mhz=800 | 2.201 | 4.348 | met on the schematic | CI test run of commit 5f0f09e | detector core extracted, other cells schematic |
-| supply power of the transistor blocks at lock, 800 MHz, typical | at most 8 | 4.9614 | mW | tt fref_mhz=800 | 4.9614 | 4.9614 | met on the schematic | CI test run of commit 5f0f09e | detector core extracted, other cells schematic |
-| detector residual after trim, sigma over mismatch samples | at most 2.666 | 1.2416 | ps | tt, sigma of 30 samples | 1.2416 | 1.2416 | met on the schematic | CI test run of commit 5f0f09e | detector core extracted, other cells schematic |
+| coarse line range, tap 31 less tap 0, fast corner | at least 2 | 2.8697 | ns | ff | 2.8697 | 2.8697 | met on the schematic | CI test run of commit e4e2e49 | detector core extracted, other cells schematic |
+| fine line span over the largest coarse step | at least 1.25 | 1.6579 | coarse steps | ss | 1.6579 | 1.7962 | met on the schematic | CI test run of commit e4e2e49 | detector core extracted, other cells schematic |
+| largest fine step, slow corner | at most 6 | 5.254 | ps | ss | 5.254 | 5.254 | met on the schematic | CI test run of commit e4e2e49 | detector core extracted, other cells schematic |
+| smallest fine step (monotonic line) | at least 0 | 1.88 | ps | ff | 1.88 | 3.023 | met on the schematic | CI test run of commit e4e2e49 | detector core extracted, other cells schematic |
+| initial error of the preset codes | at least 30 | 37.27 | ps | tt fref_mhz=800 | 37.27 | 41.79 | met on the schematic | CI test run of commit e4e2e49 | detector core extracted, other cells schematic |
+| loop locks and holds at the typical corner (release 1) | at least 1 | 1 |  | tt fref_mhz=500 | 1 | 1 | met on the schematic | CI test run of commit e4e2e49 | detector core extracted, other cells schematic |
+| loop locks and holds | at least 1 | 1 |  | tt fref_mhz=500 | 1 | 1 | met on the schematic | CI test run of commit e4e2e49 | detector core extracted, other cells schematic |
+| static phase error after trim, transistor loop | at least -8, at most 8 | -1.779 | ps | ss fref_mhz=800 | -1.779 | 0.276 | met on the schematic | CI test run of commit e4e2e49 | detector core extracted, other cells schematic |
+| static phase error after trim (stretch; the goal static_phase_error_total_ps adds the detector's 3 sigma) | at least -4, at most 4 | -1.779 | ps | ss fref_mhz=800 | -1.779 | 0.276 | met on the schematic (stretch) | CI test run of commit e4e2e49 | detector core extracted, other cells schematic |
+| deterministic jitter at lock, noiseless, 800 MHz | at most 15 | 4.348 | ps pk-pk | tt fref_mhz=800 | 2.201 | 4.348 | met on the schematic | CI test run of commit e4e2e49 | detector core extracted, other cells schematic |
+| supply power of the transistor blocks at lock, 800 MHz, typical | at most 8 | 4.9614 | mW | tt fref_mhz=800 | 4.9614 | 4.9614 | met on the schematic | CI test run of commit e4e2e49 | detector core extracted, other cells schematic |
+| detector residual after trim, sigma over mismatch samples | at most 2.666 | 1.2416 | ps | tt, sigma of 30 samples | 1.2416 | 1.2416 | met on the schematic | CI test run of commit e4e2e49 | detector core extracted, other cells schematic |
 | output duty cycle at 800 MHz for a 50 % input, mean +- 3 sigma of line and buffer mismatch | at least 46, at most 54 |  | % |  |  |  | not measured | — | — |
 | output duty cycle at 800 MHz for a 50 % input, nominal | at least 46, at most 54 |  | % |  |  |  | not measured | — | — |
-| random jitter added relative to the reference, 10 kHz to 100 MHz, less bang-bang dither | at most 2 | 0.37249 | ps rms | ss fref_mhz=500 | 0.24738 | 0.37249 | met on the schematic | CI test run of commit 5f0f09e | detector core extracted, other cells schematic |
-| lock from reset with trim and coarse search, 500 MHz | at most 5 | 1.392 | us | tt fref_mhz=500 | 1.12 | 1.392 | met on the schematic | CI test run of commit 5f0f09e | detector core extracted, other cells schematic |
+| random jitter added relative to the reference, 10 kHz to 100 MHz, less bang-bang dither | at most 2 | 0.37249 | ps rms | ss fref_mhz=500 | 0.24738 | 0.37249 | met on the schematic | CI test run of commit e4e2e49 | detector core extracted, other cells schematic |
+| lock from reset with trim and coarse search, 500 MHz | at most 5 | 1.392 | us | tt fref_mhz=500 | 1.12 | 1.392 | met on the schematic | CI test run of commit e4e2e49 | detector core extracted, other cells schematic |
 | model less transistors, settling time after a 40 ps step in spine delay | at least -20, at most 20 |  | % |  |  |  | not measured | — | — |
 | monitor report less an applied 20 ps skew | at least -4, at most 4 |  | ps |  |  |  | not measured | — | — |
 | edge shift for 20 mV pk-pk supply ripple at 10 MHz (stretch) | at most 20 |  | ps pk-pk |  |  |  | not measured (stretch) | — | — |
-| failed checks of the logic bench, RTL and synthesised netlist | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | CI test run of commit 5f0f09e | detector core extracted, other cells schematic |
+| failed checks of the logic bench, RTL and synthesised netlist | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | CI test run of commit e4e2e49 | detector core extracted, other cells schematic |
 | worst setup slack of the placed and routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured | — | — |
 | worst hold slack of the placed and routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured | — | — |
 | routing and DRC violations of the logic's layout | at most 0 |  |  |  |  |  | not measured | — | — |
 | logic power at 100 MHz from the routed netlist, typical | at most 8 |  | mW |  |  |  | not measured | — | — |
 | carries up and down at 500-800 MHz: pulses cut, added, or off 50 +- 4 % high time, and edges off their code's settled delay by more than 1 LSB | at most 0 |  |  |  |  |  | not measured | — | — |
-| the logic's lock output rises in the lock run, from the preset codes, within the bench's update limit | at least 1 | 1 |  | tt fref_mhz=500 | 1 | 1 | met on the schematic | CI test run of commit 5f0f09e | detector core extracted, other cells schematic |
-| codes the fine line takes in the logic's lock block: a 1-LSB limit cycle | at most 2 | 3 |  | ff fref_mhz=500 | 2 | 3 | missed on the schematic | CI test run of commit 5f0f09e | detector core extracted, other cells schematic |
+| the logic's lock output rises in the lock run, from the preset codes, within the bench's update limit | at least 1 | 1 |  | tt fref_mhz=500 | 1 | 1 | met on the schematic | CI test run of commit e4e2e49 | detector core extracted, other cells schematic |
+| codes the fine line takes in the logic's lock block: a 1-LSB limit cycle | at most 2 | 3 |  | ff fref_mhz=500 | 2 | 3 | missed on the schematic | CI test run of commit e4e2e49 | detector core extracted, other cells schematic |
 
 Time of each bench run in that run (wall seconds, runs in parallel on 8 cores; — where the bench prints no time):
 
@@ -123,16 +123,16 @@ Time of each bench run in that run (wall seconds, runs in parallel on 8 cores; �
 | detector | tt_sample_7 | — |
 | detector | tt_sample_8 | — |
 | detector | tt_sample_9 | — |
-| line | ff | 947 |
-| line | ss | 886 |
-| line | tt | 921 |
-| lock | ff_fref_mhz_500 | 2201 |
-| lock | ff_fref_mhz_800 | 1457 |
-| lock | ss_fref_mhz_500 | 1481 |
-| lock | ss_fref_mhz_800 | 1324 |
-| lock | tt_fref_mhz_500 | 1605 |
-| lock | tt_fref_mhz_800 | 1391 |
-| logic | tt | 34 |
+| line | ff | 478 |
+| line | ss | 427 |
+| line | tt | 464 |
+| lock | ff_fref_mhz_500 | 2773 |
+| lock | ff_fref_mhz_800 | 1678 |
+| lock | ss_fref_mhz_500 | 1618 |
+| lock | ss_fref_mhz_800 | 1525 |
+| lock | tt_fref_mhz_500 | 1828 |
+| lock | tt_fref_mhz_800 | 1585 |
+| logic | tt | 43 |
 | model | ff_fref_mhz_500 | — |
 | model | ss_fref_mhz_500 | — |
 | model | ss_fref_mhz_800 | — |
@@ -142,23 +142,25 @@ Lock bench, run by run (— where the run printed no figure, e.g. ended by its t
 
 | run | start_error_ps | locked | static_error_ps | dj_pp_ps | power_mw | periods_in_line | trim_code_before | trim_code_after | code_min | code_max | sign_run_max | window_codes | seconds_per_update |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| lock ff_fref_mhz_500 | 41.531 | 1 | -1.012 | 5.475 | 3.7151 | 1 | 128 | 133 | 30 | 32 | 2 | 3 | 34.2 |
-| lock ff_fref_mhz_800 | 40.573 | 1 | -0.284 | 2.201 | 5.3857 | 1 | 128 | 132 | 28 | 29 | 1 | 2 | 29.8 |
-| lock ss_fref_mhz_500 | 39.049 | 1 | -0.742 | 4.837 | 3.0590 | 1 | 128 | 196 | 43 | 44 | 1 | 2 | 30.9 |
-| lock ss_fref_mhz_800 | 41.790 | 1 | -1.779 | 3.534 | 4.4405 | 1 | 128 | 195 | 14 | 15 | 1 | 2 | 27.2 |
-| lock tt_fref_mhz_500 | 37.843 | 1 | 0.276 | 4.348 | 3.3519 | 1 | 128 | 178 | 41 | 42 | 1 | 2 | 33.4 |
-| lock tt_fref_mhz_800 | 37.270 | 1 | -0.290 | 4.348 | 4.9614 | 1 | 128 | 178 | 29 | 30 | 1 | 2 | 28.9 |
+| lock ff_fref_mhz_500 | 41.531 | 1 | -1.012 | 5.475 | 3.7151 | 1 | 128 | 133 | 30 | 32 | 2 | 3 | 43.2 |
+| lock ff_fref_mhz_800 | 40.573 | 1 | -0.284 | 2.201 | 5.3857 | 1 | 128 | 132 | 28 | 29 | 1 | 2 | 34.9 |
+| lock ss_fref_mhz_500 | 39.049 | 1 | -0.742 | 4.837 | 3.0590 | 1 | 128 | 196 | 43 | 44 | 1 | 2 | 33.7 |
+| lock ss_fref_mhz_800 | 41.790 | 1 | -1.779 | 3.534 | 4.4405 | 1 | 128 | 195 | 14 | 15 | 1 | 2 | 31.7 |
+| lock tt_fref_mhz_500 | 37.843 | 1 | 0.276 | 4.348 | 3.3519 | 1 | 128 | 178 | 41 | 42 | 1 | 2 | 38.1 |
+| lock tt_fref_mhz_800 | 37.270 | 1 | -0.290 | 4.348 | 4.9614 | 1 | 128 | 178 | 29 | 30 | 1 | 2 | 32.7 |
 <!-- end of results table -->
 
-The run in this table is the CI test run of commit 5f0f09e (`.ci/run` on a
-fresh clone with an empty HOME, 2026-12-23 02:35-03:16, 2435 s on eight
-cores, SIGNOFF FAIL on the one row below). Every row of the specification
-measured in that run was met at every corner, with the detector core's
-extraction in every bench, and the logic's `lock` rose in all six lock
-runs. The project's row limit_cycle was met at five of its six points and
-not at ff, 500 MHz (3 codes, DJ 5.475 ps); its reason is in
-`signoff/pending`, which lists it since. The detector core's own
-configuration passed DRC, LVS, row K at every corner and its layout fault.
+The run in this table is the CI test run of commit e4e2e49 (`.ci/run` on a
+fresh clone with an empty HOME, 2026-12-23 03:25-04:19, 3255 s on eight
+cores, SIGNOFF OPEN). Every row of the specification measured in that run
+was met at every corner, with the detector core's extraction in every
+bench, and the logic's `lock` rose in all six lock runs. The project's row
+limit_cycle was met at five of its six points and not at ff, 500 MHz (3
+codes, DJ 5.475 ps); it stands in `signoff/pending` with its reason. The
+CI test run of commit 5f0f09e (02:35-03:16, the same circuits with nine
+places for signoff) gave the same figures and ended SIGNOFF FAIL on that
+row, which was not yet listed. The detector core's own configuration passed
+DRC, LVS, row K at every corner and its layout fault.
 
 ## State of release 3
 
@@ -173,7 +175,7 @@ configuration passed DRC, LVS, row K at every corner and its layout fault.
   notes, failures 22 to 24; detector layout notes).
 - Every lock run goes on until the logic's `lock` rises (row `lock_flag`)
   and reads its window on the logic's own lock block (row `limit_cycle`,
-  at most 2 codes). In the CI test run of commit 5f0f09e the cycle is one
+  at most 2 codes). In the CI test run of commit e4e2e49 the cycle is one
   code at five of the six points and
   spans 3 codes at ff, 500 MHz, where the 2.6 ps LSB puts a code within
   about 0.1 ps of the detector's flip (`signoff/pending`).

@@ -927,7 +927,13 @@ An update cost 26.2-33.1 s of CPU against 52.8-76.7 s in the run of commit
 a583d9e; what loaded that run's machine was not recorded.
 The next commit gives signoff eight places and runs the line bench's
 ngspice runs one at a time (`-jobs 1`), so that no more simulations run than
-there are cores.
+there are cores. Its CI test run (commit e4e2e49, 2026-12-23 03:25-04:19,
+3255 s, SIGNOFF OPEN with limit_cycle listed) gave the same figures. The
+line runs took 427-478 s of wall each (1352 s of CPU in all), the sixth lock
+run (ff 500 MHz) started when the first line run ended, and the lock runs
+cost 31.6-43.2 s of CPU an update (174 core-minutes in all). The line
+bench's fault took 1234 s of CPU and the detector's samples 1779 s. The ff
+500 MHz lock run, 2773 s of wall, set the run's length.
 
 ## The lock window on the logic's lock block (design failure, measurement; design review RV27)
 
