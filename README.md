@@ -160,7 +160,9 @@ codes, DJ 5.475 ps); it stands in `signoff/pending` with its reason. The
 CI test run of commit 5f0f09e (02:35-03:16, the same circuits with nine
 places for signoff) gave the same figures and ended SIGNOFF FAIL on that
 row, which was not yet listed. The detector core's own configuration passed
-DRC, LVS, row K at every corner and its layout fault.
+DRC, LVS, row K at every corner and its layout fault. The CI test run of commit
+fe914f9 (04:20-05:18, 3459 s, SIGNOFF OPEN), which changed only documents
+and the pending list, gave the same table.
 
 ## State of release 3
 
