@@ -56,14 +56,21 @@ build/extracted/detector_core.spice: build/layout/detector_core.gds build/sch/de
 include rtl/logic.mk
 
 # ---- benches while designing: one bench at one corner (CORNER=tt|ss|ff) ----
-.PHONY: line lock lock500 signoff table
+.PHONY: line lock lock500 signoff table doc-plots
 line: netlist
 	tclsh benches/line.tcl -corner $(CORNER)
 
-# The typical lock transient at 800 MHz and its plot.
+# The typical lock transient at 800 MHz and its plot, both under build/.
 lock: netlist extract logic-model pydeps
 	tclsh benches/lock.tcl -corner $(CORNER) -fref 800
-	python3 tools/plot_lock.py build/lock/$(CORNER)_800 doc/plots/lock_$(CORNER)_800.png
+	@mkdir -p build/plots
+	python3 tools/plot_lock.py build/lock/$(CORNER)_800 build/plots/lock_$(CORNER)_800.png
+
+# Rewrite the committed lock plot from a finished run folder (LOCK_RUN=...)
+LOCK_RUN ?= build/lock/tt_800
+doc-plots: pydeps
+	@test -s $(LOCK_RUN)/lock_log.csv || { echo "doc-plots: no lock_log.csv in $(LOCK_RUN)"; exit 1; }
+	python3 tools/plot_lock.py $(LOCK_RUN) doc/plots/lock_tt_800.png
 
 lock500: netlist extract logic-model
 	tclsh benches/lock.tcl -corner $(CORNER) -fref 500
