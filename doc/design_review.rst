@@ -7,9 +7,9 @@ to DR8, cases 1 to 5 of its second reading and RV1 to RV40 from the reviews
 of releases 1, 2 and 3), each with its failing case, its severity, the fix or
 the reason for none, the test or run that covers it and its state. The states
 are those of the CI test run of commit e4e2e49 (2026-12-23 03:25-04:19,
-SIGNOFF OPEN) and of the dated design-time runs in the notes, and a row whose
-runs are too long for the table names its section in
-``doc/notes/review_results.md``.
+SIGNOFF OPEN) and of the dated design-time runs in the notes. Where a row's
+runs are too long for the table, the row names the section of
+``doc/notes/review_results.md`` in which you find them.
 
 Severity is judged by the effect of the failing case on a binding row of the
 specification: a high case breaks the row or stops the loop, a medium case
