@@ -91,7 +91,9 @@
 //   8 equal signs in a row, an over/underflow, or the watchdog.
 // Re-trim (case 5): while locked, RETRIM_PERIOD tracking updates after
 //   tracking (re)started, the rising trim runs again (8 updates) with the
-//   codes held and lock held high: re-trims start 264 updates apart.
+//   codes held and lock held high: re-trims start 264 updates apart, or 265
+//   when the update due carries (the re-trim then starts one update later,
+//   as does the monitor's start on such an update; design review RV33).
 // Monitor (CTRL.mon_start while locked; case 4: lock low from here until
 //   relocked with the rising trim): codes frozen; V = SA2 threshold by
 //   successive approximation on mon_sign (MON_V[7:0]); V0 likewise in trim
@@ -735,22 +737,25 @@ module harnix_ctrl #(
                             end
                         end
                     end
-                    // locked: re-trim or monitor
+                    // locked: re-trim or monitor. Either waits one update
+                    // when this update carries, because the hold of the codes
+                    // would undo the carry and leave the C window shifted.
                     if (lock_q && !e_lolev) begin
                         if (mon_req) begin
-                            mon_req <= 1'b0;
-                            lock_q <= 1'b0;
-                            tap_q <= tap_q; fine_q <= fine_q;   // frozen
-                            mr_tap <= tap_q; mr_fine <= fine_q;
-                            r_mvalid <= 1'b0;
-                            e_msar = 1'b1; st <= S_MV;
-                        end else begin
-                            rt_cnt <= rt_cnt + 8'd1;
-                            if (r_retrim_en && rt_cnt == 8'(RETRIM_PERIOD - 1)) begin
+                            if (!e_carry) begin
+                                mon_req <= 1'b0;
+                                lock_q <= 1'b0;
+                                tap_q <= tap_q; fine_q <= fine_q;   // frozen
+                                mr_tap <= tap_q; mr_fine <= fine_q;
+                                r_mvalid <= 1'b0;
+                                e_msar = 1'b1; st <= S_MV;
+                            end
+                        end else if (r_retrim_en && rt_cnt == 8'(RETRIM_PERIOD - 1)) begin
+                            if (!e_carry) begin
                                 tap_q <= tap_q; fine_q <= fine_q;   // held
                                 e_trim = 1'b1; e_tpol = 1'b0; e_tctx = X_RETRIM;
                             end
-                        end
+                        end else rt_cnt <= rt_cnt + 8'd1;
                     end
                 end
                 // -------------------------------------------------- monitor

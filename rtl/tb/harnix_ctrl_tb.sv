@@ -253,6 +253,7 @@ module harnix_ctrl_tb;
     int  search_checks = 0;
     int  srch_len = 0, srch_max = 0;     // updates in search and C measurement
     int  last_retrim = -1, retrims = 0;
+    int  retrim_late = 0;                // the re-trim's update carried: one later
 
     always @(posedge clk) sign_edge = sign;
 
@@ -381,14 +382,20 @@ module harnix_ctrl_tb;
                 if (srch_len > srch_max) srch_max = srch_len;
                 check(srch_len <= 84, $sformatf("search and C took %0d updates (33 + 51 at most)", srch_len));
             end
-            // ---- re-trims while locked: every 256 tracking updates
+            // ---- re-trims while locked: every 256 tracking updates, one
+            //      update later when the update due carries
+            if (p_st == S_TRACK && st == S_TRACK && int'(tap) != p_tap && last_retrim >= 0
+                && updates - last_retrim == 264)
+                retrim_late = 1;
             if (st == S_TRIM && p_st == S_TRACK && p_lock) begin
                 if (last_retrim >= 0)
-                    check(updates - last_retrim == 256 + 8, $sformatf("re-trim %0d updates after the last one, not 264", updates - last_retrim));
+                    check(updates - last_retrim == 264 + retrim_late,
+                          $sformatf("re-trim %0d updates after the last one, not %0d", updates - last_retrim, 264 + retrim_late));
                 last_retrim = updates;
+                retrim_late = 0;
                 retrims++;
             end
-            if (!lock) last_retrim = -1;
+            if (!lock) begin last_retrim = -1; retrim_late = 0; end
             // ---- measurement done: tracking starts at the zero
             if (p_st == S_MEAS && st == S_TRACK && exact && !gap) begin
                 real ph;
@@ -579,6 +586,117 @@ module harnix_ctrl_tb;
                   $sformatf("%s: C above tap %0d is %0d, step %0.2f codes", tag, k, ca, steps[k] / lsb));
         if (!vb) check(cb == (va ? ca : keep), $sformatf("%s: unmeasured C below is %0d", tag, cb));
         if (!va) check(ca == (vb ? cb : keep), $sformatf("%s: unmeasured C above is %0d", tag, ca));
+    endtask
+
+    // Moves the plant's zero at tap k to fine code z, half an LSB an update
+    // (the loop follows without a run of 8 equal signs), then settles.
+    task automatic zero_to(input int k, input real z);
+        real ph;
+        ph = phase_of(t0 + cum(k) + lsb * z + skew, 1'b0);
+        while (fabs(ph) > lsb / 2.0) begin
+            skew = skew - ((ph > 0.0) ? lsb / 2.0 : -lsb / 2.0);
+            @(negedge clk); #2;
+            ph = phase_of(t0 + cum(k) + lsb * z + skew, 1'b0);
+        end
+        skew = skew - ph;
+        wait_updates(6);
+        #2;
+    endtask
+
+    // RV33: locked at tap k, a carry (up from fine 63, down from fine 0) on
+    // the update where the re-trim (retrim = 1) or the monitor's start falls
+    // due. Checks the carry's codes against the plant's step, the entry one
+    // update later with those codes, the C window at the new tap and the
+    // first edge of the next carry, back across the same step.
+    task automatic carry_on_entry(input bit retrim, input bit up);
+        int k, k2, d, cb, ca, u_due, t_re, t_tap, t_fine, s_prev;
+        bit vb, va, seen;
+        real c_true, tol, ph;
+        string tag;
+        if (up) tag = "carry up"; else tag = "carry down";
+        if (retrim) tag = {tag, " on the re-trim's update"}; else tag = {tag, " on the monitor start's update"};
+        tol = 1.0 + 1.0 / (kc * lsb) + 0.01;
+        k = int'(tap);
+        rd(3, d);
+        check(lock && (up ? d[14] : d[6]) && k > 0 && k < 31,
+              $sformatf("%s: not locked at tap %0d with the step to cross measured", tag, k));
+        c_true = (up ? steps[k] : steps[k - 1]) / lsb;
+
+        if (retrim) begin
+            // fine holds for the 9 updates of a re-trim's entry and trim, so
+            // the code on the update before the next one due alternates
+            // between odd and even from one period to the next: 63 needs odd,
+            // 0 even
+            u_due = -1;
+            for (int p = 0; p < 3 && u_due < 0; p++) begin
+                seen = 0; s_prev = st;
+                for (int i = 0; i < 300 && !seen; i++) begin
+                    @(negedge clk); #2;
+                    if (st == S_TRIM && s_prev == S_TRACK && lock) seen = 1;
+                    s_prev = st;
+                end
+                t_re = updates;
+                wait_state(S_TRACK, 20, seen);
+                if ((((int'(fine) + t_re + 263 - updates) % 2) == 1) == up) u_due = t_re + 263;
+            end
+            check(u_due > 0, $sformatf("%s: no re-trim period with the code's parity", tag));
+            zero_to(k, up ? 62.5 : 0.5);
+            while (updates < u_due) begin @(negedge clk); #2; end
+        end else begin
+            // re-trims off, so none falls on the case's updates
+            wr(0, 'h21);
+            zero_to(k, up ? 62.5 : 0.5);
+            for (int i = 0; i < 4 && int'(fine) != (up ? 63 : 0); i++) begin @(negedge clk); #2; end
+            // mon_start written at the second edge from here, taken at the third
+            wr(0, 'h23);
+            @(negedge clk); #2;
+        end
+
+        // the decision for the entry's update: the carry
+        check(st == S_TRACK && int'(tap) == k && int'(fine) == (up ? 63 : 0),
+              $sformatf("%s: not at tap %0d, fine %0d on the update before", tag, k, up ? 63 : 0));
+        force_sign = up ? 0 : 1;
+        @(negedge clk); #2;
+        force_sign = -1;
+        t_tap = int'(tap); t_fine = int'(fine);
+        check(st == S_TRACK && t_tap == (up ? k + 1 : k - 1)
+              && fabs(real'(t_fine) - (up ? 63.0 - c_true : c_true)) < tol,
+              $sformatf("%s: codes %0d/%0d in state %0d, the plant's step %0.2f codes", tag, t_tap, t_fine, st, c_true));
+        @(negedge clk); #2;
+        check(st == (retrim ? S_TRIM : S_MV) && int'(tap) == t_tap && int'(fine) == t_fine,
+              $sformatf("%s: state %0d, codes %0d/%0d one update later, not the entry with %0d/%0d",
+                        tag, st, tap, fine, t_tap, t_fine));
+
+        // back to tracking (the monitor: relocked)
+        if (retrim) wait_state(S_TRACK, 20, seen);
+        else wait_lock(400, d);
+        check(lock, $sformatf("%s: not locked after the entry", tag));
+
+        // the C window at the tap in place, against the plant
+        k2 = int'(tap);
+        rd(3, d);
+        cb = d & 63; ca = (d >> 8) & 63; vb = d[6]; va = d[14];
+        check(up ? vb : va, $sformatf("%s: the step crossed is not marked measured at tap %0d", tag, k2));
+        if (vb && k2 > 0)
+            check(fabs(real'(cb) - steps[k2 - 1] / lsb) < tol,
+                  $sformatf("%s: C below tap %0d is %0d, step %0.2f codes", tag, k2, cb, steps[k2 - 1] / lsb));
+        if (va && k2 < 31)
+            check(fabs(real'(ca) - steps[k2] / lsb) < tol,
+                  $sformatf("%s: C above tap %0d is %0d, step %0.2f codes", tag, k2, ca, steps[k2] / lsb));
+
+        // the next carry, back across the step: its first edge within 2 LSB
+        // (0.5 allowed for the drift of one update)
+        seen = 0;
+        for (int i = 0; i < 400 && !seen; i++) begin
+            @(negedge clk); #2;
+            if (int'(tap) != k2) seen = 1;
+            else skew = skew + (up ? lsb / 2.0 : -lsb / 2.0);
+        end
+        ph = phase_of(tau_of(int'(tap), int'(fine)), 1'b0) / lsb;
+        check(seen && int'(tap) == (up ? k2 - 1 : k2 + 1) && ph <= 2.5 && ph >= -2.5,
+              $sformatf("%s: next carry %0d -> %0d, first edge %0.2f LSB off", tag, k2, tap, ph));
+        $display("%s: codes %0d/%0d, next carry %0d -> %0d, first edge %0.2f LSB", tag, t_tap, t_fine, k2, tap, ph);
+        if (!retrim) wr(0, 'h25);
     endtask
 
     // ---------------------------------------------------------- sequence
@@ -1111,6 +1229,21 @@ module harnix_ctrl_tb;
         wait_lock(200, n);
         rd(1, d);
         check(n > 0 && ((d >> 7) & 1) == 0, "no rising edge: no lock once the edge is back, or flag still set");
+
+        // ---- 21. a carry on the update where a re-trim or the monitor's
+        //      start falls due (RV33), up and down: the entry waits one
+        //      update. Steps alternate 30 and 36 codes, so a C window one
+        //      step off lands the next carry 6 LSB away.
+        for (int c = 0; c < 4; c++) begin
+            exact = 0;
+            set_plant(1250.0, 900.0, 3.0, 90.0, 0);
+            for (int i = 0; i < 32; i++) steps[i] = (i % 2 == 0) ? 90.0 : 108.0;
+            skew = t_per - (t0 + cum(3) + lsb * 25.4);
+            do_reset(0, 0, 0, 1, 32, 0, 0);
+            wait_lock(300, n);
+            check(n > 0 && tap == 5'd3, $sformatf("carry on an entry: no lock at tap 3 (tap %0d)", tap));
+            carry_on_entry(c < 2, c % 2 == 0);
+        end
 
         wait_updates(2);
         $display("c_cases = %0d", c_cases);
