@@ -1,9 +1,31 @@
 # Waveform library on small tables
-# (tests/cases/wave_table.dat: the line at 2.5 has a column missing and is
-# skipped; 5.0 appears twice, as ngspice writes a breakpoint)
+# (tests/cases/wave_table.dat: 5.0 appears twice, as ngspice writes a breakpoint)
 set w [wave::read [file join $repo tests cases wave_table.dat]]
 check_true "read: columns" [expr {[lsort [dict keys $w]] eq [lsort {time v(a) v(b)}]}] "keys [dict keys $w]"
-check_true "read: short line skipped" [expr {[dict get $w time] eq {0.0 1.0 2.0 3.0 4.0 5.0 5.0 6.0}}] "time [dict get $w time]"
+check_true "read: every line" [expr {[dict get $w time] eq {0.0 1.0 2.0 3.0 4.0 5.0 5.0 6.0}}] "time [dict get $w time]"
+check_true "read: a column by name" [expr {[dict get $w v(b)] eq {1.8 1.8 1.0 0.6 0.6 1.0 1.0 1.8}}] "v(b) [dict get $w v(b)]"
+
+# Garbled tables stop the read with an error naming the file and the line
+set garbled [file join $work wave_garbled.dat]
+set head "time v(a) v(b)\n0.0 0.0 1.8\n"
+foreach {what text want} [list \
+    "a column missing" "${head}1.0 0.4\n2.0 1.2 1.0\n" "line 3: 2 columns" \
+    "a column too many" "${head}1.0 0.4 1.8 0.1\n2.0 1.2 1.0\n" "line 3: 4 columns" \
+    "an empty line" "${head}\n2.0 1.2 1.0\n" "line 3: 0 columns" \
+    "an unbalanced brace" "${head}1.0 \{0.4 1.8\n" "line 3: unreadable columns" \
+    "a value that is not a number" "${head}1.0 0.4 1.8x\n" "line 3: '1.8x' is not a number" \
+    "NaN" "${head}1.0 nan 1.8\n" "line 3: not a number" \
+    "the last line cut short" "${head}1.0 0.4 1.8\n2.0 1.2 1.0" "line 4: no newline" \
+    "a header and no data" "time v(a) v(b)\n" "line 1: a header and no data" \
+    "no header" "0.0 0.0 1.8\n1.0 0.4 1.8\n" "line 1: not a header" \
+    "an empty file" "" "line 1: not a header"] {
+    set fh [open $garbled w]; puts -nonewline $fh $text; close $fh
+    set status [catch {wave::read $garbled} msg]
+    check_true "read: $what fails" [expr {$status == 1 && [string first "$garbled $want" $msg] == 0}] \
+        "status $status, message '$msg', want '$garbled $want'"
+}
+file delete $garbled
+check_true "read: a missing file fails" [expr {[catch {wave::read $garbled} msg] == 1 && [string first $garbled $msg] >= 0}] "message '$msg'"
 set t [dict get $w time]
 set a [dict get $w v(a)]
 set b [dict get $w v(b)]

@@ -3,27 +3,49 @@
 namespace eval wave {
     # Reads a wrdata file written with `set wr_singlescale` and `set wr_vecnames`:
     # one time column, then one column a vector. Returns a dict name -> list,
-    # with the time under "time".
+    # with the time under "time". A garbled file stops the read with an error
+    # that names the file and the line: no header, a line whose columns differ
+    # from the header's, a value that is not a number (NaN and Inf included),
+    # no data, or a last line without its newline (a file cut short).
     proc read {file} {
         set fh [open $file]
-        set head [gets $fh]
-        set names [lrange $head 0 end]
-        set cols [llength $names]
-        set data [dict create]
-        foreach n $names { dict set data $n {} }
+        set names [gets $fh]
+        if {[catch {llength $names} cols] || $cols < 2 || [string is double -strict [lindex $names 0]]} {
+            close $fh
+            error "$file line 1: not a header of vector names"
+        }
         set lists [lrepeat $cols {}]
+        set n 1
         while {[gets $fh line] >= 0} {
-            if {[llength $line] != $cols} { continue }
+            incr n
+            if {[catch {llength $line} got]} { set got "unreadable" }
+            if {$got ne $cols} {
+                close $fh
+                error "$file line $n: $got columns, the header has $cols"
+            }
+            if {[regexp -nocase {nan|inf} $line]} {
+                close $fh
+                error "$file line $n: not a number in '$line'"
+            }
             for {set i 0} {$i < $cols} {incr i} {
-                lset lists $i end+1 [lindex $line $i]
+                set v [lindex $line $i]
+                if {![string is double -strict $v]} {
+                    close $fh
+                    error "$file line $n: '$v' is not a number"
+                }
+                lset lists $i end+1 $v
             }
         }
+        if {$n == 1} { close $fh; error "$file line 1: a header and no data" }
+        chan seek $fh -1 end
+        set last [::read $fh 1]
         close $fh
+        if {$last ne "\n"} { error "$file line $n: no newline at its end, so the file is cut short" }
         set d [dict create]
         for {set i 0} {$i < $cols} {incr i} {
-            set n [lindex $names $i]
-            if {$i == 0} { set n time }
-            dict set d $n [lindex $lists $i]
+            set name [lindex $names $i]
+            if {$i == 0} { set name time }
+            dict set d $name [lindex $lists $i]
         }
         return $d
     }

@@ -43,7 +43,7 @@ comments.
 
 | group | source | what it checks |
 |---|---|---|
-| wave | `tests/wave_test.tcl`, `tests/cases/wave_table.dat` | `benches/lib/wave.tcl`: reading a `wrdata` table with a short line and a repeated time point, interpolated crossings in each direction, values at a time, trapezoid means, and the pairing of edges with the nearest reference edge (later edges positive, a tie to the later reference) |
+| wave | `tests/wave_test.tcl`, `tests/cases/wave_table.dat` | `benches/lib/wave.tcl`: reading a `wrdata` table with a repeated time point, and an error naming the file and the line for each garbled table (a column missing or too many, an empty line, an unbalanced brace, a value that is not a number, NaN, a last line cut short, a header with no data, no header, an empty or missing file), interpolated crossings in each direction, values at a time, trapezoid means, and the pairing of edges with the nearest reference edge (later edges positive, a tie to the later reference) |
 | line | `tests/line_test.tcl`, `tests/cases/line_tt.txt` | `benches/line.tcl` on a tap sweep and three fine sweeps at 800 MHz: coarse range and steps, tau0, fine span over the largest step, fine LSB, largest and smallest fine step, rows of `line_delays.csv`. A missing log, a spine end that never switches and a run cut short must stop the bench. |
 | lock | `tests/lock_test.tcl`, `tests/cases/lock_tt_800.txt` | `benches/lock.tcl` at tt, 800 MHz: static error, DJ and power over the logic's lock block, the start error, the window's codes and signs, the probe's tap choice, preset and C, rows of `lock_log.csv`, and the fallback window when `lock` never rises. A coarse time grid, a block that breaks the lock rule, a logic library that did not load and a missing probe log must stop the bench. |
 | model | `tests/model_test.py` | `benches/model.py` and the parts of `model/dll.py` it prints: crossings, `read_wrdata`, segment lengths, the line table (LSB, C), the settling count, the settling time of an ideal line after a 40 ps step (130 ns), and rj of tones (only the in-band tone outside the limit cycle's lines counts) and of white noise (a quarter of its power lies in 10 kHz to 100 MHz) |
