@@ -31,8 +31,9 @@
 #              source on div8's edges, the retimed signs from sources)
 #   noalive    the alive divider removed, alive from a source
 #   nobyp      base without device bypass
-#   vrefb      the reference as a B source of the same trapezoid (no
-#              breakpoints at its corners)
+#   vrefb      the square inside the reference's driver (spice/refdrv.sp,
+#              as every bench drives ref_in) as a B source of the same
+#              trapezoid (no breakpoints at its corners)
 #   nomon      the idle monitor's comparator (SA2), its retiming flop and
 #              its DAC removed (vmon 0.9 V, mon_sign and mon_sign_q from sources)
 #   vntol4     base with vntol=1e-4 set with the bypass
@@ -194,9 +195,20 @@ foreach v $names {
         }
         nobyp { write nobyp [string map [list "option bypass=1\n" ""] "[head $lock][tail $VECS]"] }
         vrefb {
-            set ph "(time-1.25e-9*floor(time/1.25e-9))"
-            loopvar vrefb {} {} [list "Vref ref_in 0 pulse(0 1.80 6.25e-10 75p 75p 5.5e-10 1.25e-9)" \
-                "Bref ref_in 0 V = 1.8*max(min(1,max(0,($ph-6.25e-10)/7.5e-11)), max(0,1-$ph/7.5e-11)*u(time-1.25e-9))"]
+            # the reference driver's square in a bench-local copy of refdrv.sp
+            set fh [open $root/spice/refdrv.sp]; set drv [read $fh]; close $fh
+            set sq "Vsrc src 0 pulse(0 {vsup} {cross - 103p} 50p 50p {period/2 - 50p} {period})"
+            if {[string first $sq $drv] < 0} { error "vrefb: no '$sq' in spice/refdrv.sp" }
+            # A braced parameter in a B source is pasted in as text, so each
+            # one is put in parentheses.
+            set td "({cross - 103p})"
+            set ph "(time-$td-({period})*floor((time-$td)/({period})))"
+            file mkdir $opt(-dir)/vrefb
+            set fh [open $opt(-dir)/vrefb/refdrv.sp w]
+            puts -nonewline $fh [string map [list $sq \
+                "Bsrc src 0 V = ({vsup})*u(time-$td)*max(0, min(1, min($ph, ({period/2 + 50p})-$ph)/50p))"] $drv]
+            close $fh
+            loopvar vrefb {} {} [list ".include $root/spice/refdrv.sp" ".include refdrv.sp"]
         }
         nomon {
             # the monitor's comparator SA2 (in the detector core's netlist), its
