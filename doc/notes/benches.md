@@ -532,6 +532,47 @@ here); the same tt, 800 MHz deck took 69.2 s an update beside the CI
 test's model and fault runs, and the lock runs of the CI tests took 55-85
 minutes.
 
+### The profile with the reference driver
+
+The profile above was taken when the lock deck still drove `ref_in` from
+an ideal pulse. The lock deck now drives it through `spice/refdrv.sp`
+(design review RV23), so `base` and every variant cut from it carry the
+driver, and `line` has it through `linepath::refsrc`. The `vrefb` variant
+had replaced the ideal pulse and found no such line in the new deck. It
+now replaces the ideal square inside the driver (a bench-local copy of
+`refdrv.sp`) with a B source of the same trapezoid, so the driver's
+devices stay and only the square's corners are no longer breakpoints.
+Note that a braced parameter in a B source is pasted in as text, so every
+one is put in parentheses (without them `time-{cross - 103p}` read as
+time − cross − 103 ps, 206 ps late). Checked on the driver alone with 20 fF
+on its port at tt: the port's first rise at 662.34 ps against 662.14 ps
+with the pulse.
+
+Design-time runs of commit 2eaf567 (its `loop_cost.tcl`), 2026-12-23 09:03-09:08:
+the deck written by `tclsh benches/lock.tcl -corner tt -fref 800 -updates 2`
+(stopped by its process id once `lock.sp` existed, after the two probe
+runs), `tclsh benches/blocks/loop_cost.tcl -deck build/lock/tt_800/lock.sp
+base vrefb`, each deck run on its own with `ngspice -b prof.sp -o
+prof.log` and `spice/init/.spiceinit`, then `-report`. Eight other
+simulations were on the machine when the pair started.
+
+| deck | accepted | rejected | iterations | points a period (periods 6-29) | equations | CPU s | spine-end edges against base: largest, mean (ps) |
+|---|---|---|---|---|---|---|---|
+| base | 6649 | 278 | 25355 | 218.5 | 8725 | 126.3 | |
+| vrefb | 6296 | 289 | 24303 | 207.2 | 8725 | 110.7 | 0.276, +0.133 |
+
+The driver's square costs what the ideal pulse did: without its corners
+the deck takes 5.3 % fewer points and 4.1 % fewer iterations, and the
+edges move by up to 0.276 ps, more than the 0.1 ps allowed for a loosened
+setting, so the square stays a pulse. The base deck has more rejected
+points than in the first profile (278 against 74) and 399 more equations.
+The deck has changed in several ways since then, so this pair does not
+say how much of that the driver accounts for. The substitutes of `noxs`
+and `nodiv` still fit the driven deck: its clk_lgc rises first at
+3.650 ns and its strobe crosses mid-supply at 4.169 ns, where those
+sources put them. The other variants were not run again: at about 2
+minutes of CPU each, the fourteen decks would take about 28 minutes.
+
 ## The lock window's edges (design failure, measurement; fixed in commit 3d62723)
 
 The lock bench read the window's skews (rows static_error and dj, and the

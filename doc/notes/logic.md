@@ -66,8 +66,11 @@ aliases at the clk samples and would fire the watchdog on a live line.
   synchroniser; a line that stays dead is preset every 4 updates.
 - Re-trim (case 5): while locked, 256 tracking updates after the last
   (re)start of tracking, the rising trim runs again: 8 updates, codes held,
-  lock held; consecutive re-trims start 264 updates apart.
-- Monitor (case 4): CTRL.mon_start is taken while locked; lock falls at once
+  lock held; consecutive re-trims start 264 updates apart. When the update
+  due carries, the re-trim starts one update later (265 apart), with the
+  codes the carry loaded (design review RV33).
+- Monitor (case 4): CTRL.mon_start is taken while locked, on the first
+  update that does not carry; lock falls at once
   and stays low until a new 16-update lock block after the return. Sequence:
   V, V0, G (MV … MG2), falling trim (pol = 1), search with pol = 1 for the
   falling edge upward from the frozen tap (downward if none by tap 31), its
@@ -224,7 +227,8 @@ a low→high change near the rising (or, pol 1, falling) edge; search + C
 tracking or re-trimming with pol 0 and only after a block that meets the
 rule; lock falls only with lol or the monitor's start; lol at the eighth
 equal sign while locked; wd_pre one update, with the preset codes, after
-alive stopped, then a search from tap 0; re-trims 264 updates apart.
+alive stopped, then a search from tap 0; re-trims 264 updates apart, or
+265 when the update due carries.
 
 Scenarios: register resets; start-up at 800 MHz tt (lock, C, TRIM
 before/after, pk-pk, phase); carries up and down under a drifting spine
@@ -253,6 +257,7 @@ of C where the zero and the DAC make it hard:
 | railed trim | SA1 offset +300 and −300 codes | trim_railed, TRIM after = 0 or 255, the loop locks on the railed code, the flag clears after a trim off the rails |
 | unmeasurable C | 40 codes a fine code, C = 45, zero at fine 25.37, C = 33 written before the start | c_unmeasured, both steps unmeasured at 33, lock from the zero |
 | no rising edge | every tap late, then every tap early, released at tap 31 | search_fail, the search repeating with no lock, then the edge found, the flag cleared, lock |
+| carry on an entry (RV33) | steps alternating 30 and 36 codes, lock at tap 3; the zero moved to fine 62.5 (0.5) and the sign forced early (late) on the update where a re-trim or the monitor's start falls due; four cases from reset: re-trim up and down, monitor up and down | the carry's codes (tap ± 1, fine 63 − C or C of the plant's step within one code and one DAC code), the re-trim or monitor starting on the next update with those codes, the C window at the tap after it (the step crossed marked measured, each measured C the plant's), the next carry back across the step within 2.5 LSB |
 
 Exploration runs (bench copies in /tmp, RTL only, 2026-12-20 23:19-23:21,
 not part of the row): 200 random plants, 0 failures, lock at most 76
@@ -297,6 +302,18 @@ LSB, and 12 are first crossings of estimated steps (18 before), the worst
 worst 0.83 LSB. Yosys maps the controller onto 2891 cells (346 flops),
 23874 µm². The other figures are those of the table above.
 
+With the re-trim and the monitor's start deferred past a carry (RV33,
+commit f1d25ca, `tclsh benches/logic.tcl`, 2026-12-23 08:58, 30 s wall,
+42 s CPU), failures are 0 on the RTL and the netlist over 413166 checks
+and 46882 updates (same trace hash 2851100841 on both). In the four new
+cases the carry loads 4/28 (up) and 2/30 (down), and the next carry back
+lands 1.00 and 0.50 LSB off. The same bench on the RTL before the fix
+gives 12 failures on the RTL and 12 on the netlist, three a case: the
+carry undone (codes 3/63 or 3/0 in the trim or the monitor), the C window
+one step out (35 codes read below tap 3 against a 30-code step, 30 above
+against 36), and the next carry landing 5.50 LSB off. Yosys maps the
+controller onto 2960 cells (24325 µm²), against 2891 (23874 µm²) before.
+
 Release 2's figures (2026-12-20 23:20): 40322 checks over 4024 updates,
 lock at most 66 updates, search + C at most 34, 2017 cells.
 
@@ -324,7 +341,9 @@ context (2026-12-22 19:12 on commit 2116d61, 20:11 on commit 8b189fa, and
 2026-12-23 00:06 on commit 1748173, the shared bit step):
 `failures = 62` (rtl 31, netlist 31), exit status 0 (failed checks are the
 row's figure). On commit 3bdc2e9 (four steps each side, 00:25):
-`failures = 64` (rtl 32, netlist 32).
+`failures = 64` (rtl 32, netlist 32). Regenerated again for the two
+header lines of RV33 (2026-12-23 08:59 on the tree of commit f1d25ca):
+`failures = 64` (rtl 32, netlist 32), exit status 0.
 
 ## Start-up on transistors
 
@@ -522,6 +541,16 @@ start-up, or a fine span that holds two steps. Both are outside the logic.
 17. **The replay bench read no rows** (Verilator 5.046). Cause: a `continue`
    in a loop with delays skipped the rest of the loop for good. Fix: the row
    in an `if`, no `continue`.
+18. **A re-trim or monitor start on a carry's update undid the carry**
+   (design review RV33). Cause: in TRACK the carry loads the new tap and
+   fine code and shifts the C window, and the locked branch later in the
+   same edge holds (re-trim) or freezes (monitor) the old codes, so the last
+   assignment kept the old codes under the shifted window. The next carry
+   then took the C of the neighbouring step and landed off by the two
+   steps' difference with `lock` high. Fix: neither starts on an update
+   that carries. The monitor's request stays pending and the re-trim
+   counter holds at its last count, so both start on the next update,
+   which cannot carry because the carry leaves fine inside 1..62.
 
 ## Open
 
