@@ -303,12 +303,13 @@ worst 0.83 LSB. Yosys maps the controller onto 2891 cells (346 flops),
 23874 µm². The other figures are those of the table above.
 
 With the re-trim and the monitor's start deferred past a carry (RV33,
-commit f1d25ca, `tclsh benches/logic.tcl`, 2026-12-23 08:58, 30 s wall,
-42 s CPU), failures are 0 on the RTL and the netlist over 413166 checks
-and 46882 updates (same trace hash 2851100841 on both). In the four new
+commit f1d25ca; `tclsh benches/logic.tcl` on commit f2f016f, 2026-12-23
+09:09, 39 s wall, 60 s CPU), failures are 0 on the RTL and the netlist
+over 413166 checks and 46882 updates (same trace hash 2851100841 on
+both). In the four new
 cases the carry loads 4/28 (up) and 2/30 (down), and the next carry back
-lands 1.00 and 0.50 LSB off. The same bench on the RTL before the fix
-gives 12 failures on the RTL and 12 on the netlist, three a case: the
+lands 1.00 and 0.50 LSB off. The same bench on the RTL before the fix (that of
+commit 19e5d9a, 08:54) gives 12 failures on the RTL and 12 on the netlist, three a case: the
 carry undone (codes 3/63 or 3/0 in the trim or the monitor), the C window
 one step out (35 codes read below tap 3 against a 30-code step, 30 above
 against 36), and the next carry landing 5.50 LSB off. Yosys maps the
