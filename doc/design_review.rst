@@ -413,8 +413,10 @@ Review of release 3
      - medium
      - Defer the re-trim and the monitor's start by one update when the
        update carries
-     - Logic-bench cases, RTL and netlist
-     - Open: not built
+     - Logic-bench cases, RTL and netlist: a carry up and down on the
+       re-trim's update and on ``mon_start``'s
+     - Met: failures 0 on RTL and netlist; the same cases on the RTL before
+       the fix fail 12 + 12 (logic bench, commit d3760e6; logic notes)
    * - RV34: ``sign`` and ``mon_sign`` change every reference period, so
        routed flops can mix fine 31 ± 1 into 62 or 0
      - high
@@ -446,8 +448,9 @@ Review of release 3
      - medium
      - ``benches/lib/wave.tcl`` stops with the file and line, and its test
        asserts the error
-     - ``tests/wave_test.tcl``
-     - Open: the reader skips the line and the test checks the skip
+     - ``tests/wave_test.tcl`` (``make benchtests``)
+     - Met: ten garbled tables and a missing file each stop the reader with
+       the file and line; 129 bench tests pass (commit 0082041)
    * - RV39: ``make lock`` rewrites a committed plot, and the record was not
        a table
      - low
@@ -458,7 +461,7 @@ Review of release 3
    * - RV40: at ss, -40 °C, 1.71 V, passives low, 800 MHz the static error
        with the detector's 3σ breaks 8 ps
      - high
-     - Fix in work: find the path that moves (``core_zero`` deck at ss hot
+     - Planned with the crossings: find the path that moves (``core_zero`` deck at ss hot
        and cold), then make the trim see it or the paths track
      - The crossing's lock run, the detector's mismatch bench at ss
      - Open: static error +4.38 ps against -1.78 at the ss corner (lock run
