@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 520 90 0 1 {name=l14 lab=vss}
 C {devices/lab_pin.sym} 480 60 0 0 {name=l15 lab=a}
 C {devices/lab_pin.sym} 520 60 0 1 {name=l16 lab=vss}
 T {MN2: stage 2, P/N 1.5} 560 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -60 0 0 {name=MPO W=3.3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -60 0 0 {name=MPO W=4.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} 1020 -90 0 1 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 1020 -30 0 1 {name=l18 lab=out}
 C {devices/lab_pin.sym} 980 -60 0 0 {name=l19 lab=b}
 C {devices/lab_pin.sym} 1020 -60 0 1 {name=l20 lab=vdd}
-T {MPO: output, P/N 1.65} 1060 -70 0 0 0.15 0.15 {}
+T {MPO 4.0: output, P/N 2, its rising edge into the pulse generator and outbuf} 1060 -70 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 60 0 0 {name=MNO W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -66,10 +66,12 @@ C {devices/lab_pin.sym} 1020 60 0 1 {name=l24 lab=vss}
 T {MNO: output} 1060 50 0 0 0.15 0.15 {}
 T {MN1/MP1 3.3/6, MN2/MP2 4.05/6: stage drivers. With 63 units they set the span (1.4 coarse steps
 at ss, 1.6 tt, 1.7 ff) at a code-0 delay of about 170 ps at ss, at 0.58 mW at tt with every unit on.
-MNO/MPO 2/3.3: output inverter into the output buffer (10 fF + wire); its gate is the fixed part of b.
+MNO/MPO 2/4.0: output inverter into outbuf (15 um of gate) and the fine register's pulse generator (10.8 um, NMOS-heavy);
+its gate is the fixed part of b. MPO 4.0, not 3.3: out's 10-90 % rise 176 ps at ss against a 108 ps fall (210 with 3.3),
+which put the duty at clk_out 1.5-2 % high at the lock codes (duty notes, failure 1).
 P/N ratios: a slow loaded node shifts the edge of the gate it drives by its slope times the offset of that
 gate threshold from vdd/2; stage 2 (driven by a) and the output inverter (driven by b) have
-about the same P/N, so these shifts cancel between a and b at every corner, and stage 1 and stage 2
+about the same P/N (1.5 and 1.65 before MPO went to 4.0), so these shifts cancel between a and b at every corner, and stage 1 and stage 2
 N widths set the rest: rise and fall spans within 3.3 ps at tt, ss and ff (13 ps with P/N 2 everywhere).} -300 200 0 0 0.2 0.2 {}
 C {devices/capa.sym} 250 0 0 0 {name=Cwa value="'3e-15*wire'" m=1}
 C {devices/lab_pin.sym} 250 -30 0 0 {name=l25 lab=a}
