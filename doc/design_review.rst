@@ -307,8 +307,11 @@ Review of release 1
      - Fine line delay deck.
      - Second cut (W = 0.84 unit caps, for the span): -4.4 tt, -15.9 ss,
        -6.6 ff ps against 5 (design-time runs 2026-12-21 00:33); the first
-       cut held 3.3 ps with too little span. Open (pending); the duty bench is
-       release 4.
+       cut held 3.3 ps with too little span. With the output pfet widened for
+       the duty (release 4, fine line notes, failure 13) the deck reads
+       -7.41 tt, -20.31 ss, -8.79 ff ps (design-time runs 2026-12-23
+       09:04-09:45); in the path with its real loads the duty moves by about
+       0.03 % a code at ss (duty notes). Open (pending).
    * - RV9 case 2 held
      - As case 2.
      - As case 2.
@@ -489,4 +492,8 @@ finding's name.
    * - RV31 the duty row has little room left
      - Centre the duty (fine line and buffer spans); the duty bench,
        nominal and 30 samples.
-     - Not built (pending ``duty``, ``duty_mismatch``, ``RV8``).
+     - Built and met on the schematic: ``benches/duty.tcl`` with the fine
+       line's output pfet 3.3 -> 4.0 um (commit ded5fd4; it read 52.87 ss,
+       51.45 tt, 50.55 ff % before): 51.277 ss, 50.069 tt, 49.023 ff %, and
+       48.87-51.51 % for the mean +- 3 sigma of 30 samples at tt (``signoff
+       sim``, 2026-12-23 09:19-09:43; duty notes).

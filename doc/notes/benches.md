@@ -46,6 +46,7 @@ comments.
 | wave | `tests/wave_test.tcl`, `tests/cases/wave_table.dat` | `benches/lib/wave.tcl`: reading a `wrdata` table with a short line and a repeated time point, interpolated crossings in each direction, values at a time, trapezoid means, and the pairing of edges with the nearest reference edge (later edges positive, a tie to the later reference) |
 | line | `tests/line_test.tcl`, `tests/cases/line_tt.txt` | `benches/line.tcl` on a tap sweep and three fine sweeps at 800 MHz: coarse range and steps, tau0, fine span over the largest step, fine LSB, largest and smallest fine step, rows of `line_delays.csv`. A missing log, a spine end that never switches and a run cut short must stop the bench. |
 | lock | `tests/lock_test.tcl`, `tests/cases/lock_tt_800.txt` | `benches/lock.tcl` at tt, 800 MHz: static error, DJ and power over the logic's lock block, the start error, the window's codes and signs, the probe's tap choice, preset and C, rows of `lock_log.csv`, and the fallback window when `lock` never rises. A coarse time grid, a block that breaks the lock rule, a logic library that did not load and a missing probe log must stop the bench. |
+| duty | `tests/duty_test.tcl` | `benches/lib/duty.tcl`: a 55 % clock (and its complement, 45 %), the least and greatest high time in both orders, rise and fall delays from the launching edges, the lock codes the lock bench would choose (nearest mid-range, N = 2, a tap with no measured neighbour passed over). A lost pulse, a glitch, too few periods, a flat output, an edge out of the count, no tap in the fine range, and a waveform file missing, without a vector, with a column missing, a line cut short, a garbled number or no data must fail. |
 | model | `tests/model_test.py` | `benches/model.py` and the parts of `model/dll.py` it prints: crossings, `read_wrdata`, segment lengths, the line table (LSB, C), the settling count, the settling time of an ideal line after a 40 ps step (130 ns), and rj of tones (only the in-band tone outside the limit cycle's lines counts) and of white noise (a quarter of its power lies in 10 kHz to 100 MHz) |
 
 The model group imports `benches/model.py` under another name, because the
@@ -820,10 +821,11 @@ figures hold for about eight simulations on the eight cores.
 | line | 3 corners, 4 ngspice runs each | 44 + 3 x 135 periods | 900 tt, 939 ss (measured), about 1100 ff (before, times the iteration ratio) | design-time runs of this section | 49 |
 | model | 4 (ss 800, ss 500, tt 500, ff 500) | four line-path and block runs, then the model | 579 to 660 (wall, one simulation at a time) | model notes, design-time runs 2026-12-20 | 41 |
 | detector | 30 samples at tt | 16 transients of about 9 periods | 45 | detector notes | 23 |
+| duty | 3 corners and 30 samples at tt | the probe's two line-path runs (16 and 14 periods) and 8 periods at the lock codes | 57-64 | duty notes | 32 |
 | logic | 1 | RTL and netlist benches | 24 (wall) | CI test run of commit 61b3dd5 | 0.4 |
 | fault fine_msb_load_dropped | the line bench at 3 corners | as line | as line | as line | 49 |
 | fault logic_search_falling | the logic bench | as logic | 24 (wall) | as logic | 0.4 |
-| all | | | | | 333 of 800 (8 cores x 100 minutes) |
+| all | | | | | 365 of 800 (8 cores x 100 minutes) |
 
 Before the changes above the line bench and its fault were 59 core-minutes
 each by the runs of this section (1094 + 1159 + 1279 s a corner). The core

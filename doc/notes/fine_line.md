@@ -85,8 +85,10 @@ bit driver: f[k] -> I1 (1.4/2.2, every bit) -> nb -> I2 -> ft[k];  f[k] -> I3 (1
   centre the rest. Rising and falling spans agree within 3.3 ps at tt, ss and
   ff (13 ps with P/N 2 everywhere; -7 to +2 ps over the corners when only
   stage 2's N was changed).
-- **Output inverter** MNO/MPO 2.0/3.3 into the output buffer (10 fF + 2 fF
-  route): its gate is the fixed part of b's load.
+- **Output inverter** MNO/MPO 2.0/4.0 into the output buffer (15 um of gate,
+  2 fF route) and the fine register's pulse generator (10.8 um, mostly
+  NMOS): its gate is the fixed part of b's load. MPO was 3.3 (P/N 1.65, for
+  the buffer alone) until the duty bench (failure 13).
 - **Bit drivers** (release 2 part 5). fb[k] = !f[k] through one inverter
   I3, 1.6/2.4 on every bit (sized for bit 5's line; equal on all six so the
   inputs stay equal), ft[k] = f[k] through I1 (1.4/2.2, every bit) and I2
@@ -363,3 +365,38 @@ sooner).
    233-283 ps, carry down first edge -1.39 LSB, carry bench ss 800 MHz
    17:21-17:27); then I3 1.6/2.4, I1 1.4/2.2, I2 of bit 5 3.6/7.0, latch
    stacks 5.5/3.5 um: bit 5's connect 223-263 ps, release 233-284 ps.
+
+## Output inverter for the pulse generator's load (2026-12-23)
+
+13. **The output's rising edge was twice as slow as its fall.** With the
+   fine register's pulse generator and latches on `out` (release 2 part 5)
+   and `outbuf`, the output rose in 210 ps (10-90 %) at ss and fell in
+   108 ps at the lock code, so the duty at `clk_out` read 52.87 % at ss,
+   51.45 % tt and 50.55 % ff, the fine line making +1.0 to +1.4 % of it and
+   `outbuf`, switching late on the slow edge, +0.3 to +1.4 % (duty notes,
+   failure 1). Cause: MNO/MPO 2.0/3.3 was sized into the buffer alone.
+   Fix: MPO 3.3 -> 4.0 um (the rise 176 ps at ss). Effects:
+
+| figure | before | after | source |
+|---|---|---|---|
+| duty at `clk_out`, ss / tt / ff (%) | 52.87 / 51.45 / 50.55 | 51.21 / 50.04 / 49.12 | duty bench (duty notes) |
+| tau0 in the lock bench's probe, tt / ss (ns) | 0.8049 / 1.0386 | 0.8071 / 1.0410 | duty bench's probe |
+| fine_span_steps, ss / tt / ff | 1.6579 / - / 1.7962 (CI test run of commit e4e2e49) | 1.6587 / 1.7770 / 1.7963 | line bench |
+| fine_step_ps, ss | 5.254 (same CI run) | 5.271 | line bench |
+| fine_min_step_ps, ss / tt / ff | - / - / 1.88 (same CI run) | 2.948 / 2.379 / 1.911 | line bench |
+| coarse_range_ns, ff | 2.8697 (same CI run) | 2.8698 | line bench |
+| rising - falling span, tt / ss / ff (ps, RV8) | -4.04 / -15.39 / -6.37 | -7.41 / -20.31 / -8.79 | fine_line_delay.sp |
+| LSB (span / 63), tt / ss / ff (ps) | 2.869 / 3.469 / 2.264 | 2.848 / 3.440 / 2.248 | fine_line_delay.sp |
+| power code 0 / 63, tt (uW) | 217.7 / 694.5 | 221.0 / 697.6 | fine_line_delay.sp |
+
+   Line bench: `signoff sim signoff/harnix.toml line --corner C`,
+   2026-12-23 09:09-09:16 (ss and ff at once) and 09:21-09:27 (tt), on the
+   cells of commit ded5fd4. `fine_line_delay.sp`: design-time runs, the netlist of
+   commit 19e5d9a and the changed one at once, 2026-12-23 09:04 (ss) and
+   09:43-09:45 (tt, ff). The deck's rising and falling spans part further (the higher
+   threshold of the output inverter meets b's slow edges at high codes),
+   while in the path with its real loads the duty's change over the whole
+   code range moved from -1.50 to -1.66 % at ss (`fine_outbuf_duty.sp`,
+   codes 0 and 63), about 0.03 % a code. Scaling the whole inverter twofold
+   (P/N kept) halved that change but moved the loop delay by -22 to -31 ps.
+

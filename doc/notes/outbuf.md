@@ -43,6 +43,14 @@ All met. outbuf's rise and fall delays part at ss and ff (PMOS and NMOS
 follow the corners differently), and the spine's part the other way, so the
 two together move the duty by 0.14 % at most.
 
+In the path the input edge is the fine line's own (output inverter 2.0/4.0
+um since release 4, with the fine register's pulse generator on the same
+node), not the stand-in's, and the duty is read at `out`, before the spine.
+There outbuf's share at the lock codes is +0.83 % ss, +0.08 % tt, -0.05 %
+ff (duty bench, commit ded5fd4; +1.40, +0.50, +0.29 % with the fine line's
+3.3 um output pfet, whose slow rising edge outbuf followed late: duty
+notes, failure 1).
+
 ## Design failures (cause and fix)
 
 1. **First sizing (0.84/2.1 then 3/7.5 into 50 fF and a 20 fF spine input)**:
