@@ -1,11 +1,9 @@
 #!/usr/bin/env tclsh
 # Duty bench
 #
-# Sign-off runs it once a corner and once a mismatch sample ($SIGNOFF_HEADER
-# carries the seed). At design time:
-#   tclsh benches/duty.tcl -corner tt [-fref 800] [-seed 0] [-reuse 0]
-# (-seed N > 0 turns the kit's mismatch on with seed N; -reuse 1 analyses
-# the waveforms of the last run again without simulating.)
+#   tclsh benches/duty.tcl -corner tt [-fref 800] [-seed N] [-bypass ""] [-reuse 1] [-dir D]
+# (-seed N > 0: the kit's mismatch with seed N; -reuse 1: the last run's
+# waveforms analysed again)
 set root [pwd]
 source [file join $root benches lib all.tcl]
 source [file join $root benches lib duty.tcl]
@@ -13,7 +11,7 @@ source [file join $root benches lib duty.tcl]
 set PROBE_PER 2        ;# periods a probe segment, as the lock bench's probe
 set PROBE_STEPS 200    ;# time steps a period at most, probe and duty run
 set PROBE_K 4          ;# the probe's second tap
-set PROBE_TAIL 3      ;# periods after the last probe segment: the lock taps at 800 MHz (8 at most)
+set PROBE_TAIL 3       ;# periods after the last probe segment: the lock taps at 800 MHz (8 at most)
                        ;# reach the spine end within two
 set SOLVER klu
 set BYPASS 1           ;# periods simulated before device bypass goes on, "" for none
