@@ -129,6 +129,20 @@ by the receiver and the coarse line (+0.5 % at ss, -1.0 % at ff), whose
 second stage and broadcast driver carry about three times the load the
 receiver was sized for (pending list, `rx_budget`).
 
+The carry bench, which reads the high time at the spine end, at its two
+thinnest points after the fix (`tclsh benches/carry.tcl -corner C -freqs F
+-jobs 1`, 2026-12-23 09:52-09:56, commit d3b4d83, both at once):
+
+| figure | ss, 800 MHz | ff, 500 MHz |
+|---|---|---|
+| high time min-max (%) | 49.49-51.14 (51.60-53.19 before) | 49.46-50.31 (50.40-51.29 before) |
+| worst edge (LSB, limit 1) | 0.457 (0.897 before) | 0.984 (0.971 before) |
+| tap margin (ps) | 21.4 (19.2 before) | 687.0 |
+| carry.failures | 0 | 0 |
+| core seconds | 135 | 224 |
+
+The figures before are the register notes' (part 5, 2026-12-21).
+
 ## Cost
 
 A run is three ngspice runs: the probe's 16 and 14 periods and the duty
