@@ -223,8 +223,10 @@ Review of release 1
      - medium
      - Balance the second stage
      - Fine line delay deck, duty bench (nominal and 30 samples)
-     - Open: -4.4 / -15.9 / -6.6 ps at tt / ss / ff against 5 (2026-12-21
-       00:33). The duty bench is not built (release 4)
+     - Open: -7.41 / -20.31 / -8.79 ps at tt / ss / ff against 5 since the
+       fine line's output pfet was widened for the duty (fine line notes,
+       failure 13; -4.4 / -15.9 / -6.6 before). The duty row it guards is met
+       (RV31)
    * - RV9: case 2 still held (a load at a fixed 0.58-0.89 ns after the edge)
      - high
      - As case 2
@@ -385,7 +387,10 @@ Review of release 2
      - medium
      - Centre the duty with the fine line's and the buffer's spans (RV8)
      - Duty bench, nominal and 30 samples, every corner
-     - Not built: the duty bench is release 4
+     - Met on the schematic: 51.277 / 50.069 / 49.023 % at ss / tt / ff,
+       48.87-51.51 % for the mean ± 3σ of 30 samples at tt, after the fine
+       line's output pfet went from 3.3 to 4.0 um (52.87 / 51.45 / 50.55 %
+       before; ``signoff sim`` duty, 2026-12-23 09:19-09:43; duty notes)
 
 Review of release 3
 ===================
