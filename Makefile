@@ -54,6 +54,7 @@ build/extracted/detector_core.spice: build/layout/detector_core.gds build/sch/de
 	signoff extract signoff/detector_core.toml detector_core
 
 include rtl/logic.mk
+include flow/flow.mk
 
 # ---- benches while designing: one bench at one corner (CORNER=tt|ss|ff) ----
 .PHONY: line lock lock500 signoff table

@@ -5,6 +5,7 @@ set work [file join $repo build tests]
 file mkdir $work
 source [file join $repo benches lib wave.tcl]
 source [file join $repo benches lib linepath.tcl]
+source [file join $repo benches lib flowreports.tcl]
 source [file join $repo tests lib synth.tcl]
 
 set passed 0
@@ -70,7 +71,7 @@ proc read_case {name} {
 
 # Run each group of tests
 set start [clock milliseconds]
-foreach group {wave line lock} {
+foreach group {wave line lock flow} {
     puts "bench tests: $group"
     if {[catch {source [file join $repo tests ${group}_test.tcl]} message]} {
         result 0 "$group tests" "stopped: $message"

@@ -1,0 +1,52 @@
+# Final timing and power of the routed harnix_ctrl
+# openroad -exit flow/final.tcl, with FLOW_RESULTS (the flow's results
+# folder), FLOW_REPORTS (where the reports go) and HARNIX_ROOT set.
+
+set results $::env(FLOW_RESULTS)
+set reports $::env(FLOW_REPORTS)
+set kit_lib [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib]
+file mkdir $reports
+
+# Corners: the flow's slow and fast, and typical for power
+define_corners slow fast typical
+read_liberty -corner slow    $kit_lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+read_liberty -corner fast    $kit_lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
+read_liberty -corner typical $kit_lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+# Routed design and its extracted parasitics
+read_db $results/6_final.odb
+foreach corner {slow fast typical} {
+    read_spef -corner $corner $results/6_final.spef
+}
+read_sdc [file join $::env(HARNIX_ROOT) flow harnix_ctrl.sdc]
+set_propagated_clock [all_clocks]
+
+# Worst setup and hold path of every group at each corner
+foreach corner {slow fast} {
+    report_checks -path_delay min_max -corner $corner -group_path_count 1 \
+        -format full_clock_expanded -digits 4 > $reports/timing_$corner.rpt
+}
+check_setup -verbose > $reports/check_setup.rpt
+
+# Switching activity: sign and alive change once an update at lock, the other
+# inputs at OpenSTA's default of 0.1; register outputs are propagated.
+set_power_activity -input -activity 0.1
+set_power_activity -input_ports [get_ports {sign alive}] -activity 1.0
+report_power -corner typical -digits 6 > $reports/power_typical.rpt
+
+# Cells (fill, tap and decap cells apart) and their area
+set cells 0
+set area 0.0
+set block [ord::get_db_block]
+foreach inst [$block getInsts] {
+    set master [$inst getMaster]
+    if {[regexp {__(fill|tapvpwrvgnd|decap)_} [$master getName]]} { continue }
+    incr cells
+    set area [expr {$area + [ord::dbu_to_microns [$master getWidth]] * [ord::dbu_to_microns [$master getHeight]]}]
+}
+set die [$block getDieArea]
+set fh [open $reports/design.rpt w]
+puts $fh "cells = $cells"
+puts $fh "cell_area_um2 = [format %.1f $area]"
+puts $fh "die_area_um2 = [format %.1f [expr {[ord::dbu_to_microns [$die dx]] * [ord::dbu_to_microns [$die dy]]}]]"
+close $fh
