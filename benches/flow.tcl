@@ -56,8 +56,13 @@ set flow_times [run "OpenROAD flow" [file join $work flow.log] \
 set ::env(FLOW_RESULTS) [file join $orfs results sky130hd harnix_ctrl base]
 set ::env(FLOW_REPORTS) $final
 set ::env(HARNIX_ROOT) $root
-set sta_times [run "final timing and power" [file join $work final.log] \
-    openroad -exit -no_splash -threads 1 [file join $root flow final.tcl]]
+set sta_times {0 0}
+foreach part {timing power} {
+    set ::env(FLOW_PART) $part
+    set times [run "final $part" [file join $work final_$part.log] \
+        openroad -exit -no_splash -threads 1 [file join $root flow final.tcl]]
+    set sta_times [list [expr {[lindex $sta_times 0] + [lindex $times 0]}] [expr {[lindex $sta_times 1] + [lindex $times 1]}]]
+}
 
 # ---- read the reports
 set reports [file join $orfs reports sky130hd harnix_ctrl base]
@@ -73,8 +78,13 @@ if {[catch {
     set antenna [flowrpt::antenna_nets $route_log]
     set klayout [flowrpt::drc_count [flowrpt::read $reports/6_drc_count.rpt]]
     set design [flowrpt::figures [flowrpt::read $final/design.rpt]]
+    set setup_warnings [flowrpt::check_setup [flowrpt::read $final/check_setup.rpt]]
 } message]} {
     puts stderr "flow bench: $message"
+    exit 1
+}
+if {$setup_warnings > 0} {
+    puts stderr "flow bench: check_setup reports $setup_warnings lines (final/check_setup.rpt): the slacks leave paths out"
     exit 1
 }
 if {$markers != $route_left} {
@@ -93,6 +103,7 @@ puts "antenna_nets = $antenna"
 puts "klayout_drc = $klayout"
 puts "drc_violations = [expr {$markers + $antenna + $klayout}]"
 puts "power_mw = [format %.4f $power]"
+puts "check_setup_warnings = $setup_warnings"
 dict for {key value} $design { puts "$key = $value" }
 puts "flow_wall_s = [lindex $flow_times 0]"
 puts "flow_cpu_s = [format %.1f [lindex $flow_times 1]]"

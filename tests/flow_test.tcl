@@ -102,3 +102,7 @@ set design [flowrpt::figures [flow_case design.rpt]]
 check "design: cells" [dict get $design cells] 3177
 check "design: cell area" [dict get $design cell_area_um2] 30211.4 1e-9
 check_refused "design: unread line" { flowrpt::figures "cells = 3177\narea 12" }
+
+# check_setup: a clean design prints nothing
+check "check_setup: clean" [flowrpt::check_setup "\n"] 0
+check "check_setup: two lines" [flowrpt::check_setup "Warning: There are 2 unconstrained endpoints.\n  lock\n"] 2

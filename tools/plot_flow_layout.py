@@ -21,10 +21,10 @@ view.max_hier()
 view.zoom_fit()
 
 # Show the routing layers and the cells' outline only, so the wiring reads at this size
-shown = ("met1", "met2", "met3", "met4", "met5", "via", "prbndry")
+shown = ("met1.", "met2.", "met3.", "met4.", "met5.", "prboundary.")
 for node in view.each_layer():
     name = node.name.lower()
-    node.visible = any(name.startswith(word) for word in shown) and ".dg" in name
+    node.visible = name.startswith(shown) and (".drawing" in name or ".boundary" in name)
 
 box = layout.cell(top).dbbox()
 width = 900

@@ -123,3 +123,13 @@ proc flowrpt::figures {text} {
     }
     return $d
 }
+
+# Lines of check_setup -verbose (unconstrained endpoints, unclocked
+# registers, loops and the like); a clean design prints none
+proc flowrpt::check_setup {text} {
+    set count 0
+    foreach line [split $text \n] {
+        if {[string trim $line] ne ""} { incr count }
+    }
+    return $count
+}
