@@ -1,16 +1,11 @@
 #!/usr/bin/env tclsh
 # Flow bench of the Harnix controller
-# Rows flow_setup, flow_hold, flow_drc and power_logic: rtl/harnix_ctrl.sv
-# through the stock OpenROAD-flow-scripts on sky130hd (flow/config.mk,
-# flow/harnix_ctrl.sdc), then flow/final.tcl on the routed design. A tool
-# that fails or a report that can't be read makes the bench exit 1 with no
-# figure. Works in $SIGNOFF_DIR when signoff runs it, else in build/flow.
-#   tclsh benches/flow.tcl [-cores N]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches lib flowreports.tcl]
 set t_start [clock milliseconds]
 
+# Read the options: -cores N sets the flow's NUM_CORES
 set cores 2
 foreach {key value} $argv {
     switch -- $key {
@@ -18,11 +13,15 @@ foreach {key value} $argv {
         default { puts stderr "flow bench: unknown option $key"; exit 2 }
     }
 }
+
+# Work in $SIGNOFF_DIR under signoff, else in build/flow
 if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
     set work [file normalize $::env(SIGNOFF_DIR)]
 } else {
     set work [file join $root build flow]
 }
+
+# Check the environment
 foreach name {FLOW_HOME PDK_ROOT} {
     if {![info exists ::env($name)]} { puts stderr "flow bench: $name is not set"; exit 1 }
 }
@@ -34,7 +33,8 @@ file delete -force $orfs $final
 file mkdir $orfs $final
 set ::env(TMPDIR) /tmp
 
-# Runs a tool under /usr/bin/time; returns its wall and CPU seconds
+# Runs a tool under /usr/bin/time and returns its wall and CPU seconds. A
+# tool that fails stops the bench with exit status 1 and no figure.
 proc run {name log args} {
     set times [file rootname $log].time
     puts "flow bench: $name"

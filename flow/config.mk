@@ -1,11 +1,10 @@
-# harnix_ctrl on sky130hd: OpenROAD-flow-scripts configuration
-# Paths come from the environment that flow/flow.mk sets: HARNIX_ROOT (the
-# project's root) and PDK_ROOT.
+# harnix_ctrl on sky130hd
 
 export DESIGN_NAME     = harnix_ctrl
 export DESIGN_NICKNAME = harnix_ctrl
 export PLATFORM        = sky130hd
 
+# HARNIX_ROOT, the project's root, comes from benches/flow.tcl
 export VERILOG_FILES = $(HARNIX_ROOT)/rtl/harnix_ctrl.sv
 export SDC_FILE      = $(HARNIX_ROOT)/flow/harnix_ctrl.sdc
 
@@ -15,6 +14,9 @@ export SYNTH_HDL_FRONTEND = slang
 # Adders by ABC, not mapped onto full-adder cells, whose ripple chains were
 # the longest paths
 export ADDER_MAP_FILE :=
+
+# Give ABC the period here, because the flow cannot read it from an SDC that
+# sets it through a variable
 export ABC_CLOCK_PERIOD_IN_PS = 10000
 
 # Slow and fast corners from the kit: ss at 1.60 V and 100 C lies below the

@@ -1,8 +1,7 @@
 # Final timing and power of the routed harnix_ctrl
-# openroad -exit flow/final.tcl, with FLOW_RESULTS (the flow's results
-# folder), FLOW_REPORTS (where the reports go), HARNIX_ROOT and FLOW_PART
-# (timing: slow and fast; power: typical) set.
 
+# Read the settings from benches/flow.tcl: FLOW_PART is timing (slow and
+# fast) or power (typical)
 set results $::env(FLOW_RESULTS)
 set reports $::env(FLOW_REPORTS)
 set part $::env(FLOW_PART)

@@ -1,7 +1,7 @@
 # Readers of the OpenROAD flow's reports
-# Each takes a report's text and returns its figure, or raises an error when
-# the text is not the report it should be.
 
+# Each reader takes a report's text and returns its figure, or raises an
+# error when the text is not the report it should be.
 namespace eval flowrpt {}
 
 # Reads a file whole; a missing file is an error
