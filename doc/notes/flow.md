@@ -67,8 +67,10 @@ synthesis maps with the platform's typical Liberty, as in the stock flow.
 ## Interface constraints
 
 The clock is `clk` (clk_lgc) at 10 ns, 100 MHz, the highest rate. Interface
-delays count from the clock edge at the `clk` port, so the routed clock
-tree's insertion delay is charged to every port path. The numbers are named
+delays count from the clock edge at the `clk` port. The routed clock tree's
+insertion delay therefore makes every output later, and it moves the flops'
+sampling towards the next change of an input, which is the hold side of the
+sign window (design review RV34). The numbers are named
 variables at the top of the SDC.
 
 | ports | constraint | value | source |
@@ -122,8 +124,8 @@ The power splits into 1.83 mW in the clock tree, 1.59 mW in the
 flops (their internal power, almost all of it on the clock pin) and
 1.60 mW in the logic. The tree and the flops' clock pins do not depend
 on the data: with every input at 0.1 the total is 4.40 mW, and with only
-`sign` and `alive` switching it is 3.93 mW (the same run's database, the same
-session settings). The flops' 1.59 mW agrees with the logic notes' estimate of
+`sign` and `alive` switching it is 3.93 mW (a design-time openroad session
+on this run's database with the same Liberty and SDC, 09:55). The flops' 1.59 mW agrees with the logic notes' estimate of
 1.6 mW from the Liberty, which left out the tree. Against the architecture's
 budget of 0.6 mW the logic takes over eight times as much, and the goal
 power_total_mw (4.961 mW of the transistor blocks plus the logic, at most
@@ -133,8 +135,7 @@ the sum above 8 mW, so clock gating in the RTL is needed (logic notes,
 
 Where the setup slack goes: the worst path of each class, from a
 design-time openroad session on this run's 6_final.odb and 6_final.spef with
-the same SDC and Liberty (09:54). The power with other activities (above)
-comes from such a session on the earlier run's database.
+the same SDC and Liberty (09:54).
 
 | paths | slow | fast | typical (not a row) |
 |---|---|---|---|
@@ -161,14 +162,14 @@ The picture (`make flow-plot`) shows metal 1 to 5 of 6_final.gds.
    monitor's PERIOD register (`r_period`): the fine code's successive
    approximation step, the choice of C, the product of the tap distance and
    C and its sums, all in the update that the decision arrives in. With the
-   window of 2 T at 800 MHz the logic after `sign` has 2.5 ns, less the
-   setup, the uncertainty, the derate and the clock's insertion delay,
-   which leaves about 1 ns at the slow corner, against 11 ns of logic. The
+   window of 2 T at 800 MHz the logic after `sign` has 2.5 ns, plus the
+   capturing flop's clock insertion delay, less its setup and the
+   uncertainty: about 3 ns at the slow corner, against 13 ns of logic. The
    loop's own registers (C of the steps, fine, tap) fail on the same input
    by 8.4 ns at slow, 1.2 ns at fast and 3.4 ns at typical, and the register
    paths fail at slow alone (−5.5 ns into PERIOD, −3.7 ns into C). The stock
    repair at floorplan, clock tree and global route moved the worst slack
-   from −12.0 ns to −10.3 ns and stopped there. No setting of the flow can
+   from −12.2 ns after placement to −10.3 ns and stopped there. No setting of the flow can
    recover 10 ns without easing a constraint. Fix (in the RTL, not made
    here, since this flow takes the RTL as it is): compute every register's
    next value for both values of `sign` from registered state and let
@@ -179,18 +180,19 @@ The picture (`make flow-plot`) shows metal 1 to 5 of 6_final.gds.
 2. **Full-adder chains were the longest paths.** The platform's adder map
    puts every adder onto sky130_fd_sc_hd__fa and ha cells, which ripple.
    Synthesised with it, the design read −26.6 ns of setup at slow and
-   −7.2 ns on register paths outside PERIOD (design-time `make synth` runs,
-   2026-12-23 08:54, timed without wires); with the adders left to ABC
+   −7.2 ns on register paths outside PERIOD (design-time `make synth` runs
+   on the RTL of commit 19e5d9a, 2026-12-23 08:54, timed without wires); with the adders left to ABC
    (`ADDER_MAP_FILE :=`), −11.9 ns and −2.4 ns. Fix: the adder map is off in
    `flow/config.mk`. SWAP_ARITH_OPERATORS made it worse (−18.0 ns) and is
    not set.
 3. **The strobe's fall was timed against the rising edge's budget.**
    `strobe` is the clock, so with one output delay its fall at half the
-   update read −2.4 ns. Fix: the SDC times its rise from the rising edge and
+   update read −2.4 ns (design-time run of the flow, 2026-12-23 08:51, on
+   the placed database). Fix: the SDC times its rise from the rising edge and
    its fall from the falling edge, each with the codes' budget.
-4. **One net broke the antenna rule after routing.** The flow's own loop
-   (repair_antennas and another detailed route) cleared it, so the final
-   check reads 0. No setting was changed.
+4. **One net broke the antenna rule after routing.** In both bench runs the
+   flow's own loop (repair_antennas and another detailed route) cleared it,
+   so the final check reads 0. No setting was changed.
 5. **report_power read the leakage of another corner.** With slow, fast and
    typical loaded in one session, the flops' leakage read 1.2 uW instead of
    the typical view's 4 nW (internal and switching power were the typical
