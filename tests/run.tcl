@@ -6,6 +6,7 @@ file mkdir $work
 source [file join $repo benches lib wave.tcl]
 source [file join $repo benches lib linepath.tcl]
 source [file join $repo benches lib duty.tcl]
+source [file join $repo benches lib flowreports.tcl]
 source [file join $repo tests lib synth.tcl]
 
 set passed 0
@@ -71,7 +72,7 @@ proc read_case {name} {
 
 # Run each group of tests
 set start [clock milliseconds]
-foreach group {wave line lock duty} {
+foreach group {wave line lock duty flow} {
     puts "bench tests: $group"
     if {[catch {source [file join $repo tests ${group}_test.tcl]} message]} {
         result 0 "$group tests" "stopped: $message"
