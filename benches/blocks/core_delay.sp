@@ -5,14 +5,16 @@
 * preset of the CI test run of 7cd6485), loaded by the code register (preset
 * for 4.3 periods, rst released at 2.3 periods, strobe high for the first
 * half of every 8-period update from 5.5 periods), trim = pol = 0, DAC codes
-* 128. Figure: ref_in rising -> spine_end rising at VDD/2, mean over the last
-* 3 periods, as delay modulo T (delay_ps) and as skew from the nearest ref_in
+* 128, ref_in from the board's driver (spice/refdrv.sp). Figure: ref_in
+* rising at the port -> spine_end rising at VDD/2, mean over the last 3
+* periods, as delay modulo T (delay_ps) and as skew from the nearest ref_in
 * edge (skew_ps, the lock bench's skew). Probe comparison: doc/notes/probe.md;
 * the substitution driver is benches/blocks/core_delay.tcl.
 .include ../../../../spice/harnix_codereg.sp
 .include ../../../../spice/harnix_path.sp
 .include ../../../../spice/harnix_core.sp
 .include ../../../../spice/detector.sp
+.include ../../../../spice/refdrv.sp
 .param fref=500e6 tap=10 fine=5 per=16
 .param T='1/fref'
 * tap and fine bits (0 or vdd)
@@ -23,7 +25,8 @@
 .param f2='vdd*(floor(fine/4)-2*floor(fine/8))'  f3='vdd*(floor(fine/8)-2*floor(fine/16))'
 .param f4='vdd*(floor(fine/16)-2*floor(fine/32))' f5='vdd*(floor(fine/32)-2*floor(fine/64))'
 Vdd vdd 0 {vdd}
-Vref ref_in 0 pulse(0 {vdd} {T/2} 75p 75p {T/2-75p} {T})
+* reference driver, crossing mid-supply at T/2 + 37.5 ps at tt
+Xref ref_in refdrv period={T} vsup={vdd} cross={T/2+37.5p}
 Vrst rst 0 pwl(0 {vdd} {2.3*T} {vdd} {2.3*T+50p} 0)
 Vpre pre 0 pwl(0 {vdd} {4.3*T} {vdd} {4.3*T+50p} 0)
 Vstb strobe 0 pulse(0 {vdd} {5.5*T} 20p 20p {4*T-20p} {8*T})

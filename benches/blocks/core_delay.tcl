@@ -23,6 +23,8 @@
 #               receiver, thresholds from sources) instead of Cfb
 #   -det 3      the detector on ref_rx only (fb held low), Cfb kept
 #   -det 4      as 1, thresholds from sources instead of the DACs
+# ref_in comes from the board's driver (spice/refdrv.sp, linepath::refsrc)
+# in every variant, and every delay is read at the ref_in port.
 # Codes: the register is preset (tap 1, fine 32) for 4.3 periods with rst
 # released at 2.3 periods, then loads td/fd on a strobe high for the first
 # half of every 8-period update from 5.5 periods; trim = pol = 0. The figure
@@ -32,6 +34,7 @@ set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root benches lib corners.tcl]
 source [file join $root benches lib wave.tcl]
 source [file join $root benches lib ngrun.tcl]
+source [file join $root benches lib linepath.tcl]
 array set o {-corner tt -fref 500 -tap 10 -fine 5 -variant core -rxl lump -sel src
              -fb src -alive 0 -det 0 -dir build/core_delay -per 16 -name "" -steps 50 -crx 22f -cfb 20f -extra "" -near 1.9e-9 -slew ""}
 array set o $argv
@@ -54,7 +57,7 @@ set d "* core delay ($name)\n[corners::header $corner]"
 foreach c $cells { append d ".include $root/build/sch/$c.spice\n" }
 foreach f {harnix_codereg harnix_path harnix_core detector} { append d ".include $root/spice/$f.sp\n" }
 append d ".option num_threads=1\nVdd vdd 0 $vdd\n"
-append d "Vref ref_in 0 pulse(0 $vdd [expr {$T/2}] 75p 75p [expr {$T/2 - 75e-12}] $T)\n"
+append d [linepath::refsrc $T $vdd]
 set trst [expr {2.3 * $T}]
 set tpre [expr {$trst + 2 * $T}]
 append d "Vrst rst 0 pwl(0 $vdd $trst $vdd [expr {$trst + 50e-12}] 0)\n"

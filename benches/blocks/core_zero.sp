@@ -7,11 +7,13 @@ core_zero: the detector's zero in trim mode and in lock mode, inside the real ha
 * internal nodes go to core_zero.dat (run folder); the driver benches/blocks/core_zero.tcl reads the
 * last two periods of each mode (hold edge, gn falling, against ref_in in trim mode and against the
 * spine end in lock mode; V_hold, vth and sign at SA1's clock; the skew, spine_end rising less ref_in
-* rising at vdd/2 like the lock bench) and prints the figures. ref_in and the time step as in the lock
-* bench. Cost: about 13 s of ngspice a period at tt (3.5 minutes for ntr = nlk = 3).
+* rising at vdd/2 like the lock bench, every ref_in edge at the port) and prints the figures. ref_in
+* (the board's driver, spice/refdrv.sp) and the time step as in the lock bench. Cost: about 13 s of
+* ngspice a period at tt (3.5 minutes for ntr = nlk = 3).
 .param f=500e6 per='1/f' tap=10 fine=4 tc=30 mc=128 ntr=8 nlk=8 tmax='per/50'
 vsup vddc 0 {vdd}
-vref ref_in 0 pulse(0 {vdd} {per/2} 75p 75p {per/2-75p} {per})
+* reference driver, crossing mid-supply at per/2 + 37.5 ps at tt
+xref ref_in refdrv period={per} vsup={vdd} cross={per/2+37.5p}
 * reset released after 2.3 periods, preset (tap 1, fine 32) for two more, then a strobe for 2 periods
 vrst rst 0 pwl(0 {vdd} {2.3*per} {vdd} {2.3*per+50p} 0)
 vpre pre 0 pwl(0 {vdd} {4.3*per} {vdd} {4.3*per+50p} 0)
@@ -50,6 +52,7 @@ vm0 mc0 0 {vdd*(mc-2*floor(mc/2))}
 .include ../../../../spice/harnix_path.sp
 .include ../../../../spice/harnix_core.sp
 .include ../../../../spice/detector.sp
+.include ../../../../spice/refdrv.sp
 xcore ref_in clk_out spine_end clk_lgc sign_q mon_sign_q alive td4 td3 td2 td1 td0 fd5 fd4 fd3 fd2 fd1 fd0
 + strobe pre trim pol tc7 tc6 tc5 tc4 tc3 tc2 tc1 tc0 mc7 mc6 mc5 mc4 mc3 mc2 mc1 mc0 rst vddc 0 harnix_core
 .save v(fq) v(nq) v(tmq) v(ref_in) v(spine_end) v(trim) v(sign_q) v(xcore.ref_rx) v(xcore.vth) v(xcore.sign)

@@ -1,15 +1,19 @@
 detector: V_hold and sign against fb skew; K at the threshold, path offset, power
 * cells: rx detector_front detector_core
 .include ../../../../spice/detector.sp
-* fb is ref_in delayed by skew (fb rising edge = next ref_in rising edge + skew at the ports);
-* ref_in goes through an rx instance as in the chip. vth and vmon are DAC-like: 100 kohm source.
+.include ../../../../spice/refdrv.sp
+* fb is ref_in delayed by skew (fb rising edge = next ref_in rising edge + skew); ref_in comes from the
+* board's driver (spice/refdrv.sp) and goes through an rx instance as in the chip. Every skew that K and
+* the path offset use is read at the ports (fb rising less ref_in rising at vdd/2, the sampled edge), so the
+* driver's corner shift of the ref_in edge is taken out. vth and vmon are DAC-like: 100 kohm source.
 * Runs at 800 MHz and at 500 MHz (alterparam f). Sweep: skew -60..60 ps, 10 ps steps near 0.
 .param f=800e6 per='1/f' skew=0 trimv=0 polv=0 vthv='vdd/2' vmonv='vdd/2'
 vsup vdd 0 {vdd}
 vdut vddd 0 {vdd}
 * f as a voltage, so the control block can read the period
 vfq fq 0 {f}
-vref ref_in 0 pulse(0 {vdd} {per} 75p 75p {per/2-75p} {per})
+* reference driver, crossing mid-supply at per + 37.5 ps at tt, where fb crosses at skew 0
+xref ref_in refdrv period={per} vsup={vdd} cross={per+37.5p}
 vfb fb 0 pulse(0 {vdd} {per+skew} 75p 75p {per/2-75p} {per})
 xrx ref_in ref_rx vdd 0 rx
 * load of the chip's ref_rx net beyond the detector (coarse line input, div8): estimated
@@ -38,7 +42,12 @@ foreach fr 800e6 500e6
   set t1 = "$&x0"
   let x0 = 7 / $fr - 20e-12
   set tsg = "$&x0"
+  let x0 = 5.75 / $fr
+  set tsk = "$&x0"
+  let x0 = v(vddd) / 2
+  set vhv = "$&x0"
   set vlist = ( )
+  set slist = ( )
   foreach s -60e-12 -40e-12 -20e-12 -10e-12 0 10e-12 20e-12 40e-12 60e-12
     alterparam skew = $s
     reset
@@ -47,8 +56,10 @@ foreach fr 800e6 500e6
     let tx = tsa - 5e-12
     meas tran vhx find v(xd.xcore.hold) at=$&tx
     meas tran sgx find v(sign) at=$tsg
-    echo skew $s vhold $&vhx sign $&sgx f $fr
+    meas tran dport trig v(ref_in) val=$vhv rise=1 td=$tsk targ v(fb) val=$vhv rise=1 td=$tsk
+    echo skew $s skew_port $&dport vhold $&vhx sign $&sgx f $fr
     set vlist = ( $vlist "$&vhx" )
+    set slist = ( $slist "$&dport" )
   end
   * power at zero skew (the lock point): mean over the last two periods
   alterparam skew = 0
@@ -60,7 +71,7 @@ foreach fr 800e6 500e6
   let sk = vector(9)
   let vh = vector(9)
   let i = 0
-  foreach v -60e-12 -40e-12 -20e-12 -10e-12 0 10e-12 20e-12 40e-12 60e-12
+  foreach v $slist
     let sk[i] = $v
     let i = i + 1
   end

@@ -1,17 +1,23 @@
 detector: falling trim against falling lock, rising trim against rising lock (the phase splitters, RV7)
 * cells: rx detector_front detector_core
 .include ../../../../spice/detector.sp
+.include ../../../../spice/refdrv.sp
 * pol = 0: fb rising edge = ref_in rising edge + skew; pol = 1: fb rising edge = ref_in falling edge + skew.
 * For each polarity: the hold edge (gn falling, xd.xfront.gn) and V_hold in normal mode at skew 0 and +10 ps
 * (K), and in trim mode. trim_err_ps is the hold edge in trim mode less the one in normal mode at skew 0:
 * the path difference that trim cannot see; trim_err_v_ps is the same read from V_hold / K.
 * p_mw: the detector's supply power in normal mode at skew 0 (last 2 periods).
-* Edges: ref_in and fb 60 ps 10-90 % (75 ps 0-100 %), timed at vdd/2. Length: 5 periods, the last read.
+* ref_in comes from the board's driver (spice/refdrv.sp); fb is an ideal source with 60 ps 10-90 % edges
+* (75 ps 0-100 %). Edges are timed at vdd/2 at the ports: the skew is fb rising less ref_in rising (pol = 0)
+* or falling (pol = 1), read in every run, so that the driver's corner shift of ref_in is taken out of K,
+* off_ps and both trim errors (trim mode times its hold edge from the ref_in edge). Length: 5 periods, the
+* last read.
 .param f=800e6 per='1/f' skew=0 trimv=0 polv=0 vthv='vdd/2' vmonv='vdd/2' tr=75p
 vsup vdd 0 {vdd}
 vdut vddd 0 {vdd}
 vfq fq 0 {f}
-vref ref_in 0 pulse(0 {vdd} {per-tr/2} {tr} {tr} {per/2-tr} {per})
+* reference driver, crossing mid-supply at per at tt, where fb crosses at skew 0
+xref ref_in refdrv period={per} vsup={vdd} cross={per}
 vfb fb 0 pulse(0 {vdd} {per+skew+polv*per/2-tr/2} {tr} {tr} {per/2-tr} {per})
 xrx ref_in ref_rx vdd 0 rx
 * load of the chip's ref_rx net beyond the detector (coarse line input, div8): estimated
@@ -55,7 +61,15 @@ foreach pv 0 1
     meas tran tsa when v(xd.saclk)=$vhalf rise=last
     let tx = tsa - 5e-12
     meas tran vh find v(xd.xcore.hold) at=$&tx
+    if $pv = 1
+      meas tran tin when v(ref_in)=$vhalf fall=last
+    else
+      meas tran tin when v(ref_in)=$vhalf rise=last
+    end
+    meas tran tfb when v(fb)=$vhalf rise=last
     set tg_$md = "$&tg"
+    set tin_$md = "$&tin"
+    set tfb_$md = "$&tfb"
     * supply power of the detector in normal mode at skew 0: mean over the last 2 periods
     if $md = 0
       let x0 = $tstop - 2 * $per0
@@ -68,16 +82,20 @@ foreach pv 0 1
   end
   alterparam trimv = 0
   alterparam skew = 0
-  let k_mvps = ($vh_1 - $vh_0) / 10e-12 * 1e-9
-  let trim_err_ps = ($tg_2 - $tg_0) * 1e12
-  let trim_err_v_ps = ($vh_2 - $vh_0) / k_mvps * 1e3
+  * port skews of the two normal-mode runs
+  let sk0 = $tfb_0 - $tin_0
+  let sk1 = $tfb_1 - $tin_1
+  let k_mvps = ($vh_1 - $vh_0) / (sk1 - sk0) * 1e-9
+  let trim_err_ps = (($tg_2 - $tin_2) - ($tg_0 - $tfb_0)) * 1e12
+  let trim_err_v_ps = ($vh_2 - $vh_0) / k_mvps * 1e3 + sk0 * 1e12
+  let skew0_port_ps = sk0 * 1e12
   let vhold_lock = $vh_0
   let vhold_trim = $vh_2
   * path offset: skew of the flip at vth = vdd/2 (positive: the sampler is early)
-  let off_ps = ($vhalf - $vh_0) / k_mvps * 1e3
+  let off_ps = sk0 * 1e12 + ($vhalf - $vh_0) / k_mvps * 1e3
   let p_mw = $pw_mw
   echo pol $pv
-  print k_mvps vhold_lock vhold_trim off_ps trim_err_ps trim_err_v_ps p_mw
+  print k_mvps vhold_lock vhold_trim off_ps trim_err_ps trim_err_v_ps skew0_port_ps p_mw
 end
 .endc
 .end
