@@ -1,6 +1,7 @@
 detector: memory of the decision, skew stepped one LSB an update up and down
 * cells: rx dac8 detector_front detector_core
 .include ../../../../spice/detector.sp
+.include ../../../../spice/refdrv.sp
 * rx + detector + dac8 on vth, as in the core: ref_rx carries cload, set so that the trim code
 * lands near the one of the ss lock runs (about 120). The spine end is a second rx fed by a behavioural copy of ref_in delayed by one
 * period plus skew(m), so that the detector sees a CMOS edge. skew(m) steps by lsb every update m
@@ -8,7 +9,8 @@ detector: memory of the decision, skew stepped one LSB an update up and down
 * mirror, so every level is approached from both sides. Before the staircase the rising trim runs as
 * in the loop (successive approximation on dac8, 8 periods a step), so the zero sits near skew 0.
 * The copy's own delay (two rx stages) is measured first and taken out of skew; centre moves
-* the staircase.
+* the staircase. ref_in comes from the board's driver (spice/refdrv.sp). The copy's delay is read from
+* the ref_in port, so the driver's corner shift goes into s0 and every skew is at the ports.
 * A warm-up update at the first level precedes the staircase. SA1's on and op carry the extracted core's flat
 * names (xsa1_on); with BLK_SCH=1 they are xsa1.on. The waveforms (with SA1's on and op) go to mem.txt for
 * tools/detector_memory.py.
@@ -18,7 +20,8 @@ vsup vdd 0 {vdd}
 vdut vddd 0 {vdd}
 vfq fq 0 {f}
 vlq lq 0 {lev}
-vref ref_in 0 pulse(0 {vdd} {per-tref/2} {tref} {tref} {per/2-tref} {per})
+* reference driver, crossing mid-supply at per at tt
+xref ref_in refdrv period={per} vsup={vdd} cross={per}
 xrx ref_in ref_rx vdd 0 rx
 cref ref_rx 0 {cload}
 

@@ -1,8 +1,10 @@
 detector: successive-approximation trim on dac8, then the static offset after trim (DR4, case 5, RV17)
 * cells: rx dac8 detector_front detector_core
 .include ../../../../spice/detector.sp
-* rx (the chip's receiver) + detector + dac8 driving vth (SA1's threshold). ref_in and the spine end (fb)
-* are ideal sources with their own 10-90 % edges (eref, efb; 0-100 % is edge / 0.8), timed at vdd/2.
+.include ../../../../spice/refdrv.sp
+* rx (the chip's receiver) + detector + dac8 driving vth (SA1's threshold). ref_in comes from the board's
+* driver (spice/refdrv.sp; 60 ps 10-90 % at tt), the spine end (fb) from an ideal source with its own
+* 10-90 % edge (efb; 0-100 % is efb / 0.8). Edges are timed at vdd/2 at the ports.
 * 1. Trim (trim = 1, pol = polv) at temperature ttr: 8 steps of successive approximation on dac8's code,
 *    MSB first; a step keeps its bit when sign = 1 (V_hold above vth: raise vth). Each step is a fresh
 *    run of nper periods from the operating point at that code (vth starts at its static value), sign read after the
@@ -12,14 +14,17 @@ detector: successive-approximation trim on dac8, then the static offset after tr
 *    8). chk = 1 also reads codes c and c + 1 over 2 nper periods and prints the sign after decisions
 *    nper and 2 nper. Maximum step 2 ps.
 * 2. Offset (trim = 0, code held) at temperature trd: bisection on the fb skew over -bspan..+bspan
-*    (32 ps), 8 steps (0.25 ps); offset_ps is the skew at which sign flips (sign = 1: the spine end is
-*    late). An offset within one step of +-bspan is outside the span: run again with a wider bspan.
-* pskew delays the ramp path (the rx input) against the port: a path skew that trim must remove (DR4).
+*    (32 ps), 8 steps (0.25 ps); offset_ps is the skew at the ports at which sign flips (sign = 1: the
+*    spine end is late). The span is set on fb's source, so the ports' skew is the source's less the
+*    ref_in port's shift from its nominal crossing (ref_shift_ps, read in every bisection run). An
+*    offset within one step of +-bspan is outside the span: run again with a wider bspan.
+* pskew delays the ramp path (the rx input, ref_d) against the port: a path skew that trim must remove
+* (DR4). ref_d has a driver of its own, its square pskew later; pskew_port_ps is ref_d less ref_in.
 * vos is a forced comparator offset in series with SA1's threshold (DR4). ttr, trd = -999: the corner's
 * own temperature.
-.param f=800e6 per='1/f' skew=0 trimv=0 polv=0 code=128 eref=60p efb=60p pskew=0 vos=0 nper=8
+.param f=800e6 per='1/f' skew=0 trimv=0 polv=0 code=128 efb=60p pskew=0 vos=0 nper=8
 .param ttr=-999 trd=-999 chk=0 bspan=32p
-.param tref='eref/0.8' tfb='efb/0.8'
+.param tfb='efb/0.8'
 vsup vdd 0 {vdd}
 vdut vddd 0 {vdd}
 * parameters as voltages, read by the control block
@@ -30,8 +35,9 @@ vt1 tq1 0 {ttr}
 vt2 tq2 0 {trd}
 vck ckq 0 {chk}
 vbs bsq 0 {bspan}
-vref ref_in 0 pulse(0 {vdd} {per-tref/2} {tref} {tref} {per/2-tref} {per})
-vrefd ref_d 0 pulse(0 {vdd} {per+pskew-tref/2} {tref} {tref} {per/2-tref} {per})
+* reference drivers, crossing mid-supply at per and per + pskew at tt
+xref ref_in refdrv period={per} vsup={vdd} cross={per}
+xrefd ref_d refdrv period={per} vsup={vdd} cross={per+pskew}
 vfb fb 0 pulse(0 {vdd} {per+skew+polv*per/2-tfb/2} {tfb} {tfb} {per/2-tfb} {per})
 xrx ref_d ref_rx vdd 0 rx
 * load of the chip's ref_rx net beyond the detector (coarse line input, div8): estimated
@@ -138,16 +144,28 @@ foreach n 1 2 3 4 5 6 7 8
   end
   tran 2p $tstop 0 2p
   meas tran sg find v(sign) at=$tsg
+  if $pv > 0.5
+    meas tran tin when v(ref_in)=$vhalf fall=last
+  else
+    meas tran tin when v(ref_in)=$vhalf rise=last
+  end
+  meas tran tfb when v(fb)=$vhalf rise=last
+  meas tran tind when v(ref_d)=$vhalf rise=last
+  meas tran tinr when v(ref_in)=$vhalf rise=last
+  let skp = tfb - tin
+  let dref = ($mid) - skp
   if sg > $vhalf
     set hi = "$mid"
   else
     set lo = "$mid"
   end
-  echo bisect skew $mid sign $&sg
+  echo bisect skew $mid skew_port $&skp sign $&sg
 end
-let offset_ps = ($lo + $hi) / 2 * 1e12
-let offset_lo_ps = $lo * 1e12
-let offset_hi_ps = $hi * 1e12
-print offset_ps offset_lo_ps offset_hi_ps
+let ref_shift_ps = dref * 1e12
+let pskew_port_ps = (tind - tinr) * 1e12
+let offset_ps = (($lo + $hi) / 2 - dref) * 1e12
+let offset_lo_ps = ($lo - dref) * 1e12
+let offset_hi_ps = ($hi - dref) * 1e12
+print offset_ps offset_lo_ps offset_hi_ps ref_shift_ps pskew_port_ps
 .endc
 .end

@@ -3,22 +3,18 @@
 # ngspice run at a time, and prints one line per case (trim code, offset after trim).
 #   tclsh benches/blocks/detector_trim.tcl CORNER [case ...]
 # Cases (architecture, "Detector, trim and monitor"; design review DR4, RV17, case 5):
-#   nom            ref_in and spine end 60 ps 10-90 %, trim and read at the corner's temperature
-#   eref30 eref120 eref200   ref_in's edge (spine end 60 ps); eref200w: the same, bisection over +-64 ps
-#   efb45 efb75    the spine end's edge (ref_in 60 ps)
+#   nom            ref_in from the board's driver, spine end 60 ps 10-90 %, trim and read at the
+#                  corner's temperature
+#   efb45 efb75    the spine end's edge
 #   t5cold t5hot   case 5: trim at -40 C, read at 110 C; trim at 110 C, read at -40 C
 #   dr4p dr4n      DR4: +20 ps path skew with +45 / -45 mV in series with SA1's threshold
 #   fall           falling trim and falling lock (pol = 1), 60 ps edges
 set corner [lindex $argv 0]
 if {$corner eq ""} { set corner tt }
 set cases [lrange $argv 1 end]
-if {![llength $cases]} { set cases {nom eref30 eref120 eref200 efb45 efb75 t5cold t5hot dr4p dr4n} }
+if {![llength $cases]} { set cases {nom efb45 efb75 t5cold t5hot dr4p dr4n} }
 set params {
     nom     {}
-    eref30  {eref=30p}
-    eref120 {eref=120p}
-    eref200 {eref=200p}
-    eref200w {eref=200p bspan=64p}
     efb45   {efb=45p}
     efb75   {efb=75p}
     t5cold  {ttr=-40 trd=110}
