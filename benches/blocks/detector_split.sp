@@ -61,12 +61,15 @@ foreach pv 0 1
     meas tran tsa when v(xd.saclk)=$vhalf rise=last
     let tx = tsa - 5e-12
     meas tran vh find v(xd.xcore.hold) at=$&tx
+    * the port edges of the last hold edge (fb's edge at tstop has none)
+    let x0 = $tstop - 1.5 * $per0
+    set tw = "$&x0"
     if $pv = 1
-      meas tran tin when v(ref_in)=$vhalf fall=last
+      meas tran tin when v(ref_in)=$vhalf fall=1 td=$tw
     else
-      meas tran tin when v(ref_in)=$vhalf rise=last
+      meas tran tin when v(ref_in)=$vhalf rise=1 td=$tw
     end
-    meas tran tfb when v(fb)=$vhalf rise=last
+    meas tran tfb when v(fb)=$vhalf rise=1 td=$tw
     set tg_$md = "$&tg"
     set tin_$md = "$&tin"
     set tfb_$md = "$&tfb"
