@@ -10,7 +10,7 @@ both polarities, by the hold edge and by V_hold; K and path offset at the lock
 point; power), `detector_trim.sp` with its driver `detector_trim.tcl`
 (release 2: rx + detector + dac8, successive-approximation trim on dac8's
 code, then the static offset after trim by bisection on the spine-end skew;
-ref_in and spine-end edges, case 5, DR4), `core_zero.sp` with its driver
+spine-end edges, case 5, DR4), `core_zero.sp` with its driver
 `core_zero.tcl` (release 2: the detector's zero in trim mode against lock
 mode inside the real harnix_core, codes from sources; failure 14). Plot `doc/plots/detector_trim.png`:
 offset after trim against the edges (tt), and trim less lock per corner.
@@ -1052,6 +1052,101 @@ With failure 24's sampler-clock driver (commit 5f0f09e, extracted,
 -120.1 / -84.2 / -44.2 ps at ss / tt / ff, K 2.503 / 3.493 / 5.159 mV/ps,
 and the same trim errors to 0.04 ps.
 
+## The reference driver in the block decks (design review RV23)
+
+The detector's block decks and the two core decks drive `ref_in` through the
+board's reference driver (`spice/refdrv.sp`), as the whole-loop benches do.
+The driver's square is placed so that the port crosses mid-supply where the
+ideal pulse did, and at tt it crosses within 0.7 ps of that time. Where a
+deck sets a skew on its fb source, the skew is read back at the ports (fb
+rising less ref_in rising at VDD/2), so the driver's corner shift of about
+16 ps (benches notes, "The reference driver") stays out of K, the path
+offset, the trim errors and the offset after trim. Each deck prints the port
+skew that its figures use:
+
+| deck | port skew printed | figures that use it |
+|---|---|---|
+| `detector_skew.sp` | `skew_port` on each sweep line | K, `off_ps` |
+| `detector_period.sp` | `skew_port_ps` on each step line | none (the steps are 78 ps apart) |
+| `detector_split.sp` | `skew0_port_ps`, read in each of its runs | K, `off_ps`, `trim_err_ps`, `trim_err_v_ps` |
+| `detector_trim.sp` | `ref_shift_ps` (ref_in against its nominal crossing), `pskew_port_ps` | `offset_ps` and its bracket |
+| `detector_memory.sp` | the copy's delay is read from the ref_in port | the staircase's skews |
+| `core_zero.sp`, `core_delay.sp` | every edge was already read at the port | |
+
+The spine end stays an ideal source in the detector decks (a behavioural
+copy through two receivers in `detector_memory.sp`), because it stands for
+the spine end and not for `ref_in`. In `detector_trim.sp` the ramp input
+`ref_d`, which DR4's path skew delays, has a driver of its own. Its port
+crosses 0.25 ps after `ref_in` at pskew = 0, because it carries only the
+receiver. Because the driver sets the port's edge, `detector_trim.tcl` no
+longer has the eref cases (reference edges of 30, 120 and 200 ps). A
+reference edge other than the driver's needs a driver of another strength,
+which has not been built.
+
+Design-time runs on 2026-12-23, on the cells and the extracted core of commit
+28cc73c. The "before" runs used that commit's decks, from 09:13 to 09:26. The
+"after" runs used the decks of commit a3777f5, from 09:19 to 09:27. The
+command for each deck was `tclsh benches/blk.tcl benches/blocks/DECK.sp tt`.
+core_zero was run as `tclsh benches/blocks/core_zero.tcl CORNER tap=10
+fine=4 tc=80 ntr=3 nlk=3` at tt and with `tap=6 fine=4 tc=90` at ss. Two runs
+were on the machine at a time, beside the other sessions' runs. CPU is each
+run's user plus system time.
+
+| deck, figure | before | after |
+|---|---|---|
+| split, pol = 0: K (mV/ps) | 3.493 | 3.502 |
+| split, pol = 0: path offset (ps) | -84.22 | -83.53 |
+| split: rising trim less rising lock, hold edge / from V_hold (ps) | -0.48 / -0.44 | -0.35 / -0.45 |
+| split, pol = 1: K (mV/ps) | 3.511 | 3.507 |
+| split, pol = 1: path offset (ps) | -83.21 | -83.40 |
+| split: falling trim less falling lock, hold edge / from V_hold (ps) | **-9.86 / -9.90** | **-7.40 / -7.46** |
+| split: power, pol = 0 / pol = 1 (mW) | 1.312 / 1.343 | 1.311 / 1.343 |
+| split: CPU (s) | 34.6 | 35.2 |
+| skew, 800 MHz: V_hold at -60 / 0 / +60 ps (V) | 0.9451 / 1.1938 / 1.3797 | 0.9425 / 1.1920 / 1.3784 |
+| skew, 500 MHz: V_hold at -60 / 0 / +60 ps (V) | 0.9463 / 1.1937 / 1.3774 | 0.9437 / 1.1920 / 1.3761 |
+| skew: K, `off_ps` | 0, 999 (no flip in the sweep) | 0, 999 (no flip in the sweep) |
+| skew: power at 800 / 500 MHz (mW) | 1.3122 / 0.8222 | 1.3118 / 0.8220 |
+| skew: CPU (s) | 104.4 | 106.3 |
+| period: sign errors (step 7 reads 0); sign pk-pk (mV) | 1; 11.52 | 1; 11.52 |
+| period: CPU (s) | 68.2 | 64.9 |
+| trim, nom: trim code | 237 | 236 |
+| trim, nom: offset after trim (ps) | -0.62 (-0.75 .. -0.50) | -0.68 (-0.81 .. -0.56) |
+| trim: CPU (s) | 103.8 | 107.7 |
+| memory: trim code | 179 | 178 |
+| memory: flip of `sign`, up and down (ps) | 0 to +4.5, both | 0 to +4.5, both |
+| memory: V_hold less vth at 0 ps, from below / above (mV) | 0.75 / 0.69 | 0.98 / 0.91 |
+| memory: CPU (s) | 170.3 | 172.1 |
+| core_zero tt: zero error, trim less lock (ps) | +0.44 | +0.49 |
+| core_zero tt: hold edge after the input, trim / lock (ps) | 563.96 / 563.52 | 564.20 / 563.71 |
+| core_zero tt: skew at lock; spine end 10-90 % (ps) | -3.12; 61.4 | -2.71; 61.4 |
+| core_zero tt: CPU (s) | 77.1 | 88.8 |
+| core_zero ss: zero error, trim less lock (ps) | **-2.77** | **-0.55** |
+| core_zero ss: hold edge after the input, trim / lock (ps) | 745.55 / 748.32 | 747.86 / 748.41 |
+| core_zero ss: skew at lock; spine end 10-90 % (ps) | -8.43; 73.6 | -5.01; 73.1 |
+| core_zero ss: CPU (s) | 63.6 | 59.2 |
+
+The core deck `core_delay.sp` is in the probe notes.
+
+At tt the driver moves every figure by less than 0.7 ps or 3 mV, except the
+falling trim. Its error moves from -9.86 to -7.40 ps. The falling trim
+times its hold edge from ref_in's falling edge, and the driver's fall (59.1
+ps from 10 to 90 %, a CMOS stage through 25 ohm into 0.5 pF) differs in
+shape from the ideal ramp. The cause was not isolated further. At ss, core_zero's zero
+error moves by +2.2 ps, to -0.55 ps. The hold edge in trim mode comes 2.3
+ps later and the one in lock mode 0.1 ps later. The driver's edge at ss is
+68.7 ps against the ideal 60 ps, and RV17 gives 0.20-0.29 ps of offset per
+ps of ref_in's edge, so 1.7 to 2.5 ps was expected. With the same codes the
+spine end's skew at lock moves by +3.4 ps at ss and +0.4 ps at tt, which
+fits a receiver that is slower on the slower edge. ss was run for core_zero only.
+
+Two faults of the decks are the same before and after, and neither deck was
+changed for them. The skew deck's sweep (-60 to +60 ps) no longer reaches
+V_hold = vth on the extracted core, whose path offset is -84 ps at tt. It
+prints K = 0 and `off_ps` = 999 instead of failing. The period deck's step 7
+(7T/16, 547 ps) reads 0 for the same reason. Its falling transition sits
+about 84 ps before T/2, so `sign_errors` is 1. `benches/blk.tcl` then exits
+1, because the name `sign_errors` matches its error pattern.
+
 ## Open
 
 - **The decision band at ss (failure 24)**: about 3 ps at ss, 800 MHz
@@ -1074,7 +1169,10 @@ and the same trim errors to 0.04 ps.
   trim less lock is now +1.1 / -2.0 / +1.6 ps (tt / ss / ff, core_zero, 500
   MHz), set by the spine end's edge (61 / 73 / 50 ps) against ref_in's 60 ps
   at about 0.17 ps/ps. Not yet measured in the lock bench with the logic (the
-  lock bench and its loop are not this cell's runs); 800 MHz not run.
+  lock bench and its loop are not this cell's runs); 800 MHz not run. With
+  ref_in from the reference driver, whose edge at ss is 68.7 ps, core_zero
+  reads +0.49 ps at tt and -0.55 ps at ss ("The reference driver in the
+  block decks"). ff was not run again.
 - **The spine end's load changed** (report for the spine): fb now drives the
   input NAND NBF (7 + 7 um of gate) instead of the TG network; its edge at
   500 MHz in the core reads 61.3 tt, 73.2 ss, 49.8 ff (core_zero runs). A

@@ -204,6 +204,24 @@ run above with ref_rx saved (-6.62) and not the one with two vectors saved
 (-9.95). The loop's CI figure (-9.7, eleven vectors saved) sits between the
 two.
 
+## The reference driver (design review RV23)
+
+`core_delay.sp` and `core_delay.tcl` drive `ref_in` through the board's
+reference driver (`spice/refdrv.sp`, the lock bench's `linepath::refsrc`),
+with the port crossing mid-supply at T/2 + 37.5 ps at tt, where the ideal
+pulse crossed. Every delay is read at the `ref_in` port. The block bench
+at tt (tap 10, fine 5, 500 MHz), `tclsh benches/blk.tcl
+benches/blocks/core_delay.sp tt`, design-time runs of 2026-12-23 on the
+cells and extracted core of commit 28cc73c:
+
+| deck | delay (ps) | skew (ps) | run | CPU (s) |
+|---|---|---|---|---|
+| ideal pulse (commit 28cc73c) | 1999.52 | -0.48 | 09:13-09:15 | 84.8 |
+| reference driver (commit a3777f5) | 1999.77 | -0.23 | 09:19-09:20 | 83.4 |
+
+The driver moves the core's skew by +0.26 ps. `core_delay.tcl` was not run
+with the driver.
+
 ## Design failures
 
 1. **The probe predicted the loop's delay 21-31 ps short (CI test run of
