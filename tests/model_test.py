@@ -72,24 +72,6 @@ def crossings():
 
 
 @case
-def ref_shift():
-    # A 1 V square at 1 GHz, 50 ps ramps, mid-supply 16 ps after cross + k T
-    per, cross = 1e-9, 0.5375e-9
-    t = np.arange(0, 6e-9, 1e-12)
-    ph = np.mod(t - cross - 16e-12 + 25e-12, per)
-    v = np.clip(ph / 50e-12, 0, 1) - np.clip((ph - per / 2) / 50e-12, 0, 1)
-    check("ref_shift: 16 ps late", bench.ref_shift(t, v, 1.0, per, cross, 1e-9), 16e-12, 0.01e-12)
-    ph = np.mod(t - cross + 10e-12 + 25e-12, per)
-    v = np.clip(ph / 50e-12, 0, 1) - np.clip((ph - per / 2) / 50e-12, 0, 1)
-    check("ref_shift: 10 ps early", bench.ref_shift(t, v, 1.0, per, cross, 1e-9), -10e-12, 0.01e-12)
-    try:
-        bench.ref_shift(t, np.zeros_like(t), 1.0, per, cross, 1e-9)
-        result(False, "ref_shift: no edge fails", "returned")
-    except bench.BenchError:
-        result(True, "ref_shift: no edge fails", "")
-
-
-@case
 def read_wrdata():
     with tempfile.TemporaryDirectory() as d:
         path = os.path.join(d, "w.dat")
