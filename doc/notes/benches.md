@@ -665,8 +665,12 @@ commit c76d173, 2026-12-22 18:20, 18-20 s of CPU each):
 
 Every bench with a `ref_in` uses it: the line path and the lock bench's
 probe (`linepath::refsrc`), the lock and start-up decks (`coredeck`), the
-31/32 run's detector-gain deck, the carry bench, the model bench's line,
-ISF and detector decks, and the detector bench. The model bench's `.noise`
+31/32 run's detector-gain deck, the carry bench, the model bench's line
+and ISF decks, the detector bench, and the block decks of the core and the
+detector (`core_delay`, `core_zero`, `detector_memory`, `detector_period`,
+`detector_skew`, `detector_split`, `detector_trim`; detector notes, "The
+reference driver in the block decks"). The model bench's detector deck
+keeps an ideal pulse (model notes, failure 13). The model bench's `.noise`
 decks hold `ref_in` at a DC level through the same 25 ohm and 0.5 pF. Every
 skew and delay is read at the `ref_in` port, so the driver's corner shift
 of about 16 ps moves no figure that is read from edges. The detector bench

@@ -489,8 +489,48 @@ Reading them:
    read against the sources' own skew axis, so the driver's edge would only
    have moved the zero (RV23 in the pending list). Checked with the deck of
    that run and the ideal pulse, tt and ss at 500 MHz: both run to the end
-   (2026-12-22 21:56, about 80 s of CPU each).   The whole model bench after the fix (`signoff sim signoff/harnix.toml model
+   (2026-12-22 21:56, about 80 s of CPU each). The whole model bench after the fix (`signoff sim signoff/harnix.toml model
    --corner ss` and `--corner tt`, 2026-12-22 21:58-22:21, the two at once):
    rj 0.375 ps (ss 500), 0.249 (ss 800), 0.313 (tt 500), 0.193 (tt 800);
    lock_time 1.264 us (ss 500), 1.392 us (tt 500).
+
+   Second look (RV23), with the cells and extracted core of commit 28cc73c.
+   The stop repeats at ss and ff, 500 MHz (226.195 and 218.185 ns, the same
+   node) and, on the cells of commit a583d9e, at tt (218.185 ns). At tt on
+   the newer cells the deck runs. Every stop is at the end of fb's falling
+   ramp, at a skew of +110 or +120 ps. With abstol 100 times looser it
+   stops at the same point, so Newton's current tolerance on that branch is
+   not the cause. With `method=gear`, or with `trtol=1`, it runs. This
+   points to trap's truncation-error control at the default trtol of 7. The
+   deck was the model bench's one transient at that setting, because the
+   line and ISF decks have `trtol=1`. Commit d6e687d gave the deck the
+   driver and `trtol=1`, and took the port's shift from its nominal crossing
+   out of both flip points, so that the zero is read at the ports. With that
+   deck, 500 MHz ran at every corner, and so did tt and ff at 800 MHz. At ss,
+   800 MHz SA1 read late (sign = 1) at every skew, from -166 to +134 ps at
+   the port, and from -416 ps with a wider sweep. This happened at either
+   trtol, and whether the latch started at 0 or at 1 (`.ic`). SA2 still
+   toggled. The ideal deck at ss, 800 MHz flips at -91.25 ps (SA1) and
+   -66.25 ps (SA2), also when it starts with sign = 1. The cause was not
+   found. The next check is V_hold and the hold node's reset (RST, MN)
+   against the driver's edge at ss. So the deck keeps the ideal pulse
+   (commit 5bcfd51 reverts d6e687d).
+
+   The detector deck (`det_run`) was called alone on the design-time
+   set-up, 2026-12-23 09:26-09:46, 28 to 44 s of CPU a run (72 s with the
+   wider sweep). The table gives K (mV/ps) and the zero (ps). The zero is
+   on the sources' skew axis, except in the last row, which reads it at the
+   ports. The driver's port shift there is +0.3 ps at tt, +16.4 ps at ss and
+   -16.4 ps at ff.
+
+   | deck | tt 500 | ss 500 | ff 500 | tt 800 | ss 800 | ff 800 |
+   |---|---|---|---|---|---|---|
+   | ideal pulse (commit 28cc73c) | 4.80, -58.75 | not run | not run | 4.80, -56.25 | 4.80, -78.75 | 6.00, -28.75 |
+   | driver, default trtol | 5.33, -57.50 | stopped | stopped | not run | no flip | not run |
+   | driver, `trtol=1`, zero at the ports (commit d6e687d) | 4.80, -59.06 | 4.00, -82.64 | 6.86, -28.59 | 4.80, -56.50 | no flip | 6.00, -29.85 |
+
+   The whole model bench with the driver's deck, `python3 benches/model.py
+   -corner tt -fref 500` on commit d6e687d, 2026-12-23 09:33-09:42, 513 s of
+   CPU, read rj 0.3176 ps, lock_time 1.392 us, det_k 4.8 mV/ps and det_zero
+   -59.06 ps.
 
