@@ -511,10 +511,20 @@ Reading them:
    the port, and from -416 ps with a wider sweep. This happened at either
    trtol, and whether the latch started at 0 or at 1 (`.ic`). SA2 still
    toggled. The ideal deck at ss, 800 MHz flips at -91.25 ps (SA1) and
-   -66.25 ps (SA2), also when it starts with sign = 1. The cause was not
-   found. The next check is V_hold and the hold node's reset (RST, MN)
-   against the driver's edge at ss. So the deck keeps the ideal pulse
-   (commit 5bcfd51 reverts d6e687d).
+   -66.25 ps (SA2). Both decks were then run with SA1's nodes saved. V_hold
+   is reset every period and sits 380 mV below vth at the sweep's start
+   with the driver (0.43 against 0.80 V), and 200 mV below it with the ideal
+   pulse. In both decks SA1 does not resolve a 0 within its evaluation
+   window. op falls to 0.69 V only 400 ps after saclk rises, when saclk is
+   already falling, and the latch's set input never rises. So `sign` keeps
+   the state that the operating point gave the latch until SA1 latches its
+   first 1. That state was 0 with the ideal pulse and 1 with the driver. The
+   ideal deck's flip at ss, 800 MHz is therefore where SA1 first latches a
+   1, and not where V_hold crosses vth. This looks like failure 21 of the
+   detector notes (SA1 unresolved at a low threshold), here at ss with vth
+   near 0.80 V (VDD/2 - 60 mV). The deck keeps the ideal pulse (commit
+   5bcfd51 reverts d6e687d) until its ss, 800 MHz figures do not depend on
+   the latch's start state.
 
    The detector deck (`det_run`) was called alone on the design-time
    set-up, 2026-12-23 09:26-09:46, 28 to 44 s of CPU a run (72 s with the
