@@ -1163,7 +1163,11 @@ about 84 ps before T/2, so `sign_errors` is 1. `benches/blk.tcl` then exits
   vth falls under about 0.73 V at tt reads stale decisions in the trim and
   the bisection. The wider legs (failure 20) lift the trimmed V_hold by about
   50 mV; the comparator itself is not changed. The falling trim, K, the path
-  offset and the power were not measured again with the 2 / 4 legs.
+  offset and the power were not measured again with the 2 / 4 legs. The
+  model bench's detector deck shows it at ss, 800 MHz on the extracted core.
+  With vth near 0.80 V, SA1 leaves a 0 unresolved at the end of its
+  evaluation window, even 380 mV below vth, so `sign` keeps the latch's
+  start state (model notes, failure 13).
 
 - **Static error after trim, the sampler input's slew term (failure 14)**:
   trim less lock is now +1.1 / -2.0 / +1.6 ps (tt / ss / ff, core_zero, 500
