@@ -539,8 +539,11 @@ Reading them:
    | driver, default trtol | 5.33, -57.50 | stopped | stopped | not run | no flip | not run |
    | driver, `trtol=1`, zero at the ports (commit d6e687d) | 4.80, -59.06 | 4.00, -82.64 | 6.86, -28.59 | 4.80, -56.50 | no flip | 6.00, -29.85 |
 
-   The whole model bench with the driver's deck, `python3 benches/model.py
-   -corner tt -fref 500` on commit d6e687d, 2026-12-23 09:33-09:42, 513 s of
-   CPU, read rj 0.3176 ps, lock_time 1.392 us, det_k 4.8 mV/ps and det_zero
-   -59.06 ps.
+   The whole model bench (`python3 benches/model.py -corner tt -fref 500`)
+   was run with the driver's deck on commit d6e687d (2026-12-23 09:33-09:42,
+   513 s of CPU) and with the ideal pulse on commit 5bcfd51 (09:47-09:57,
+   598 s of CPU, beside one other simulation). Both read rj 0.3176 ps,
+   lock_time 1.392 us and det_k 4.8 mV/ps. det_zero was -59.06 ps with the
+   driver and -58.75 ps with the ideal pulse. Every other printed figure is
+   the same in both runs.
 
