@@ -1076,9 +1076,8 @@ skew that its figures use:
 The spine end stays an ideal source in the detector decks (a behavioural
 copy through two receivers in `detector_memory.sp`), because it stands for
 the spine end and not for `ref_in`. In `detector_trim.sp` the ramp input
-`ref_d`, which DR4's path skew delays, has a driver of its own. Its port
-crosses 0.25 ps after `ref_in` at pskew = 0, because it carries only the
-receiver. Because the driver sets the port's edge, `detector_trim.tcl` no
+`ref_d`, which DR4's path skew delays, has a driver of its own. It carries
+only the receiver, and its port crosses 0.25 ps after `ref_in` at pskew = 0. Because the driver sets the port's edge, `detector_trim.tcl` no
 longer has the eref cases (reference edges of 30, 120 and 200 ps). A
 reference edge other than the driver's needs a driver of another strength,
 which has not been built.
@@ -1088,8 +1087,8 @@ Design-time runs on 2026-12-23, on the cells and the extracted core of commit
 "after" runs used the decks of commit a3777f5, from 09:19 to 09:27. The
 command for each deck was `tclsh benches/blk.tcl benches/blocks/DECK.sp tt`.
 core_zero was run as `tclsh benches/blocks/core_zero.tcl CORNER tap=10
-fine=4 tc=80 ntr=3 nlk=3` at tt and with `tap=6 fine=4 tc=90` at ss. Two runs
-were on the machine at a time, beside the other sessions' runs. CPU is each
+fine=4 tc=80 ntr=3 nlk=3` at tt and with `tap=6 fine=4 tc=90` at ss. Two of these runs
+were on the machine at a time, beside other simulations. CPU is each
 run's user plus system time.
 
 | deck, figure | before | after |
