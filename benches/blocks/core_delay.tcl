@@ -38,6 +38,8 @@ source [file join $root benches lib linepath.tcl]
 array set o {-corner tt -fref 500 -tap 10 -fine 5 -variant core -rxl lump -sel src
              -fb src -alive 0 -det 0 -dir build/core_delay -per 16 -name "" -steps 50 -crx 22f -cfb 20f -extra "" -near 1.9e-9 -slew ""}
 array set o $argv
+# the run folder is read again after the cd below
+set o(-dir) [file normalize $o(-dir)]
 set corner $o(-corner)
 set vdd [corners::get $corner vdd]
 set T [expr {1e-6 / $o(-fref)}]
