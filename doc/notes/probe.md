@@ -219,8 +219,15 @@ cells and extracted core of commit 28cc73c:
 | ideal pulse (commit 28cc73c) | 1999.52 | -0.48 | 09:13-09:15 | 84.8 |
 | reference driver (commit a3777f5) | 1999.77 | -0.23 | 09:19-09:20 | 83.4 |
 
-The driver moves the core's skew by +0.26 ps. `core_delay.tcl` was not run
-with the driver.
+The driver moves the core's skew by +0.26 ps. The substitution driver,
+`tclsh benches/blocks/core_delay.tcl -corner tt -fref 500 -tap 10 -fine 5
+-variant core` (schematic detector core, mean of the last 4 edges), read
+-0.97 ps (0.69 ps pk-pk) with the ideal pulse and -0.99 ps (0.48 ps pk-pk)
+with the driver. These were design-time runs of 2026-12-23 10:00-10:02, 74.9
+and 79.6 s of CPU. Both runs stopped on "no log" after ngspice had finished,
+because a relative `-dir` was read again after the script's `cd`. The
+figures come from `-reuse 1` on their waveforms, and commit 1947ba8 fixes
+the path.
 
 ## Design failures
 
