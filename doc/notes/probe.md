@@ -222,12 +222,12 @@ cells and extracted core of commit 28cc73c:
 The driver moves the core's skew by +0.26 ps. The substitution driver,
 `tclsh benches/blocks/core_delay.tcl -corner tt -fref 500 -tap 10 -fine 5
 -variant core` (schematic detector core, mean of the last 4 edges), read
--0.97 ps (0.69 ps pk-pk) with the ideal pulse and -0.99 ps (0.48 ps pk-pk)
-with the driver. These were design-time runs of 2026-12-23 10:00-10:02, 74.9
-and 79.6 s of CPU. Both runs stopped on "no log" after ngspice had finished,
-because a relative `-dir` was read again after the script's `cd`. The
-figures come from `-reuse 1` on their waveforms, and commit 1947ba8 fixes
-the path.
+-0.97 ps (0.69 ps pk-pk) with the ideal pulse (commit 28cc73c) and -0.99 ps
+(0.48 ps pk-pk) with the driver (commit d2d51f5). These were design-time
+runs of 2026-12-23 10:00-10:02, 74.9 and 79.6 s of CPU. Both runs stopped on
+"no log" after ngspice had finished, because a relative `-dir` was read
+again after the script's `cd`. The figures come from `-reuse 1` on their
+waveforms, and commit 1947ba8 fixes the path.
 
 ## Design failures
 
