@@ -204,6 +204,31 @@ run above with ref_rx saved (-6.62) and not the one with two vectors saved
 (-9.95). The loop's CI figure (-9.7, eleven vectors saved) sits between the
 two.
 
+## The reference driver (design review RV23)
+
+`core_delay.sp` and `core_delay.tcl` drive `ref_in` through the board's
+reference driver (`spice/refdrv.sp`, the lock bench's `linepath::refsrc`),
+with the port crossing mid-supply at T/2 + 37.5 ps at tt, where the ideal
+pulse crossed. Every delay is read at the `ref_in` port. The block bench
+at tt (tap 10, fine 5, 500 MHz), `tclsh benches/blk.tcl
+benches/blocks/core_delay.sp tt`, design-time runs of 2026-12-23 on the
+cells and extracted core of commit 28cc73c:
+
+| deck | delay (ps) | skew (ps) | run | CPU (s) |
+|---|---|---|---|---|
+| ideal pulse (commit 28cc73c) | 1999.52 | -0.48 | 09:13-09:15 | 84.8 |
+| reference driver (commit a3777f5) | 1999.77 | -0.23 | 09:19-09:20 | 83.4 |
+
+The driver moves the core's skew by +0.26 ps. The substitution driver,
+`tclsh benches/blocks/core_delay.tcl -corner tt -fref 500 -tap 10 -fine 5
+-variant core` (schematic detector core, mean of the last 4 edges), read
+-0.97 ps (0.69 ps pk-pk) with the ideal pulse (commit 28cc73c) and -0.99 ps
+(0.48 ps pk-pk) with the driver (commit d2d51f5). These were design-time
+runs of 2026-12-23 10:00-10:02, 74.9 and 79.6 s of CPU. Both runs stopped on
+"no log" after ngspice had finished, because a relative `-dir` was read
+again after the script's `cd`. The figures come from `-reuse 1` on their
+waveforms, and commit 1947ba8 fixes the path.
+
 ## Design failures
 
 1. **The probe predicted the loop's delay 21-31 ps short (CI test run of
