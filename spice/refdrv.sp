@@ -1,5 +1,5 @@
 * refdrv: reference clock board driver
-.subckt refdrv ref_in params: period=1.25n vsup=1.8 cross=0.6625n
+.subckt refdrv ref_in params: period=1.25n vsup=1.8 cross=0.6625n rs=25
 
 * driver supply
 * Kept apart from the core's supply, so that a bench's core power leaves
@@ -21,6 +21,8 @@ XP2 drv pre vsup vsup sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=1 m=46
 XN2 drv pre 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 m=11
 
 * series source resistor, package and pad
-Rs drv ref_in 25
+* rs above 25 ohm slows the port's edge for the edge-rate cases of the
+* detector's trim deck; every other bench keeps 25.
+Rs drv ref_in {rs}
 Cpad ref_in 0 0.5p
 .ends refdrv

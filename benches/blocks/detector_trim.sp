@@ -20,10 +20,12 @@ detector: successive-approximation trim on dac8, then the static offset after tr
 *    offset within one step of +-bspan is outside the span: run again with a wider bspan.
 * pskew delays the ramp path (the rx input, ref_d) against the port: a path skew that trim must remove
 * (DR4). ref_d has a driver of its own, its square pskew later; pskew_port_ps is ref_d less ref_in.
+* rsref is the drivers' series resistance: above 25 ohm it slows ref_in's edge (ref_edge_ps, 10-90 %
+* at the port, read in the last bisection run).
 * vos is a forced comparator offset in series with SA1's threshold (DR4). ttr, trd = -999: the corner's
 * own temperature.
 .param f=800e6 per='1/f' skew=0 trimv=0 polv=0 code=128 efb=60p pskew=0 vos=0 nper=8
-.param ttr=-999 trd=-999 chk=0 bspan=32p
+.param ttr=-999 trd=-999 chk=0 bspan=32p rsref=25
 .param tfb='efb/0.8'
 vsup vdd 0 {vdd}
 vdut vddd 0 {vdd}
@@ -36,8 +38,8 @@ vt2 tq2 0 {trd}
 vck ckq 0 {chk}
 vbs bsq 0 {bspan}
 * reference drivers, crossing mid-supply at per and per + pskew at tt
-xref ref_in refdrv period={per} vsup={vdd} cross={per}
-xrefd ref_d refdrv period={per} vsup={vdd} cross={per+pskew}
+xref ref_in refdrv period={per} vsup={vdd} cross={per} rs={rsref}
+xrefd ref_d refdrv period={per} vsup={vdd} cross={per+pskew} rs={rsref}
 vfb fb 0 pulse(0 {vdd} {per+skew+polv*per/2-tfb/2} {tfb} {tfb} {per/2-tfb} {per})
 xrx ref_d ref_rx vdd 0 rx
 * load of the chip's ref_rx net beyond the detector (coarse line input, div8): estimated
@@ -152,6 +154,8 @@ foreach n 1 2 3 4 5 6 7 8
   meas tran tfb when v(fb)=$vhalf rise=last
   meas tran tind when v(ref_d)=$vhalf rise=last
   meas tran tinr when v(ref_in)=$vhalf rise=last
+  meas tran tr10 when v(ref_in)=$v10 rise=last
+  meas tran tr90 when v(ref_in)=$v90 rise=last
   let skp = tfb - tin
   let dref = ($mid) - skp
   if sg > $vhalf
@@ -163,9 +167,10 @@ foreach n 1 2 3 4 5 6 7 8
 end
 let ref_shift_ps = dref * 1e12
 let pskew_port_ps = (tind - tinr) * 1e12
+let ref_edge_ps = (tr90 - tr10) * 1e12
 let offset_ps = (($lo + $hi) / 2 - dref) * 1e12
 let offset_lo_ps = ($lo - dref) * 1e12
 let offset_hi_ps = ($hi - dref) * 1e12
-print offset_ps offset_lo_ps offset_hi_ps ref_shift_ps pskew_port_ps
+print offset_ps offset_lo_ps offset_hi_ps ref_shift_ps pskew_port_ps ref_edge_ps
 .endc
 .end
