@@ -166,7 +166,7 @@ foreach F $FREQS {
     append d "Vrst rst 0 pwl(0 $vdd [expr {2.25*$T}] $vdd [expr {2.25*$T + 20e-12}] 0)\n"
     append d "Xrx ref_in ref_rx vdd 0 rx\n"
     append d "* the core's other loads on the receiver: detector ramp, sign retiming's clock inverter\nCrx ref_rx 0 12f\n"
-    append d "Xd8 ref_rx rst clk_lgc vdd 0 div8\n"
+    append d "Xd8 ref_rx rst clk_lgc phase5 vdd 0 div8\n"
     append d "Xp ref_rx clk_out spine_end alive td4 td3 td2 td1 td0 fd5 fd4 fd3 fd2 fd1 fd0 strobe pre rst vdd 0 harnix_path\n"
     append d "* the detector's fb input\nCfb spine_end 0 5f\n"
     append d "* the logic (XSPICE): clk_lgc read at VDD/2 with its 0.5 ns clock to output;\n"

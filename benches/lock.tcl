@@ -581,7 +581,7 @@ set lk [coredeck "Vcore vddc 0 $vdd\n" $k $fpre $C $ofsbits $xcore]
 # fcode is the logic's) and the fine line's output: the lock window's edges
 # are those whose code at the pins belongs to the window (below)
 append lk "Bfr freg 0 V = [join [lmap i {0 1 2 3 4 5} {format "(v(xcore.xpath.f%d)>%g?%d:0)" $i [expr {$vdd/2}] [expr {1 << $i}]}] +]\n"
-set vecs "v(ref_in) v(spine_end) v(clk_lgc) v(sign_q) v(fcode) v(tapc) v(tcode) v(trim) v(lock) i(vcore) v(rstn) v(freg) v(xcore.xpath.fout)"
+set vecs "v(ref_in) v(spine_end) v(clk_lgc) v(sign_q) v(mon_sign_q) v(fcode) v(tapc) v(tcode) v(trim) v(lock) i(vcore) v(rstn) v(freg) v(xcore.xpath.fout) v(xcore.sclk)"
 # agreement: the detector's fb input too
 if {$opt(-mode) eq "agree"} { set vecs "v(fbd) $vecs" }
 append lk [runtail $tstep $tstop [expr {$BYPASS_AFTER * $T}] $vecs [expr {$opt(-mode) eq "agree" ? "" : $tlgc + 2 * $T}]]

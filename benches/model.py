@@ -213,7 +213,7 @@ def path_text(cfg, name):
             + "Xdet ref_rx ref_in spine_end trim pol vth vmon sign mon_sign vdd 0 detector\n"
             "* the alive divider on clk_out (harnix_path), out of reset after 2.3 periods\n"
             "Vrst rst 0 pwl(0 %g %g %g %g 0)\n" % (vdd, 2.3 * T, vdd, 2.3 * T + 50e-12)
-            + "Xad clk_out rst a8 vdd 0 div8\nXat an a8 rst alive vdd 0 tspc_dffr\nXai alive an vdd 0 clkinv\n")
+            + "Xad clk_out rst a8 a8p vdd 0 div8\nXat an a8 rst alive vdd 0 tspc_dffr\nXai alive an vdd 0 clkinv\n")
 
 
 def det_inputs(vth, vmon):

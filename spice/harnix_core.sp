@@ -10,8 +10,8 @@
 *   clk_out       output buffer's output: the converter's spine driver input
 *   spine_end     the spine replica's output (the edge the loop aligns)
 *   clk_lgc       logic clock, ref/8
-*   sign_q        detector sign retimed on the receiver's falling edge (1 = late)
-*   mon_sign_q    monitor comparator's sign, retimed likewise
+*   sign_q        detector sign retimed once an update (1 = late)
+*   mon_sign_q    monitor comparator's sign, retimed with it
 *   alive         the line's output divided by 16, for the logic's watchdog
 *   td4..0        tap code from the logic (binary; decoded beside the line)
 *   fd5..0        fine code from the logic
@@ -37,15 +37,26 @@ Xdet ref_rx ref_in spine_end trim pol vth vmon sign mon_sign vdd vss detector
 Xdt tc7 tc6 tc5 tc4 tc3 tc2 tc1 tc0 vth vdd vss dac8
 Xdm mc7 mc6 mc5 mc4 mc3 mc2 mc1 mc0 vmon vdd vss dac8
 
-* --- sign retiming on the receiver's falling edge, half a period before the
-* logic's clock edge (which follows a rising edge through div8) ---
-Xrxi ref_rx ref_rxb vdd vss clkinv
-Xsq sign ref_rxb rst sign_q vdd vss tspc_dffr
-Xmq mon_sign ref_rxb rst mon_sign_q vdd vss tspc_dffr
+* --- sign retiming, once an update ---
+* Retime both signs only on the receiver's falling edge in div8's phase5,
+* 5.5 periods after the rising edge that raises clk_lgc: that edge reads the
+* decision on the second spine-end edge through the codes loaded in this
+* update (the first one after a load can sit off its settled delay, design
+* review RV3), and sign_q then holds from about 5.6 T after one clk_lgc edge
+* to 2.6 T before the next, whatever the routed logic's clock insertion delay
+* (design review RV34). Retimed every period, sign_q moved 0.36 T after the
+* edge at ss, 800 MHz.
+* clkinv_en: phase5 changes one gate after div8's first stage, while ref_rx
+* is high, so the gated clock cannot glitch; 2.2 fF on ref_rx as the clkinv
+* it replaces
+Xsg ref_rx phase5 sclk vdd vss clkinv_en
+Xsq sign sclk rst sign_q vdd vss tspc_dffr
+Xmq mon_sign sclk rst mon_sign_q vdd vss tspc_dffr
 * wire from the drawn core to each retiming flop (estimate)
 Cws sign vss '2e-15*wire'
 Cwm mon_sign vss '2e-15*wire'
 
-* --- logic clock: ref/8 from the receiver, never from the line (DR3) ---
-Xd8 ref_rx rst clk_lgc vdd vss div8
+* --- logic clock: ref/8 from the receiver, never from the line (DR3), and
+* the retiming's phase ---
+Xd8 ref_rx rst clk_lgc phase5 vdd vss div8
 .ends harnix_core

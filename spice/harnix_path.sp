@@ -38,7 +38,7 @@ Xreg ref_rx fout td4 td3 td2 td1 td0 fd5 fd4 fd3 fd2 fd1 fd0 strobe pre rst
 * toggle). Sampled by the logic on clk_lgc (ref / 8) it changes at every
 * sample while the line runs (a /2 or /8 toggle would alias to a constant at
 * lock). ---
-Xad clk_out rst a8 vdd vss div8
+Xad clk_out rst a8 a8p vdd vss div8
 Xat an a8 rst alive vdd vss tspc_dffr
 Xai alive an vdd vss clkinv
 .ends harnix_path

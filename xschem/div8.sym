@@ -17,6 +17,9 @@ T {rst} -55 -26 0 0 0.2 0.2 {}
 L 4 60 -40 80 -40 {}
 B 5 77.5 -42.5 82.5 -37.5 {name=out dir=out}
 T {out} 55 -46 0 1 0.2 0.2 {}
+L 4 60 -20 80 -20 {}
+B 5 77.5 -22.5 82.5 -17.5 {name=phase5 dir=out}
+T {phase5} 55 -26 0 1 0.2 0.2 {}
 L 4 0 -80 0 -60 {}
 B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout}
 L 4 0 60 0 80 {}

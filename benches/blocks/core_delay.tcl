@@ -79,11 +79,11 @@ if {$o(-variant) eq "core"} {
         append d "Crx ref_rx 0 $o(-crx)\nCfo fout 0 14f\n"
     } else {
         # the core's loads on the receiver: div8, the sign retiming, the register
-        append d "Xd8 ref_rx rst clk_lgc vdd 0 div8\n"
-        append d "Xrxi ref_rx ref_rxb vdd 0 clkinv\n"
+        append d "Xd8 ref_rx rst clk_lgc phase5 vdd 0 div8\n"
+        append d "Xsg ref_rx phase5 sclk vdd 0 clkinv_en\n"
         set sg [expr {$det ? "sign" : "0"}]
         set msg [expr {$det ? "mon_sign" : "0"}]
-        append d "Xsq $sg ref_rxb rst sign_q vdd 0 tspc_dffr\nXmq $msg ref_rxb rst mon_sign_q vdd 0 tspc_dffr\n"
+        append d "Xsq $sg sclk rst sign_q vdd 0 tspc_dffr\nXmq $msg sclk rst mon_sign_q vdd 0 tspc_dffr\n"
         set to [expr {$sel eq "dec" ? "t4 t3 t2 t1 t0 tn4 tn3 tn2 tn1 tn0" : "xt4 xt3 xt2 xt1 xt0 xtn4 xtn3 xtn2 xtn1 xtn0"}]
         set fo [expr {$fb eq "reg" ? "f5 f4 f3 f2 f1 f0" : "xf5 xf4 xf3 xf2 xf1 xf0"}]
         append d "Xreg ref_rx fout [bus td 4 0] [bus fd 5 0] strobe pre rst $to $fo vdd 0 harnix_codereg\n"
@@ -106,7 +106,7 @@ if {$o(-variant) eq "core"} {
     append d "Xfl cout [bus f 5 0] fout vdd 0 fine_line\n"
     append d "Xob fout clk_out vdd 0 outbuf\nCconv clk_out 0 '50e-15*wire'\n"
     append d "Xsp clk_out spine_end vdd 0 spine\n"
-    if {$al} { append d "Xad clk_out rst a8 vdd 0 div8\nXat an a8 rst alive vdd 0 tspc_dffr\nXai alive an vdd 0 clkinv\n" }
+    if {$al} { append d "Xad clk_out rst a8 a8p vdd 0 div8\nXat an a8 rst alive vdd 0 tspc_dffr\nXai alive an vdd 0 clkinv\n" }
     if {$det == 1} {
         append d "Xdet ref_rx ref_in spine_end trim pol vth vmon sign mon_sign vdd 0 detector\n"
         append d "Xdt [bus tc 7 0] vth vdd 0 dac8\nXdm [bus mc 7 0] vmon vdd 0 dac8\n"

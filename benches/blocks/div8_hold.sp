@@ -18,7 +18,7 @@ Vdd vdd 0 {vdd}
 Vck ck 0 pulse(0 {vdd} {tck} 75p 75p {tck/2-75p} {tck})
 Bin in 0 V = (time > t1 && time < t1+tstop) ? 0 : ((time > t2 && time < t2+tstop) ? v(vdd) : v(ck))
 Vrst rst 0 pwl(0 {vdd} {8.75*tck} {vdd} {8.75*tck+75p} 0)
-X1 in rst out vdd 0 div8
+X1 in rst out phase5 vdd 0 div8
 Cl out 0 20f
 .option method=trap
 .tran {tck/100} {t2+tstop+24*tck}

@@ -12,7 +12,7 @@ div8: frequency, duty, reset and power with a 500 MHz input
 Vdd vdd 0 {vdd}
 Vin in 0 pulse(0 {vdd} {tck} 75p 75p {tck/2-75p} {tck})
 Vrst rst 0 pwl(0 {vdd} {8.75*tck} {vdd} {8.75*tck+75p} 0 {35*tck} 0 {35*tck+75p} {vdd})
-X1 in rst out vdd 0 div8
+X1 in rst out phase5 vdd 0 div8
 Cl out 0 20f
 .option method=trap
 .tran {tck/100} {48*tck}

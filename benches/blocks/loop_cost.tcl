@@ -183,13 +183,13 @@ foreach v $names {
             loopvar notapdec {} [list "Xdec t4 t3 t2 t1 t0 tn4 tn3 tn2 tn1 tn0 [linepath::bus sel 31 0] vdd vss tapdec" $b] {}
         }
         nodiv {
-            loopvar nodiv [list "Xrxi ref_rx ref_rxb vdd vss clkinv\nXsq sign ref_rxb rst sign_q vdd vss tspc_dffr\nXmq mon_sign ref_rxb rst mon_sign_q vdd vss tspc_dffr" \
+            loopvar nodiv [list "Xsg ref_rx phase5 sclk vdd vss clkinv_en\nXsq sign sclk rst sign_q vdd vss tspc_dffr\nXmq mon_sign sclk rst mon_sign_q vdd vss tspc_dffr" \
                 "* retiming removed: signs from sources\nVsq sign_q vss 0\nVmq mon_sign_q vss 0" \
-                "Xd8 ref_rx rst clk_lgc vdd vss div8" \
+                "Xd8 ref_rx rst clk_lgc phase5 vdd vss div8" \
                 "* div8 removed: clk_lgc from a source (div8's edges: first rise at 3.65 ns)\nVclk clk_lgc vss pulse(0 1.8 3.6375e-9 25p 25p 4.975e-9 10e-9)"] {} {}
         }
         noalive {
-            loopvar noalive {} [list "Xad clk_out rst a8 vdd vss div8\nXat an a8 rst alive vdd vss tspc_dffr\nXai alive an vdd vss clkinv" \
+            loopvar noalive {} [list "Xad clk_out rst a8 a8p vdd vss div8\nXat an a8 rst alive vdd vss tspc_dffr\nXai alive an vdd vss clkinv" \
                 "* alive divider removed: alive from a source\nValive alive vss 0"] {}
         }
         nobyp { write nobyp [string map [list "option bypass=1\n" ""] "[head $lock][tail $VECS]"] }

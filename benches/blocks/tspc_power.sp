@@ -17,7 +17,7 @@ Vdd_div vdd_div 0 {vdd}
 Vdd_rt vdd_rt 0 {vdd}
 Vdd_ck vdd_ck 0 {vdd}
 Vdd_cr vdd_cr 0 {vdd}
-Xdiv in rst lgc vdd_div 0 div8
+Xdiv in rst lgc lgcp vdd_div 0 div8
 Cl_lgc lgc 0 20f
 Xs1 lgc in rst s1 vdd_rt 0 tspc_dffr
 Xs2 s1 in rst s2 vdd_rt 0 tspc_dffr

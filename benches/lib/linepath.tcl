@@ -118,7 +118,7 @@ namespace eval linepath {
             append d "Xdet ref_rx ref_in spine_end trim pol vth vmon sign mon_sign vdd 0 detector\n"
             append d "* the alive divider on clk_out (harnix_path), out of reset after 2.3 periods\n"
             append d "Vrst rst 0 pwl(0 $vdd [expr {2.3 * $T}] $vdd [expr {2.3 * $T + 50e-12}] 0)\n"
-            append d "Xad clk_out rst a8 vdd 0 div8\nXat an a8 rst alive vdd 0 tspc_dffr\nXai alive an vdd 0 clkinv\n"
+            append d "Xad clk_out rst a8 a8p vdd 0 div8\nXat an a8 rst alive vdd 0 tspc_dffr\nXai alive an vdd 0 clkinv\n"
         } else {
             append d "* the detector's fb input (17-23 fF: spine notes)\nCfb spine_end 0 20f\n"
         }
