@@ -587,6 +587,28 @@ if {$opt(-mode) eq "agree"} { set vecs "v(fbd) $vecs" }
 append lk [runtail $tstep $tstop [expr {$BYPASS_AFTER * $T}] $vecs [expr {$opt(-mode) eq "agree" ? "" : $tlgc + 2 * $T}]]
 set w [lockrun $lk]
 
+# The retimed signs' window around every clk_lgc rising edge of the run
+# (design review RV34), from the first one after the core's reset: the least
+# time from a change to the next edge and from an edge to the next change,
+# in periods. sign_q must change; mon_sign_q only when the monitor moved it.
+proc sign_window {} {
+    global w t tl trst T half
+    set first ""
+    foreach e $tl { if {$e > $trst} { set first $e; break } }
+    if {$first eq ""} { fail "sign window: clk_lgc never rose after the reset" }
+    foreach {node name must} {v(sign_q) sign 1 v(mon_sign_q) mon_sign 0} {
+        if {![dict exists $w $node]} { fail "no $node in the waveform" }
+        set y [dict get $w $node]
+        set chg [lsort -real [concat [wave::crossings $t $y $half rise] [wave::crossings $t $y $half fall]]]
+        set moved 0
+        foreach c $chg { if {$c > $first} { set moved 1; break } }
+        if {!$moved && !$must} { puts "${name}_q: no change over the run"; continue }
+        if {[catch {wave::window $chg $tl $trst $T} r]} { fail "${name}_q $r" }
+        puts "${name}_setup_t = [format %.3f [dict get $r setup]]"
+        puts "${name}_hold_t = [format %.3f [dict get $r hold]]"
+        puts "${name}_changes = [dict get $r changes]"
+    }
+}
 # ================= 3. figures =================
 set t [dict get $w time]
 # updates simulated (a lock run ends one update after the logic's lock rose)
@@ -686,6 +708,7 @@ if {$opt(-mode) eq "agree"} {
     puts "updates_after_step = [expr {[llength $log] - $first_post}]"
     puts "tracking_updates = [llength $log]"
     puts "updates = $total"
+    sign_window
     cost_figures
 }
 # the lock window: the first start s < LOCK_WITHIN from which LOCK_WIN or
@@ -840,4 +863,5 @@ puts "lock_flag = [expr {$lock_update ne ""}]"
 puts "updates_limit = $UPDATES"
 puts "tracking_updates = $nl"
 if {$lock_update ne ""} { puts "lock_update = $lock_update" }
+sign_window
 cost_figures

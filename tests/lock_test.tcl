@@ -56,6 +56,11 @@ proc lock_folder {p dir} {
     set trim [synth::step $trim [expr {[lindex $trims 1] + 2e-9}] 0.0]
     lassign [dict get $p trim_codes] before after
     set tcode [synth::step [synth::level $before] [expr {[lindex $trims 1] + 1e-9}] $after]
+    set mon [synth::level 0]; set high 0
+    foreach {u dt} [dict get $p mon_changes] {
+        set high [expr {!$high}]
+        set mon [synth::step $mon [expr {[lindex $ups $u] + $dt * $T}] [expr {$high ? $vdd : 0.0}]]
+    }
     set lock [synth::level 0]
     if {[dict get $p lock_update] ne "none"} {
         set lock [synth::step $lock [expr {[lindex $ups [dict get $p lock_update]] + 1e-9}] $vdd]
@@ -96,7 +101,41 @@ proc lock_folder {p dir} {
         v(sign_q) $sign v(fcode) $fcode v(tapc) [synth::level [dict get $p tap]] \
         v(tcode) $tcode v(trim) $trim v(lock) $lock i(vcore) $current v(rstn) $rstn \
         v(freg) $freg v(xcore.xpath.fout) [synth::clock $fout [expr {$T / 2}] $vdd]]
+    if {[dict get $p mon_signal]} { lappend signals v(mon_sign_q) $mon }
     synth::write $dir/lock.dat $signals $tend [expr {$T / [dict get $p grid_steps]}] [expr {20 * $T}]
+}
+
+# Check the sign window on its own: clock edges every 8, period 2. Changes
+# 5.5 and 19 after 0 and 16 give setup 2.5 from the first and hold 3 from
+# the second; in the other order the minima come from the other change.
+set edges {0 8 16 24}
+foreach {name changes want} {
+    "sign window, setup first" {-1 5.5 19} {setup 1.25 hold 1.5 changes 2}
+    "sign window, hold first" {3 13.5} {setup 1.25 hold 1.5 changes 2}
+} {
+    if {[catch {wave::window $changes $edges -0.5 2.0} got]} {
+        result 0 $name $got
+        continue
+    }
+    dict for {key value} $want { check "$name: $key" [dict get $got $key] $value 1e-9 }
+}
+# the clock edge before `from` is not the first edge: the change at 5.5 is
+# then before it and left out
+set got [wave::window {5.5 19} $edges 1.0 1.0]
+check "sign window, from: hold" [dict get $got hold] 3.0 1e-9
+check "sign window, from: changes" [dict get $got changes] 1
+foreach {name changes edges from T why} {
+    "sign window, no change" {} {0 8} 0 1 "no change"
+    "sign window, change before the edges only" {0.5} {1 9} 0 1 "no change"
+    "sign window, no edge" {3} {} 0 1 "no clock edge"
+    "sign window, edges before the start only" {3} {0 8} 9 1 "no clock edge"
+    "sign window, change after the last edge only" {12} {0 8} -1 1 "no clock edge after any change"
+    "sign window, garbled change" {3 x} {0 8} -1 1 "not a time"
+    "sign window, edges out of order" {3} {8 0 16} -1 1 "not ascending"
+    "sign window, no period" {3} {0 8} -1 0 "not a positive number"
+} {
+    set bad [catch {wave::window $changes $edges $from $T} msg]
+    check_true "$name fails" [expr {$bad && [string first $why $msg] >= 0}] "got '$msg'"
 }
 
 set lock_case [read_case lock_tt_800.txt]

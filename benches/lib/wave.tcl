@@ -74,6 +74,43 @@ namespace eval wave {
         set acc [expr {$acc + 0.5 * ($yb + $prevy) * ($tb - $prevt)}]
         return [expr {$acc / ($tb - $ta)}]
     }
+    # The window of a retimed signal around a clock: the least time from a
+    # change to the next clock edge (setup) and from an edge to the next
+    # change (hold), in units of T, over the changes from the first edge
+    # after `from` to the end. Both lists must be ascending times. Returns a
+    # dict with setup, hold and changes; fails on no edge, no change, no edge
+    # after any change, or a list that is not ascending numbers.
+    proc window {changes edges from T} {
+        if {![string is double -strict $T] || $T <= 0} { error "window: period '$T' is not a positive number" }
+        if {![string is double -strict $from]} { error "window: start '$from' is not a number" }
+        foreach name {changes edges} {
+            set prev ""
+            foreach x [set $name] {
+                if {![string is double -strict $x]} { error "window: $name holds '$x', not a time" }
+                if {$prev ne "" && $x < $prev} { error "window: $name not ascending ($prev then $x)" }
+                set prev $x
+            }
+        }
+        set clk [lmap e $edges { if {$e > $from} { set e } else { continue } }]
+        if {[llength $clk] == 0} { error "window: no clock edge after [format %g $from] s" }
+        set first [lindex $clk 0]
+        set chg [lmap c $changes { if {$c > $first} { set c } else { continue } }]
+        if {[llength $chg] == 0} { error "window: no change after the first clock edge" }
+        set setup ""; set hold ""
+        set j 0; set n [llength $clk]
+        foreach c $chg {
+            # clk(j) is the last edge at or before c
+            while {$j + 1 < $n && [lindex $clk [expr {$j + 1}]] <= $c} { incr j }
+            set h [expr {($c - [lindex $clk $j]) / $T}]
+            if {$hold eq "" || $h < $hold} { set hold $h }
+            if {$j + 1 < $n} {
+                set s [expr {([lindex $clk [expr {$j + 1}]] - $c) / $T}]
+                if {$setup eq "" || $s < $setup} { set setup $s }
+            }
+        }
+        if {$setup eq ""} { error "window: no clock edge after any change" }
+        return [dict create setup $setup hold $hold changes [llength $chg]]
+    }
     # Skew of each edge in `late` against the nearest edge in `ref`:
     # a list of {time skew} pairs.
     proc skews {ref late} {
