@@ -3,11 +3,12 @@
 #   tclsh benches/blocks/sign_clk.tcl CORNER FREF_MHZ
 # div8 (out into 20 fF, the logic's clock pin) on an ideal square with the
 # receiver's edges (60 ps 10-90 %), clkinv_en and the two retiming flops of
-# harnix_core, their data the inverse of the last sample. Prints, over 12 output periods after reset: the retiming
-# clock's pulses per output period, its shortest high time, the input edge
-# it follows (in input periods after the rising edge that raises out),
-# phase5's margins to the input edges that bound it, and the flops' output
-# window around out's rising edges, in input periods.
+# harnix_core, their data the inverse of the last sample. Prints, over 12
+# output periods after reset: the retiming clock's pulses per output
+# period, its shortest high time, the input edge it follows (in input
+# periods after the rising edge that raises out), phase5's margins to the
+# input edges that bound it, and the flops' output window around out's
+# rising edges, in input periods.
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root benches lib corners.tcl]
 source [file join $root benches lib wave.tcl]
@@ -15,8 +16,7 @@ lassign $argv corner fref
 if {$corner eq ""} { set corner tt }
 if {$fref eq ""} { set fref 800 }
 set T [format %.6g [expr {1e-6 / $fref}]]
-# times in the deck to 6 digits (float residue such as 1.9999999999999997e-9
-# made ngspice stop on a time step too small at 500 MHz)
+# times in the deck to 6 digits
 proc g {x} { format %.6g $x }
 set vdd [corners::get $corner vdd]
 set dir [file join $root build blk sign_clk ${corner}_$fref]
@@ -29,14 +29,15 @@ foreach c {div8 clkinv_en tspc_dffr} { append d ".include [corners::netlist $roo
 append d ".option num_threads=1\nVdd vdd 0 $vdd\n"
 append d "Vin in 0 pulse(0 $vdd $T 75p 75p [g [expr {$T/2 - 75e-12}]] $T)\n"
 append d "Vrst rst 0 pwl(0 $vdd [g [expr {8.75*$T}]] $vdd [g [expr {8.75*$T + 75e-12}]] 0)\n"
-append d "* data: the inverse of q through 1 k and 20 fF, so that each sample differs\n"
-append d "* from the last (a pulse source here stopped the run on a time step too small at 500 MHz)\n"
+append d "* data: the inverse of q through 1 k and 20 fF, so that each sample differs from the last\n"
 append d "Bd di 0 V = $vdd - v(q)\nRd di d 1k\nCd d 0 20f\n"
 append d "X1 in rst out phase5 vdd 0 div8\nCl out 0 20f\n"
 append d "Xsg in phase5 sclk vdd 0 clkinv_en\n"
 append d "Xsq d sclk rst q vdd 0 tspc_dffr\nXmq d sclk rst mq vdd 0 tspc_dffr\n"
 append d "Cq q 0 5f\nCmq mq 0 5f\n"
-append d ".option method=trap\n.tran [g [expr {$T/200}]] [g [expr {(10 + 8*13)*$T}]] 0 [g [expr {$T/200}]]\n"
+# The maximum step is T/201: at exactly T/200 (10 ps at 500 MHz, on the
+# source's corners) the run stopped on a time step too small at an input edge.
+append d ".option method=trap\n.tran [g [expr {$T/200}]] [g [expr {(10 + 8*13)*$T}]] 0 [g [expr {$T/201}]]\n"
 append d ".control\nrun\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
 append d "wrdata sign_clk.dat v(in) v(out) v(phase5) v(sclk) v(q)\n.endc\n.end\n"
 set fh [open $dir/sign_clk.sp w]; puts $fh $d; close $fh

@@ -1,7 +1,9 @@
 # div8: notes
 
 Divide-by-8 that makes the logic clock (62.5-100 MHz) from the receiver
-output (500-800 MHz). Ports `in rst out vdd vss`. Files: `xschem/div8.sch`,
+output (500-800 MHz), and the select of the sign retiming. Ports `in rst
+out phase5 vdd vss` (`phase5` since the sign retiming of integration notes,
+section 23; the alive divider leaves it open). Files: `xschem/div8.sch`,
 sub-cell `xschem/div8_t2.sch` / `.sym`; benches
 `benches/blocks/div8_tran.sp` (800 MHz), `benches/blocks/div8_tran500.sp`
 (500 MHz), `benches/blocks/div8_hold.sp` (input stopped low, then high),
@@ -40,15 +42,23 @@ in -> [div8_t2] -o1-> [div8_t2] -o2-> [div8_t2] -o3-> inv (0.84/0.42) -> inv (1.
   (no fight with stage 1). With o1 = o2 = 0, stages 2 and 3 see a clock held
   low. Out is 0 within one input period of rst rising with out high (about
   200 ps at ss).
+- phase5 = !o1 & o2 & !o3, a NAND2 of o2 and the buffer's ob, then a NOR2
+  with o1: high for the input period that starts at the fifth rising edge
+  after the one that raises out. Both its edges follow o1 by one gate, so
+  they fall inside the input's high phase; o2 and o3 change only while
+  o1 = 1, which holds the NOR low, so phase5 never glitches. The NOR's
+  pull-ups are 0.84 (two in series into the 5 fF en input of clkinv_en),
+  the rest minimum, so o1, o2 and ob carry one small gate more.
 - Output buffer: two inverters; the second (1.68/0.84) gives about 100 ps
   edges into the 20 fF of the logic's clock pin and wiring; the first
   isolates o3 from the load.
 - Wire estimates (x `wire`): 1 fF on o1 and o2, 0.5 fF on each o, 0.2 fF on
   x, y, ob and xb, 0.5 fF between the buffers.
-- Device count: 67 kit devices (3 x 21 + 4; 37 dynamic), 18 wire
-  capacitors. The core holds two div8 (clk_lgc on ref_rx, alive on
-  clk_out): 1594 kit devices in harnix_core (1534 before;
-  `python3 tools/device_count.py harnix_core spice/*.sp build/sch/*.spice`).
+- Device count: 75 kit devices (3 x 21 + 4 + 8 for phase5; 37 dynamic
+  before the keepers), 20 wire capacitors. The core holds two div8 (clk_lgc
+  on ref_rx, alive on clk_out): 1622 kit devices in harnix_core with the
+  sign retiming of section 23 of the integration notes
+  (`python3 tools/device_count.py harnix_core spice/*.sp build/sch/*.spice`).
   Input capacitance 3.5 fF (charge over one rising edge).
 
 ## Measured (out loaded by 20 fF; in 0..vdd, 60 ps 10-90 % edges)
