@@ -557,3 +557,97 @@ design-time runs 2026-12-22 02:14-02:49 with the same aims (29.0, 29.0,
 ps** (30-32), each across 31/32; 1570, 1750 and 2040 s (34.3, 36.6 and
 39.4 s of CPU an update, six whole-loop runs at once).
 
+
+## 23. sign and mon_sign held for a whole update (RV34): retimed on div8's phase5
+
+Before this change, `sign_q` and `mon_sign_q` were retimed on every falling
+edge of the receiver's output, so they could change 0.36 T after a
+`clk_lgc` edge at ss, 800 MHz. The routed logic's clock arrives after the
+pin's edge, so flops of one update could read two decisions (design review
+RV34). Both signs are now retimed once an update, on the receiver's falling
+edge 5.5 periods after the rising edge that raises `clk_lgc`. div8 selects
+that edge with a new output, `phase5`, which gates the falling edge through
+`clkinv_en`, the gated clock cell of the code register. `clkinv_en` replaces
+the clock inverter of the two retiming flops.
+
+| cell | port | change |
+|---|---|---|
+| div8 | `in rst out phase5 vdd vss` | `phase5` added: !o1 & o2 & !o3, high for the input period that starts at the fifth rising edge after the one that raises `out` (div8 notes) |
+| harnix_core | unchanged | `Xrxi` (clkinv) and its node `ref_rxb` removed; `Xsg` (clkinv_en on `ref_rx` and `phase5`) clocks `Xsq` and `Xmq` on node `sclk` |
+| harnix_path | unchanged | the alive divider leaves `phase5` open (`a8p`) |
+
+Every other instance of div8 takes the new port: the carry bench, the probe
+and model line paths (their alive divider), `core_delay`, `loop_cost`,
+`tspc_power`, the div8 block decks and the behavioural `div8_beh`.
+`tspc_power.sp` still retimes a sign flop on every period, as the budget of
+its time did.
+
+### Choice of the edge
+
+The code register loads 2.8-3.2 T after the `clk_lgc` edge (the lock
+runs' `load_latency_periods`), after a falling edge has left the fine line.
+The first spine-end edge through the new codes is therefore the one that
+entered the line at the fourth rising edge after the edge that raised
+`clk_lgc` (one period in the line at every corner). SA1 decides each edge
+within half a period, so a falling edge reads the decision of the rising
+edge before it. The candidates are as follows:
+
+| retiming edge (T after the rising edge that raises clk_lgc) | spine-end edge read (1 = first with the new codes) | sign_q stable before the next clk_lgc edge |
+|---|---|---|
+| 4.5 | 1, up to 1.6 ps off its settled delay at 31 -> 32, ss (RV3) | about 3.6 T |
+| **5.5 (built)** | **2** | **2.6-2.7 T (measured below)** |
+| 6.5 | 3 | about 1.6-1.75 T, short of the 2 T that the controller assumes |
+
+The edge at 5.5 T is the latest that keeps 2 T before the edge at 500 and
+800 MHz at every corner. Its decision is the second edge through the new
+codes. In the lock runs below, that edge lies within 0.18 ps (ss, 800 MHz),
+0.24 ps (tt, 800 MHz) and 0.55 ps (ff, 500 MHz) of the update's last edge.
+This was read from each run's waveform over its 33 tracking loads: the
+register's code at the fine line's pins, the fine line's output and the
+retiming clock. The logic's latency stays at zero whole updates, because the
+decision read at edge n is taken on an edge through the codes loaded after
+edge n-1.
+
+`phase5` is decoded as a NAND2 of o2 and the buffer's ob, then a NOR2 with
+o1. Both of its edges follow div8's first stage by one gate, so it changes
+only while `ref_rx` is high. The NOR holds it low while o2 and o3 change,
+because o1 = 1 then. `clkinv_en` needs its enable steady while its input is
+low, so the gated clock cannot glitch.
+
+### Measured
+
+The retiming clock was checked with `tclsh benches/blocks/sign_clk.tcl C F`
+(div8, clkinv_en and the two flops on an ideal square with 60 ps edges,
+their data the inverse of the last sample, 12 updates; design-time runs
+2026-12-23 09:33-09:35, commit d1ce070, 16-21 s of CPU each). It gave one
+pulse per update at every point, always on the falling edge of 5.5 T:
+
+| corner, MHz | sclk high (T) | phase5 rise before ref_rx falls (T) | phase5 fall after ref_rx rises (T) | q setup / hold (T) |
+|---|---|---|---|---|
+| ss, 800 | 0.564 | 0.222 | 0.212 | 2.754 / 5.223 |
+| ss, 500 | 0.540 | 0.325 | 0.133 | 2.660 / 5.326 |
+| tt, 800 | 0.544 | 0.284 | 0.157 | 2.697 / 5.295 |
+| tt, 500 | 0.527 | 0.365 | 0.098 | 2.624 / 5.371 |
+| ff, 800 | 0.528 | 0.328 | 0.121 | 2.657 / 5.341 |
+| ff, 500 | 0.518 | 0.392 | 0.076 | 2.598 / 5.400 |
+
+The lock bench now prints the window over the whole run, from the first
+`clk_lgc` edge after the core's reset: `sign_setup_t` (the least time from a
+change of `sign_q` to the next `clk_lgc` rising edge), `sign_hold_t` (from
+an edge to the next change), and the same for `mon_sign_q` when it changes.
+The runs were design-time runs of `tclsh benches/lock.tcl -corner C -fref F`
+on the extracted detector core, 2026-12-23 09:03-09:30. They ran at commit
+95bfb67, and their waveforms were read again with `-reuse 1` at commit
+59d425a.
+
+| run | sign_setup_t | sign_hold_t | sign_q changes | mon_sign_q (changes) |
+|---|---|---|---|---|
+| ss, 800 MHz | 2.705 | 5.290 | 25 | 2.705 / 5.290 (1) |
+| tt, 800 MHz | 2.654 | 5.339 | 28 | 2.654 / 5.346 (1) |
+| ff, 500 MHz | 2.573 | 5.421 | 20 | 2.573 / 5.426 (1) |
+
+`mon_sign_q` changes once in a lock run. It rises at the first retiming edge after the core's reset, before the logic leaves reset, and stays high, because the lock run does not exercise the monitor. The
+controller's header can state that `sign` and `mon_sign` change only
+between 5.2 T after a `clk_lgc` rising edge and 2.5 T before the next one
+(T the reference period) at 500-800 MHz and every corner. These are the
+least figures above, rounded down.
