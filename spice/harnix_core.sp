@@ -39,16 +39,16 @@ Xdm mc7 mc6 mc5 mc4 mc3 mc2 mc1 mc0 vmon vdd vss dac8
 
 * --- sign retiming, once an update ---
 * Retime both signs only on the receiver's falling edge in div8's phase5,
-* 5.5 periods after the rising edge that raises clk_lgc: that edge reads the
+* 5.5 periods after the rising edge that raises clk_lgc. That edge reads the
 * decision on the second spine-end edge through the codes loaded in this
-* update (the first one after a load can sit off its settled delay, design
-* review RV3), and sign_q then holds from about 5.6 T after one clk_lgc edge
-* to 2.6 T before the next, whatever the routed logic's clock insertion delay
+* update (the first can sit off its settled delay, design review RV3), and
+* sign_q changes only 5.2-5.5 T after a clk_lgc edge, 2.5-2.8 T before the
+* next, which leaves room for the routed logic's clock insertion delay
 * (design review RV34). Retimed every period, sign_q moved 0.36 T after the
 * edge at ss, 800 MHz.
 * clkinv_en: phase5 changes one gate after div8's first stage, while ref_rx
-* is high, so the gated clock cannot glitch; 2.2 fF on ref_rx as the clkinv
-* it replaces
+* is high, so the gated clock cannot glitch; 2.2 fF on ref_rx, where the
+* clkinv it replaces put 2.4
 Xsg ref_rx phase5 sclk vdd vss clkinv_en
 Xsq sign sclk rst sign_q vdd vss tspc_dffr
 Xmq mon_sign sclk rst mon_sign_q vdd vss tspc_dffr
