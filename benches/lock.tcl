@@ -236,7 +236,8 @@ proc runtail {tstep tstop tbypass vecs {locktail ""}} {
         append lk "if tlock < [expr {$tstop - $tstep}]\n  echo lock_bench_stop lock \$&tlock\n"
         append lk "  let tend = tlock + $locktail\n  if tend < [expr {$tstop - $tstep}]\n"
         append lk "    delete all\n    stop when time > \$&tend\n    resume\n    echo lock_bench_stop end\n"
-        append lk "  else\n    resume\n  end\nend\n"
+        # run to the end: the lock's stop is deleted first, else it stops again at once
+        append lk "  else\n    delete all\n    resume\n  end\nend\n"
     } else {
         append lk "resume\n"
     }
