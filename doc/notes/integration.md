@@ -601,7 +601,8 @@ edge before it. The candidates are as follows:
 The edge at 5.5 T is the latest that keeps 2 T before the edge at 500 and
 800 MHz at every corner. Its decision is the second edge through the new
 codes. In the lock runs below, that edge lies within 0.18 ps (ss, 800 MHz),
-0.24 ps (tt, 800 MHz) and 0.55 ps (ff, 500 MHz) of the update's last edge.
+0.24 ps (tt, 800 MHz), 0.55 ps (ff, 500 MHz) and 0.57 ps (ss, 500 MHz)
+of the update's last edge.
 This was read from each run's waveform over its 33 tracking loads: the
 register's code at the fine line's pins, the fine line's output and the
 retiming clock. The logic's latency stays at zero whole updates, because the
@@ -645,9 +646,58 @@ on the extracted detector core, 2026-12-23 09:03-09:30. They ran at commit
 | ss, 800 MHz | 2.705 | 5.290 | 25 | 2.705 / 5.290 (1) |
 | tt, 800 MHz | 2.654 | 5.339 | 28 | 2.654 / 5.346 (1) |
 | ff, 500 MHz | 2.573 | 5.421 | 20 | 2.573 / 5.426 (1) |
+| ss, 500 MHz (09:40-10:04, commit 5961098) | 2.630 | 5.368 | 28 | 2.631 / 5.369 (1) |
 
 `mon_sign_q` changes once in a lock run. It rises at the first retiming edge after the core's reset, before the logic leaves reset, and stays high, because the lock run does not exercise the monitor. The
 controller's header can state that `sign` and `mon_sign` change only
 between 5.2 T after a `clk_lgc` rising edge and 2.5 T before the next one
 (T the reference period) at 500-800 MHz and every corner. These are the
 least figures above, rounded down.
+
+### The loop with the new retiming
+
+The lock figures of the same runs are compared below with the CI test run of
+commit e4e2e49, which used the retiming of every period. CPU is ngspice's
+user and system time for the whole run.
+
+| run | lock_flag (update) | static error (ps) | DJ (ps) | window codes | trim code after | power (mW) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| ss, 800 MHz | 1 (31) | -2.491 | 3.715 | 2 (14/15) | 195 | 4.1842 | 1185 |
+| tt, 800 MHz | 1 (31) | -0.889 | 4.357 | 2 (29/30) | 178 | **4.6887** | 1190 |
+| ff, 500 MHz | 1 (31) | +0.259 | 3.178 | **2** (31/32) | 135 | 3.5526 | 1514 |
+| ss, 500 MHz | 1 (31) | -1.446 | 5.006 | 2 (43/44) | 198 | 2.9034 | 1319 |
+| CI run of e4e2e49, all six lock runs | 1 | -1.779 to +0.276 | 2.201-5.475 | 2, 3 at ff 500 | 192 at ss 800, 133 at ff 500 | 4.9614 at tt 800 | 1445-2658 |
+
+The ff, 500 MHz run now shows a 1-LSB cycle and locks at update 31 (47 in
+the CI run). Power at tt, 800 MHz is 0.27 mW lower, because the three-stage
+clock inverter no longer switches every period. The ss, 800 MHz static
+error moved from -1.779 to -2.491 ps, outside the CI range but inside the
++-4 ps stretch limit. This is not a loss of accuracy, as explained in the
+next section.
+
+### Design failures
+
+1. **The static error at ss, 800 MHz moved by -0.71 ps.** Cause: the
+   receiver now carries clkinv_en's input (1.5 um of gate) where it carried
+   clkinv's (1.89 um), so the path is faster at the same codes. The core
+   delay deck (`tclsh benches/blocks/core_delay.tcl -corner ss -fref 800
+   -tap 1 -fine 15 -variant core -steps 200`, 2026-12-23 09:55, 52-63 s of
+   CPU each) reads 2495.88 ps on this branch and 2496.53 ps on commit
+   19e5d9a, which is 0.65 ps faster. The detector's zero does not move,
+   because the trim sees the receiver's shift in both modes (the trim code
+   moved 192 -> 195). The loop cycles over the same two codes around that
+   zero, so their mean skew, the static error, moves with the path. The
+   static error therefore lies anywhere within half an LSB (2.1 ps at ss)
+   of the zero, depending on the path's delay modulo one LSB. No fix was
+   made, because loading the receiver back to the old value would only
+   place the cycle where it was.
+2. **The first 31/32 run stopped at the logic's lock.** The lock rose 6 ns
+   before the end of the run's update limit, less than the run's tail after
+   a lock. In that branch the run control resumed with the lock's stop
+   still armed, so ngspice stopped again at once and the bench failed on an
+   unexpected stop. Fix: the stop is deleted before the run resumes to the
+   end (`runtail` in the lock bench). The failure was latent. Before this
+   change, the lock never rose that close to the limit.
+3. **The retiming clock deck stopped on a time step too small at 500 MHz**
+   at an input edge, with the maximum step at exactly T/200 (10 ps, on the
+   source's corners). Fix: the deck's maximum step is T/201.
