@@ -696,8 +696,8 @@ next section.
    a lock. In that branch the run control resumed with the lock's stop
    still armed, so ngspice stopped again at once and the bench failed on an
    unexpected stop. Fix: the stop is deleted before the run resumes to the
-   end (`runtail` in the lock bench). The failure was latent. Before this
-   change, the lock never rose that close to the limit.
+   end (`runtail` in the lock bench). The fault was already in the bench
+   and shows only when the lock rises within the tail of the limit.
 3. **The retiming clock deck stopped on a time step too small at 500 MHz**
    at an input edge, with the maximum step at exactly T/200 (10 ps, on the
    source's corners). Fix: the deck's maximum step is T/201.
