@@ -647,6 +647,8 @@ on the extracted detector core, 2026-12-23 09:03-09:30. They ran at commit
 | tt, 800 MHz | 2.654 | 5.339 | 28 | 2.654 / 5.346 (1) |
 | ff, 500 MHz | 2.573 | 5.421 | 20 | 2.573 / 5.426 (1) |
 | ss, 500 MHz (09:40-10:04, commit 5961098) | 2.630 | 5.368 | 28 | 2.631 / 5.369 (1) |
+| ff, 800 MHz (10:02-10:22, commit 834a1ee) | 2.617 | 5.374 | 23 | 2.618 / 5.383 (1) |
+| ss, 800 MHz, 31/32 mode, `-aim 29.0` (10:02-10:26, commit 834a1ee) | 2.705 | 5.290 | 18 | 2.705 / 5.290 (1) |
 
 `mon_sign_q` changes once in a lock run. It rises at the first retiming edge after the core's reset, before the logic leaves reset, and stays high, because the lock run does not exercise the monitor. The
 controller's header can state that `sign` and `mon_sign` change only
@@ -666,6 +668,8 @@ user and system time for the whole run.
 | tt, 800 MHz | 1 (31) | -0.889 | 4.357 | 2 (29/30) | 178 | **4.6887** | 1190 |
 | ff, 500 MHz | 1 (31) | +0.259 | 3.178 | **2** (31/32) | 135 | 3.5526 | 1514 |
 | ss, 500 MHz | 1 (31) | -1.446 | 5.006 | 2 (43/44) | 198 | 2.9034 | 1319 |
+| ff, 800 MHz | 1 (31) | +1.977 | 3.680 | 2 (29/30) | 133 | 5.1457 | 1104 |
+| ss, 800 MHz, 31/32 mode | 1 (47) | +45.772 | 8.693 | 3 (25-27), not across 31/32 | 255 (railed) | 4.2857 | 1335 |
 | CI run of e4e2e49, all six lock runs | 1 | -1.779 to +0.276 | 2.201-5.475 | 2, 3 at ff 500 | 192 at ss 800, 133 at ff 500 | 4.9614 at tt 800 | 1445-2658 |
 
 The ff, 500 MHz run now shows a 1-LSB cycle and locks at update 31 (47 in
@@ -674,6 +678,16 @@ clock inverter no longer switches every period. The ss, 800 MHz static
 error moved from -1.779 to -2.491 ps, outside the CI range but inside the
 +-4 ps stretch limit. This is not a loss of accuracy, as explained in the
 next section.
+
+The 31/32 run at ss (`tclsh benches/lock.tcl -mode 3132 -corner ss -fref
+800 -aim 29.0`, the aim of the last design-time runs) did not reach 31/32.
+Its offset of 80 codes drives the trim code to the rail (195 + 80 > 255),
+so the cycle sits at 25-27. On these cells the loop without an offset
+settles at fine 14/15 at ss, so 31.5 would need about 17 codes x 4.14 ps x
+3.19 mV/ps, about 225 mV or 100 DAC codes, where the trim leaves about 60.
+The CI run's trim code of 192 at ss leaves the same room, so the retiming
+is not the cause. DJ (8.693 ps) stays within the 15 ps limit. The window
+figures of that run are the same as the lock run's.
 
 ### Design failures
 
