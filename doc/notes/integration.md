@@ -704,7 +704,13 @@ figures of that run are the same as the lock run's.
    static error therefore lies anywhere within half an LSB (2.1 ps at ss)
    of the zero, depending on the path's delay modulo one LSB. No fix was
    made, because loading the receiver back to the old value would only
-   place the cycle where it was.
+   place the cycle where it was. The ff, 800 MHz run's static error of
+   +1.977 ps is also above the CI run's greatest (+0.276 ps). The same deck
+   at ff (`-corner ff -tap 1 -fine 30`, 10:31) reads the path 0.41 ps
+   faster (2041.64 against 2042.05 ps). A shift that takes the cycle to the
+   next pair of codes moves the static error by one LSB less the shift,
+   +2.2 ps at ff (LSB 2.61 ps). That fits, but the CI run's ff, 800 MHz
+   codes were not compared.
 2. **The first 31/32 run stopped at the logic's lock.** The lock rose 6 ns
    before the end of the run's update limit, less than the run's tail after
    a lock. In that branch the run control resumed with the lock's stop
