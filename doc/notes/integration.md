@@ -649,6 +649,7 @@ on the extracted detector core, 2026-12-23 09:03-09:30. They ran at commit
 | ss, 500 MHz (09:40-10:04, commit 5961098) | 2.630 | 5.368 | 28 | 2.631 / 5.369 (1) |
 | ff, 800 MHz (10:02-10:22, commit 834a1ee) | 2.617 | 5.374 | 23 | 2.618 / 5.383 (1) |
 | ss, 800 MHz, 31/32 mode, `-aim 29.0` (10:02-10:26, commit 834a1ee) | 2.705 | 5.290 | 18 | 2.705 / 5.290 (1) |
+| tt, 500 MHz (10:11-10:31, commit 5961098) | 2.597 | 5.399 | 26 | 2.597 / 5.403 (1) |
 
 `mon_sign_q` changes once in a lock run. It rises at the first retiming edge after the core's reset, before the logic leaves reset, and stays high, because the lock run does not exercise the monitor. The
 controller's header can state that `sign` and `mon_sign` change only
@@ -669,6 +670,7 @@ user and system time for the whole run.
 | ff, 500 MHz | 1 (31) | +0.259 | 3.178 | **2** (31/32) | 135 | 3.5526 | 1514 |
 | ss, 500 MHz | 1 (31) | -1.446 | 5.006 | 2 (43/44) | 198 | 2.9034 | 1319 |
 | ff, 800 MHz | 1 (31) | +1.977 | 3.680 | 2 (29/30) | 133 | 5.1457 | 1104 |
+| tt, 500 MHz | 1 (31) | -0.245 | 4.685 | 2 (41/42) | 179 | 3.1859 | 1116 |
 | ss, 800 MHz, 31/32 mode | 1 (47) | +45.772 | 8.693 | 3 (25-27), not across 31/32 | 255 (railed) | 4.2857 | 1335 |
 | CI run of e4e2e49, all six lock runs | 1 | -1.779 to +0.276 | 2.201-5.475 | 2, 3 at ff 500 | 192 at ss 800, 133 at ff 500 | 4.9614 at tt 800 | 1445-2658 |
 
