@@ -202,8 +202,8 @@ module harnix_ctrl #(
     // corrected after a carry)
     logic [5:0] c_b1, c_a1;
     logic       v_b1, v_a1;
-    logic [5:0] c_bf [C_FAR];
-    logic [5:0] c_af [C_FAR];
+    logic [C_FAR-1:0][5:0] c_bf;
+    logic [C_FAR-1:0][5:0] c_af;
     logic [C_FAR-1:0] v_bf, v_af;
     logic [4:0] r_ptap;
     logic [5:0] r_pfine;
@@ -340,7 +340,92 @@ module harnix_ctrl #(
     end
 
     // ------------------------------------------------------------ main
-    always_ff @(posedge clk or negedge rst_n) begin
+    // every register of the loop and the register block
+    typedef struct packed {
+        logic r_start;
+        logic r_retrim_en;
+        logic r_tpre;
+        logic r_tofs;
+        logic r_wd_en;
+        logic r_fast;
+        logic mon_req;
+        logic [5:0] c_b1;
+        logic [5:0] c_a1;
+        logic v_b1;
+        logic v_a1;
+        logic [C_FAR-1:0][5:0] c_bf;
+        logic [C_FAR-1:0][5:0] c_af;
+        logic [C_FAR-1:0] v_bf;
+        logic [C_FAR-1:0] v_af;
+        logic [4:0] r_ptap;
+        logic [5:0] r_pfine;
+        logic [7:0] r_tofs_v;
+        logic [7:0] r_trim_before;
+        logic [7:0] r_trim_after;
+        logic [7:0] r_mv;
+        logic [7:0] r_mv0;
+        logic [7:0] r_mg1;
+        logic [7:0] r_mg2;
+        logic [7:0] r_mftrim;
+        logic [4:0] r_mftap;
+        logic [5:0] r_mffine;
+        logic [5:0] r_mfc;
+        logic r_mdown;
+        logic r_mvalid;
+        logic [11:0] r_period;
+        logic r_cunmeas;
+        logic r_sfail;
+        logic r_trail;
+        logic [5:0] r_lolcnt;
+        state_t st;
+        ctx_t ctx;
+        logic [4:0] tap_q;
+        logic [5:0] fine_q;
+        logic trim_q;
+        logic pol_q;
+        logic lock_q;
+        logic lol_q;
+        logic wd_q;
+        logic [7:0] tcode_q;
+        logic [7:0] mcode_q;
+        logic [2:0] sbit;
+        logic [SW-1:0] settle_cnt;
+        logic s_first;
+        logic s_pvalid;
+        logic s_prev;
+        logic s_down;
+        logic [4:0] s_from;
+        mph_t m_ph;
+        logic [4:0] m_k;
+        logic [4:0] m_L;
+        logic [5:0] m_zL;
+        logic [5:0] m_zo;
+        logic m_up;
+        logic m_okdn;
+        logic m_okup;
+        logic [5:0] m_cdn;
+        logic [5:0] m_cup;
+        logic m_sw;
+        logic m_cok;
+        logic cr_on;
+        logic cr_up;
+        logic cr_first;
+        logic [2:0] cr_n;
+        logic [3:0] t_run;
+        logic t_last;
+        logic t_have;
+        logic [3:0] w_cnt;
+        logic [9:0] w_sum;
+        logic [5:0] w_min;
+        logic [5:0] w_max;
+        logic w_ok;
+        logic [7:0] rt_cnt;
+        logic [4:0] mr_tap;
+        logic [5:0] mr_fine;
+    } loop_t;
+
+    // next state of every register for one value of the decision
+    function automatic loop_t next_state(input logic dec);
         // entry requests (temporaries of this edge)
         logic       e_trim, e_search, e_meas, e_track, e_msar, e_lolev;
         logic       e_tpol;
@@ -363,6 +448,509 @@ module harnix_ctrl #(
         logic [5:0] n_zL, n_cdn, n_cup;
         logic       n_okdn, n_okup, dn_ok, up_ok;
 
+        loop_t n;
+
+        // hold by default
+        n.r_start = r_start; n.r_retrim_en = r_retrim_en; n.r_tpre = r_tpre;
+        n.r_tofs = r_tofs; n.r_wd_en = r_wd_en; n.r_fast = r_fast;
+        n.mon_req = mon_req; n.c_b1 = c_b1; n.c_a1 = c_a1; n.v_b1 = v_b1;
+        n.v_a1 = v_a1; n.c_bf = c_bf; n.c_af = c_af; n.v_bf = v_bf; n.v_af = v_af;
+        n.r_ptap = r_ptap; n.r_pfine = r_pfine; n.r_tofs_v = r_tofs_v;
+        n.r_trim_before = r_trim_before; n.r_trim_after = r_trim_after;
+        n.r_mv = r_mv; n.r_mv0 = r_mv0; n.r_mg1 = r_mg1; n.r_mg2 = r_mg2;
+        n.r_mftrim = r_mftrim; n.r_mftap = r_mftap; n.r_mffine = r_mffine;
+        n.r_mfc = r_mfc; n.r_mdown = r_mdown; n.r_mvalid = r_mvalid;
+        n.r_period = r_period; n.r_cunmeas = r_cunmeas; n.r_sfail = r_sfail;
+        n.r_trail = r_trail; n.r_lolcnt = r_lolcnt; n.st = st; n.ctx = ctx;
+        n.tap_q = tap_q; n.fine_q = fine_q; n.trim_q = trim_q; n.pol_q = pol_q;
+        n.lock_q = lock_q; n.lol_q = lol_q; n.wd_q = wd_q; n.tcode_q = tcode_q;
+        n.mcode_q = mcode_q; n.sbit = sbit; n.settle_cnt = settle_cnt;
+        n.s_first = s_first; n.s_pvalid = s_pvalid; n.s_prev = s_prev;
+        n.s_down = s_down; n.s_from = s_from; n.m_ph = m_ph; n.m_k = m_k;
+        n.m_L = m_L; n.m_zL = m_zL; n.m_zo = m_zo; n.m_up = m_up;
+        n.m_okdn = m_okdn; n.m_okup = m_okup; n.m_cdn = m_cdn; n.m_cup = m_cup;
+        n.m_sw = m_sw; n.m_cok = m_cok; n.cr_on = cr_on; n.cr_up = cr_up;
+        n.cr_first = cr_first; n.cr_n = cr_n; n.t_run = t_run; n.t_last = t_last;
+        n.t_have = t_have; n.w_cnt = w_cnt; n.w_sum = w_sum; n.w_min = w_min;
+        n.w_max = w_max; n.w_ok = w_ok; n.rt_cnt = rt_cnt; n.mr_tap = mr_tap;
+        n.mr_fine = mr_fine;
+
+        e_trim = 1'b0; e_search = 1'b0; e_meas = 1'b0; e_track = 1'b0;
+        e_msar = 1'b0; e_lolev = 1'b0;
+        e_tpol = 1'b0; e_tctx = X_START; e_sctx = X_START;
+        e_stap = 5'd0; e_ktap = 5'd0; e_sdown = 1'b0;
+        e_ttap = tap_q; e_tfine = fine_q;
+        e_carry = 1'b0;
+        n.wd_q = 1'b0;
+
+        // ---- register writes (the loop's own writes below take priority)
+        if (wr_en) begin
+            unique case (wr_addr)
+                4'd0: begin
+                    n.r_start = wr_data[0];
+                    if (wr_data[1]) n.mon_req = 1'b1;
+                    n.r_retrim_en = wr_data[2];
+                    n.r_tpre = wr_data[3];
+                    n.r_tofs = wr_data[4];
+                    n.r_wd_en = wr_data[5];
+                    n.r_fast = wr_data[6];
+                end
+                4'd3: begin                     // C below; above when [13:8] is 0
+                    n.c_b1 = wr_data[5:0];
+                    n.c_a1 = (wr_data[13:8] != 6'd0) ? wr_data[13:8] : wr_data[5:0];
+                    for (int i = 0; i < C_FAR; i++) begin
+                        n.c_bf[i] = wr_data[5:0];
+                        n.c_af[i] = (wr_data[13:8] != 6'd0) ? wr_data[13:8] : wr_data[5:0];
+                    end
+                    n.v_b1 = 1'b0; n.v_a1 = 1'b0; n.v_bf = '0; n.v_af = '0;
+                end
+                4'd4: begin n.r_ptap = wr_data[4:0]; n.r_pfine = wr_data[10:5]; end
+                4'd5: n.r_tofs_v = wr_data[7:0];
+                default: ;
+            endcase
+        end
+
+        unique case (st)
+            // -------------------------------------------------- idle
+            S_IDLE: begin
+                n.tap_q = TAP_RST; n.fine_q = FINE_RST;
+                n.trim_q = 1'b0; n.pol_q = 1'b0; n.lock_q = 1'b0;
+                if (run && r_start) begin
+                    n.st = S_SETTLE;
+                    n.settle_cnt = '0;
+                    if (r_tpre) begin n.tap_q = r_ptap; n.fine_q = r_pfine; end
+                end
+            end
+            // -------------------------------------------------- settle
+            S_SETTLE: begin
+                if (r_fast || settle_cnt == SW'(N_SETTLE - 1)) begin
+                    e_trim = 1'b1; e_tpol = 1'b0; e_tctx = X_START;
+                end else n.settle_cnt = settle_cnt + 1'b1;
+            end
+            // -------------------------------------------------- trim
+            S_TRIM: begin
+                code = sar_step(tcode_q, sbit, dec);  // kept when V0 is above the trial
+                if (sbit != 3'd0) begin
+                    n.sbit = sbit - 3'd1;
+                    n.tcode_q = code;
+                end else begin
+                    n.trim_q = 1'b0;
+                    unique case (ctx)
+                        X_START, X_RETRIM, X_MRISE: begin
+                            n.tcode_q = add_ofs(code, r_tofs, r_tofs_v);
+                            n.r_trim_after = add_ofs(code, r_tofs, r_tofs_v);
+                            n.r_trail = (code == 8'd0) || (code == 8'd255);
+                        end
+                        default: begin                  // X_MFALL
+                            n.tcode_q = code;
+                            n.r_mftrim = code;
+                        end
+                    endcase
+                    unique case (ctx)
+                        X_START: begin
+                            if (r_tpre) begin
+                                e_track = 1'b1; e_ttap = r_ptap; e_tfine = r_pfine;
+                            end else begin
+                                e_search = 1'b1; e_sctx = X_START;
+                            end
+                        end
+                        X_RETRIM: begin                 // codes held, lock held
+                            e_track = 1'b1;
+                        end
+                        X_MFALL: begin                  // falling edge, up from here
+                            e_search = 1'b1; e_sctx = X_MFALL;
+                            e_stap = tap_q;
+                        end
+                        default: begin                  // X_MRISE: back to the rising lock
+                            e_track = 1'b1; e_ttap = mr_tap; e_tfine = mr_fine;
+                            n.pol_q = 1'b0;
+                        end
+                    endcase
+                end
+            end
+            // -------------------------------------------------- search
+            S_SEARCH: begin
+                if (s_first) begin
+                    n.s_first = 1'b0; n.s_pvalid = 1'b0;
+                    n.tap_q = s_from; n.fine_q = 6'd32;
+                end else if (!s_down) begin
+                    if (s_pvalid && !s_prev && dec) begin
+                        e_meas = 1'b1; e_ktap = tap_q;     // k-1 early, k late
+                        n.r_sfail = 1'b0;
+                    end else if (tap_q == 5'd31) begin
+                        if (ctx == X_MFALL) begin       // none above: look below
+                            n.s_down = 1'b1; n.s_pvalid = 1'b0;
+                            n.tap_q = s_from;
+                        end else begin                  // again from tap 0
+                            n.r_sfail = 1'b1; n.s_pvalid = 1'b0;
+                            n.tap_q = 5'd0;
+                        end
+                    end else begin
+                        n.s_prev = dec; n.s_pvalid = 1'b1;
+                        n.tap_q = tap_q + 5'd1;
+                    end
+                end else begin                          // downward (monitor only)
+                    if (s_pvalid && s_prev && !dec) begin
+                        e_meas = 1'b1; e_ktap = tap_q + 5'd1;   // k early, k+1 late
+                        n.r_sfail = 1'b0;
+                    end else if (tap_q == 5'd0) begin
+                        n.r_sfail = 1'b1;                // no falling edge: give up, back
+                        e_trim = 1'b1; e_tpol = 1'b0; e_tctx = X_MRISE;
+                    end else begin
+                        n.s_prev = dec; n.s_pvalid = 1'b1;
+                        n.tap_q = tap_q - 5'd1;
+                    end
+                end
+            end
+            // -------------------------------------------------- measure C
+            S_MEAS: begin
+                e_down = 1'b0; e_upnext = 1'b0; e_fin = 1'b0;
+                e_sdone = 1'b0; e_sok = 1'b0; e_sc = 6'd0; e_direct = 1'b0;
+                n_L = m_L; n_zL = m_zL; n_cok = m_cok;
+                n_okdn = m_okdn; n_cdn = m_cdn; n_okup = m_okup; n_cup = m_cup;
+                if (m_ph == P_ATH) begin
+                    // threshold at the anchor, bit kept when late
+                    code = sar_step(tcode_q, sbit, dec);
+                    if (sbit != 3'd0) begin
+                        n.sbit = sbit - 3'd1;
+                        n.tcode_q = code;
+                    end else if (code == 8'd0 || code == 8'd255) begin
+                        e_sdone = 1'b1;                 // no room in the DAC
+                    end else begin
+                        n.tcode_q = code;
+                        n.m_ph = P_AZ; n.tap_q = m_L;
+                        n.fine_q = 6'd32; n.sbit = 3'd5;
+                    end
+                end else if (m_ph == P_AV1) begin
+                    if (dec) e_sdone = 1'b1;           // flat ramp at the anchor
+                    else begin
+                        n.m_ph = P_AV2; n.fine_q = m_up ? 6'd3 : 6'd62;
+                    end
+                end else if (m_ph == P_AV2) begin
+                    e_sdone = 1'b1;
+                    if (dec) begin
+                        // the anchor's zero lies within a DAC code below
+                        // its fine code: both results round C down
+                        e_sok = 1'b1;
+                        e_sc = m_up ? m_zo - 6'd2 : 6'd60 - m_zo;
+                    end
+                end else begin
+                    // zero by fine code, bit kept when early
+                    fcode = 6'(sar_step({2'b00, fine_q}, sbit, !dec));
+                    if (sbit != 3'd0) begin
+                        n.sbit = sbit - 3'd1;
+                        n.fine_q = fcode;
+                    end else begin
+                        unique case (m_ph)
+                            P_ZK: begin
+                                if (fcode != 6'd0) begin
+                                    n_L = m_k; n_zL = fcode; e_down = 1'b1;
+                                end else begin          // below fine 0: lock at k-1
+                                    n.m_ph = P_ZK1; n.tap_q = m_k - 5'd1;
+                                    n.fine_q = 6'd32; n.sbit = 3'd5;
+                                end
+                            end
+                            P_ZK1: begin
+                                n_L = m_k - 5'd1; n_zL = fcode; e_down = 1'b1;
+                            end
+                            P_DDIR: begin
+                                if (fcode != 6'd63 && fcode != 6'd0 && fcode > m_zL) begin
+                                    e_sdone = 1'b1; e_sok = 1'b1; e_sc = fcode - m_zL;
+                                    e_direct = 1'b1;
+                                end else if (fcode == 6'd63) begin
+                                    // z(L-1) past the top: lower the threshold
+                                    // until it lies at 61
+                                    n.m_ph = P_ATH; n.tap_q = m_L - 5'd1; n.fine_q = 6'd61;
+                                    n.tcode_q = MID; n.sbit = 3'd7;
+                                end else e_sdone = 1'b1;
+                            end
+                            default: begin              // P_AZ
+                                if (fcode == 6'd0 || fcode == 6'd63) e_sdone = 1'b1;
+                                else begin
+                                    n.m_zo = fcode; n.m_ph = P_AV1;
+                                    n.tap_q = m_up ? m_L + 5'd1 : m_L - 5'd1;
+                                    n.fine_q = m_up ? 6'd0 : 6'd59;
+                                end
+                            end
+                        endcase
+                    end
+                end
+
+                // a step done: the step below L leads to the step above,
+                // or, when measured directly with z(k) low, to a lock at
+                // k-1, whose step below lies nearer the fine range
+                if (e_sdone) begin
+                    n.tcode_q = (ctx == X_MFALL) ? r_mftrim : r_trim_after;
+                    if ((m_up ? m_L : m_L - 5'd1) == m_k - 5'd1) n_cok = e_sok;
+                    if (!m_up) begin
+                        if (e_direct && ctx != X_MFALL && !m_sw && m_L == m_k && m_L >= 5'd2
+                            && ({1'b0, m_zL, 1'b0} + {2'b00, e_sc}) < 8'd63) begin
+                            n.m_sw = 1'b1;
+                            n_okup = 1'b1; n_cup = e_sc;
+                            n_L = m_L - 5'd1; n_zL = m_zL + e_sc; e_down = 1'b1;
+                        end else begin
+                            n_okdn = e_sok; n_cdn = e_sc; e_upnext = 1'b1;
+                        end
+                    end else begin
+                        n_okup = e_sok; n_cup = e_sc; e_fin = 1'b1;
+                    end
+                end
+                if (e_down) begin
+                    n.m_L = n_L; n.m_zL = n_zL; n.m_up = 1'b0;
+                    if (n_L != 5'd0) begin
+                        n.m_ph = P_DDIR; n.tap_q = n_L - 5'd1;
+                        n.fine_q = 6'd32; n.sbit = 3'd5;
+                    end else begin
+                        n_okdn = 1'b1; n_cdn = 6'd0; e_upnext = 1'b1;
+                    end
+                end
+                if (e_upnext) begin
+                    if (m_sw) e_fin = 1'b1;
+                    else if (ctx == X_MFALL || n_L == 5'd31) begin
+                        n_okup = 1'b1; n_cup = 6'd0; e_fin = 1'b1;
+                    end else begin
+                        // z(L+1) below fine 0: raise the threshold until
+                        // it lies at 2
+                        n.m_up = 1'b1; n.m_ph = P_ATH;
+                        n.tap_q = n_L + 5'd1; n.fine_q = 6'd2;
+                        n.tcode_q = MID; n.sbit = 3'd7;
+                    end
+                end
+                n.m_okdn = n_okdn; n.m_cdn = n_cdn; n.m_okup = n_okup; n.m_cup = n_cup;
+                n.m_cok = n_cok;
+
+                // a step not measured takes the other's C, or keeps the
+                // last good C when neither was measured
+                if (e_fin) begin
+                    dn_ok = n_okdn && n_cdn != 6'd0;
+                    up_ok = n_okup && n_cup != 6'd0;
+                    dn_val = dn_ok ? n_cdn : up_ok ? n_cup : c_b1;
+                    up_val = up_ok ? n_cup : dn_ok ? n_cdn : c_a1;
+                    e_track = 1'b1; e_ttap = n_L; e_tfine = n_zL;
+                    if (ctx == X_MFALL) n.r_mfc = dn_ok ? n_cdn : 6'd0;
+                    else begin
+                        n.c_b1 = dn_val; n.c_a1 = up_val;
+                        for (int i = 0; i < C_FAR; i++) begin n.c_bf[i] = dn_val; n.c_af[i] = up_val; end
+                        n.v_b1 = dn_ok; n.v_a1 = up_ok; n.v_bf = '0; n.v_af = '0;
+                        n.r_cunmeas = !n_cok;
+                    end
+                end
+
+                // the monitor's falling lock: record it, rising trim next
+                if (ctx == X_MFALL && e_track) begin
+                    e_track = 1'b0;
+                    n.r_mftap = e_ttap; n.r_mffine = e_tfine;
+                    hdist = 13'(($signed({8'd0, e_ttap}) - $signed({8'd0, mr_tap}))
+                               * $signed({7'd0, c_eff}))
+                           + $signed({7'd0, e_tfine}) - $signed({7'd0, mr_fine});
+                    n.r_period = hdist[11:0];
+                    n.r_mvalid = 1'b1;
+                    n.tap_q = e_ttap; n.fine_q = e_tfine;
+                    e_trim = 1'b1; e_tpol = 1'b0; e_tctx = X_MRISE;
+                end
+            end
+            // -------------------------------------------------- track
+            S_TRACK: begin
+                up = !dec;
+                same = t_have && (dec == t_last);
+                run_n = same ? ((t_run == 4'd15) ? 4'd15 : t_run + 4'd1) : 4'd1;
+                n.t_run = run_n; n.t_last = dec; n.t_have = 1'b1;
+                if (run_n == 4'd8) e_lolev = 1'b1;
+                // lock block: the code of this update, its dec run
+                sum_n = w_sum + 10'(fine_q);
+                min_n = (fine_q < w_min) ? fine_q : w_min;
+                max_n = (fine_q > w_max) ? fine_q : w_max;
+                if (w_cnt == 4'd15) begin
+                    if (w_ok && run_n <= 4'd3 && pol_q == 1'b0
+                        && ({max_n, 4'd0} - sum_n) <= 10'd32
+                        && (sum_n - {min_n, 4'd0}) <= 10'd32) begin
+                        n.lock_q = 1'b1; n.lol_q = 1'b0;
+                    end
+                    n.w_cnt = 4'd0; n.w_sum = 10'd0; n.w_min = 6'd63; n.w_max = 6'd0;
+                    n.w_ok = 1'b1;
+                end else begin
+                    n.w_cnt = w_cnt + 4'd1; n.w_sum = sum_n; n.w_min = min_n; n.w_max = max_n;
+                    if (run_n > 4'd3) n.w_ok = 1'b0;
+                end
+                // bang-bang step; a carry takes the C of the step it
+                // crosses and moves the window of steps with the tap
+                if (up) begin
+                    if (fine_q != 6'd63) n.fine_q = fine_q + 6'd1;
+                    else if (tap_q != 5'd31) begin
+                        n.tap_q = tap_q + 5'd1; n.fine_q = 6'd63 - ca_eff;
+                        for (int i = C_FAR - 1; i > 0; i--) n.c_bf[i] = c_bf[i - 1];
+                        for (int i = 0; i < C_FAR - 1; i++) n.c_af[i] = c_af[i + 1];
+                        n.c_bf[0] = c_b1; n.c_b1 = c_a1; n.c_a1 = v_af[0] ? c_af[0] : c_mean;
+                        n.v_bf = C_FAR'({v_bf, v_b1}); n.v_b1 = v_a1; n.v_a1 = v_af[0];
+                        n.v_af = v_af >> 1;
+                        n.w_ok = 1'b0;
+                        e_carry = 1'b1;
+                    end else begin                      // overflow
+                        e_lolev = 1'b1; e_search = 1'b1; e_sctx = X_START;
+                    end
+                end else begin
+                    if (fine_q != 6'd0) n.fine_q = fine_q - 6'd1;
+                    else if (tap_q != 5'd0) begin
+                        n.tap_q = tap_q - 5'd1; n.fine_q = c_eff;
+                        for (int i = C_FAR - 1; i > 0; i--) n.c_af[i] = c_af[i - 1];
+                        for (int i = 0; i < C_FAR - 1; i++) n.c_bf[i] = c_bf[i + 1];
+                        n.c_af[0] = c_a1; n.c_a1 = c_b1; n.c_b1 = v_bf[0] ? c_bf[0] : c_mean;
+                        n.v_af = C_FAR'({v_af, v_a1}); n.v_a1 = v_b1; n.v_b1 = v_bf[0];
+                        n.v_bf = v_bf >> 1;
+                        n.w_ok = 1'b0;
+                        e_carry = 1'b1;
+                    end else begin                      // underflow: N + 1
+                        e_lolev = 1'b1; e_search = 1'b1; e_sctx = X_START;
+                    end
+                end
+
+                // correct the crossed step from the first run of signs
+                // after the carry; a run of 8 is a spine step, not C
+                if (e_carry) begin
+                    n.cr_on = 1'b1; n.cr_up = up; n.cr_n = 3'd0;
+                end else if (cr_on) begin
+                    if (cr_n == 3'd0) begin
+                        n.cr_first = dec; n.cr_n = 3'd1;
+                    end else if (dec == cr_first) begin
+                        if (cr_n == 3'd7) n.cr_on = 1'b0;
+                        else n.cr_n = cr_n + 3'd1;
+                    end else begin
+                        n.cr_on = 1'b0;
+                        if (cr_up) begin
+                            n.c_b1 = corrected(c_b1, cr_first, cr_n); n.v_b1 = 1'b1;
+                        end else begin
+                            n.c_a1 = corrected(c_a1, !cr_first, cr_n); n.v_a1 = 1'b1;
+                        end
+                    end
+                end
+                // locked: re-trim or monitor. Either waits one update
+                // when this update carries, because the hold of the codes
+                // would undo the carry and leave the C window shifted.
+                if (lock_q && !e_lolev) begin
+                    if (mon_req) begin
+                        if (!e_carry) begin
+                            n.mon_req = 1'b0;
+                            n.lock_q = 1'b0;
+                            n.tap_q = tap_q; n.fine_q = fine_q;   // frozen
+                            n.mr_tap = tap_q; n.mr_fine = fine_q;
+                            n.r_mvalid = 1'b0;
+                            e_msar = 1'b1; n.st = S_MV;
+                        end
+                    end else if (r_retrim_en && rt_cnt == 8'(RETRIM_PERIOD - 1)) begin
+                        if (!e_carry) begin
+                            n.tap_q = tap_q; n.fine_q = fine_q;   // held
+                            e_trim = 1'b1; e_tpol = 1'b0; e_tctx = X_RETRIM;
+                        end
+                    end else n.rt_cnt = rt_cnt + 8'd1;
+                end
+            end
+            // -------------------------------------------------- monitor
+            S_MV, S_MV0, S_MG1, S_MG2: begin
+                code = sar_step(mcode_q, sbit, dec);
+                if (sbit != 3'd0) begin
+                    n.sbit = sbit - 3'd1;
+                    n.mcode_q = code;
+                end else begin
+                    n.mcode_q = MID;
+                    e_msar = 1'b1;
+                    unique case (st)
+                        S_MV: begin
+                            n.r_mv = code; n.st = S_MV0; n.trim_q = 1'b1;
+                        end
+                        S_MV0: begin
+                            n.r_mv0 = code; n.st = S_MG1; n.trim_q = 1'b0;
+                            n.r_mdown = (r_mv > code);
+                            if (r_mv > code) n.fine_q = (mr_fine >= 6'd8) ? mr_fine - 6'd8 : 6'd0;
+                            else             n.fine_q = (mr_fine <= 6'd55) ? mr_fine + 6'd8 : 6'd63;
+                        end
+                        S_MG1: begin
+                            n.r_mg1 = code; n.st = S_MG2;
+                            if (r_mdown) n.fine_q = (mr_fine >= 6'd16) ? mr_fine - 6'd16 : 6'd0;
+                            else         n.fine_q = (mr_fine <= 6'd47) ? mr_fine + 6'd16 : 6'd63;
+                        end
+                        default: begin                  // S_MG2
+                            n.r_mg2 = code;
+                            e_msar = 1'b0;
+                            n.fine_q = mr_fine;
+                            e_trim = 1'b1; e_tpol = 1'b1; e_tctx = X_MFALL;
+                        end
+                    endcase
+                end
+            end
+            default: n.st = S_IDLE;
+        endcase
+
+        // ---- entries
+        if (e_trim) begin
+            n.st = S_TRIM; n.ctx = e_tctx;
+            n.trim_q = 1'b1; n.pol_q = e_tpol;
+            if (e_tpol == 1'b0) n.r_trim_before = r_trim_after;   // the rising code in place
+            n.tcode_q = MID; n.sbit = 3'd7;
+        end
+        if (e_msar) begin
+            n.mcode_q = MID; n.sbit = 3'd7;
+        end
+        if (e_search) begin
+            n.st = S_SEARCH; n.ctx = e_sctx;
+            n.s_first = 1'b1; n.s_down = e_sdown; n.s_from = e_stap;
+            if (e_sctx == X_START) n.pol_q = 1'b0;
+        end
+        if (e_meas) begin
+            n.st = S_MEAS; n.m_ph = P_ZK; n.m_k = e_ktap; n.m_up = 1'b0;
+            n.m_sw = 1'b0; n.m_cok = 1'b0;
+            n.tap_q = e_ktap; n.fine_q = 6'd32; n.sbit = 3'd5;
+        end
+        if (e_trim || e_search || e_meas || e_track || e_msar) n.cr_on = 1'b0;
+        if (e_track) begin
+            n.st = S_TRACK;
+            n.tap_q = e_ttap; n.fine_q = e_tfine;
+            n.t_have = 1'b0; n.t_run = 4'd0; n.rt_cnt = 8'd0;
+            n.w_cnt = 4'd0; n.w_sum = 10'd0; n.w_min = 6'd63; n.w_max = 6'd0; n.w_ok = 1'b1;
+        end
+        // ---- loss of lock: a tracking event, or the watchdog's restart
+        if (e_lolev || wd_restart) begin
+            if (lock_q || lol_q) begin
+                n.lol_q = 1'b1;
+                if (lock_q && r_lolcnt != 6'd63) n.r_lolcnt = r_lolcnt + 6'd1;
+            end
+            n.lock_q = 1'b0;
+        end
+
+        // ---- watchdog (DR3): preset codes, new search
+        if (wd_fire) begin
+            n.wd_q = 1'b1; n.cr_on = 1'b0;
+            n.tap_q = TAP_RST; n.fine_q = FINE_RST;
+            if (wd_restart) begin
+                n.st = S_SEARCH; n.ctx = X_START;
+                n.s_first = 1'b1; n.s_down = 1'b0; n.s_from = 5'd0;
+                n.trim_q = 1'b0; n.pol_q = 1'b0; n.mcode_q = MID;
+                n.tcode_q = r_trim_after;        // a trim, a shifted MEAS or the falling trim ends here
+            end
+        end
+
+        // ---- stop
+        if (!r_start || !run) begin
+            n.st = S_IDLE; n.ctx = X_START;
+            n.tap_q = TAP_RST; n.fine_q = FINE_RST;
+            n.trim_q = 1'b0; n.pol_q = 1'b0; n.lock_q = 1'b0;
+            n.tcode_q = r_trim_after; n.mcode_q = MID;
+            n.cr_on = 1'b0;
+        end
+        return n;
+    endfunction
+
+    // Evaluate the next state for both values of the decision and let the
+    // decision select at the last gate, because sign and mon_sign settle
+    // late in the update (timing contract).
+    loop_t next_dec0, next_dec1, next;
+    logic  monitoring, decision;
+    always_comb next_dec0 = next_state(1'b0);
+    always_comb next_dec1 = next_state(1'b1);
+    assign monitoring = (st == S_MV) || (st == S_MV0) || (st == S_MG1) || (st == S_MG2);
+    assign decision   = monitoring ? mon_sign : sign;
+    assign next       = decision ? next_dec1 : next_dec0;
+
+    always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             r_start <= 1'b1; r_retrim_en <= 1'b1; r_tpre <= 1'b0; r_tofs <= 1'b0;
             r_wd_en <= 1'b1; r_fast <= 1'b0; mon_req <= 1'b0;
@@ -389,467 +977,36 @@ module harnix_ctrl #(
             w_cnt <= 4'd0; w_sum <= 10'd0; w_min <= 6'd63; w_max <= 6'd0; w_ok <= 1'b1;
             rt_cnt <= 8'd0; mr_tap <= TAP_RST; mr_fine <= FINE_RST;
         end else begin
-            e_trim = 1'b0; e_search = 1'b0; e_meas = 1'b0; e_track = 1'b0;
-            e_msar = 1'b0; e_lolev = 1'b0;
-            e_tpol = 1'b0; e_tctx = X_START; e_sctx = X_START;
-            e_stap = 5'd0; e_ktap = 5'd0; e_sdown = 1'b0;
-            e_ttap = tap_q; e_tfine = fine_q;
-            e_carry = 1'b0;
-            wd_q <= 1'b0;
-
-            // ---- register writes (the loop's own writes below take priority)
-            if (wr_en) begin
-                unique case (wr_addr)
-                    4'd0: begin
-                        r_start     <= wr_data[0];
-                        if (wr_data[1]) mon_req <= 1'b1;
-                        r_retrim_en <= wr_data[2];
-                        r_tpre      <= wr_data[3];
-                        r_tofs      <= wr_data[4];
-                        r_wd_en     <= wr_data[5];
-                        r_fast      <= wr_data[6];
-                    end
-                    4'd3: begin                     // C below; above when [13:8] is 0
-                        c_b1 <= wr_data[5:0];
-                        c_a1 <= (wr_data[13:8] != 6'd0) ? wr_data[13:8] : wr_data[5:0];
-                        for (int i = 0; i < C_FAR; i++) begin
-                            c_bf[i] <= wr_data[5:0];
-                            c_af[i] <= (wr_data[13:8] != 6'd0) ? wr_data[13:8] : wr_data[5:0];
-                        end
-                        v_b1 <= 1'b0; v_a1 <= 1'b0; v_bf <= '0; v_af <= '0;
-                    end
-                    4'd4: begin r_ptap <= wr_data[4:0]; r_pfine <= wr_data[10:5]; end
-                    4'd5: r_tofs_v <= wr_data[7:0];
-                    default: ;
-                endcase
-            end
-
-            unique case (st)
-                // -------------------------------------------------- idle
-                S_IDLE: begin
-                    tap_q <= TAP_RST; fine_q <= FINE_RST;
-                    trim_q <= 1'b0; pol_q <= 1'b0; lock_q <= 1'b0;
-                    if (run && r_start) begin
-                        st <= S_SETTLE;
-                        settle_cnt <= '0;
-                        if (r_tpre) begin tap_q <= r_ptap; fine_q <= r_pfine; end
-                    end
-                end
-                // -------------------------------------------------- settle
-                S_SETTLE: begin
-                    if (r_fast || settle_cnt == SW'(N_SETTLE - 1)) begin
-                        e_trim = 1'b1; e_tpol = 1'b0; e_tctx = X_START;
-                    end else settle_cnt <= settle_cnt + 1'b1;
-                end
-                // -------------------------------------------------- trim
-                S_TRIM: begin
-                    code = sar_step(tcode_q, sbit, sign);  // kept when V0 is above the trial
-                    if (sbit != 3'd0) begin
-                        sbit <= sbit - 3'd1;
-                        tcode_q <= code;
-                    end else begin
-                        trim_q <= 1'b0;
-                        unique case (ctx)
-                            X_START, X_RETRIM, X_MRISE: begin
-                                tcode_q <= add_ofs(code, r_tofs, r_tofs_v);
-                                r_trim_after <= add_ofs(code, r_tofs, r_tofs_v);
-                                r_trail <= (code == 8'd0) || (code == 8'd255);
-                            end
-                            default: begin                  // X_MFALL
-                                tcode_q <= code;
-                                r_mftrim <= code;
-                            end
-                        endcase
-                        unique case (ctx)
-                            X_START: begin
-                                if (r_tpre) begin
-                                    e_track = 1'b1; e_ttap = r_ptap; e_tfine = r_pfine;
-                                end else begin
-                                    e_search = 1'b1; e_sctx = X_START;
-                                end
-                            end
-                            X_RETRIM: begin                 // codes held, lock held
-                                e_track = 1'b1;
-                            end
-                            X_MFALL: begin                  // falling edge, up from here
-                                e_search = 1'b1; e_sctx = X_MFALL;
-                                e_stap = tap_q;
-                            end
-                            default: begin                  // X_MRISE: back to the rising lock
-                                e_track = 1'b1; e_ttap = mr_tap; e_tfine = mr_fine;
-                                pol_q <= 1'b0;
-                            end
-                        endcase
-                    end
-                end
-                // -------------------------------------------------- search
-                S_SEARCH: begin
-                    if (s_first) begin
-                        s_first <= 1'b0; s_pvalid <= 1'b0;
-                        tap_q <= s_from; fine_q <= 6'd32;
-                    end else if (!s_down) begin
-                        if (s_pvalid && !s_prev && sign) begin
-                            e_meas = 1'b1; e_ktap = tap_q;     // k-1 early, k late
-                            r_sfail <= 1'b0;
-                        end else if (tap_q == 5'd31) begin
-                            if (ctx == X_MFALL) begin       // none above: look below
-                                s_down <= 1'b1; s_pvalid <= 1'b0;
-                                tap_q <= s_from;
-                            end else begin                  // again from tap 0
-                                r_sfail <= 1'b1; s_pvalid <= 1'b0;
-                                tap_q <= 5'd0;
-                            end
-                        end else begin
-                            s_prev <= sign; s_pvalid <= 1'b1;
-                            tap_q <= tap_q + 5'd1;
-                        end
-                    end else begin                          // downward (monitor only)
-                        if (s_pvalid && s_prev && !sign) begin
-                            e_meas = 1'b1; e_ktap = tap_q + 5'd1;   // k early, k+1 late
-                            r_sfail <= 1'b0;
-                        end else if (tap_q == 5'd0) begin
-                            r_sfail <= 1'b1;                // no falling edge: give up, back
-                            e_trim = 1'b1; e_tpol = 1'b0; e_tctx = X_MRISE;
-                        end else begin
-                            s_prev <= sign; s_pvalid <= 1'b1;
-                            tap_q <= tap_q - 5'd1;
-                        end
-                    end
-                end
-                // -------------------------------------------------- measure C
-                S_MEAS: begin
-                    e_down = 1'b0; e_upnext = 1'b0; e_fin = 1'b0;
-                    e_sdone = 1'b0; e_sok = 1'b0; e_sc = 6'd0; e_direct = 1'b0;
-                    n_L = m_L; n_zL = m_zL; n_cok = m_cok;
-                    n_okdn = m_okdn; n_cdn = m_cdn; n_okup = m_okup; n_cup = m_cup;
-                    if (m_ph == P_ATH) begin
-                        // threshold at the anchor, bit kept when late
-                        code = sar_step(tcode_q, sbit, sign);
-                        if (sbit != 3'd0) begin
-                            sbit <= sbit - 3'd1;
-                            tcode_q <= code;
-                        end else if (code == 8'd0 || code == 8'd255) begin
-                            e_sdone = 1'b1;                 // no room in the DAC
-                        end else begin
-                            tcode_q <= code;
-                            m_ph <= P_AZ; tap_q <= m_L;
-                            fine_q <= 6'd32; sbit <= 3'd5;
-                        end
-                    end else if (m_ph == P_AV1) begin
-                        if (sign) e_sdone = 1'b1;           // flat ramp at the anchor
-                        else begin
-                            m_ph <= P_AV2; fine_q <= m_up ? 6'd3 : 6'd62;
-                        end
-                    end else if (m_ph == P_AV2) begin
-                        e_sdone = 1'b1;
-                        if (sign) begin
-                            // the anchor's zero lies within a DAC code below
-                            // its fine code: both results round C down
-                            e_sok = 1'b1;
-                            e_sc = m_up ? m_zo - 6'd2 : 6'd60 - m_zo;
-                        end
-                    end else begin
-                        // zero by fine code, bit kept when early
-                        fcode = 6'(sar_step({2'b00, fine_q}, sbit, !sign));
-                        if (sbit != 3'd0) begin
-                            sbit <= sbit - 3'd1;
-                            fine_q <= fcode;
-                        end else begin
-                            unique case (m_ph)
-                                P_ZK: begin
-                                    if (fcode != 6'd0) begin
-                                        n_L = m_k; n_zL = fcode; e_down = 1'b1;
-                                    end else begin          // below fine 0: lock at k-1
-                                        m_ph <= P_ZK1; tap_q <= m_k - 5'd1;
-                                        fine_q <= 6'd32; sbit <= 3'd5;
-                                    end
-                                end
-                                P_ZK1: begin
-                                    n_L = m_k - 5'd1; n_zL = fcode; e_down = 1'b1;
-                                end
-                                P_DDIR: begin
-                                    if (fcode != 6'd63 && fcode != 6'd0 && fcode > m_zL) begin
-                                        e_sdone = 1'b1; e_sok = 1'b1; e_sc = fcode - m_zL;
-                                        e_direct = 1'b1;
-                                    end else if (fcode == 6'd63) begin
-                                        // z(L-1) past the top: lower the threshold
-                                        // until it lies at 61
-                                        m_ph <= P_ATH; tap_q <= m_L - 5'd1; fine_q <= 6'd61;
-                                        tcode_q <= MID; sbit <= 3'd7;
-                                    end else e_sdone = 1'b1;
-                                end
-                                default: begin              // P_AZ
-                                    if (fcode == 6'd0 || fcode == 6'd63) e_sdone = 1'b1;
-                                    else begin
-                                        m_zo <= fcode; m_ph <= P_AV1;
-                                        tap_q <= m_up ? m_L + 5'd1 : m_L - 5'd1;
-                                        fine_q <= m_up ? 6'd0 : 6'd59;
-                                    end
-                                end
-                            endcase
-                        end
-                    end
-
-                    // a step done: the step below L leads to the step above,
-                    // or, when measured directly with z(k) low, to a lock at
-                    // k-1, whose step below lies nearer the fine range
-                    if (e_sdone) begin
-                        tcode_q <= (ctx == X_MFALL) ? r_mftrim : r_trim_after;
-                        if ((m_up ? m_L : m_L - 5'd1) == m_k - 5'd1) n_cok = e_sok;
-                        if (!m_up) begin
-                            if (e_direct && ctx != X_MFALL && !m_sw && m_L == m_k && m_L >= 5'd2
-                                && ({1'b0, m_zL, 1'b0} + {2'b00, e_sc}) < 8'd63) begin
-                                m_sw <= 1'b1;
-                                n_okup = 1'b1; n_cup = e_sc;
-                                n_L = m_L - 5'd1; n_zL = m_zL + e_sc; e_down = 1'b1;
-                            end else begin
-                                n_okdn = e_sok; n_cdn = e_sc; e_upnext = 1'b1;
-                            end
-                        end else begin
-                            n_okup = e_sok; n_cup = e_sc; e_fin = 1'b1;
-                        end
-                    end
-                    if (e_down) begin
-                        m_L <= n_L; m_zL <= n_zL; m_up <= 1'b0;
-                        if (n_L != 5'd0) begin
-                            m_ph <= P_DDIR; tap_q <= n_L - 5'd1;
-                            fine_q <= 6'd32; sbit <= 3'd5;
-                        end else begin
-                            n_okdn = 1'b1; n_cdn = 6'd0; e_upnext = 1'b1;
-                        end
-                    end
-                    if (e_upnext) begin
-                        if (m_sw) e_fin = 1'b1;
-                        else if (ctx == X_MFALL || n_L == 5'd31) begin
-                            n_okup = 1'b1; n_cup = 6'd0; e_fin = 1'b1;
-                        end else begin
-                            // z(L+1) below fine 0: raise the threshold until
-                            // it lies at 2
-                            m_up <= 1'b1; m_ph <= P_ATH;
-                            tap_q <= n_L + 5'd1; fine_q <= 6'd2;
-                            tcode_q <= MID; sbit <= 3'd7;
-                        end
-                    end
-                    m_okdn <= n_okdn; m_cdn <= n_cdn; m_okup <= n_okup; m_cup <= n_cup;
-                    m_cok <= n_cok;
-
-                    // a step not measured takes the other's C, or keeps the
-                    // last good C when neither was measured
-                    if (e_fin) begin
-                        dn_ok = n_okdn && n_cdn != 6'd0;
-                        up_ok = n_okup && n_cup != 6'd0;
-                        dn_val = dn_ok ? n_cdn : up_ok ? n_cup : c_b1;
-                        up_val = up_ok ? n_cup : dn_ok ? n_cdn : c_a1;
-                        e_track = 1'b1; e_ttap = n_L; e_tfine = n_zL;
-                        if (ctx == X_MFALL) r_mfc <= dn_ok ? n_cdn : 6'd0;
-                        else begin
-                            c_b1 <= dn_val; c_a1 <= up_val;
-                            for (int i = 0; i < C_FAR; i++) begin c_bf[i] <= dn_val; c_af[i] <= up_val; end
-                            v_b1 <= dn_ok; v_a1 <= up_ok; v_bf <= '0; v_af <= '0;
-                            r_cunmeas <= !n_cok;
-                        end
-                    end
-
-                    // the monitor's falling lock: record it, rising trim next
-                    if (ctx == X_MFALL && e_track) begin
-                        e_track = 1'b0;
-                        r_mftap <= e_ttap; r_mffine <= e_tfine;
-                        hdist = 13'(($signed({8'd0, e_ttap}) - $signed({8'd0, mr_tap}))
-                                   * $signed({7'd0, c_eff}))
-                               + $signed({7'd0, e_tfine}) - $signed({7'd0, mr_fine});
-                        r_period <= hdist[11:0];
-                        r_mvalid <= 1'b1;
-                        tap_q <= e_ttap; fine_q <= e_tfine;
-                        e_trim = 1'b1; e_tpol = 1'b0; e_tctx = X_MRISE;
-                    end
-                end
-                // -------------------------------------------------- track
-                S_TRACK: begin
-                    up = !sign;
-                    same = t_have && (sign == t_last);
-                    run_n = same ? ((t_run == 4'd15) ? 4'd15 : t_run + 4'd1) : 4'd1;
-                    t_run <= run_n; t_last <= sign; t_have <= 1'b1;
-                    if (run_n == 4'd8) e_lolev = 1'b1;
-                    // lock block: the code of this update, its sign run
-                    sum_n = w_sum + 10'(fine_q);
-                    min_n = (fine_q < w_min) ? fine_q : w_min;
-                    max_n = (fine_q > w_max) ? fine_q : w_max;
-                    if (w_cnt == 4'd15) begin
-                        if (w_ok && run_n <= 4'd3 && pol_q == 1'b0
-                            && ({max_n, 4'd0} - sum_n) <= 10'd32
-                            && (sum_n - {min_n, 4'd0}) <= 10'd32) begin
-                            lock_q <= 1'b1; lol_q <= 1'b0;
-                        end
-                        w_cnt <= 4'd0; w_sum <= 10'd0; w_min <= 6'd63; w_max <= 6'd0;
-                        w_ok <= 1'b1;
-                    end else begin
-                        w_cnt <= w_cnt + 4'd1; w_sum <= sum_n; w_min <= min_n; w_max <= max_n;
-                        if (run_n > 4'd3) w_ok <= 1'b0;
-                    end
-                    // bang-bang step; a carry takes the C of the step it
-                    // crosses and moves the window of steps with the tap
-                    if (up) begin
-                        if (fine_q != 6'd63) fine_q <= fine_q + 6'd1;
-                        else if (tap_q != 5'd31) begin
-                            tap_q <= tap_q + 5'd1; fine_q <= 6'd63 - ca_eff;
-                            for (int i = C_FAR - 1; i > 0; i--) c_bf[i] <= c_bf[i - 1];
-                            for (int i = 0; i < C_FAR - 1; i++) c_af[i] <= c_af[i + 1];
-                            c_bf[0] <= c_b1; c_b1 <= c_a1; c_a1 <= v_af[0] ? c_af[0] : c_mean;
-                            v_bf <= C_FAR'({v_bf, v_b1}); v_b1 <= v_a1; v_a1 <= v_af[0];
-                            v_af <= v_af >> 1;
-                            w_ok <= 1'b0;
-                            e_carry = 1'b1;
-                        end else begin                      // overflow
-                            e_lolev = 1'b1; e_search = 1'b1; e_sctx = X_START;
-                        end
-                    end else begin
-                        if (fine_q != 6'd0) fine_q <= fine_q - 6'd1;
-                        else if (tap_q != 5'd0) begin
-                            tap_q <= tap_q - 5'd1; fine_q <= c_eff;
-                            for (int i = C_FAR - 1; i > 0; i--) c_af[i] <= c_af[i - 1];
-                            for (int i = 0; i < C_FAR - 1; i++) c_bf[i] <= c_bf[i + 1];
-                            c_af[0] <= c_a1; c_a1 <= c_b1; c_b1 <= v_bf[0] ? c_bf[0] : c_mean;
-                            v_af <= C_FAR'({v_af, v_a1}); v_a1 <= v_b1; v_b1 <= v_bf[0];
-                            v_bf <= v_bf >> 1;
-                            w_ok <= 1'b0;
-                            e_carry = 1'b1;
-                        end else begin                      // underflow: N + 1
-                            e_lolev = 1'b1; e_search = 1'b1; e_sctx = X_START;
-                        end
-                    end
-
-                    // correct the crossed step from the first run of signs
-                    // after the carry; a run of 8 is a spine step, not C
-                    if (e_carry) begin
-                        cr_on <= 1'b1; cr_up <= up; cr_n <= 3'd0;
-                    end else if (cr_on) begin
-                        if (cr_n == 3'd0) begin
-                            cr_first <= sign; cr_n <= 3'd1;
-                        end else if (sign == cr_first) begin
-                            if (cr_n == 3'd7) cr_on <= 1'b0;
-                            else cr_n <= cr_n + 3'd1;
-                        end else begin
-                            cr_on <= 1'b0;
-                            if (cr_up) begin
-                                c_b1 <= corrected(c_b1, cr_first, cr_n); v_b1 <= 1'b1;
-                            end else begin
-                                c_a1 <= corrected(c_a1, !cr_first, cr_n); v_a1 <= 1'b1;
-                            end
-                        end
-                    end
-                    // locked: re-trim or monitor. Either waits one update
-                    // when this update carries, because the hold of the codes
-                    // would undo the carry and leave the C window shifted.
-                    if (lock_q && !e_lolev) begin
-                        if (mon_req) begin
-                            if (!e_carry) begin
-                                mon_req <= 1'b0;
-                                lock_q <= 1'b0;
-                                tap_q <= tap_q; fine_q <= fine_q;   // frozen
-                                mr_tap <= tap_q; mr_fine <= fine_q;
-                                r_mvalid <= 1'b0;
-                                e_msar = 1'b1; st <= S_MV;
-                            end
-                        end else if (r_retrim_en && rt_cnt == 8'(RETRIM_PERIOD - 1)) begin
-                            if (!e_carry) begin
-                                tap_q <= tap_q; fine_q <= fine_q;   // held
-                                e_trim = 1'b1; e_tpol = 1'b0; e_tctx = X_RETRIM;
-                            end
-                        end else rt_cnt <= rt_cnt + 8'd1;
-                    end
-                end
-                // -------------------------------------------------- monitor
-                S_MV, S_MV0, S_MG1, S_MG2: begin
-                    code = sar_step(mcode_q, sbit, mon_sign);
-                    if (sbit != 3'd0) begin
-                        sbit <= sbit - 3'd1;
-                        mcode_q <= code;
-                    end else begin
-                        mcode_q <= MID;
-                        e_msar = 1'b1;
-                        unique case (st)
-                            S_MV: begin
-                                r_mv <= code; st <= S_MV0; trim_q <= 1'b1;
-                            end
-                            S_MV0: begin
-                                r_mv0 <= code; st <= S_MG1; trim_q <= 1'b0;
-                                r_mdown <= (r_mv > code);
-                                if (r_mv > code) fine_q <= (mr_fine >= 6'd8) ? mr_fine - 6'd8 : 6'd0;
-                                else             fine_q <= (mr_fine <= 6'd55) ? mr_fine + 6'd8 : 6'd63;
-                            end
-                            S_MG1: begin
-                                r_mg1 <= code; st <= S_MG2;
-                                if (r_mdown) fine_q <= (mr_fine >= 6'd16) ? mr_fine - 6'd16 : 6'd0;
-                                else         fine_q <= (mr_fine <= 6'd47) ? mr_fine + 6'd16 : 6'd63;
-                            end
-                            default: begin                  // S_MG2
-                                r_mg2 <= code;
-                                e_msar = 1'b0;
-                                fine_q <= mr_fine;
-                                e_trim = 1'b1; e_tpol = 1'b1; e_tctx = X_MFALL;
-                            end
-                        endcase
-                    end
-                end
-                default: st <= S_IDLE;
-            endcase
-
-            // ---- entries
-            if (e_trim) begin
-                st <= S_TRIM; ctx <= e_tctx;
-                trim_q <= 1'b1; pol_q <= e_tpol;
-                if (e_tpol == 1'b0) r_trim_before <= r_trim_after;   // the rising code in place
-                tcode_q <= MID; sbit <= 3'd7;
-            end
-            if (e_msar) begin
-                mcode_q <= MID; sbit <= 3'd7;
-            end
-            if (e_search) begin
-                st <= S_SEARCH; ctx <= e_sctx;
-                s_first <= 1'b1; s_down <= e_sdown; s_from <= e_stap;
-                if (e_sctx == X_START) pol_q <= 1'b0;
-            end
-            if (e_meas) begin
-                st <= S_MEAS; m_ph <= P_ZK; m_k <= e_ktap; m_up <= 1'b0;
-                m_sw <= 1'b0; m_cok <= 1'b0;
-                tap_q <= e_ktap; fine_q <= 6'd32; sbit <= 3'd5;
-            end
-            if (e_trim || e_search || e_meas || e_track || e_msar) cr_on <= 1'b0;
-            if (e_track) begin
-                st <= S_TRACK;
-                tap_q <= e_ttap; fine_q <= e_tfine;
-                t_have <= 1'b0; t_run <= 4'd0; rt_cnt <= 8'd0;
-                w_cnt <= 4'd0; w_sum <= 10'd0; w_min <= 6'd63; w_max <= 6'd0; w_ok <= 1'b1;
-            end
-            // ---- loss of lock: a tracking event, or the watchdog's restart
-            if (e_lolev || wd_restart) begin
-                if (lock_q || lol_q) begin
-                    lol_q <= 1'b1;
-                    if (lock_q && r_lolcnt != 6'd63) r_lolcnt <= r_lolcnt + 6'd1;
-                end
-                lock_q <= 1'b0;
-            end
-
-            // ---- watchdog (DR3): preset codes, new search
-            if (wd_fire) begin
-                wd_q <= 1'b1; cr_on <= 1'b0;
-                tap_q <= TAP_RST; fine_q <= FINE_RST;
-                if (wd_restart) begin
-                    st <= S_SEARCH; ctx <= X_START;
-                    s_first <= 1'b1; s_down <= 1'b0; s_from <= 5'd0;
-                    trim_q <= 1'b0; pol_q <= 1'b0; mcode_q <= MID;
-                    tcode_q <= r_trim_after;        // a trim, a shifted MEAS or the falling trim ends here
-                end
-            end
-
-            // ---- stop
-            if (!r_start || !run) begin
-                st <= S_IDLE; ctx <= X_START;
-                tap_q <= TAP_RST; fine_q <= FINE_RST;
-                trim_q <= 1'b0; pol_q <= 1'b0; lock_q <= 1'b0;
-                tcode_q <= r_trim_after; mcode_q <= MID;
-                cr_on <= 1'b0;
-            end
+            r_start <= next.r_start; r_retrim_en <= next.r_retrim_en;
+            r_tpre <= next.r_tpre; r_tofs <= next.r_tofs; r_wd_en <= next.r_wd_en;
+            r_fast <= next.r_fast; mon_req <= next.mon_req; c_b1 <= next.c_b1;
+            c_a1 <= next.c_a1; v_b1 <= next.v_b1; v_a1 <= next.v_a1;
+            c_bf <= next.c_bf; c_af <= next.c_af; v_bf <= next.v_bf;
+            v_af <= next.v_af; r_ptap <= next.r_ptap; r_pfine <= next.r_pfine;
+            r_tofs_v <= next.r_tofs_v; r_trim_before <= next.r_trim_before;
+            r_trim_after <= next.r_trim_after; r_mv <= next.r_mv;
+            r_mv0 <= next.r_mv0; r_mg1 <= next.r_mg1; r_mg2 <= next.r_mg2;
+            r_mftrim <= next.r_mftrim; r_mftap <= next.r_mftap;
+            r_mffine <= next.r_mffine; r_mfc <= next.r_mfc;
+            r_mdown <= next.r_mdown; r_mvalid <= next.r_mvalid;
+            r_period <= next.r_period; r_cunmeas <= next.r_cunmeas;
+            r_sfail <= next.r_sfail; r_trail <= next.r_trail;
+            r_lolcnt <= next.r_lolcnt; st <= next.st; ctx <= next.ctx;
+            tap_q <= next.tap_q; fine_q <= next.fine_q; trim_q <= next.trim_q;
+            pol_q <= next.pol_q; lock_q <= next.lock_q; lol_q <= next.lol_q;
+            wd_q <= next.wd_q; tcode_q <= next.tcode_q; mcode_q <= next.mcode_q;
+            sbit <= next.sbit; settle_cnt <= next.settle_cnt;
+            s_first <= next.s_first; s_pvalid <= next.s_pvalid;
+            s_prev <= next.s_prev; s_down <= next.s_down; s_from <= next.s_from;
+            m_ph <= next.m_ph; m_k <= next.m_k; m_L <= next.m_L; m_zL <= next.m_zL;
+            m_zo <= next.m_zo; m_up <= next.m_up; m_okdn <= next.m_okdn;
+            m_okup <= next.m_okup; m_cdn <= next.m_cdn; m_cup <= next.m_cup;
+            m_sw <= next.m_sw; m_cok <= next.m_cok; cr_on <= next.cr_on;
+            cr_up <= next.cr_up; cr_first <= next.cr_first; cr_n <= next.cr_n;
+            t_run <= next.t_run; t_last <= next.t_last; t_have <= next.t_have;
+            w_cnt <= next.w_cnt; w_sum <= next.w_sum; w_min <= next.w_min;
+            w_max <= next.w_max; w_ok <= next.w_ok; rt_cnt <= next.rt_cnt;
+            mr_tap <= next.mr_tap; mr_fine <= next.mr_fine;
         end
     end
 
