@@ -1,17 +1,16 @@
 # harnix_ctrl constraints
 
 # Interface timing, from the transistor timing at 800 MHz (T_REF, the worst
-# case). The sign window is the controller's assumption ("Harnix —
-# architecture and budgets", section "The logic's inputs"; design review RV34):
-# sign, mon_sign and alive change no earlier than SIGN_AFTER_T reference
-# periods after the clk edge and are stable SIGN_BEFORE_T periods before the
-# next one. The code register loads LOAD_T periods after the logic's edge
+# case). sign and mon_sign change only between SIGN_AFTER_T reference periods
+# after a clk edge and SIGN_BEFORE_T periods before the next one, at 500 and
+# 800 MHz and every corner (measured by the lock bench, integration notes,
+# section 23). The code register loads LOAD_T periods after the logic's edge
 # (spice/harnix_codereg.sp); REG_SETUP_NS is the largest setup of its flops,
 # tspc_dffr's rising data at ss (tspc_dff notes).
 set PERIOD_NS     10.0
 set T_REF_NS      1.25
-set SIGN_AFTER_T  2.0
-set SIGN_BEFORE_T 2.0
+set SIGN_AFTER_T  5.2
+set SIGN_BEFORE_T 2.5
 set LOAD_T        2.79
 set REG_SETUP_NS  0.17
 set BUS_SHARE     0.3
@@ -31,10 +30,16 @@ set non_clock_inputs [delete_from_list [all_inputs] [get_ports clk]]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $non_clock_inputs
 set_load 0.02 [all_outputs]
 
-# Decisions and the line's toggle
-set sign_inputs [get_ports {sign mon_sign alive}]
+# Decisions
+set sign_inputs [get_ports {sign mon_sign}]
 set_input_delay -clock clk -max [expr {$PERIOD_NS - $SIGN_BEFORE_T * $T_REF_NS}] $sign_inputs
 set_input_delay -clock clk -min [expr {$SIGN_AFTER_T * $T_REF_NS}] $sign_inputs
+
+# Leave alive untimed into its two-flop synchroniser. It toggles on the
+# line's output divided by 16 (spice/harnix_path.sp), whose phase to clk moves
+# with the codes, so no window holds at every code.
+set_input_delay -clock clk 0.0 [get_ports alive]
+set_false_path -from [get_ports alive]
 
 # Codes, strobe and detector controls into the code register and the DACs
 set settle_ns [expr {$LOAD_T * $T_REF_NS - $REG_SETUP_NS}]

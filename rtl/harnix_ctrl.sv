@@ -214,6 +214,9 @@ module harnix_ctrl #(
     logic [5:0] r_mffine, r_mfc;
     logic       r_mdown, r_mvalid;
     logic [11:0] r_period;
+    logic [5:0] p_c, p_dtap;      // PERIOD's terms after the falling lock
+    logic [6:0] p_dfine;
+    logic [1:0] p_step;
     logic       r_cunmeas, r_sfail, r_trail;
     logic [5:0] r_lolcnt;
 
@@ -373,6 +376,10 @@ module harnix_ctrl #(
         logic r_mdown;
         logic r_mvalid;
         logic [11:0] r_period;
+        logic [5:0] p_c;
+        logic [5:0] p_dtap;
+        logic [6:0] p_dfine;
+        logic [1:0] p_step;
         logic r_cunmeas;
         logic r_sfail;
         logic r_trail;
@@ -460,7 +467,8 @@ module harnix_ctrl #(
         n.r_mv = r_mv; n.r_mv0 = r_mv0; n.r_mg1 = r_mg1; n.r_mg2 = r_mg2;
         n.r_mftrim = r_mftrim; n.r_mftap = r_mftap; n.r_mffine = r_mffine;
         n.r_mfc = r_mfc; n.r_mdown = r_mdown; n.r_mvalid = r_mvalid;
-        n.r_period = r_period; n.r_cunmeas = r_cunmeas; n.r_sfail = r_sfail;
+        n.r_period = r_period; n.p_c = p_c; n.p_dtap = p_dtap; n.p_dfine = p_dfine;
+        n.p_step = p_step; n.r_cunmeas = r_cunmeas; n.r_sfail = r_sfail;
         n.r_trail = r_trail; n.r_lolcnt = r_lolcnt; n.st = st; n.ctx = ctx;
         n.tap_q = tap_q; n.fine_q = fine_q; n.trim_q = trim_q; n.pol_q = pol_q;
         n.lock_q = lock_q; n.lol_q = lol_q; n.wd_q = wd_q; n.tcode_q = tcode_q;
@@ -740,11 +748,7 @@ module harnix_ctrl #(
                 if (ctx == X_MFALL && e_track) begin
                     e_track = 1'b0;
                     n.r_mftap = e_ttap; n.r_mffine = e_tfine;
-                    hdist = 13'(($signed({8'd0, e_ttap}) - $signed({8'd0, mr_tap}))
-                               * $signed({7'd0, c_eff}))
-                           + $signed({7'd0, e_tfine}) - $signed({7'd0, mr_fine});
-                    n.r_period = hdist[11:0];
-                    n.r_mvalid = 1'b1;
+                    n.p_c = c_eff; n.p_step = 2'd1;
                     n.tap_q = e_ttap; n.fine_q = e_tfine;
                     e_trim = 1'b1; e_tpol = 1'b0; e_tctx = X_MRISE;
                 end
@@ -880,6 +884,19 @@ module harnix_ctrl #(
             default: n.st = S_IDLE;
         endcase
 
+        // ---- PERIOD from the falling lock, over two updates
+        if (p_step == 2'd1) begin
+            n.p_dtap = 6'({1'b0, r_mftap} - {1'b0, mr_tap});
+            n.p_dfine = 7'({1'b0, r_mffine} - {1'b0, mr_fine});
+            n.p_step = 2'd2;
+        end else if (p_step == 2'd2) begin
+            hdist = $signed({{7{p_dtap[5]}}, p_dtap}) * $signed({7'd0, p_c})
+                    + $signed({{6{p_dfine[6]}}, p_dfine});
+            n.r_period = hdist[11:0];
+            n.r_mvalid = 1'b1;
+            n.p_step = 2'd0;
+        end
+
         // ---- entries
         if (e_trim) begin
             n.st = S_TRIM; n.ctx = e_tctx;
@@ -962,6 +979,7 @@ module harnix_ctrl #(
             r_mv <= 8'd0; r_mv0 <= 8'd0; r_mg1 <= 8'd0; r_mg2 <= 8'd0; r_mftrim <= 8'd0;
             r_mftap <= 5'd0; r_mffine <= 6'd0; r_mfc <= 6'd0; r_mdown <= 1'b0;
             r_mvalid <= 1'b0; r_period <= 12'd0;
+            p_c <= 6'd0; p_dtap <= 6'd0; p_dfine <= 7'd0; p_step <= 2'd0;
             r_cunmeas <= 1'b0; r_sfail <= 1'b0; r_trail <= 1'b0; r_lolcnt <= 6'd0;
             st <= S_IDLE; ctx <= X_START;
             tap_q <= TAP_RST; fine_q <= FINE_RST;
@@ -989,7 +1007,8 @@ module harnix_ctrl #(
             r_mftrim <= next.r_mftrim; r_mftap <= next.r_mftap;
             r_mffine <= next.r_mffine; r_mfc <= next.r_mfc;
             r_mdown <= next.r_mdown; r_mvalid <= next.r_mvalid;
-            r_period <= next.r_period; r_cunmeas <= next.r_cunmeas;
+            r_period <= next.r_period; p_c <= next.p_c; p_dtap <= next.p_dtap;
+            p_dfine <= next.p_dfine; p_step <= next.p_step; r_cunmeas <= next.r_cunmeas;
             r_sfail <= next.r_sfail; r_trail <= next.r_trail;
             r_lolcnt <= next.r_lolcnt; st <= next.st; ctx <= next.ctx;
             tap_q <= next.tap_q; fine_q <= next.fine_q; trim_q <= next.trim_q;
