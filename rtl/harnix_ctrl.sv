@@ -304,6 +304,11 @@ module harnix_ctrl #(
         return (keep ? code : code & ~trial) | (trial >> 1);
     endfunction
 
+    // the last step, bit 0 on trial: no shift by the bit number
+    function automatic logic [7:0] sar_last(input logic [7:0] code, input logic keep);
+        return keep ? code : {code[7:1], 1'b0};
+    endfunction
+
     // watchdog: a change of the synchronised alive at each edge
     logic a_change, wd_fire;
     assign a_change = a_sync[1] ^ a_prev;
@@ -542,6 +547,7 @@ module harnix_ctrl #(
                     n.sbit = sbit - 3'd1;
                     n.tcode_q = code;
                 end else begin
+                    code = sar_last(tcode_q, dec);
                     n.trim_q = 1'b0;
                     unique case (ctx)
                         X_START, X_RETRIM, X_MRISE: begin
@@ -622,12 +628,15 @@ module harnix_ctrl #(
                     if (sbit != 3'd0) begin
                         n.sbit = sbit - 3'd1;
                         n.tcode_q = code;
-                    end else if (code == 8'd0 || code == 8'd255) begin
-                        e_sdone = 1'b1;                 // no room in the DAC
                     end else begin
-                        n.tcode_q = code;
-                        n.m_ph = P_AZ; n.tap_q = m_L;
-                        n.fine_q = 6'd32; n.sbit = 3'd5;
+                        code = sar_last(tcode_q, dec);
+                        if (code == 8'd0 || code == 8'd255) begin
+                            e_sdone = 1'b1;             // no room in the DAC
+                        end else begin
+                            n.tcode_q = code;
+                            n.m_ph = P_AZ; n.tap_q = m_L;
+                            n.fine_q = 6'd32; n.sbit = 3'd5;
+                        end
                     end
                 end else if (m_ph == P_AV1) begin
                     if (dec) e_sdone = 1'b1;           // flat ramp at the anchor
@@ -649,6 +658,7 @@ module harnix_ctrl #(
                         n.sbit = sbit - 3'd1;
                         n.fine_q = fcode;
                     end else begin
+                        fcode = 6'(sar_last({2'b00, fine_q}, !dec));
                         unique case (m_ph)
                             P_ZK: begin
                                 if (fcode != 6'd0) begin
@@ -855,6 +865,7 @@ module harnix_ctrl #(
                     n.sbit = sbit - 3'd1;
                     n.mcode_q = code;
                 end else begin
+                    code = sar_last(mcode_q, dec);
                     n.mcode_q = MID;
                     e_msar = 1'b1;
                     unique case (st)
