@@ -21,8 +21,11 @@
 //
 // sign, mon_sign: read directly at each rising edge, zero whole updates of
 //   latency (DR1): the decision read at edge n was taken on an edge through
-//   the codes set at edge n-1; the analog side holds it stable >= 2 T before
-//   the edge. sign = 1: SA1 saw V_hold > vth (spine end late: step down);
+//   the codes set at edge n-1. They change only between 5.2 T after a clk
+//   edge and 2.5 T before the next one (T the reference period, 500-800 MHz,
+//   every corner). Every register's next value is computed for both values
+//   of the decision, which selects at the last gate before the flops.
+//   sign = 1: SA1 saw V_hold > vth (spine end late: step down);
 //   mon_sign = 1: SA2 saw V_hold > vmon.
 // alive: a retimed toggle of the line's output, one toggle an update (for
 //   example a toggle flop on the code register's load clock); passed through
@@ -111,7 +114,8 @@
 //   trim back.
 //
 // ---- Register block (16-bit data; write: synchronous, wr_en at the clk
-// edge; read: combinational from rd_addr). R = read only.
+// edge; read: combinational from rd_addr, no clk of latency). R = read only.
+// PERIOD and its valid bit are written two updates after the falling lock.
 //  0 CTRL     [0] start (reset 1)  [1] mon_start (write 1; reads 0)
 //             [2] retrim_en (1)    [3] test a: preset codes  [4] test b: trim offset
 //             [5] wd_en (1)      [6] fast: settle of 1 update (0)
