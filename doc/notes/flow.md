@@ -210,3 +210,26 @@ The picture (`make flow-plot`) shows metal 1 to 5 of 6_final.gds.
    4 ns after the 3 ns input and output delays assumed for the bus (30 % of
    the period each). Not fixed. The bus has no stated timing yet, and a
    registered read in the RTL would remove the path.
+
+## Attempts on the RTL
+
+The RTL was changed in three steps on 2026-12-23, each checked by the logic
+bench (`tclsh benches/logic.tcl`, 0 failures on RTL and netlist, the trace
+hash of every output at every update unchanged at 2851100841, so the loop's
+outputs are update-for-update those of commit 19e5d9a). Each was timed by the
+flow's synthesis alone (`make synth` with `flow/config.mk`) and an openroad
+STA of `1_2_yosys.v` at the slow corner with the SDC, ideal clock and no
+wires. These design-time figures are not the flow bench's.
+
+| step | commit | setup slack, slow, no wires |
+|---|---|---|
+| next state for both decisions, the decision selects at the last gate | 920c1f5 | worst −5.88 ns (registers to PERIOD), `sign` paths −0.95 ns |
+| PERIOD over two updates after the falling lock; sign window 5.2 T / 2.5 T in the SDC | 4fd37fc | registers to C −0.67 ns, `sign` −0.80 ns |
+| last successive-approximation step without the bit decode | d0daa9c | registers to registers +0.15 ns, `mon_sign` −0.75 ns |
+
+The remaining `sign` slack is the unsized buffer chain that fans the
+decision out to the flops' last gates (four clkbuf_1 in series after
+synthesis), which the flow's repair resizes. The flow bench was started on
+commit d0daa9c (`tclsh benches/flow.tcl -cores 3`, 11:34) and had not
+finished when this note was written, so no routed figure of the new RTL is
+given here. Clock gating was not built, so the power of 5.028 mW stands.

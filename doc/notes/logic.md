@@ -553,6 +553,19 @@ start-up, or a fine span that holds two steps. Both are outside the logic.
    counter holds at its last count, so both start on the next update,
    which cannot carry because the carry leaves fine inside 1..62.
 
+### The decision ran through a whole update's arithmetic
+
+`sign` and `mon_sign` fed the successive approximation, the choice of C and
+PERIOD's product, so the routed flow read −10.3 ns of setup at the slow
+corner (flow notes, "Design failures"). Fix: the next state of every
+register is written once as a function of the decision and evaluated with
+it tied to 0 and to 1, and the decision (mon_sign in the monitor's states,
+sign elsewhere) selects between the two at the last gate. PERIOD is computed
+over the two updates after the falling lock, and the last successive
+approximation step no longer decodes the bit number. The logic bench reads
+0 failures and the same trace hash (2851100841) before and after, on RTL
+and netlist (commits 920c1f5 to d0daa9c, 2026-12-23).
+
 ## Open
 
 - RV22, not met for steps never measured: the first carry across a step
