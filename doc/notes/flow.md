@@ -232,4 +232,10 @@ decision out to the flops' last gates (four clkbuf_1 in series after
 synthesis), which the flow's repair resizes. The flow bench was started on
 commit d0daa9c (`tclsh benches/flow.tcl -cores 3`, 11:34) and had not
 finished when this note was written, so no routed figure of the new RTL is
-given here. Clock gating was not built, so the power of 5.028 mW stands.
+given here. Its own report after global routing (`5_global_route.rpt`,
+estimated parasitics, 11:38) reads a worst setup slack of −0.25 ns (fine to
+the successive approximation's bit counter `sbit`, slow corner) and a total
+negative slack of −3.66 ns, against −10.3 ns and a stop of the repair
+before. Synthesis gave 4799 cells, 34 733 um². The same report's power at
+the slow corner is 6.1 mW, half of it in the logic, so the duplicated next
+state costs power. Clock gating was not built, so the power of 5.028 mW stands.
