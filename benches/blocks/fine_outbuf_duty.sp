@@ -44,7 +44,7 @@ Cconv clk_out 0 '50e-15*wire'
 Xsp clk_out spine_end vdd 0 spine
 Cfb spine_end 0 20f
 Vrst rst 0 pwl(0 {vdd} 2.9n {vdd} 2.95n 0)
-Xad clk_out rst a8 vdd 0 div8
+Xad clk_out rst a8 a8p vdd 0 div8
 Xat an a8 rst alive vdd 0 tspc_dffr
 Xai alive an vdd 0 clkinv
 
