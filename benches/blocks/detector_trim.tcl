@@ -5,6 +5,8 @@
 # Cases (architecture, "Detector, trim and monitor"; design review DR4, RV17, case 5):
 #   nom            ref_in from the board's driver, spine end 60 ps 10-90 %, trim and read at the
 #                  corner's temperature
+#   rs95 rs175     ref_in's edge slowed by the driver's series resistance (95 and 175 ohm, about
+#                  120 and 200 ps 10-90 % at the port: ref_edge_ps)
 #   efb45 efb75    the spine end's edge
 #   t5cold t5hot   case 5: trim at -40 C, read at 110 C; trim at 110 C, read at -40 C
 #   dr4p dr4n      DR4: +20 ps path skew with +45 / -45 mV in series with SA1's threshold
@@ -12,9 +14,11 @@
 set corner [lindex $argv 0]
 if {$corner eq ""} { set corner tt }
 set cases [lrange $argv 1 end]
-if {![llength $cases]} { set cases {nom efb45 efb75 t5cold t5hot dr4p dr4n} }
+if {![llength $cases]} { set cases {nom rs95 rs175 efb45 efb75 t5cold t5hot dr4p dr4n} }
 set params {
     nom     {}
+    rs95    {rsref=95}
+    rs175   {rsref=175}
     efb45   {efb=45p}
     efb75   {efb=75p}
     t5cold  {ttr=-40 trd=110}
