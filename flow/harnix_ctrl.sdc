@@ -35,11 +35,13 @@ set sign_inputs [get_ports {sign mon_sign}]
 set_input_delay -clock clk -max [expr {$PERIOD_NS - $SIGN_BEFORE_T * $T_REF_NS}] $sign_inputs
 set_input_delay -clock clk -min [expr {$SIGN_AFTER_T * $T_REF_NS}] $sign_inputs
 
-# Leave alive untimed into its two-flop synchroniser. It toggles on the
-# line's output divided by 16 (spice/harnix_path.sp), whose phase to clk moves
-# with the codes, so no window holds at every code.
+# Bound alive's wire into its two-flop synchroniser, with no clock
+# relation. It toggles on the line's output divided by 16
+# (spice/harnix_path.sp), whose phase to clk moves with the codes, so no
+# window holds at every code; a bound delay keeps the endpoint constrained.
 set_input_delay -clock clk 0.0 [get_ports alive]
-set_false_path -from [get_ports alive]
+set_max_delay 2.0 -ignore_clock_latency -from [get_ports alive]
+set_min_delay 0.0 -ignore_clock_latency -from [get_ports alive]
 
 # Codes, strobe and detector controls into the code register and the DACs
 set settle_ns [expr {$LOAD_T * $T_REF_NS - $REG_SETUP_NS}]
