@@ -428,7 +428,13 @@ Review of release 3
      - Retime both once an update away from the logic's edge, input and
        output delays in the flow's SDC
      - ``sign_q`` window at every ``clk_lgc`` edge, the flow's STA
-     - Open: not built (the flow is release 4)
+     - Met for the window: both signs are retimed on the receiver's falling
+       edge 5.5 T after the edge that raises ``clk_lgc`` (div8's ``phase5``),
+       so they change between 5.29 T after and 2.57 T before each edge in
+       the six lock runs (design-time runs 2026-12-23 09:03-11:30,
+       integration notes, section 23); the flow's SDC uses 5.2 T and 2.5 T.
+       The routed logic misses setup by 0.238 ns at slow (row flow_setup,
+       pending)
    * - RV35: the monitor and agreement runs as planned take CI to about
        100 minutes
      - medium

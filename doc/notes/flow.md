@@ -236,6 +236,16 @@ given here. Its own report after global routing (`5_global_route.rpt`,
 estimated parasitics, 11:38) reads a worst setup slack of −0.25 ns (fine to
 the successive approximation's bit counter `sbit`, slow corner) and a total
 negative slack of −3.66 ns, against −10.3 ns and a stop of the repair
-before. Synthesis gave 4799 cells, 34 733 um². The same report's power at
-the slow corner is 6.1 mW, half of it in the logic, so the duplicated next
-state costs power. Clock gating was not built, so the power of 5.028 mW stands.
+before. Synthesis gave 4799 cells, 34 733 um².
+
+The routed result of this RTL comes from a flow bench run on the merged tree
+(`tclsh benches/flow.tcl -cores 3`, 2026-12-23 12:00-12:30, design time).
+Setup reads -0.238 ns at slow (fine to `sbit`) and met at fast, hold
+0.574 ns slow and 0.132 ns fast, routing and KLayout DRC 0. Power at tt,
+100 MHz is 9.83 mW against 5.028 mW before, because the next state for both
+decisions doubles the switching cone. The bench stopped on its own rule in
+that run, since `check_setup` reported `alive`'s synchroniser input as an
+unconstrained endpoint under the false path. The SDC now bounds that input
+by a delay with no clock relation, which leaves no endpoint unconstrained
+(final timing rerun on the same routed database, 12:31). Clock gating is
+not built. It is the next attempt on both power rows.
