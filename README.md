@@ -12,16 +12,12 @@ and a StrongARM comparator gives its sign; the logic, clocked at the reference
 divided by 8, trims the detector's offset, searches the coarse tap, steps the
 fine code once per update and carries into the coarse line with hysteresis.
 
-This is release 3. Release 2 (the complete logic, trim in every lock run,
-every corner, the model) stands. Release 3 adds the repairs of the
-release-2 review: a comparator whose memory of the last decision is cut, so
-the loop's limit cycle is one code at five of the six lock points; lock runs that go on until the logic's own `lock` rises; C
-measured for every step beside the lock tap, with failed calibrations
-flagged; the reference driven through a real driver's source impedance; the
-detector split into `detector_front` and `detector_core`, with the core
-drawn in one Magic Tcl script and its extraction simulated in every bench.
-What is met and what is not is in the results table and in
-`signoff/pending`.
+This is release 4, part 1. Release 3 (the detector core drawn and extracted
+into every bench) stands. This part holds the detector's decisions still for
+a whole update, so that the routed logic reads one decision in every flop;
+it places and routes the logic with the stock OpenROAD flow, and it adds the
+duty bench, with the duty centred at every corner. What is met and what is
+not is in the results table and in `signoff/pending`.
 
 ## Block diagram
 
@@ -164,6 +160,30 @@ DRC, LVS, row K at every corner and its layout fault. The CI test run of commit
 fe914f9 (04:20-05:18, 3459 s, SIGNOFF OPEN), which changed only documents
 and the pending list, gave the same table.
 
+## State of release 4, part 1
+
+- `sign` and `mon_sign` are retimed once an update, on the receiver's
+  falling edge 5.5 periods after the edge that raises `clk_lgc` (div8's new
+  output `phase5` gates the retiming clock). They change only between
+  5.2 T after a `clk_lgc` edge and 2.5 T before the next one at 500-800 MHz
+  and every corner, and the decision still comes from an edge through the
+  codes of the previous update (integration notes, section 23). Every lock
+  run prints the window it saw (`sign_setup_t`, `sign_hold_t`).
+- The logic is placed and routed by `benches/flow.tcl` (`make flow`), with
+  Yosys and the stock OpenROAD flow on sky130_fd_sc_hd at the kit's slow
+  and fast corners, the measured sign window and the code register's load
+  window in its SDC. Hold and DRC are met. Setup misses by 0.238 ns at the
+  slow corner, and the logic draws 9.83 mW at 100 MHz, so the power rows
+  are not met. Clock gating is the next step (flow notes, `signoff/pending`).
+- `benches/duty.tcl` measures the duty at `clk_out` at the lock codes,
+  nominal at every corner and over 30 mismatch samples at tt. The fine
+  line's output pfet was widened to centre it (duty notes).
+- Repairs of the release-3 review: a re-trim or monitor start on a carry's
+  update waits one update (RV33), a garbled waveform stops the reader
+  (RV38), `make lock` plots under `build/` (RV39), the review record is the
+  short table, and every block deck drives `ref_in` through the reference
+  driver.
+
 ## State of release 3
 
 - Built: the detector split into `detector_front` (schematic) and
@@ -290,10 +310,12 @@ and the pending list, gave the same table.
   `signoff/pending`.
 - Both install the Python packages they import (NumPy, SciPy, Matplotlib)
   when missing (`make pydeps`).
+- `make flow` — the logic's OpenROAD flow and its timing, DRC and power
+  (`benches/flow.tcl`, about 20 minutes on 3 cores, 40 on one).
 - While designing: `make line CORNER=ss`, `make lock CORNER=tt`, block benches
   with `tclsh benches/blk.tcl benches/blocks/DECK.sp CORNER`, the model bench
   with `python3 benches/model.py -corner ss -fref 800`, the agreement run
-  with `python3 benches/model.py -corner ss -fref 800 -agreement`, the carry
+  with `python3 benches/model.py -corner ss -fref 800 -agreement`, the duty bench with `signoff sim signoff/harnix.toml duty --corner ss`, the carry
   bench with `tclsh benches/carry.tcl -corner tt`, the 31/32 lock run with
   `tclsh benches/lock.tcl -corner ss -fref 800 -mode 3132 [-aim 29]` (the
   offset aims the probe's placement at fine 29 where a first run settled
@@ -305,7 +327,7 @@ and the pending list, gave the same table.
 ## Tools the project needs
 
 ngspice 45 (with XSPICE d_cosim), xschem, Magic, netgen and KLayout (the
-drawn core's checks), Verilator, Yosys, Icarus Verilog, Tcl, Python 3 with NumPy, SciPy and Matplotlib, the SKY130 kit under
+drawn core's checks), Verilator, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (the logic's flow), Icarus Verilog, Tcl, Python 3 with NumPy, SciPy and Matplotlib, the SKY130 kit under
 `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run`
 judges every row of the specification at every corner; only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
