@@ -11,4 +11,4 @@ flow:
 
 flow-plot:
 	@test -s $(FLOW_GDS) || { echo "no $(FLOW_GDS): run make flow first"; exit 1; }
-	$(PYTHON_EXE) tools/plot_flow_layout.py $(FLOW_GDS) harnix_ctrl doc/plots/harnix_ctrl_layout.png
+	$(PYTHON_EXE) tools/plot_layout.py $(FLOW_GDS) harnix_ctrl doc/plots/harnix_ctrl_layout.png -routing

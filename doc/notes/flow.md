@@ -32,7 +32,7 @@ run it. OR_SEED is 1, so a run repeats.
 | `benches/flow.tcl` | the bench: the flow, `flow/final.tcl`, the figures |
 | `benches/lib/flowreports.tcl` | readers of the reports |
 | `tests/flow_test.tcl`, `tests/cases/flow/` | the readers' tests (`make benchtests`) |
-| `tools/plot_flow_layout.py` | the layout picture |
+| `tools/plot_layout.py ... -routing` | the layout picture |
 
 ## Flow settings
 
@@ -153,7 +153,7 @@ failures".
 
 ![routed harnix_ctrl](../plots/harnix_ctrl_layout.png)
 
-The picture (`make flow-plot`) shows metal 1 to 5 of 6_final.gds.
+The picture (`make flow-plot`) shows metal 1 to 5 of 6_final.gds from the flow bench run of the merged RTL (2026-12-23 12:00-12:30).
 
 ## Design failures
 
