@@ -84,7 +84,7 @@ def main(table_md, readme, run=None):
                   "parallel on 8 cores; — where the bench prints no time):\n\n"
                   "| bench | run | seconds |\n|---|---|---|\n" + "\n".join(times))
     keys = ["start_error_ps", "locked", "static_error_ps", "dj_pp_ps", "power_mw", "periods_in_line",
-            "trim_code_before", "trim_code_after", "code_min", "code_max", "sign_run_max", "window_codes", "seconds_per_update"]
+            "trim_code_before", "trim_code_after", "code_min", "code_max", "sign_run_max", "window_codes", "sign_setup_t", "sign_hold_t", "seconds_per_update"]
     runs = [f"| {b} {w} | " + " | ".join(v.get(k, "—") for k in keys) + " |"
             for (b, w), v in printed.items() if b in ("lock", "lock3132")]
     if runs:

@@ -53,37 +53,37 @@ tests are in the review record, `doc/design_review.rst`.
 ## Results
 
 <!-- results table: written by tools/results_table.py (make table) from a sign-off run's spec/table.md -->
-Figures from `CI test run of commit e4e2e49` (`signoff run signoff/harnix.toml`, every bench at every corner on the detector core's extracted netlist and the other cells' schematics; worst over corners). Rows that are not met are in `signoff/pending` with their reason.
+Figures from `CI test run of commit 9ee28d4` (`signoff run signoff/harnix.toml`, every bench at every corner, worst over corners; the column View says whether a figure comes from the model, the schematic with the detector core's extraction, or an extracted layout). Rows that are not met are in `signoff/pending` with their reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Run | View |
 |---|---|---|---|---|---|---|---|---|---|
-| coarse line range, tap 31 less tap 0, fast corner | at least 2 | 2.8697 | ns | ff | 2.8697 | 2.8697 | met on the schematic | CI test run of commit e4e2e49 | detector core extracted, other cells schematic |
-| fine line span over the largest coarse step | at least 1.25 | 1.6579 | coarse steps | ss | 1.6579 | 1.7962 | met on the schematic | CI test run of commit e4e2e49 | detector core extracted, other cells schematic |
-| largest fine step, slow corner | at most 6 | 5.254 | ps | ss | 5.254 | 5.254 | met on the schematic | CI test run of commit e4e2e49 | detector core extracted, other cells schematic |
-| smallest fine step (monotonic line) | at least 0 | 1.88 | ps | ff | 1.88 | 3.023 | met on the schematic | CI test run of commit e4e2e49 | detector core extracted, other cells schematic |
-| initial error of the preset codes | at least 30 | 37.27 | ps | tt fref_mhz=800 | 37.27 | 41.79 | met on the schematic | CI test run of commit e4e2e49 | detector core extracted, other cells schematic |
-| loop locks and holds at the typical corner (release 1) | at least 1 | 1 |  | tt fref_mhz=500 | 1 | 1 | met on the schematic | CI test run of commit e4e2e49 | detector core extracted, other cells schematic |
-| loop locks and holds | at least 1 | 1 |  | tt fref_mhz=500 | 1 | 1 | met on the schematic | CI test run of commit e4e2e49 | detector core extracted, other cells schematic |
-| static phase error after trim, transistor loop | at least -8, at most 8 | -1.779 | ps | ss fref_mhz=800 | -1.779 | 0.276 | met on the schematic | CI test run of commit e4e2e49 | detector core extracted, other cells schematic |
-| static phase error after trim (stretch; the goal static_phase_error_total_ps adds the detector's 3 sigma) | at least -4, at most 4 | -1.779 | ps | ss fref_mhz=800 | -1.779 | 0.276 | met on the schematic (stretch) | CI test run of commit e4e2e49 | detector core extracted, other cells schematic |
-| deterministic jitter at lock, noiseless, 800 MHz | at most 15 | 4.348 | ps pk-pk | tt fref_mhz=800 | 2.201 | 4.348 | met on the schematic | CI test run of commit e4e2e49 | detector core extracted, other cells schematic |
-| supply power of the transistor blocks at lock, 800 MHz, typical | at most 8 | 4.9614 | mW | tt fref_mhz=800 | 4.9614 | 4.9614 | met on the schematic | CI test run of commit e4e2e49 | detector core extracted, other cells schematic |
-| detector residual after trim, sigma over mismatch samples | at most 2.666 | 1.2416 | ps | tt, sigma of 30 samples | 1.2416 | 1.2416 | met on the schematic | CI test run of commit e4e2e49 | detector core extracted, other cells schematic |
-| output duty cycle at 800 MHz for a 50 % input, mean +- 3 sigma of line and buffer mismatch | at least 46, at most 54 |  | % |  |  |  | not measured | — | — |
-| output duty cycle at 800 MHz for a 50 % input, nominal | at least 46, at most 54 |  | % |  |  |  | not measured | — | — |
-| random jitter added relative to the reference, 10 kHz to 100 MHz, less bang-bang dither | at most 2 | 0.37249 | ps rms | ss fref_mhz=500 | 0.24738 | 0.37249 | met on the schematic | CI test run of commit e4e2e49 | detector core extracted, other cells schematic |
-| lock from reset with trim and coarse search, 500 MHz | at most 5 | 1.392 | us | tt fref_mhz=500 | 1.12 | 1.392 | met on the schematic | CI test run of commit e4e2e49 | detector core extracted, other cells schematic |
+| coarse line range, tap 31 less tap 0, fast corner | at least 2 | 2.8698 | ns | ff | 2.8698 | 2.8698 | met on the schematic | CI test run of commit 9ee28d4 | schematic |
+| fine line span over the largest coarse step | at least 1.25 | 1.6587 | coarse steps | ss | 1.6587 | 1.7963 | met on the schematic | CI test run of commit 9ee28d4 | schematic |
+| largest fine step, slow corner | at most 6 | 5.271 | ps | ss | 5.271 | 5.271 | met on the schematic | CI test run of commit 9ee28d4 | schematic |
+| smallest fine step (monotonic line) | at least 0 | 1.911 | ps | ff | 1.911 | 2.948 | met on the schematic | CI test run of commit 9ee28d4 | schematic |
+| initial error of the preset codes | at least 30 | 34.813 | ps | tt fref_mhz=800 | 34.813 | 40.078 | met on the schematic | CI test run of commit 9ee28d4 | schematic, detector core extracted |
+| loop locks and holds at the typical corner (release 1) | at least 1 | 1 |  | tt fref_mhz=500 | 1 | 1 | met on the schematic | CI test run of commit 9ee28d4 | schematic, detector core extracted |
+| loop locks and holds | at least 1 | 1 |  | tt fref_mhz=500 | 1 | 1 | met on the schematic | CI test run of commit 9ee28d4 | schematic, detector core extracted |
+| static phase error after trim, transistor loop | at least -8, at most 8 | -4.234 | ps | ss fref_mhz=800 | -4.234 | 2.099 | met on the schematic | CI test run of commit 9ee28d4 | schematic, detector core extracted |
+| static phase error after trim (stretch; the goal static_phase_error_total_ps adds the detector's 3 sigma) | at least -4, at most 4 | -4.234 | ps | ss fref_mhz=800 | -4.234 | 2.099 | missed on the schematic (stretch) | CI test run of commit 9ee28d4 | schematic, detector core extracted |
+| deterministic jitter at lock, noiseless, 800 MHz | at most 15 | 5.217 | ps pk-pk | ss fref_mhz=800 | 2.433 | 5.217 | met on the schematic | CI test run of commit 9ee28d4 | schematic, detector core extracted |
+| supply power of the transistor blocks at lock, 800 MHz, typical | at most 8 | 4.6996 | mW | tt fref_mhz=800 | 4.6996 | 4.6996 | met on the schematic | CI test run of commit 9ee28d4 | schematic, detector core extracted |
+| detector residual after trim, sigma over mismatch samples | at most 2.666 | 1.2416 | ps | tt, sigma of 30 samples | 1.2416 | 1.2416 | met on the schematic | CI test run of commit 9ee28d4 | schematic, detector core extracted |
+| output duty cycle at 800 MHz for a 50 % input, mean +- 3 sigma of line and buffer mismatch | at least 46, at most 54 | 51.513 | % | tt fref_mhz=800, 3sigma of 30 samples | 48.878 | 51.513 | met on the schematic | CI test run of commit 9ee28d4 | schematic |
+| output duty cycle at 800 MHz for a 50 % input, nominal | at least 46, at most 54 | 51.277 | % | ss fref_mhz=800 | 49.023 | 51.277 | met on the schematic | CI test run of commit 9ee28d4 | schematic |
+| random jitter added relative to the reference, 10 kHz to 100 MHz, less bang-bang dither | at most 2 | 0.36852 | ps rms | ss fref_mhz=500 | 0.23566 | 0.36852 | met on the schematic | CI test run of commit 9ee28d4 | model (fitted to the corner's block benches) |
+| lock from reset with trim and coarse search, 500 MHz | at most 5 | 1.408 | us | tt fref_mhz=500 | 1.12 | 1.408 | met on the schematic | CI test run of commit 9ee28d4 | model (fitted to the corner's block benches) |
 | model less transistors, settling time after a 40 ps step in spine delay | at least -20, at most 20 |  | % |  |  |  | not measured | — | — |
 | monitor report less an applied 20 ps skew | at least -4, at most 4 |  | ps |  |  |  | not measured | — | — |
 | edge shift for 20 mV pk-pk supply ripple at 10 MHz (stretch) | at most 20 |  | ps pk-pk |  |  |  | not measured (stretch) | — | — |
-| failed checks of the logic bench, RTL and synthesised netlist | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | CI test run of commit e4e2e49 | detector core extracted, other cells schematic |
-| worst setup slack of the placed and routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured | — | — |
-| worst hold slack of the placed and routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured | — | — |
-| routing and DRC violations of the logic's layout | at most 0 |  |  |  |  |  | not measured | — | — |
-| logic power at 100 MHz from the routed netlist, typical | at most 8 |  | mW |  |  |  | not measured | — | — |
+| failed checks of the logic bench, RTL and synthesised netlist | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | CI test run of commit 9ee28d4 | RTL and synthesised netlist |
+| worst setup slack of the placed and routed logic, slow and fast corners | at least 0 | -0.2383 | ns | tt | -0.2383 | -0.2383 | missed | CI test run of commit 9ee28d4 | extracted (routed logic) |
+| worst hold slack of the placed and routed logic, slow and fast corners | at least 0 | 0.1322 | ns | tt | 0.1322 | 0.1322 | met | CI test run of commit 9ee28d4 | extracted (routed logic) |
+| routing and DRC violations of the logic's layout | at most 0 | 0 |  | tt | 0 | 0 | met | CI test run of commit 9ee28d4 | extracted (routed logic) |
+| logic power at 100 MHz from the routed netlist, typical | at most 8 | 9.8336 | mW | tt | 9.8336 | 9.8336 | missed | CI test run of commit 9ee28d4 | extracted (routed logic) |
 | carries up and down at 500-800 MHz: pulses cut, added, or off 50 +- 4 % high time, and edges off their code's settled delay by more than 1 LSB | at most 0 |  |  |  |  |  | not measured | — | — |
-| the logic's lock output rises in the lock run, from the preset codes, within the bench's update limit | at least 1 | 1 |  | tt fref_mhz=500 | 1 | 1 | met on the schematic | CI test run of commit e4e2e49 | detector core extracted, other cells schematic |
-| codes the fine line takes in the logic's lock block: a 1-LSB limit cycle | at most 2 | 3 |  | ff fref_mhz=500 | 2 | 3 | missed on the schematic | CI test run of commit e4e2e49 | detector core extracted, other cells schematic |
+| the logic's lock output rises in the lock run, from the preset codes, within the bench's update limit | at least 1 | 1 |  | tt fref_mhz=500 | 1 | 1 | met on the schematic | CI test run of commit 9ee28d4 | schematic, detector core extracted |
+| codes the fine line takes in the logic's lock block: a 1-LSB limit cycle | at most 2 | 2 |  | tt fref_mhz=500 | 2 | 2 | met on the schematic | CI test run of commit 9ee28d4 | schematic, detector core extracted |
 
 Time of each bench run in that run (wall seconds, runs in parallel on 8 cores; — where the bench prints no time):
 
@@ -119,16 +119,50 @@ Time of each bench run in that run (wall seconds, runs in parallel on 8 cores; �
 | detector | tt_sample_7 | — |
 | detector | tt_sample_8 | — |
 | detector | tt_sample_9 | — |
-| line | ff | 478 |
-| line | ss | 427 |
-| line | tt | 464 |
-| lock | ff_fref_mhz_500 | 2773 |
-| lock | ff_fref_mhz_800 | 1678 |
-| lock | ss_fref_mhz_500 | 1618 |
-| lock | ss_fref_mhz_800 | 1525 |
-| lock | tt_fref_mhz_500 | 1828 |
-| lock | tt_fref_mhz_800 | 1585 |
-| logic | tt | 43 |
+| duty | ff_fref_mhz_800 | — |
+| duty | ss_fref_mhz_800 | — |
+| duty | tt_fref_mhz_800 | — |
+| duty | tt_fref_mhz_800_sample_1 | — |
+| duty | tt_fref_mhz_800_sample_10 | — |
+| duty | tt_fref_mhz_800_sample_11 | — |
+| duty | tt_fref_mhz_800_sample_12 | — |
+| duty | tt_fref_mhz_800_sample_13 | — |
+| duty | tt_fref_mhz_800_sample_14 | — |
+| duty | tt_fref_mhz_800_sample_15 | — |
+| duty | tt_fref_mhz_800_sample_16 | — |
+| duty | tt_fref_mhz_800_sample_17 | — |
+| duty | tt_fref_mhz_800_sample_18 | — |
+| duty | tt_fref_mhz_800_sample_19 | — |
+| duty | tt_fref_mhz_800_sample_2 | — |
+| duty | tt_fref_mhz_800_sample_20 | — |
+| duty | tt_fref_mhz_800_sample_21 | — |
+| duty | tt_fref_mhz_800_sample_22 | — |
+| duty | tt_fref_mhz_800_sample_23 | — |
+| duty | tt_fref_mhz_800_sample_24 | — |
+| duty | tt_fref_mhz_800_sample_25 | — |
+| duty | tt_fref_mhz_800_sample_26 | — |
+| duty | tt_fref_mhz_800_sample_27 | — |
+| duty | tt_fref_mhz_800_sample_28 | — |
+| duty | tt_fref_mhz_800_sample_29 | — |
+| duty | tt_fref_mhz_800_sample_3 | — |
+| duty | tt_fref_mhz_800_sample_30 | — |
+| duty | tt_fref_mhz_800_sample_4 | — |
+| duty | tt_fref_mhz_800_sample_5 | — |
+| duty | tt_fref_mhz_800_sample_6 | — |
+| duty | tt_fref_mhz_800_sample_7 | — |
+| duty | tt_fref_mhz_800_sample_8 | — |
+| duty | tt_fref_mhz_800_sample_9 | — |
+| flow | tt | 1954 |
+| line | ff | 403 |
+| line | ss | 371 |
+| line | tt | 399 |
+| lock | ff_fref_mhz_500 | 1626 |
+| lock | ff_fref_mhz_800 | 1281 |
+| lock | ss_fref_mhz_500 | 1274 |
+| lock | ss_fref_mhz_800 | 1188 |
+| lock | tt_fref_mhz_500 | 1459 |
+| lock | tt_fref_mhz_800 | 1221 |
+| logic | tt | 47 |
 | model | ff_fref_mhz_500 | — |
 | model | ss_fref_mhz_500 | — |
 | model | ss_fref_mhz_800 | — |
@@ -136,29 +170,31 @@ Time of each bench run in that run (wall seconds, runs in parallel on 8 cores; �
 
 Lock bench, run by run (— where the run printed no figure, e.g. ended by its time limit):
 
-| run | start_error_ps | locked | static_error_ps | dj_pp_ps | power_mw | periods_in_line | trim_code_before | trim_code_after | code_min | code_max | sign_run_max | window_codes | seconds_per_update |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| lock ff_fref_mhz_500 | 41.531 | 1 | -1.012 | 5.475 | 3.7151 | 1 | 128 | 133 | 30 | 32 | 2 | 3 | 43.2 |
-| lock ff_fref_mhz_800 | 40.573 | 1 | -0.284 | 2.201 | 5.3857 | 1 | 128 | 132 | 28 | 29 | 1 | 2 | 34.9 |
-| lock ss_fref_mhz_500 | 39.049 | 1 | -0.742 | 4.837 | 3.0590 | 1 | 128 | 196 | 43 | 44 | 1 | 2 | 33.7 |
-| lock ss_fref_mhz_800 | 41.790 | 1 | -1.779 | 3.534 | 4.4405 | 1 | 128 | 195 | 14 | 15 | 1 | 2 | 31.7 |
-| lock tt_fref_mhz_500 | 37.843 | 1 | 0.276 | 4.348 | 3.3519 | 1 | 128 | 178 | 41 | 42 | 1 | 2 | 38.1 |
-| lock tt_fref_mhz_800 | 37.270 | 1 | -0.290 | 4.348 | 4.9614 | 1 | 128 | 178 | 29 | 30 | 1 | 2 | 32.7 |
+| run | start_error_ps | locked | static_error_ps | dj_pp_ps | power_mw | periods_in_line | trim_code_before | trim_code_after | code_min | code_max | sign_run_max | window_codes | sign_setup_t | sign_hold_t | seconds_per_update |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| lock ff_fref_mhz_500 | 39.988 | 1 | -0.381 | 2.760 | 3.5164 | 1 | 128 | 137 | 30 | 31 | 1 | 2 | 2.565 | 5.421 | 33.7 |
+| lock ff_fref_mhz_800 | 38.094 | 1 | 1.102 | 2.433 | 5.1038 | 1 | 128 | 134 | 28 | 29 | 1 | 2 | 2.617 | 5.374 | 26.5 |
+| lock ss_fref_mhz_500 | 39.960 | 1 | 1.595 | 4.820 | 2.9137 | 1 | 128 | 198 | 43 | 44 | 1 | 2 | 2.630 | 5.368 | 26.4 |
+| lock ss_fref_mhz_800 | 40.078 | 1 | -4.234 | 5.217 | 4.1835 | 1 | 128 | 195 | 13 | 14 | 1 | 2 | 2.705 | 5.290 | 24.5 |
+| lock tt_fref_mhz_500 | 35.070 | 1 | 2.099 | 4.520 | 3.1849 | 1 | 128 | 180 | 41 | 42 | 1 | 2 | 2.597 | 5.398 | 30.3 |
+| lock tt_fref_mhz_800 | 34.813 | 1 | 1.399 | 4.260 | 4.6996 | 1 | 128 | 179 | 29 | 30 | 1 | 2 | 2.654 | 5.339 | 25.2 |
 <!-- end of results table -->
 
-The run in this table is the CI test run of commit e4e2e49 (`.ci/run` on a
-fresh clone with an empty HOME, 2026-12-23 03:25-04:19, 3255 s on eight
-cores, SIGNOFF OPEN). Every row of the specification measured in that run
-was met at every corner, with the detector core's extraction in every
-bench, and the logic's `lock` rose in all six lock runs. The project's row
-limit_cycle was met at five of its six points and not at ff, 500 MHz (3
-codes, DJ 5.475 ps); it stands in `signoff/pending` with its reason. The
-CI test run of commit 5f0f09e (02:35-03:16, the same circuits with nine
-places for signoff) gave the same figures and ended SIGNOFF FAIL on that
-row, which was not yet listed. The detector core's own configuration passed
-DRC, LVS, row K at every corner and its layout fault. The CI test run of commit
-fe914f9 (04:20-05:18, 3459 s, SIGNOFF OPEN), which changed only documents
-and the pending list, gave the same table.
+The run in this table is the CI test run of commit 9ee28d4 (`.ci/run` on a
+fresh clone with an empty HOME, 2026-12-23 12:31-13:38, `make test` 3985 s on
+eight cores, SIGNOFF OPEN). Every lock run locked and the logic's `lock`
+rose, with a one-code limit cycle at all six points, and `sign_q` changed
+no later than 2.565 T before a `clk_lgc` edge and no earlier than 5.290 T
+after one. The duty rows, the flow's hold and DRC rows and every row met
+before are met. Not met, and listed in `signoff/pending` with their
+reasons: the routed logic's setup (-0.2383 ns at the slow corner), its
+power (9.8336 mW) and so the power sum (14.533 mW against 8). The static
+error at ss, 800 MHz (-4.234 ps) misses the stretch row's 4 ps, and the
+goal `static_phase_error_total_ps` reads 7.9589 ps against 8. The detector
+core's own configuration passed DRC, LVS, row K at every corner and its
+layout fault. The flow bench took 1954 s on one core in that run. Commits
+after it change documents, the pending list, this table, and the layout
+plot script, which CI does not run.
 
 ## State of release 4, part 1
 
