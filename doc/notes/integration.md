@@ -723,3 +723,20 @@ figures of that run are the same as the lock run's.
 3. **The retiming clock deck stopped on a time step too small at 500 MHz**
    at an input edge, with the maximum step at exactly T/200 (10 ps, on the
    source's corners). Fix: the deck's maximum step is T/201.
+
+### In the CI test run of commit 9ee28d4
+
+With the fine line's wider output pfet beside the new retiming (duty notes,
+failure 1), the CI test run of commit 9ee28d4 (2026-12-23 12:31-13:38) read
+static errors of -4.234 ps (ss, 800 MHz) to +2.099 ps (tt, 500 MHz), DJ
+2.433-5.217 ps, two codes at every point and `lock` at every point. The
+window was 2.565 T before and 5.290 T after the edge at the least. The ss,
+800 MHz error moved from -2.491 ps to -4.234 ps because the fine line's
+change moved the path by +2.4 ps there, and the two-code cycle now sits
+on codes 13/14 instead of 14/15, the mean skew shifting as in failure 1
+above. The goal `static_phase_error_total_ps` then reads 7.9589 ps against
+8, with almost no margin, and the stretch row's 4 ps is missed. The cause
+is the cycle's place relative to the detector's zero, within half an LSB
+(2.6 ps at ss), so you should expect the figure to move by up to that much
+with any change of the path's delay. Halving it needs a finer LSB at ss or
+a cycle centred on the zero (RV40 and the crossings come next).
