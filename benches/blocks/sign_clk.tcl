@@ -53,15 +53,15 @@ set h [expr {$vdd / 2}]
 
 # Edges after reset
 set trel [expr {8.75 * $T}]
-proc after {list t0} { lmap x $list { if {$x > $t0} { set x } else { continue } } }
-set inr [after [wave::crossings $t [dict get $w v(in)] $h rise] $trel]
-set inf [after [wave::crossings $t [dict get $w v(in)] $h fall] $trel]
-set outr [after [wave::crossings $t [dict get $w v(out)] $h rise] $trel]
-set pr [after [wave::crossings $t [dict get $w v(phase5)] $h rise] $trel]
-set pf [after [wave::crossings $t [dict get $w v(phase5)] $h fall] $trel]
-set sr [after [wave::crossings $t [dict get $w v(sclk)] $h rise] $trel]
-set sf [after [wave::crossings $t [dict get $w v(sclk)] $h fall] $trel]
-set qc [after [concat [wave::crossings $t [dict get $w v(q)] $h rise] [wave::crossings $t [dict get $w v(q)] $h fall]] $trel]
+proc since {list t0} { lmap x $list { if {$x > $t0} { set x } else { continue } } }
+set inr [since [wave::crossings $t [dict get $w v(in)] $h rise] $trel]
+set inf [since [wave::crossings $t [dict get $w v(in)] $h fall] $trel]
+set outr [since [wave::crossings $t [dict get $w v(out)] $h rise] $trel]
+set pr [since [wave::crossings $t [dict get $w v(phase5)] $h rise] $trel]
+set pf [since [wave::crossings $t [dict get $w v(phase5)] $h fall] $trel]
+set sr [since [wave::crossings $t [dict get $w v(sclk)] $h rise] $trel]
+set sf [since [wave::crossings $t [dict get $w v(sclk)] $h fall] $trel]
+set qc [since [concat [wave::crossings $t [dict get $w v(q)] $h rise] [wave::crossings $t [dict get $w v(q)] $h fall]] $trel]
 set qc [lsort -real $qc]
 if {[llength $outr] < 12} { fail "out rose [llength $outr] times after reset" }
 
