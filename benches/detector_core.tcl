@@ -87,7 +87,7 @@ proc deck {name ramps} {
     append d "Vqdrv qdrv_i 0 [pwl 0 $qdrv]\n"
     append d "Vsaclk saclk_i 0 [pwl $vdd $saclk]\n"
     # CHG's pull-up and its two-NMOS stack; RST's two-PMOS stack; IQ; IC2
-    foreach {port wp wn} {chg_b 6 1.5 rst 1 1 qdrv 2 1 saclk 4 2} {
+    foreach {port wp wn} {chg_b 6 1.5 rst 1 1 qdrv 2 1 saclk 10 2} {
         set in [lindex [split $port _] 0]_i
         append d "XP$port $port $in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=$wp nf=1\n"
         append d "XN$port $port $in 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=$wn nf=1\n"

@@ -82,8 +82,8 @@ Design review of the plan
      - high
      - ``pol`` trims each edge, a phase splitter on each mux leg
      - ``detector_split.sp``, monitor bench
-     - Open: falling trim less falling lock -9.86 / -7.11 / -2.87 ps at tt /
-       ss / ff against 2 on the extracted core (commit 176ba97). Monitor bench
+     - Open: falling trim less falling lock -2.03 / +0.57 / +0.52 ps at tt
+       / ss / ff against 2 (detector failure 25, 2026-12-24). Monitor bench
        not built. Results: "DR6: the falling trim"
    * - DR7: without the loop the monitor's scale would be set by the bench,
        not measured
@@ -216,8 +216,9 @@ Review of release 1
        stage. The cause left is that extra stage, whose delay scales over the
        corners unlike the others
      - ``detector_split.sp``, within 2 ps at every corner
-     - Open: -9.86 / -7.11 / -2.87 ps at tt / ss / ff on the extracted core
-       (commit 176ba97). Results: "DR6: the falling trim"
+     - Open: -2.03 / +0.57 / +0.52 ps at tt / ss / ff with the wider
+       mode-specific path of detector failure 25 (2026-12-24); -9.86 /
+       -7.11 / -2.87 before. Results: "DR6: the falling trim"
    * - RV8: the fine line's rise and fall spans differ by 20-28 ps (2.2 % of
        duty)
      - medium
@@ -411,8 +412,10 @@ Review of release 3
        flip both ways, and a ±5 mV band in the logic bench's plant
      - ``detector_memory`` on the extracted core at every corner, monitor
        bench
-     - Open: band about 3 ps at ss, 800 MHz on the extracted core
-       (2026-12-23 01:56-02:33)
+     - Part met: the SA clock's earlier evaluation edge removes the band
+       (same flip both ways within 0.5 ps at every corner, detector failure
+       25); the first decisions after a 5 ps jump still follow the last
+       update over about ±0.6 ps at ss (row ``limit_cycle``, pending)
    * - RV33: a re-trim or monitor start on a carry's update keeps the old
        codes with the new C window
      - medium
@@ -478,3 +481,10 @@ Review of release 3
      - Open: static error +4.38 ps against -1.78 at the ss corner (lock run
        of the release 3 review), about 9 ps with the detector's 3σ at ss
        against 8
+   * - Static total at ss with the ss sigma: 8.82 ps against 8
+     - high
+     - SA clock evaluates earlier, so no dead band biases the trim; each
+       mode's own path twice as wide
+     - Six lock runs, mismatch bench at every corner, goals
+       ``static_total_*_ps``
+     - Met: 7.644 ps at ss (design time)

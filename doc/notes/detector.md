@@ -183,16 +183,18 @@ label its `hold` net in its top cell.
 | MN | nfet W=4 | reset time constant about 30 ps |
 | RQ, CQ, MQP | 0p69 L=9 (about 4.7 kohm; 10 before the lvt NRF of failure 15, 15.1 before the input buffers), MIM 2.6 x 2.6 (17.5 fF), pfet W=3 | replica; RQ sets the path offset (about 8-10 ps per um of L at tt); shortened for the buffers' delay so that the trimmed V_hold in the core sits near mid-DAC (failure 14) |
 | NBF, NBR | NAND, pull-down 7 + 7, pull-up 7 / 0.42 | input stage of each buffer, equal on fb and ref_in; 7 um keeps the spine end's edge near the 60 ps it was sized for with the TG network (3/3/3: 37 ps and 4 ps of slew residual; 5/5/5: 46 ps and 2.3 ps, tt) |
-| IBF, IBR | inverter 3 / 6 | drive the splitters, the mux legs and NRF (or its dummy NDF); 2/4 gave a 109 ps edge |
-| NDF | NAND 1 + 1 / 4.6 lvt L 0.35 / 0.42, output held high | the load of NRF on riq copied onto fbq (without it riq rose 22 ps after fbq) |
-| SF, SP, SR | TG nfet 2 / pfet 4, gates tied on | splitter TGs, equal on the three inputs; 2/4 rather than 1/2 so that the TG's delay is short and tracks NRF over corners (failure 10) |
-| NRF | NAND, pull-up pfet_01v8_lvt 4.6 / L 0.35 (timed; regular 4.6 / 0.15 before failure 15, regular 8 before the input buffers) / 0.42 (gated), pull-down 1 + 1 | falling trim's path (ref_in buffer falling, NRF rising) equal to the falling lock's (fb buffer rising, SF). NRF is the one stage more that the falling trim has, PMOS-timed; the regular pfet's delay barely scales from ss to ff (hot, 1.71 V against cold, 1.89 V, high threshold) while the NMOS-timed stages and the TG do, so its spread over corners was 11 ps (failure 15). The lvt device scales more like the NMOS stages. With the buffers, regular 8 left the falling trim 10.7 ps early at tt, 4 +3.2 ps, 2.5 +17.2 ps (detector_split) |
+| IBF, IBR | inverter 6 / 12 (3 / 6 before failure 25) | drive the splitters, the mux legs and NRF (or its dummy NDF); the pull-up times the rising edge and its Vt was 0.74 ps of the residual's sigma at ss at 6 um; at 18 um the falling trim moved 30 ps (failure 25); 2/4 gave a 109 ps edge |
+| NDF | NAND 2 + 2 / 9.2 lvt L 0.35 / 0.42, output held high (half that before failure 25) | the load of NRF on riq copied onto fbq (without it riq rose 22 ps after fbq) |
+| SF, SP | TG nfet 4 / pfet 8, gates tied on (2 / 4 before failure 25) | splitter TGs on the two inputs that only one mode uses, at twice SR for the residual's sigma (failure 25); short TG delays track NRF over corners (failure 10) |
+| SR | TG nfet 2 / pfet 4, gates tied on | the ramp's splitter, used by both modes |
+| NRF | NAND, pull-up pfet_01v8_lvt 9.2 / L 0.35 (4.6 before failure 25; timed; regular 4.6 / 0.15 before failure 15, regular 8 before the input buffers) / 0.42 (gated), pull-down 2 + 2 | falling trim's path (ref_in buffer falling, NRF rising) equal to the falling lock's (fb buffer rising, SF). NRF is the one stage more that the falling trim has, PMOS-timed; the regular pfet's delay barely scales from ss to ff (hot, 1.71 V against cold, 1.89 V, high threshold) while the NMOS-timed stages and the TG do, so its spread over corners was 11 ps (failure 15). The lvt device scales more like the NMOS stages. With the buffers, regular 8 left the falling trim 10.7 ps early at tt, 4 +3.2 ps, 2.5 +17.2 ps (detector_split) |
 | NRX | NAND, pull-up 3.8 / 0.42, pull-down 1 + 1 | pol = 1 ramp path within 3 ps of pol = 0 at tt, ss, ff (difference of the two polarities' path offsets: +0.6, +2.8, +0.5 ps); not 8, to keep the load on rx's output small |
 | NFB | NAND 0.42 (second input tied high) | fb leg's PMOS gate held like the ref_in legs' (failure 9) |
+| IG2, IC1, IC2 | 0.42 / 2, 3 / 1.68, 2 / 10 (N / P) | the SA clock's rising edge strong and its falling edge not: SA1 evaluates from 0.72 T to 1.27 T at ss, 800 MHz (failure 25) |
 | SA M1/M2, MT | nfet_01v8_lvt W=4 L=0.35; tail nfet W=4 | a decision of 1 mV resolved and latched within the 450 ps evaluation at ss (failures 4, 18); offset |
 | SA IBN/IBP, NOR latch, ME1 | inverters 0.42 / 0.42; NOR 0.42 / 0.84 series; ME1 pfet 0.42 | the latch's state-dependent load kept off on and op; precharge residue between on and op removed (failure 18) |
-| TG legs TF, TP | 2 / 4 (0.42 / 0.84 before failure 20) | equal legs; the kit's Vt sigma of a 0.42 um nfet (52 mV) made these two NMOS 3.0 ps of the residual's 3.2 ps sigma |
-| TNN (~ref_in leg, NMOS) | 2.5 (0.53 with the others at 0.42) | centres the falling trim's spread over corners once NRF is lvt (with 0.42: -0.03 tt, +2.9 ss, +5.2 ff; 0.55: -3.4, -2.4, +2.2); only the falling trim passes this leg, and its extra drain on sx is the same in every mode |
+| TG legs TF, TP | 8 / 8 (2 / 4 before failure 25, 0.42 / 0.84 before failure 20) | equal legs; the NMOS passes the edge near mid-rail with about 0.1 V of overdrive at ss, so its Vt sets most of the residual (failures 20 and 25) |
+| TNN (~ref_in leg, NMOS) | 10 (2.5 with the others at 2, 0.53 with them at 0.42) | centres the falling trim's spread over corners once NRF is lvt (with 0.42: -0.03 tt, +2.9 ss, +5.2 ff; 0.55: -3.4, -2.4, +2.2); only the falling trim passes this leg, and its extra drain on sx is the same in every mode |
 
 Device count (netlist `build/sch/detector.spice`, release 2 with the input
 buffers): 104 kit devices in the top (incl. 4 MIM, 2 res_high_po; before the
@@ -524,7 +526,7 @@ residue is the same in trim and in normal mode, so trim removes it.
 ## Mismatch bench
 
 `benches/detector.tcl` is the bench of row detector_residual: the sigma of
-`detector.residual_ps` over 30 mismatch samples at tt, limit 2.666 ps. Each
+`detector.residual_ps` over 30 mismatch samples at each of tt, ss and ff, limit 2.666 ps. Each
 sample is one ngspice run of rx + detector + dac8 at 800 MHz. ref_in and fb
 are each driven by an inverter of kit devices (pfet 8 / nfet 4 on ref_in,
 5.5 / 2.75 on fb) from an ideal pulse with a 60 ps edge, so the ports see
@@ -555,6 +557,23 @@ design-time runs 2026-12-22 on commit 41e4aaf, machine clock):
 | no mismatch (`-seed 0`, 14:34) | 0 | +1.62 (code 63) | |
 | seeds 1-3 (14:25-14:28) | 3 | +0.77, +2.30, +6.38 (codes 69, 70, 84) | 2.90 |
 | seeds 1-30 (`-j 2`, 15:09-15:19, bench before failure 19's fix) | 18 of 30 | +-7.9 at most | 4.73 (mean +1.25) |
+
+### The residual at every corner
+
+The row detector_residual runs its 30 samples at tt, ss and ff, and the
+specification's static total adds the 3 sigma of the same corner to that
+corner's static error. On the cells of failure 25 (`signoff sim
+signoff/harnix.toml detector --corner C --samples 30`, design-time runs of
+2026-12-24, 52-78 s of one core a sample), with the six lock runs of the
+same cells:
+
+| corner | sigma (ps) | worst static error, 500 / 800 MHz (ps) | static + 3 sigma (ps) |
+|---|---|---|---|
+| tt | 0.822 | -1.049 / +1.515 | 3.98 |
+| ss | 1.163 | -2.438 / -4.155 | 7.64 |
+| ff | 0.565 | +1.698 / +1.071 | 3.39 |
+
+Before failure 25 the sigma at ss was 1.528 ps and the sum 8.82 ps.
 
 ### The residual after failure 19's fix, and what sets it
 
@@ -1023,6 +1042,121 @@ not met while any sample fails.
     `sign` a third of a period after saclk rises, so its hysteresis is not
     the loop's dead band.
 
+25. **The static total at ss missed 8 ps: the trim landed low through the
+    comparators' dead band, and the mode-specific path set a 1.53 ps
+    sigma.** The specification's static error row adds the detector's 3
+    sigma of the same corner. At ss, 800 MHz the CI test run of commit
+    9ee28d4 read -4.234 ps and the mismatch bench at ss a sigma of 1.528
+    ps, 8.82 ps in all. Two causes were found, one for each term.
+
+    - The trim. The lock run at ss, 800 MHz (design-time rerun of commit
+      5d42bb2, 2026-12-24 00:25-00:45, the same figures as the CI run)
+      trims 128, 192, 224 (0), 208 (0), 200 (0), 196 (0), 194 (1), 195 (1).
+      The `core_zero` deck at that code (`tclsh
+      benches/blocks/core_zero.tcl ss f=800e6 tap=1 fine=14 tc=195 ntr=3
+      nlk=3 tmax=6.25e-12`, 00:32) holds V_hold 6.5 mV above vth in trim
+      mode, so trial 196 read 0 with 4.2 mV of input. The dead band of
+      failure 24 (about 4 mV either side at ss) keeps the last decision, so
+      after a run of zeros the successive approximation ends up to a band
+      low. The lock's cycle crosses the flip both ways and has no such
+      bias, so the loop settled with its zero near -4 ps, where the hold
+      edges of the two modes differ by only -0.37 ps (the same deck).
+    - The sigma. A scratch deck moved the gate of each device on one
+      mode's path by 10 mV, one at a time, and read the hold edge in both
+      modes (ss, 800 MHz, code 176). Weighted by each size's Vt sigma at ss
+      (60 kit instances a size), the NMOS of the two mux legs gave 0.82
+      ps, the pull-ups of the buffers' inverters 0.74 ps, the splitter TGs
+      0.71 ps, the legs' PMOS 0.42 ps and the input NANDs 0.34 ps, 1.42 ps
+      root-sum-square against the bench's 1.528. At ss a TG passes the
+      edge near mid-rail with about 0.1 V of overdrive, so its Vt moves the
+      edge 0.5 ps per 10 mV.
+
+    Fix. The SA clock's rising edge comes through IG2P 2 um, IC1N 3 um and
+    IC2P 10 um (0.84, 0.84 and 4 before). At ss, 800 MHz SA1 evaluates
+    from 0.72 T to 1.27 T after the reference edge (686 ps), where it
+    evaluated from 0.81 T to 1.16 T (439 ps), and the precharge still ends
+    0.19 T before the next ramp. The `detector_memory` deck (`lsb=0.5p
+    lev=8 centre=1p`) then reads the same flip both ways at every corner,
+    between +0.5 and +1.0 ps at ss (a 3 ps band before), +1.5 and +2.0 at
+    tt and +1.0 and +1.5 at ff (design-time runs 2026-12-24 00:51-01:05).
+    The mode-specific path is widened: the buffers' inverters 6 / 12 um,
+    the splitter TGs 4 / 8, the mux legs 8 / 8 (TNN 10), NRF and its dummy
+    NDF 2 + 2 / 9.2 lvt. SR, which both modes use, stays at 2 / 4. The
+    attempts, each with the six lock runs (`tclsh benches/lock.tcl -corner
+    C -fref F`) and the mismatch bench at ss (`signoff sim
+    signoff/harnix.toml detector --corner ss --samples 30`):
+
+    | attempt | change | sigma at ss (ps) | static error ss 800 / ss 500 / tt 800 / tt 500 / ff 800 / ff 500 (ps) | codes in the lock block | power, tt 800 (mW) |
+    |---|---|---|---|---|---|
+    | before | commit 5d42bb2 | 1.528 | -4.234 / +1.595 / +1.399 / +2.099 / +1.102 / -0.381 | 2 at every point | 4.6996 |
+    | 1 | SA clock; path at twice the width (legs 4 / 8, inverters 6 / 12) | 1.301 | -2.011 / -2.445 / +1.480 / -1.329 / +1.060 / +1.277 | 3 at ss 800 and ff 500 | 4.9024 |
+    | 2 (built) | legs' NMOS 8 um (TNN 10) | 1.163 | -4.155 / -2.438 / +1.515 / -1.049 / +1.071 / +1.698 | 3 at tt 500 (the approach's last code in the lock block) | 4.9290 |
+    | 3 (not kept) | inverters' pull-ups 18 um | 0.991 | -1.964 / -2.353 / +1.515 / +2.332 / +1.110 / +1.818 | 3 at ss 800 | 4.9617 |
+    | 4 (not kept) | attempt 3 with dac8 at half its resistor lengths | | -1.965 / -2.371 / +1.519 / +0.930 / +1.111 / +1.832 | 3 at ss 800 and tt 500 | 5.1043 |
+
+    Design-time runs of 2026-12-24: attempt 1 00:59-01:32, attempt 2
+    01:33-02:10, attempt 3 02:38-03:10, attempt 4 03:16-03:57.
+
+    Attempt 3 took the sigma at ss to 0.991 ps but moved the falling trim
+    away from the falling lock: the `detector_split` deck reads falling
+    trim less falling lock +29.84 / +40.69 / +24.72 ps at tt / ss / ff
+    (04:25), and +17.11 / +22.71 / +16.18 with the inverters' NMOS at 9 um
+    too, against -2.03 / +0.57 / +0.52 ps on attempt 2's cells (04:33). The
+    falling trim sets the monitor's falling lock, so attempt 2 is built.
+    On attempt 2's cells the same deck reads:
+
+    | figure | tt | ss | ff |
+    |---|---|---|---|
+    | K, pol = 0 (mV/ps) | 3.375 | 2.623 | 4.632 |
+    | path offset, pol = 0 (ps) | -91.3 | -122.0 | -54.5 |
+    | rising trim less rising lock, hold edge (ps) | +0.39 | +3.06 | -1.49 |
+    | falling trim less falling lock, hold edge (ps) | -2.03 | +0.57 | +0.52 |
+    | power, pol = 0 / pol = 1 (mW) | 1.548 / 1.579 | 1.458 / 1.487 | 1.632 / 1.664 |
+
+    The deck drives fb from an ideal source, so its rising trim error is
+    not the loop's zero, which the lock runs read (above). Against the
+    release-3 core (the deck of 2026-12-23 with the reference driver) the
+    falling trim moved from -7.40 ps at tt into 2.03 ps at every corner,
+    the detector draws 0.24 mW more at tt, 800 MHz, and the path offset is
+    7 ps longer at tt.
+
+    Attempt 4 tested whether the trim read vth before dac8 settled: the
+    logic reads a trial's decision about 2 T after it loads the code, and
+    at ss a full-scale step took 6.0 ns to settle. At half the lengths a
+    step settled in 2.15 ns at ss, the trim code moved from 176 to 179,
+    but the loop's cycle stayed where it was, so the settling did not
+    bias the trim. It cost twice the DAC's power and 1.4 times its
+    mismatch, so it was not kept.
+
+    With the band gone, the static error is the loop's zero (about -1.6
+    ps at ss, near 0 at tt, between 0 and +2 ps at ff) plus where the
+    two-code cycle falls, within half an LSB of it (2.6 ps at ss). The static
+    total of each corner is then under 8 ps (table in "Mismatch bench").
+
+    What is left is a short memory of the last update. A copy of the
+    memory deck whose skew jumps by 5 ps each update, as the loop's does,
+    (`lsb=5p lev=1 centre=C` for C from 0.8 to 2.0 ps at ss, on attempt
+    4's cells, 03:57-04:05) shows the first one or two decisions after a
+    jump following the previous level: with the zero near +1.5 ps, the
+    second decision still reads 1 at +0.8 ps after a late update and 0 at
+    +1.8 ps after an early one. The loop reads that second decision, so a
+    code whose skew lies within about 0.6 ps of the zero reads early after
+    an early update and late after a late one, and the cycle spans three
+    codes around it. At ss, 800 MHz code 14 sits at -1.54 ps, on the
+    zero, in attempts 1, 3 and 4 (DJ 8.7 ps, within 15). In attempt 2,
+    which is built, code 14 lies just above the zero, the cycle is 13/14
+    and the static error -4.155 ps; there the cycle at tt, 500 MHz spans
+    40/41 and the logic's lock block begins with the approach's last code,
+    42. The plant is not
+    the cause: each of code 14's edges lies within 0.05 ps of the same
+    skew whether the code came from 13 or 15. Both the held voltage's reset
+    floor (-9.2 mV after a late update, -11 mV after an early one, over
+    about five periods) and SA1's own decision (1 at -7.0 mV after late
+    updates, 0 at -6.1 mV after early ones) carry it. An earlier precharge
+    (IG2N 1, IC1P 4, IC2N 5 um; attempt 5, memory decks only, 04:05-04:20)
+    brought back a steady band of 0.8 ps, so it was not run in the loop.
+    The row limit_cycle is in `signoff/pending`.
+
 ## The extracted core against the schematic
 
 Since commit 41a7617 every bench simulates the core's extraction
@@ -1148,14 +1282,14 @@ about 84 ps before T/2, so `sign_errors` is 1. `benches/blk.tcl` then exits
 
 ## Open
 
-- **The decision band at ss (failure 24)**: about 3 ps at ss, 800 MHz
-  after the sampler clock's driver was widened, under the 4.14 ps LSB, so
-  the ss lock runs cycle over 2 codes. The band at tt and ff and at 500 MHz
-  was not measured with the memory deck (its `cload` is set for the ss trim
-  code; at ff, 500 MHz the deck's trim railed at code 0). At ff, 500 MHz,
-  where the LSB is 2.6 ps, the CI test run of commit 5f0f09e shows 3 codes
-  (`signoff/pending`, limit_cycle).
-- **Power**: 1.312 mW at tt, 800 MHz on the extracted core against 0.8
+- **The last update's memory (failure 25)**: the dead band is gone, but
+  after a 5 ps jump of the skew the first one or two decisions follow the
+  previous level over about +-0.6 ps at ss. The loop reads the second
+  decision, so a code within that distance of the zero gives a 3-code
+  cycle (`signoff/pending`, limit_cycle). Its sources are the held
+  voltage's reset floor and SA1's own decision; a longer precharge brought
+  the band back.
+- **Power**: 1.548 mW at tt, 800 MHz on the extracted core against 0.8
   budgeted (`signoff/pending`, detector_budget).
 
 - **SA1 unresolved at a low threshold (failure 21)**: a sample whose trimmed
