@@ -250,8 +250,14 @@ plot script, which CI does not run.
   out of reach on this hardware; logic bench, 2026-12-23 00:23;
   `signoff/pending`, RV22).
 - Every bench drives `ref_in` through `spice/refdrv.sp` (60 ps 10-90 % at
-  the port). `make benchtests` checks the benches' own measurements on
-  synthetic runs.
+  the port). The static error figures hold for this driver's edges (59-60 ps
+  at tt, 69-72 ps at ss, 49-53 ps at ff, 10-90 % at `ref_in`, the
+  `refdrv_edge` deck of 2026-12-22 18:20). A slower edge moves the static
+  error by about +0.17 ps per ps (the `core_zero` runs of 2026-12-21, DR5),
+  and a 120 ps edge at ss gave +8.63 ps, which misses the row (the lock run
+  of the release-3 review, RV28). Both were measured before the detector
+  changes of its failure 25, which left its input NANDs as they were. `make benchtests` checks the
+  benches' own measurements on synthetic runs.
 - Not met, with their reasons in `signoff/pending`: the falling trim
   (RV7), the detector's power against its budget, the monitor's bench
   (the next issue), the duty bench and the logic's flow (release 4), and
